@@ -1,0 +1,53 @@
+# dodrift build
+
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+BUILD := build
+
+CELLS := nor3_1 o211ai_2 mux2i_1 fa_1 xor2_1 inv_8 nand2_1 buf_1
+# Kept short while only the fresh corner of nor3_1 is signed off in CI.
+CI_CELLS := nor3_1
+CORNERS := fresh
+
+.PHONY: all check venv libraries ci-libraries tests capacitance signoff pending clean
+
+all: libraries
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -e ".[test]"
+	touch $@
+
+venv: $(VENV)/installed
+
+libraries: venv
+	for corner in $(CORNERS); do \
+	  $(PY) -m dodrift --build $(BUILD) characterise --corner $$corner --cells $(CELLS) -j $(JOBS) && \
+	  $(PY) -m dodrift --build $(BUILD) merge --corner $$corner --cells $(CELLS) || exit 1; \
+	done
+
+ci-libraries: venv
+	for corner in $(CORNERS); do \
+	  $(PY) -m dodrift --build $(BUILD) characterise --corner $$corner --cells $(CI_CELLS) -j $(JOBS) && \
+	  $(PY) -m dodrift --build $(BUILD) merge --corner $$corner --cells $(CI_CELLS) --out $(BUILD)/lib/ci/$$corner.lib || exit 1; \
+	done
+
+tests: venv
+	$(PY) -m pytest
+
+capacitance: ci-libraries
+	$(PY) -m dodrift --build $(BUILD) capacitance --corner fresh --cell nor3_1
+
+signoff: ci-libraries
+	signoff run signoff/dodrift.toml
+
+pending: venv
+	@echo "--- signoff/pending"
+	$(PY) -m dodrift pending
+
+check: ci-libraries tests capacitance signoff pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,3 @@
+"""dodrift: aged NLDM and LVF characterisation of sky130_fd_sc_hd cells."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,7 @@
+"""dodrift entry point"""
+
+import sys
+
+from .cli import main
+
+sys.exit(main())

@@ -1,0 +1,350 @@
+"""Transient bench"""
+
+import concurrent.futures
+import hashlib
+import math
+import os
+import re
+import shutil
+import string
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from tqdm import tqdm
+
+from . import logic
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": 0, "VNB": 0}
+# The same integration settings as the sign-off runs: gear with a charge tolerance fine enough for femtofarads.
+OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+LEAD = 0.05  # ns before the first input edge
+SETTLED = 0.02  # share of the swing an output may still lack before the next edge
+GLITCH = 0.5e-3  # ns between the first and last threshold crossing of one edge
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One timing group with the side states that sensitise it."""
+
+    pin: str
+    related: str
+    sense: str
+    states: tuple  # ((pin, level), ...) per state
+
+    @property
+    def name(self):
+        return f"{self.related}->{self.pin}" + ("" if self.sense == "negative_unate" else "+")
+
+    def output_edge(self, input_edge):
+        return input_edge if self.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[input_edge]
+
+
+@dataclass(frozen=True)
+class Run:
+    arc: int
+    state: int
+    slew: float  # ns
+    load: float  # pF
+
+
+@dataclass(frozen=True)
+class Probe:
+    """An input capacitance run: one rise and one fall of the pin at a fixed slew and load."""
+
+    pin: str
+    state: tuple
+    slew: float
+    load: float
+
+
+@dataclass(frozen=True)
+class Conditions:
+    vdd: float
+    temperature: float
+    thresholds: dict
+    slew_derate: float
+
+
+def arcs_of(cell):
+    """Timing groups of the shipped cell with their side states, in file order."""
+    arcs = []
+    for timing in cell.timings:
+        function = logic.parse(cell.pins[timing.pin].function)
+        states = logic.side_states(function, cell.inputs, timing.related_pin, timing.timing_sense)
+        if not states:
+            raise BenchError(f"{cell.name}: no side state makes {timing.pin} {timing.timing_sense} in {timing.related_pin}")
+        arcs.append(Arc(timing.pin, timing.related_pin, timing.timing_sense,
+                        tuple(tuple(sorted(state.items())) for state in states)))
+    return arcs
+
+
+def ports_of(netlist, cell):
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist, re.M | re.I)
+    if not found:
+        raise BenchError(f"the netlist has no .subckt {cell}")
+    return found[1].split()
+
+
+def full_ramp(conditions, slew):
+    """Time for a whole input swing, from the 20-80% slew."""
+    lower = conditions.thresholds["slew_lower_threshold_pct_rise"] / 100
+    upper = conditions.thresholds["slew_upper_threshold_pct_rise"] / 100
+    return slew * conditions.slew_derate / (upper - lower)
+
+
+def window(conditions, slew, load):
+    """Time allowed after each input edge; generous, since a quiet tail costs few time steps."""
+    return 0.3 + 2.5 * full_ramp(conditions, slew) + 100.0 * load
+
+
+def _level(conditions, level):
+    return f"{conditions.vdd if level else 0:g}"
+
+
+def _pwl(points):
+    return " ".join(f"{time * 1e-9:.9g} {volts}" for time, volts in points)
+
+
+def _crossings(conditions, edge):
+    thresholds = conditions.thresholds
+    vdd = conditions.vdd
+    middle = vdd * thresholds[f"output_threshold_pct_{edge}"] / 100
+    lower = vdd * thresholds[f"slew_lower_threshold_pct_{edge}"] / 100
+    upper = vdd * thresholds[f"slew_upper_threshold_pct_{edge}"] / 100
+    return middle, (lower, upper) if edge == "rise" else (upper, lower)
+
+
+def _input_threshold(conditions, edge):
+    return conditions.vdd * conditions.thresholds[f"input_threshold_pct_{edge}"] / 100
+
+
+def _edges(conditions, slew, load):
+    ramp = full_ramp(conditions, slew)
+    return ramp, LEAD, LEAD + ramp + window(conditions, slew, load)
+
+
+def _sources(conditions, inputs, levels, moving, input_edge, start, ramp):
+    vdd = conditions.vdd
+    lines = []
+    for pin in inputs:
+        if pin == moving:
+            low, high = (0, vdd) if input_edge == "rise" else (vdd, 0)
+            points = [(0, low), (start, low), (start + ramp, high)]
+        else:
+            points = [(0, _level(conditions, levels[pin])), (1, _level(conditions, levels[pin]))]
+        lines.append(f"alter @v_{node(pin)}[pwl] = [ {_pwl(points)} ]")
+    return lines
+
+
+def _run_lines(tag, conditions, inputs, levels, related, output, slew, load, arc_edges):
+    """Control lines of one run: two transients, each from the DC state, with the related pin rising and then falling."""
+    ramp, start, stop = _edges(conditions, slew, load)
+    lines = [f"alter c_{node(output)} = {load:.6g}p"]
+    for at, (input_edge, output_edge) in enumerate(arc_edges, 1):
+        lines += _sources(conditions, inputs, levels, related, input_edge, start, ramp)
+        lines.append(f"tran {stop / 1000:.4g}n {stop:.6g}n 0 {stop / 50:.4g}n")
+        middle, (early, late) = _crossings(conditions, output_edge)
+        trigger = f"trig v({node(related)}) val={_input_threshold(conditions, input_edge):.6g} {input_edge}=1"
+        target = f"v({node(output)}) val={middle:.6g}"
+        lines += [
+            f"meas tran d{at} {trigger} targ {target} {output_edge}=1",
+            f"meas tran l{at} {trigger} targ {target} {output_edge}=last",
+            f"meas tran s{at} trig v({node(output)}) val={early:.6g} {output_edge}=1 targ v({node(output)}) val={late:.6g} {output_edge}=1",
+            f"meas tran v{at} find v({node(output)}) at={stop - 0.05 * (stop - start):.6g}n",
+            f'echo "@{tag} {at} $&d{at} $&l{at} $&s{at} $&v{at}"',
+            "destroy all",
+        ]
+    return lines
+
+
+def _probe_lines(tag, conditions, inputs, levels, pin, slew, output, load):
+    ramp, start, stop = _edges(conditions, slew, load)
+    lines = [f"alter c_{node(output)} = {load:.6g}p"]
+    for at, edge in enumerate(("rise", "fall"), 1):
+        lines += _sources(conditions, inputs, levels, pin, edge, start, ramp)
+        lines.append(f"tran {stop / 1000:.4g}n {stop:.6g}n 0 {stop / 50:.4g}n")
+        lines += [f"meas tran q{at} integ i(v_{node(pin)}) from={start:.6g}n to={stop * 0.999:.6g}n",
+                  f'echo "@{tag} {at} $&q{at}"', "destroy all"]
+    return lines
+
+
+def node(pin):
+    return re.sub(r"\W", "_", pin.lower())
+
+
+def deck_text(title, cell, netlist, models, conditions, inputs, outputs, arcs, runs, probes=(), smallest_load=0.0005):
+    """One deck: the cell, a source on every input and a load on every output, and one transient per run."""
+    ports = ports_of(netlist, cell)
+    unknown = [port for port in ports if port not in SUPPLIES and port not in inputs and port not in outputs]
+    if unknown:
+        raise BenchError(f"{cell}: ports {unknown} are neither supply nor Liberty pin")
+    supplies = [f"v_{node(port)} {node(port)} 0 {conditions.vdd if value == 'vdd' else 0:g}" for port, value in SUPPLIES.items()]
+    sources = [f"v_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
+    loads = [f"c_{node(pin)} {node(pin)} 0 {smallest_load:.6g}p" for pin in outputs]
+    lines = []
+    for at, run in enumerate(runs):
+        arc = arcs[run.arc]
+        levels = dict(arc.states[run.state])
+        edges = [("rise", arc.output_edge("rise")), ("fall", arc.output_edge("fall"))]
+        lines += _run_lines(f"run {at}", conditions, inputs, levels, arc.related, arc.pin, run.slew, run.load, edges)
+        lines.append(f"alter c_{node(arc.pin)} = {smallest_load:.6g}p")
+    for at, probe in enumerate(probes):
+        output = outputs[0]
+        lines += _probe_lines(f"probe {at}", conditions, inputs, dict(probe.state), probe.pin, probe.slew, output, probe.load)
+        lines.append(f"alter c_{node(output)} = {smallest_load:.6g}p")
+    template = string.Template((DECKS / "sample.sp").read_text())
+    return template.substitute(
+        title=title, models=models, netlist=netlist.strip(), temp=f"{conditions.temperature:g}", options=OPTIONS,
+        supplies="\n".join(supplies), inputs="\n".join(sources), loads="\n".join(loads),
+        instance=f"xdut {' '.join(node(port) for port in ports)} {cell}", runs="\n".join(lines))
+
+
+# Results
+
+@dataclass(frozen=True)
+class Edge:
+    delay: float  # ns
+    transition: float  # ns
+
+
+def _numbers(line, count, deck):
+    words = line.split()[3:]
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise BenchError(f"{deck}: a measure failed: {line.strip()[:160]}") from None
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise BenchError(f"{deck}: garbled result line: {line.strip()[:160]}")
+    return values
+
+
+def _tagged(text, deck):
+    found = {}
+    for line in text.split("\n"):
+        match = re.match(r"@(run|probe) (\d+) ([12])\b", line)
+        if match:
+            key = (match[1], int(match[2]), int(match[3]))
+            if key in found:
+                raise BenchError(f"{deck}: {match[1]} {match[2]} edge {match[3]} reported twice")
+            found[key] = line
+    return found
+
+
+def _line(tagged, key, deck):
+    if key not in tagged:
+        raise BenchError(f"{deck}: {key[0]} {key[1]} edge {key[2]} gave no result")
+    return tagged[key]
+
+
+def parse_results(text, conditions, arcs, runs, probes=(), deck="deck"):
+    """Per run {output edge: Edge}; per probe (rise, fall) capacitance in pF."""
+    tagged = _tagged(text, deck)
+    results = []
+    rails = {"rise": conditions.vdd, "fall": 0.0}
+    for at, run in enumerate(runs):
+        arc = arcs[run.arc]
+        result = {}
+        for edge_at, input_edge in enumerate(("rise", "fall"), 1):
+            delay, last, transition, volts = _numbers(_line(tagged, ("run", at, edge_at), deck), 4, deck)
+            edge = arc.output_edge(input_edge)
+            if abs(volts - rails[edge]) > SETTLED * conditions.vdd:
+                raise BenchError(f"{deck}: run {at} ({arc.name}) did not settle: {volts:.3f} V after the {edge} edge")
+            if abs(last - delay) * 1e9 > GLITCH:
+                raise BenchError(f"{deck}: run {at} ({arc.name}) crosses the output threshold more than once "
+                                 f"({delay * 1e12:.2f} and {last * 1e12:.2f} ps)")
+            if transition <= 0:
+                raise BenchError(f"{deck}: run {at} ({arc.name}) has a transition of zero or less")
+            result[edge] = Edge(delay * 1e9, transition * 1e9 / conditions.slew_derate)
+        results.append(result)
+    capacitances = []
+    for at, probe in enumerate(probes):
+        rising, = _numbers(_line(tagged, ("probe", at, 1), deck), 1, deck)
+        falling, = _numbers(_line(tagged, ("probe", at, 2), deck), 1, deck)
+        # The source delivers a rising pin's charge, so its branch current is negative then.
+        capacitances.append((-rising / conditions.vdd * 1e12, falling / conditions.vdd * 1e12))
+        if min(capacitances[-1]) <= 0:
+            raise BenchError(f"{deck}: probe {at} on {probe.pin} gives a capacitance of zero or less")
+    return results, capacitances
+
+
+# Running
+
+def spice_init(folder):
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset noaskquit\n")
+
+
+class Runner:
+    """Runs decks in their own folders, one ngspice thread each, and keeps finished output by the hash of the deck text."""
+
+    def __init__(self, build, jobs=None, executor=None, progress=True):
+        self.build = Path(build)
+        self.jobs = jobs or os.cpu_count() or 1
+        self.executor = executor
+        self.progress = progress
+        self.runs = self.build / "runs"
+        self.cache = self.build / "cache"
+        self.seconds = {}
+
+    def key(self, text):
+        return hashlib.sha256(text.encode()).hexdigest()
+
+    def cached(self, text):
+        path = self.cache / f"{self.key(text)}.out"
+        return path.read_text() if path.exists() else None
+
+    def _one(self, name, text):
+        key = self.key(text)
+        done = self.cached(text)
+        if done is not None:
+            self.seconds[name] = 0.0
+            return done
+        started = time.monotonic()
+        folder = self.runs / f"{name}-{key[:12]}"
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        (folder / "deck.sp").write_text(text)
+        spice_init(folder)
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+        with open(folder / "ngspice.log", "w") as log:
+            finished = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=log,
+                                      stderr=subprocess.STDOUT, text=True)
+        output = (folder / "ngspice.log").read_text(errors="replace")
+        problems = [line for line in output.split("\n") if re.search(
+            r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|singular matrix|"
+            r"is not a valid .* line|Unable to open|^Undefined", line)]
+        if finished.returncode or problems:
+            shown = "; ".join(problems[:3]) or f"exit code {finished.returncode}"
+            raise BenchError(f"ngspice failed on {folder / 'deck.sp'}: {shown}")
+        results = "\n".join(line for line in output.split("\n") if line.startswith("@"))
+        self.cache.mkdir(parents=True, exist_ok=True)
+        staging = self.cache / f"{key}.{os.getpid()}.tmp"
+        staging.write_text(results + "\n")
+        staging.replace(self.cache / f"{key}.out")
+        shutil.rmtree(folder, ignore_errors=True)
+        self.seconds[name] = time.monotonic() - started
+        return results
+
+    def run(self, decks, label="decks"):
+        """{name: tagged output} for [(name, text)]; the first failure stops the batch."""
+        decks = list(decks)
+        found = {}
+        executor = self.executor or concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs)
+        try:
+            futures = {executor.submit(self._one, name, text): name for name, text in decks}
+            bar = tqdm(total=len(decks), desc=label, unit="deck", disable=not self.progress, file=sys.stderr, leave=False)
+            for future in concurrent.futures.as_completed(futures):
+                found[futures[future]] = future.result()
+                bar.update()
+            bar.close()
+        finally:
+            if self.executor is None:
+                executor.shutdown(cancel_futures=True)
+        return found

@@ -1,0 +1,169 @@
+"""Fresh characterisation of one cell"""
+
+import json
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, grid, kit as kits
+
+QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CAPACITANCE_SLEW = 0.05  # ns; the grid slew nearest this drives the capacitance probes
+
+
+@dataclass
+class Table:
+    slews: list
+    loads: list
+    values: list  # [[ns per load] per slew]
+    added_slews: list
+    added_loads: list
+    converged: bool
+    failed: str = ""
+    worst_centre: float = 0.0
+    slowest: list = field(default_factory=list)  # [[side state index per load] per slew], delays only
+
+
+@dataclass
+class ArcTables:
+    pin: str
+    related_pin: str
+    timing_sense: str
+    timing_type: str
+    states: list
+    tables: dict  # quantity: Table
+
+    @property
+    def converged(self):
+        return all(table.converged for table in self.tables.values())
+
+    @property
+    def failed(self):
+        return "; ".join(f"{quantity} {table.failed}" for quantity, table in self.tables.items() if table.failed)
+
+
+@dataclass
+class CellTables:
+    cell: str
+    corner: str
+    arcs: list
+    capacitance: dict  # pin: [rise, fall], pF
+    decks: list = field(default_factory=list)  # [name, runs, seconds]
+
+    def save(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        data = json.loads(Path(path).read_text())
+        data["arcs"] = [ArcTables(**(arc | {"tables": {quantity: Table(**table) for quantity, table in arc["tables"].items()}}))
+                        for arc in data["arcs"]]
+        return cls(**data)
+
+
+def combine(arc, results):
+    """Table quantities at one point: the slowest side state's delay, the largest transition over side states."""
+    rise = [results[state]["rise"] for state in range(len(arc.states))]
+    fall = [results[state]["fall"] for state in range(len(arc.states))]
+    slowest_rise = max(range(len(rise)), key=lambda state: (rise[state].delay, -state))
+    slowest_fall = max(range(len(fall)), key=lambda state: (fall[state].delay, -state))
+    values = (rise[slowest_rise].delay, fall[slowest_fall].delay,
+              max(edge.transition for edge in rise), max(edge.transition for edge in fall))
+    return values, (slowest_rise, slowest_fall)
+
+
+def capacitance_probes(cell, arcs):
+    probes = []
+    for pin in cell.inputs:
+        arc_at = next((at for at, arc in enumerate(arcs) if arc.related == pin), None)
+        if arc_at is None:
+            raise bench.BenchError(f"{cell.name}: input {pin} has no timing arc to set its side state")
+        timing = cell.timings[arc_at]
+        slew = min(timing.slews, key=lambda value: abs(value - CAPACITANCE_SLEW))
+        probes.append(bench.Probe(pin, arcs[arc_at].states[0], slew, timing.loads[0]))
+    return probes
+
+
+class Characteriser:
+    def __init__(self, cell, header, netlist, models, runner, corner="fresh", vdd=None, temperature=None):
+        self.cell, self.header, self.netlist, self.models, self.runner, self.corner = cell, header, netlist, models, runner, corner
+        self.conditions = bench.Conditions(vdd if vdd is not None else header.nominal["voltage"],
+                                           temperature if temperature is not None else header.nominal["temperature"],
+                                           header.thresholds, header.slew_derate)
+        self.arcs = bench.arcs_of(cell)
+        self.decks = []
+
+    def _deck(self, name, runs, probes=()):
+        return bench.deck_text(f"{self.cell.name} {self.corner} {name}", self.cell.name, self.netlist, self.models,
+                               self.conditions, self.cell.inputs, self.cell.outputs, self.arcs, runs, probes,
+                               smallest_load=min(timing.loads[0] for timing in self.cell.timings))
+
+    def _simulate(self, batches):
+        """{name: (runs, probes, results, capacitances)} for {name: (runs, probes)}."""
+        texts = {name: self._deck(name, runs, probes) for name, (runs, probes) in batches.items()}
+        started = time.monotonic()
+        outputs = self.runner.run(list(texts.items()), label=f"{self.cell.name} {self.corner}")
+        found = {}
+        for name, (runs, probes) in batches.items():
+            results, capacitances = bench.parse_results(outputs[name], self.conditions, self.arcs, runs, probes, deck=name)
+            found[name] = (runs, probes, results, capacitances)
+            self.decks.append([name, len(runs) + len(probes), self.runner.seconds.get(name, 0.0)])
+        self.elapsed = time.monotonic() - started
+        return found
+
+    def run(self):
+        cell = self.cell
+        refinements = self.refinements = [[grid.Refinement(list(timing.slews), list(timing.loads), (at,)) for at in range(len(QUANTITIES))]
+                                          for timing in cell.timings]
+        values = self.values = [dict() for _ in self.arcs]
+        raw = [dict() for _ in self.arcs]
+        probes = capacitance_probes(cell, self.arcs)
+        capacitance = None
+        for round_number in range(1, 64):
+            batches = {}
+            for at, (arc, tables) in enumerate(zip(self.arcs, refinements)):
+                points = []
+                for refinement in tables:
+                    while not refinement.failed and not refinement.converged and not grid.needed(refinement, values[at]):
+                        grid.step(refinement, values[at])
+                    if not refinement.failed and not refinement.converged:
+                        points += grid.needed(refinement, values[at])
+                if points:
+                    runs = [bench.Run(at, state, slew, load) for slew, load in dict.fromkeys(points) for state in range(len(arc.states))]
+                    batches[f"{cell.name}-{self.corner}-arc{at}-round{round_number}"] = (runs, ())
+            if capacitance is None:
+                batches[f"{cell.name}-{self.corner}-capacitance"] = ([], probes)
+            if not batches:
+                break
+            for name, (runs, batch_probes, results, capacitances) in self._simulate(batches).items():
+                if batch_probes:
+                    capacitance = {probe.pin: list(pair) for probe, pair in zip(batch_probes, capacitances)}
+                for run, result in zip(runs, results):
+                    raw[run.arc].setdefault((run.slew, run.load), {})[run.state] = result
+            for at, arc in enumerate(self.arcs):
+                for point, states in raw[at].items():
+                    if point not in values[at] and len(states) == len(arc.states):
+                        values[at][point] = combine(arc, states)[0]
+        else:
+            raise bench.BenchError(f"{cell.name}: grid refinement did not settle in 63 rounds")
+        return CellTables(cell.name, self.corner, [self._tables(at, refinement, raw[at]) for at, refinement in enumerate(refinements)],
+                          capacitance, self.decks)
+
+    def _tables(self, at, refinements, raw):
+        arc, timing = self.arcs[at], self.cell.timings[at]
+        tables = {}
+        for index, (quantity, refinement) in enumerate(zip(QUANTITIES, refinements)):
+            values, slowest = [], []
+            if not refinement.failed:
+                for slew in refinement.slews:
+                    rows = [combine(arc, raw[slew, load]) for load in refinement.loads]
+                    values.append([row[0][index] for row in rows])
+                    if index < 2:
+                        slowest.append([row[1][index] for row in rows])
+            tables[quantity] = Table(refinement.slews, refinement.loads, values, refinement.added_slews, refinement.added_loads,
+                                     refinement.converged and not refinement.failed, refinement.failed, refinement.worst, slowest)
+        return ArcTables(arc.pin, arc.related, arc.sense, timing.timing_type, [dict(state) for state in arc.states], tables)

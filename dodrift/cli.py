@@ -1,0 +1,223 @@
+"""dodrift command line"""
+
+import argparse
+import concurrent.futures
+import os
+import sys
+from pathlib import Path
+
+from . import __version__, bench, capacitance, characterise, kit as kits, liberty, netlists, pending, report, shipped
+
+PREFIX = f"{kits.LIBRARY}__"
+NOTE = ("Written by dodrift {version} ({command}) from its own ngspice runs of the kit's {corner} netlists. "
+        "Generated file; edit the generator, not this file.")
+
+
+def full_name(cell):
+    return cell if cell.startswith(PREFIX) else PREFIX + cell
+
+
+def _note(corner, command):
+    return NOTE.format(version=__version__, command=command, corner=corner)
+
+
+def tables_path(build, corner, cell):
+    return Path(build) / "tables" / corner / f"{cell}.json"
+
+
+def cell_library_path(build, corner, cell):
+    return Path(build) / "lib" / corner / f"{cell}.lib"
+
+
+def characterise_cells(arguments):
+    names = [full_name(cell) for cell in arguments.cells]
+    kit = kits.open_kit(arguments.kit)
+    view = shipped.read_kit(names, kit)
+    if not shipped.waveform_matches(view.header):
+        raise SystemExit("the shipped driver waveform is not the linear ramp that the bench applies")
+    build = Path(arguments.build)
+    models = kits.model_include(kit, build / "models")
+    executor = concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs)
+    runner = bench.Runner(build, arguments.jobs, executor, progress=sys.stderr.isatty())
+
+    def one(name):
+        worker = characterise.Characteriser(view.cells[name], view.header, kits.subcircuit(kit, name),
+                                            f"../../models/{models.name}", runner, arguments.corner)
+        tables = worker.run()
+        tables.save(tables_path(build, arguments.corner, name))
+        library = cell_library_path(build, arguments.corner, name)
+        # A cell with no arc left is left out whole, so no stale file may stand in for it.
+        library.unlink(missing_ok=True)
+        if any(arc.converged for arc in tables.arcs):
+            liberty.write_cell(library, view.header, view.cells[name], tables, kits.cell_area(kit, name), arguments.corner,
+                               _note(arguments.corner, "dodrift characterise"))
+        netlists.write_fresh(kit, build, name)
+        return tables
+
+    print(f"characterising {len(names)} cells at {arguments.corner} with {arguments.jobs} ngspice workers", flush=True)
+    misses = []
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as cells:
+            for tables in cells.map(one, names):
+                runs = sum(deck[1] for deck in tables.decks)
+                seconds = sum(deck[2] for deck in tables.decks)
+                grids = ", ".join(f"{arc.related_pin}{'+' if arc.timing_sense == 'positive_unate' else ''} "
+                                  + "/".join(f"{len(table.slews)}x{len(table.loads)}" for table in arc.tables.values())
+                                  for arc in tables.arcs)
+                print(f"  {tables.cell}: {len(tables.decks)} decks, {runs} runs, {seconds:.1f} s of ngspice; grids {grids}", flush=True)
+                for arc in tables.arcs:
+                    if not arc.converged:
+                        misses.append(f"{tables.cell} {arc.related_pin}->{arc.pin} {arc.timing_sense}: {arc.failed}")
+    finally:
+        executor.shutdown(cancel_futures=True)
+    missed = Path(build) / "tables" / arguments.corner / "misses.txt"
+    missed.write_text("".join(f"{line}\n" for line in misses))
+    for line in misses:
+        print(f"  left out: {line}", flush=True)
+    return 0
+
+
+def merge_cells(arguments):
+    names = [full_name(cell) for cell in arguments.cells]
+    missing = [name for name in names if not tables_path(arguments.build, arguments.corner, name).exists()]
+    if missing:
+        raise SystemExit(f"not characterised yet at {arguments.corner}: {', '.join(missing)}")
+    paths = []
+    for name in names:
+        path = cell_library_path(arguments.build, arguments.corner, name)
+        if path.exists():
+            paths.append(path)
+        else:
+            print(f"left out of {arguments.corner}: {name}, whose every arc missed")
+    target = Path(arguments.out) if arguments.out else Path(arguments.build) / "lib" / f"{arguments.corner}.lib"
+    liberty.merge(paths, target, arguments.corner, _note(arguments.corner, "dodrift merge"))
+    print(f"merged {len(paths)} cells into {target}")
+    return 0
+
+
+def check_capacitance(arguments):
+    name = full_name(arguments.cell)
+    kit = kits.open_kit(arguments.kit)
+    view = shipped.read_kit([name], kit)
+    cell = view.cells[name]
+    written = liberty.pin_capacitances(cell_library_path(arguments.build, arguments.corner, name), name)
+    build = Path(arguments.build)
+    models = kits.model_include(kit, build / "models")
+    conditions = bench.Conditions(view.header.nominal["voltage"], view.header.nominal["temperature"],
+                                  view.header.thresholds, view.header.slew_derate)
+    arcs = bench.arcs_of(cell)
+    decks = []
+    for pin in cell.inputs:
+        state = next(arc.states[0] for arc in arcs if arc.related == pin)
+        decks.append((f"{name}-{arguments.corner}-match-{pin}",
+                      capacitance.deck_text(name, kits.subcircuit(kit, name), f"../../models/{models.name}", conditions,
+                                            cell.inputs, cell.outputs, pin, state, min(timing.loads[0] for timing in cell.timings))))
+    outputs = bench.Runner(build, progress=False).run(decks)
+    print(f"{name} input capacitance at {arguments.corner}, written (charge from the ramp source) against the charge "
+          f"through {capacitance.RESISTANCE / 1e3:g} kohm; bound {100 * capacitance.AGREEMENT:g}%")
+    print(f"{'pin':<5}{'edge':<6}{'written fF':>12}{'resistor fF':>13}{'difference':>12}{'50% match fF':>14}")
+    failed = 0
+    for pin, (deck, _) in zip(cell.inputs, decks):
+        charged, matched = capacitance.parse(outputs[deck], conditions.vdd, deck)
+        for (edge, stated, found, difference, within), delay in zip(capacitance.compare(written[pin], charged), matched):
+            print(f"{pin:<5}{edge:<6}{stated * 1e3:>12.4f}{found * 1e3:>13.4f}{100 * difference:>11.2f}%{delay * 1e3:>14.4f}"
+                  + ("" if within else "  MISS"))
+            failed += not within
+    return 1 if failed else 0
+
+
+def measure_budget(arguments):
+    """Time one fresh sample deck per cell on the shipped grid, as every fit and step deck will be, without the cache."""
+    names = [full_name(cell) for cell in arguments.cells]
+    kit = kits.open_kit(arguments.kit)
+    view = shipped.read_kit(names, kit)
+    build = Path(arguments.build)
+    models = kits.model_include(kit, build / "models")
+    runner = bench.Runner(build / "budget", jobs=1, progress=False)
+    rows = []
+    print(f"{'cell':<28}{'arcs':>6}{'runs':>7}{'seconds':>10}{'ms a run':>10}")
+    for name in names:
+        worker = characterise.Characteriser(view.cells[name], view.header, kits.subcircuit(kit, name), f"../../../models/{models.name}",
+                                            runner, arguments.corner)
+        runs = [bench.Run(at, state, slew, load) for at, (arc, timing) in enumerate(zip(worker.arcs, view.cells[name].timings))
+                for state in range(len(arc.states)) for slew in timing.slews for load in timing.loads]
+        text = worker._deck("budget", runs)
+        (runner.cache / f"{runner.key(text)}.out").unlink(missing_ok=True)
+        runner.run([(f"{name}-budget", text)])
+        seconds = runner.seconds[f"{name}-budget"]
+        arcs = sum(len(arc.states) for arc in worker.arcs)
+        rows.append((name, arcs, len(runs), seconds))
+        print(f"{name:<28}{arcs:>6}{len(runs):>7}{seconds:>10.2f}{1000 * seconds / len(runs):>10.1f}", flush=True)
+    report = build / "report" / f"budget-{arguments.corner}.csv"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("cell,arcs_with_side_states,runs,seconds\n" + "".join(f"{row[0]},{row[1]},{row[2]},{row[3]:.2f}\n" for row in rows))
+    return 0
+
+
+def write_report(arguments):
+    names = [full_name(cell) for cell in arguments.cells]
+    note = (f"Made by `dodrift report --corner {arguments.corner}` from the build of `{arguments.made_by}`, "
+            f"dodrift {__version__}.")
+    path = report.write(arguments.build, arguments.corner, names, note)
+    print(f"wrote {path}")
+    return 0
+
+
+def check_pending(arguments):
+    problems = pending.problems(Path(arguments.pending).read_text() if Path(arguments.pending).exists() else None,
+                                arguments.config_name)
+    print(Path(arguments.pending).read_text() if Path(arguments.pending).exists() else "", end="")
+    for problem in problems:
+        print(f"pending: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="dodrift", description="Aged NLDM and LVF characterisation with ngspice")
+    parser.add_argument("--build", default="build", help="folder for every built file (default: build)")
+    parser.add_argument("--kit", default=kits.KIT, help="process kit under $PDK_ROOT (default: sky130A)")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("characterise", help="simulate cells and write their Liberty and netlists")
+    command.add_argument("--corner", default="fresh", choices=["fresh"])
+    command.add_argument("--cells", nargs="+", required=True)
+    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    command.set_defaults(handler=characterise_cells)
+
+    command = commands.add_parser("merge", help="merge a corner's cell libraries into one")
+    command.add_argument("--corner", default="fresh")
+    command.add_argument("--cells", nargs="+", required=True)
+    command.add_argument("--out", help="merged file (default: BUILD/lib/CORNER.lib)")
+    command.set_defaults(handler=merge_cells)
+
+    command = commands.add_parser("capacitance", help="compare written pin capacitance with a resistor-charge simulation")
+    command.add_argument("--corner", default="fresh", choices=["fresh"])
+    command.add_argument("--cell", required=True)
+    command.set_defaults(handler=check_capacitance)
+
+    command = commands.add_parser("budget", help="time one uncached shipped-grid deck per cell on one ngspice worker")
+    command.add_argument("--corner", default="fresh", choices=["fresh"])
+    command.add_argument("--cells", nargs="+", required=True)
+    command.set_defaults(handler=measure_budget)
+
+    command = commands.add_parser("report", help="write the report of a corner's build")
+    command.add_argument("--corner", default="fresh", choices=["fresh"])
+    command.add_argument("--cells", nargs="+", required=True)
+    command.add_argument("--made-by", default="make", help="the command whose build is reported")
+    command.set_defaults(handler=write_report)
+
+    command = commands.add_parser("pending", help="print signoff/pending and fail if an accuracy gate stands on it")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--config-name", default="dodrift")
+    command.set_defaults(handler=check_pending)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (kits.KitError, shipped.ShippedError, bench.BenchError) as error:
+        print(f"dodrift: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
