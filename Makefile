@@ -7,13 +7,14 @@ JOBS ?= $(shell nproc)
 BUILD := build
 
 CELLS := nor3_1 o211ai_2 mux2i_1 fa_1 xor2_1 inv_8 nand2_1 buf_1
-# Kept short while only the fresh corner of nor3_1 is signed off in CI.
-CI_CELLS := nor3_1
+# The CI sample: the faults need nor3_1, the aged path mux2i_1, o211ai_2 and xor2_1, and mapping nand2_1 and buf_1.
+CI_CELLS := nor3_1 mux2i_1 o211ai_2 xor2_1 nand2_1 buf_1
 CORNERS := fresh
 
 .PHONY: all check venv libraries ci-libraries tests capacitance signoff pending clean
 
 all: libraries
+	$(PY) -m dodrift --build $(BUILD) report --corner fresh --cells $(CELLS) --made-by make
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -5,9 +5,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-import numpy as np
-
-from . import bench, grid, kit as kits
+from . import bench, grid
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CAPACITANCE_SLEW = 0.05  # ns; the grid slew nearest this drives the capacitance probes
@@ -139,6 +137,8 @@ class Characteriser:
                 batches[f"{cell.name}-{self.corner}-capacitance"] = ([], probes)
             if not batches:
                 break
+            print(f"  {cell.name} {self.corner} round {round_number}: {len(batches)} decks, "
+                  f"{sum(len(runs) + len(probes) for runs, probes in batches.values())} runs", flush=True)
             for name, (runs, batch_probes, results, capacitances) in self._simulate(batches).items():
                 if batch_probes:
                     capacitance = {probe.pin: list(pair) for probe, pair in zip(batch_probes, capacitances)}

@@ -1,6 +1,6 @@
 import pytest
 
-from dodrift import bench, capacitance, cli, kit, liberty
+from dodrift import bench, capacitance, cli, kit
 
 from .conftest import ROOT
 

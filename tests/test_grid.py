@@ -117,3 +117,16 @@ def test_grid_that_will_not_converge_is_reported():
 def test_step_before_all_points_are_known_fails():
     with pytest.raises(grid.GridError):
         grid.step(grid.Refinement([0.0, 1.0], [0.0, 1.0]), {})
+
+
+def test_only_cells_near_the_worst_are_split_in_either_order():
+    # Two cells along the slew axis; the lesser miss is under GREEDY of the worst, so only the worse one is split.
+    bound = grid.MIDPOINT_PS * 1e-3
+    for first, second in ((3.0, 1.5), (1.5, 3.0)):
+        refinement = grid.Refinement([0.0, 1.0, 2.0], [0.0, 1.0])
+        values = {(slew, load): (0.01,) * 4 for slew in (0.0, 1.0, 2.0) for load in (0.0, 1.0)}
+        for low, miss in ((0.0, first), (1.0, second)):
+            values[low + 0.5, 0.5] = values[low + 0.5, 0.0] = values[low + 0.5, 1.0] = (0.01 + miss * bound,) * 4
+            values[low, 0.5] = values[low + 1.0, 0.5] = (0.01,) * 4
+        grid.step(refinement, values)
+        assert refinement.added_slews == ([0.5] if first > second else [1.5]) and not refinement.added_loads

@@ -25,7 +25,7 @@ make          # characterise the eight cells at the fresh corner and merge build
 make check    # the test command: the CI sample, pytest, the capacitance cross-check and signoff
 ```
 
-`make` uses every core (`JOBS=N` sets the count). `.ci/run` installs the Debian packages it needs and runs `make check`, and is what CI calls.
+`make` uses every core (`JOBS=N` sets the count). `make check` builds the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1) and signs it off with `signoff/dodrift.toml`. fa_1 and inv_8 are built only by `make` and judged by `signoff run signoff/dodrift_full.toml`. `.ci/run` installs the Debian packages it needs and runs `make check`, and is what CI calls.
 
 | output | contents |
 |---|---|
