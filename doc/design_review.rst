@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Per-run cost grows with transistor count, so the CI sample forced by the path and fault proofs would take 52 to 125 minutes on 2 cores.
      - blocker
      - Sized windows with ``reltol=1e-3``, fit and step decks on the shipped grid only, the Monte Carlo loading the models once per sample, and a named CI sample held under 45 minutes.
-     - the CI time of ``.ci/run`` under ``taskset -c 0,1``, and ``spec:ci:sample`` for the sample's growth
+     - the CI time of ``.ci/run`` under ``taskset -c 0,1`` in ``doc/budget.rst``
    * - 5
      - nor3_1 C to Y falling drops from 53 ps to 19 ps between 0.65 and 1.5 ns at 0.5 fF, and bilinear interpolation misses the midpoint by 6 ps.
      - major
@@ -70,8 +70,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 12
      - The plan's CI budget was understated (4,800 s of decks, not 4,000, before refinement) and left out signoff, the fault runs and installation, putting the 60 minutes at risk.
      - major
-     - Every CI stage is measured and budgeted in ``doc/budget.rst``, and the CI sample grows only when the measured total allows it. Fit and step decks will carry only the side states that can set a table entry.
-     - ``doc/budget.rst``; ``spec:ci:sample``
+     - Every CI stage is measured and budgeted in ``doc/budget.rst``, and the CI sample grows only when the measured total allows it. The measured decks put the aged corners of the six-cell sample at about 58 minutes on 2 cores, so fit and step decks must carry only the side states that can set a table entry.
+     - ``doc/budget.rst``; ``spec:part:fit``
    * - 13
      - inv_8 A to Y cell_fall spans 0.5 fF to 1.04 pF on seven loads. Between 6 and 81 fF at slow slews the falling delay turns from negative to positive, and a 2% centre needs 17 to 18 loads.
      - major

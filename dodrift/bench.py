@@ -22,7 +22,7 @@ SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": 0, "VNB": 0}
 # The same integration settings as the sign-off runs: gear with a charge tolerance fine enough for femtofarads.
 OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 LEAD = 0.05  # ns before the first input edge
-SETTLED = 0.02  # share of the swing an output may still lack before the next edge
+SETTLED = 0.02  # share of the swing an output may still lack at the end of its transient
 GLITCH = 0.5e-3  # ns between the first and last threshold crossing of one edge
 
 

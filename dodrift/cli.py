@@ -214,7 +214,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (kits.KitError, shipped.ShippedError, bench.BenchError) as error:
+    except (kits.KitError, shipped.ShippedError, bench.BenchError, FileNotFoundError, ValueError) as error:
         print(f"dodrift: {error}", file=sys.stderr)
         return 1
 

@@ -60,15 +60,15 @@ def write(build, corner, cells, run_note):
                 if table.failed:
                     misses.append(f"{short} {label} {quantity}: {table.failed}")
         capacitances += [(short, pin, rise, fall) for pin, (rise, fall) in tables.capacitance.items()]
-        costs.append((short, len(tables.decks), sum(deck[1] for deck in tables.decks), sum(deck[2] for deck in tables.decks)))
+        costs.append((short, len(tables.decks), sum(deck[1] for deck in tables.decks)))
 
     lines += ["", "## Input capacitance", "", "Charge from the ramp source over the swing, with the output at the smallest load.", "",
               "| cell | pin | rise (fF) | fall (fF) |", "|---|---|---|---|"]
     lines += [f"| {cell} | {pin} | {rise * 1e3:.4f} | {fall * 1e3:.4f} |" for cell, pin, rise, fall in capacitances]
 
-    lines += ["", "## Simulation cost", "", "ngspice seconds of decks run in this build; a deck found in the cache counts zero.", "",
-              "| cell | decks | runs | seconds |", "|---|---|---|---|"]
-    lines += [f"| {cell} | {decks} | {runs} | {seconds:.1f} |" for cell, decks, runs, seconds in costs]
+    lines += ["", "## Decks", "", "Decks and runs that the last characterisation of each cell asked for, cached or not.", "",
+              "| cell | decks | runs |", "|---|---|---|"]
+    lines += [f"| {cell} | {decks} | {runs} |" for cell, decks, runs in costs]
 
     lines += ["", "## Sign-off", ""]
     for config in ("dodrift", "dodrift_full"):
