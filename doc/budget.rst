@@ -89,4 +89,4 @@ A run is two transients, one per input edge.
 Aged corners
 ------------
 
-With the plan's deck counts (64 fit decks, the fresh deck, 2 corner decks, 4 held-out decks and 3 step decks per parallel group), the per-deck figures above give about 470 s for nor3_1, 3,180 s for o211ai_2, 1,890 s for mux2i_1, 1,120 s for xor2_1, 220 s for nand2_1 and 130 s for buf_1. That is about 7,000 core-seconds, or 58 minutes on 2 cores, before the Monte Carlo and signoff at three corners. The aged corners therefore cannot join CI as planned. Fit and step decks must carry only the side states that can set a table entry, which removes about half of o211ai_2's runs, and the sample must be measured again before it is fixed. ``spec:part:fit`` in ``signoff/pending`` holds this rule until the fit is built.
+With the plan's deck counts (64 fit decks, the fresh deck, 2 corner decks, 4 decks at unseen shift vectors and 3 step decks per parallel group), the per-deck figures above give about 470 s for nor3_1, 3,180 s for o211ai_2, 1,890 s for mux2i_1, 1,120 s for xor2_1, 220 s for nand2_1 and 130 s for buf_1. That is about 7,000 core-seconds, or 58 minutes on 2 cores, before the Monte Carlo and signoff at three corners. The aged corners therefore cannot join CI as planned. Fit and step decks must carry only the side states that can set a table entry, which removes about half of o211ai_2's runs, and the sample must be measured again before it is fixed. ``spec:part:fit`` in ``signoff/pending`` holds this rule until the fit is built.

@@ -45,21 +45,17 @@ def test_missing_or_garbled_results_fail(setting, change, message):
         _parse(text, setting)
 
 
-@pytest.mark.parametrize("last, fails", [(6.41e-11 + 0.49e-12, False), (6.41e-11 + 0.51e-12, True)])
-def test_second_threshold_crossing_just_past_the_limit_fails(setting, last, fails):
-    text = (CASES / "results_nor3_two_runs.txt").read_text().replace("@run 1 1 6.41e-11 6.41e-11", f"@run 1 1 6.41e-11 {last:.6e}")
+@pytest.mark.parametrize("old, new, fails, message", [
+    ("@run 1 1 6.41e-11 6.41e-11", "@run 1 1 6.41e-11 6.459e-11", False, ""),
+    ("@run 1 1 6.41e-11 6.41e-11", "@run 1 1 6.41e-11 6.461e-11", True, "more than once"),
+    ("1.95e-10 1.7995", "1.95e-10 1.7650", False, ""),
+    ("1.95e-10 1.7995", "1.95e-10 1.7630", True, "did not settle"),
+])
+def test_results_just_past_each_limit_fail(setting, old, new, fails, message):
+    # A second threshold crossing 0.5 ps after the first, and an output 2% of the supply short of its rail.
+    text = (CASES / "results_nor3_two_runs.txt").read_text().replace(old, new)
     if fails:
-        with pytest.raises(bench.BenchError, match="more than once"):
-            _parse(text, setting)
-    else:
-        _parse(text, setting)
-
-
-@pytest.mark.parametrize("volts, fails", [(1.8 - 0.035, False), (1.8 - 0.037, True)])
-def test_output_short_of_its_rail_just_past_the_limit_fails(setting, volts, fails):
-    text = (CASES / "results_nor3_two_runs.txt").read_text().replace("1.95e-10 1.7995", f"1.95e-10 {volts:.4f}")
-    if fails:
-        with pytest.raises(bench.BenchError, match="did not settle"):
+        with pytest.raises(bench.BenchError, match=message):
             _parse(text, setting)
     else:
         _parse(text, setting)
