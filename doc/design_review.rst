@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 11
      - Input capacitance is written but only delay and slew are simulated again tightly. A halved pin capacitance passes the arc checks and the path bound, and a user's short nets are then timed with nearly half their load.
      - major
-     - Capacitance is the charge that the ramp source delivers over the swing, on the arc's first side state, at the slew nearest 50 ps and the smallest load. ``dodrift capacitance`` compares every input of the CI cell with a second simulation (charge through a 20 kΩ resistor from an ideal step) within 5%. Matching the 50% delay of a known capacitor reads 7 to 23% low on nor3_1, because the gate charge is not linear in voltage and part of it follows the 50% point, so it is printed but does not gate.
+     - Capacitance is the charge that the ramp source delivers over the swing, on the arc's first side state, at the slew nearest 50 ps and the smallest load. ``dodrift capacitance`` compares every input of the CI cell with a second simulation (charge through a 20 kΩ resistor from an ideal step) within 5%. Matching the 50% delay of a known capacitor read 7 to 23% low on nor3_1 in the ``make check`` run of commit 3a53b7e, because the gate charge is not linear in voltage and part of it follows the 50% point, so it is printed but does not gate.
      - ``tests/test_capacitance.py``, run by ``make check``
    * - 12
      - The plan's CI budget was understated (4,800 s of decks, not 4,000, before refinement) and left out signoff, the fault runs and installation, putting the 60 minutes at risk.
@@ -73,7 +73,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Every CI stage is measured and budgeted in ``doc/budget.rst``, and the CI sample grows only when the measured total allows it. The measured decks put the aged corners of the six-cell sample at about 58 minutes on 2 cores, so fit and step decks must carry only the side states that can set a table entry.
      - ``doc/budget.rst``; ``spec:part:fit``
    * - 13
-     - inv_8 A to Y cell_fall spans 0.5 fF to 1.04 pF on seven loads. Between 6 and 81 fF at slow slews the falling delay turns from negative to positive, and a 2% centre needs 17 to 18 loads.
+     - inv_8 A to Y cell_fall spans 0.5 fF to 1.04 pF on seven loads. Between 6 and 81 fF at slow slews the falling delay turns from negative to positive, and in the ``make JOBS=6`` run of commit 3a53b7e the table reached 18 loads without meeting a 2% centre.
      - major
      - None within the plan: the cap of 16 points per axis stands, so the arc, and with it inv_8, is left out of the written library and listed. Each table has its own grid, and each round splits only the worst cells, which brought nand2_1 A to Y within 16 loads.
      - ``spec:cell:sky130_fd_sc_hd__inv_8``; ``dodrift characterise`` lists the miss

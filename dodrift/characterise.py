@@ -1,7 +1,6 @@
 """Fresh characterisation of one cell"""
 
 import json
-import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -103,21 +102,19 @@ class Characteriser:
     def _simulate(self, batches):
         """{name: (runs, probes, results, capacitances)} for {name: (runs, probes)}."""
         texts = {name: self._deck(name, runs, probes) for name, (runs, probes) in batches.items()}
-        started = time.monotonic()
         outputs = self.runner.run(list(texts.items()), label=f"{self.cell.name} {self.corner}")
         found = {}
         for name, (runs, probes) in batches.items():
             results, capacitances = bench.parse_results(outputs[name], self.conditions, self.arcs, runs, probes, deck=name)
             found[name] = (runs, probes, results, capacitances)
             self.decks.append([name, len(runs) + len(probes), self.runner.seconds.get(name, 0.0)])
-        self.elapsed = time.monotonic() - started
         return found
 
     def run(self):
         cell = self.cell
-        refinements = self.refinements = [[grid.Refinement(list(timing.slews), list(timing.loads), (at,)) for at in range(len(QUANTITIES))]
+        refinements = [[grid.Refinement(list(timing.slews), list(timing.loads), (at,)) for at in range(len(QUANTITIES))]
                                           for timing in cell.timings]
-        values = self.values = [dict() for _ in self.arcs]
+        values = [dict() for _ in self.arcs]
         raw = [dict() for _ in self.arcs]
         probes = capacitance_probes(cell, self.arcs)
         capacitance = None

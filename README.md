@@ -40,7 +40,7 @@ Nothing under `build/` is committed. The committed `liberty/fresh/sky130_fd_sc_h
 
 ## Method
 
-The shipped tt_025C_1v80 Liberty supplies the header (units, thresholds, derate, operating conditions, voltage map and the `ramp` driver waveform), each cell's pins, pg_pins, functions and timing groups, and the index grids. No table value is read from it. The model include keeps the `tt` section of `combined/sky130.lib.spice` with every file written out and only the two FET subcircuits that the cells use; it loads in about 0.4 s instead of 10 s and gives the same delays to 1e-6.
+The shipped tt_025C_1v80 Liberty supplies the header (units, thresholds, derate, operating conditions, voltage map and the `ramp` driver waveform), each cell's pins, pg_pins, functions and timing groups, and the index grids. No table value is read from it. The model include keeps the `tt` section of `combined/sky130.lib.spice` with every file written out and only the two FET subcircuits that the cells use; a nor3_1 deck with it ran in 0.38 s against 10.4 s with the whole section (one ngspice run each, measured while building this release), and `tests/test_kit.py` checks on every `make check` that both give the same delay and slew to 1e-6.
 
 A deck holds the cell, an ideal ramp on the related pin and DC levels on the side inputs. Each run is two transients, one per input edge, each from its DC operating point. Delays are taken from 50% to 50%, transitions from 20% to 80%, and the input ramp sweeps the full swing in slew/0.6, which is the shipped driver waveform. The integration settings are `method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`. A run fails its deck when a measure is missing, when the output crosses its threshold twice in one edge (more than 0.5 ps apart) or when it ends more than 2% of the supply short of its rail. No value is ever substituted.
 
