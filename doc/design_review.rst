@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it with the kit's netlists, tables and mismatch constants, and reported only faults that they could show. A second reading of the plan later added cases 11 and 12. Cases 13 and 14 were found by this project's own runs, and their fixes change no rule of the plan. Where the covering test or run does not exist yet, the row names the entry of ``signoff/pending`` that stands for it.
+Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 and later were found by this project's own runs and by reading its code, and their fixes change no rule of the plan.
+
+Where the covering test or run does not exist yet, the row names the entry of ``signoff/pending`` that stands for it, and that entry states the rule.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +37,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 5
      - nor3_1 C to Y falling drops from 53 ps to 19 ps between 0.65 and 1.5 ns at 0.5 fF, and bilinear interpolation misses the midpoint by 6 ps.
      - major
-     - Intervals are split until every cell centre is within 2% or 0.8 ps, with at most 16 points per axis. An arc that does not converge is left out and listed.
+     - Intervals are split until every cell centre is within 2% or 0.8 ps. An arc that does not converge within the limit of case 11 is left out and listed.
      - ``tests/test_grid.py``; the ``between`` items of ``signoff run``
    * - 6
      - The fitted line is 1.3% high at five_year_industrial and 1.9% low at the box's lower edge, beyond a 1% share for the fit.
@@ -63,22 +65,77 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - P(C2) is evaluated over primary-input vectors, with internal nets as functions of them.
      - ``tests/test_structure.py`` (mux2i_1 at 0.375)
    * - 11
+     - inv_8 A to Y falling with a slow input crosses zero delay between 15 and 20 fF, so the 0.8 ps floor binds over a wide band of loads. Re-simulation at ``reltol=1e-5`` moves no point by more than 0.28 ps, so the curvature is real, and no split policy fitted the table in 16 loads.
+     - major
+     - Each round splits the worst cells only. A cell is split on both axes where halving its larger share alone would leave it over the bound and the smaller share is at least what halving leaves. The limit is 24 points per axis, and the 2% or 0.8 ps target is unchanged. inv_8 A to Y cell_fall now converges at 14 slews and 18 loads.
+     - ``tests/test_grid.py`` (a table that needs exactly 24 points converges, one that needs 25 is left out); ``signoff run signoff/dodrift_full.toml`` with inv_8
+   * - 12
+     - An arc past the limit was written to a file that nothing read, and the build exited 0. Sign-off only notes a missing arc in kind models, so nor3_1 C to Y outgrowing the limit would vanish from the CI library with CI green.
+     - major
+     - ``dodrift pending --cells``, run by ``make check`` and ``make``, fails when an arc of a built cell is left out and no row ``spec:arc:CELL/CORNER/PIN-OUTPUT/SENSE`` names it with the measured miss of each left-out table. A row that names a written arc fails too.
+     - ``tests/test_pending.py`` (a case that leaves nor3_1 C to Y cell_fall out, run through ``make pending``)
+   * - 13
+     - The pending check judged rows under ``dodrift`` only, so a ``dodrift_full:reference`` row could stand on the list with CI green.
+     - major
+     - The check judges rows under every configuration in ``signoff/``, by the name each configuration gives itself.
+     - ``tests/test_pending.py`` (a planted ``dodrift_full:reference`` row, run through ``make pending``)
+   * - 14
+     - The per-cell libraries, offered as outputs, were read by neither OpenSTA nor Yosys. Only the merged library was.
+     - minor
+     - ``signoff/dodrift_cells.toml`` reads the CI sample's per-cell libraries whole in ``make check``, and ``signoff/dodrift_full_cells.toml`` reads every cell's. Each per-cell library has a name of its own (case 18).
+     - ``make check``
+   * - 15
+     - The screen of side states saves time only where a group has several states, and the Monte Carlo per timing group and edge adds about 1,500 core-seconds, so the aged CI sample would take about 54 minutes on 2 cores before pytest, signoff and the path and mapping proofs.
+     - major
+     - In CI the Monte Carlo takes one timing group per arc class of each cell (8 groups instead of 18), and the full run keeps every group. The whole aged CI sample is measured on 2 cores before it is fixed.
+     - ``spec:part:fit`` and ``spec:proof:sigma``, which state the rule
+   * - 16
+     - χ at added points is interpolated from the shipped grid exactly where refinement was needed. On nor3_1 C to Y falling at 1.5 ns and 0.5 fF ageing removes 28 of 45 ps by the contention that bends the fresh curve, so an interpolated change can miss by about 2 ps.
+     - major
+     - A screening deck at the box's far corner runs on the refined grid and its midpoints. The midpoint test is applied to the ageing change, and where it misses, that arc's fit and step decks also run on the added rows and columns.
+     - ``spec:part:fit``, which states the rule; later the held-out proof at every point of the refined grid
+   * - 17
+     - On o211ai_2 B1 and C1 the state that hangs node a_487_297# on Y can pass the screen at 0.5 fF and fail it at the largest load, so a load added between them would have χ for that state at two of its four neighbours.
+     - medium
+     - A side state is left out per shipped grid cell (all four corners or none), never in a cell with added points. A corner or held-out run that finds a left-out state slowest restores it and refits.
+     - ``spec:part:fit``, which states the rule; later the held-out proof with every side state
+   * - 18
+     - Every per-cell library was named ``dodrift_sky130_fd_sc_hd__fresh``. Read together, OpenSTA warned ``library dodrift_sky130_fd_sc_hd__fresh already exists`` (Warning 1140), seen when two of them were read in one ``sta`` session.
+     - minor
+     - A per-cell library is named after its cell and corner (``dodrift_sky130_fd_sc_hd__nor3_1__fresh``), and the merge writes the corner's name.
+     - ``tests/test_liberty.py``; ``signoff run signoff/dodrift_cells.toml``
+   * - 19
+     - A shipped header without ``delay_model`` wrote ``delay_model : "None"``, and the writer had its own default for it.
+     - minor
+     - The reader fails naming every missing header attribute, ``delay_model`` and ``capacitive_load_unit`` among them, and the writer has no default.
+     - ``tests/test_shipped.py`` (a project-written library with one attribute removed at a time)
+   * - 20
+     - The shipped view kept every pin attribute, the shipped ``max_transition`` among them, which equals a table entry of the shipped file in two cells. The test of the view checked field names only.
+     - minor
+     - The view keeps ``power_down_function`` alone of the pin attributes. No number in the view may equal a table value of the shipped file or of a project-written case.
+     - ``tests/test_shipped.py``
+   * - 21
+     - Every failing case of the capacitance comparison had the rise figure out of bounds, so a check of the rise figure alone passed them all.
+     - minor
+     - Cases with only one edge just past 5%, in both orders.
+     - ``tests/test_capacitance.py``
+   * - 22
      - Input capacitance is written but only delay and slew are simulated again tightly. A halved pin capacitance passes the arc checks and the path bound, and a user's short nets are then timed with nearly half their load.
      - major
-     - Capacitance is the charge that the ramp source delivers over the swing, on the arc's first side state, at the slew nearest 50 ps and the smallest load. ``dodrift capacitance`` compares every input of the CI cell with a second simulation (charge through a 20 kΩ resistor from an ideal step) within 5%. Matching the 50% delay of a known capacitor read 7 to 23% low on nor3_1 in the ``make check`` run of commit 3a53b7e, because the gate charge is not linear in voltage and part of it follows the 50% point, so it is printed but does not gate.
+     - Capacitance is the charge that the ramp source delivers over the swing, on the arc's first side state, at the slew nearest 50 ps and the smallest load. ``dodrift capacitance`` compares every input of nor3_1 with a second simulation (charge through a 20 kΩ resistor from an ideal step) within 5%. Matching the 50% delay of a known capacitor read 7 to 23% low on nor3_1 in the ``make check`` run of commit 3a53b7e, because the gate charge is not linear in voltage, so it is printed but does not gate.
      - ``tests/test_capacitance.py``, run by ``make check``
-   * - 12
+   * - 23
      - The plan's CI budget was understated (4,800 s of decks, not 4,000, before refinement) and left out signoff, the fault runs and installation, putting the 60 minutes at risk.
      - major
-     - Every CI stage is measured and budgeted in ``doc/budget.rst``, and the CI sample grows only when the measured total allows it. The measured decks put the aged corners of the six-cell sample at about 58 minutes on 2 cores, so fit and step decks must carry only the side states that can set a table entry.
-     - ``doc/budget.rst``; ``spec:part:fit``
-   * - 13
-     - inv_8 A to Y cell_fall spans 0.5 fF to 1.04 pF on seven loads. Between 6 and 81 fF at slow slews the falling delay turns from negative to positive, and in the ``make JOBS=6`` run of commit 3a53b7e the table reached 18 loads without meeting a 2% centre.
-     - major
-     - None within the plan: the cap of 16 points per axis stands, so the arc, and with it inv_8, is left out of the written library and listed. Each table has its own grid, and each round splits only the worst cells, which brought nand2_1 A to Y within 16 loads.
-     - ``spec:cell:sky130_fd_sc_hd__inv_8``; ``dodrift characterise`` lists the miss
-   * - 14
+     - Every CI stage is measured and budgeted in ``doc/budget.rst``, and the CI sample grows only when the measured total allows it.
+     - ``doc/budget.rst``
+   * - 24
      - Running both input edges in one transient left nor3_1's stack node partly discharged before the second edge, so A to Y rising came out 1.7% faster than sign-off's slowest history.
      - minor
      - Each edge is a transient of its own from the DC operating point.
      - the ``delay`` items of ``signoff run``
+   * - 25
+     - The refinement stopped after a fixed 63 rounds. Under the limit of 24 points with one split a round, inv_8 could need more than that and fail for a reason unrelated to its table.
+     - minor
+     - The round limit follows from the point limit: each split adds a point and takes at most two rounds, so 4 × 24 + 2 rounds.
+     - ``dodrift/characterise.py``

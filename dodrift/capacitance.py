@@ -1,4 +1,4 @@
-"""Input capacitance by delay matching"""
+"""Input capacitance cross-check"""
 
 import math
 import re

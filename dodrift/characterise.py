@@ -1,6 +1,8 @@
 """Fresh characterisation of one cell"""
 
 import json
+import sys
+import threading
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -8,6 +10,16 @@ from . import bench, grid
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CAPACITANCE_SLEW = 0.05  # ns; the grid slew nearest this drives the capacitance probes
+# Each split adds a point to an axis and takes at most two rounds of decks, so no table can need more rounds.
+ROUNDS = 4 * grid.MOST_POINTS + 2
+_PRINTING = threading.Lock()
+
+
+def say(text):
+    """Print one whole line, so that cells characterised side by side do not mix their lines."""
+    with _PRINTING:
+        sys.stdout.write(text + "\n")
+        sys.stdout.flush()
 
 
 @dataclass
@@ -56,10 +68,13 @@ class CellTables:
 
     @classmethod
     def load(cls, path):
-        data = json.loads(Path(path).read_text())
-        data["arcs"] = [ArcTables(**(arc | {"tables": {quantity: Table(**table) for quantity, table in arc["tables"].items()}}))
-                        for arc in data["arcs"]]
-        return cls(**data)
+        try:
+            data = json.loads(Path(path).read_text())
+            data["arcs"] = [ArcTables(**(arc | {"tables": {quantity: Table(**table) for quantity, table in arc["tables"].items()}}))
+                            for arc in data["arcs"]]
+            return cls(**data)
+        except (TypeError, KeyError, AttributeError) as error:
+            raise ValueError(f"{path} is not a table record: {error}") from None
 
 
 def combine(arc, results):
@@ -118,7 +133,7 @@ class Characteriser:
         raw = [dict() for _ in self.arcs]
         probes = capacitance_probes(cell, self.arcs)
         capacitance = None
-        for round_number in range(1, 64):
+        for round_number in range(1, ROUNDS + 1):
             batches = {}
             for at, (arc, tables) in enumerate(zip(self.arcs, refinements)):
                 points = []
@@ -134,8 +149,8 @@ class Characteriser:
                 batches[f"{cell.name}-{self.corner}-capacitance"] = ([], probes)
             if not batches:
                 break
-            print(f"  {cell.name} {self.corner} round {round_number}: {len(batches)} decks, "
-                  f"{sum(len(runs) + len(probes) for runs, probes in batches.values())} runs", flush=True)
+            say(f"  {cell.name} {self.corner} round {round_number}: {len(batches)} decks, "
+                f"{sum(len(runs) + len(probes) for runs, probes in batches.values())} runs")
             for name, (runs, batch_probes, results, capacitances) in self._simulate(batches).items():
                 if batch_probes:
                     capacitance = {probe.pin: list(pair) for probe, pair in zip(batch_probes, capacitances)}
@@ -146,7 +161,7 @@ class Characteriser:
                     if point not in values[at] and len(states) == len(arc.states):
                         values[at][point] = combine(arc, states)[0]
         else:
-            raise bench.BenchError(f"{cell.name}: grid refinement did not settle in 63 rounds")
+            raise bench.BenchError(f"{cell.name}: grid refinement did not settle in {ROUNDS} rounds")
         return CellTables(cell.name, self.corner, [self._tables(at, refinement, raw[at]) for at, refinement in enumerate(refinements)],
                           capacitance, self.decks)
 

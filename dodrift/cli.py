@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -54,8 +55,8 @@ def characterise_cells(arguments):
         netlists.write_fresh(kit, build, name)
         return tables
 
-    print(f"characterising {len(names)} cells at {arguments.corner} with {arguments.jobs} ngspice workers", flush=True)
-    misses = []
+    characterise.say(f"characterising {len(names)} cells at {arguments.corner} with {arguments.jobs} ngspice workers")
+    left_out = []
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as cells:
             for tables in cells.map(one, names):
@@ -64,16 +65,15 @@ def characterise_cells(arguments):
                 grids = ", ".join(f"{arc.related_pin}{'+' if arc.timing_sense == 'positive_unate' else ''} "
                                   + "/".join(f"{len(table.slews)}x{len(table.loads)}" for table in arc.tables.values())
                                   for arc in tables.arcs)
-                print(f"  {tables.cell}: {len(tables.decks)} decks, {runs} runs, {seconds:.1f} s of ngspice; grids {grids}", flush=True)
-                for arc in tables.arcs:
-                    if not arc.converged:
-                        misses.append(f"{tables.cell} {arc.related_pin}->{arc.pin} {arc.timing_sense}: {arc.failed}")
+                characterise.say(f"  {tables.cell}: {len(tables.decks)} decks, {runs} runs, {seconds:.1f} s of ngspice; "
+                                 f"grids {grids}")
+                left_out += [f"{pending.arc_key(tables.cell, arguments.corner, arc)}: {arc.failed}"
+                             for arc in tables.arcs if not arc.converged]
     finally:
         executor.shutdown(cancel_futures=True)
-    missed = Path(build) / "tables" / arguments.corner / "misses.txt"
-    missed.write_text("".join(f"{line}\n" for line in misses))
-    for line in misses:
-        print(f"  left out: {line}", flush=True)
+    # A left-out arc fails the build later, in dodrift pending, unless a row of signoff/pending names it.
+    for line in left_out:
+        characterise.say(f"  left out: {line}")
     return 0
 
 
@@ -154,9 +154,20 @@ def measure_budget(arguments):
     return 0
 
 
+def commit():
+    """The checked-out commit, and whether the work tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside a git checkout"
+    return f"at commit {head}" + (" with uncommitted changes" if changed else "")
+
+
 def write_report(arguments):
     names = [full_name(cell) for cell in arguments.cells]
-    note = (f"Made by `dodrift report --corner {arguments.corner}` from the build of `{arguments.made_by}`, "
+    note = (f"Made by `dodrift report --corner {arguments.corner}` from the build of `{arguments.made_by}` {commit()}, "
             f"dodrift {__version__}.")
     path = report.write(arguments.build, arguments.corner, names, note)
     print(f"wrote {path}")
@@ -164,9 +175,20 @@ def write_report(arguments):
 
 
 def check_pending(arguments):
-    problems = pending.problems(Path(arguments.pending).read_text() if Path(arguments.pending).exists() else None,
-                                arguments.config_name)
-    print(Path(arguments.pending).read_text() if Path(arguments.pending).exists() else "", end="")
+    path = Path(arguments.pending)
+    text = path.read_text() if path.exists() else None
+    print(text or "", end="")
+    problems = pending.problems(text, pending.config_names(arguments.signoff))
+    if arguments.cells:
+        built = []
+        for corner in arguments.corners:
+            for name in map(full_name, arguments.cells):
+                tables = tables_path(arguments.build, corner, name)
+                if not tables.exists():
+                    problems.append(f"{name} has no tables at {corner}, so its left-out arcs cannot be judged")
+                    continue
+                built.append((corner, characterise.CellTables.load(tables)))
+        problems += pending.left_out_problems(text, built)
     for problem in problems:
         print(f"pending: {problem}", file=sys.stderr)
     return 1 if problems else 0
@@ -206,9 +228,12 @@ def main(argv=None):
     command.add_argument("--made-by", default="make", help="the command whose build is reported")
     command.set_defaults(handler=write_report)
 
-    command = commands.add_parser("pending", help="print signoff/pending and fail if an accuracy gate stands on it")
+    command = commands.add_parser("pending", help="print signoff/pending; fail if an accuracy gate stands on it or a "
+                                                  "left-out arc is not on it")
     command.add_argument("--pending", default="signoff/pending")
-    command.add_argument("--config-name", default="dodrift")
+    command.add_argument("--signoff", default="signoff", help="folder of the sign-off configurations whose rows are judged")
+    command.add_argument("--corners", nargs="+", default=["fresh"])
+    command.add_argument("--cells", nargs="+", default=[], help="built cells whose left-out arcs must stand on the list")
     command.set_defaults(handler=check_pending)
 
     arguments = parser.parse_args(argv)

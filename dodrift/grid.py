@@ -7,10 +7,10 @@ import numpy as np
 
 MIDPOINT_PCT = 2.0
 MIDPOINT_PS = 0.8
-MOST_POINTS = 16
-# Each round splits only the cells within this share of the worst miss, so fewer points are spent per axis.
-GREEDY = 0.8
+MOST_POINTS = 24
 DIGITS = 7
+# Misses within this relative distance of the worst are taken as tied with it.
+TIED = 1e-9
 
 
 class GridError(ValueError):
@@ -45,7 +45,7 @@ def midpoint(low, high):
 
 @dataclass
 class Refinement:
-    """One arc's grid as it grows; values maps (slew, load) to a tuple of table quantities."""
+    """One table's grid as it grows; values maps (slew, load) to a tuple of table quantities."""
 
     slews: list
     loads: list
@@ -67,9 +67,34 @@ class Refinement:
         return [(slew, load) for slew in self.slews for load in self.loads]
 
 
-def _miss(estimate, found, quantities):
-    """Worst ratio of interpolation miss to bound over the chosen quantities."""
-    return max(abs(estimate[at] - found[at]) / bound(found[at]) for at in quantities)
+def estimate(refinement, values, row, column, point, quantity):
+    """Bilinear estimate at a point of one grid cell from that cell's four corners."""
+    slews, loads = refinement.slews[row:row + 2], refinement.loads[column:column + 2]
+    corners = [[values[slew, load][quantity] for load in loads] for slew in slews]
+    return bilinear(slews, loads, corners, *point)
+
+
+def miss(refinement, values, row, column, point):
+    """Worst ratio of interpolation miss to bound at a point of the cell, over the grid's quantities."""
+    return max(abs(estimate(refinement, values, row, column, point, quantity) - values[point][quantity])
+               / bound(values[point][quantity]) for quantity in refinement.quantities)
+
+
+def shares(refinement, values, row, column):
+    """The centre's miss carried by each axis: the larger of the cell's two edge midpoint misses along it."""
+    slew, load = refinement.centre(row, column)
+    along_slew = max(miss(refinement, values, row, column, (slew, refinement.loads[at])) for at in (column, column + 1))
+    along_load = max(miss(refinement, values, row, column, (refinement.slews[at], load)) for at in (row, row + 1))
+    return along_slew, along_load
+
+
+def axes(along_slew, along_load):
+    """(split slews, split loads) for a missed cell from its two shares."""
+    larger, smaller = max(along_slew, along_load), min(along_slew, along_load)
+    # Split both where halving the larger share alone leaves the cell over its bound and the smaller share is
+    # at least what halving leaves, since that axis would be the larger one in the next round.
+    both = larger / 2 + smaller > 1 and smaller >= larger / 2
+    return (both or along_slew >= along_load or along_slew > 1), (both or along_load > along_slew or along_load > 1)
 
 
 def needed(refinement, values):
@@ -81,7 +106,7 @@ def needed(refinement, values):
             wanted.append(centre)
     if wanted:
         return wanted
-    for row, column in _chosen(refinement, values):
+    for row, column in chosen(refinement, values):
         slew, load = refinement.centre(row, column)
         wanted += [(slew, refinement.loads[column]), (slew, refinement.loads[column + 1]),
                    (refinement.slews[row], load), (refinement.slews[row + 1], load)]
@@ -93,9 +118,7 @@ def missed(refinement, values):
     found, worst = [], 0.0
     refinement.ratios = {}
     for row, column in refinement.cells():
-        corners = [values[refinement.slews[row + a], refinement.loads[column + b]] for a in (0, 1) for b in (0, 1)]
-        estimate = np.mean(corners, axis=0)
-        ratio = _miss(estimate, values[refinement.centre(row, column)], refinement.quantities)
+        ratio = miss(refinement, values, row, column, refinement.centre(row, column))
         worst = max(worst, ratio)
         refinement.ratios[row, column] = ratio
         if ratio > 1:
@@ -104,33 +127,27 @@ def missed(refinement, values):
     return found
 
 
-def _chosen(refinement, values):
-    """The missed cells to split this round: those within GREEDY of the worst."""
+def chosen(refinement, values):
+    """The missed cells to split this round: the worst, with any tied with it."""
     cells = missed(refinement, values)
-    return [cell for cell in cells if refinement.ratios[cell] >= GREEDY * refinement.worst]
+    return [cell for cell in cells if refinement.ratios[cell] >= (1 - TIED) * refinement.worst]
 
 
 def step(refinement, values):
-    """Add axis points where centres miss, once their edge midpoints are known. Returns whether the grid changed."""
+    """Add axis points where the worst centres miss, once their edge midpoints are known. Returns whether the grid changed."""
     if needed(refinement, values):
         raise GridError("step needs every grid point, centre and edge midpoint simulated first")
-    cells = _chosen(refinement, values)
+    cells = chosen(refinement, values)
     if not cells:
         refinement.converged = True
         return False
     slews, loads = set(), set()
     for row, column in cells:
         slew, load = refinement.centre(row, column)
-        along_slew = max(_miss(np.mean([values[refinement.slews[row], refinement.loads[at]],
-                                        values[refinement.slews[row + 1], refinement.loads[at]]], axis=0),
-                               values[slew, refinement.loads[at]], refinement.quantities) for at in (column, column + 1))
-        along_load = max(_miss(np.mean([values[refinement.slews[at], refinement.loads[column]],
-                                        values[refinement.slews[at], refinement.loads[column + 1]]], axis=0),
-                               values[refinement.slews[at], load], refinement.quantities) for at in (row, row + 1))
-        # Split the axis that carries more of the centre's miss, and the other only where it misses alone.
-        if along_slew >= along_load or along_slew > 1:
+        split_slew, split_load = axes(*shares(refinement, values, row, column))
+        if split_slew:
             slews.add(slew)
-        if along_load > along_slew or along_load > 1:
+        if split_load:
             loads.add(load)
     refinement.slews = sorted(set(refinement.slews) | slews)
     refinement.loads = sorted(set(refinement.loads) | loads)

@@ -66,7 +66,7 @@ def _waveform(header, indent):
 def header_lines(header, name, sizes, note):
     indent = "    "
     lines = [f"/* {note} */", f'library ("{name}") {{', f'{indent}technology ("cmos");',
-             f'{indent}delay_model : "{header.defaults.get("delay_model", "table_lookup")}";']
+             f'{indent}delay_model : "{header.defaults["delay_model"]}";']
     lines += [f'{indent}{key} : "{value}";' for key, value in header.units.items()]
     load, unit = header.capacitive_load_unit
     lines.append(f'{indent}capacitive_load_unit ({load:g}, "{unit}");')
@@ -140,13 +140,14 @@ def cell_lines(cell, tables, area, max_transition):
     return lines
 
 
-def library_name(corner, library="sky130_fd_sc_hd"):
-    return f"{GENERATOR}_{library}__{corner}"
+def library_name(corner, cell=None, library="sky130_fd_sc_hd"):
+    """The merged library's name, or a per-cell one; OpenSTA warns when two libraries it reads share a name."""
+    return f"{GENERATOR}_{cell or library}__{corner}"
 
 
 def write_cell(path, header, cell, tables, area, corner, note):
     max_transition = max(table.slews[-1] for arc in tables.arcs for table in arc.tables.values())
-    lines = header_lines(header, library_name(corner), table_sizes(tables), note)
+    lines = header_lines(header, library_name(corner, cell.name), table_sizes(tables), note)
     lines += cell_lines(cell, tables, area, max_transition) + ["}", ""]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -162,7 +163,9 @@ def merge(paths, target, corner, note):
         start = text.find('    cell ("')
         if start < 0 or not text.rstrip().endswith("}"):
             raise ValueError(f"{path} holds no complete cell group")
-        head = text[:start]
+        head, count = re.subn(r'^library \("[^"]*"\) \{$', f'library ("{library_name(corner)}") {{', text[:start], count=1, flags=re.M)
+        if not count:
+            raise ValueError(f"{path} has no library line")
         for found in re.finditer(r'^    lu_table_template \("(del_\d+_\d+)"\) \{.*?^    \}\n', head, re.M | re.S):
             templates.setdefault(found[1], found[0])
         headers.append(re.sub(r'^    lu_table_template \("del_\d+_\d+"\) \{.*?^    \}\n', "", head, flags=re.M | re.S))

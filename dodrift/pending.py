@@ -1,11 +1,14 @@
 """Rules for the list of unmet figures"""
 
 import re
+import tomllib
+from pathlib import Path
 
 # Sign-off checks whose misses are accuracy misses; the project's own accuracy proofs, and whether each is built.
 SIGNOFF_ACCURACY = ("reference", "arcs")
 ACCURACY_PROOFS = {"median": True, "heldout": False, "sigma": False, "path": False}
 LEAST_WORDS = 3
+ARC_CHECK = "spec:arc"
 
 
 def rows(text):
@@ -21,12 +24,30 @@ def rows(text):
     return found
 
 
-def problems(text, config_names=("dodrift", "dodrift_full")):
+def config_names(folder):
+    """Names of the sign-off configurations in a folder: each file's name key, or else its file name."""
+    paths = sorted(Path(folder).glob("*.toml"))
+    if not paths:
+        raise ValueError(f"{folder} holds no sign-off configuration")
+    names = []
+    for path in paths:
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path} cannot be read: {error}") from None
+        name = data.get("name", path.stem)
+        if not isinstance(name, str) or "$" in name:
+            raise ValueError(f"{path} names its configuration in a way this check cannot follow: {name!r}")
+        names.append(name)
+    return tuple(names)
+
+
+def problems(text, config_names):
     """Why the list may not stand: a garbled row, a reason too short, or an accuracy gate on it."""
     if text is None:
         return ["signoff/pending is missing"]
-    if isinstance(config_names, str):
-        config_names = (config_names,)
+    if not config_names:
+        return ["no sign-off configuration is named, so no row can be judged"]
     try:
         found = rows(text)
     except ValueError as error:
@@ -44,4 +65,43 @@ def problems(text, config_names=("dodrift", "dodrift_full")):
             complaints.append(f"{key} lists the accuracy proof {item}, which is built and must pass")
         if re.fullmatch(r"miss", name) and check in ACCURACY_PROOFS:
             complaints.append(f"{key} lists a miss of the accuracy proof {check}")
+    return complaints
+
+
+def arc_key(cell, corner, arc):
+    return f"{ARC_CHECK}:{cell}/{corner}/{arc.related_pin}-{arc.pin}/{arc.timing_sense}"
+
+
+def measured(table):
+    """The figure a row must quote for a table that was left out."""
+    return f"{table.worst_centre:.2f} times its bound"
+
+
+def left_out_problems(text, built):
+    """Why the list does not account for the arcs left out of a build; built is [(corner, CellTables)]."""
+    try:
+        reasons = dict(rows(text or ""))
+    except ValueError as error:
+        return [str(error)]
+    complaints, judged = [], set()
+    for corner, tables in built:
+        for arc in tables.arcs:
+            key = arc_key(tables.cell, corner, arc)
+            judged.add(key)
+            if arc.converged:
+                if key in reasons:
+                    complaints.append(f"{key} names an arc that is written; remove the row")
+                continue
+            if key not in reasons:
+                complaints.append(f"{key} is left out of the library and no row names it ({arc.failed})")
+                continue
+            for quantity, table in arc.tables.items():
+                if table.failed and (quantity not in reasons[key] or measured(table) not in reasons[key]):
+                    complaints.append(f"{key} must give the measured miss of {quantity}, {measured(table)}")
+    cells = {(corner, tables.cell) for corner, tables in built}
+    for key in reasons:
+        if key.startswith(ARC_CHECK + ":") and key not in judged:
+            cell, corner = (key.split(":", 2)[2].split("/") + [""])[:2]
+            if (corner, cell) in cells:
+                complaints.append(f"{key} names no timing group of {cell}")
     return complaints

@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from . import characterise, kit as kits, structure
+from . import characterise, grid, kit as kits, structure
 
 DEFAULT_SP = 0.5
 
@@ -41,8 +41,9 @@ def write(build, corner, cells, run_note):
               for cell, device, gate, width, length, talk, exact in stress_rows(kit, cells)]
 
     lines += ["", "## Fresh tables", "",
-              "Each table is refined until bilinear interpolation meets every cell centre within 2% or 0.8 ps, with at most "
-              "16 points per axis. The worst centre miss is given as a share of that bound.", "",
+              f"Each table is refined until bilinear interpolation meets every cell centre within {grid.MIDPOINT_PCT:g}% or "
+              f"{grid.MIDPOINT_PS:g} ps, with at most {grid.MOST_POINTS} points per axis. The worst centre miss is given as a "
+              "share of that bound.", "",
               "| cell | arc | table | grid | added slews | added loads | worst centre | status |", "|---|---|---|---|---|---|---|---|"]
     misses, capacitances, costs = [], [], []
     for name in cells:

@@ -17,6 +17,8 @@ THRESHOLDS = (
 )
 UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# Pin attributes carried over; measured figures such as capacitance and max_transition are not.
+PIN_ATTRIBUTES = ("power_down_function",)
 
 
 class ShippedError(RuntimeError):
@@ -143,8 +145,8 @@ def _waveform(library):
 
 
 def _header(library):
-    missing = [key for key in (*UNITS, *THRESHOLDS, "slew_derate_from_library", "nom_voltage", "nom_temperature",
-                               "nom_process", "default_operating_conditions") if library[key] is None]
+    missing = [key for key in ("delay_model", *UNITS, *THRESHOLDS, "slew_derate_from_library", "nom_voltage", "nom_temperature",
+                               "nom_process", "default_operating_conditions", "capacitive_load_unit") if library[key] is None]
     if missing:
         raise ShippedError(f"the header lacks {', '.join(missing)}")
     conditions = {_text(group.args)[0]: group for group in library.get_groups("operating_conditions")}
@@ -194,7 +196,8 @@ def _cell(group):
         pin_name = _text(pin.args)[0]
         attributes = {attribute.name: _text(attribute.value) for attribute in pin.attributes}
         pins[pin_name] = Pin(pin_name, attributes.get("direction"), attributes.get("function"),
-                             attributes.get("related_power_pin"), attributes.get("related_ground_pin"), attributes)
+                             attributes.get("related_power_pin"), attributes.get("related_ground_pin"),
+                             {key: attributes[key] for key in PIN_ATTRIBUTES if key in attributes})
         timings += [_timing(pin_name, timing) for timing in pin.get_groups("timing")]
     if not pins:
         raise ShippedError(f"cell {name} has no pin")

@@ -1,3 +1,5 @@
+"""Transient bench tests"""
+
 import pytest
 
 from dodrift import bench, characterise
@@ -84,8 +86,7 @@ def test_largest_transition_is_picked_in_both_orders():
 
 def test_deck_holds_two_transients_a_run(setting):
     conditions, arcs, runs, probes = setting
-    text = bench.deck_text("test", NOR3, "* netlist\n.subckt sky130_fd_sc_hd__nor3_1 A B C VGND VNB VPB VPWR Y\n.ends\n",
-                           "models.spice", conditions, ["A", "B", "C"], ["Y"], arcs, runs, probes)
+    text = bench.deck_text("test", NOR3, (CASES / "netlists" / "empty_nor3_1.sp").read_text(), "models.spice", conditions, ["A", "B", "C"], ["Y"], arcs, runs, probes)
     assert text.startswith("* dodrift test\n")
     assert text.count("\ntran ") == 2 * len(runs) + 2 * len(probes)
     assert "xdut a b c vgnd vnb vpb vpwr y sky130_fd_sc_hd__nor3_1" in text
@@ -94,8 +95,7 @@ def test_deck_holds_two_transients_a_run(setting):
 def test_port_outside_liberty_fails(setting):
     conditions, arcs, runs, _ = setting
     with pytest.raises(bench.BenchError, match="neither supply nor Liberty pin"):
-        bench.deck_text("test", NOR3, ".subckt sky130_fd_sc_hd__nor3_1 A B C D VGND VNB VPB VPWR Y\n.ends\n",
-                        "models.spice", conditions, ["A", "B", "C"], ["Y"], arcs, runs)
+        bench.deck_text("test", NOR3, (CASES / "netlists" / "nor3_1_extra_port.sp").read_text(), "models.spice", conditions, ["A", "B", "C"], ["Y"], arcs, runs)
 
 
 def test_cached_output_is_returned_without_a_run(tmp_path):
@@ -110,5 +110,5 @@ def test_cached_output_is_returned_without_a_run(tmp_path):
 def test_failed_deck_names_its_file(tmp_path):
     runner = bench.Runner(tmp_path, jobs=1, progress=False)
     with pytest.raises(bench.BenchError, match=r"deck\.sp"):
-        runner.run([("broken", "* broken deck\nv1 a 0 1\nr1 a 0 nonsense\n.tran 1n 2n\n.end\n")])
+        runner.run([("broken", (CASES / "broken_deck.sp").read_text())])
     assert not list((tmp_path / "cache").glob("*.out"))

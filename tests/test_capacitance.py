@@ -1,15 +1,17 @@
+"""Input capacitance tests"""
+
 import pytest
 
 from dodrift import bench, capacitance, cli, kit
 
-from .conftest import ROOT
+from .conftest import CASES, ROOT
 
 NOR3 = "sky130_fd_sc_hd__nor3_1"
 
 
 def test_known_capacitor_is_recovered(pdk, view, tmp_path):
     """A bare 3 fF capacitor in place of the cell must read back as 3 fF by both figures."""
-    netlist = ".subckt fixture A B C VGND VNB VPB VPWR Y\nc_pin A VGND 3f\nr_out Y VGND 1meg\n.ends\n"
+    netlist = (CASES / "netlists" / "capacitor.sp").read_text()
     conditions = bench.Conditions(1.8, 25.0, view.header.thresholds, view.header.slew_derate)
     models = kit.model_include(pdk, tmp_path / "models")
     text = capacitance.deck_text("fixture", netlist, f"../../models/{models.name}", conditions, ["A", "B", "C"], ["Y"],
@@ -26,6 +28,16 @@ def test_known_capacitor_is_recovered(pdk, view, tmp_path):
 def test_agreement_just_past_the_bound(written, fine):
     rows = capacitance.compare(written, (0.0020, 0.0020))
     assert all(row[4] for row in rows) == fine
+
+
+@pytest.mark.parametrize("written, within", [
+    ((0.0020, 0.00211), (True, False)),
+    ((0.00211, 0.0020), (False, True)),
+    ((0.0020, 0.00189), (True, False)),
+    ((0.00189, 0.0020), (False, True)),
+])
+def test_one_edge_just_past_the_bound_in_either_order(written, within):
+    assert tuple(row[4] for row in capacitance.compare(written, (0.0020, 0.0020))) == within
 
 
 def test_halved_capacitance_is_caught():

@@ -1,3 +1,5 @@
+"""Model include and kit access tests"""
+
 import re
 
 import pytest

@@ -1,3 +1,5 @@
+"""Liberty writer tests"""
+
 import re
 
 import numpy as np
@@ -21,7 +23,7 @@ def _tables(cell, failed_arc=None):
             values = [[0.01 * (1 + number) + slew * 0.3 + load * 4 + at * 0.001 for load in loads] for slew in slews]
             bad = at == failed_arc and number == 1
             tables[quantity] = characterise.Table(slews, loads, [] if bad else values, [], [], not bad,
-                                                  "needs more than 16 points per axis" if bad else "")
+                                                  "needs more than 24 points per axis" if bad else "")
         arcs.append(characterise.ArcTables(timing.pin, timing.related_pin, timing.timing_sense, timing.timing_type, [{}], tables))
     return characterise.CellTables(cell.name, "fresh", arcs, {pin: [0.0021, 0.0019] for pin in cell.inputs})
 
@@ -75,8 +77,11 @@ def test_merge_keeps_one_header_and_every_cell(view, tmp_path):
     nor3, nand2 = view.cells[NOR3], view.cells["sky130_fd_sc_hd__nand2_1"]
     first = liberty.write_cell(tmp_path / "a.lib", view.header, nor3, _tables(nor3), 5.0048, "fresh", "t")
     second = liberty.write_cell(tmp_path / "b.lib", view.header, nand2, _tables(nand2), 3.7536, "fresh", "t")
+    names = [re.search(r'^library \("([^"]+)"\)', path.read_text(), re.M)[1] for path in (first, second)]
+    assert names == [f"dodrift_{NOR3}__fresh", "dodrift_sky130_fd_sc_hd__nand2_1__fresh"]
     merged = liberty.merge([first, second], tmp_path / "fresh.lib", "fresh", "merged").read_text()
     assert merged.count("library (") == 1 and merged.count("normalized_driver_waveform") == 1
+    assert 'library ("dodrift_sky130_fd_sc_hd__fresh") {' in merged
     assert merged.count('lu_table_template ("del_7_7")') == 1
     assert set(shipped.read(tmp_path / "fresh.lib", [NOR3, "sky130_fd_sc_hd__nand2_1"]).cells) == {NOR3, "sky130_fd_sc_hd__nand2_1"}
 

@@ -1,3 +1,5 @@
+"""Liberty function tests"""
+
 import itertools
 
 import pytest

@@ -1,17 +1,46 @@
+"""List of unmet figures tests"""
+
+import json
+import shutil
+import subprocess
+
 import pytest
 
 from dodrift import cli, pending
 
 from .conftest import CASES, ROOT
 
+NAMES = pending.config_names(ROOT / "signoff")
+LEFT_OUT = "spec:arc:sky130_fd_sc_hd__nor3_1/fresh/C-Y/negative_unate"
+
+
+def test_every_configuration_is_named():
+    assert set(NAMES) == {"dodrift", "dodrift_cells", "dodrift_full", "dodrift_full_cells"}
+
+
+def test_configuration_name_key_is_used(tmp_path):
+    (tmp_path / "file.toml").write_text('name = "other"\nkind = "models"\n')
+    assert pending.config_names(tmp_path) == ("other",)
+
+
+@pytest.mark.parametrize("text, message", [(None, "no sign-off configuration"), ("kind = [\n", "cannot be read"),
+                                           ('name = "x-$variant"\n', "cannot follow")])
+def test_unreadable_configurations_fail(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "broken.toml").write_text(text)
+    with pytest.raises(ValueError, match=message):
+        pending.config_names(tmp_path)
+
 
 def test_well_formed_list_passes():
-    assert pending.problems((CASES / "pending_good.txt").read_text()) == []
+    assert pending.problems((CASES / "pending_good.txt").read_text(), NAMES) == []
 
 
 @pytest.mark.parametrize("row, message", [
     ("dodrift:arcs:sky130_fd_sc_hd__nor3_1/fresh/delay/A-Y/rise  over the bound at one point", "accuracy check arcs"),
     ("dodrift_full:reference:fresh/plain  the kit median is too far off", "accuracy check reference"),
+    ("dodrift_cells:arcs:sky130_fd_sc_hd__nor3_1/fresh/delay/A-Y/rise  over the bound at one point", "accuracy check arcs"),
+    ("dodrift_full_cells:reference:fresh/plain  the kit median is too far off", "accuracy check reference"),
     ("spec:proof:median  the kit median stands open for now", "built and must pass"),
     ("miss:heldout:nor3_1  worst entry 6% off at ten_year_harsh", "miss of the accuracy proof"),
     ("spec:corner:ten_year_harsh  not built", "3 words or more"),
@@ -19,31 +48,120 @@ def test_well_formed_list_passes():
 ])
 def test_rows_that_may_not_stand(row, message):
     text = (CASES / "pending_good.txt").read_text() + row + "\n"
-    assert any(message in problem for problem in pending.problems(text))
+    assert any(message in problem for problem in pending.problems(text, NAMES))
 
 
 def test_reason_of_exactly_three_words_passes():
-    assert pending.problems("spec:corner:ten_year_harsh  not built yet\n") == []
+    assert pending.problems("spec:corner:ten_year_harsh  not built yet\n", NAMES) == []
 
 
 def test_unbuilt_accuracy_proof_may_be_listed():
     assert not pending.ACCURACY_PROOFS["heldout"]
-    assert pending.problems("spec:proof:heldout  not built yet, it needs the fit\n") == []
+    assert pending.problems("spec:proof:heldout  not built yet, it needs the fit\n", NAMES) == []
 
 
 def test_duplicate_row_fails():
     row = "spec:corner:ten_year_harsh  not built yet\n"
-    assert any("twice" in problem for problem in pending.problems(row * 2))
+    assert any("twice" in problem for problem in pending.problems(row * 2, NAMES))
 
 
 def test_missing_list_fails():
-    assert pending.problems(None) == ["signoff/pending is missing"]
+    assert pending.problems(None, NAMES) == ["signoff/pending is missing"]
+
+
+def test_list_with_no_configuration_fails():
+    assert pending.problems("spec:corner:ten_year_harsh  not built yet\n", ()) != []
 
 
 def test_project_list_stands(capsys):
-    assert cli.main(["pending", "--pending", str(ROOT / "signoff" / "pending")]) == 0
+    assert cli.main(["pending", "--pending", str(ROOT / "signoff" / "pending"), "--signoff", str(ROOT / "signoff")]) == 0
     assert "spec:" in capsys.readouterr().out
 
 
 def test_missing_list_fails_the_command(tmp_path):
-    assert cli.main(["pending", "--pending", str(tmp_path / "absent")]) == 1
+    assert cli.main(["pending", "--pending", str(tmp_path / "absent"), "--signoff", str(ROOT / "signoff")]) == 1
+
+
+def _make_pending(pending_file, build=None, cells=None):
+    """Run the pending step exactly as make check runs it."""
+    command = ["make", "-s", "--no-print-directory", "pending", f"PENDING={pending_file}"]
+    command += [f"BUILD={build}"] if build else []
+    command += [f"CI_CELLS={cells}"] if cells else []
+    print("running", " ".join(command))
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def test_planted_full_reference_row_fails_make_check(tmp_path):
+    planted = tmp_path / "pending"
+    planted.write_text((ROOT / "signoff" / "pending").read_text()
+                       + "dodrift_full:reference:fresh/plain  the kit median is too far off\n")
+    finished = _make_pending(planted)
+    assert finished.returncode != 0
+    assert "dodrift_full:reference:fresh/plain puts the accuracy check reference on the list" in finished.stderr
+
+
+def _left_out_build(tmp_path, record=None):
+    tables = tmp_path / "build" / "tables" / "fresh"
+    tables.mkdir(parents=True)
+    target = tables / "sky130_fd_sc_hd__nor3_1.json"
+    if record is None:
+        shutil.copy(CASES / "left_out_nor3_1.json", target)
+    else:
+        target.write_text(record)
+    return tmp_path / "build"
+
+
+def _list(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("spec:corner:ten_year_harsh  not built yet\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_left_out_arc_with_no_row_fails_make_check(tmp_path):
+    finished = _make_pending(_list(tmp_path), _left_out_build(tmp_path), "nor3_1")
+    assert finished.returncode != 0
+    assert f"{LEFT_OUT} is left out of the library and no row names it" in finished.stderr
+
+
+def test_left_out_arc_with_its_row_passes_make_check(tmp_path):
+    row = f"{LEFT_OUT}  cell_fall reached 25 loads; worst centre miss 1.37 times its bound"
+    finished = _make_pending(_list(tmp_path, row), _left_out_build(tmp_path), "nor3_1")
+    assert finished.returncode == 0, finished.stderr
+
+
+@pytest.mark.parametrize("reason", ["cell_fall reached 25 loads and is left out", "worst centre miss 1.37 times its bound",
+                                    "cell_fall worst centre miss 1.38 times its bound"])
+def test_row_without_the_measured_miss_fails(tmp_path, reason):
+    arguments = ["--build", str(_left_out_build(tmp_path)), "pending", "--pending", str(_list(tmp_path, f"{LEFT_OUT}  {reason}")),
+                 "--signoff", str(ROOT / "signoff"), "--cells", "nor3_1"]
+    assert cli.main(arguments) == 1
+
+
+def test_row_for_a_written_arc_fails(tmp_path):
+    rows = [f"{LEFT_OUT}  cell_fall worst centre miss 1.37 times its bound",
+            "spec:arc:sky130_fd_sc_hd__nor3_1/fresh/A-Y/negative_unate  cell_fall worst centre miss 1.37 times its bound"]
+    arguments = ["--build", str(_left_out_build(tmp_path)), "pending", "--pending", str(_list(tmp_path, *rows)),
+                 "--signoff", str(ROOT / "signoff"), "--cells", "nor3_1"]
+    assert cli.main(arguments) == 1
+
+
+def test_row_for_an_arc_the_cell_lacks_fails(tmp_path):
+    rows = [f"{LEFT_OUT}  cell_fall worst centre miss 1.37 times its bound",
+            "spec:arc:sky130_fd_sc_hd__nor3_1/fresh/D-Y/negative_unate  cell_fall worst centre miss 1.37 times its bound"]
+    arguments = ["--build", str(_left_out_build(tmp_path)), "pending", "--pending", str(_list(tmp_path, *rows)),
+                 "--signoff", str(ROOT / "signoff"), "--cells", "nor3_1"]
+    assert cli.main(arguments) == 1
+
+
+@pytest.mark.parametrize("record", ['{"cell": "sky130_fd_sc_hd__nor3_1"', '{"cell": "sky130_fd_sc_hd__nor3_1", "arcs": []}',
+                                    json.dumps({"cell": "x", "corner": "fresh", "arcs": [{"pin": "Y"}], "capacitance": {}})])
+def test_garbled_table_record_fails(tmp_path, record):
+    arguments = ["--build", str(_left_out_build(tmp_path, record)), "pending", "--pending", str(_list(tmp_path)),
+                 "--signoff", str(ROOT / "signoff"), "--cells", "nor3_1"]
+    assert cli.main(arguments) == 1
+
+
+def test_cell_with_no_tables_fails(tmp_path):
+    arguments = ["--build", str(tmp_path), "pending", "--pending", str(_list(tmp_path)), "--signoff", str(ROOT / "signoff"),
+                 "--cells", "nor3_1"]
+    assert cli.main(arguments) == 1

@@ -1,7 +1,11 @@
+"""Shipped Liberty view tests"""
+
 import dataclasses
 import os
 
+import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
 from dodrift import kit, shipped
 
@@ -42,11 +46,65 @@ def test_cells_pins_and_groups(view):
         ("A", "negative_unate"), ("A", "positive_unate"), ("B", "negative_unate"), ("B", "positive_unate")]
 
 
-def test_no_table_value_is_kept(view):
-    for cell in view.cells.values():
-        for timing in cell.timings:
-            assert {field.name for field in dataclasses.fields(timing)} == {
-                "pin", "related_pin", "timing_sense", "timing_type", "slews", "loads", "tables", "grids"}
+def _numbers(value, found):
+    """Every number held anywhere in a view."""
+    if dataclasses.is_dataclass(value):
+        for item in dataclasses.fields(value):
+            _numbers(getattr(value, item.name), found)
+    elif isinstance(value, dict):
+        for key, item in value.items():
+            _numbers(key, found)
+            _numbers(item, found)
+    elif isinstance(value, (list, tuple)):
+        for item in value:
+            _numbers(item, found)
+    elif isinstance(value, (int, float, np.floating)) and not isinstance(value, bool):
+        found.add(round(float(value), 9))
+    return found
+
+
+def _table_values(text, cells):
+    library = parse_liberty(text)
+    found = set()
+    for cell in library.get_groups("cell"):
+        if cell.args[0].value in cells:
+            for pin in cell.get_groups("pin"):
+                for timing in pin.get_groups("timing"):
+                    for kind in shipped.TABLE_KINDS:
+                        for table in timing.get_groups(kind):
+                            found |= {round(float(value), 9) for value in np.ravel(table.get_array("values"))}
+    return found
+
+
+def test_no_table_value_of_the_case_reaches_the_view():
+    values = _table_values((CASES / "small.lib").read_text(), ["small_inv"])
+    assert len(values) == 24
+    assert not _numbers(shipped.read(CASES / "small.lib", ["small_inv"]), set()) & values
+
+
+def test_no_table_value_of_the_kit_reaches_the_view(pdk, view):
+    print("reading every table value of the eight cells from the shipped file")
+    text = pdk.shipped_liberty().read_text()
+    values = _table_values(shipped._blocks(text, CELLS), CELLS)
+    assert len(values) > 1000
+    assert not _numbers(view, set()) & values
+
+
+@pytest.mark.parametrize("attribute", ["delay_model", "time_unit", "slew_derate_from_library", "nom_voltage",
+                                       "capacitive_load_unit"])
+def test_header_without_a_needed_attribute_fails(tmp_path, attribute):
+    lines = (CASES / "small.lib").read_text().split("\n")
+    kept = [line for line in lines if not line.strip().startswith(attribute)]
+    assert len(kept) == len(lines) - 1
+    (tmp_path / "case.lib").write_text("\n".join(kept))
+    with pytest.raises(shipped.ShippedError, match=attribute):
+        shipped.read(tmp_path / "case.lib", ["small_inv"])
+
+
+def test_small_case_is_read_whole():
+    case = shipped.read(CASES / "small.lib", ["small_inv"])
+    assert case.header.defaults["delay_model"] == "table_lookup"
+    assert case.cells["small_inv"].timings[0].loads == (0.0005, 0.01, 0.05)
 
 
 def test_missing_file_fails(tmp_path):

@@ -7,9 +7,10 @@ import pytest
 
 from dodrift import kit, structure
 
+from .conftest import CASES
+
+NETLISTS = CASES / "netlists"
 CELLS = ("nor3_1", "o211ai_2", "mux2i_1", "fa_1", "xor2_1", "inv_8", "nand2_1", "buf_1")
-PFET = "sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u"
-NFET = "sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
 
 
 @pytest.fixture(scope="module")
@@ -194,12 +195,12 @@ def test_inv8_fingers(cells):
     assert {cells["inv_8"].transistor(group[0]).type for group in groups} == {"pmos", "nmos"}
 
 
+def _read(name, **options):
+    return structure.read_cell((NETLISTS / name).read_text(), **options)
+
+
 def test_fight_raises():
-    cell = structure.read_cell(f""".subckt fight A B VGND VNB VPB VPWR Y
-X0 Y A VPWR VPB {PFET}
-X1 Y B VGND VNB {NFET}
-.ends
-""")
+    cell = _read("fight.sp")
     with pytest.raises(structure.StructureError, match="both ways"):
         structure.switch_levels(cell, {"A": 0, "B": 1})
     with pytest.raises(structure.StructureError, match="both ways"):
@@ -207,44 +208,32 @@ X1 Y B VGND VNB {NFET}
 
 
 def test_floating_gate_net_raises():
-    cell = structure.read_cell(f""".subckt floating A VGND VNB VPB VPWR Y
-X0 n1 A VPWR VPB {PFET}
-X1 Y n1 VGND VNB {NFET}
-X2 Y A VPWR VPB {PFET}
-.ends
-""")
+    cell = _read("floating.sp")
     with pytest.raises(structure.StructureError, match=r"\bn1\b.*undetermined"):
         structure.switch_levels(cell, {"A": 1})
 
 
-@pytest.mark.parametrize("text, message", [
-    (".subckt bad A VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB sky130_fd_pr__res w=1e+06u l=150000u\n.ends\n", "neither"),
-    (".subckt bad A VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt l=150000u\n.ends\n", "w and l"),
-    (".subckt bad A VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1x6u l=150000u\n.ends\n", "size"),
-    (".subckt bad A VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0u l=150000u\n.ends\n", "size"),
-    (f".subckt bad A VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB {PFET}\n", "ends"),
-    (f".subckt bad A VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB {PFET}\nR1 Y VGND 1k\n.ends\n", "unsupported"),
+@pytest.mark.parametrize("name, message", [
+    ("resistor_device.sp", "neither"),
+    ("no_width.sp", "w and l"),
+    ("garbled_width.sp", "size"),
+    ("zero_width.sp", "size"),
+    ("unclosed.sp", "ends"),
+    ("resistor_card.sp", "unsupported"),
 ])
-def test_garbled_netlist_raises(text, message):
+def test_garbled_netlist_raises(name, message):
     with pytest.raises(structure.StructureError, match=message):
-        structure.read_cell(text)
+        _read(name)
 
 
 def test_pass_gate_input_raises():
-    text = f".subckt pass A VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB {PFET}\nX1 Y A A VNB {NFET}\n.ends\n"
     with pytest.raises(structure.StructureError, match="channel"):
-        structure.read_cell(text, outputs=("Y",))
+        _read("pass_gate.sp", outputs=("Y",))
     with pytest.raises(structure.StructureError, match="not a signal port"):
-        structure.read_cell(text, outputs=("VPWR",))
+        _read("pass_gate.sp", outputs=("VPWR",))
 
 
 def test_continuation_lines():
-    cell = structure.read_cell(f""".subckt split A VGND VNB VPB
-+ VPWR Y
-X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt
-+ w=1e+06u l=150000u
-X1 Y A VGND VNB {NFET}
-.ends
-""")
+    cell = _read("continuation.sp")
     assert cell.ports == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
     assert cell.transistor("X0").width == pytest.approx(1.0, abs=1e-12)

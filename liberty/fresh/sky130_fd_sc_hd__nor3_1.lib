@@ -1,5 +1,5 @@
 /* Written by dodrift 0.1.0 (dodrift characterise) from its own ngspice runs of the kit's fresh netlists. Generated file; edit the generator, not this file. */
-library ("dodrift_sky130_fd_sc_hd__fresh") {
+library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -56,11 +56,11 @@ library ("dodrift_sky130_fd_sc_hd__fresh") {
         index_1("1, 2, 3, 4, 5, 6, 7, 8");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("del_10_7") {
+    lu_table_template ("del_10_8") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
         index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-        index_2("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
     }
     lu_table_template ("del_11_7") {
         variable_1 : input_net_transition;
@@ -68,11 +68,17 @@ library ("dodrift_sky130_fd_sc_hd__fresh") {
         index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("del_11_8") {
+    lu_table_template ("del_11_9") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
         index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
+    lu_table_template ("del_11_10") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     }
     lu_table_template ("del_12_11") {
         variable_1 : input_net_transition;
@@ -213,20 +219,20 @@ library ("dodrift_sky130_fd_sc_hd__fresh") {
                         "0.1085460, 0.1262670, 0.1637050, 0.2427110, 0.4118200, 0.8019620, 1.6774100", \
                         "0.1847380, 0.2041180, 0.2448680, 0.3268310, 0.4956480, 0.8546930, 1.6890000");
                 }
-                fall_transition ("del_11_7") {
+                fall_transition ("del_11_9") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.0878034, 0.1224740, 0.2023925, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0110852, 0.0240539, 0.0521950");
-                    values("0.0113022, 0.0143655, 0.0205764, 0.0330485, 0.0587922, 0.1135450, 0.2324250", \
-                        "0.0119691, 0.0145496, 0.0202144, 0.0326705, 0.0586308, 0.1135350, 0.2324310", \
-                        "0.0178660, 0.0201251, 0.0243028, 0.0343386, 0.0584432, 0.1134880, 0.2324980", \
-                        "0.0236586, 0.0265148, 0.0316745, 0.0405598, 0.0614819, 0.1134170, 0.2322940", \
-                        "0.0287212, 0.0320380, 0.0380534, 0.0483791, 0.0671729, 0.1152470, 0.2324630", \
-                        "0.0387686, 0.0430511, 0.0507775, 0.0638621, 0.0851932, 0.1262050, 0.2337310", \
-                        "0.0475419, 0.0527184, 0.0619212, 0.0773607, 0.1022990, 0.1427190, 0.2407020", \
-                        "0.0653445, 0.0721207, 0.0843232, 0.1045160, 0.1363920, 0.1859880, 0.2717640", \
-                        "0.0811002, 0.0893828, 0.1040280, 0.1282030, 0.1662860, 0.2245430, 0.3143160", \
-                        "0.1129910, 0.1242080, 0.1439330, 0.1761790, 0.2260160, 0.3011920, 0.4141240", \
-                        "0.1414400, 0.1551010, 0.1792090, 0.2182220, 0.2785140, 0.3677270, 0.5004560");
+                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0110852, 0.0175696, 0.0240539, 0.0381244, 0.0521950");
+                    values("0.0113022, 0.0143655, 0.0205764, 0.0330485, 0.0587922, 0.0861990, 0.1135450, 0.1729890, 0.2324250", \
+                        "0.0119691, 0.0145496, 0.0202144, 0.0326705, 0.0586308, 0.0861163, 0.1135350, 0.1730050, 0.2324310", \
+                        "0.0178660, 0.0201251, 0.0243028, 0.0343386, 0.0584432, 0.0859495, 0.1134880, 0.1729780, 0.2324980", \
+                        "0.0236586, 0.0265148, 0.0316745, 0.0405598, 0.0614819, 0.0867797, 0.1134170, 0.1729000, 0.2322940", \
+                        "0.0287212, 0.0320380, 0.0380534, 0.0483791, 0.0671729, 0.0902388, 0.1152470, 0.1727370, 0.2324630", \
+                        "0.0387686, 0.0430511, 0.0507775, 0.0638621, 0.0851932, 0.1046630, 0.1262050, 0.1780050, 0.2337310", \
+                        "0.0475419, 0.0527184, 0.0619212, 0.0773607, 0.1022990, 0.1236900, 0.1427190, 0.1892980, 0.2407020", \
+                        "0.0653445, 0.0721207, 0.0843232, 0.1045160, 0.1363920, 0.1634730, 0.1859880, 0.2281190, 0.2717640", \
+                        "0.0811002, 0.0893828, 0.1040280, 0.1282030, 0.1662860, 0.1980370, 0.2245430, 0.2732920, 0.3143160", \
+                        "0.1129910, 0.1242080, 0.1439330, 0.1761790, 0.2260160, 0.2666380, 0.3011920, 0.3624520, 0.4141240", \
+                        "0.1414400, 0.1551010, 0.1792090, 0.2182220, 0.2785140, 0.3273430, 0.3677270, 0.4405460, 0.5004560");
                 }
             }
             timing () {
@@ -274,39 +280,39 @@ library ("dodrift_sky130_fd_sc_hd__fresh") {
                         "0.1746430, 0.1958540, 0.2381180, 0.3184160, 0.4736180, 0.8269870, 1.6781800", \
                         "0.2109120, 0.2352310, 0.2829360, 0.3704740, 0.5352270, 0.8695250, 1.6877000");
                 }
-                fall_transition ("del_11_7") {
+                fall_transition ("del_11_9") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.0878034, 0.1224740, 0.2023925, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0110852, 0.0240539, 0.0521950");
-                    values("0.0099927, 0.0125569, 0.0180083, 0.0297062, 0.0549814, 0.1098600, 0.2290610", \
-                        "0.0103208, 0.0126849, 0.0179283, 0.0296332, 0.0549795, 0.1098610, 0.2288680", \
-                        "0.0153955, 0.0176966, 0.0219289, 0.0316162, 0.0551905, 0.1098630, 0.2290650", \
-                        "0.0205740, 0.0235044, 0.0288870, 0.0381183, 0.0585022, 0.1100230, 0.2290800", \
-                        "0.0252515, 0.0286942, 0.0349605, 0.0457580, 0.0645992, 0.1120530, 0.2290860", \
-                        "0.0347924, 0.0392907, 0.0473557, 0.0609955, 0.0830180, 0.1235740, 0.2306150", \
-                        "0.0432624, 0.0486444, 0.0583218, 0.0743043, 0.0998703, 0.1406800, 0.2381010", \
-                        "0.0605444, 0.0677326, 0.0805086, 0.1013280, 0.1339440, 0.1841770, 0.2697200", \
-                        "0.0758667, 0.0846976, 0.1000870, 0.1251480, 0.1639880, 0.2227230, 0.3129770", \
-                        "0.1070960, 0.1191740, 0.1400110, 0.1732740, 0.2237640, 0.2989810, 0.4129060", \
-                        "0.1350660, 0.1498780, 0.1752620, 0.2158240, 0.2763490, 0.3660260, 0.4993470");
+                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0080969, 0.0110852, 0.0240539, 0.0381244, 0.0521950");
+                    values("0.0099927, 0.0125569, 0.0180083, 0.0297062, 0.0423238, 0.0549814, 0.1098600, 0.1694010, 0.2290610", \
+                        "0.0103208, 0.0126849, 0.0179283, 0.0296332, 0.0423098, 0.0549795, 0.1098610, 0.1694920, 0.2288680", \
+                        "0.0153955, 0.0176966, 0.0219289, 0.0316162, 0.0430843, 0.0551905, 0.1098630, 0.1694710, 0.2290650", \
+                        "0.0205740, 0.0235044, 0.0288870, 0.0381183, 0.0479160, 0.0585022, 0.1100230, 0.1694770, 0.2290800", \
+                        "0.0252515, 0.0286942, 0.0349605, 0.0457580, 0.0551992, 0.0645992, 0.1120530, 0.1694990, 0.2290860", \
+                        "0.0347924, 0.0392907, 0.0473557, 0.0609955, 0.0728128, 0.0830180, 0.1235740, 0.1750280, 0.2306150", \
+                        "0.0432624, 0.0486444, 0.0583218, 0.0743043, 0.0881777, 0.0998703, 0.1406800, 0.1865420, 0.2381010", \
+                        "0.0605444, 0.0677326, 0.0805086, 0.1013280, 0.1191580, 0.1339440, 0.1841770, 0.2263090, 0.2697200", \
+                        "0.0758667, 0.0846976, 0.1000870, 0.1251480, 0.1461670, 0.1639880, 0.2227230, 0.2715890, 0.3129770", \
+                        "0.1070960, 0.1191740, 0.1400110, 0.1732740, 0.2007110, 0.2237640, 0.2989810, 0.3608160, 0.4129060", \
+                        "0.1350660, 0.1498780, 0.1752620, 0.2158240, 0.2492050, 0.2763490, 0.3660260, 0.4384940, 0.4993470");
                 }
             }
             timing () {
                 related_pin : "C";
                 timing_sense : negative_unate;
                 timing_type : combinational;
-                cell_rise ("del_10_7") {
+                cell_rise ("del_10_8") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2023925, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0110852, 0.0240539, 0.0521950");
-                    values("0.0496443, 0.0647401, 0.0962872, 0.1621220, 0.3018910, 0.6026340, 1.2536700", \
-                        "0.0521386, 0.0668215, 0.0982035, 0.1644920, 0.3051770, 0.6065730, 1.2581800", \
-                        "0.0627799, 0.0767606, 0.1074310, 0.1732720, 0.3142240, 0.6165630, 1.2689700", \
-                        "0.0912437, 0.1050220, 0.1339320, 0.1987750, 0.3389530, 0.6413790, 1.2944200", \
-                        "0.1171820, 0.1349160, 0.1671810, 0.2303710, 0.3697010, 0.6716440, 1.3248600", \
-                        "0.1389210, 0.1596700, 0.1973150, 0.2628610, 0.4013790, 0.7026770, 1.3555200", \
-                        "0.1808620, 0.2072200, 0.2550070, 0.3360520, 0.4761000, 0.7757580, 1.4276800", \
-                        "0.2169320, 0.2476010, 0.3035040, 0.3981550, 0.5515880, 0.8498740, 1.5008300", \
-                        "0.2905060, 0.3281660, 0.3976180, 0.5174230, 0.7108500, 1.0239600, 1.6715600", \
-                        "0.3571610, 0.4000490, 0.4793550, 0.6177200, 0.8439170, 1.1985500, 1.8442600");
+                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0080969, 0.0110852, 0.0240539, 0.0521950");
+                    values("0.0496443, 0.0647401, 0.0962872, 0.1621220, 0.2322980, 0.3018910, 0.6026340, 1.2536700", \
+                        "0.0521386, 0.0668215, 0.0982035, 0.1644920, 0.2351400, 0.3051770, 0.6065730, 1.2581800", \
+                        "0.0627799, 0.0767606, 0.1074310, 0.1732720, 0.2439730, 0.3142240, 0.6165630, 1.2689700", \
+                        "0.0912437, 0.1050220, 0.1339320, 0.1987750, 0.2689480, 0.3389530, 0.6413790, 1.2944200", \
+                        "0.1171820, 0.1349160, 0.1671810, 0.2303710, 0.3000410, 0.3697010, 0.6716440, 1.3248600", \
+                        "0.1389210, 0.1596700, 0.1973150, 0.2628610, 0.3320350, 0.4013790, 0.7026770, 1.3555200", \
+                        "0.1808620, 0.2072200, 0.2550070, 0.3360520, 0.4073390, 0.4761000, 0.7757580, 1.4276800", \
+                        "0.2169320, 0.2476010, 0.3035040, 0.3981550, 0.4804290, 0.5515880, 0.8498740, 1.5008300", \
+                        "0.2905060, 0.3281660, 0.3976180, 0.5174230, 0.6216110, 0.7108500, 1.0239600, 1.6715600", \
+                        "0.3571610, 0.4000490, 0.4793550, 0.6177200, 0.7399080, 0.8439170, 1.1985500, 1.8442600");
                 }
                 cell_fall ("del_14_13") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.0878034, 0.1224740, 0.2023925, 0.2823110, 0.3744190, 0.4665270, 0.6507430, 0.8630572, 1.0753715, 1.2876858, 1.5000000");
@@ -341,20 +347,20 @@ library ("dodrift_sky130_fd_sc_hd__fresh") {
                         "0.1661100, 0.1963960, 0.2514580, 0.3453660, 0.5025250, 0.8360550, 1.6775100", \
                         "0.1965660, 0.2311820, 0.2945360, 0.4025870, 0.5793570, 0.8953620, 1.6897100");
                 }
-                fall_transition ("del_11_8") {
+                fall_transition ("del_11_10") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.0878034, 0.1224740, 0.2023925, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0080969, 0.0110852, 0.0240539, 0.0521950");
-                    values("0.0066426, 0.0091192, 0.0144835, 0.0261477, 0.0388163, 0.0514354, 0.1063440, 0.2254540", \
-                        "0.0081997, 0.0101095, 0.0148122, 0.0261565, 0.0388031, 0.0514686, 0.1063800, 0.2256330", \
-                        "0.0134415, 0.0158926, 0.0203804, 0.0291388, 0.0401170, 0.0519304, 0.1063570, 0.2254440", \
-                        "0.0185106, 0.0216001, 0.0271628, 0.0367082, 0.0457444, 0.0559836, 0.1065990, 0.2255330", \
-                        "0.0230533, 0.0267264, 0.0332480, 0.0441577, 0.0538133, 0.0626349, 0.1091540, 0.2254640", \
-                        "0.0325280, 0.0372748, 0.0456122, 0.0594557, 0.0713963, 0.0814636, 0.1214590, 0.2274170", \
-                        "0.0409971, 0.0467611, 0.0566824, 0.0728839, 0.0868509, 0.0987240, 0.1391690, 0.2351750", \
-                        "0.0586045, 0.0661875, 0.0792141, 0.1002130, 0.1177100, 0.1327950, 0.1831820, 0.2677520", \
-                        "0.0744384, 0.0836312, 0.0992916, 0.1243010, 0.1452210, 0.1626770, 0.2219190, 0.3115920", \
-                        "0.1073710, 0.1196320, 0.1403050, 0.1732980, 0.2004470, 0.2231160, 0.2982850, 0.4116160", \
-                        "0.1376030, 0.1523460, 0.1775950, 0.2171700, 0.2496250, 0.2768350, 0.3658310, 0.4986030");
+                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0080969, 0.0110852, 0.0175696, 0.0240539, 0.0381244, 0.0521950");
+                    values("0.0066426, 0.0091192, 0.0144835, 0.0261477, 0.0388163, 0.0514354, 0.0788729, 0.1063440, 0.1658760, 0.2254540", \
+                        "0.0081997, 0.0101095, 0.0148122, 0.0261565, 0.0388031, 0.0514686, 0.0788651, 0.1063800, 0.1658900, 0.2256330", \
+                        "0.0134415, 0.0158926, 0.0203804, 0.0291388, 0.0401170, 0.0519304, 0.0789289, 0.1063570, 0.1660080, 0.2254440", \
+                        "0.0185106, 0.0216001, 0.0271628, 0.0367082, 0.0457444, 0.0559836, 0.0804198, 0.1065990, 0.1658880, 0.2255330", \
+                        "0.0230533, 0.0267264, 0.0332480, 0.0441577, 0.0538133, 0.0626349, 0.0848052, 0.1091540, 0.1660300, 0.2254640", \
+                        "0.0325280, 0.0372748, 0.0456122, 0.0594557, 0.0713963, 0.0814636, 0.1008450, 0.1214590, 0.1722140, 0.2274170", \
+                        "0.0409971, 0.0467611, 0.0566824, 0.0728839, 0.0868509, 0.0987240, 0.1202970, 0.1391690, 0.1841740, 0.2351750", \
+                        "0.0586045, 0.0661875, 0.0792141, 0.1002130, 0.1177100, 0.1327950, 0.1602590, 0.1831820, 0.2255000, 0.2677520", \
+                        "0.0744384, 0.0836312, 0.0992916, 0.1243010, 0.1452210, 0.1626770, 0.1946900, 0.2219190, 0.2700760, 0.3115920", \
+                        "0.1073710, 0.1196320, 0.1403050, 0.1732980, 0.2004470, 0.2231160, 0.2644600, 0.2982850, 0.3604770, 0.4116160", \
+                        "0.1376030, 0.1523460, 0.1775950, 0.2171700, 0.2496250, 0.2768350, 0.3255350, 0.3658310, 0.4380540, 0.4986030");
                 }
             }
         }

@@ -1,0 +1,6 @@
+* n1 is driven by nothing when A is high
+.subckt floating A VGND VNB VPB VPWR Y
+X0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Y n1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends

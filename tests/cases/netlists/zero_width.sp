@@ -1,0 +1,4 @@
+* A width of zero
+.subckt bad A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0u l=150000u
+.ends
