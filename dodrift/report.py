@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from . import characterise, grid, kit as kits, structure
+from . import characterise, grid, kit as kits, pending, structure
 
 DEFAULT_SP = 0.5
 
@@ -72,7 +72,7 @@ def write(build, corner, cells, run_note):
     lines += [f"| {cell} | {decks} | {runs} |" for cell, decks, runs in costs]
 
     lines += ["", "## Sign-off", ""]
-    for config in ("dodrift", "dodrift_full"):
+    for config in pending.config_names(Path("signoff")):
         found = _signoff(build, config)
         if found is None:
             lines.append(f"signoff/{config}.toml was not run in this build.")

@@ -129,39 +129,31 @@ def test_left_out_arc_with_its_row_passes_make_check(tmp_path):
     assert finished.returncode == 0, finished.stderr
 
 
+def _judge(tmp_path, rows, record=None, build=True):
+    """The exit status of dodrift pending on nor3_1 with a case build and the given rows."""
+    folder = _left_out_build(tmp_path, record) if build else tmp_path
+    return cli.main(["--build", str(folder), "pending", "--pending", str(_list(tmp_path, *rows)), "--signoff", str(ROOT / "signoff"),
+                     "--cells", "nor3_1"])
+
+
 @pytest.mark.parametrize("reason", ["cell_fall reached 25 loads and is left out", "worst centre miss 1.37 times its bound",
                                     "cell_fall worst centre miss 1.38 times its bound"])
 def test_row_without_the_measured_miss_fails(tmp_path, reason):
-    arguments = ["--build", str(_left_out_build(tmp_path)), "pending", "--pending", str(_list(tmp_path, f"{LEFT_OUT}  {reason}")),
-                 "--signoff", str(ROOT / "signoff"), "--cells", "nor3_1"]
-    assert cli.main(arguments) == 1
+    assert _judge(tmp_path, [f"{LEFT_OUT}  {reason}"]) == 1
 
 
-def test_row_for_a_written_arc_fails(tmp_path):
+@pytest.mark.parametrize("arc", ["A-Y/negative_unate", "D-Y/negative_unate", "C-Y/positive_unate"])
+def test_row_for_a_written_or_absent_arc_fails(tmp_path, arc):
     rows = [f"{LEFT_OUT}  cell_fall worst centre miss 1.37 times its bound",
-            "spec:arc:sky130_fd_sc_hd__nor3_1/fresh/A-Y/negative_unate  cell_fall worst centre miss 1.37 times its bound"]
-    arguments = ["--build", str(_left_out_build(tmp_path)), "pending", "--pending", str(_list(tmp_path, *rows)),
-                 "--signoff", str(ROOT / "signoff"), "--cells", "nor3_1"]
-    assert cli.main(arguments) == 1
-
-
-def test_row_for_an_arc_the_cell_lacks_fails(tmp_path):
-    rows = [f"{LEFT_OUT}  cell_fall worst centre miss 1.37 times its bound",
-            "spec:arc:sky130_fd_sc_hd__nor3_1/fresh/D-Y/negative_unate  cell_fall worst centre miss 1.37 times its bound"]
-    arguments = ["--build", str(_left_out_build(tmp_path)), "pending", "--pending", str(_list(tmp_path, *rows)),
-                 "--signoff", str(ROOT / "signoff"), "--cells", "nor3_1"]
-    assert cli.main(arguments) == 1
+            f"spec:arc:sky130_fd_sc_hd__nor3_1/fresh/{arc}  cell_fall worst centre miss 1.37 times its bound"]
+    assert _judge(tmp_path, rows) == 1
 
 
 @pytest.mark.parametrize("record", ['{"cell": "sky130_fd_sc_hd__nor3_1"', '{"cell": "sky130_fd_sc_hd__nor3_1", "arcs": []}',
                                     json.dumps({"cell": "x", "corner": "fresh", "arcs": [{"pin": "Y"}], "capacitance": {}})])
 def test_garbled_table_record_fails(tmp_path, record):
-    arguments = ["--build", str(_left_out_build(tmp_path, record)), "pending", "--pending", str(_list(tmp_path)),
-                 "--signoff", str(ROOT / "signoff"), "--cells", "nor3_1"]
-    assert cli.main(arguments) == 1
+    assert _judge(tmp_path, [], record) == 1
 
 
 def test_cell_with_no_tables_fails(tmp_path):
-    arguments = ["--build", str(tmp_path), "pending", "--pending", str(_list(tmp_path)), "--signoff", str(ROOT / "signoff"),
-                 "--cells", "nor3_1"]
-    assert cli.main(arguments) == 1
+    assert _judge(tmp_path, [], build=False) == 1
