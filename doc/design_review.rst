@@ -67,8 +67,8 @@ Where the covering test or run does not exist yet, the row names the entry of ``
    * - 11
      - inv_8 A to Y falling with a slow input crosses zero delay between 15 and 20 fF, so the 0.8 ps floor binds over a wide band of loads. Re-simulation at ``reltol=1e-5`` moves no point by more than 0.28 ps, so the curvature is real, and no split policy fitted the table in 16 loads.
      - major
-     - Each round splits the worst cells only. A cell is split on both axes where halving its larger share alone would leave it over the bound and the smaller share is at least what halving leaves. The limit is 24 points per axis, and the 2% or 0.8 ps target is unchanged. inv_8 A to Y cell_fall now converges at 14 slews and 18 loads.
-     - ``tests/test_grid.py`` (a table that needs exactly 24 points converges, one that needs 25 is left out); ``signoff run signoff/dodrift_full.toml`` with inv_8
+     - Each round splits the worst cells only. A cell is split on both axes where halving its larger share alone would leave it over the bound and the smaller share is at least what halving leaves. The limit is 24 points per axis, and the 2% or 0.8 ps target is unchanged. In the ``make JOBS=5`` run of commit b2cf9f8, inv_8 A to Y cell_fall converged at 14 slews and 18 loads (worst centre 0.80 of its bound), where commit a4f1227 had left it out at 12 slews and 18 loads (1.81).
+     - ``tests/test_grid.py`` (a table that needs exactly 24 points converges, one that needs 25 is left out); ``signoff run signoff/dodrift_full.toml`` with inv_8, SIGNOFF PASS at commit b2cf9f8
    * - 12
      - An arc past the limit was written to a file that nothing read, and the build exited 0. Sign-off only notes a missing arc in kind models, so nor3_1 C to Y outgrowing the limit would vanish from the CI library with CI green.
      - major
@@ -100,7 +100,7 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - A side state is left out per shipped grid cell (all four corners or none), never in a cell with added points. A corner or held-out run that finds a left-out state slowest restores it and refits.
      - ``spec:part:fit``, which states the rule; later the held-out proof with every side state
    * - 18
-     - Every per-cell library was named ``dodrift_sky130_fd_sc_hd__fresh``. Read together, OpenSTA warned ``library dodrift_sky130_fd_sc_hd__fresh already exists`` (Warning 1140), seen when two of them were read in one ``sta`` session.
+     - Every per-cell library was named ``dodrift_sky130_fd_sc_hd__fresh``. Read together, OpenSTA warned ``library dodrift_sky130_fd_sc_hd__fresh already exists`` (Warning 1140), seen when the nand2_1 and nor3_1 libraries of commit a4f1227 were read in one ``sta`` session.
      - minor
      - A per-cell library is named after its cell and corner (``dodrift_sky130_fd_sc_hd__nor3_1__fresh``), and the merge writes the corner's name.
      - ``tests/test_liberty.py``; ``signoff run signoff/dodrift_cells.toml``
@@ -122,7 +122,7 @@ Where the covering test or run does not exist yet, the row names the entry of ``
    * - 22
      - Input capacitance is written but only delay and slew are simulated again tightly. A halved pin capacitance passes the arc checks and the path bound, and a user's short nets are then timed with nearly half their load.
      - major
-     - Capacitance is the charge that the ramp source delivers over the swing, on the arc's first side state, at the slew nearest 50 ps and the smallest load. ``dodrift capacitance`` compares every input of nor3_1 with a second simulation (charge through a 20 kΩ resistor from an ideal step) within 5%. Matching the 50% delay of a known capacitor read 7 to 23% low on nor3_1 in the ``make check`` run of commit 3a53b7e, because the gate charge is not linear in voltage, so it is printed but does not gate.
+     - Capacitance is the charge that the ramp source delivers over the swing, on the arc's first side state, at the slew nearest 50 ps and the smallest load. ``dodrift capacitance`` compares every input of nor3_1 with a second simulation (charge through a 20 kΩ resistor from an ideal step) within 5%. Matching the 50% delay of a known capacitor read 7 to 23% low on nor3_1 in the ``make check`` run of commit 3a53b7e, because the gate charge is not linear in voltage, so it is printed but does not gate. The CI run of commit b2cf9f8 gave the same 7 to 23%.
      - ``tests/test_capacitance.py``, run by ``make check``
    * - 23
      - The plan's CI budget was understated (4,800 s of decks, not 4,000, before refinement) and left out signoff, the fault runs and installation, putting the 60 minutes at risk.
@@ -137,5 +137,5 @@ Where the covering test or run does not exist yet, the row names the entry of ``
    * - 25
      - The refinement stopped after a fixed 63 rounds. Under the limit of 24 points with one split a round, inv_8 could need more than that and fail for a reason unrelated to its table.
      - minor
-     - The round limit follows from the point limit: each split adds a point and takes at most two rounds, so 4 × 24 + 2 rounds.
-     - ``dodrift/characterise.py``
+     - The round limit follows from the point limit: each split adds a point and takes at most two rounds, so 4 × 24 + 2 rounds. inv_8 took 23 rounds in the ``make JOBS=5`` run of commit b2cf9f8.
+     - the ``make`` run of every cell

@@ -1,6 +1,6 @@
 # dodrift report, fresh corner
 
-Made by `dodrift report --corner fresh` from the build of `make JOBS=6, then make check and signoff run signoff/dodrift_full.toml`, dodrift 0.1.0.
+Made by `dodrift report --corner fresh` from the build of `make JOBS=5, then signoff run signoff/dodrift_full.toml and signoff/dodrift_full_cells.toml` at commit b2cf9f8, dodrift 0.1.0.
 
 ## NBTI stress probability
 
@@ -58,46 +58,46 @@ Every input pin is at SP 0.5. The talk's figure is P(C1)·P(C2) (the TUM aging t
 
 ## Fresh tables
 
-Each table is refined until bilinear interpolation meets every cell centre within 2% or 0.8 ps, with at most 16 points per axis. The worst centre miss is given as a share of that bound.
+Each table is refined until bilinear interpolation meets every cell centre within 2% or 0.8 ps, with at most 24 points per axis. The worst centre miss is given as a share of that bound.
 
 | cell | arc | table | grid | added slews | added loads | worst centre | status |
 |---|---|---|---|---|---|---|---|
 | nor3_1 | A to Y negative | cell_rise | 7x7 | 0 | 0 | 0.95 | written |
 | nor3_1 | A to Y negative | cell_fall | 12x11 | 5 | 4 | 0.93 | written |
 | nor3_1 | A to Y negative | rise_transition | 7x7 | 0 | 0 | 0.69 | written |
-| nor3_1 | A to Y negative | fall_transition | 11x7 | 4 | 0 | 0.95 | written |
+| nor3_1 | A to Y negative | fall_transition | 11x9 | 4 | 2 | 0.90 | written |
 | nor3_1 | B to Y negative | cell_rise | 8x7 | 1 | 0 | 0.92 | written |
 | nor3_1 | B to Y negative | cell_fall | 13x11 | 6 | 4 | 0.93 | written |
 | nor3_1 | B to Y negative | rise_transition | 8x7 | 1 | 0 | 0.87 | written |
-| nor3_1 | B to Y negative | fall_transition | 11x7 | 4 | 0 | 0.99 | written |
-| nor3_1 | C to Y negative | cell_rise | 10x7 | 3 | 0 | 0.94 | written |
+| nor3_1 | B to Y negative | fall_transition | 11x9 | 4 | 2 | 0.99 | written |
+| nor3_1 | C to Y negative | cell_rise | 10x8 | 3 | 1 | 0.76 | written |
 | nor3_1 | C to Y negative | cell_fall | 14x13 | 7 | 6 | 0.86 | written |
 | nor3_1 | C to Y negative | rise_transition | 11x7 | 4 | 0 | 0.82 | written |
-| nor3_1 | C to Y negative | fall_transition | 11x8 | 4 | 1 | 0.98 | written |
+| nor3_1 | C to Y negative | fall_transition | 11x10 | 4 | 3 | 0.98 | written |
 | o211ai_2 | A1 to Y negative | cell_rise | 8x7 | 1 | 0 | 0.79 | written |
 | o211ai_2 | A1 to Y negative | cell_fall | 10x9 | 3 | 2 | 0.98 | written |
 | o211ai_2 | A1 to Y negative | rise_transition | 7x7 | 0 | 0 | 0.83 | written |
 | o211ai_2 | A1 to Y negative | fall_transition | 7x7 | 0 | 0 | 0.88 | written |
 | o211ai_2 | A2 to Y negative | cell_rise | 9x7 | 2 | 0 | 0.94 | written |
 | o211ai_2 | A2 to Y negative | cell_fall | 12x11 | 5 | 4 | 0.83 | written |
-| o211ai_2 | A2 to Y negative | rise_transition | 10x7 | 3 | 0 | 0.94 | written |
+| o211ai_2 | A2 to Y negative | rise_transition | 10x8 | 3 | 1 | 0.94 | written |
 | o211ai_2 | A2 to Y negative | fall_transition | 7x7 | 0 | 0 | 0.86 | written |
 | o211ai_2 | B1 to Y negative | cell_rise | 10x10 | 3 | 3 | 0.89 | written |
 | o211ai_2 | B1 to Y negative | cell_fall | 11x10 | 4 | 3 | 0.89 | written |
 | o211ai_2 | B1 to Y negative | rise_transition | 11x9 | 4 | 2 | 0.89 | written |
-| o211ai_2 | B1 to Y negative | fall_transition | 8x7 | 1 | 0 | 0.90 | written |
-| o211ai_2 | C1 to Y negative | cell_rise | 11x10 | 4 | 3 | 0.94 | written |
+| o211ai_2 | B1 to Y negative | fall_transition | 8x8 | 1 | 1 | 0.90 | written |
+| o211ai_2 | C1 to Y negative | cell_rise | 11x11 | 4 | 4 | 0.76 | written |
 | o211ai_2 | C1 to Y negative | cell_fall | 12x10 | 5 | 3 | 0.98 | written |
 | o211ai_2 | C1 to Y negative | rise_transition | 12x10 | 5 | 3 | 0.84 | written |
-| o211ai_2 | C1 to Y negative | fall_transition | 11x9 | 4 | 2 | 0.96 | written |
-| mux2i_1 | A0 to Y negative | cell_rise | 9x7 | 2 | 0 | 0.95 | written |
-| mux2i_1 | A0 to Y negative | cell_fall | 13x11 | 6 | 4 | 0.94 | written |
+| o211ai_2 | C1 to Y negative | fall_transition | 11x10 | 4 | 3 | 0.96 | written |
+| mux2i_1 | A0 to Y negative | cell_rise | 9x8 | 2 | 1 | 0.95 | written |
+| mux2i_1 | A0 to Y negative | cell_fall | 12x11 | 5 | 4 | 0.94 | written |
 | mux2i_1 | A0 to Y negative | rise_transition | 10x8 | 3 | 1 | 0.88 | written |
-| mux2i_1 | A0 to Y negative | fall_transition | 12x7 | 5 | 0 | 0.92 | written |
-| mux2i_1 | A1 to Y negative | cell_rise | 9x7 | 2 | 0 | 0.95 | written |
-| mux2i_1 | A1 to Y negative | cell_fall | 13x11 | 6 | 4 | 0.95 | written |
+| mux2i_1 | A0 to Y negative | fall_transition | 12x10 | 5 | 3 | 0.84 | written |
+| mux2i_1 | A1 to Y negative | cell_rise | 9x8 | 2 | 1 | 0.95 | written |
+| mux2i_1 | A1 to Y negative | cell_fall | 12x11 | 5 | 4 | 0.95 | written |
 | mux2i_1 | A1 to Y negative | rise_transition | 10x7 | 3 | 0 | 0.99 | written |
-| mux2i_1 | A1 to Y negative | fall_transition | 12x7 | 5 | 0 | 0.91 | written |
+| mux2i_1 | A1 to Y negative | fall_transition | 12x10 | 5 | 3 | 0.83 | written |
 | mux2i_1 | S to Y negative | cell_rise | 8x7 | 1 | 0 | 0.87 | written |
 | mux2i_1 | S to Y negative | cell_fall | 11x11 | 4 | 4 | 0.84 | written |
 | mux2i_1 | S to Y negative | rise_transition | 8x7 | 1 | 0 | 0.87 | written |
@@ -108,12 +108,12 @@ Each table is refined until bilinear interpolation meets every cell centre withi
 | mux2i_1 | S to Y positive | fall_transition | 7x7 | 0 | 0 | 0.38 | written |
 | fa_1 | A to COUT positive | cell_rise | 9x7 | 2 | 0 | 0.79 | written |
 | fa_1 | A to COUT positive | cell_fall | 7x7 | 0 | 0 | 0.78 | written |
-| fa_1 | A to COUT positive | rise_transition | 7x7 | 0 | 0 | 0.80 | written |
+| fa_1 | A to COUT positive | rise_transition | 7x7 | 0 | 0 | 0.79 | written |
 | fa_1 | A to COUT positive | fall_transition | 7x7 | 0 | 0 | 0.67 | written |
 | fa_1 | B to COUT positive | cell_rise | 10x7 | 3 | 0 | 0.74 | written |
 | fa_1 | B to COUT positive | cell_fall | 8x7 | 1 | 0 | 0.51 | written |
 | fa_1 | B to COUT positive | rise_transition | 8x7 | 1 | 0 | 0.75 | written |
-| fa_1 | B to COUT positive | fall_transition | 9x7 | 2 | 0 | 0.95 | written |
+| fa_1 | B to COUT positive | fall_transition | 9x8 | 2 | 1 | 0.95 | written |
 | fa_1 | CIN to COUT positive | cell_rise | 10x7 | 3 | 0 | 0.77 | written |
 | fa_1 | CIN to COUT positive | cell_fall | 8x7 | 1 | 0 | 0.56 | written |
 | fa_1 | CIN to COUT positive | rise_transition | 8x7 | 1 | 0 | 0.78 | written |
@@ -147,29 +147,29 @@ Each table is refined until bilinear interpolation meets every cell centre withi
 | xor2_1 | A to X positive | rise_transition | 7x7 | 0 | 0 | 0.54 | written |
 | xor2_1 | A to X positive | fall_transition | 8x7 | 1 | 0 | 0.54 | written |
 | xor2_1 | A to X negative | cell_rise | 8x7 | 1 | 0 | 0.90 | written |
-| xor2_1 | A to X negative | cell_fall | 12x11 | 5 | 4 | 0.91 | written |
+| xor2_1 | A to X negative | cell_fall | 11x11 | 4 | 4 | 0.91 | written |
 | xor2_1 | A to X negative | rise_transition | 7x7 | 0 | 0 | 0.99 | written |
-| xor2_1 | A to X negative | fall_transition | 8x7 | 1 | 0 | 0.94 | written |
+| xor2_1 | A to X negative | fall_transition | 8x7 | 1 | 0 | 0.93 | written |
 | xor2_1 | B to X positive | cell_rise | 9x7 | 2 | 0 | 0.70 | written |
 | xor2_1 | B to X positive | cell_fall | 7x7 | 0 | 0 | 0.95 | written |
 | xor2_1 | B to X positive | rise_transition | 8x7 | 1 | 0 | 0.77 | written |
-| xor2_1 | B to X positive | fall_transition | 8x7 | 1 | 0 | 0.64 | written |
-| xor2_1 | B to X negative | cell_rise | 9x7 | 2 | 0 | 0.82 | written |
+| xor2_1 | B to X positive | fall_transition | 8x7 | 1 | 0 | 0.65 | written |
+| xor2_1 | B to X negative | cell_rise | 9x8 | 2 | 1 | 0.81 | written |
 | xor2_1 | B to X negative | cell_fall | 12x11 | 5 | 4 | 0.99 | written |
 | xor2_1 | B to X negative | rise_transition | 9x7 | 2 | 0 | 0.95 | written |
-| xor2_1 | B to X negative | fall_transition | 11x9 | 4 | 2 | 0.97 | written |
-| inv_8 | A to Y negative | cell_rise | 11x12 | 4 | 5 | 0.98 | left out with its arc |
-| inv_8 | A to Y negative | cell_fall | 12x18 | 5 | 11 | 1.81 | missed |
-| inv_8 | A to Y negative | rise_transition | 12x14 | 5 | 7 | 0.94 | left out with its arc |
-| inv_8 | A to Y negative | fall_transition | 12x14 | 5 | 7 | 0.77 | left out with its arc |
+| xor2_1 | B to X negative | fall_transition | 11x10 | 4 | 3 | 0.94 | written |
+| inv_8 | A to Y negative | cell_rise | 11x12 | 4 | 5 | 0.98 | written |
+| inv_8 | A to Y negative | cell_fall | 14x18 | 7 | 11 | 0.80 | written |
+| inv_8 | A to Y negative | rise_transition | 12x14 | 5 | 7 | 0.94 | written |
+| inv_8 | A to Y negative | fall_transition | 12x14 | 5 | 7 | 0.77 | written |
 | nand2_1 | A to Y negative | cell_rise | 11x11 | 4 | 4 | 0.80 | written |
-| nand2_1 | A to Y negative | cell_fall | 14x16 | 7 | 9 | 0.76 | written |
+| nand2_1 | A to Y negative | cell_fall | 14x14 | 7 | 7 | 0.94 | written |
 | nand2_1 | A to Y negative | rise_transition | 12x12 | 5 | 5 | 0.81 | written |
-| nand2_1 | A to Y negative | fall_transition | 12x12 | 5 | 5 | 0.78 | written |
+| nand2_1 | A to Y negative | fall_transition | 11x12 | 4 | 5 | 0.95 | written |
 | nand2_1 | B to Y negative | cell_rise | 10x10 | 3 | 3 | 0.93 | written |
-| nand2_1 | B to Y negative | cell_fall | 12x14 | 5 | 7 | 1.00 | written |
+| nand2_1 | B to Y negative | cell_fall | 13x13 | 6 | 6 | 0.99 | written |
 | nand2_1 | B to Y negative | rise_transition | 11x11 | 4 | 4 | 0.98 | written |
-| nand2_1 | B to Y negative | fall_transition | 10x11 | 3 | 4 | 0.95 | written |
+| nand2_1 | B to Y negative | fall_transition | 10x9 | 3 | 2 | 0.95 | written |
 | buf_1 | A to X positive | cell_rise | 11x7 | 4 | 0 | 0.96 | written |
 | buf_1 | A to X positive | cell_fall | 8x7 | 1 | 0 | 0.97 | written |
 | buf_1 | A to X positive | rise_transition | 7x7 | 0 | 0 | 0.99 | written |
@@ -207,20 +207,22 @@ Decks and runs that the last characterisation of each cell asked for, cached or 
 
 | cell | decks | runs |
 |---|---|---|
-| nor3_1 | 24 | 1091 |
-| o211ai_2 | 31 | 2372 |
-| mux2i_1 | 31 | 1833 |
-| fa_1 | 37 | 2313 |
-| xor2_1 | 27 | 899 |
-| inv_8 | 11 | 505 |
-| nand2_1 | 23 | 1052 |
-| buf_1 | 7 | 169 |
+| nor3_1 | 55 | 1121 |
+| o211ai_2 | 46 | 2380 |
+| mux2i_1 | 42 | 1725 |
+| fa_1 | 33 | 2289 |
+| xor2_1 | 40 | 871 |
+| inv_8 | 24 | 658 |
+| nand2_1 | 35 | 934 |
+| buf_1 | 9 | 169 |
 
 ## Sign-off
 
-signoff/dodrift.toml: PASS (kit_median_error_fresh_plain_pct = 9.103).
-signoff/dodrift_full.toml: OPEN (kit_median_error_fresh_plain_pct = 10.55).
+signoff/dodrift.toml was not run in this build.
+signoff/dodrift_cells.toml was not run in this build.
+signoff/dodrift_full.toml: PASS (kit_median_error_fresh_plain_pct = 10.37).
+signoff/dodrift_full_cells.toml: PASS (kit_median_error_fresh_plain_pct = 10.37).
 
 ## Misses
 
-- inv_8 A to Y negative cell_fall: needs more than 16 points per axis (12 slews, 18 loads); worst centre miss 1.81 times its bound
+None.
