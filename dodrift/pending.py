@@ -96,7 +96,8 @@ def left_out_problems(text, built):
                 complaints.append(f"{key} is left out of the library and no row names it ({arc.failed})")
                 continue
             for quantity, table in arc.tables.items():
-                if table.failed and (quantity not in reasons[key] or measured(table) not in reasons[key]):
+                quoted = re.search(rf"(?<![\d.]){re.escape(measured(table))}", reasons[key])
+                if table.failed and (quantity not in reasons[key] or not quoted):
                     complaints.append(f"{key} must give the measured miss of {quantity}, {measured(table)}")
     cells = {(corner, tables.cell) for corner, tables in built}
     for key in reasons:

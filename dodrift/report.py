@@ -75,10 +75,10 @@ def write(build, corner, cells, run_note):
     for config in pending.config_names(Path("signoff")):
         found = _signoff(build, config)
         if found is None:
-            lines.append(f"signoff/{config}.toml was not run in this build.")
+            lines.append(f"The sign-off configuration {config} was not run in this build.")
             continue
         figures = ", ".join(f"{key} = {value:.4g}" for key, value in found.get("figures", {}).items())
-        lines.append(f"signoff/{config}.toml: {found.get('verdict', 'no verdict')}" + (f" ({figures})" if figures else "") + ".")
+        lines.append(f"The sign-off configuration {config}: {found.get('verdict', 'no verdict')}" + (f" ({figures})" if figures else "") + ".")
 
     lines += ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]

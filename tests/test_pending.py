@@ -137,7 +137,8 @@ def _judge(tmp_path, rows, record=None, build=True):
 
 
 @pytest.mark.parametrize("reason", ["cell_fall reached 25 loads and is left out", "worst centre miss 1.37 times its bound",
-                                    "cell_fall worst centre miss 1.38 times its bound"])
+                                    "cell_fall worst centre miss 1.38 times its bound",
+                                    "cell_fall worst centre miss 11.37 times its bound"])
 def test_row_without_the_measured_miss_fails(tmp_path, reason):
     assert _judge(tmp_path, [f"{LEFT_OUT}  {reason}"]) == 1
 
