@@ -9,15 +9,20 @@ BUILD := build
 CELLS := nor3_1 o211ai_2 mux2i_1 fa_1 xor2_1 inv_8 nand2_1 buf_1
 # The CI sample: the faults need nor3_1, the aged path mux2i_1, o211ai_2 and xor2_1, and mapping nand2_1 and buf_1.
 CI_CELLS := nor3_1 mux2i_1 o211ai_2 xor2_1 nand2_1 buf_1
-CORNERS := fresh
+AGED := five_year_industrial ten_year_harsh
+# The aged corners hold nor3_1 only in this release.
+AGED_CELLS := nor3_1
 PENDING ?= signoff/pending
 
-.PHONY: all check venv libraries ci-libraries tests capacitance signoff pending clean
+.PHONY: all check venv libraries ci-libraries tests capacitance heldout slews signoff pending clean
 
 all: libraries
-	$(PY) -m dodrift --build $(BUILD) report --corner fresh --cells $(CELLS) --made-by make
+	$(PY) -m dodrift --build $(BUILD) prove slews --corners fresh --cells $(CELLS)
+	$(PY) -m dodrift --build $(BUILD) prove slews --corners $(AGED) --cells $(AGED_CELLS)
+	$(PY) -m dodrift --build $(BUILD) report --cells $(CELLS) --aged-corners $(AGED) --aged-cells $(AGED_CELLS) --made-by make
 	@echo "--- $(PENDING)"
-	$(PY) -m dodrift --build $(BUILD) pending --pending $(PENDING) --corners $(CORNERS) --cells $(CELLS)
+	$(PY) -m dodrift --build $(BUILD) pending --pending $(PENDING) --corners fresh --cells $(CELLS) \
+	  --aged-corners $(AGED) --aged-cells $(AGED_CELLS)
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -26,16 +31,21 @@ $(VENV)/installed: pyproject.toml
 
 venv: $(VENV)/installed
 
+# Every aged corner starts from the fresh tables.
 libraries: venv
-	for corner in $(CORNERS); do \
-	  $(PY) -m dodrift --build $(BUILD) characterise --corner $$corner --cells $(CELLS) -j $(JOBS) && \
-	  $(PY) -m dodrift --build $(BUILD) merge --corner $$corner --cells $(CELLS) || exit 1; \
+	$(PY) -m dodrift --build $(BUILD) characterise --corner fresh --cells $(CELLS) -j $(JOBS)
+	$(PY) -m dodrift --build $(BUILD) merge --corner fresh --cells $(CELLS)
+	for corner in $(AGED); do \
+	  $(PY) -m dodrift --build $(BUILD) characterise --corner $$corner --cells $(AGED_CELLS) -j $(JOBS) && \
+	  $(PY) -m dodrift --build $(BUILD) merge --corner $$corner --cells $(AGED_CELLS) || exit 1; \
 	done
 
 ci-libraries: venv
-	for corner in $(CORNERS); do \
-	  $(PY) -m dodrift --build $(BUILD) characterise --corner $$corner --cells $(CI_CELLS) -j $(JOBS) && \
-	  $(PY) -m dodrift --build $(BUILD) merge --corner $$corner --cells $(CI_CELLS) --out $(BUILD)/lib/ci/$$corner.lib || exit 1; \
+	$(PY) -m dodrift --build $(BUILD) characterise --corner fresh --cells $(CI_CELLS) -j $(JOBS)
+	$(PY) -m dodrift --build $(BUILD) merge --corner fresh --cells $(CI_CELLS) --out $(BUILD)/lib/ci/fresh.lib
+	for corner in $(AGED); do \
+	  $(PY) -m dodrift --build $(BUILD) characterise --corner $$corner --cells $(AGED_CELLS) -j $(JOBS) && \
+	  $(PY) -m dodrift --build $(BUILD) merge --corner $$corner --cells $(AGED_CELLS) --out $(BUILD)/lib/ci/$$corner.lib || exit 1; \
 	done
 
 tests: venv
@@ -49,11 +59,20 @@ signoff: ci-libraries
 	signoff run signoff/dodrift.toml
 	signoff run signoff/dodrift_cells.toml
 
+# Arcs that miss the direct runs are left out, and must stand on the list.
+heldout: ci-libraries
+	$(PY) -m dodrift --build $(BUILD) prove heldout --corners $(AGED) --cells $(AGED_CELLS) --pending $(PENDING) -j $(JOBS)
+
+slews: ci-libraries
+	$(PY) -m dodrift --build $(BUILD) prove slews --corners fresh --cells $(CI_CELLS)
+	$(PY) -m dodrift --build $(BUILD) prove slews --corners $(AGED) --cells $(AGED_CELLS)
+
 pending: venv
 	@echo "--- $(PENDING)"
-	$(PY) -m dodrift --build $(BUILD) pending --pending $(PENDING) --corners $(CORNERS) --cells $(CI_CELLS)
+	$(PY) -m dodrift --build $(BUILD) pending --pending $(PENDING) --corners fresh --cells $(CI_CELLS) \
+	  --aged-corners $(AGED) --aged-cells $(AGED_CELLS)
 
-check: ci-libraries tests capacitance signoff pending
+check: ci-libraries tests capacitance heldout slews signoff pending
 
 clean:
 	rm -rf $(BUILD)

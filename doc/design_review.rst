@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 and later were found by this project's own runs and by reading its code, and their fixes change no rule of the plan.
+Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. Case 31 is a fault of the writer.
 
 Where the covering test or run does not exist yet, the row names the entry of ``signoff/pending`` that stands for it, and that entry states the rule.
 
@@ -139,3 +139,34 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - minor
      - The round limit follows from the point limit: each split adds a point and takes at most two rounds, so 4 × 24 + 2 rounds. inv_8 took 23 rounds in the ``make JOBS=5`` run of commit b2cf9f8.
      - the ``make`` run of every cell
+   * - 26
+     - The plan fits q against the shift vectors with a free intercept and then adds χ·ΔVth to q_fresh, so the intercept's offset from q_fresh enters every aged entry. nor3_1 A to Y cell_fall at 1.5 ns and 0.5 fF missed its direct run at five_year_industrial by 1.07 times the bound this way.
+     - minor
+     - The line is fitted through the unshifted sample (``LinearRegression`` with no intercept on q − q_fresh), which is the least-squares χ of the model as written. The review found it no worse than the free fit on any vector it ran, and worse at one corner table (B to Y cell_fall, 0.91 against 0.76), inside the bound.
+     - ``tests/test_fit.py``; ``dodrift prove heldout``
+   * - 27
+     - With the plan's box (every NMOS ±3σ_m, about ±100 mV on nor3_1) and 4 unseen vectors drawn anywhere in it, the proof's verdict rested on its seed. Seeds 1 to 5 each failed a written nor3_1 arc by up to 4.01 times the bound, and leaving one fit deck out at a time gave up to 4.35. On shifts that workloads give (PMOS only, falling down the stack) the misses were 1.00 to 1.35.
+     - major
+     - The box holds every NMOS at zero, because no corner of this release shifts an NMOS, so the NMOS range only bent the PMOS sensitivities. The proof gates on 16 unseen vectors that a seeded workload and profile share up to the ceiling give, and reports 4 vectors drawn anywhere in the box without gating (up to 1.59 times the bound on nor3_1). On 32 workload vectors of two seeds the worst tables were A to Y 0.77, B to Y 0.89 and C to Y 0.91. The second review ran held-out seeds 1 to 5 (worst 0.93) and 52 extreme workloads with SP 0 or 1 on a pin at shares 0.17 and 0.20 (worst 0.86). The next release's HCI drift shifts NMOS devices and must widen the box again, and sigma must keep coming from step decks, since χ holds no NMOS sensitivity.
+     - ``tests/test_ageing.py``; ``dodrift prove heldout``
+   * - 28
+     - The fresh nor3_1 transition passes the largest slew index (1.5 ns) at 45.5 fF of the 52.2 fF grid, so with the plan's fresh ``max_capacitance`` (the largest load index) no slew-range test over every corner can pass.
+     - minor
+     - ``max_capacitance`` is the load where the largest transition reaches the largest slew index at every corner, rounded down, or the largest load index where it stays inside.
+     - ``tests/test_model.py``; the committed nor3_1 samples under ``liberty/``
+   * - 29
+     - A run of nor3_1 at the box's far corner ended 38 mV short of its rail with the fresh transient window, against the 36 mV that the settle check allows.
+     - minor
+     - Aged runs take twice the fresh window. The review found every aged deck of nor3_1 within 0.3 mV of its rail.
+     - the settle check of every run
+   * - 30
+     - Almost every nor3_1 falling delay becomes faster with ageing in the direct runs (89 to 182 entries a table), so the invariant holds for no falling table. Judged against the fresh table, two C to Y entries at five_year_industrial seemed modelled 0.15 and 0.27 ps below fresh where the direct run rose by 0.07 and 0.09 ps. The review showed that the direct run falls against an unshifted run of its own, doubled window, and that with no tolerance a workload with SP 1 on B would drop all three arcs, one for a modelled drop of 0.004 ps against an 11.5 ps bound.
+     - major
+     - A modelled drop counts past 0.2 ps, the arc bound's measurement share. The direct run is judged against an unshifted run of the same window. A written table whose entries drop in the model and the direct runs alike stands in ``signoff/pending`` with its entry count and the values of its largest drop. An arc with a modelled drop that the direct run does not show is left out of that corner and listed with the drop.
+     - ``tests/test_heldout.py``; ``dodrift prove heldout``
+   * - 31
+     - The writer printed index values to 7 decimals, so the load of 1.08496 fF was written as 1.085 fF, and a table read back did not sit on the grid it was simulated on.
+     - minor
+     - Index values are written to 10 decimals, as the shipped file has them.
+     - ``dodrift prove heldout``, which compares the written grid with the model's
+

@@ -126,9 +126,9 @@ def _input_threshold(conditions, edge):
     return conditions.vdd * conditions.thresholds[f"input_threshold_pct_{edge}"] / 100
 
 
-def _edges(conditions, slew, load):
+def _edges(conditions, slew, load, stretch=1.0):
     ramp = full_ramp(conditions, slew)
-    return ramp, LEAD, LEAD + ramp + window(conditions, slew, load)
+    return ramp, LEAD, LEAD + ramp + stretch * window(conditions, slew, load)
 
 
 def _sources(conditions, inputs, levels, moving, input_edge, start, ramp):
@@ -144,9 +144,9 @@ def _sources(conditions, inputs, levels, moving, input_edge, start, ramp):
     return lines
 
 
-def _run_lines(tag, conditions, inputs, levels, related, output, slew, load, arc_edges):
+def _run_lines(tag, conditions, inputs, levels, related, output, slew, load, arc_edges, stretch=1.0):
     """Control lines of one run: two transients, each from the DC state, with the related pin rising and then falling."""
-    ramp, start, stop = _edges(conditions, slew, load)
+    ramp, start, stop = _edges(conditions, slew, load, stretch)
     lines = [f"alter c_{node(output)} = {load:.6g}p"]
     for at, (input_edge, output_edge) in enumerate(arc_edges, 1):
         lines += _sources(conditions, inputs, levels, related, input_edge, start, ramp)
@@ -180,7 +180,7 @@ def node(pin):
     return re.sub(r"\W", "_", pin.lower())
 
 
-def deck_text(title, cell, netlist, models, conditions, inputs, outputs, arcs, runs, probes=(), smallest_load=0.0005):
+def deck_text(title, cell, netlist, models, conditions, inputs, outputs, arcs, runs, probes=(), smallest_load=0.0005, stretch=1.0):
     """One deck: the cell, a source on every input and a load on every output, and one transient per run."""
     ports = ports_of(netlist, cell)
     unknown = [port for port in ports if port not in SUPPLIES and port not in inputs and port not in outputs]
@@ -194,7 +194,7 @@ def deck_text(title, cell, netlist, models, conditions, inputs, outputs, arcs, r
         arc = arcs[run.arc]
         levels = dict(arc.states[run.state])
         edges = [("rise", arc.output_edge("rise")), ("fall", arc.output_edge("fall"))]
-        lines += _run_lines(f"run {at}", conditions, inputs, levels, arc.related, arc.pin, run.slew, run.load, edges)
+        lines += _run_lines(f"run {at}", conditions, inputs, levels, arc.related, arc.pin, run.slew, run.load, edges, stretch)
         lines.append(f"alter c_{node(arc.pin)} = {smallest_load:.6g}p")
     for at, probe in enumerate(probes):
         output = outputs[0]

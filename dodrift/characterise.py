@@ -9,6 +9,9 @@ from pathlib import Path
 from . import bench, grid
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# Output edge and measure of each table
+MEASURES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
+            "rise_transition": ("rise", "transition"), "fall_transition": ("fall", "transition")}
 CAPACITANCE_SLEW = 0.05  # ns; the grid slew nearest this drives the capacitance probes
 # Each split adds a point to an axis and takes at most two rounds of decks, so no table can need more rounds.
 ROUNDS = 4 * grid.MOST_POINTS + 2
@@ -33,6 +36,9 @@ class Table:
     failed: str = ""
     worst_centre: float = 0.0
     slowest: list = field(default_factory=list)  # [[side state index per load] per slew], delays only
+    states: list = field(default_factory=list)  # [[[ns per load] per slew] per side state]
+    worst_heldout: float = 0.0  # worst error at unseen points over its bound, aged corners only
+    below_fresh: float = 0.0  # ns the model puts an entry below fresh where the direct run is not, aged corners only
 
 
 @dataclass
@@ -60,6 +66,8 @@ class CellTables:
     arcs: list
     capacitance: dict  # pin: [rise, fall], pF
     decks: list = field(default_factory=list)  # [name, runs, seconds]
+    max_capacitance: dict = field(default_factory=dict)  # output pin: pF
+    proof: dict = field(default_factory=dict)  # held-out figures of an aged corner, for the report
 
     def save(self, path):
         path = Path(path)
@@ -75,6 +83,11 @@ class CellTables:
             return cls(**data)
         except (TypeError, KeyError, AttributeError) as error:
             raise ValueError(f"{path} is not a table record: {error}") from None
+
+
+def state_value(result, quantity):
+    edge, measure = MEASURES[quantity]
+    return getattr(result[edge], measure)
 
 
 def combine(arc, results):
@@ -108,18 +121,19 @@ class Characteriser:
                                            header.thresholds, header.slew_derate)
         self.arcs = bench.arcs_of(cell)
         self.decks = []
+        self.stretch = 1.0
 
-    def _deck(self, name, runs, probes=()):
-        return bench.deck_text(f"{self.cell.name} {self.corner} {name}", self.cell.name, self.netlist, self.models,
+    def _deck(self, name, runs, probes=(), netlist=None):
+        return bench.deck_text(f"{self.cell.name} {self.corner} {name}", self.cell.name, netlist or self.netlist, self.models,
                                self.conditions, self.cell.inputs, self.cell.outputs, self.arcs, runs, probes,
-                               smallest_load=min(timing.loads[0] for timing in self.cell.timings))
+                               smallest_load=min(timing.loads[0] for timing in self.cell.timings), stretch=self.stretch)
 
     def _simulate(self, batches):
-        """{name: (runs, probes, results, capacitances)} for {name: (runs, probes)}."""
-        texts = {name: self._deck(name, runs, probes) for name, (runs, probes) in batches.items()}
+        """{name: (runs, probes, results, capacitances)} for {name: (runs, probes)} or {name: (runs, probes, netlist)}."""
+        texts = {name: self._deck(name, *batch) for name, batch in batches.items()}
         outputs = self.runner.run(list(texts.items()), label=f"{self.cell.name} {self.corner}")
         found = {}
-        for name, (runs, probes) in batches.items():
+        for name, (runs, probes, *_) in batches.items():
             results, capacitances = bench.parse_results(outputs[name], self.conditions, self.arcs, runs, probes, deck=name)
             found[name] = (runs, probes, results, capacitances)
             self.decks.append([name, len(runs) + len(probes), self.runner.seconds.get(name, 0.0)])
@@ -169,13 +183,16 @@ class Characteriser:
         arc, timing = self.arcs[at], self.cell.timings[at]
         tables = {}
         for index, (quantity, refinement) in enumerate(zip(QUANTITIES, refinements)):
-            values, slowest = [], []
+            values, slowest, states = [], [], []
             if not refinement.failed:
                 for slew in refinement.slews:
                     rows = [combine(arc, raw[slew, load]) for load in refinement.loads]
                     values.append([row[0][index] for row in rows])
                     if index < 2:
                         slowest.append([row[1][index] for row in rows])
+                states = [[[state_value(raw[slew, load][state], quantity) for load in refinement.loads] for slew in refinement.slews]
+                          for state in range(len(arc.states))]
             tables[quantity] = Table(refinement.slews, refinement.loads, values, refinement.added_slews, refinement.added_loads,
-                                     refinement.converged and not refinement.failed, refinement.failed, refinement.worst, slowest)
+                                     refinement.converged and not refinement.failed, refinement.failed, refinement.worst, slowest,
+                                     states)
         return ArcTables(arc.pin, arc.related, arc.sense, timing.timing_type, [dict(state) for state in arc.states], tables)

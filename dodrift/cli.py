@@ -7,10 +7,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import __version__, bench, capacitance, characterise, kit as kits, liberty, netlists, pending, report, shipped
+from . import (__version__, ageing, bench, capacitance, characterise, devices, fit, kit as kits, liberty, model, netlists, pending, profiles,
+               report, shipped, structure)
 
 PREFIX = f"{kits.LIBRARY}__"
-NOTE = ("Written by dodrift {version} ({command}) from its own ngspice runs of the kit's {corner} netlists. "
+NOTE = ("Written by dodrift {version} ({command}) from its own ngspice runs of the kit's netlists at the {corner} corner. "
         "Generated file; edit the generator, not this file.")
 
 
@@ -30,6 +31,41 @@ def cell_library_path(build, corner, cell):
     return Path(build) / "lib" / corner / f"{cell}.lib"
 
 
+def fit_path(build, cell):
+    return Path(build) / "fit" / f"{cell}.json"
+
+
+def corner_names():
+    return [profiles.FRESH, *profiles.load_settings().profiles]
+
+
+def device_figures(kit, build, runner):
+    """(Vth, sigma_m) per device geometry of every cell of the release, saved for the report."""
+    vth = devices.threshold_voltages(kit, build, kits.CELLS, runner)
+    sigma = devices.mismatch_sigmas(kit, build, kits.CELLS, runner)
+    formula = {geometry: devices.formula_sigma(kit, geometry) for geometry in sigma}
+    devices.save(Path(build) / "devices" / "devices.json", vth, sigma, formula)
+    return vth, sigma
+
+
+class AgedCell:
+    """What the aged corners of one cell are built from: fresh tables, devices, corner vector and the fit's decks."""
+
+    def __init__(self, arguments, kit, view, build, runner, name, vth, sigma, models):
+        self.settings = profiles.load_settings()
+        self.profile, workload = profiles.split_corner(arguments.corner, self.settings)
+        self.cell = structure.read_cell(kits.subcircuit(kit, name))
+        sp = profiles.load_workload(workload, {name: self.cell})[name]
+        fresh_path = tables_path(build, profiles.FRESH, name)
+        if not fresh_path.exists():
+            raise FileNotFoundError(f"{fresh_path} is missing; characterise {name} at the fresh corner first")
+        self.fresh = characterise.CellTables.load(fresh_path)
+        self.devices = ageing.cell_devices(self.cell, vth, sigma, devices.device_key)
+        self.vector, self.stress = ageing.corner_shifts(self.cell, self.devices, self.profile, sp)
+        self.ager = ageing.Ager(view.cells[name], view.header, kits.subcircuit(kit, name), models, runner, self.fresh,
+                                self.devices, self.settings)
+
+
 def characterise_cells(arguments):
     names = [full_name(cell) for cell in arguments.cells]
     kit = kits.open_kit(arguments.kit)
@@ -41,10 +77,24 @@ def characterise_cells(arguments):
     executor = concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs)
     runner = bench.Runner(build, arguments.jobs, executor, progress=sys.stderr.isatty())
 
+    aged = arguments.corner != profiles.FRESH
+    if aged:
+        vth, sigma = device_figures(kit, build, runner)
+
     def one(name):
-        worker = characterise.Characteriser(view.cells[name], view.header, kits.subcircuit(kit, name),
-                                            f"../../models/{models.name}", runner, arguments.corner)
-        tables = worker.run()
+        if aged:
+            source = AgedCell(arguments, kit, view, build, runner, name, vth, sigma, f"../../models/{models.name}")
+            cell_fit = source.ager.fit_cell()
+            cell_fit.save(fit_path(build, name))
+            tables, judgement = source.ager.corner(arguments.corner, source.vector, cell_fit)
+            netlists.write_aged(kit, build, arguments.corner, name, dict(zip(cell_fit.devices, source.vector.tolist())))
+        else:
+            worker = characterise.Characteriser(view.cells[name], view.header, kits.subcircuit(kit, name),
+                                                f"../../models/{models.name}", runner, arguments.corner)
+            tables = worker.run()
+            netlists.write_fresh(kit, build, name)
+        largest_slew = max(table.slews[-1] for arc in tables.arcs for table in arc.tables.values())
+        tables.max_capacitance = model.max_capacitance(tables, largest_slew)
         tables.save(tables_path(build, arguments.corner, name))
         library = cell_library_path(build, arguments.corner, name)
         # A cell with no arc left is left out whole, so no stale file may stand in for it.
@@ -52,7 +102,6 @@ def characterise_cells(arguments):
         if any(arc.converged for arc in tables.arcs):
             liberty.write_cell(library, view.header, view.cells[name], tables, kits.cell_area(kit, name), arguments.corner,
                                _note(arguments.corner, "dodrift characterise"))
-        netlists.write_fresh(kit, build, name)
         return tables
 
     characterise.say(f"characterising {len(names)} cells at {arguments.corner} with {arguments.jobs} ngspice workers")
@@ -167,9 +216,8 @@ def commit():
 
 def write_report(arguments):
     names = [full_name(cell) for cell in arguments.cells]
-    note = (f"Made by `dodrift report --corner {arguments.corner}` from the build of `{arguments.made_by}` {commit()}, "
-            f"dodrift {__version__}.")
-    path = report.write(arguments.build, arguments.corner, names, note)
+    note = (f"Made by `dodrift report` from the build of `{arguments.made_by}` {commit()}, dodrift {__version__}.")
+    path = report.write(arguments.build, "fresh", names, note, arguments.aged_corners, [full_name(cell) for cell in arguments.aged_cells])
     print(f"wrote {path}")
     return 0
 
@@ -179,18 +227,86 @@ def check_pending(arguments):
     text = path.read_text() if path.exists() else None
     print(text or "", end="")
     problems = pending.problems(text, pending.config_names(arguments.signoff))
-    if arguments.cells:
+    if arguments.cells or arguments.aged_cells:
         built = []
-        for corner in arguments.corners:
-            for name in map(full_name, arguments.cells):
-                tables = tables_path(arguments.build, corner, name)
-                if not tables.exists():
-                    problems.append(f"{name} has no tables at {corner}, so its left-out arcs cannot be judged")
-                    continue
-                built.append((corner, characterise.CellTables.load(tables)))
+        pairs = [(corner, cell) for corner in arguments.corners for cell in arguments.cells]
+        pairs += [(corner, cell) for corner in arguments.aged_corners for cell in arguments.aged_cells]
+        for corner, name in pairs:
+            tables = tables_path(arguments.build, corner, full_name(name))
+            if not tables.exists():
+                problems.append(f"{full_name(name)} has no tables at {corner}, so its left-out arcs cannot be judged")
+                continue
+            built.append((corner, characterise.CellTables.load(tables)))
         problems += pending.left_out_problems(text, built)
     for problem in problems:
         print(f"pending: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def prove_heldout(arguments):
+    from .prove import heldout
+
+    names = [full_name(cell) for cell in arguments.cells]
+    kit = kits.open_kit(arguments.kit)
+    view = shipped.read_kit(names, kit)
+    build = Path(arguments.build)
+    models = kits.model_include(kit, build / "models")
+    runner = bench.Runner(build, arguments.jobs, progress=False)
+    vth, sigma = device_figures(kit, build, runner)
+    path = Path(arguments.pending)
+    text = path.read_text() if path.exists() else None
+    problems = [] if text is not None else [f"{path} is missing"]
+    print(f"aged tables against direct runs at each corner's vector and {profiles.load_settings().heldout_vectors} unseen vectors; "
+          f"worst entry of each arc over the bound of {ageing.HELDOUT_PCT:g}% or {ageing.HELDOUT_PS:g} ps")
+    print(f"{'corner':<22}{'arc':<22}{'table':<17}{'ratio':>7}  worst entry")
+    lines = []
+    for corner in arguments.corners:
+        for name in names:
+            source = AgedCell(argparse.Namespace(corner=corner), kit, view, build, runner, name, vth, sigma, f"../../models/{models.name}")
+            cell_fit = fit.CellFit.load(fit_path(build, name))
+            if cell_fit.vectors != source.ager.vectors.tolist() or cell_fit.devices != [device.name for device in source.devices]:
+                problems.append(f"{fit_path(build, name)} was fitted on other vectors or devices; characterise {name} again")
+                continue
+            tables, judgement = source.ager.corner(corner, source.vector, cell_fit)
+            written = heldout.written_tables(cell_library_path(build, corner, name), name)
+            rows, found = heldout.judge(name, corner, tables, judgement, written, text)
+            for line in heldout.report_lines(name, corner, rows) + heldout.box_lines(name, corner, tables.proof.get("box", {})):
+                print(line, flush=True)
+                lines.append(line)
+            problems += found
+    report = build / "report" / "heldout.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines) + "\n")
+    for problem in problems:
+        print(f"prove heldout: {problem}", file=sys.stderr)
+    print("prove heldout: " + ("FAIL" if problems else "pass"))
+    return 1 if problems else 0
+
+
+def prove_slews(arguments):
+    from .prove import slews
+
+    names = [full_name(cell) for cell in arguments.cells]
+    problems = []
+    print(f"written transitions at loads up to max_capacitance against the largest slew index")
+    for corner in arguments.corners:
+        for name in names:
+            path = cell_library_path(arguments.build, corner, name)
+            if not path.exists():
+                problems.append(f"{path} has not been written")
+                continue
+            view = shipped.read(path, [name]).cells[name]
+            largest = max(timing.slews[-1] for timing in view.timings)
+            limits = slews.pin_limits(path, name)
+            found = slews.past_range(liberty.timing_tables(path, name), limits, largest)
+            print(f"{corner:<22}{name.removeprefix(PREFIX):<12}max_capacitance "
+                  + ", ".join(f"{pin} {value * 1e3:.4g} fF" for pin, value in limits.items())
+                  + f"; {len(found)} transitions past {largest:g} ns")
+            problems += [f"{name} at {corner}: {related} to {pin} {kind} is {value:.4f} ns at {slew:g} ns and {load * 1e3:g} fF, past "
+                         f"{largest:g} ns" for related, pin, kind, slew, load, value in found]
+    for problem in problems:
+        print(f"prove slews: {problem}", file=sys.stderr)
+    print("prove slews: " + ("FAIL" if problems else "pass"))
     return 1 if problems else 0
 
 
@@ -201,7 +317,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("characterise", help="simulate cells and write their Liberty and netlists")
-    command.add_argument("--corner", default="fresh", choices=["fresh"])
+    command.add_argument("--corner", default="fresh", help="fresh, or a profile of profiles.toml, with __WORKLOAD for another workload")
     command.add_argument("--cells", nargs="+", required=True)
     command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     command.set_defaults(handler=characterise_cells)
@@ -222,9 +338,10 @@ def main(argv=None):
     command.add_argument("--cells", nargs="+", required=True)
     command.set_defaults(handler=measure_budget)
 
-    command = commands.add_parser("report", help="write the report of a corner's build")
-    command.add_argument("--corner", default="fresh", choices=["fresh"])
-    command.add_argument("--cells", nargs="+", required=True)
+    command = commands.add_parser("report", help="write the report of a build")
+    command.add_argument("--cells", nargs="+", required=True, help="cells built at the fresh corner")
+    command.add_argument("--aged-corners", nargs="+", default=[])
+    command.add_argument("--aged-cells", nargs="+", default=[])
     command.add_argument("--made-by", default="make", help="the command whose build is reported")
     command.set_defaults(handler=write_report)
 
@@ -234,12 +351,28 @@ def main(argv=None):
     command.add_argument("--signoff", default="signoff", help="folder of the sign-off configurations whose rows are judged")
     command.add_argument("--corners", nargs="+", default=["fresh"])
     command.add_argument("--cells", nargs="+", default=[], help="built cells whose left-out arcs must stand on the list")
+    command.add_argument("--aged-corners", nargs="*", default=[])
+    command.add_argument("--aged-cells", nargs="*", default=[], help="cells built at the aged corners as well")
     command.set_defaults(handler=check_pending)
+
+    command = commands.add_parser("prove", help="prove the written models against direct runs")
+    proofs = command.add_subparsers(dest="proof", required=True)
+    proof = proofs.add_parser("heldout", help="aged tables against direct runs at each corner's vector and at unseen vectors")
+    proof.add_argument("--corners", nargs="+", required=True)
+    proof.add_argument("--cells", nargs="+", required=True)
+    proof.add_argument("--pending", default="signoff/pending")
+    proof.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    proof.set_defaults(handler=prove_heldout)
+
+    proof = proofs.add_parser("slews", help="written transitions within the slew range up to max_capacitance")
+    proof.add_argument("--corners", nargs="+", required=True)
+    proof.add_argument("--cells", nargs="+", required=True)
+    proof.set_defaults(handler=prove_slews)
 
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (kits.KitError, shipped.ShippedError, bench.BenchError, FileNotFoundError, ValueError) as error:
+    except (kits.KitError, shipped.ShippedError, bench.BenchError, structure.StructureError, FileNotFoundError, ValueError) as error:
         print(f"dodrift: {error}", file=sys.stderr)
         return 1
 

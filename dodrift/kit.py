@@ -10,6 +10,8 @@ KIT = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
 SHIPPED_CORNER = "tt_025C_1v80"
 DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
+# Every cell of this release; device figures cover all of them
+CELLS = tuple(f"{LIBRARY}__{name}" for name in ("nor3_1", "o211ai_2", "mux2i_1", "fa_1", "xor2_1", "inv_8", "nand2_1", "buf_1"))
 
 
 class KitError(RuntimeError):

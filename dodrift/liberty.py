@@ -19,6 +19,11 @@ def _list(values):
     return ", ".join(_number(value) for value in values)
 
 
+def _index(values):
+    """Index values to the shipped file's ten decimals, so that a grid point in pF keeps every digit."""
+    return ", ".join(f"{value:.10f}" for value in values)
+
+
 def _quoted(value):
     return f'"{value}"'
 
@@ -88,7 +93,7 @@ def header_lines(header, name, sizes, note):
 def _table(kind, table, indent):
     rows = [f'"{_list(row)}"' for row in table.values]
     return [f'{indent}{kind} ("{template_name(table.slews, table.loads)}") {{',
-            f'{indent}    index_1("{_list(table.slews)}");', f'{indent}    index_2("{_list(table.loads)}");',
+            f'{indent}    index_1("{_index(table.slews)}");', f'{indent}    index_2("{_index(table.loads)}");',
             f"{indent}    values(" + f", \\\n{indent}        ".join(rows) + ");", f"{indent}}}"]
 
 
@@ -127,7 +132,8 @@ def cell_lines(cell, tables, area, max_transition):
         lines.append(_attribute("max_transition", max_transition, indent * 3))
         arcs = [arc for arc in tables.arcs if arc.pin == pin.name and arc.converged]
         if pin.direction == "output" and arcs:
-            lines.append(_attribute("max_capacitance", max(table.loads[-1] for arc in arcs for table in arc.tables.values()), indent * 3))
+            largest = max(table.loads[-1] for arc in arcs for table in arc.tables.values())
+            lines.append(_attribute("max_capacitance", tables.max_capacitance.get(pin.name, largest), indent * 3))
         for arc in arcs:
             lines.append(f"{indent * 3}timing () {{")
             lines += [_attribute("related_pin", arc.related_pin, indent * 4), f"{indent * 4}timing_sense : {arc.timing_sense};",
@@ -183,8 +189,8 @@ def merge(paths, target, corner, note):
     return Path(target)
 
 
-def pin_capacitances(path, cell):
-    """{input pin: (rise, fall)} in pF, as a written library states them."""
+def cell_group(path, cell):
+    """The group of one cell in a written library."""
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"{path} has not been written")
@@ -192,8 +198,29 @@ def pin_capacitances(path, cell):
     groups = [group for group in library.get_groups("cell") if group.args[0].value == cell]
     if not groups:
         raise ValueError(f"{path} holds no cell {cell}")
+    return groups[0]
+
+
+def pin_capacitances(path, cell):
+    """{input pin: (rise, fall)} in pF, as a written library states them."""
     found = {}
-    for pin in groups[0].get_groups("pin"):
+    for pin in cell_group(path, cell).get_groups("pin"):
         if str(pin["direction"]).strip('"') == "input":
             found[pin.args[0].value] = (float(pin["rise_capacitance"]), float(pin["fall_capacitance"]))
+    return found
+
+
+def timing_tables(path, cell, kinds=("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+    """{(related_pin, pin, timing_sense): {kind: (slews, loads, values)}} of one cell, read back from a written library."""
+    found = {}
+    for pin in cell_group(path, cell).get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            key = (str(timing["related_pin"]).strip('"'), pin.args[0].value, str(timing["timing_sense"]).strip('"'))
+            tables = {}
+            for kind in kinds:
+                group = timing.get_groups(kind)
+                if group:
+                    tables[kind] = (list(group[0].get_array("index_1")[0]), list(group[0].get_array("index_2")[0]),
+                                    group[0].get_array("values").tolist())
+            found[key] = tables
     return found

@@ -6,7 +6,7 @@ from pathlib import Path
 
 # Sign-off checks whose misses are accuracy misses; the project's own accuracy proofs, and whether each is built.
 SIGNOFF_ACCURACY = ("reference", "arcs")
-ACCURACY_PROOFS = {"median": True, "heldout": False, "sigma": False, "path": False}
+ACCURACY_PROOFS = {"median": True, "heldout": True, "sigma": False, "path": False}
 LEAST_WORDS = 3
 ARC_CHECK = "spec:arc"
 
@@ -73,7 +73,12 @@ def arc_key(cell, corner, arc):
 
 
 def measured(table):
-    """The figure a row must quote for a table that was left out."""
+    """The figure a row must quote for a table that was left out: its miss of the direct runs, a drop below fresh that the
+    direct run does not show, or else its grid's miss."""
+    if table.worst_heldout > 1:
+        return f"{table.worst_heldout:.2f} times its bound"
+    if table.below_fresh > 0:
+        return f"{table.below_fresh * 1e3:.2f} ps below fresh"
     return f"{table.worst_centre:.2f} times its bound"
 
 

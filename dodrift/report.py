@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from . import characterise, grid, kit as kits, pending, structure
+from . import ageing, characterise, devices, fit, grid, kit as kits, pending, profiles, shipped, structure
 
 DEFAULT_SP = 0.5
 
@@ -27,10 +27,151 @@ def stress_rows(kit, cells):
     return rows
 
 
-def write(build, corner, cells, run_note):
+def _short(name):
+    return name.removeprefix(kits.LIBRARY + "__")
+
+
+def device_lines(build):
+    path = Path(build) / "devices" / "devices.json"
+    record = devices.load(path)
+    lines = ["## Devices", "",
+             f"Vth is the gate-source voltage at which |I_D| = {devices.CRITERION_NA:g} nA · W/L, at |V_DS| = {devices.DRAIN_MV:g} mV, "
+             f"V_SB = 0 and {devices.TEMPERATURE:g} °C, under the kit's tt section. sigma_m is the spread of that Vth over "
+             f"{devices.SAMPLES} instances of the device under the tt_mm section (seed {devices.SEED}), and the formula is the kit's "
+             "mismatch term (sw_mm_vth0 over √(W·L·mult) with the type's geometry factors).", "",
+             "| device | W (um) | L (um) | Vth (V) | sigma_m (mV) | formula (mV) | ratio |", "|---|---|---|---|---|---|---|"]
+    vth, sigma, formula = record
+    for geometry in sorted(vth):
+        lines.append(f"| {geometry.model.removeprefix(devices.PREFIX)} | {geometry.width:g} | {geometry.length:g} | {vth[geometry]:.4f} | "
+                     f"{sigma[geometry] * 1e3:.2f} | {formula[geometry] * 1e3:.2f} | {sigma[geometry] / formula[geometry]:.3f} |")
+    return lines + [""]
+
+
+def chi_lines(build, cells, view_timings):
+    """χ at each arc's central shipped point, with the fit's residuals over the whole table; every entry goes to a CSV."""
+    lines = ["## Sensitivities", "",
+             "χ is fitted per table entry and side state by a least-squares line through the unshifted sample over "
+             "64 Latin-hypercube shift vectors. The table gives χ at the central shipped grid point in ps/mV, and the fit's "
+             "largest rms and worst residual over the table's entries in ps. Every entry is in `chi-<cell>.csv`.", ""]
+    for name in cells:
+        path = Path(build) / "fit" / f"{name}.json"
+        cell_fit = fit.CellFit.load(path)
+        header = " | ".join(cell_fit.devices)
+        lines += [f"### {_short(name)}", "", "The box holds every NMOS at zero (\"held\"), since no corner of this release shifts "
+                  f"an NMOS. The alpha-power baseline's alpha is {cell_fit.alpha:.3f}, from one run with every "
+                  f"PMOS shifted by {cell_fit.uniform_shift * 1e3:.1f} mV.", "",
+                  f"| arc | table | fit grid | {header} | rms | worst |", "|---|---|---|" + "---|" * (len(cell_fit.devices) + 2)]
+        rows = ["arc,table,state,slew_ns,load_pf," + ",".join(f"chi_{device}_ps_per_mv" for device in cell_fit.devices) + ",rms_ps,worst_ps"]
+        for arc_fit, timing in zip(cell_fit.arcs, view_timings[name]):
+            if not arc_fit.points:
+                continue
+            label = f"{timing.related_pin}-{timing.pin}"
+            point = (timing.slews[len(timing.slews) // 2], timing.loads[len(timing.loads) // 2])
+            for quantity in characterise.QUANTITIES:
+                chi = fit.chi_at(arc_fit, timing.slews, timing.loads, quantity, 0, *point)
+                rms = max(max(values) for values in arc_fit.rms[quantity])
+                worst = max(max(values) for values in arc_fit.worst[quantity])
+                lines.append(f"| {label} | {quantity} | {'written' if arc_fit.refined else 'shipped'} | "
+                             + " | ".join(f"{value:.4f}" if high > low else "held" for value, (low, high) in zip(chi, cell_fit.limits))
+                             + f" | {rms * 1e3:.3f} | {worst * 1e3:.3f} |")
+                for state, entries in enumerate(arc_fit.chi[quantity]):
+                    for (slew, load), values, error, largest in zip(arc_fit.points, entries, arc_fit.rms[quantity][state],
+                                                                    arc_fit.worst[quantity][state]):
+                        rows.append(f"{label},{quantity},{state},{slew},{load}," + ",".join(f"{value:.6g}" for value in values)
+                                    + f",{error * 1e3:.4g},{largest * 1e3:.4g}")
+        (Path(build) / "report" / f"chi-{_short(name)}.csv").write_text("\n".join(rows) + "\n")
+        lines.append("")
+    return lines
+
+
+def aged_lines(build, corner, cells):
+    kit = kits.open_kit()
+    settings = profiles.load_settings()
+    profile, workload = profiles.split_corner(corner, settings)
+    vth = devices.load(Path(build) / "devices" / "devices.json")[0]
+    lines = [f"## The {corner} corner", "",
+             f"The profile's largest shift is {100 * profile.fraction:g}% of |Vth| at full stress ({profile.years:g} years at "
+             f"{profile.temperature:g} °C and {profile.voltage:g} V in the TUM aging talk, \"Identifying possible critical paths\", "
+             f"slide \"Results\"), under the workload {workload}. ΔVth = f·|Vth|·P_stress^(1/6) for every PMOS and zero for every NMOS. "
+             "Each shift is a DC source in series with the gate, which leaves out the change of body effect that a real threshold "
+             "shift would bring.", ""]
+    lines += ["| cell | device | gate | P_stress (talk) | P_stress (exact) | ΔVth (mV) |", "|---|---|---|---|---|---|"]
+    tables = {}
+    for name in cells:
+        cell = structure.read_cell(kits.subcircuit(kit, name))
+        sp = profiles.load_workload(workload, {name: cell})[name]
+        stress = structure.stress_probabilities(cell, sp)
+        record = characterise.CellTables.load(Path(build) / "tables" / corner / f"{name}.json")
+        tables[name] = record
+        for device, shift in zip(cell.transistors, record.proof["vector"]):
+            if device.type == structure.NBTI_TYPE:
+                lines.append(f"| {_short(name)} | {device.name} | {device.gate} | {stress[device.name].talk:.4f} | "
+                             f"{stress[device.name].exact:.4f} | {shift * 1e3:.2f} |")
+
+    lines += ["", f"### Unseen points", "",
+              f"Each table against direct runs at the corner's vector and at {settings.heldout_vectors} unseen vectors, at "
+              f"every written grid point. An unseen vector is the shift that a seeded workload (an SP per pin) and profile share "
+              f"up to the ceiling give. The worst entry is given over its bound of {ageing.HELDOUT_PCT:g}% or {ageing.HELDOUT_PS:g} ps, "
+              "and the histogram counts entries by that share.", ""]
+    edges = ["≤0.25", "≤0.5", "≤0.75", "≤1", "≤1.5", "≤2", ">2"]
+    lines += ["| cell | arc | table | worst | " + " | ".join(edges) + " | status |", "|---|---|---|---|" + "---|" * (len(edges) + 1)]
+    for name, record in tables.items():
+        for arc in record.arcs:
+            for quantity, table in arc.tables.items():
+                counts = record.proof["histogram"].get(f"{arc.related_pin}-{arc.pin}/{quantity}")
+                status = "written" if arc.converged else ("missed" if table.failed else "left out with its arc")
+                lines.append(f"| {_short(name)} | {arc.related_pin}-{arc.pin} | {quantity} | {table.worst_heldout:.2f} | "
+                             + " | ".join(str(count) for count in counts or [""] * len(edges)) + f" | {status} |")
+    lines.append("")
+
+    lines += [f"The {settings.box_vectors} box vectors are drawn in the whole box, most of them with shifts that no workload gives "
+              "(a lower PMOS of the stack shifted more than an upper one). Their worst entries are reported only.", "",
+              "| cell | table | worst | entry |", "|---|---|---|---|"]
+    for name, record in tables.items():
+        lines += [f"| {_short(name)} | {key} | {ratio:.2f} | {text} |" for key, (ratio, text) in sorted(record.proof.get("box", {}).items())
+                  if ratio > 0.5]
+    lines += ["", "Tables whose box worst is 0.5 or less are not shown.", ""]
+
+    lines += ["### Central point", "", "Entries at each arc's central shipped grid point, in ps.", "",
+              "| cell | arc | table | fresh | model | direct | model − fresh | direct − fresh |", "|---|---|---|---|---|---|---|---|"]
+    for name, record in tables.items():
+        for central in record.proof["central"]:
+            for quantity, (before, modelled, measured) in central["entries"].items():
+                lines.append(f"| {_short(name)} | {central['arc']} | {quantity} | {before * 1e3:.2f} | {modelled * 1e3:.2f} | "
+                             f"{measured * 1e3:.2f} | {(modelled - before) * 1e3:+.2f} | {(measured - before) * 1e3:+.2f} |")
+
+    lines += ["", "### Alpha-power baseline", "",
+              "The baseline of the TUM aging talk (\"State of the art\", slide \"Aged gate delay as function of parameter drift\") "
+              "gives every delay the change α/(V_gs − V_th)·d_fresh·ΔVth with one shift, here the mean of the corner's PMOS shifts. "
+              "Errors are over the bound of the unseen points, on the shipped grid's positive delays. The baseline gates nothing.", "",
+              "| cell | alpha | shift (mV) | entries | baseline worst | baseline median | canonical worst | canonical median |",
+              "|---|---|---|---|---|---|---|---|"]
+    for name, record in tables.items():
+        base = record.proof["baseline"]
+        lines.append(f"| {_short(name)} | {base['alpha']:.3f} | {base['shift'] * 1e3:.1f} | {base['entries']} | {base['worst']:.2f} | "
+                     f"{base['median']:.2f} | {base['model_worst']:.2f} | {base['model_median']:.2f} |")
+
+    lines += ["", "### Aged delay against fresh", "",
+              "Written delay entries that the model puts below fresh. Where the direct run is below fresh too, the entry is a "
+              "measured exception of the physics and stands in `signoff/pending`; anywhere else it fails `dodrift prove heldout`.", "",
+              "| cell | arc | table | entries | direct below too | largest drop (model, ps) |", "|---|---|---|---|---|---|"]
+    for name, record in tables.items():
+        groups = {}
+        for entry in record.proof["invariant"]:
+            groups.setdefault((entry[0], entry[1]), []).append(entry)
+        for (arc, quantity), entries in groups.items():
+            drop = max(entry[4] - entry[5] for entry in entries)
+            lines.append(f"| {_short(name)} | {arc} | {quantity} | {len(entries)} | {sum(bool(entry[7]) for entry in entries)} | "
+                         f"{drop * 1e3:.2f} |")
+        if not groups:
+            lines.append(f"| {_short(name)} | every arc | none | 0 | 0 | 0 |")
+    return lines + [""]
+
+
+def write(build, corner, cells, run_note, aged_corners=(), aged_cells=()):
     build = Path(build)
     kit = kits.open_kit()
-    lines = [f"# dodrift report, {corner} corner", "", run_note, ""]
+    lines = [f"# dodrift report", "", run_note, ""]
 
     lines += ["## NBTI stress probability", "",
               f"Every input pin is at SP {DEFAULT_SP}. The talk's figure is P(C1)·P(C2) (the TUM aging talk, \"Aging analysis on "
@@ -83,7 +224,16 @@ def write(build, corner, cells, run_note):
     lines += ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]
     lines.append("")
-    target = build / "report" / f"summary-{corner}.md"
+
+    if aged_corners and aged_cells:
+        (build / "report").mkdir(parents=True, exist_ok=True)
+        lines += device_lines(build)
+        view = shipped.read_kit(list(aged_cells), kit)
+        timings = {name: view.cells[name].timings for name in aged_cells}
+        lines += chi_lines(build, aged_cells, timings)
+        for aged in aged_corners:
+            lines += aged_lines(build, aged, aged_cells)
+    target = build / "report" / "summary.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines))
     return target

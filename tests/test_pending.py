@@ -56,8 +56,14 @@ def test_reason_of_exactly_three_words_passes():
 
 
 def test_unbuilt_accuracy_proof_may_be_listed():
-    assert not pending.ACCURACY_PROOFS["heldout"]
-    assert pending.problems("spec:proof:heldout  not built yet, it needs the fit\n", NAMES) == []
+    assert not pending.ACCURACY_PROOFS["path"]
+    assert pending.problems("spec:proof:path  not built yet, it needs the aged path\n", NAMES) == []
+
+
+def test_built_heldout_proof_may_not_be_listed():
+    assert pending.ACCURACY_PROOFS["heldout"]
+    assert any("built and must pass" in problem
+               for problem in pending.problems("spec:proof:heldout  the unseen vectors stand open for now\n", NAMES))
 
 
 def test_duplicate_row_fails():
@@ -86,7 +92,8 @@ def _make_pending(pending_file, build=None, cells=None):
     """Run the pending step exactly as make check runs it."""
     command = ["make", "-s", "--no-print-directory", "pending", f"PENDING={pending_file}"]
     command += [f"BUILD={build}"] if build else []
-    command += [f"CI_CELLS={cells}"] if cells else []
+    # A case build holds the fresh corner only
+    command += [f"CI_CELLS={cells}", "AGED_CELLS="] if cells else []
     print("running", " ".join(command))
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
@@ -158,3 +165,34 @@ def test_garbled_table_record_fails(tmp_path, record):
 
 def test_cell_with_no_tables_fails(tmp_path):
     assert _judge(tmp_path, [], build=False) == 1
+
+
+def _aged_build(tmp_path, heldout):
+    """A case build whose nor3_1 at ten_year_harsh lost C to Y cell_fall to a held-out miss of the given share of its bound."""
+    record = json.loads((CASES / "left_out_nor3_1.json").read_text())
+    record["corner"] = "ten_year_harsh"
+    table = record["arcs"][2]["tables"]["cell_fall"]
+    table["worst_centre"], table["worst_heldout"], table["failed"] = 0.61, heldout, "misses the direct runs"
+    folder = tmp_path / "build" / "tables" / "ten_year_harsh"
+    folder.mkdir(parents=True)
+    (folder / "sky130_fd_sc_hd__nor3_1.json").write_text(json.dumps(record))
+    return tmp_path / "build"
+
+
+@pytest.mark.parametrize("reason, status", [("cell_fall misses the direct runs by 1.79 times its bound", 0),
+                                            ("cell_fall misses the direct runs by 0.61 times its bound", 1),
+                                            ("cell_fall misses the direct runs", 1)])
+def test_aged_arc_left_out_for_a_heldout_miss_quotes_that_miss(tmp_path, reason, status):
+    print(f"judging an aged left-out arc listed as: {reason}")
+    build = _aged_build(tmp_path, 1.79)
+    key = LEFT_OUT.replace("/fresh/", "/ten_year_harsh/")
+    rows = _list(tmp_path, f"{key}  {reason}")
+    assert cli.main(["--build", str(build), "pending", "--pending", str(rows), "--signoff", str(ROOT / "signoff"),
+                     "--aged-corners", "ten_year_harsh", "--aged-cells", "nor3_1"]) == status
+
+
+def test_aged_arc_left_out_with_no_row_fails(tmp_path):
+    print("judging an aged left-out arc that no row names")
+    build = _aged_build(tmp_path, 1.79)
+    assert cli.main(["--build", str(build), "pending", "--pending", str(_list(tmp_path)), "--signoff", str(ROOT / "signoff"),
+                     "--aged-corners", "ten_year_harsh", "--aged-cells", "nor3_1"]) == 1

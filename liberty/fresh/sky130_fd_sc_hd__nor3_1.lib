@@ -1,4 +1,4 @@
-/* Written by dodrift 0.1.0 (dodrift characterise) from its own ngspice runs of the kit's fresh netlists. Generated file; edit the generator, not this file. */
+/* Written by dodrift 0.1.0 (dodrift characterise) from its own ngspice runs of the kit's netlists at the fresh corner. Generated file; edit the generator, not this file. */
 library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -176,14 +176,14 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
             related_ground_pin : "VGND";
             power_down_function : "(!VPWR + VGND)";
             max_transition : 1.5000000;
-            max_capacitance : 0.0521950;
+            max_capacitance : 0.0454742;
             timing () {
                 related_pin : "A";
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("del_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0110852, 0.0240539, 0.0521950");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
                     values("0.0890056, 0.1037980, 0.1348510, 0.2002950, 0.3397870, 0.6403950, 1.2913100", \
                         "0.0932118, 0.1077760, 0.1387370, 0.2044920, 0.3446700, 0.6459350, 1.2972000", \
                         "0.1052380, 0.1195280, 0.1500510, 0.2154790, 0.3558620, 0.6578440, 1.3096900", \
@@ -193,8 +193,8 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                         "0.3809480, 0.4155710, 0.4789950, 0.5887610, 0.7771070, 1.1153800, 1.7718100");
                 }
                 cell_fall ("del_12_11") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.0878034, 0.1224740, 0.2023925, 0.2823110, 0.4665270, 0.6507430, 0.8630572, 1.0753715, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0037314, 0.0051086, 0.0080969, 0.0110852, 0.0175696, 0.0240539, 0.0381244, 0.0521950");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175696000, 0.0240539000, 0.0381244000, 0.0521950000");
                     values("0.0144513, 0.0169525, 0.0220670, 0.0273271, 0.0323907, 0.0429898, 0.0532661, 0.0750124, 0.0963869, 0.1422430, 0.1878020", \
                         "0.0200531, 0.0223112, 0.0271610, 0.0322879, 0.0372739, 0.0477982, 0.0580412, 0.0797669, 0.1011300, 0.1469880, 0.1925480", \
                         "0.0303311, 0.0334434, 0.0391459, 0.0443631, 0.0490778, 0.0593049, 0.0694155, 0.0910551, 0.1124040, 0.1582460, 0.2038060", \
@@ -209,8 +209,8 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                         "0.0450671, 0.0618399, 0.0935846, 0.1233880, 0.1499010, 0.1999170, 0.2428480, 0.3213530, 0.3871310, 0.5048580, 0.6021760");
                 }
                 rise_transition ("del_7_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0110852, 0.0240539, 0.0521950");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
                     values("0.0632756, 0.0816793, 0.1216150, 0.2077790, 0.3947420, 0.7994510, 1.6780900", \
                         "0.0634122, 0.0817805, 0.1215240, 0.2078880, 0.3947690, 0.7993560, 1.6776900", \
                         "0.0634488, 0.0817322, 0.1216370, 0.2078950, 0.3946500, 0.7996520, 1.6771600", \
@@ -220,8 +220,8 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                         "0.1847380, 0.2041180, 0.2448680, 0.3268310, 0.4956480, 0.8546930, 1.6890000");
                 }
                 fall_transition ("del_11_9") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.0878034, 0.1224740, 0.2023925, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0110852, 0.0175696, 0.0240539, 0.0381244, 0.0521950");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0175696000, 0.0240539000, 0.0381244000, 0.0521950000");
                     values("0.0113022, 0.0143655, 0.0205764, 0.0330485, 0.0587922, 0.0861990, 0.1135450, 0.1729890, 0.2324250", \
                         "0.0119691, 0.0145496, 0.0202144, 0.0326705, 0.0586308, 0.0861163, 0.1135350, 0.1730050, 0.2324310", \
                         "0.0178660, 0.0201251, 0.0243028, 0.0343386, 0.0584432, 0.0859495, 0.1134880, 0.1729780, 0.2324980", \
@@ -240,8 +240,8 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("del_8_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.0753715, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0110852, 0.0240539, 0.0521950");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
                     values("0.0786206, 0.0934059, 0.1244470, 0.1898650, 0.3293500, 0.6299430, 1.2809000", \
                         "0.0818531, 0.0964048, 0.1273730, 0.1930980, 0.3332660, 0.6345190, 1.2858500", \
                         "0.0931227, 0.1073980, 0.1379260, 0.2033310, 0.3437440, 0.6457300, 1.2976100", \
@@ -252,8 +252,8 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                         "0.3767300, 0.4180270, 0.4938400, 0.6235120, 0.8340970, 1.1834600, 1.8395100");
                 }
                 cell_fall ("del_13_11") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.0878034, 0.1224740, 0.2023925, 0.2823110, 0.4665270, 0.6507430, 0.8630572, 1.0753715, 1.2876858, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0037314, 0.0051086, 0.0080969, 0.0110852, 0.0175696, 0.0240539, 0.0381244, 0.0521950");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.2876858000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175696000, 0.0240539000, 0.0381244000, 0.0521950000");
                     values("0.0155694, 0.0178244, 0.0224276, 0.0271956, 0.0318453, 0.0417531, 0.0515348, 0.0725875, 0.0935460, 0.1388960, 0.1841760", \
                         "0.0206057, 0.0227758, 0.0273207, 0.0320828, 0.0367422, 0.0466619, 0.0564514, 0.0775185, 0.0984785, 0.1438340, 0.1891140", \
                         "0.0298049, 0.0328518, 0.0384473, 0.0435732, 0.0481794, 0.0580547, 0.0678382, 0.0889073, 0.1098730, 0.1552370, 0.2005210", \
@@ -269,8 +269,8 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                         "0.0119556, 0.0308690, 0.0662731, 0.0988393, 0.1274940, 0.1807570, 0.2259860, 0.3074630, 0.3752440, 0.4954400, 0.5940150");
                 }
                 rise_transition ("del_8_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.0753715, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0110852, 0.0240539, 0.0521950");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
                     values("0.0632760, 0.0816591, 0.1216360, 0.2079310, 0.3944990, 0.7996660, 1.6781000", \
                         "0.0633969, 0.0817757, 0.1216170, 0.2079330, 0.3944090, 0.7995120, 1.6780600", \
                         "0.0634013, 0.0818149, 0.1216460, 0.2079370, 0.3945260, 0.7995260, 1.6772400", \
@@ -281,8 +281,8 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                         "0.2109120, 0.2352310, 0.2829360, 0.3704740, 0.5352270, 0.8695250, 1.6877000");
                 }
                 fall_transition ("del_11_9") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.0878034, 0.1224740, 0.2023925, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0080969, 0.0110852, 0.0240539, 0.0381244, 0.0521950");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0240539000, 0.0381244000, 0.0521950000");
                     values("0.0099927, 0.0125569, 0.0180083, 0.0297062, 0.0423238, 0.0549814, 0.1098600, 0.1694010, 0.2290610", \
                         "0.0103208, 0.0126849, 0.0179283, 0.0296332, 0.0423098, 0.0549795, 0.1098610, 0.1694920, 0.2288680", \
                         "0.0153955, 0.0176966, 0.0219289, 0.0316162, 0.0430843, 0.0551905, 0.1098630, 0.1694710, 0.2290650", \
@@ -301,8 +301,8 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise ("del_10_8") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2023925, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0080969, 0.0110852, 0.0240539, 0.0521950");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0240539000, 0.0521950000");
                     values("0.0496443, 0.0647401, 0.0962872, 0.1621220, 0.2322980, 0.3018910, 0.6026340, 1.2536700", \
                         "0.0521386, 0.0668215, 0.0982035, 0.1644920, 0.2351400, 0.3051770, 0.6065730, 1.2581800", \
                         "0.0627799, 0.0767606, 0.1074310, 0.1732720, 0.2439730, 0.3142240, 0.6165630, 1.2689700", \
@@ -315,8 +315,8 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                         "0.3571610, 0.4000490, 0.4793550, 0.6177200, 0.7399080, 0.8439170, 1.1985500, 1.8442600");
                 }
                 cell_fall ("del_14_13") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.0878034, 0.1224740, 0.2023925, 0.2823110, 0.3744190, 0.4665270, 0.6507430, 0.8630572, 1.0753715, 1.2876858, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0017196, 0.0023543, 0.0030428, 0.0037314, 0.0051086, 0.0080969, 0.0110852, 0.0175696, 0.0240539, 0.0381244, 0.0521950");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.3744190000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.2876858000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0017196000, 0.0023542700, 0.0030428000, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175696000, 0.0240539000, 0.0381244000, 0.0521950000");
                     values("0.0124762, 0.0145636, 0.0167488, 0.0188859, 0.0211675, 0.0234360, 0.0279255, 0.0376012, 0.0472616, 0.0681417, 0.0889924, 0.1343390, 0.1795900", \
                         "0.0170247, 0.0194119, 0.0216138, 0.0237701, 0.0260841, 0.0283583, 0.0328940, 0.0426353, 0.0522740, 0.0732216, 0.0940768, 0.1394670, 0.1845650", \
                         "0.0231016, 0.0269310, 0.0304661, 0.0335943, 0.0366113, 0.0393690, 0.0443607, 0.0540763, 0.0637660, 0.0846898, 0.1056140, 0.1509860, 0.1962280", \
@@ -333,8 +333,8 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                         "-0.0470014, -0.0211854, 0.0028064, 0.0236444, 0.0438936, 0.0624679, 0.0951379, 0.1543470, 0.2029080, 0.2891960, 0.3596080, 0.4837260, 0.5842340");
                 }
                 rise_transition ("del_11_7") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.0878034, 0.1224740, 0.2023925, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0110852, 0.0240539, 0.0521950");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
                     values("0.0619675, 0.0809443, 0.1214810, 0.2079340, 0.3945650, 0.7993210, 1.6777200", \
                         "0.0611977, 0.0804939, 0.1213060, 0.2079360, 0.3947560, 0.7994170, 1.6774500", \
                         "0.0595034, 0.0790957, 0.1207720, 0.2078940, 0.3946930, 0.7991530, 1.6781000", \
@@ -348,8 +348,8 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                         "0.1965660, 0.2311820, 0.2945360, 0.4025870, 0.5793570, 0.8953620, 1.6897100");
                 }
                 fall_transition ("del_11_10") {
-                    index_1("0.0100000, 0.0230506, 0.0531329, 0.0878034, 0.1224740, 0.2023925, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
-                    index_2("0.0005000, 0.0010850, 0.0023543, 0.0051086, 0.0080969, 0.0110852, 0.0175696, 0.0240539, 0.0381244, 0.0521950");
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175696000, 0.0240539000, 0.0381244000, 0.0521950000");
                     values("0.0066426, 0.0091192, 0.0144835, 0.0261477, 0.0388163, 0.0514354, 0.0788729, 0.1063440, 0.1658760, 0.2254540", \
                         "0.0081997, 0.0101095, 0.0148122, 0.0261565, 0.0388031, 0.0514686, 0.0788651, 0.1063800, 0.1658900, 0.2256330", \
                         "0.0134415, 0.0158926, 0.0203804, 0.0291388, 0.0401170, 0.0519304, 0.0789289, 0.1063570, 0.1660080, 0.2254440", \

@@ -1,0 +1,168 @@
+"""Sensitivity fit of the canonical gate model"""
+
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.stats import qmc
+from sklearn.linear_model import LinearRegression
+
+from . import grid, structure
+
+BOX_SIGMAS = 3.0
+# Shift of every PMOS in the run that sets the alpha-power baseline, as a share of its |Vth|
+UNIFORM_SHARE = 0.10
+
+
+class FitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    vth: float  # V, signed
+    sigma: float  # V
+
+
+def box(devices, ceiling):
+    """[(lowest, highest) ΔVth] per device: for a PMOS its mismatch range and the ageing range up to the ceiling.
+
+    An NMOS is held at zero. No corner of this release shifts an NMOS, and an NMOS range of ±3 sigma_m (about ±100 mV on
+    nor3_1) bent the fitted PMOS sensitivities enough to miss the unseen points of slow-input falling delays.
+    """
+    limits = []
+    for device in devices:
+        if device.sigma <= 0:
+            raise FitError(f"{device.name} has a mismatch sigma of {device.sigma}")
+        reach = BOX_SIGMAS * device.sigma
+        limits.append((-reach, ceiling * abs(device.vth) + reach) if device.type == structure.NBTI_TYPE else (0.0, 0.0))
+    return limits
+
+
+def draw(limits, count, seed):
+    """count Latin-hypercube shift vectors in the box, one row each."""
+    low, high = np.array(limits).T
+    unit = qmc.LatinHypercube(d=len(limits), seed=seed).random(count)
+    return low + unit * (high - low)
+
+
+def unseen(limits, count, seed, fitted):
+    """Seeded vectors of the box that are not among the fitted ones."""
+    vectors = draw(limits, count, seed)
+    for vector in vectors:
+        if np.any(np.all(np.isclose(np.asarray(fitted), vector, rtol=0, atol=1e-9), axis=1)):
+            raise FitError("an unseen vector equals a fitted one; choose another held-out seed")
+    return vectors
+
+
+def far_corner(devices, limits):
+    """Every PMOS at the top of the box and every NMOS unshifted."""
+    return np.array([top if device.type == structure.NBTI_TYPE else 0.0 for device, (_, top) in zip(devices, limits)])
+
+
+def regress(vectors, values, fresh):
+    """(χ per device, rms residual, worst residual) of one table entry; a device that the box holds still gets χ = 0.
+
+    The line is fitted through the unshifted sample (fresh), because the aged table is q_fresh + Σ χ·ΔVth and a free
+    intercept would put its offset from q_fresh into every aged entry.
+    """
+    vectors, values = np.asarray(vectors, float), np.asarray(values, float)
+    if vectors.ndim != 2 or len(values) != len(vectors):
+        raise FitError(f"{len(values)} samples do not match {len(vectors)} shift vectors")
+    moved = np.ptp(vectors, axis=0) > 0
+    if len(values) <= np.count_nonzero(moved):
+        raise FitError(f"{len(values)} samples cannot fit {np.count_nonzero(moved)} sensitivities")
+    if not np.all(np.isfinite(values)) or not np.isfinite(fresh):
+        raise FitError("a fit sample is not a number")
+    model = LinearRegression(fit_intercept=False).fit(vectors[:, moved], values - fresh)
+    residuals = values - fresh - model.predict(vectors[:, moved])
+    chi = np.zeros(vectors.shape[1])
+    chi[moved] = model.coef_
+    return chi, float(np.sqrt(np.mean(residuals ** 2))), float(np.max(np.abs(residuals)))
+
+
+@dataclass
+class ArcFit:
+    points: list  # [[slew, load]] the fit decks ran
+    refined: bool  # the fit decks also ran the arc's added rows and columns
+    change_miss: float  # worst miss of the ageing change interpolated from the shipped grid, over its bound
+    chi: dict  # quantity: [[[χ per device] per point] per side state], ns/V
+    rms: dict  # quantity: [[rms residual per point] per side state], ns
+    worst: dict  # quantity: [[worst residual per point] per side state], ns
+
+    def index(self):
+        return {tuple(point): at for at, point in enumerate(self.points)}
+
+
+@dataclass
+class CellFit:
+    cell: str
+    devices: list  # names, in netlist order
+    types: list
+    limits: list  # [[lowest, highest]] per device
+    seed: int
+    vectors: list  # [[ΔVth per device] per sample]
+    arcs: list  # ArcFit per timing group
+    alpha: float = 0.0  # alpha-power baseline exponent of the cell
+    uniform_shift: float = 0.0  # V on every PMOS in the baseline run
+    alphas: list = field(default_factory=list)  # per delay entry of the shipped grid
+
+    def save(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(asdict(self)) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+            data["arcs"] = [ArcFit(**arc) for arc in data["arcs"]]
+            found = cls(**data)
+        except (TypeError, KeyError, AttributeError, json.JSONDecodeError) as error:
+            raise FitError(f"{path} is not a fit record: {error}") from None
+        if any(not isinstance(vector, list) or len(vector) != len(found.devices) for vector in found.vectors):
+            raise FitError(f"{path}: a fit vector does not match the devices")
+        return found
+
+
+def fit_arc(vectors, samples, fresh, points, states, refined=False, change_miss=0.0):
+    """χ of one arc from its samples, samples[sample][point][state] = {edge: bench.Edge}, and the unshifted sample fresh."""
+    from .characterise import QUANTITIES, state_value
+
+    chi, rms, worst = {}, {}, {}
+    for quantity in QUANTITIES:
+        chi[quantity], rms[quantity], worst[quantity] = [], [], []
+        for state in range(states):
+            rows = []
+            for point in points:
+                values = [state_value(sample[point][state], quantity) for sample in samples]
+                rows.append(regress(vectors, values, state_value(fresh[point][state], quantity)))
+            chi[quantity].append([list(map(float, row[0])) for row in rows])
+            rms[quantity].append([row[1] for row in rows])
+            worst[quantity].append([row[2] for row in rows])
+    return ArcFit([list(point) for point in points], refined, change_miss, chi, rms, worst)
+
+
+def chi_at(arc_fit, shipped_slews, shipped_loads, quantity, state, slew, load):
+    """χ per device of one entry, fitted where the fit decks ran and interpolated on the shipped grid elsewhere."""
+    index = arc_fit.index()
+    table = arc_fit.chi[quantity][state]
+    if (slew, load) in index:
+        return np.array(table[index[slew, load]])
+    missing = [(s, l) for s in shipped_slews for l in shipped_loads if (s, l) not in index]
+    if missing:
+        raise FitError(f"the fit lacks shipped grid point {missing[0]}")
+    devices = len(table[0])
+    return np.array([grid.bilinear(shipped_slews, shipped_loads,
+                                   [[table[index[s, l]][device] for l in shipped_loads] for s in shipped_slews], slew, load)
+                     for device in range(devices)])
+
+
+def alpha_of(fresh, uniform, shift, overdrive):
+    """Exponent of the talk's baseline ∂d/∂Vth = α/(V_gs − V_th)·d, from a fresh and a uniformly shifted delay."""
+    if fresh <= 0 or shift <= 0 or overdrive <= 0:
+        raise FitError(f"no alpha from a delay of {fresh} ns, a shift of {shift} V and an overdrive of {overdrive} V")
+    return (uniform / fresh - 1) * overdrive / shift

@@ -1,0 +1,86 @@
+"""Aged tables from the canonical gate model"""
+
+import copy
+import math
+
+import numpy as np
+
+from . import fit, grid
+
+
+def state_tables(fresh_table, arc_fit, shipped_slews, shipped_loads, quantity, vector):
+    """[[[ns per load] per slew] per side state]: q_fresh + Σ χ·ΔVth of every entry and side state."""
+    vector = np.asarray(vector, float)
+    aged = []
+    for state, values in enumerate(fresh_table.states):
+        rows = []
+        for slew, row in zip(fresh_table.slews, values):
+            rows.append([value + float(np.dot(fit.chi_at(arc_fit, shipped_slews, shipped_loads, quantity, state, slew, load), vector))
+                         for load, value in zip(fresh_table.loads, row)])
+        aged.append(rows)
+    return aged
+
+
+def slowest(states):
+    """The table of the slowest side state at every entry (largest delay or transition), and that state's index."""
+    stack = np.array(states, float)
+    return stack.max(axis=0).tolist(), stack.argmax(axis=0).tolist()
+
+
+def aged_cell(fresh, cell_fit, timings, vector, corner):
+    """A copy of the fresh table record with every entry aged by one shift vector."""
+    aged = copy.deepcopy(fresh)
+    aged.corner = corner
+    for arc, arc_fit, timing in zip(aged.arcs, cell_fit.arcs, timings):
+        for quantity, table in arc.tables.items():
+            if not table.states:
+                continue
+            table.states = state_tables(table, arc_fit, timing.slews, timing.loads, quantity, vector)
+            table.values, chosen = slowest(table.states)
+            table.slowest = chosen if quantity.startswith("cell_") else []
+    return aged
+
+
+def reach(slews, loads, values, limit):
+    """The smallest load at which the table's largest transition over slews reaches limit, or None where it never does."""
+    largest = np.array(values, float).max(axis=0)
+    if largest[0] >= limit:
+        return loads[0]
+    for at in range(1, len(loads)):
+        if largest[at] >= limit:
+            share = (limit - largest[at - 1]) / (largest[at] - largest[at - 1])
+            return loads[at - 1] + share * (loads[at] - loads[at - 1])
+    return None
+
+
+def max_capacitance(tables, largest_slew):
+    """{output pin: pF}: the largest load index, or less where a transition table reaches the largest slew index."""
+    found = {}
+    for arc in tables.arcs:
+        if not arc.converged:
+            continue
+        for quantity in ("rise_transition", "fall_transition"):
+            table = arc.tables[quantity]
+            reached = reach(table.slews, table.loads, table.values, largest_slew)
+            limit = table.loads[-1] if reached is None else reached
+            found[arc.pin] = min(found.get(arc.pin, limit), limit)
+    # Round down, so that the written limit never lies past the load where the transition reaches the index
+    return {pin: math.floor(float(value) * 10 ** grid.DIGITS) / 10 ** grid.DIGITS for pin, value in found.items()}
+
+
+def transitions_within(tables, largest_slew):
+    """[(pin, arc, quantity, slew, load, ns)] of written transitions past the largest slew index at loads up to max_capacitance."""
+    found = []
+    for arc in tables.arcs:
+        if not arc.converged:
+            continue
+        limit = tables.max_capacitance[arc.pin]
+        for quantity in ("rise_transition", "fall_transition"):
+            table = arc.tables[quantity]
+            loads = [load for load in table.loads if load <= limit] + [limit]
+            for slew in table.slews:
+                for load in loads:
+                    value = grid.bilinear(table.slews, table.loads, table.values, slew, load)
+                    if value > largest_slew * (1 + 1e-9):
+                        found.append((arc.pin, arc.related_pin, quantity, slew, load, value))
+    return found

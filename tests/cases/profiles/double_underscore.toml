@@ -1,0 +1,13 @@
+# Profile whose name splits as a corner and workload
+ceiling = 0.20
+fit_seed = 20261219
+fit_vectors = 64
+heldout_seed = 1621
+heldout_vectors = 4
+box_vectors = 4
+
+[profile.five__year]
+fraction = 0.08
+temperature = 100
+voltage = 1.2
+years = 5

@@ -1,0 +1,12 @@
+# No ceiling
+fit_seed = 20261219
+fit_vectors = 64
+heldout_seed = 1621
+heldout_vectors = 4
+box_vectors = 4
+
+[profile.five_year_industrial]
+fraction = 0.08
+temperature = 100
+voltage = 1.2
+years = 5

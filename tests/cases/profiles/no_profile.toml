@@ -1,0 +1,7 @@
+# No profile table
+ceiling = 0.20
+fit_seed = 20261219
+fit_vectors = 64
+heldout_seed = 1621
+heldout_vectors = 4
+box_vectors = 4

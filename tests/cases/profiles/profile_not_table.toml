@@ -1,0 +1,8 @@
+# Profile given as a bare fraction
+ceiling = 0.20
+fit_seed = 20261219
+fit_vectors = 64
+heldout_seed = 1621
+heldout_vectors = 4
+box_vectors = 4
+profile.five_year_industrial = 0.08

@@ -1,0 +1,249 @@
+"""Aged table model tests"""
+
+import copy
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from dodrift import characterise, fit, model
+
+SHIPPED = SimpleNamespace(slews=[0.01, 0.5], loads=[0.001, 0.02])
+POINTS = [(0.01, 0.001), (0.01, 0.02), (0.5, 0.001), (0.5, 0.02)]
+VECTOR = [0.03, -0.01]
+# cell_rise has slew 0.2 added, so its χ there is interpolated along slew.
+ADDED_SHARE = (0.2 - 0.01) / (0.5 - 0.01)
+
+# χ per side state per shipped point, in POINTS order
+RISE_CHI = [
+    [[0.2, 0.1], [0.4, -0.3], [0.6, 0.5], [1.0, 0.7]],
+    [[0.1, 0.0], [0.3, 0.2], [0.2, -0.4], [0.8, 0.1]],
+]
+RISE_FRESH = [
+    [[0.050, 0.120], [0.080, 0.150], [0.110, 0.190]],
+    [[0.053, 0.118], [0.079, 0.152], [0.112, 0.185]],
+]
+TRANSITION_FRESH = [
+    [[0.030, 0.210], [0.090, 0.260]],
+    [[0.034, 0.205], [0.085, 0.270]],
+]
+LARGEST_SLEW = 1.5
+SLEWS = [0.01, 0.5, 1.5]
+LOADS = [0.0005, 0.01, 0.05]
+# The largest transition over slews comes from a different row at each load, and reaches 1.5 ns at 30 fF.
+CROSSING = [[0.1, 1.2, 1.4],
+            [0.2, 0.9, 1.8],
+            [0.3, 1.0, 1.6]]
+# Reaches 1.5 ns at 20 fF
+EARLY = [[0.1, 1.2, 1.4],
+         [0.2, 0.9, 2.4],
+         [0.3, 1.1, 2.0]]
+
+
+def _aged_inputs():
+    """A fresh record of one arc with two side states and its fit of two devices."""
+    rise = characterise.Table([0.01, 0.2, 0.5], list(SHIPPED.loads), [], [0.2], [], True, states=copy.deepcopy(RISE_FRESH))
+    fall = characterise.Table([], [], [], [], [], False, "needs more than 24 points per axis")
+    transitions = {quantity: characterise.Table(list(SHIPPED.slews), list(SHIPPED.loads), [], [], [], True,
+                                                states=copy.deepcopy(TRANSITION_FRESH))
+                   for quantity in ("rise_transition", "fall_transition")}
+    arc = characterise.ArcTables("Y", "A", "negative_unate", "combinational", [{"B": 0}, {"B": 1}],
+                                 {"cell_rise": rise, "cell_fall": fall} | transitions)
+    fresh = characterise.CellTables("sky130_fd_sc_hd__test_1", "fresh", [arc], {"A": [0.002, 0.0019]})
+    flat = [[[0.5, 0.5] for _ in POINTS] for _ in range(2)]
+    nmos_only = [[[0.0, 1.0] for _ in POINTS] for _ in range(2)]
+    chi = {"cell_rise": RISE_CHI, "cell_fall": flat, "rise_transition": flat, "fall_transition": nmos_only}
+    arc_fit = fit.ArcFit([list(point) for point in POINTS], False, 0.0, chi, {}, {})
+    cell_fit = fit.CellFit("sky130_fd_sc_hd__test_1", ["M1000", "M1001"], ["pmos", "nmos"], [[-0.03, 0.07], [-0.06, 0.06]],
+                           7, [], [arc_fit])
+    return fresh, cell_fit
+
+
+def _transition_arc(related, rise, fall, converged=True, pin="Y"):
+    tables = {"cell_rise": characterise.Table(SLEWS, LOADS, rise, [], [], True),
+              "cell_fall": characterise.Table(SLEWS, LOADS, fall, [], [], True),
+              "rise_transition": characterise.Table(SLEWS, LOADS, rise, [], [], converged),
+              "fall_transition": characterise.Table(SLEWS, LOADS, fall, [], [], True)}
+    return characterise.ArcTables(pin, related, "negative_unate", "combinational", [{}], tables)
+
+
+def _scaled(values, factor):
+    return [[value * factor for value in row] for row in values]
+
+
+def _cell(arcs):
+    return characterise.CellTables("sky130_fd_sc_hd__test_1", "aged", arcs, {})
+
+
+# Aged entries
+
+def test_state_tables_add_chi_times_shift():
+    print("ageing each side state of cell_rise by one vector")
+    fresh, cell_fit = _aged_inputs()
+    table = fresh.arcs[0].tables["cell_rise"]
+    aged = model.state_tables(table, cell_fit.arcs[0], SHIPPED.slews, SHIPPED.loads, "cell_rise", VECTOR)
+
+    # Check shipped points by hand
+    assert aged[0][0][0] == pytest.approx(0.050 + 0.2 * 0.03 - 0.1 * 0.01)
+    assert aged[0][0][1] == pytest.approx(0.120 + 0.4 * 0.03 + 0.3 * 0.01)
+    assert aged[1][2][0] == pytest.approx(0.112 + 0.2 * 0.03 + 0.4 * 0.01)
+    assert aged[1][2][1] == pytest.approx(0.185 + 0.8 * 0.03 - 0.1 * 0.01)
+
+    # Check the added slew by hand
+    chi = [0.2 + ADDED_SHARE * 0.4, 0.1 + ADDED_SHARE * 0.4]
+    assert aged[0][1][0] == pytest.approx(0.080 + chi[0] * 0.03 - chi[1] * 0.01)
+    chi = [0.3 + ADDED_SHARE * 0.5, 0.2 - ADDED_SHARE * 0.1]
+    assert aged[1][1][1] == pytest.approx(0.152 + chi[0] * 0.03 - chi[1] * 0.01)
+
+
+def test_state_tables_at_no_shift_are_fresh():
+    print("ageing cell_rise by a zero vector")
+    fresh, cell_fit = _aged_inputs()
+    table = fresh.arcs[0].tables["cell_rise"]
+    assert model.state_tables(table, cell_fit.arcs[0], SHIPPED.slews, SHIPPED.loads, "cell_rise", [0.0, 0.0]) == \
+        pytest.approx(np.array(RISE_FRESH))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_takes_the_larger_state_either_way(order):
+    print(f"picking the slowest of two side states in order {order}")
+    states = [[[1.0, 5.0], [3.0, 2.0]], [[2.0, 4.0], [3.5, 1.0]]]
+    values, chosen = model.slowest([states[at] for at in order])
+    assert values == [[2.0, 5.0], [3.5, 2.0]]
+    larger_first = [[1, 0], [1, 0]]
+    assert chosen == (larger_first if order == (0, 1) else [[1 - at for at in row] for row in larger_first])
+
+
+def test_aged_cell_by_hand():
+    print("ageing a small record of one arc")
+    fresh, cell_fit = _aged_inputs()
+    before = copy.deepcopy(fresh)
+    aged = model.aged_cell(fresh, cell_fit, [SHIPPED], VECTOR, "ten_year_harsh")
+    assert fresh == before
+    assert aged.corner == "ten_year_harsh"
+    rise = aged.arcs[0].tables["cell_rise"]
+
+    # Check both side states and the slowest of each entry
+    first = [0.050 + 0.2 * 0.03 - 0.1 * 0.01, 0.120 + 0.4 * 0.03 + 0.3 * 0.01]
+    second = [0.053 + 0.1 * 0.03, 0.118 + 0.3 * 0.03 - 0.2 * 0.01]
+    assert rise.states[0][0] == pytest.approx(first)
+    assert rise.states[1][0] == pytest.approx(second)
+    assert rise.values[0] == pytest.approx([0.056, 0.135])
+    assert rise.slowest[0] == [1, 0]
+    added = 0.080 + (0.2 + ADDED_SHARE * 0.4) * 0.03 - (0.1 + ADDED_SHARE * 0.4) * 0.01
+    assert rise.values[1][0] == pytest.approx(added)
+    assert rise.slowest[1][0] == 0
+
+    # Check transitions take the larger state and keep no state index
+    rising = aged.arcs[0].tables["rise_transition"]
+    assert np.array(rising.values) == pytest.approx(np.array([[0.044, 0.220], [0.100, 0.280]]))
+    assert rising.slowest == []
+    falling = aged.arcs[0].tables["fall_transition"]
+    assert np.array(falling.values) == pytest.approx(np.array([[0.024, 0.200], [0.080, 0.260]]))
+
+    # Check a table with no states is left alone
+    assert aged.arcs[0].tables["cell_fall"] == fresh.arcs[0].tables["cell_fall"]
+
+
+# Largest load
+
+def test_reach_interpolates_the_largest_over_slews():
+    print("finding the load where the largest transition reaches 1.5 ns")
+    assert model.reach(SLEWS, LOADS, CROSSING, LARGEST_SLEW) == pytest.approx(0.03)
+
+
+def test_reach_never_reached_just_below_the_limit():
+    print("finding the reach of a table that tops out 1 fs below the limit")
+    values = [[0.1, 0.5, 1.0], [0.2, 0.7, 1.2], [0.3, 0.9, LARGEST_SLEW - 1e-6]]
+    assert model.reach(SLEWS, LOADS, values, LARGEST_SLEW) is None
+    assert model.max_capacitance(_cell([_transition_arc("A", values, values)]), LARGEST_SLEW) == {"Y": 0.05}
+
+
+def test_reach_just_past_the_limit_at_the_last_load():
+    print("finding the reach of a table that tops out 1 fs past the limit")
+    values = [[0.1, 0.5, 1.0], [0.2, 0.7, 1.2], [0.3, 0.9, LARGEST_SLEW + 1e-6]]
+    share = (LARGEST_SLEW - 0.9) / (LARGEST_SLEW + 1e-6 - 0.9)
+    found = model.reach(SLEWS, LOADS, values, LARGEST_SLEW)
+    assert found == pytest.approx(0.01 + share * 0.04, abs=1e-12)
+    assert found < 0.05
+
+
+@pytest.mark.parametrize("first", [LARGEST_SLEW, 1.6])
+def test_reach_at_or_above_the_limit_at_the_first_load(first):
+    print(f"finding the reach of a table that starts at {first} ns")
+    values = [[0.1, 1.7, 1.8], [0.2, 1.8, 1.9], [first, 1.9, 2.0]]
+    assert model.reach(SLEWS, LOADS, values, LARGEST_SLEW) == 0.0005
+
+
+def test_reach_just_below_the_limit_at_the_first_load():
+    print("finding the reach of a table that starts 1 fs below the limit")
+    values = [[0.1, 1.7, 1.8], [0.2, 1.8, 1.9], [LARGEST_SLEW - 1e-6, 1.9, 2.0]]
+    share = 1e-6 / (1.9 - LARGEST_SLEW + 1e-6)
+    found = model.reach(SLEWS, LOADS, values, LARGEST_SLEW)
+    assert found == pytest.approx(0.0005 + share * 0.0095, abs=1e-12)
+    assert found > 0.0005
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_max_capacitance_takes_the_smaller_arc_either_way(swap):
+    print(f"taking max_capacitance of two arcs of Y, the smaller {'second' if swap else 'first'}")
+    arcs = [_transition_arc("A", EARLY, _scaled(EARLY, 0.5)), _transition_arc("B", CROSSING, _scaled(CROSSING, 0.5))]
+    assert model.max_capacitance(_cell(arcs[::-1] if swap else arcs), LARGEST_SLEW) == {"Y": 0.02}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_max_capacitance_takes_the_smaller_edge_either_way(swap):
+    print(f"taking max_capacitance of one arc, the falling table {'earlier' if swap else 'later'}")
+    rise, fall = (CROSSING, EARLY) if swap else (EARLY, CROSSING)
+    assert model.max_capacitance(_cell([_transition_arc("A", rise, fall)]), LARGEST_SLEW) == {"Y": 0.02}
+
+
+def test_max_capacitance_skips_arcs_that_are_not_written():
+    print("taking max_capacitance past an arc left out of the library")
+    arcs = [_transition_arc("A", EARLY, EARLY, converged=False), _transition_arc("B", CROSSING, CROSSING),
+            _transition_arc("A", EARLY, EARLY, pin="Z")]
+    assert model.max_capacitance(_cell(arcs), LARGEST_SLEW) == {"Y": 0.03, "Z": 0.02}
+
+
+# Transitions within the largest load
+
+def test_transitions_within_finds_one_under_a_larger_limit():
+    print("searching transitions up to 40 fF on a table that reaches 1.5 ns at 30 fF")
+    tables = _cell([_transition_arc("A", CROSSING, _scaled(CROSSING, 0.5))])
+    tables.max_capacitance = {"Y": 0.04}
+    found = model.transitions_within(tables, LARGEST_SLEW)
+    assert [entry[:5] for entry in found] == [("Y", "A", "rise_transition", 0.5, 0.04)]
+    assert found[0][5] == pytest.approx(0.9 + 0.75 * 0.9)
+
+
+def test_transitions_within_finds_them_at_a_grid_load():
+    print("searching transitions up to the largest load index")
+    tables = _cell([_transition_arc("A", CROSSING, _scaled(CROSSING, 0.5))])
+    tables.max_capacitance = {"Y": 0.05}
+    found = {(entry[3], entry[4], entry[5]) for entry in model.transitions_within(tables, LARGEST_SLEW)}
+    assert found == {(0.5, 0.05, 1.8), (1.5, 0.05, 1.6)}
+
+
+def test_transitions_within_skip_arcs_that_are_not_written():
+    print("searching transitions of an arc left out of the library")
+    tables = _cell([_transition_arc("A", CROSSING, CROSSING, converged=False)])
+    tables.max_capacitance = {"Y": 0.05}
+    assert model.transitions_within(tables, LARGEST_SLEW) == []
+
+
+def test_transitions_within_none_at_an_exact_max_capacitance():
+    print("searching transitions up to max_capacitance of a table whose slowest row reaches 1.5 ns at 30 fF")
+    steady = [[0.02, 0.3, 1.2], [0.05, 0.35, 1.3], [0.1, 1.0, 2.0]]
+    tables = _cell([_transition_arc("A", steady, _scaled(steady, 0.9))])
+    tables.max_capacitance = model.max_capacitance(tables, LARGEST_SLEW)
+    assert tables.max_capacitance == {"Y": 0.03}
+    assert model.transitions_within(tables, LARGEST_SLEW) == []
+
+
+def test_transitions_within_none_at_a_rounded_max_capacitance():
+    print("searching transitions up to max_capacitance of a table that reaches 1.5 ns at 46.6666 fF")
+    values = [[0.02, 0.3, 1.2], [0.05, 0.35, 1.3], [0.1, 0.4, 1.6]]
+    tables = _cell([_transition_arc("A", values, values)])
+    tables.max_capacitance = model.max_capacitance(tables, LARGEST_SLEW)
+    assert tables.max_capacitance["Y"] <= model.reach(SLEWS, LOADS, values, LARGEST_SLEW)
+    assert model.transitions_within(tables, LARGEST_SLEW) == []

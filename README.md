@@ -2,7 +2,7 @@
 
 dodrift re-characterises sky130_fd_sc_hd combinational cells with ngspice so that you can time an aged (NBTI) corner in OpenSTA instead of adding a flat margin. It implements the canonical aging-aware gate model of the TUM aging talk ("Aging analysis on gate level", slide "Canonical gate model"), q_aged = q_fresh + Σ χ_m·ΔVth_m, with one sensitivity per transistor.
 
-This release builds the fresh corner: the structural reader with its NBTI stress probabilities, the transient bench, grid refinement and the Liberty writer. It writes NLDM delay and transition tables and pin capacitances for the fresh corner only. The aged corners, the χ fit, the LVF sigma tables and the proofs that rest on them are not built yet, so no library written now carries an aged table or an `ocv_sigma` table. Every part of the specification that is still open stands, with its reason, in `signoff/pending`, which CI prints.
+This release writes the fresh corner for eight cells and the aged corners `five_year_industrial` and `ten_year_harsh` for nor3_1. Each library carries NLDM delay and transition tables and pin capacitances. The LVF sigma tables (`ocv_sigma_*`), the aged corners of the other seven cells, and the path and mapping proofs are not built yet. Every part of the specification that is still open stands, with its reason, in `signoff/pending`, which CI prints.
 
 ## Requirements
 
@@ -21,22 +21,34 @@ The Python packages (networkx, numpy, scipy, scikit-learn, liberty-parser, matpl
 On a fresh machine you need two commands:
 
 ```
-make          # characterise the eight cells at the fresh corner and merge build/lib/fresh.lib
-make check    # the test command: the CI sample, pytest, the capacitance cross-check, signoff and the list of unmet figures
+make          # characterise the eight cells at fresh and nor3_1 at both aged corners, merge each corner and write the report
+make check    # the test command: the CI sample, pytest, the capacitance cross-check, the held-out and slew-range proofs, signoff and the list of unmet figures
 ```
 
-`make` uses every core (`JOBS=N` sets the count). `make check` builds the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1) and signs off its merged library with `signoff/dodrift.toml` and its per-cell libraries with `signoff/dodrift_cells.toml`. fa_1 and inv_8 are built only by `make`, and you judge every cell with `signoff run signoff/dodrift_full.toml` (merged) and `signoff run signoff/dodrift_full_cells.toml` (per cell). `.ci/run` installs the Debian packages it needs and runs `make check`, and is what CI calls.
+`make` uses every core (`JOBS=N` sets the count). `make check` builds the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1 at fresh, and nor3_1 at the aged corners) and signs off its merged libraries with `signoff/dodrift.toml` and its per-cell libraries with `signoff/dodrift_cells.toml`. fa_1 and inv_8 are built only by `make`, and you judge every fresh cell with `signoff run signoff/dodrift_full.toml` (merged) and `signoff run signoff/dodrift_full_cells.toml` (per cell). `.ci/run` installs the Debian packages it needs and runs `make check`, and is what CI calls.
+
+An aged corner is named after its profile in `profiles.toml`. Its cells are characterised after the fresh corner, because the aged tables start from the fresh ones:
+
+```
+dodrift characterise --corner fresh --cells nor3_1
+dodrift characterise --corner ten_year_harsh --cells nor3_1
+dodrift prove heldout --corners five_year_industrial ten_year_harsh --cells nor3_1
+```
+
+The default workload is `workloads/probabilistic.toml` (SP 0.5 on every input pin). For another workload, add `workloads/<name>.toml` with an SP for every input pin of every cell and name the corner `<profile>__<name>`.
 
 | output | contents |
 |---|---|
 | `build/lib/<corner>/<cell>.lib` | one complete library per cell, named `dodrift_<cell>__<corner>` |
 | `build/lib/<corner>.lib` | the merged library of `make`, named `dodrift_sky130_fd_sc_hd__<corner>` |
 | `build/lib/ci/<corner>.lib` | the merged library of the CI sample |
-| `build/netlist/<corner>/<cell>.sp` | the netlist that signoff simulates; at the fresh corner this is the kit's subcircuit unchanged |
-| `build/tables/<corner>/<cell>.json` | every table with its grid, side states and refinement record |
-| `build/report/summary-<corner>.md` | stress probabilities, grids, capacitance, cost and sign-off verdicts (`dodrift report`) |
+| `build/netlist/<corner>/<cell>.sp` | the netlist that signoff simulates: the kit's subcircuit unchanged at fresh, with a shift source on every gate at an aged corner |
+| `build/tables/<corner>/<cell>.json` | every table with its grid, side states, refinement record and, at an aged corner, its held-out figures |
+| `build/fit/<cell>.json` | the box, the 64 shift vectors and χ with its residuals for every entry |
+| `build/devices/devices.json` | Vth and sigma_m of every device geometry of the eight cells |
+| `build/report/summary.md` | stress probabilities, grids, capacitance, devices, χ, drift, held-out errors and sign-off verdicts (`dodrift report`) |
 
-Nothing under `build/` is committed. The committed `liberty/fresh/sky130_fd_sc_hd__nor3_1.lib` is a sample written by `dodrift characterise`, and signoff checks that each build reproduces it.
+Nothing under `build/` is committed. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib` of each corner is a sample written by `dodrift characterise`, and signoff checks that each build reproduces it.
 
 ## Method
 
@@ -54,11 +66,34 @@ Input capacitance is the charge that the ramp source delivers over the swing, di
 
 Decks are cached in `build/cache` under the SHA-256 of their text, and run in a pool of one-thread ngspice processes, each in a run folder of its own.
 
+## Aged corners
+
+| corner | largest ΔVth at P_stress = 1 | the TUM aging talk's validity region |
+|---|---|---|
+| `five_year_industrial` | 8% of the PMOS's \|Vth\| | 100 °C, 1.2 V, 5 years |
+| `ten_year_harsh` | 17% of the PMOS's \|Vth\| | 125 °C, 1.32 V, 10 years |
+
+Every corner is timed at the shipped tt conditions (1.80 V, 25 °C). A PMOS m is shifted by ΔVth = f·|Vth_m|·P_stress(m)^(1/6), where f is the profile's share and P_stress the talk's product of gate-low and path-to-supply probabilities. NMOS devices are not shifted. Vth is the gate-source voltage at which |I_D| = 100 nA·W/L with |V_DS| = 50 mV and V_SB = 0, found by a DC sweep of each device geometry under the kit's tt section, and sigma_m is the spread of that Vth over 200 seeded instances under tt_mm.
+
+A shift is a DC source in series with the transistor's gate. It raises a PMOS gate and lowers an NMOS gate, so a positive shift weakens either type. It leaves out the change of body effect that a real threshold shift would bring.
+
+Each PMOS's shift is drawn 64 times by a seeded Latin hypercube (`profiles.toml`) in the box from −3σ_m to 20% of |Vth| plus 3σ_m. A profile past the 20% ceiling is refused. Every NMOS is held at zero in the box, because no corner of this release shifts an NMOS. With the NMOS shifted by ±3σ_m as well (about ±100 mV on nor3_1), the fitted PMOS sensitivities of slow-input falling delays missed the unseen points by up to 1.35 times the bound. One deck per vector runs every arc and side state. For every table entry and side state, `sklearn.linear_model.LinearRegression` fits the change from the unshifted sample, q − q_fresh, with no intercept. The line therefore passes through q_fresh, which is where the aged table q_fresh + Σ χ_m·ΔVth_m is anchored. The aged table takes the slowest side state of the aged entries, and the largest transition.
+
+The fit decks run on the shipped grid unless the ageing change of an arc bends between shipped points. A screening deck at the box's far corner (every PMOS at the top of the box) runs the written grid and its cell centres. Where the change (far corner less fresh) at an added point or centre misses its bilinear estimate from the shipped grid by more than 2% or 0.8 ps, that arc's fit decks run every written grid point. All three arcs of nor3_1 need this. Aged runs get twice the fresh transient window, because a weakened pull-up approaches the rail slowly. The alpha-power baseline of the talk is fitted from one run with every PMOS shifted alike, and the report compares it with the canonical model. It gates nothing.
+
+`dodrift prove heldout` runs the aged netlist directly at each corner's vector and at 16 unseen vectors, at every written grid point and side state. Each unseen vector is the shift that a workload and a profile give, drawn by a seeded Latin hypercube over an SP for every input pin and a profile share up to the 20% ceiling, so it is a vector that the fit never saw and that some corner can ask for. The worst entry of each table must lie within 5% or 2 ps of the direct run, whichever is larger. Four more vectors are drawn anywhere in the box, most of them with shifts that no workload gives (a lower PMOS of a stack shifted more than an upper one). Their errors are printed and reported but gate nothing, and on nor3_1 they reach 1.59 times the bound. `dodrift characterise` leaves an arc out of the aged library when any of its tables misses, and `dodrift prove heldout` fails when such an arc is written, or is missing from `signoff/pending` or its row does not quote the measured miss (for example `cell_fall ... 1.79 times its bound`).
+
+Aged delay is judged against fresh entry by entry on the written arcs. An entry counts as modelled below fresh where it lies more than 0.2 ps (the bench's measurement resolution) below the fresh table. The direct run at the corner's vector is then compared with an unshifted run of the same window, because the aged runs' longer window alone moves an entry by up to 0.5 ps. Where the direct run is not below its unshifted run, the arc is left out of the corner's library and must stand in `signoff/pending` with its largest modelled drop (as `cell_fall ... N.NN ps below fresh`). Where the direct run is below too, the entry is a measured exception of the physics: on nor3_1 almost every falling delay becomes faster, because a weaker pull-up fights the falling output less. Each table with exceptions stands in `signoff/pending` as `spec:invariant:aged_not_below_fresh/CELL/CORNER/PIN-OUTPUT/TABLE`, quoting the entry count and the fresh, model, direct and unshifted values of its largest drop. The report lists them. The faster entries are written as measured, because a hold analysis needs them.
+
+`max_capacitance` of an output is the load at which its largest transition reaches the largest slew index (1.5 ns), rounded down, or the largest load index where the transition stays inside. This holds at every corner, because the fresh nor3_1 tables already pass 1.5 ns at 45.5 fF of the 52.2 fF grid. `dodrift prove slews`, which `make` and `make check` run on every written library, reads each library back and fails where a transition table exceeds the largest slew index at any written load up to `max_capacitance` or at `max_capacitance` itself.
+
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the machine. `signoff run signoff/dodrift.toml` judges the CI sample and `signoff run signoff/dodrift_full.toml` judges every cell that `make` builds. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-`make check` and `.ci/run` fail when a row of `signoff/pending` puts an accuracy gate (the kit median, the delay and slew checks, or a built accuracy proof) on the list, under any configuration in `signoff/`.
+`make check` and `.ci/run` fail when a row of `signoff/pending` puts an accuracy gate (the kit median, the delay and slew checks, or a built accuracy proof such as the held-out proof) on the list, under any configuration in `signoff/`.
+
+The aged corners of `signoff/dodrift.toml` set `unlike_kit`, because the kit ships no aged tables, so the kit median is judged at fresh only. The aged libraries hold nor3_1 alone, and each other cell of the CI sample stands in `signoff/pending` as not present at the aged corners. The `flip_chi_sign` fault negates χ of one nor3_1 PMOS, and `dodrift prove heldout` must then fail.
 
 ## Design review
 
