@@ -6,7 +6,7 @@ CI must end within 60 minutes on 2 cores, and the project keeps it under 45 to l
 Measured stages
 ---------------
 
-A clean clone of commit b2cf9f8 was run as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``, with a time stamp on every line of its output. It passed in 165 s, all of it in ``make check``. The stage times below are read off those time stamps.
+A clean clone of commit 39d5152 was run as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``, with a time stamp on every line of its output. It passed in 563 s, all of it in ``make check``. The stage times below are read off those time stamps.
 
 .. list-table::
    :header-rows: 1
@@ -15,33 +15,42 @@ A clean clone of commit b2cf9f8 was run as ``CI=true HOME=$(mktemp -d) taskset -
      - seconds
      - notes
    * - virtual environment and Python packages
-     - 34
+     - 36
      - no pip cache, since HOME is empty
    * - ``dodrift characterise`` and ``dodrift merge`` of the CI sample at fresh
-     - 104
-     - 7,200 runs and 203 s of ngspice on 2 workers, grid refinement included
+     - 106
+     - grid refinement included
+   * - Vth and sigma_m of the six device geometries
+     - 18
+     - one DC sweep deck and six Monte Carlo decks of 200 devices
+   * - nor3_1 at five_year_industrial
+     - 299
+     - the far-corner screen, 64 fit decks and the fresh sample on every written grid point (all three arcs need it), and the corner, 16 unseen, 4 box and unshifted decks: 90 decks and 41,483 runs
+   * - nor3_1 at ten_year_harsh
+     - 15
+     - the fit decks come from the cache, so only the corner deck runs
    * - ``pytest``
+     - 21
+     - 431 tests
+   * - ``dodrift capacitance``, ``dodrift prove heldout`` and ``dodrift prove slews``
      - 10
-     - 196 tests; four start ngspice (``tests/test_kit.py`` once, ``tests/test_capacitance.py`` twice and ``tests/test_bench.py`` once), and two run ``make pending``
-   * - ``dodrift capacitance`` on nor3_1
-     - 1
-     - one deck per input pin
+     - every direct deck of the held-out proof comes from the cache
    * - ``signoff run signoff/dodrift.toml``
-     - 11
-     - the merged library, with the ``stress_on_nmos`` fault
+     - 48
+     - three corners, with the ``stress_on_nmos`` and ``flip_chi_sign`` faults (44 s)
    * - ``signoff run signoff/dodrift_cells.toml``
-     - 4
-     - the six per-cell libraries
+     - 5
+     - the per-cell libraries
    * - ``dodrift pending``
-     - 1
-     - the list of unmet figures and the left-out arcs of the CI sample
+     - 2
+     - the list of unmet figures and the left-out arcs of every built cell and corner
 
-The earlier record of this page gave 6 min 40 s for the same command on commit b782f52, with 505 s of ngspice for 7,416 runs. The run counts differ by 3%, so most of the difference is the speed of the machine on the day, and the budget below is judged against the slower figures too.
+The clean clone of commit b2cf9f8, with the fresh corner alone, passed in 165 s. The aged corners of nor3_1 added about 400 s, of which the 64 fit decks on the written grid are the most.
 
 One deck per cell
 -----------------
 
-``dodrift budget`` times one uncached fresh deck per cell on the shipped 7 by 7 grid, with every arc and side state, on one core. The figures below are from a clone of commit 115d266 under ``taskset -c 7``, with the other cores busy with CI and ``make``. The bench has not changed since then. Every fit, corner and step deck of the aged corners will have this size.
+``dodrift budget`` times one uncached fresh deck per cell on the shipped 7 by 7 grid, with every arc and side state, on one core. The figures below are from a clone of commit 115d266 under ``taskset -c 7``, with the other cores busy with CI and ``make``. The fresh decks have not changed since then. Every fit and step deck of the aged corners has this size where the screen keeps its arc on the shipped grid.
 
 .. list-table::
    :header-rows: 1
@@ -97,4 +106,6 @@ A run is two transients, one per input edge. The figures that this page gave bef
 Aged corners
 ------------
 
-With the plan's deck counts (64 fit decks, the fresh deck, 2 corner decks, 4 decks at unseen shift vectors and 3 step decks per parallel group), the per-deck figures above give about 240 s for nor3_1, 1,440 s for o211ai_2, 650 s for mux2i_1, 490 s for xor2_1, 60 s for nand2_1 and 40 s for buf_1. That is about 2,900 core-seconds, or 24 minutes on 2 cores, before the Monte Carlo and signoff at three corners. With the earlier, slower figures the same decks came to about 7,000 core-seconds, or 58 minutes. The aged corners therefore cannot join CI as first planned, and the cuts that ``spec:part:fit`` in ``signoff/pending`` states must be built with the fit, after which the whole aged sample is measured on 2 cores again.
+nor3_1 at the aged corners cost 597 s of ngspice for 41,483 runs in the ``make JOBS=5`` build of commit 39d5152 under ``taskset -c 2-6``, or about 14 ms a run. The far-corner screen sent all three arcs to the written grid, so each fit deck ran 457 points instead of the 147 of the shipped grid. On 2 cores that was 299 s in CI.
+
+The other cells of the CI sample are not aged yet. Scaled from the per-deck figures above (27.6 s a sample for the five cells), 65 fit and fresh-sample decks on the shipped grid and about 25 screen, corner and held-out decks on the written grid, taken as three times the size, come to about 3,900 core-seconds more, and the fit decks cost up to three times as much where the screen sends arcs to the written grid, as it did on nor3_1. With the step decks and the Monte Carlo of the sigma proof still to come, that would pass 45 minutes on 2 cores. The cuts that ``spec:part:fit`` in ``signoff/pending`` states must therefore be built before another cell joins the aged CI sample, and the whole sample is then measured on 2 cores again.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. Case 31 is a fault of the writer.
+Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer.
 
 Where the covering test or run does not exist yet, the row names the entry of ``signoff/pending`` that stands for it, and that entry states the rule.
 

@@ -1,5 +1,6 @@
 """Aged corner characterisation"""
 
+import math
 import statistics
 from dataclasses import dataclass, field
 
@@ -65,7 +66,11 @@ def worst_miss(tables, direct, where, misses, counts=None):
                 for load, value in zip(table.loads, row):
                     if (slew, load) not in direct[at]:
                         raise bench.BenchError(f"{tables.cell}: no direct run at {where}, {slew} ns and {load} pF")
+                    if len(direct[at][slew, load]) != len(arc.states):
+                        raise bench.BenchError(f"{tables.cell}: the direct runs at {where}, {slew} ns and {load} pF lack a side state")
                     measured = combined(direct[at][slew, load], quantity)
+                    if not math.isfinite(measured):
+                        raise bench.BenchError(f"{tables.cell}: the direct run at {where}, {slew} ns and {load} pF is not a number")
                     ratio = abs(value - measured) / heldout_bound(measured)
                     if counts is not None:
                         bins = counts.setdefault(f"{arc.related_pin}-{arc.pin}/{quantity}", [0] * len(BINS))

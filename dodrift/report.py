@@ -152,8 +152,10 @@ def aged_lines(build, corner, cells):
                      f"{base['median']:.2f} | {base['model_worst']:.2f} | {base['model_median']:.2f} |")
 
     lines += ["", "### Aged delay against fresh", "",
-              "Written delay entries that the model puts below fresh. Where the direct run is below fresh too, the entry is a "
-              "measured exception of the physics and stands in `signoff/pending`; anywhere else it fails `dodrift prove heldout`.", "",
+              f"Written delay entries that the model puts more than {ageing.RESOLUTION_PS:g} ps below fresh. The direct run at the "
+              "corner's vector is compared with an unshifted run of the same window. Where it is below that run too, the entry is "
+              "a measured exception of the physics and its table stands in `signoff/pending`. Where it is not, the arc is left out "
+              "of the corner's library and listed.", "",
               "| cell | arc | table | entries | direct below too | largest drop (model, ps) |", "|---|---|---|---|---|---|"]
     for name, record in tables.items():
         groups = {}

@@ -82,6 +82,7 @@ def test_combined_takes_the_larger_state_either_way(swap):
 def test_worst_miss_takes_the_larger_entry_either_way(swap):
     print(f"judging a table with a 1 ps and a 3 ps miss, the larger {'first' if swap else 'second'}")
     model = _cell(FRESH)
+    model.arcs[0].states = [{}, {}]
     near, far = ((0, 0), (1, 1)) if not swap else ((1, 1), (0, 0))
     measured = _with(FRESH, "cell_rise", *near, FRESH["cell_rise"][near[0]][near[1]] + 0.001)
     measured = _with(measured, "cell_rise", *far, FRESH["cell_rise"][far[0]][far[1]] - 0.003)
@@ -125,6 +126,24 @@ def test_worst_miss_refuses_a_missing_direct_point():
     del direct[SLEWS[-1], LOADS[-1]]
     with pytest.raises(bench.BenchError, match="no direct run"):
         ageing.worst_miss(_cell(FRESH), [direct], CORNER, {})
+
+
+def test_worst_miss_refuses_a_garbled_direct_result():
+    print("judging against a direct run whose delay is not a number")
+    direct = _direct(FRESH)
+    direct[SLEWS[0], LOADS[0]] = {0: {"rise": Edge(float("nan"), 0.03), "fall": Edge(0.015, 0.02)}}
+    with pytest.raises(bench.BenchError, match="not a number"):
+        ageing.worst_miss(_cell(FRESH), [direct], CORNER, {})
+
+
+def test_worst_miss_refuses_a_direct_point_short_of_a_side_state():
+    print("judging a two-state arc against direct runs that hold one state at one point")
+    model = _cell(FRESH)
+    model.arcs[0].states = [{}, {}]
+    direct = _direct(FRESH, states=2)
+    del direct[SLEWS[0], LOADS[0]][1]
+    with pytest.raises(bench.BenchError, match="lack a side state"):
+        ageing.worst_miss(model, [direct], CORNER, {})
 
 
 # Aged delays below fresh

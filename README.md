@@ -77,15 +77,15 @@ Every corner is timed at the shipped tt conditions (1.80 V, 25 °C). A PMOS m is
 
 A shift is a DC source in series with the transistor's gate. It raises a PMOS gate and lowers an NMOS gate, so a positive shift weakens either type. It leaves out the change of body effect that a real threshold shift would bring.
 
-Each PMOS's shift is drawn 64 times by a seeded Latin hypercube (`profiles.toml`) in the box from −3σ_m to 20% of |Vth| plus 3σ_m. A profile past the 20% ceiling is refused. Every NMOS is held at zero in the box, because no corner of this release shifts an NMOS. With the NMOS shifted by ±3σ_m as well (about ±100 mV on nor3_1), the fitted PMOS sensitivities of slow-input falling delays missed the unseen points by up to 1.35 times the bound. One deck per vector runs every arc and side state. For every table entry and side state, `sklearn.linear_model.LinearRegression` fits the change from the unshifted sample, q − q_fresh, with no intercept. The line therefore passes through q_fresh, which is where the aged table q_fresh + Σ χ_m·ΔVth_m is anchored. The aged table takes the slowest side state of the aged entries, and the largest transition.
+Each PMOS's shift is drawn 64 times by a seeded Latin hypercube (`profiles.toml`) in the box from −3σ_m to 20% of |Vth| plus 3σ_m. A profile past the 20% ceiling is refused. Every NMOS is held at zero in the box, because no corner of this release shifts an NMOS. With the NMOS shifted by ±3σ_m as well (about ±100 mV on nor3_1), the fitted PMOS sensitivities of slow-input falling delays missed the unseen points by up to 1.35 times the bound (a one-off script on the build of this change, before commit 39d5152; `doc/design_review.rst`, case 27). One deck per vector runs every arc and side state. For every table entry and side state, `sklearn.linear_model.LinearRegression` fits the change from the unshifted sample, q − q_fresh, with no intercept. The line therefore passes through q_fresh, which is where the aged table q_fresh + Σ χ_m·ΔVth_m is anchored. The aged table takes the slowest side state of the aged entries, and the largest transition.
 
 The fit decks run on the shipped grid unless the ageing change of an arc bends between shipped points. A screening deck at the box's far corner (every PMOS at the top of the box) runs the written grid and its cell centres. Where the change (far corner less fresh) at an added point or centre misses its bilinear estimate from the shipped grid by more than 2% or 0.8 ps, that arc's fit decks run every written grid point. All three arcs of nor3_1 need this. Aged runs get twice the fresh transient window, because a weakened pull-up approaches the rail slowly. The alpha-power baseline of the talk is fitted from one run with every PMOS shifted alike, and the report compares it with the canonical model. It gates nothing.
 
-`dodrift prove heldout` runs the aged netlist directly at each corner's vector and at 16 unseen vectors, at every written grid point and side state. Each unseen vector is the shift that a workload and a profile give, drawn by a seeded Latin hypercube over an SP for every input pin and a profile share up to the 20% ceiling, so it is a vector that the fit never saw and that some corner can ask for. The worst entry of each table must lie within 5% or 2 ps of the direct run, whichever is larger. Four more vectors are drawn anywhere in the box, most of them with shifts that no workload gives (a lower PMOS of a stack shifted more than an upper one). Their errors are printed and reported but gate nothing, and on nor3_1 they reach 1.59 times the bound. `dodrift characterise` leaves an arc out of the aged library when any of its tables misses, and `dodrift prove heldout` fails when such an arc is written, or is missing from `signoff/pending` or its row does not quote the measured miss (for example `cell_fall ... 1.79 times its bound`).
+`dodrift prove heldout` runs the aged netlist directly at each corner's vector and at 16 unseen vectors, at every written grid point and side state. Each unseen vector is the shift that a workload and a profile give, drawn by a seeded Latin hypercube over an SP for every input pin and a profile share up to the 20% ceiling, so it is a vector that the fit never saw and that some corner can ask for. The worst entry of each table must lie within 5% or 2 ps of the direct run, whichever is larger. Four more vectors are drawn anywhere in the box, most of them with shifts that no workload gives (a lower PMOS of a stack shifted more than an upper one). Their errors are printed and reported but gate nothing, and on nor3_1 they reach 1.59 times the bound (the CI run of commit 39d5152). `dodrift characterise` leaves an arc out of the aged library when any of its tables misses, and `dodrift prove heldout` fails when such an arc is written, or is missing from `signoff/pending` or its row does not quote the measured miss (for example `cell_fall ... 1.79 times its bound`).
 
-Aged delay is judged against fresh entry by entry on the written arcs. An entry counts as modelled below fresh where it lies more than 0.2 ps (the bench's measurement resolution) below the fresh table. The direct run at the corner's vector is then compared with an unshifted run of the same window, because the aged runs' longer window alone moves an entry by up to 0.5 ps. Where the direct run is not below its unshifted run, the arc is left out of the corner's library and must stand in `signoff/pending` with its largest modelled drop (as `cell_fall ... N.NN ps below fresh`). Where the direct run is below too, the entry is a measured exception of the physics: on nor3_1 almost every falling delay becomes faster, because a weaker pull-up fights the falling output less. Each table with exceptions stands in `signoff/pending` as `spec:invariant:aged_not_below_fresh/CELL/CORNER/PIN-OUTPUT/TABLE`, quoting the entry count and the fresh, model, direct and unshifted values of its largest drop. The report lists them. The faster entries are written as measured, because a hold analysis needs them.
+Aged delay is judged against fresh entry by entry on the written arcs. An entry counts as modelled below fresh where it lies more than 0.2 ps (the bench's measurement resolution) below the fresh table. The direct run at the corner's vector is then compared with an unshifted run of the same window, because the aged runs' longer window alone moves an entry by up to 0.5 ps on nor3_1 C to Y cell_fall (`doc/design_review.rst`, case 30). Where the direct run is not below its unshifted run, the arc is left out of the corner's library and must stand in `signoff/pending` with its largest modelled drop (as `cell_fall ... N.NN ps below fresh`). Where the direct run is below too, the entry is a measured exception of the physics: on nor3_1 almost every falling delay becomes faster, because a weaker pull-up fights the falling output less. Each table with exceptions stands in `signoff/pending` as `spec:invariant:aged_not_below_fresh/CELL/CORNER/PIN-OUTPUT/TABLE`, quoting the entry count and the fresh, model, direct and unshifted values of its largest drop. The report lists them. The faster entries are written as measured, because a hold analysis needs them.
 
-`max_capacitance` of an output is the load at which its largest transition reaches the largest slew index (1.5 ns), rounded down, or the largest load index where the transition stays inside. This holds at every corner, because the fresh nor3_1 tables already pass 1.5 ns at 45.5 fF of the 52.2 fF grid. `dodrift prove slews`, which `make` and `make check` run on every written library, reads each library back and fails where a transition table exceeds the largest slew index at any written load up to `max_capacitance` or at `max_capacitance` itself.
+`max_capacitance` of an output is the load at which its largest transition reaches the largest slew index (1.5 ns), rounded down, or the largest load index where the transition stays inside. This holds at every corner, because the fresh nor3_1 tables already pass 1.5 ns at 45.5 fF of the 52.2 fF grid (the CI run of commit 39d5152). `dodrift prove slews`, which `make` and `make check` run on every written library, reads each library back and fails where a transition table exceeds the largest slew index at any written load up to `max_capacitance` or at `max_capacitance` itself.
 
 ## Sign-off
 
