@@ -48,7 +48,7 @@ The default workload is `workloads/probabilistic.toml` (SP 0.5 on every input pi
 | `build/devices/devices.json` | Vth and sigma_m of every device geometry of the eight cells |
 | `build/report/summary.md` | stress probabilities, grids, capacitance, devices, χ, drift, held-out errors and sign-off verdicts (`dodrift report`) |
 
-Nothing under `build/` is committed. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib` of each corner is a sample written by `dodrift characterise`, and signoff checks that each build reproduces it.
+Nothing under `build/` is committed. `reports/summary.md` is the report of a whole `make JOBS=5` build, with `make ci-libraries` and the four sign-off configurations run on it, and its first line names the commit. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib` of each corner is a sample written by `dodrift characterise`, and signoff checks that each build reproduces it.
 
 ## Method
 

@@ -1,6 +1,6 @@
-# dodrift report, fresh corner
+# dodrift report
 
-Made by `dodrift report --corner fresh` from the build of `make JOBS=5, then signoff run signoff/dodrift_full.toml and signoff/dodrift_full_cells.toml` at commit b2cf9f8, dodrift 0.1.0.
+Made by `dodrift report` from the build of `make JOBS=5` at commit 6864305, dodrift 0.1.0.
 
 ## NBTI stress probability
 
@@ -218,11 +218,201 @@ Decks and runs that the last characterisation of each cell asked for, cached or 
 
 ## Sign-off
 
-signoff/dodrift.toml was not run in this build.
-signoff/dodrift_cells.toml was not run in this build.
-signoff/dodrift_full.toml: PASS (kit_median_error_fresh_plain_pct = 10.37).
-signoff/dodrift_full_cells.toml: PASS (kit_median_error_fresh_plain_pct = 10.37).
+The sign-off configuration dodrift: OPEN (kit_median_error_fresh_plain_pct = 9.061).
+The sign-off configuration dodrift_cells: OPEN (kit_median_error_fresh_plain_pct = 9.061).
+The sign-off configuration dodrift_full: PASS (kit_median_error_fresh_plain_pct = 10.37).
+The sign-off configuration dodrift_full_cells: PASS (kit_median_error_fresh_plain_pct = 10.37).
 
 ## Misses
 
 None.
+
+## Devices
+
+Vth is the gate-source voltage at which |I_D| = 100 nA · W/L, at |V_DS| = 50 mV, V_SB = 0 and 25 °C, under the kit's tt section. sigma_m is the spread of that Vth over 200 instances of the device under the tt_mm section (seed 1), and the formula is the kit's mismatch term (sw_mm_vth0 over √(W·L·mult) with the type's geometry factors).
+
+| device | W (um) | L (um) | Vth (V) | sigma_m (mV) | formula (mV) | ratio |
+|---|---|---|---|---|---|---|
+| nfet_01v8 | 0.42 | 0.15 | 0.7012 | 60.37 | 55.45 | 1.089 |
+| nfet_01v8 | 0.52 | 0.15 | 0.6985 | 45.47 | 42.04 | 1.082 |
+| nfet_01v8 | 0.65 | 0.15 | 0.6938 | 34.67 | 32.19 | 1.077 |
+| pfet_01v8_hvt | 0.42 | 0.15 | -0.8697 | 20.57 | 21.91 | 0.939 |
+| pfet_01v8_hvt | 0.79 | 0.15 | -0.8811 | 15.09 | 15.98 | 0.945 |
+| pfet_01v8_hvt | 1 | 0.15 | -0.8970 | 13.50 | 14.20 | 0.950 |
+
+## Sensitivities
+
+χ is fitted per table entry and side state by a least-squares line through the unshifted sample over 64 Latin-hypercube shift vectors. The table gives χ at the central shipped grid point in ps/mV, and the fit's largest rms and worst residual over the table's entries in ps. Every entry is in `chi-<cell>.csv`.
+
+### nor3_1
+
+The box holds every NMOS at zero ("held"), since no corner of this release shifts an NMOS. The alpha-power baseline's alpha is 1.283, from one run with every PMOS shifted by 89.7 mV.
+
+| arc | table | fit grid | X0 | X1 | X2 | X3 | X4 | X5 | rms | worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A-Y | cell_rise | written | held | held | 0.1595 | held | 0.2006 | 0.1056 | 21.233 | 55.505 |
+| A-Y | cell_fall | written | held | held | -0.0001 | held | -0.0102 | -0.0006 | 1.342 | 3.347 |
+| A-Y | rise_transition | written | held | held | 0.0783 | held | 0.1785 | 0.1196 | 26.550 | 69.339 |
+| A-Y | fall_transition | written | held | held | -0.0006 | held | -0.0067 | -0.0005 | 0.612 | 2.063 |
+| B-Y | cell_rise | written | held | held | 0.0649 | held | 0.1978 | 0.1805 | 21.249 | 55.559 |
+| B-Y | cell_fall | written | held | held | 0.0003 | held | -0.0068 | -0.0014 | 1.423 | 3.018 |
+| B-Y | rise_transition | written | held | held | 0.0782 | held | 0.1785 | 0.1196 | 26.474 | 67.507 |
+| B-Y | fall_transition | written | held | held | -0.0003 | held | -0.0050 | 0.0008 | 0.498 | 1.208 |
+| C-Y | cell_rise | written | held | held | 0.0446 | held | 0.2599 | 0.0850 | 20.893 | 54.160 |
+| C-Y | cell_fall | written | held | held | 0.0003 | held | -0.0025 | 0.0003 | 1.551 | 3.489 |
+| C-Y | rise_transition | written | held | held | 0.0786 | held | 0.1819 | 0.1209 | 27.374 | 69.615 |
+| C-Y | fall_transition | written | held | held | -0.0001 | held | 0.0019 | -0.0001 | 0.543 | 1.278 |
+
+## The five_year_industrial corner
+
+The profile's largest shift is 8% of |Vth| at full stress (5 years at 100 °C and 1.2 V in the TUM aging talk, "Identifying possible critical paths", slide "Results"), under the workload probabilistic. ΔVth = f·|Vth|·P_stress^(1/6) for every PMOS and zero for every NMOS. Each shift is a DC source in series with the gate, which leaves out the change of body effect that a real threshold shift would bring.
+
+| cell | device | gate | P_stress (talk) | P_stress (exact) | ΔVth (mV) |
+|---|---|---|---|---|---|
+| nor3_1 | X2 | A | 0.5000 | 0.5000 | 63.93 |
+| nor3_1 | X4 | C | 0.1250 | 0.1250 | 50.74 |
+| nor3_1 | X5 | B | 0.2500 | 0.2500 | 56.96 |
+
+### Unseen points
+
+Each table against direct runs at the corner's vector and at 16 unseen vectors, at every written grid point. An unseen vector is the shift that a seeded workload (an SP per pin) and profile share up to the ceiling give. The worst entry is given over its bound of 5% or 2 ps, and the histogram counts entries by that share.
+
+| cell | arc | table | worst | ≤0.25 | ≤0.5 | ≤0.75 | ≤1 | ≤1.5 | ≤2 | >2 | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor3_1 | A-Y | cell_rise | 0.44 | 504 | 329 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | A-Y | cell_fall | 0.82 | 2203 | 26 | 14 | 1 | 0 | 0 | 0 | written |
+| nor3_1 | A-Y | rise_transition | 0.45 | 350 | 483 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | A-Y | fall_transition | 0.09 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | cell_rise | 0.44 | 587 | 365 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | cell_fall | 0.81 | 2313 | 79 | 34 | 5 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | rise_transition | 0.51 | 443 | 508 | 1 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | fall_transition | 0.06 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | cell_rise | 0.44 | 866 | 494 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | cell_fall | 0.93 | 2779 | 174 | 111 | 30 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | rise_transition | 0.51 | 635 | 672 | 2 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | fall_transition | 0.10 | 1870 | 0 | 0 | 0 | 0 | 0 | 0 | written |
+
+The 4 box vectors are drawn in the whole box, most of them with shifts that no workload gives (a lower PMOS of the stack shifted more than an upper one). Their worst entries are reported only.
+
+| cell | table | worst | entry |
+|---|---|---|---|
+| nor3_1 | A-Y/cell_fall | 1.10 | 1.10 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 41.62 ps, direct 39.42 ps) |
+| nor3_1 | B-Y/cell_fall | 1.59 | 1.59 times its bound at box vector 1, 1.5 ns and 0.5 fF (model -18.84 ps, direct -15.66 ps) |
+| nor3_1 | B-Y/cell_rise | 0.56 | 0.56 times its bound at box vector 2, 1.5 ns and 0.5 fF (model 332.55 ps, direct 342.21 ps) |
+| nor3_1 | C-Y/cell_fall | 1.28 | 1.28 times its bound at box vector 2, 1.5 ns and 1.08496 fF (model -31.86 ps, direct -34.42 ps) |
+
+Tables whose box worst is 0.5 or less are not shown.
+
+### Central point
+
+Entries at each arc's central shipped grid point, in ps.
+
+| cell | arc | table | fresh | model | direct | model − fresh | direct − fresh |
+|---|---|---|---|---|---|---|---|
+| nor3_1 | A-Y | cell_rise | 240.39 | 266.78 | 263.10 | +26.39 | +22.71 |
+| nor3_1 | A-Y | cell_fall | 72.28 | 71.72 | 71.73 | -0.56 | -0.55 |
+| nor3_1 | A-Y | rise_transition | 207.89 | 228.77 | 224.77 | +20.88 | +16.88 |
+| nor3_1 | A-Y | fall_transition | 48.38 | 47.97 | 47.97 | -0.41 | -0.41 |
+| nor3_1 | B-Y | cell_rise | 228.64 | 253.10 | 249.48 | +24.46 | +20.84 |
+| nor3_1 | B-Y | cell_fall | 69.71 | 69.31 | 69.32 | -0.40 | -0.38 |
+| nor3_1 | B-Y | rise_transition | 207.89 | 228.76 | 224.77 | +20.87 | +16.88 |
+| nor3_1 | B-Y | fall_transition | 45.76 | 45.53 | 45.50 | -0.23 | -0.25 |
+| nor3_1 | C-Y | cell_rise | 198.78 | 219.65 | 216.43 | +20.88 | +17.65 |
+| nor3_1 | C-Y | cell_fall | 63.18 | 63.10 | 63.07 | -0.09 | -0.12 |
+| nor3_1 | C-Y | rise_transition | 207.23 | 228.37 | 224.30 | +21.14 | +17.08 |
+| nor3_1 | C-Y | fall_transition | 44.16 | 44.24 | 44.22 | +0.08 | +0.06 |
+
+### Alpha-power baseline
+
+The baseline of the TUM aging talk ("State of the art", slide "Aged gate delay as function of parameter drift") gives every delay the change α/(V_gs − V_th)·d_fresh·ΔVth with one shift, here the mean of the corner's PMOS shifts. Errors are over the bound of the unseen points, on the shipped grid's positive delays. The baseline gates nothing.
+
+| cell | alpha | shift (mV) | entries | baseline worst | baseline median | canonical worst | canonical median |
+|---|---|---|---|---|---|---|---|
+| nor3_1 | 1.283 | 57.2 | 292 | 7.81 | 0.99 | 0.77 | 0.10 |
+
+### Aged delay against fresh
+
+Written delay entries that the model puts more than 0.2 ps below fresh. The direct run at the corner's vector is compared with an unshifted run of the same window. Where it is below that run too, the entry is a measured exception of the physics and its table stands in `signoff/pending`. Where it is not, the arc is left out of the corner's library and listed.
+
+| cell | arc | table | entries | direct below too | largest drop (model, ps) |
+|---|---|---|---|---|---|
+| nor3_1 | A-Y | cell_fall | 132 | 132 | 10.55 |
+| nor3_1 | B-Y | cell_fall | 143 | 143 | 9.93 |
+| nor3_1 | C-Y | cell_fall | 89 | 89 | 9.32 |
+
+## The ten_year_harsh corner
+
+The profile's largest shift is 17% of |Vth| at full stress (10 years at 125 °C and 1.32 V in the TUM aging talk, "Identifying possible critical paths", slide "Results"), under the workload probabilistic. ΔVth = f·|Vth|·P_stress^(1/6) for every PMOS and zero for every NMOS. Each shift is a DC source in series with the gate, which leaves out the change of body effect that a real threshold shift would bring.
+
+| cell | device | gate | P_stress (talk) | P_stress (exact) | ΔVth (mV) |
+|---|---|---|---|---|---|
+| nor3_1 | X2 | A | 0.5000 | 0.5000 | 135.86 |
+| nor3_1 | X4 | C | 0.1250 | 0.1250 | 107.83 |
+| nor3_1 | X5 | B | 0.2500 | 0.2500 | 121.04 |
+
+### Unseen points
+
+Each table against direct runs at the corner's vector and at 16 unseen vectors, at every written grid point. An unseen vector is the shift that a seeded workload (an SP per pin) and profile share up to the ceiling give. The worst entry is given over its bound of 5% or 2 ps, and the histogram counts entries by that share.
+
+| cell | arc | table | worst | ≤0.25 | ≤0.5 | ≤0.75 | ≤1 | ≤1.5 | ≤2 | >2 | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor3_1 | A-Y | cell_rise | 0.44 | 511 | 322 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | A-Y | cell_fall | 0.82 | 2207 | 24 | 12 | 1 | 0 | 0 | 0 | written |
+| nor3_1 | A-Y | rise_transition | 0.45 | 349 | 484 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | A-Y | fall_transition | 0.09 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | cell_rise | 0.44 | 596 | 356 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | cell_fall | 0.81 | 2316 | 79 | 32 | 4 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | rise_transition | 0.51 | 443 | 508 | 1 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | fall_transition | 0.06 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | cell_rise | 0.44 | 880 | 480 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | cell_fall | 0.93 | 2782 | 171 | 113 | 28 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | rise_transition | 0.51 | 638 | 669 | 2 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | fall_transition | 0.10 | 1870 | 0 | 0 | 0 | 0 | 0 | 0 | written |
+
+The 4 box vectors are drawn in the whole box, most of them with shifts that no workload gives (a lower PMOS of the stack shifted more than an upper one). Their worst entries are reported only.
+
+| cell | table | worst | entry |
+|---|---|---|---|
+| nor3_1 | A-Y/cell_fall | 1.10 | 1.10 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 41.62 ps, direct 39.42 ps) |
+| nor3_1 | B-Y/cell_fall | 1.59 | 1.59 times its bound at box vector 1, 1.5 ns and 0.5 fF (model -18.84 ps, direct -15.66 ps) |
+| nor3_1 | B-Y/cell_rise | 0.56 | 0.56 times its bound at box vector 2, 1.5 ns and 0.5 fF (model 332.55 ps, direct 342.21 ps) |
+| nor3_1 | C-Y/cell_fall | 1.28 | 1.28 times its bound at box vector 2, 1.5 ns and 1.08496 fF (model -31.86 ps, direct -34.42 ps) |
+
+Tables whose box worst is 0.5 or less are not shown.
+
+### Central point
+
+Entries at each arc's central shipped grid point, in ps.
+
+| cell | arc | table | fresh | model | direct | model − fresh | direct − fresh |
+|---|---|---|---|---|---|---|---|
+| nor3_1 | A-Y | cell_rise | 240.39 | 296.46 | 293.02 | +56.07 | +52.63 |
+| nor3_1 | A-Y | cell_fall | 72.28 | 71.09 | 71.11 | -1.19 | -1.17 |
+| nor3_1 | A-Y | rise_transition | 207.89 | 252.26 | 248.40 | +44.37 | +40.51 |
+| nor3_1 | A-Y | fall_transition | 48.38 | 47.51 | 47.52 | -0.87 | -0.86 |
+| nor3_1 | B-Y | cell_rise | 228.64 | 280.62 | 277.29 | +51.98 | +48.65 |
+| nor3_1 | B-Y | cell_fall | 69.71 | 68.86 | 68.88 | -0.85 | -0.83 |
+| nor3_1 | B-Y | rise_transition | 207.89 | 252.24 | 248.37 | +44.35 | +40.48 |
+| nor3_1 | B-Y | fall_transition | 45.76 | 45.28 | 45.24 | -0.48 | -0.52 |
+| nor3_1 | C-Y | cell_rise | 198.78 | 243.14 | 240.29 | +44.37 | +41.51 |
+| nor3_1 | C-Y | cell_fall | 63.18 | 63.00 | 62.95 | -0.19 | -0.23 |
+| nor3_1 | C-Y | rise_transition | 207.23 | 252.15 | 248.17 | +44.92 | +40.95 |
+| nor3_1 | C-Y | fall_transition | 44.16 | 44.34 | 44.29 | +0.18 | +0.13 |
+
+### Alpha-power baseline
+
+The baseline of the TUM aging talk ("State of the art", slide "Aged gate delay as function of parameter drift") gives every delay the change α/(V_gs − V_th)·d_fresh·ΔVth with one shift, here the mean of the corner's PMOS shifts. Errors are over the bound of the unseen points, on the shipped grid's positive delays. The baseline gates nothing.
+
+| cell | alpha | shift (mV) | entries | baseline worst | baseline median | canonical worst | canonical median |
+|---|---|---|---|---|---|---|---|
+| nor3_1 | 1.283 | 121.6 | 292 | 15.33 | 2.02 | 0.72 | 0.08 |
+
+### Aged delay against fresh
+
+Written delay entries that the model puts more than 0.2 ps below fresh. The direct run at the corner's vector is compared with an unshifted run of the same window. Where it is below that run too, the entry is a measured exception of the physics and its table stands in `signoff/pending`. Where it is not, the arc is left out of the corner's library and listed.
+
+| cell | arc | table | entries | direct below too | largest drop (model, ps) |
+|---|---|---|---|---|---|
+| nor3_1 | A-Y | cell_fall | 132 | 132 | 22.42 |
+| nor3_1 | B-Y | cell_fall | 143 | 143 | 21.11 |
+| nor3_1 | C-Y | cell_fall | 163 | 163 | 19.81 |
