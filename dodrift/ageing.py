@@ -49,7 +49,7 @@ class Judgement:
     """Held-out result of one cell at one corner."""
 
     misses: dict = field(default_factory=dict)  # (arc index, quantity): Miss
-    invariant: list = field(default_factory=list)  # [arc index, quantity, slew, load, fresh, model, direct, physical]
+    invariant: list = field(default_factory=list)  # [arc index, quantity, slew, load, fresh, model, direct, physical, unshifted]
 
 
 # Upper edges of the held-out histogram's bins, as shares of the bound
