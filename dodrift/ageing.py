@@ -203,9 +203,10 @@ class Ager:
 
         characterise.say(f"  {self.cell.name}: {len(self.vectors)} fit decks")
         batch = {f"fit{number:02d}": (vector, points, ()) for number, vector in enumerate(self.vectors)}
-        samples = self.simulate(batch | {"fresh": (None, points, ())})
+        # Name the unshifted sample as the proof names its unshifted deck, so that on refined arcs both are one deck
+        samples = self.simulate(batch | {"unshifted": (None, points, ())})
         ordered = [samples[f"fit{number:02d}"][0] for number in range(len(self.vectors))]
-        fits = [fit.fit_arc(self.vectors, [sample[at] for sample in ordered], samples["fresh"][0][at], points[at],
+        fits = [fit.fit_arc(self.vectors, [sample[at] for sample in ordered], samples["unshifted"][0][at], points[at],
                             len(self.arcs[at].states), misses[at] > 1, misses[at]) for at in arcs]
 
         # Fit the talk's baseline alongside

@@ -35,6 +35,14 @@ def fit_path(build, cell):
     return Path(build) / "fit" / f"{cell}.json"
 
 
+def open_view(arguments, names):
+    """(kit, shipped view, build folder, model include) that every simulating command starts from."""
+    kit = kits.open_kit(arguments.kit)
+    view = shipped.read_kit(names, kit)
+    build = Path(arguments.build)
+    return kit, view, build, kits.model_include(kit, build / "models")
+
+
 def corner_names():
     return [profiles.FRESH, *profiles.load_settings().profiles]
 
@@ -68,12 +76,9 @@ class AgedCell:
 
 def characterise_cells(arguments):
     names = [full_name(cell) for cell in arguments.cells]
-    kit = kits.open_kit(arguments.kit)
-    view = shipped.read_kit(names, kit)
+    kit, view, build, models = open_view(arguments, names)
     if not shipped.waveform_matches(view.header):
         raise SystemExit("the shipped driver waveform is not the linear ramp that the bench applies")
-    build = Path(arguments.build)
-    models = kits.model_include(kit, build / "models")
     executor = concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs)
     runner = bench.Runner(build, arguments.jobs, executor, progress=sys.stderr.isatty())
 
@@ -178,10 +183,7 @@ def check_capacitance(arguments):
 def measure_budget(arguments):
     """Time one fresh sample deck per cell on the shipped grid, as every fit and step deck will be, without the cache."""
     names = [full_name(cell) for cell in arguments.cells]
-    kit = kits.open_kit(arguments.kit)
-    view = shipped.read_kit(names, kit)
-    build = Path(arguments.build)
-    models = kits.model_include(kit, build / "models")
+    kit, view, build, models = open_view(arguments, names)
     runner = bench.Runner(build / "budget", jobs=1, progress=False)
     rows = []
     print(f"{'cell':<28}{'arcs':>6}{'runs':>7}{'seconds':>10}{'ms a run':>10}")
@@ -247,10 +249,7 @@ def prove_heldout(arguments):
     from .prove import heldout
 
     names = [full_name(cell) for cell in arguments.cells]
-    kit = kits.open_kit(arguments.kit)
-    view = shipped.read_kit(names, kit)
-    build = Path(arguments.build)
-    models = kits.model_include(kit, build / "models")
+    kit, view, build, models = open_view(arguments, names)
     runner = bench.Runner(build, arguments.jobs, progress=False)
     vth, sigma = device_figures(kit, build, runner)
     path = Path(arguments.pending)

@@ -66,21 +66,3 @@ def max_capacitance(tables, largest_slew):
             found[arc.pin] = min(found.get(arc.pin, limit), limit)
     # Round down, so that the written limit never lies past the load where the transition reaches the index
     return {pin: math.floor(float(value) * 10 ** grid.DIGITS) / 10 ** grid.DIGITS for pin, value in found.items()}
-
-
-def transitions_within(tables, largest_slew):
-    """[(pin, arc, quantity, slew, load, ns)] of written transitions past the largest slew index at loads up to max_capacitance."""
-    found = []
-    for arc in tables.arcs:
-        if not arc.converged:
-            continue
-        limit = tables.max_capacitance[arc.pin]
-        for quantity in ("rise_transition", "fall_transition"):
-            table = arc.tables[quantity]
-            loads = [load for load in table.loads if load <= limit] + [limit]
-            for slew in table.slews:
-                for load in loads:
-                    value = grid.bilinear(table.slews, table.loads, table.values, slew, load)
-                    if value > largest_slew * (1 + 1e-9):
-                        found.append((arc.pin, arc.related_pin, quantity, slew, load, value))
-    return found

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from dodrift import characterise, fit, model
+from dodrift.prove import slews
 
 SHIPPED = SimpleNamespace(slews=[0.01, 0.5], loads=[0.001, 0.02])
 POINTS = [(0.01, 0.001), (0.01, 0.02), (0.5, 0.001), (0.5, 0.02)]
@@ -83,13 +84,13 @@ def test_state_tables_add_chi_times_shift():
     table = fresh.arcs[0].tables["cell_rise"]
     aged = model.state_tables(table, cell_fit.arcs[0], SHIPPED.slews, SHIPPED.loads, "cell_rise", VECTOR)
 
-    # Check shipped points by hand
+    # Check shipped points against q_fresh + χ·ΔVth
     assert aged[0][0][0] == pytest.approx(0.050 + 0.2 * 0.03 - 0.1 * 0.01)
     assert aged[0][0][1] == pytest.approx(0.120 + 0.4 * 0.03 + 0.3 * 0.01)
     assert aged[1][2][0] == pytest.approx(0.112 + 0.2 * 0.03 + 0.4 * 0.01)
     assert aged[1][2][1] == pytest.approx(0.185 + 0.8 * 0.03 - 0.1 * 0.01)
 
-    # Check the added slew by hand
+    # Check the added slew with χ interpolated between slews
     chi = [0.2 + ADDED_SHARE * 0.4, 0.1 + ADDED_SHARE * 0.4]
     assert aged[0][1][0] == pytest.approx(0.080 + chi[0] * 0.03 - chi[1] * 0.01)
     chi = [0.3 + ADDED_SHARE * 0.5, 0.2 - ADDED_SHARE * 0.1]
@@ -207,43 +208,34 @@ def test_max_capacitance_skips_arcs_that_are_not_written():
 
 # Transitions within the largest load
 
-def test_transitions_within_finds_one_under_a_larger_limit():
+def _written(tables):
+    """The timing tables that the writer would put in a library, in the form that liberty.timing_tables reads back."""
+    return {(arc.related_pin, arc.pin, arc.timing_sense): {quantity: (table.slews, table.loads, table.values)
+                                                           for quantity, table in arc.tables.items()}
+            for arc in tables.arcs if arc.converged}
+
+
+def test_max_capacitance_past_the_reach_is_found():
     print("searching transitions up to 40 fF on a table that reaches 1.5 ns at 30 fF")
     tables = _cell([_transition_arc("A", CROSSING, _scaled(CROSSING, 0.5))])
-    tables.max_capacitance = {"Y": 0.04}
-    found = model.transitions_within(tables, LARGEST_SLEW)
-    assert [entry[:5] for entry in found] == [("Y", "A", "rise_transition", 0.5, 0.04)]
+    found = slews.past_range(_written(tables), {"Y": 0.04}, LARGEST_SLEW)
+    assert [entry[:5] for entry in found] == [("A", "Y", "rise_transition", 0.5, 0.04)]
     assert found[0][5] == pytest.approx(0.9 + 0.75 * 0.9)
 
 
-def test_transitions_within_finds_them_at_a_grid_load():
-    print("searching transitions up to the largest load index")
-    tables = _cell([_transition_arc("A", CROSSING, _scaled(CROSSING, 0.5))])
-    tables.max_capacitance = {"Y": 0.05}
-    found = {(entry[3], entry[4], entry[5]) for entry in model.transitions_within(tables, LARGEST_SLEW)}
-    assert found == {(0.5, 0.05, 1.8), (1.5, 0.05, 1.6)}
-
-
-def test_transitions_within_skip_arcs_that_are_not_written():
-    print("searching transitions of an arc left out of the library")
-    tables = _cell([_transition_arc("A", CROSSING, CROSSING, converged=False)])
-    tables.max_capacitance = {"Y": 0.05}
-    assert model.transitions_within(tables, LARGEST_SLEW) == []
-
-
-def test_transitions_within_none_at_an_exact_max_capacitance():
+def test_max_capacitance_at_an_exact_reach_passes():
     print("searching transitions up to max_capacitance of a table whose slowest row reaches 1.5 ns at 30 fF")
     steady = [[0.02, 0.3, 1.2], [0.05, 0.35, 1.3], [0.1, 1.0, 2.0]]
     tables = _cell([_transition_arc("A", steady, _scaled(steady, 0.9))])
-    tables.max_capacitance = model.max_capacitance(tables, LARGEST_SLEW)
-    assert tables.max_capacitance == {"Y": 0.03}
-    assert model.transitions_within(tables, LARGEST_SLEW) == []
+    limits = model.max_capacitance(tables, LARGEST_SLEW)
+    assert limits == {"Y": 0.03}
+    assert slews.past_range(_written(tables), limits, LARGEST_SLEW) == []
 
 
-def test_transitions_within_none_at_a_rounded_max_capacitance():
+def test_max_capacitance_rounded_down_passes():
     print("searching transitions up to max_capacitance of a table that reaches 1.5 ns at 46.6666 fF")
     values = [[0.02, 0.3, 1.2], [0.05, 0.35, 1.3], [0.1, 0.4, 1.6]]
     tables = _cell([_transition_arc("A", values, values)])
-    tables.max_capacitance = model.max_capacitance(tables, LARGEST_SLEW)
-    assert tables.max_capacitance["Y"] <= model.reach(SLEWS, LOADS, values, LARGEST_SLEW)
-    assert model.transitions_within(tables, LARGEST_SLEW) == []
+    limits = model.max_capacitance(tables, LARGEST_SLEW)
+    assert limits["Y"] <= model.reach(SLEWS, LOADS, values, LARGEST_SLEW)
+    assert slews.past_range(_written(tables), limits, LARGEST_SLEW) == []
