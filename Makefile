@@ -14,11 +14,12 @@ AGED := five_year_industrial ten_year_harsh
 AGED_CELLS := nor3_1
 PENDING ?= signoff/pending
 
-.PHONY: all check venv libraries ci-libraries tests capacitance heldout slews signoff pending clean
+.PHONY: all check venv libraries ci-libraries tests capacitance heldout slews sigma signoff pending clean
 
 all: libraries
 	$(PY) -m dodrift --build $(BUILD) prove slews --corners fresh --cells $(CELLS)
 	$(PY) -m dodrift --build $(BUILD) prove slews --corners $(AGED) --cells $(AGED_CELLS)
+	$(PY) -m dodrift --build $(BUILD) prove sigma --corners fresh $(AGED) --cells $(AGED_CELLS) --every-group -j $(JOBS)
 	$(PY) -m dodrift --build $(BUILD) report --cells $(CELLS) --aged-corners $(AGED) --aged-cells $(AGED_CELLS) --made-by make
 	@echo "--- $(PENDING)"
 	$(PY) -m dodrift --build $(BUILD) pending --pending $(PENDING) --corners fresh --cells $(CELLS) \
@@ -31,9 +32,9 @@ $(VENV)/installed: pyproject.toml
 
 venv: $(VENV)/installed
 
-# Every aged corner starts from the fresh tables.
+# Every aged corner starts from the fresh tables. The aged cells carry LVF at every corner, the fresh one included.
 libraries: venv
-	$(PY) -m dodrift --build $(BUILD) characterise --corner fresh --cells $(CELLS) -j $(JOBS)
+	$(PY) -m dodrift --build $(BUILD) characterise --corner fresh --cells $(CELLS) --lvf $(AGED_CELLS) -j $(JOBS)
 	$(PY) -m dodrift --build $(BUILD) merge --corner fresh --cells $(CELLS)
 	for corner in $(AGED); do \
 	  $(PY) -m dodrift --build $(BUILD) characterise --corner $$corner --cells $(AGED_CELLS) -j $(JOBS) && \
@@ -41,7 +42,7 @@ libraries: venv
 	done
 
 ci-libraries: venv
-	$(PY) -m dodrift --build $(BUILD) characterise --corner fresh --cells $(CI_CELLS) -j $(JOBS)
+	$(PY) -m dodrift --build $(BUILD) characterise --corner fresh --cells $(CI_CELLS) --lvf $(AGED_CELLS) -j $(JOBS)
 	$(PY) -m dodrift --build $(BUILD) merge --corner fresh --cells $(CI_CELLS) --out $(BUILD)/lib/ci/fresh.lib
 	for corner in $(AGED); do \
 	  $(PY) -m dodrift --build $(BUILD) characterise --corner $$corner --cells $(AGED_CELLS) -j $(JOBS) && \
@@ -63,6 +64,10 @@ signoff: ci-libraries
 heldout: ci-libraries
 	$(PY) -m dodrift --build $(BUILD) prove heldout --corners $(AGED) --cells $(AGED_CELLS) --pending $(PENDING) -j $(JOBS)
 
+# One timing group of each timing sense per cell in CI; make all proves every group.
+sigma: ci-libraries
+	$(PY) -m dodrift --build $(BUILD) prove sigma --corners fresh $(AGED) --cells $(AGED_CELLS) -j $(JOBS)
+
 slews: ci-libraries
 	$(PY) -m dodrift --build $(BUILD) prove slews --corners fresh --cells $(CI_CELLS)
 	$(PY) -m dodrift --build $(BUILD) prove slews --corners $(AGED) --cells $(AGED_CELLS)
@@ -72,7 +77,7 @@ pending: venv
 	$(PY) -m dodrift --build $(BUILD) pending --pending $(PENDING) --corners fresh --cells $(CI_CELLS) \
 	  --aged-corners $(AGED) --aged-cells $(AGED_CELLS)
 
-check: ci-libraries tests capacitance heldout slews signoff pending
+check: ci-libraries tests capacitance heldout slews sigma signoff pending
 
 clean:
 	rm -rf $(BUILD)

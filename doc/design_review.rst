@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer.
+Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed.
 
 Where the covering test or run does not exist yet, the row names the entry of ``signoff/pending`` that stands for it, and that entry states the rule.
 
@@ -23,12 +23,12 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - χ fitted over the aging box is the gradient at the box's centre. On fa_1 A to COUT falling, sigma from χ would lie 1.7 to 3 ps above Monte Carlo.
      - blocker
      - LVF uses local sensitivities from one-sided +σ_m step decks at each corner's shift vector. χ serves the aged tables only, and the sigma proof runs at every corner.
-     - ``spec:part:sigma``, ``spec:lvf`` and ``spec:proof:sigma``
+     - ``dodrift prove sigma`` at the three corners of nor3_1; ``spec:lvf`` for the other cells
    * - 3
      - At the central point inv_8 rising has a sigma of about 0.7 ps, so a 1.5 ps bound passes any written value, zero and variance included.
      - major
      - The proof's point is the one whose modelled sigma is nearest 5 ps, and the ratio of written to Monte Carlo sigma must lie within 0.75 to 1.25.
-     - ``spec:proof:sigma`` and ``spec:fault:variance_as_sigma``
+     - ``tests/test_sigma.py`` (a halved sigma, a swapped rise and fall table, each bound just past); the ``variance_as_sigma`` fault
    * - 4
      - Per-run cost grows with transistor count, so the CI sample forced by the path and fault proofs would take 52 to 125 minutes on 2 cores.
      - blocker
@@ -88,7 +88,7 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - The screen of side states saves time only where a group has several states, and the Monte Carlo per timing group and edge adds about 1,500 core-seconds, so the aged CI sample would take about 54 minutes on 2 cores before pytest, signoff and the path and mapping proofs.
      - major
      - In CI the Monte Carlo takes one timing group per arc class of each cell (8 groups instead of 18), and the full run keeps every group. The whole aged CI sample is measured on 2 cores before it is fixed.
-     - ``spec:part:fit`` and ``spec:proof:sigma``, which state the rule
+     - ``spec:part:fit``, which states the rule; ``make check`` proves the first timing group of each timing sense
    * - 16
      - χ at added points is interpolated from the shipped grid exactly where refinement was needed. On nor3_1 C to Y falling at 1.5 ns and 0.5 fF ageing removes 28 of 45 ps by the contention that bends the fresh curve, so an interpolated change can miss by about 2 ps.
      - major
@@ -169,4 +169,33 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - minor
      - Index values are written to 10 decimals, as the shipped file has them.
      - ``dodrift prove heldout``, which compares the written grid with the model's
-
+   * - 32
+     - The step decks of the plan raise a group's gate source, the way an ageing shift is applied, but the kit's mismatch is a term of ``delvto``. On nor3_1 A to Y at 0.122 ns and 5.1 fF, a gate-source step gave 0.70 ps per σ for the effect of X2 on the rise transition and −0.055 ps for X0 on the fall transition, where a linear regression over 1000 explicit ``delvto`` draws gave 1.27 and +0.181 ps. The fall transition sigma came out at 0.10 against the Monte Carlo's 0.21 ps, a ratio of 0.5.
+     - major
+     - Each step moves ``delvto`` of the group's members by ``alter`` of the BSIM4 instance, in the direction that weakens them. The ageing shift stays a gate source. The deck prints ``delvto`` before and after each step, and a step that was not taken fails the build. The review found ``alter`` equal, to every printed digit, to a model card with the shift written in, also after other runs and on an aged netlist.
+     - ``tests/test_sigma.py`` (a stepped nor3_1 deck against a central difference); ``dodrift prove sigma``
+   * - 33
+     - sigma_m is a spread of Vth, but it was used as a ``delvto`` step. Vth follows ``delvto`` with a slope of 0.913 on the 1 µm PMOS and 1.011 on the 0.65 µm NMOS. The 200 draws of seed 1 also ran 6.5% (NMOS) and 4.1% (PMOS) above the kit's ``delvto`` sigma. Every NMOS part of the written sigma was 7.7% high and every PMOS part 4.9% low, and nor3_1 C to Y fall transition came out at 1.232 and 1.235 times the Monte Carlo against the 1.25 bound.
+     - major
+     - The slope dVth/d(``delvto``) of each geometry is fitted over the Monte Carlo instances, which print their draws, and each step moves ``delvto`` by sigma_m over the slope. sigma_m is the spread over 2000 instances (10 decks of 200, seeds 1 to 10), with a standard error of 1.6%. The hand check compares sigma_m with the formula's sigma times the slope, within 5%, and ``dodrift characterise`` refuses a geometry past it. The nor3_1 proof then runs from 0.946 to 1.135 (every timing group, three corners).
+     - ``tests/test_devices.py`` (the slope against a second simulation, the agreement just past 5%); ``dodrift prove sigma``
+   * - 34
+     - The sigma of an entry comes from the slowest side state alone. On fa_1 A to COUT at 0.01 ns and 0.5 fF two mirror states (76.78 and 77.23 ps) rest on different transistors, and the slowest state flips between samples. The written sigma would be 1.31 times the Monte Carlo's spread of the maximum, and 1.40 on the fall transition.
+     - major
+     - None yet, because nor3_1 has one side state per arc. Before a cell with several side states gets LVF, its entries must take the statistical maximum (Clark's) over every state within about 3σ of the slowest, from the sensitivities that the step decks already hold.
+     - ``spec:lvf``, which states the rule
+   * - 35
+     - The one-sided step is biased by more than the 2% of the plan's budget. Against central steps on nor3_1 at fresh the bias is +3.8% on A to Y fall delay, +6.5% on C to Y fall and A to Y rise transition, and +11.7% on C to Y rise transition at 0.122 ns and 17.6 fF.
+     - medium
+     - None in this release. Central steps would double the step decks, about 1,840 core-seconds for the whole CI sample. The proof reports, at each of its points, the transistor whose step-deck part differs most from the part that the Monte Carlo's own slope gives. Over the 36 points of the full nor3_1 proof that difference runs from −0.17 to +0.39 ps, and where that transistor dominates, its step-deck part is 3% to 11% the larger.
+     - ``dodrift prove sigma`` (reported columns)
+   * - 36
+     - The proof's totals cannot tell the ``delvto`` steps from the gate-source steps that they replace. At the proof's points on nor3_1, gate-source steps gave ratios from 0.81 to 1.08, and the gain of case 32 shows only at transition sigmas near 0.2 ps.
+     - medium
+     - Every Monte Carlo sample prints the ``delvto`` it drew for each transistor. The proof fits the samples on the draws and reports the share of the spread that the fit explains (0.97 to 1.00 on nor3_1) and, for the transistor whose part differs most, the written part beside the Monte Carlo's. These columns are reported only, and gate nothing.
+     - ``dodrift prove sigma`` (reported columns); ``tests/test_sigma.py``
+   * - 37
+     - A transition sigma below about 1 ps is not linear in the draws. On inv_8 at 1.5 ns and 0.5 fF the fall transition has a Monte Carlo sigma of 0.426 ps, of which a linear fit explains 0.148 ps, also at ``reltol=1e-5``. Where such a point is the proof's, the ratio bound on transitions can fail.
+     - medium
+     - None. The ratio bound stays as it is. inv_8 has no LVF in this release, and its proof points will show whether the case arises.
+     - ``spec:lvf``, for inv_8

@@ -148,13 +148,13 @@ class Ager:
             self.netlist, {device.name: float(value) for device, value in zip(self.devices, vector)})
 
     def simulate(self, samples):
-        """{label: (per arc {point: {state: result}}, capacitances)} for {label: (vector or None, points per arc, probes)}."""
+        """{label: (per arc {point: {state: result}}, capacitances)} for {label: (vector or None, points per arc, probes[, steps])}."""
         batches, labels = {}, {}
-        for label, (vector, points, probes) in samples.items():
+        for label, (vector, points, probes, *steps) in samples.items():
             runs = [bench.Run(at, state, slew, load) for at, arc_points in enumerate(points) for slew, load in arc_points
                     for state in range(len(self.arcs[at].states))]
             name = f"{self.cell.name}-{label}"
-            batches[name] = (runs, tuple(probes), self.shifted_netlist(vector))
+            batches[name] = (runs, tuple(probes), self.shifted_netlist(vector), *steps)
             labels[name] = label
         found = {}
         for name, (runs, _, results, capacitances) in self.characteriser._simulate(batches).items():
@@ -182,11 +182,13 @@ class Ager:
                 worst = max(worst, abs(estimate - value) / grid.bound(value + fresh[point]))
         return worst
 
-    def fit_cell(self):
+    def uniform_shift(self):
+        return fit.UNIFORM_SHARE * statistics.mean(abs(device.vth) for device in self.devices if device.type == structure.NBTI_TYPE)
+
+    def screen(self):
+        """(screening runs, change miss per arc, points per arc) that decide where the fit and step decks run."""
         far = fit.far_corner(self.devices, self.limits)
-        pmos = [device for device in self.devices if device.type == structure.NBTI_TYPE]
-        uniform_shift = fit.UNIFORM_SHARE * statistics.mean(abs(device.vth) for device in pmos)
-        uniform = np.array([uniform_shift if device.type == structure.NBTI_TYPE else 0.0 for device in self.devices])
+        uniform = np.array([self.uniform_shift() if device.type == structure.NBTI_TYPE else 0.0 for device in self.devices])
         arcs = range(len(self.arcs))
         characterise.say(f"  {self.cell.name}: screening the ageing change at the box's far corner")
         screen = self.simulate({
@@ -199,7 +201,14 @@ class Ager:
         for at in arcs:
             if misses[at] > 1:
                 characterise.say(f"  {self.cell.name}: {self.arcs[at].name} ageing change misses its shipped-grid estimate "
-                                 f"by {misses[at]:.2f} times the bound, so its fit decks run the added points too")
+                                 f"by {misses[at]:.2f} times the bound, so its fit and step decks run the added points too")
+        return screen, misses, points
+
+    def fit_cell(self):
+        pmos = [device for device in self.devices if device.type == structure.NBTI_TYPE]
+        uniform_shift = self.uniform_shift()
+        arcs = range(len(self.arcs))
+        screen, misses, points = self.screen()
 
         characterise.say(f"  {self.cell.name}: {len(self.vectors)} fit decks")
         batch = {f"fit{number:02d}": (vector, points, ()) for number, vector in enumerate(self.vectors)}
@@ -259,6 +268,41 @@ class Ager:
         return {"central": central, "baseline": {"alpha": cell_fit.alpha, "shift": shift, "entries": len(baseline),
                                                  "worst": max(baseline), "median": statistics.median(baseline),
                                                  "model_worst": max(canonical), "model_median": statistics.median(canonical)}}
+
+    # Local sensitivities
+
+    def local_sensitivities(self, corner, vector, points):
+        """fit.CellSteps at one corner: on each parallel group of the corner's netlist, a delvto step that moves Vth by sigma_m.
+
+        The step moves delvto, as the kit's mismatch does, rather than the gate source that carries the ageing shift. A
+        gate source gave about half of the Monte Carlo's transition sensitivity to the switching input's own devices on
+        nor3_1. Vth follows delvto with a slope of about 0.91 on the PMOS, so the step is sigma_m over that slope.
+        """
+        cell = structure.read_cell(self.netlist)
+        groups = [[[device.name for device in self.devices].index(name) for name in group] for group in structure.parallel_groups(cell)]
+        arcs = range(len(self.arcs))
+        if vector is None:
+            base_label, samples = "unshifted", {"unshifted": (None, points, ())}
+        else:
+            base_label = f"corner-{corner}"
+            samples = {base_label: (vector, [self.written_points(at) for at in arcs], characterise.capacitance_probes(self.cell, self.arcs))}
+        sigmas = []
+        for number, group in enumerate(groups):
+            sigma = self.devices[group[0]].sigma
+            if any(self.devices[member].sigma != sigma for member in group):
+                raise fit.FitError(f"{self.cell.name}: the parallel group {group} mixes sigma_m values")
+            sigmas.append(sigma)
+            steps = tuple(bench.Step(self.devices[member].name, cell.transistor(self.devices[member].name).model,
+                                     weakening(self.devices[member].type) * sigma / self.devices[member].slope) for member in group)
+            samples[f"{corner}-step{number}"] = (vector, points, (), steps)
+        characterise.say(f"  {self.cell.name}: {len(groups)} step decks at {corner}")
+        runs = self.simulate(samples)
+        arc_steps = [fit.arc_steps(runs[base_label][0][at], [runs[f"{corner}-step{number}"][0][at] for number in range(len(groups))],
+                                   groups, sigmas, points[at], len(self.arcs[at].states), len(self.devices)) for at in arcs]
+        return fit.CellSteps(self.cell.name, corner, [device.name for device in self.devices], groups,
+                             [device.sigma for device in self.devices],
+                             [0.0] * len(self.devices) if vector is None else [float(value) for value in vector], arc_steps,
+                             [device.slope for device in self.devices])
 
     # Corner and unseen vectors
 
@@ -335,9 +379,15 @@ class Ager:
         return aged, judgement
 
 
-def cell_devices(cell, vth, sigma, key):
-    """fit.Device of every transistor of a structure cell; vth and sigma map a geometry, key gives a transistor's geometry."""
-    return [fit.Device(device.name, device.type, vth[key(cell, device)], sigma[key(cell, device)]) for device in cell.transistors]
+def weakening(kind):
+    """Sign of the delvto step that weakens a transistor of this type."""
+    return -1.0 if kind == "pmos" else 1.0
+
+
+def cell_devices(cell, vth, sigma, slope, key):
+    """fit.Device of every transistor of a structure cell; vth, sigma and slope map a geometry, key gives a transistor's geometry."""
+    return [fit.Device(device.name, device.type, vth[key(cell, device)], sigma[key(cell, device)], slope[key(cell, device)])
+            for device in cell.transistors]
 
 
 def corner_shifts(cell, devices, profile, sp):

@@ -24,6 +24,7 @@ OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 LEAD = 0.05  # ns before the first input edge
 SETTLED = 0.02  # share of the swing an output may still lack at the end of its transient
 GLITCH = 0.5e-3  # ns between the first and last threshold crossing of one edge
+STEP_TOLERANCE = 1e-3  # share of a delvto step that ngspice's six printed digits may lose
 
 
 class BenchError(RuntimeError):
@@ -63,6 +64,15 @@ class Probe:
     state: tuple
     slew: float
     load: float
+
+
+@dataclass(frozen=True)
+class Step:
+    """A change of one transistor's delvto, the parameter that the kit's mismatch moves."""
+
+    device: str  # instance in the cell, such as X2
+    model: str
+    volts: float  # added to delvto; a negative step weakens a PMOS
 
 
 @dataclass(frozen=True)
@@ -176,12 +186,40 @@ def _probe_lines(tag, conditions, inputs, levels, pin, slew, output, load):
     return lines
 
 
+def device_path(device, model):
+    """The BSIM4 instance inside the kit's device subcircuit, as ngspice names it under the cell instance."""
+    return f"m.xdut.{device.lower()}.m{model.lower()}"
+
+
+def _draw_lines(drawn):
+    lines = []
+    for at, (device, model) in enumerate(drawn):
+        lines += [f"let draw{at} = @{device_path(device, model)}[delvto]", f'echo "@draw {at} $&draw{at}"']
+    return lines
+
+
+def _step_lines(steps):
+    lines = []
+    for at, step in enumerate(steps):
+        parameter = f"@{device_path(step.device, step.model)}[delvto]"
+        sign = "+" if step.volts >= 0 else "-"
+        lines += [f"let before{at} = {parameter}", f"let stepped{at} = before{at} {sign} {abs(step.volts):.9g}",
+                  f"alter {parameter} = stepped{at}", f"let after{at} = {parameter}",
+                  f'echo "@step {at} $&before{at} $&after{at}"']
+    return lines
+
+
 def node(pin):
     return re.sub(r"\W", "_", pin.lower())
 
 
-def deck_text(title, cell, netlist, models, conditions, inputs, outputs, arcs, runs, probes=(), smallest_load=0.0005, stretch=1.0):
-    """One deck: the cell, a source on every input and a load on every output, and one transient per run."""
+def deck_text(title, cell, netlist, models, conditions, inputs, outputs, arcs, runs, probes=(), smallest_load=0.0005, stretch=1.0,
+              steps=(), seed=None, drawn=()):
+    """One deck: the cell, a source on every input and a load on every output, and one transient per run.
+
+    steps change the delvto of single transistors before the first run. seed fixes the draws of a mismatch section, and
+    the delvto of every (device, model) in drawn is printed.
+    """
     ports = ports_of(netlist, cell)
     unknown = [port for port in ports if port not in SUPPLIES and port not in inputs and port not in outputs]
     if unknown:
@@ -189,7 +227,7 @@ def deck_text(title, cell, netlist, models, conditions, inputs, outputs, arcs, r
     supplies = [f"v_{node(port)} {node(port)} 0 {conditions.vdd if value == 'vdd' else 0:g}" for port, value in SUPPLIES.items()]
     sources = [f"v_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
     loads = [f"c_{node(pin)} {node(pin)} 0 {smallest_load:.6g}p" for pin in outputs]
-    lines = []
+    lines = _draw_lines(drawn) + _step_lines(steps)
     for at, run in enumerate(runs):
         arc = arcs[run.arc]
         levels = dict(arc.states[run.state])
@@ -202,7 +240,8 @@ def deck_text(title, cell, netlist, models, conditions, inputs, outputs, arcs, r
         lines.append(f"alter c_{node(output)} = {smallest_load:.6g}p")
     template = string.Template((DECKS / "sample.sp").read_text())
     return template.substitute(
-        title=title, models=models, netlist=netlist.strip(), temp=f"{conditions.temperature:g}", options=OPTIONS,
+        title=title, models=models, netlist=netlist.strip(), temp=f"{conditions.temperature:g}",
+        options=OPTIONS if seed is None else f"{OPTIONS} seed={int(seed)}",
         supplies="\n".join(supplies), inputs="\n".join(sources), loads="\n".join(loads),
         instance=f"xdut {' '.join(node(port) for port in ports)} {cell}", runs="\n".join(lines))
 
@@ -242,6 +281,27 @@ def _line(tagged, key, deck):
     if key not in tagged:
         raise BenchError(f"{deck}: {key[0]} {key[1]} edge {key[2]} gave no result")
     return tagged[key]
+
+
+def check_steps(text, steps, deck="deck"):
+    """Refuse a deck whose transistors did not take their delvto steps."""
+    found = {}
+    for line in text.split("\n"):
+        if not line.startswith("@step"):
+            continue
+        match = re.fullmatch(r"@step (\d+) (\S+) (\S+)\s*", line)
+        if not match or int(match[1]) >= len(steps) or int(match[1]) in found:
+            raise BenchError(f"{deck}: garbled step line: {line.strip()[:160]}")
+        try:
+            before, after = float(match[2]), float(match[3])
+        except ValueError:
+            raise BenchError(f"{deck}: garbled step line: {line.strip()[:160]}") from None
+        found[int(match[1])] = after - before
+    for at, step in enumerate(steps):
+        if at not in found:
+            raise BenchError(f"{deck}: the step of {step.device} gave no result")
+        if not math.isfinite(found[at]) or abs(found[at] - step.volts) > STEP_TOLERANCE * abs(step.volts) + 1e-9:
+            raise BenchError(f"{deck}: {step.device} took a delvto step of {found[at]:.6g} V, not {step.volts:.6g} V")
 
 
 def parse_results(text, conditions, arcs, runs, probes=(), deck="deck"):

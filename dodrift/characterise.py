@@ -39,6 +39,7 @@ class Table:
     states: list = field(default_factory=list)  # [[[ns per load] per slew] per side state]
     worst_heldout: float = 0.0  # worst error at unseen points over its bound, aged corners only
     below_fresh: float = 0.0  # ns the model puts an entry below fresh where the direct run is not, aged corners only
+    sigma: list = field(default_factory=list)  # [[ns per load] per slew], local-mismatch sigma, written as LVF
 
 
 @dataclass
@@ -122,18 +123,22 @@ class Characteriser:
         self.arcs = bench.arcs_of(cell)
         self.decks = []
         self.stretch = 1.0
+        self.seed = None
 
-    def _deck(self, name, runs, probes=(), netlist=None):
+    def _deck(self, name, runs, probes=(), netlist=None, steps=(), drawn=()):
         return bench.deck_text(f"{self.cell.name} {self.corner} {name}", self.cell.name, netlist or self.netlist, self.models,
                                self.conditions, self.cell.inputs, self.cell.outputs, self.arcs, runs, probes,
-                               smallest_load=min(timing.loads[0] for timing in self.cell.timings), stretch=self.stretch)
+                               smallest_load=min(timing.loads[0] for timing in self.cell.timings), stretch=self.stretch,
+                               steps=steps, seed=self.seed, drawn=drawn)
 
     def _simulate(self, batches):
-        """{name: (runs, probes, results, capacitances)} for {name: (runs, probes)} or {name: (runs, probes, netlist)}."""
+        """{name: (runs, probes, results, capacitances)} for {name: (runs, probes[, netlist[, delvto steps]])}."""
         texts = {name: self._deck(name, *batch) for name, batch in batches.items()}
         outputs = self.runner.run(list(texts.items()), label=f"{self.cell.name} {self.corner}")
         found = {}
-        for name, (runs, probes, *_) in batches.items():
+        for name, (runs, probes, *rest) in batches.items():
+            if len(rest) > 1:
+                bench.check_steps(outputs[name], rest[1], deck=name)
             results, capacitances = bench.parse_results(outputs[name], self.conditions, self.arcs, runs, probes, deck=name)
             found[name] = (runs, probes, results, capacitances)
             self.decks.append([name, len(runs) + len(probes), self.runner.seconds.get(name, 0.0)])

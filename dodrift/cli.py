@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import json
 import os
 import subprocess
 import sys
@@ -35,6 +36,10 @@ def fit_path(build, cell):
     return Path(build) / "fit" / f"{cell}.json"
 
 
+def steps_path(build, corner, cell):
+    return Path(build) / "sigma" / corner / f"{cell}.json"
+
+
 def open_view(arguments, names):
     """(kit, shipped view, build folder, model include) that every simulating command starts from."""
     kit = kits.open_kit(arguments.kit)
@@ -48,18 +53,25 @@ def corner_names():
 
 
 def device_figures(kit, build, runner):
-    """(Vth, sigma_m) per device geometry of every cell of the release, saved for the report."""
+    """(Vth, sigma_m, dVth/d(delvto)) per device geometry of every cell of the release, saved for the report."""
     vth = devices.threshold_voltages(kit, build, kits.CELLS, runner)
-    sigma = devices.mismatch_sigmas(kit, build, kits.CELLS, runner)
+    sigma, slope = devices.mismatch_sigmas(kit, build, kits.CELLS, runner)
     formula = {geometry: devices.formula_sigma(kit, geometry) for geometry in sigma}
-    devices.save(Path(build) / "devices" / "devices.json", vth, sigma, formula)
-    return vth, sigma
+    devices.save(Path(build) / "devices" / "devices.json", vth, sigma, formula, slope)
+
+    # Refuse a Monte Carlo that the kit's formula does not bear out
+    for geometry in sorted(sigma):
+        if not devices.agrees(sigma[geometry], formula[geometry], slope[geometry]):
+            raise ValueError(f"{geometry.label}: sigma_m of {sigma[geometry] * 1e3:.2f} mV is not within "
+                             f"{100 * devices.AGREEMENT:g}% of the formula's {formula[geometry] * 1e3:.2f} mV times the slope "
+                             f"{slope[geometry]:.3f}")
+    return vth, sigma, slope
 
 
 class AgedCell:
     """What the aged corners of one cell are built from: fresh tables, devices, corner vector and the fit's decks."""
 
-    def __init__(self, arguments, kit, view, build, runner, name, vth, sigma, models):
+    def __init__(self, arguments, kit, view, build, runner, name, figures, models):
         self.settings = profiles.load_settings()
         self.profile, workload = profiles.split_corner(arguments.corner, self.settings)
         self.cell = structure.read_cell(kits.subcircuit(kit, name))
@@ -68,7 +80,7 @@ class AgedCell:
         if not fresh_path.exists():
             raise FileNotFoundError(f"{fresh_path} is missing; characterise {name} at the fresh corner first")
         self.fresh = characterise.CellTables.load(fresh_path)
-        self.devices = ageing.cell_devices(self.cell, vth, sigma, devices.device_key)
+        self.devices = ageing.cell_devices(self.cell, *figures, devices.device_key)
         self.vector, self.stress = ageing.corner_shifts(self.cell, self.devices, self.profile, sp)
         self.ager = ageing.Ager(view.cells[name], view.header, kits.subcircuit(kit, name), models, runner, self.fresh,
                                 self.devices, self.settings)
@@ -83,21 +95,37 @@ def characterise_cells(arguments):
     runner = bench.Runner(build, arguments.jobs, executor, progress=sys.stderr.isatty())
 
     aged = arguments.corner != profiles.FRESH
-    if aged:
-        vth, sigma = device_figures(kit, build, runner)
+    lvf = {full_name(cell) for cell in arguments.lvf}
+    if lvf - set(names):
+        raise SystemExit(f"--lvf names cells that are not characterised here: {', '.join(sorted(lvf - set(names)))}")
+    if aged or lvf:
+        figures = device_figures(kit, build, runner)
 
     def one(name):
         if aged:
-            source = AgedCell(arguments, kit, view, build, runner, name, vth, sigma, f"../../models/{models.name}")
+            source = AgedCell(arguments, kit, view, build, runner, name, figures, f"../../models/{models.name}")
             cell_fit = source.ager.fit_cell()
             cell_fit.save(fit_path(build, name))
             tables, judgement = source.ager.corner(arguments.corner, source.vector, cell_fit)
             netlists.write_aged(kit, build, arguments.corner, name, dict(zip(cell_fit.devices, source.vector.tolist())))
+            steps = source.ager.local_sensitivities(arguments.corner, source.vector,
+                                                    [[tuple(point) for point in arc.points] for arc in cell_fit.arcs])
+            tables.decks = list(source.ager.characteriser.decks)
         else:
             worker = characterise.Characteriser(view.cells[name], view.header, kits.subcircuit(kit, name),
                                                 f"../../models/{models.name}", runner, arguments.corner)
             tables = worker.run()
             netlists.write_fresh(kit, build, name)
+            steps = None
+            if name in lvf:
+                cell = structure.read_cell(kits.subcircuit(kit, name))
+                ager = ageing.Ager(view.cells[name], view.header, kits.subcircuit(kit, name), f"../../models/{models.name}", runner,
+                                   tables, ageing.cell_devices(cell, *figures, devices.device_key), profiles.load_settings())
+                steps = ager.local_sensitivities(arguments.corner, None, ager.screen()[2])
+                tables.decks += ager.characteriser.decks
+        if steps is not None:
+            steps.save(steps_path(build, arguments.corner, name))
+            model.apply_sigma(tables, steps, view.cells[name].timings)
         largest_slew = max(table.slews[-1] for arc in tables.arcs for table in arc.tables.values())
         tables.max_capacitance = model.max_capacitance(tables, largest_slew)
         tables.save(tables_path(build, arguments.corner, name))
@@ -251,7 +279,7 @@ def prove_heldout(arguments):
     names = [full_name(cell) for cell in arguments.cells]
     kit, view, build, models = open_view(arguments, names)
     runner = bench.Runner(build, arguments.jobs, progress=False)
-    vth, sigma = device_figures(kit, build, runner)
+    figures = device_figures(kit, build, runner)
     path = Path(arguments.pending)
     text = path.read_text() if path.exists() else None
     problems = [] if text is not None else [f"{path} is missing"]
@@ -261,7 +289,7 @@ def prove_heldout(arguments):
     lines = []
     for corner in arguments.corners:
         for name in names:
-            source = AgedCell(argparse.Namespace(corner=corner), kit, view, build, runner, name, vth, sigma, f"../../models/{models.name}")
+            source = AgedCell(argparse.Namespace(corner=corner), kit, view, build, runner, name, figures, f"../../models/{models.name}")
             cell_fit = fit.CellFit.load(fit_path(build, name))
             if cell_fit.vectors != source.ager.vectors.tolist() or cell_fit.devices != [device.name for device in source.devices]:
                 problems.append(f"{fit_path(build, name)} was fitted on other vectors or devices; characterise {name} again")
@@ -280,6 +308,116 @@ def prove_heldout(arguments):
         print(f"prove heldout: {problem}", file=sys.stderr)
     print("prove heldout: " + ("FAIL" if problems else "pass"))
     return 1 if problems else 0
+
+
+def prove_sigma(arguments):
+    from .prove import sigma as proof
+
+    names = [full_name(cell) for cell in arguments.cells]
+    kit, view, build, _ = open_view(arguments, names)
+    mismatch = kits.model_include(kit, build / "models", "tt_mm")
+    runner = bench.Runner(build, arguments.jobs, progress=False)
+    problems, checks = [], []
+    print(f"written LVF against {proof.SAMPLES} seeded tt_mm samples of each corner's netlist, at the point of each timing group "
+          f"and output edge whose delay sigma is nearest {proof.TARGET_PS:g} ps; bound {proof.BOUND_PS:g} ps and a ratio of "
+          f"{proof.LOWEST_RATIO:g} to {proof.HIGHEST_RATIO:g}")
+    print(proof.HEADING)
+    for corner in arguments.corners:
+        for name in names:
+            short = name.removeprefix(PREFIX)
+            library, netlist = cell_library_path(build, corner, name), netlists.netlist_path(build, corner, name)
+            missing = [str(path) for path in (library, netlist) if not path.exists()]
+            if missing:
+                problems.append(f"{short} at {corner}: {', '.join(missing)} not written")
+                continue
+            try:
+                found = _sigma_checks(proof, kit, view, build, corner, name, library, netlist, mismatch, runner, arguments.every_group)
+            except (proof.ProofError, bench.BenchError, structure.StructureError, kits.KitError, ValueError) as error:
+                problems.append(f"{short} at {corner}: {error}")
+                continue
+            for item in found:
+                print(item.text(), flush=True)
+                if not item.passed:
+                    problems.append(f"{short} {item.arc} {item.edge} {item.measure} at {corner}: written {item.written * 1e3:.3f} ps "
+                                    f"against {item.monte_carlo * 1e3:.3f} ps")
+            checks += found
+    for corner in arguments.corners:
+        mine = [item for item in checks if item.corner == corner]
+        if mine:
+            worst = max(mine, key=lambda item: abs(item.difference))
+            print(f"{corner}: {len(mine)} figures, worst difference {worst.difference * 1e3:+.3f} ps, ratio "
+                  f"{min(item.ratio for item in mine):.3f} to {max(item.ratio for item in mine):.3f}")
+        else:
+            problems.append(f"{corner}: no figure was proven")
+    report = build / "report" / "sigma.json"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(json.dumps({"samples": proof.SAMPLES, "seed": proof.SEED, "checks": proof.record(checks)}, indent=1) + "\n")
+    for problem in problems:
+        print(f"prove sigma: {problem}", file=sys.stderr)
+    print("prove sigma: " + ("FAIL" if problems else "pass"))
+    return 1 if problems else 0
+
+
+def _sigma_checks(proof, kit, view, build, corner, name, library, netlist, mismatch, runner, every):
+    """The checks of one cell at one corner: choose the points from the written LVF, run the samples, compare."""
+    cell = view.cells[name]
+    transistors = structure.read_cell(kits.subcircuit(kit, name)).transistors
+    steps = fit.CellSteps.load(steps_path(build, corner, name))
+    record = characterise.CellTables.load(tables_path(build, corner, name))
+    if steps.devices != [device.name for device in transistors] or len(record.arcs) != len(cell.timings):
+        raise proof.ProofError(f"the local sensitivities or tables of {name} at {corner} do not match its netlist")
+    written = liberty.timing_tables(library, name, tuple(proof.EDGES["rise"] + proof.EDGES["fall"]) + tuple(proof.SIGMA_KINDS.values()))
+    worker = characterise.Characteriser(cell, view.header, netlist.read_text(), f"../../models/{mismatch.name}", runner,
+                                        corner=f"{corner} Monte Carlo")
+    worker.stretch = ageing.STRETCH
+    keys = [(timing.related_pin, timing.pin, timing.timing_sense) for timing in cell.timings]
+
+    # Choose the point of each timing group and output edge
+    selections = []
+    for at in proof.selected_groups(keys, every):
+        if keys[at] not in written:
+            characterise.say(f"  {name.removeprefix(PREFIX)} {keys[at][0]}-{keys[at][1]} at {corner} is left out of the library, "
+                             "so its sigma is not proven")
+            continue
+        tables = written[keys[at]]
+        for edge, kinds in proof.EDGES.items():
+            sigma_kinds = [proof.SIGMA_KINDS[kind] for kind in kinds]
+            absent = [kind for kind in sigma_kinds if kind not in tables]
+            if absent:
+                raise proof.ProofError(f"{keys[at][0]}-{keys[at][1]} has no {' or '.join(absent)}")
+            slews, loads, _ = tables[sigma_kinds[1]]
+            point = proof.nearest_point(*tables[sigma_kinds[0]], proof.TARGET_PS * 1e-3, {(s, l) for s in slews for l in loads})
+            selections.append((at, edge, point))
+    if not selections:
+        raise proof.ProofError("no timing group to prove")
+
+    # Run one deck per sample holding every selected run
+    runs = list(dict.fromkeys(bench.Run(at, state, *point) for at, _, point in selections
+                              for state in range(len(worker.arcs[at].states))))
+    decks = []
+    drawn = [(device.name, device.model) for device in transistors]
+    for sample in range(proof.SAMPLES):
+        worker.seed = proof.SEED + sample
+        decks.append((f"{name}-{corner}-mc{sample:03d}", worker._deck(f"mc{sample:03d}", runs, drawn=drawn)))
+    outputs = runner.run(decks, label=f"{name} {corner} Monte Carlo")
+    found, draws = proof.sample_values([outputs.get(deck) for deck, _ in decks], worker.conditions, worker.arcs, runs,
+                                       [deck for deck, _ in decks], len(transistors))
+
+    # Turn each draw to the weakening sense of the step decks
+    draws = [[ageing.weakening(device.type) * value for device, value in zip(transistors, sample)] for sample in draws]
+
+    # Compare each written sigma
+    checks = []
+    for at, edge, point in selections:
+        tables = written[keys[at]]
+        for measure, kind, samples in zip(("delay", "transition"), proof.EDGES[edge], proof.point_values(found, runs, at, point, edge)):
+            modelled = model.entry_parts(record.arcs[at].tables[kind], steps.arcs[at], cell.timings[at].slews, cell.timings[at].loads,
+                                         kind, steps.sigma, *point)
+            measured, linear = proof.linear_parts(samples, draws, [sigma / slope for sigma, slope in zip(steps.sigma, steps.slope)])
+            checks.append(proof.check(corner, name.removeprefix(PREFIX), f"{keys[at][0]}-{keys[at][1]}", keys[at][2], edge, measure,
+                                      point, proof.entry(tables[proof.SIGMA_KINDS[kind]], *point), samples,
+                                      (steps.devices, modelled, measured, linear)))
+    return checks
 
 
 def prove_slews(arguments):
@@ -318,6 +456,8 @@ def main(argv=None):
     command = commands.add_parser("characterise", help="simulate cells and write their Liberty and netlists")
     command.add_argument("--corner", default="fresh", help="fresh, or a profile of profiles.toml, with __WORKLOAD for another workload")
     command.add_argument("--cells", nargs="+", required=True)
+    command.add_argument("--lvf", nargs="*", default=[], metavar="CELL",
+                         help="cells whose fresh Liberty carries LVF sigma; at an aged corner every cell does")
     command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     command.set_defaults(handler=characterise_cells)
 
@@ -362,6 +502,14 @@ def main(argv=None):
     proof.add_argument("--pending", default="signoff/pending")
     proof.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     proof.set_defaults(handler=prove_heldout)
+
+    proof = proofs.add_parser("sigma", help="written LVF sigma against a seeded Monte Carlo of each corner's netlist")
+    proof.add_argument("--corners", nargs="+", required=True)
+    proof.add_argument("--cells", nargs="+", required=True)
+    proof.add_argument("--every-group", action="store_true",
+                       help="prove every timing group, not the first of each timing sense")
+    proof.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    proof.set_defaults(handler=prove_sigma)
 
     proof = proofs.add_parser("slews", help="written transitions within the slew range up to max_capacitance")
     proof.add_argument("--corners", nargs="+", required=True)

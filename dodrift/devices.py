@@ -14,16 +14,17 @@ from . import kit as kits
 
 CRITERION_NA = 100.0  # drain current per square at the threshold
 DRAIN_MV = 50.0
-SAMPLES = 200
+SAMPLES = 200  # instances in one Monte Carlo deck
+DECKS = 10  # seeded decks per geometry, seeds SEED to SEED + DECKS - 1
 SEED = 1
 TEMPERATURE = 25.0
 SWEEP_V = 1.8  # gate sweep end, negated for a PMOS
 STEP_MV = 1.0
-AGREEMENT = 0.15  # largest relative difference between the Monte Carlo and the formula sigma
+AGREEMENT = 0.05  # largest relative difference between the Monte Carlo sigma and the formula's, scaled by the slope
 DISTINCT = 0.95  # least share of distinct thresholds in one Monte Carlo deck
 PREFIX = "sky130_fd_pr__"
-SETTINGS = {"criterion_na": CRITERION_NA, "drain_mv": DRAIN_MV, "samples": SAMPLES, "seed": SEED}
-ROW = ("type", "model", "width", "length", "vth", "sigma", "formula")
+SETTINGS = {"criterion_na": CRITERION_NA, "drain_mv": DRAIN_MV, "samples": SAMPLES, "decks": DECKS, "seed": SEED}
+ROW = ("type", "model", "width", "length", "vth", "sigma", "formula", "slope")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -84,7 +85,10 @@ def _deck(title, include, lines, control, seed=None):
 
 
 def sweep_deck(title, include, devices, seed=None):
-    """Every device on its own drain source, the gates swept together, and one threshold measure each."""
+    """Every device on its own drain source, the gates swept together, and one threshold measure each.
+
+    Each device's delvto is printed too, so that a mismatch deck gives the draw behind every threshold.
+    """
     lines = ["vg gn 0 0", "eg gp 0 gn 0 -1"]
     control = [f"dc vg 0 {SWEEP_V:g} {STEP_MV / 1000:g}"]
     for at, geometry in enumerate(devices):
@@ -93,6 +97,8 @@ def sweep_deck(title, include, devices, seed=None):
         control += [f"let id{at} = abs(i(vd{at}))",
                     f"meas dc vt{at} find v({gate}) when id{at}={geometry.criterion:.9e}",
                     f'echo "@vth {at} $&vt{at}"']
+        if seed is not None:
+            control += [f"let dv{at} = @m.x{at}.m{geometry.model}[delvto]", f'echo "@delvto {at} $&dv{at}"']
     return _deck(title, include, lines, control, seed)
 
 
@@ -170,33 +176,58 @@ def measure_thresholds(kit, build, devices, runner):
     return dict(zip(devices, _checked_signs(read_values(output, "vth", len(devices), deck), devices, deck)))
 
 
-def mismatch_thresholds(kit, build, devices, runner, samples=SAMPLES, seed=SEED):
-    """{Geometry: [Vth in V] of samples instances} under tt_mm, one seeded deck per geometry."""
+def mismatch_draws(kit, build, devices, runner, samples=SAMPLES, seeds=(SEED,)):
+    """{Geometry: ([Vth in V], [delvto in V])} of samples instances per seed under tt_mm, one deck per geometry and seed."""
     devices = sorted(set(devices))
     if not devices:
         raise ValueError("no devices to measure")
-    if isinstance(seed, bool) or not isinstance(seed, int):
-        raise ValueError(f"a mismatch deck needs a whole-number seed, not {seed!r}")
+    if not seeds or any(isinstance(seed, bool) or not isinstance(seed, int) for seed in seeds):
+        raise ValueError(f"a mismatch deck needs a whole-number seed, not {seeds!r}")
 
-    # Run one seeded deck per geometry
+    # Run one seeded deck per geometry and seed
     include = include_path(kit, build, runner, "tt_mm")
-    texts = {geometry: sweep_deck(f"{geometry.label} mismatch, {samples} draws", include, [geometry] * samples, seed)
-             for geometry in devices}
-    outputs = runner.run([(_deck_name(geometry), text) for geometry, text in texts.items()], label="mismatch")
+    texts = {(geometry, seed): sweep_deck(f"{geometry.label} mismatch, {samples} draws", include, [geometry] * samples, seed)
+             for geometry in devices for seed in seeds}
+    names = {key: f"{_deck_name(key[0])}-seed{key[1]}" for key in texts}
+    outputs = runner.run([(names[key], text) for key, text in texts.items()], label="mismatch")
 
-    # Read every instance's threshold
-    found = {}
-    for geometry, text in texts.items():
-        deck = f"{_deck_name(geometry)}-{runner.key(text)[:12]}"
-        values = read_values(outputs[_deck_name(geometry)], "vth", samples, deck)
-        found[geometry] = _checked_signs(values, [geometry] * samples, deck)
+    # Read every instance's threshold and draw
+    found = {geometry: ([], []) for geometry in devices}
+    for (geometry, seed), text in texts.items():
+        deck = f"{names[geometry, seed]}-{runner.key(text)[:12]}"
+        lines = outputs[names[geometry, seed]].split("\n")
+        values = read_values("\n".join(line for line in lines if not line.startswith("@delvto")), "vth", samples, deck)
+        draws = read_values("\n".join(line for line in lines if not line.startswith("@vth")), "delvto", samples, deck)
+        found[geometry][0].extend(_checked_signs(values, [geometry] * samples, deck))
+        found[geometry][1].extend(draws)
     return found
 
 
-def measure_sigmas(kit, build, devices, runner, samples=SAMPLES, seed=SEED):
-    """{Geometry: sigma of Vth in V} from the Monte Carlo decks."""
-    drawn = mismatch_thresholds(kit, build, devices, runner, samples, seed)
-    return {geometry: spread(values, f"{_deck_name(geometry)} seed {seed}") for geometry, values in drawn.items()}
+def mismatch_thresholds(kit, build, devices, runner, samples=SAMPLES, seed=SEED):
+    """{Geometry: [Vth in V] of samples instances} under tt_mm, from the deck of one seed."""
+    return {geometry: values for geometry, (values, _) in mismatch_draws(kit, build, devices, runner, samples, (seed,)).items()}
+
+
+def slope(thresholds, draws, what):
+    """dVth/d(delvto) by least squares over the instances, positive for either type."""
+    if len(thresholds) != len(draws) or len(draws) < 3:
+        raise bench.BenchError(f"{what}: {len(thresholds)} thresholds and {len(draws)} draws give no slope")
+    mean = statistics.fmean(draws)
+    spread_of_draws = sum((draw - mean) ** 2 for draw in draws)
+    if spread_of_draws <= 0:
+        raise bench.BenchError(f"{what}: every delvto draw is equal, so the mismatch is not drawn per instance")
+    found = sum((draw - mean) * (value - statistics.fmean(thresholds)) for draw, value in zip(draws, thresholds)) / spread_of_draws
+    if not found > 0:
+        raise bench.BenchError(f"{what}: the threshold moves against delvto (slope {found:.4g})")
+    return found
+
+
+def measure_sigmas(kit, build, devices, runner, samples=SAMPLES, seed=SEED, decks=DECKS):
+    """({Geometry: sigma of Vth in V}, {Geometry: dVth/d(delvto)}) over decks seeded decks of samples instances."""
+    pooled = mismatch_draws(kit, build, devices, runner, samples, tuple(range(seed, seed + decks)))
+    what = f"seeds {seed} to {seed + decks - 1}"
+    return ({geometry: spread(values, f"{_deck_name(geometry)} {what}") for geometry, (values, _) in pooled.items()},
+            {geometry: slope(values, draws, f"{_deck_name(geometry)} {what}") for geometry, (values, draws) in pooled.items()})
 
 
 def drain_currents(kit, build, runner, biases):
@@ -216,6 +247,7 @@ def threshold_voltages(kit, build, cells, runner):
 
 
 def mismatch_sigmas(kit, build, cells, runner):
+    """(sigma, slope) per geometry of the cells."""
     return measure_sigmas(kit, build, geometries(kit, cells), runner)
 
 
@@ -278,19 +310,21 @@ def formula_sigma(kit, geometry):
     return constant * factor * scaling / math.sqrt(geometry.width * geometry.length)
 
 
-def agrees(measured, formula):
-    if not (measured > 0 and formula > 0):
-        raise ValueError(f"both sigmas must be positive, found {measured} and {formula}")
-    return abs(measured / formula - 1) <= AGREEMENT
+def agrees(measured, formula, slope=1.0):
+    """Whether the Monte Carlo sigma of Vth matches the formula's delvto sigma carried to Vth by the slope."""
+    if not (measured > 0 and formula > 0 and slope > 0):
+        raise ValueError(f"the sigmas and the slope must be positive, found {measured}, {formula} and {slope}")
+    return abs(measured / (slope * formula) - 1) <= AGREEMENT
 
 
 # Record
 
-def save(path, vth, sigma, formula):
-    if not vth or not set(vth) == set(sigma) == set(formula):
-        raise ValueError("threshold, sigma and formula must cover the same devices")
+def save(path, vth, sigma, formula, slope):
+    if not vth or not set(vth) == set(sigma) == set(formula) == set(slope):
+        raise ValueError("threshold, sigma, formula and slope must cover the same devices")
     rows = [{"type": geometry.type, "model": geometry.model, "width": geometry.width, "length": geometry.length,
-             "vth": vth[geometry], "sigma": sigma[geometry], "formula": formula[geometry]} for geometry in sorted(vth)]
+             "vth": vth[geometry], "sigma": sigma[geometry], "formula": formula[geometry], "slope": slope[geometry]}
+            for geometry in sorted(vth)]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     staging = path.with_suffix(f".{os.getpid()}.tmp")
@@ -306,7 +340,7 @@ def _real(row, key):
 
 
 def load(path):
-    """(vth, sigma, formula), each {Geometry: V}, from a record written by save."""
+    """(vth, sigma, formula, slope), each {Geometry: value}, from a record written by save."""
     try:
         record = json.loads(Path(path).read_text())
 
@@ -318,7 +352,7 @@ def load(path):
             raise ValueError("no devices")
 
         # Check every device
-        vth, sigma, formula = {}, {}, {}
+        vth, sigma, formula, slope = {}, {}, {}, {}
         for row in record["devices"]:
             if sorted(row) != sorted(ROW):
                 raise ValueError(f"a device has the fields {sorted(row)}")
@@ -327,11 +361,12 @@ def load(path):
             geometry = Geometry(row["type"], row["model"], _real(row, "width"), _real(row, "length"))
             if geometry in vth:
                 raise ValueError(f"{geometry.label} is given twice")
-            if min(geometry.width, geometry.length, _real(row, "sigma"), _real(row, "formula")) <= 0:
-                raise ValueError(f"{geometry.label} has a size or sigma of zero or less")
+            if min(geometry.width, geometry.length, _real(row, "sigma"), _real(row, "formula"), _real(row, "slope")) <= 0:
+                raise ValueError(f"{geometry.label} has a size, sigma or slope of zero or less")
             if _real(row, "vth") * geometry.sign <= 0:
                 raise ValueError(f"{geometry.label} has a threshold of the wrong sign")
-            vth[geometry], sigma[geometry], formula[geometry] = (_real(row, key) for key in ("vth", "sigma", "formula"))
+            vth[geometry], sigma[geometry], formula[geometry], slope[geometry] = (
+                _real(row, key) for key in ("vth", "sigma", "formula", "slope"))
     except (json.JSONDecodeError, KeyError, TypeError, AttributeError, ValueError) as error:
         raise ValueError(f"{path} is not a device record: {error}") from None
-    return vth, sigma, formula
+    return vth, sigma, formula, slope

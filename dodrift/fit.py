@@ -1,6 +1,7 @@
 """Sensitivity fit of the canonical gate model"""
 
 import json
+import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -25,6 +26,7 @@ class Device:
     type: str
     vth: float  # V, signed
     sigma: float  # V
+    slope: float = 1.0  # dVth/d(delvto)
 
 
 def box(devices, ceiling):
@@ -84,6 +86,22 @@ def regress(vectors, values, fresh):
     return chi, float(np.sqrt(np.mean(residuals ** 2))), float(np.max(np.abs(residuals)))
 
 
+def _save(record, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(asdict(record)) + "\n")
+
+
+def _load(kind, arc_kind, path, what):
+    """A cell record of kind whose arcs are arc_kind, from a file written by _save."""
+    try:
+        data = json.loads(Path(path).read_text())
+        data["arcs"] = [arc_kind(**arc) for arc in data["arcs"]]
+        return kind(**data)
+    except (TypeError, KeyError, AttributeError, json.JSONDecodeError) as error:
+        raise FitError(f"{path} is not {what}: {error}") from None
+
+
 @dataclass
 class ArcFit:
     points: list  # [[slew, load]] the fit decks ran
@@ -111,18 +129,11 @@ class CellFit:
     alphas: list = field(default_factory=list)  # per delay entry of the shipped grid
 
     def save(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(asdict(self)) + "\n")
+        _save(self, path)
 
     @classmethod
     def load(cls, path):
-        try:
-            data = json.loads(Path(path).read_text())
-            data["arcs"] = [ArcFit(**arc) for arc in data["arcs"]]
-            found = cls(**data)
-        except (TypeError, KeyError, AttributeError, json.JSONDecodeError) as error:
-            raise FitError(f"{path} is not a fit record: {error}") from None
+        found = _load(cls, ArcFit, path, "a fit record")
         if any(not isinstance(vector, list) or len(vector) != len(found.devices) for vector in found.vectors):
             raise FitError(f"{path}: a fit vector does not match the devices")
         return found
@@ -146,19 +157,25 @@ def fit_arc(vectors, samples, fresh, points, states, refined=False, change_miss=
     return ArcFit([list(point) for point in points], refined, change_miss, chi, rms, worst)
 
 
-def chi_at(arc_fit, shipped_slews, shipped_loads, quantity, state, slew, load):
-    """χ per device of one entry, fitted where the fit decks ran and interpolated on the shipped grid elsewhere."""
-    index = arc_fit.index()
-    table = arc_fit.chi[quantity][state]
+def at_point(index, table, shipped_slews, shipped_loads, slew, load):
+    """One value per device at a point: as simulated where the decks ran, else interpolated on the shipped grid.
+
+    index maps each simulated (slew, load) to its row of table, which holds one value per device.
+    """
     if (slew, load) in index:
         return np.array(table[index[slew, load]])
     missing = [(s, l) for s in shipped_slews for l in shipped_loads if (s, l) not in index]
     if missing:
-        raise FitError(f"the fit lacks shipped grid point {missing[0]}")
+        raise FitError(f"the simulated grid lacks shipped grid point {missing[0]}")
     devices = len(table[0])
     return np.array([grid.bilinear(shipped_slews, shipped_loads,
                                    [[table[index[s, l]][device] for l in shipped_loads] for s in shipped_slews], slew, load)
                      for device in range(devices)])
+
+
+def chi_at(arc_fit, shipped_slews, shipped_loads, quantity, state, slew, load):
+    """χ per device of one entry, fitted where the fit decks ran and interpolated on the shipped grid elsewhere."""
+    return at_point(arc_fit.index(), arc_fit.chi[quantity][state], shipped_slews, shipped_loads, slew, load)
 
 
 def alpha_of(fresh, uniform, shift, overdrive):
@@ -166,3 +183,79 @@ def alpha_of(fresh, uniform, shift, overdrive):
     if fresh <= 0 or shift <= 0 or overdrive <= 0:
         raise FitError(f"no alpha from a delay of {fresh} ns, a shift of {shift} V and an overdrive of {overdrive} V")
     return (uniform / fresh - 1) * overdrive / shift
+
+
+# Local sensitivities
+
+@dataclass
+class ArcSteps:
+    points: list  # [[slew, load]] the step decks ran
+    sensitivity: dict  # quantity: [[[s per device] per point] per side state], ns/V
+
+    def index(self):
+        return {tuple(point): at for at, point in enumerate(self.points)}
+
+
+@dataclass
+class CellSteps:
+    cell: str
+    corner: str
+    devices: list  # names, in netlist order
+    groups: list  # [[device index]] per parallel group
+    sigma: list  # sigma_m per device, V
+    vector: list  # the corner's ΔVth per device
+    arcs: list  # ArcSteps per timing group
+    slope: list = field(default_factory=list)  # dVth/d(delvto) per device; each step moved delvto by sigma over it
+
+    def save(self, path):
+        _save(self, path)
+
+    @classmethod
+    def load(cls, path):
+        found = _load(cls, ArcSteps, path, "a record of local sensitivities")
+
+        # Check every list against the devices
+        count = len(found.devices)
+        if len(found.sigma) != count or len(found.vector) != count or len(found.slope) != count:
+            raise FitError(f"{path}: sigma_m, the slope or the shift vector does not match the {count} devices")
+        if sorted(device for group in found.groups for device in group) != list(range(count)):
+            raise FitError(f"{path}: the parallel groups do not hold each device once")
+        for arc in found.arcs:
+            for states in arc.sensitivity.values():
+                if any(len(rows) != len(arc.points) or any(len(row) != count for row in rows) for rows in states):
+                    raise FitError(f"{path}: a sensitivity table does not match the points or the devices")
+        return found
+
+
+def arc_steps(base, stepped, groups, sigmas, points, states, devices):
+    """Local sensitivities of one arc from one step deck per parallel group.
+
+    base[point][state] and stepped[group][point][state] are bench results; groups hold device indices and sigmas the
+    step of each group in V. Each member takes an equal share of its group's sensitivity.
+    """
+    from .characterise import QUANTITIES, state_value
+
+    members = sorted(device for group in groups for device in group)
+    if members != list(range(devices)):
+        raise FitError(f"the parallel groups {groups} do not hold each of {devices} devices once")
+    if len(stepped) != len(groups) or len(sigmas) != len(groups):
+        raise FitError(f"{len(stepped)} step decks and {len(sigmas)} steps do not match {len(groups)} groups")
+    if not all(math.isfinite(sigma) and sigma > 0 for sigma in sigmas):
+        raise FitError(f"a step of {sigmas} V is not a positive number")
+    sensitivity = {}
+    for quantity in QUANTITIES:
+        sensitivity[quantity] = []
+        for state in range(states):
+            rows = []
+            for point in points:
+                row = [0.0] * devices
+                reference = state_value(base[point][state], quantity)
+                for group, sigma, results in zip(groups, sigmas, stepped):
+                    share = (state_value(results[point][state], quantity) - reference) / sigma / len(group)
+                    if not math.isfinite(share):
+                        raise FitError(f"the step of devices {group} at {point} is not a number")
+                    for device in group:
+                        row[device] = share
+                rows.append(row)
+            sensitivity[quantity].append(rows)
+    return ArcSteps([list(point) for point in points], sensitivity)

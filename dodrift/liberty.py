@@ -90,9 +90,16 @@ def header_lines(header, name, sizes, note):
     return lines
 
 
-def _table(kind, table, indent):
-    rows = [f'"{_list(row)}"' for row in table.values]
+# LVF group of each NLDM table
+SIGMA_KINDS = {"cell_rise": "ocv_sigma_cell_rise", "cell_fall": "ocv_sigma_cell_fall",
+               "rise_transition": "ocv_sigma_rise_transition", "fall_transition": "ocv_sigma_fall_transition"}
+SIGMA_TYPE = "early_and_late"
+
+
+def _table(kind, table, indent, values=None, attributes=()):
+    rows = [f'"{_list(row)}"' for row in (table.values if values is None else values)]
     return [f'{indent}{kind} ("{template_name(table.slews, table.loads)}") {{',
+            *[f"{indent}    {line}" for line in attributes],
             f'{indent}    index_1("{_index(table.slews)}");', f'{indent}    index_2("{_index(table.loads)}");',
             f"{indent}    values(" + f", \\\n{indent}        ".join(rows) + ");", f"{indent}}}"]
 
@@ -140,6 +147,9 @@ def cell_lines(cell, tables, area, max_transition):
                       f"{indent * 4}timing_type : {arc.timing_type};"]
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 lines += _table(kind, arc.tables[kind], indent * 4)
+            for kind, sigma_kind in SIGMA_KINDS.items():
+                if arc.tables[kind].sigma:
+                    lines += _table(sigma_kind, arc.tables[kind], indent * 4, arc.tables[kind].sigma, [f'sigma_type : "{SIGMA_TYPE}";'])
             lines.append(f"{indent * 3}}}")
         lines.append(f"{indent * 2}}}")
     lines.append(f"{indent}}}")

@@ -41,6 +41,42 @@ def aged_cell(fresh, cell_fit, timings, vector, corner):
     return aged
 
 
+def entry_sigma(sensitivities, sigmas):
+    """sigma of one entry, √(Σ (s·σ_m)²) over every transistor."""
+    return float(np.sqrt(np.sum((np.asarray(sensitivities, float) * np.asarray(sigmas, float)) ** 2)))
+
+
+def sigma_table(table, arc_steps, shipped_slews, shipped_loads, quantity, sigmas):
+    """[[ns per load] per slew]: the sigma of every entry, from the local sensitivities of the side state that it took."""
+    chosen = np.array(table.states, float).argmax(axis=0)
+    index = arc_steps.index()
+    return [[entry_sigma(fit.at_point(index, arc_steps.sensitivity[quantity][chosen[row][column]], shipped_slews, shipped_loads,
+                                      slew, load), sigmas)
+             for column, load in enumerate(table.loads)] for row, slew in enumerate(table.slews)]
+
+
+def entry_parts(table, arc_steps, shipped_slews, shipped_loads, quantity, sigmas, slew, load):
+    """s·σ_m per transistor of one written entry, from the side state that it took."""
+    rows = [at for at, value in enumerate(table.slews) if math.isclose(value, slew, rel_tol=1e-9)]
+    columns = [at for at, value in enumerate(table.loads) if math.isclose(value, load, rel_tol=1e-9)]
+    if len(rows) != 1 or len(columns) != 1:
+        raise fit.FitError(f"the table has no single grid point at {slew} ns and {load} pF")
+    state = int(np.array(table.states, float)[:, rows[0], columns[0]].argmax())
+    local = fit.at_point(arc_steps.index(), arc_steps.sensitivity[quantity][state], shipped_slews, shipped_loads, slew, load)
+    return (local * np.asarray(sigmas, float)).tolist()
+
+
+def apply_sigma(tables, cell_steps, timings):
+    """Fill the sigma of every table of a cell at the corner of cell_steps."""
+    if cell_steps.cell != tables.cell or len(cell_steps.arcs) != len(tables.arcs) or cell_steps.corner != tables.corner:
+        raise fit.FitError(f"local sensitivities of {cell_steps.cell} at {cell_steps.corner} do not match the tables of "
+                           f"{tables.cell} at {tables.corner}")
+    for arc, arc_steps, timing in zip(tables.arcs, cell_steps.arcs, timings):
+        for quantity, table in arc.tables.items():
+            table.sigma = sigma_table(table, arc_steps, timing.slews, timing.loads, quantity, cell_steps.sigma) if table.states else []
+    return tables
+
+
 def reach(slews, loads, values, limit):
     """The smallest load at which the table's largest transition over slews reaches limit, or None where it never does."""
     largest = np.array(values, float).max(axis=0)

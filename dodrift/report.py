@@ -1,9 +1,12 @@
 """Characterisation report"""
 
+import dataclasses
 import json
+import math
 from pathlib import Path
 
-from . import ageing, characterise, devices, fit, grid, kit as kits, pending, profiles, shipped, structure
+from . import ageing, characterise, devices, fit, grid, kit as kits, model, pending, profiles, shipped, structure
+from .prove import sigma as sigma_proof
 
 DEFAULT_SP = 0.5
 
@@ -37,13 +40,18 @@ def device_lines(build):
     lines = ["## Devices", "",
              f"Vth is the gate-source voltage at which |I_D| = {devices.CRITERION_NA:g} nA · W/L, at |V_DS| = {devices.DRAIN_MV:g} mV, "
              f"V_SB = 0 and {devices.TEMPERATURE:g} °C, under the kit's tt section. sigma_m is the spread of that Vth over "
-             f"{devices.SAMPLES} instances of the device under the tt_mm section (seed {devices.SEED}), and the formula is the kit's "
-             "mismatch term (sw_mm_vth0 over √(W·L·mult) with the type's geometry factors).", "",
-             "| device | W (um) | L (um) | Vth (V) | sigma_m (mV) | formula (mV) | ratio |", "|---|---|---|---|---|---|---|"]
-    vth, sigma, formula = record
+             f"{devices.DECKS * devices.SAMPLES} instances of the device under the tt_mm section ({devices.DECKS} decks of "
+             f"{devices.SAMPLES}, seeds {devices.SEED} to {devices.SEED + devices.DECKS - 1}). The kit draws its mismatch as a "
+             "term of delvto, whose sigma the formula gives (sw_mm_vth0 over √(W·L·mult) with the type's geometry factors). "
+             "The slope is dVth/d(delvto) by least squares over the same instances, and the formula's sigma times the slope "
+             f"must lie within {100 * devices.AGREEMENT:g}% of sigma_m.", "",
+             "| device | W (um) | L (um) | Vth (V) | sigma_m (mV) | formula (mV) | slope | sigma_m / (slope · formula) |",
+             "|---|---|---|---|---|---|---|---|"]
+    vth, sigma, formula, slope = record
     for geometry in sorted(vth):
         lines.append(f"| {geometry.model.removeprefix(devices.PREFIX)} | {geometry.width:g} | {geometry.length:g} | {vth[geometry]:.4f} | "
-                     f"{sigma[geometry] * 1e3:.2f} | {formula[geometry] * 1e3:.2f} | {sigma[geometry] / formula[geometry]:.3f} |")
+                     f"{sigma[geometry] * 1e3:.2f} | {formula[geometry] * 1e3:.2f} | {slope[geometry]:.3f} | "
+                     f"{sigma[geometry] / (slope[geometry] * formula[geometry]):.3f} |")
     return lines + [""]
 
 
@@ -81,6 +89,128 @@ def chi_lines(build, cells, view_timings):
                                     + f",{error * 1e3:.4g},{largest * 1e3:.4g}")
         (Path(build) / "report" / f"chi-{_short(name)}.csv").write_text("\n".join(rows) + "\n")
         lines.append("")
+    return lines
+
+
+def _position(values, value):
+    found = [at for at, other in enumerate(values) if math.isclose(other, value, rel_tol=1e-9)]
+    if len(found) != 1:
+        raise ValueError(f"the written grid has no single point at {value}")
+    return found[0]
+
+
+def _central_sigma(table, arc_steps, timing, quantity, point, sigmas):
+    """The entry's sigma in ns, from the local sensitivities of the side state that the entry took."""
+    row, column = _position(table.slews, point[0]), _position(table.loads, point[1])
+    state = max(range(len(table.states)), key=lambda at: (table.states[at][row][column], -at))
+    local = fit.at_point(arc_steps.index(), arc_steps.sensitivity[quantity][state], timing.slews, timing.loads, *point)
+    return model.entry_sigma(local, sigmas)
+
+
+def local_lines(build, cells, corners, view_timings):
+    lines = ["## Local sensitivities", "",
+             "The LVF sigma of an entry is √(Σ (s·σ_m)²) over every transistor of the cell, NMOS included, where s is the local "
+             "sensitivity. At each corner's own shift vector one step deck per parallel group moves the group's delvto (the "
+             "parameter that the kit's mismatch moves) by sigma_m over the slope of the devices table, so that Vth moves by "
+             "sigma_m in the direction that weakens the group. The change from the corner's "
+             "own run over sigma_m is the group's sensitivity, and each member takes an equal share. χ is the least-squares slope "
+             "over the whole fitting box and serves the aged tables only.", "",
+             "Each table gives s / χ per transistor in ps/mV at the central shipped grid point, both of side state 0, and the "
+             "entry's sigma in ps from the side state that the entry took. s comes from `build/sigma/<corner>/<cell>.json`, χ from "
+             "`build/fit/<cell>.json` and the side state from the corner's table record.", ""]
+    for name in cells:
+        cell_fit = fit.CellFit.load(Path(build) / "fit" / f"{name}.json")
+        for corner in corners:
+            steps = fit.CellSteps.load(Path(build) / "sigma" / corner / f"{name}.json")
+            record = characterise.CellTables.load(Path(build) / "tables" / corner / f"{name}.json")
+            if steps.devices != cell_fit.devices or not len(steps.arcs) == len(cell_fit.arcs) == len(record.arcs):
+                raise fit.FitError(f"the local sensitivities of {name} at {corner} do not match its fit or its tables")
+            lines += [f"### {_short(name)} at {corner}", "",
+                      "| arc | table | " + " | ".join(f"{device} s / χ" for device in steps.devices) + " | sigma (ps) |",
+                      "|---|---|" + "---|" * (len(steps.devices) + 1)]
+            for arc_steps, arc_fit, arc, timing in zip(steps.arcs, cell_fit.arcs, record.arcs, view_timings[name], strict=True):
+                if not arc_steps.points or not arc_fit.points:
+                    continue
+                point = (timing.slews[len(timing.slews) // 2], timing.loads[len(timing.loads) // 2])
+                for quantity in characterise.QUANTITIES:
+                    local = fit.at_point(arc_steps.index(), arc_steps.sensitivity[quantity][0], timing.slews, timing.loads, *point)
+                    chi = fit.chi_at(arc_fit, timing.slews, timing.loads, quantity, 0, *point)
+                    table = arc.tables[quantity]
+                    sigma = (f"{_central_sigma(table, arc_steps, timing, quantity, point, steps.sigma) * 1e3:.3f}"
+                             if table.states else "not written")
+                    lines.append(f"| {arc.related_pin}-{arc.pin} | {quantity} | "
+                                 + " | ".join(f"{value:.4f} / " + (f"{slope:.4f}" if high > low else "held")
+                                              for value, slope, (low, high) in zip(local, chi, cell_fit.limits))
+                                 + f" | {sigma} |")
+            lines.append("")
+    return lines
+
+
+def _garbled(check):
+    """The first field of a proof check that does not hold its type, or None."""
+    for item in dataclasses.fields(check):
+        value = getattr(check, item.name)
+        if item.type is float:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                return item.name
+        elif type(value) is not item.type:
+            return item.name
+    return None
+
+
+def proof_checks(path):
+    try:
+        record = json.loads(Path(path).read_text())
+        samples, seed = record["samples"], record["seed"]
+        checks = [sigma_proof.Check(**check) for check in record["checks"]]
+    except (TypeError, KeyError, json.JSONDecodeError) as error:
+        raise ValueError(f"{path} is not a sigma proof record: {error}") from None
+    for check in checks:
+        if field := _garbled(check):
+            raise ValueError(f"{path}: the {field} of a check is garbled ({check})")
+
+    # Refuse a record of other samples, which the text of the report would misdescribe
+    if (samples, seed) != (sigma_proof.SAMPLES, sigma_proof.SEED):
+        raise ValueError(f"{path} holds {samples} samples from seed {seed}, not {sigma_proof.SAMPLES} from {sigma_proof.SEED}; "
+                         "run dodrift prove sigma again")
+    return checks
+
+
+def sigma_lines(build, corners):
+    path = Path(build) / "report" / "sigma.json"
+    lines = ["## Sigma against Monte Carlo", ""]
+    if not path.exists():
+        return lines + ["The sigma proof was not run in this build.", ""]
+    checks = proof_checks(path)
+    lines += [f"`dodrift prove sigma` runs {sigma_proof.SAMPLES} samples of each corner's netlist under the kit's tt_mm section, "
+              f"sample k with seed {sigma_proof.SEED} + k. Each timing group that it proves (every one with `--every-group`, else "
+              "the first of each timing sense) is taken, for each output edge, at the written grid point whose delay sigma is "
+              f"nearest {sigma_proof.TARGET_PS:g} ps. There the written LVF sigma of the delay and of the transition is compared "
+              "with the standard deviation over the samples, each sample taking its largest value over the side states. A figure "
+              f"passes when the two differ by at most {sigma_proof.BOUND_PS:g} ps and the ratio of written to Monte Carlo sigma "
+              f"is within {sigma_proof.LOWEST_RATIO:g} to {sigma_proof.HIGHEST_RATIO:g}. The rows are those of "
+              "`build/report/sigma.json`.", "",
+              "Each sample also prints the delvto that it drew for every transistor. The last three columns are reported only. "
+              "The linear share is the part of the Monte Carlo spread that a least-squares fit on the draws explains. For the "
+              "transistor whose part differs most, the part of the written sigma (s·σ_m) stands beside the part that the "
+              "Monte Carlo's own slope gives with the same σ_m, both in ps and in the sense that weakens the transistor.", ""]
+    for corner in corners:
+        rows = [check for check in checks if check.corner == corner]
+        lines += [f"### The {corner} corner", ""]
+        if not rows:
+            lines += [f"The sigma proof of this build holds no figure of the {corner} corner.", ""]
+            continue
+        lines += ["| cell | arc | edge | measure | slew (ns) | load (fF) | LVF (ps) | Monte Carlo (ps) | difference (ps) | ratio | result "
+                  "| linear share | transistor | its part, LVF / Monte Carlo (ps) |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        lines += [f"| {row.cell} | {row.arc} | {row.edge} | {row.measure} | {row.slew:.4f} | {row.load * 1e3:.3f} | "
+                  f"{row.written * 1e3:.3f} | {row.monte_carlo * 1e3:.3f} | {row.difference * 1e3:+.3f} | {row.ratio:.3f} | "
+                  f"{'pass' if row.passed else 'MISS'} | {row.linear:.3f} | {row.device} | "
+                  f"{row.device_model * 1e3:.3f} / {row.device_monte_carlo * 1e3:.3f} |" for row in rows]
+        worst = max(rows, key=lambda row: abs(row.difference))
+        lines += ["", f"The worst difference is {worst.difference * 1e3:+.3f} ps ({worst.cell} {worst.arc} {worst.edge} {worst.measure}), "
+                  f"the ratio runs from {min(row.ratio for row in rows):.3f} to {max(row.ratio for row in rows):.3f}, and "
+                  f"{sum(row.passed for row in rows)} of {len(rows)} figures pass.", ""]
     return lines
 
 
@@ -233,6 +363,8 @@ def write(build, corner, cells, run_note, aged_corners=(), aged_cells=()):
         view = shipped.read_kit(list(aged_cells), kit)
         timings = {name: view.cells[name].timings for name in aged_cells}
         lines += chi_lines(build, aged_cells, timings)
+        lines += local_lines(build, aged_cells, [profiles.FRESH, *aged_corners], timings)
+        lines += sigma_lines(build, [profiles.FRESH, *aged_corners])
         for aged in aged_corners:
             lines += aged_lines(build, aged, aged_cells)
     target = build / "report" / "summary.md"

@@ -66,13 +66,42 @@ def test_threshold_gives_the_criterion_current(pdk, build, runner):
 
 
 def test_mismatch_sigma_agrees_with_formula(pdk, build, runner):
-    print(f"running {devices.SAMPLES} mismatch draws of the 1 um PMOS and the 0.65 um NMOS")
-    sigmas = devices.measure_sigmas(pdk, build, [PMOS, NMOS], runner)
+    print(f"running {devices.DECKS} decks of {devices.SAMPLES} mismatch draws of the 1 um PMOS and the 0.65 um NMOS")
+    sigmas, slopes = devices.measure_sigmas(pdk, build, [PMOS, NMOS], runner)
     for geometry, sigma in sigmas.items():
         formula = devices.formula_sigma(pdk, geometry)
-        print(f"  {geometry.label}: Monte Carlo {sigma * 1e3:.2f} mV, formula {formula * 1e3:.2f} mV")
-        assert devices.agrees(sigma, formula)
-        assert not devices.agrees(2 * sigma, formula) and not devices.agrees(sigma / 2, formula)
+        print(f"  {geometry.label}: Monte Carlo {sigma * 1e3:.2f} mV, formula {formula * 1e3:.2f} mV, slope {slopes[geometry]:.4f}")
+        assert devices.agrees(sigma, formula, slopes[geometry])
+        assert not devices.agrees(2 * sigma, formula, slopes[geometry])
+        assert not devices.agrees(sigma / 2, formula, slopes[geometry])
+
+
+def _shifted_threshold(pdk, build, runner, geometry, shift):
+    """Vth under tt with the device's delvto moved by shift, from a sweep deck of its own."""
+    include = devices.include_path(pdk, build, runner, "tt")
+    text = devices.sweep_deck(f"threshold with delvto moved by {shift:g} V", include, [geometry])
+    moved = [f"let dv0 = @m.x0.m{geometry.model}[delvto] + {shift:.6f}", f"alter @m.x0.m{geometry.model}[delvto] = dv0"]
+    text = text.replace("set noaskquit\n", "set noaskquit\n" + "\n".join(moved) + "\n")
+    name = f"slope-{geometry.type}-{shift:g}"
+    return devices.read_values(runner.run([(name, text)])[name], "vth", 1, name)[0]
+
+
+def test_slope_against_a_second_simulation(pdk, build, runner):
+    print("comparing dVth/d(delvto) of the Monte Carlo with a threshold sweep at delvto moved by 10 mV either way")
+    _, slopes = devices.measure_sigmas(pdk, build, [PMOS, NMOS], runner)
+    for geometry in (PMOS, NMOS):
+        low, high = (_shifted_threshold(pdk, build, runner, geometry, shift) for shift in (-0.01, 0.01))
+        found = (high - low) / 0.02
+        print(f"  {geometry.label}: Monte Carlo slope {slopes[geometry]:.4f}, second simulation {found:.4f}")
+        assert slopes[geometry] == pytest.approx(found, rel=0.02)
+
+
+@pytest.mark.parametrize("draws, message", [([0.01, 0.01, 0.01], "every delvto draw is equal"), ([0.01, 0.02], "no slope"),
+                                            ([0.03, 0.02, 0.01], "against delvto")])
+def test_slope_of_garbled_draws_fails(draws, message):
+    print(f"taking a slope from the draws {draws}")
+    with pytest.raises(bench.BenchError, match=message):
+        devices.slope([0.70, 0.71, 0.72][:len(draws)], draws, "case")
 
 
 def test_formula_follows_the_card(pdk):
@@ -129,6 +158,15 @@ def test_agreement_just_past_the_bound(ratio, fine):
 def test_sigma_of_nothing_fails():
     with pytest.raises(ValueError, match="positive"):
         devices.agrees(0.0, 0.0142)
+    with pytest.raises(ValueError, match="positive"):
+        devices.agrees(0.0142, 0.0142, 0.0)
+
+
+@pytest.mark.parametrize("ratio, fine", [(1 + devices.AGREEMENT - 0.001, True), (1 + devices.AGREEMENT + 0.001, False)])
+def test_agreement_carries_the_slope(ratio, fine):
+    print(f"comparing a sigma {ratio:.3f} times the formula's carried by a slope of 0.9")
+    assert devices.agrees(0.9 * 0.0142 * ratio, 0.0142, 0.9) == fine
+    assert not devices.agrees(0.0142 * ratio, 0.0142, 0.9)
 
 
 @pytest.mark.parametrize("shared, fine", [(10, True), (11, False), (199, False)])
@@ -167,7 +205,7 @@ def test_missing_or_garbled_results_fail(old, new, message):
 
 def _record():
     vth = {NMOS: 0.6938, PMOS: -0.897}
-    return vth, {NMOS: 0.0347, PMOS: 0.0135}, {NMOS: 0.0322, PMOS: 0.0142}
+    return vth, {NMOS: 0.0347, PMOS: 0.0135}, {NMOS: 0.0322, PMOS: 0.0142}, {NMOS: 1.011, PMOS: 0.913}
 
 
 def test_record_round_trip(tmp_path):
@@ -191,6 +229,9 @@ def _edited(tmp_path, change):
     (lambda record: record["devices"][0].update(sigma="wide"), "not a number"),
     (lambda record: record["devices"][1].update(vth=0.897), "wrong sign"),
     (lambda record: record["devices"][0].update(formula=0), "zero or less"),
+    (lambda record: record["devices"][1].update(slope=-0.913), "zero or less"),
+    (lambda record: record["devices"][1].pop("slope"), "fields"),
+    (lambda record: record.update(decks=devices.DECKS + 1), "written for"),
     (lambda record: record["devices"].append(dict(record["devices"][0])), "twice"),
     (lambda record: record.update(devices=[]), "no devices"),
     (lambda record: record.update(seed=devices.SEED + 1), "written for"),
@@ -211,10 +252,10 @@ def test_truncated_or_missing_record_fails(tmp_path):
 
 
 def test_record_of_uneven_results_is_refused(tmp_path):
-    vth, sigma, formula = _record()
+    vth, sigma, formula, slope = _record()
     del sigma[PMOS]
     with pytest.raises(ValueError, match="same devices"):
-        devices.save(tmp_path / "devices.json", vth, sigma, formula)
+        devices.save(tmp_path / "devices.json", vth, sigma, formula, slope)
 
 
 def test_mismatch_deck_without_a_seed_is_refused(pdk, tmp_path):

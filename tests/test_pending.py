@@ -66,6 +66,13 @@ def test_built_heldout_proof_may_not_be_listed():
                for problem in pending.problems("spec:proof:heldout  the unseen vectors stand open for now\n", NAMES))
 
 
+def test_built_sigma_proof_may_not_be_listed():
+    print("a row that puts the built sigma proof on the list")
+    assert pending.ACCURACY_PROOFS["sigma"]
+    assert any("built and must pass" in problem
+               for problem in pending.problems("spec:proof:sigma  the Monte Carlo of nor3_1 stands open for now\n", NAMES))
+
+
 def test_duplicate_row_fails():
     row = "spec:corner:ten_year_harsh  not built yet\n"
     assert any("twice" in problem for problem in pending.problems(row * 2, NAMES))

@@ -234,6 +234,63 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                         "0.1129910, 0.1242080, 0.1439330, 0.1761790, 0.2260160, 0.2666380, 0.3011920, 0.3624520, 0.4141240", \
                         "0.1414400, 0.1551010, 0.1792090, 0.2182220, 0.2785140, 0.3273430, 0.3677270, 0.4405460, 0.5004560");
                 }
+                ocv_sigma_cell_rise ("del_7_7") {
+                    sigma_type : "early_and_late";
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0011385, 0.0013459, 0.0018310, 0.0029399, 0.0052792, 0.0101869, 0.0210403", \
+                        "0.0011318, 0.0013834, 0.0018556, 0.0029127, 0.0052576, 0.0102029, 0.0210113", \
+                        "0.0012504, 0.0014708, 0.0019634, 0.0030105, 0.0052826, 0.0102645, 0.0211360", \
+                        "0.0017416, 0.0019085, 0.0023169, 0.0032842, 0.0055201, 0.0104076, 0.0212081", \
+                        "0.0034749, 0.0035293, 0.0037013, 0.0043026, 0.0063130, 0.0110016, 0.0217591", \
+                        "0.0077006, 0.0077170, 0.0077563, 0.0079433, 0.0087780, 0.0128203, 0.0228880", \
+                        "0.0163194, 0.0164196, 0.0166033, 0.0170255, 0.0175219, 0.0192722, 0.0271051");
+                }
+                ocv_sigma_cell_fall ("del_12_11") {
+                    sigma_type : "early_and_late";
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175696000, 0.0240539000, 0.0381244000, 0.0521950000");
+                    values("0.0007449, 0.0008782, 0.0011206, 0.0013597, 0.0015861, 0.0020559, 0.0025111, 0.0034768, 0.0044392, 0.0065118, 0.0085856", \
+                        "0.0008410, 0.0009867, 0.0012553, 0.0015186, 0.0017390, 0.0022211, 0.0026914, 0.0036566, 0.0046161, 0.0066948, 0.0087616", \
+                        "0.0018201, 0.0018127, 0.0018319, 0.0018477, 0.0020964, 0.0026088, 0.0030988, 0.0040761, 0.0050460, 0.0071287, 0.0091966", \
+                        "0.0029106, 0.0029146, 0.0029359, 0.0029701, 0.0029810, 0.0030509, 0.0035242, 0.0045382, 0.0055210, 0.0076337, 0.0097036", \
+                        "0.0039814, 0.0039818, 0.0040407, 0.0040662, 0.0041054, 0.0041258, 0.0041625, 0.0050070, 0.0060199, 0.0080697, 0.0101855", \
+                        "0.0064335, 0.0064491, 0.0065044, 0.0065398, 0.0065837, 0.0066746, 0.0067512, 0.0068789, 0.0070667, 0.0091616, 0.0112325", \
+                        "0.0088336, 0.0088797, 0.0089420, 0.0090027, 0.0090487, 0.0091169, 0.0092117, 0.0092847, 0.0094018, 0.0102665, 0.0124784", \
+                        "0.0142585, 0.0143292, 0.0144631, 0.0145462, 0.0146323, 0.0147873, 0.0148777, 0.0151344, 0.0152450, 0.0155923, 0.0158454", \
+                        "0.0194998, 0.0195906, 0.0197911, 0.0199730, 0.0200715, 0.0203496, 0.0204809, 0.0207393, 0.0209709, 0.0213865, 0.0217124", \
+                        "0.0253423, 0.0255078, 0.0258123, 0.0260893, 0.0262588, 0.0265767, 0.0268466, 0.0271776, 0.0275181, 0.0279111, 0.0284404", \
+                        "0.0310936, 0.0312778, 0.0317316, 0.0320549, 0.0323553, 0.0327935, 0.0330348, 0.0335731, 0.0339215, 0.0344798, 0.0348265", \
+                        "0.0422448, 0.0425157, 0.0430629, 0.0436936, 0.0441237, 0.0448389, 0.0454528, 0.0460940, 0.0467166, 0.0475323, 0.0480389");
+                }
+                ocv_sigma_rise_transition ("del_7_7") {
+                    sigma_type : "early_and_late";
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0006702, 0.0009074, 0.0015284, 0.0027081, 0.0055279, 0.0112960, 0.0251018", \
+                        "0.0007610, 0.0009667, 0.0017054, 0.0026765, 0.0055884, 0.0122309, 0.0251104", \
+                        "0.0007360, 0.0009281, 0.0014435, 0.0026780, 0.0051378, 0.0112715, 0.0233478", \
+                        "0.0005824, 0.0008698, 0.0014516, 0.0026561, 0.0054032, 0.0122358, 0.0252663", \
+                        "0.0004554, 0.0006359, 0.0010824, 0.0022956, 0.0050788, 0.0119143, 0.0246094", \
+                        "0.0009173, 0.0006743, 0.0009661, 0.0021103, 0.0047946, 0.0113421, 0.0256830", \
+                        "0.0016955, 0.0013839, 0.0016213, 0.0017480, 0.0042926, 0.0100087, 0.0232371");
+                }
+                ocv_sigma_fall_transition ("del_11_9") {
+                    sigma_type : "early_and_late";
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0175696000, 0.0240539000, 0.0381244000, 0.0521950000");
+                    values("0.0006678, 0.0007910, 0.0010398, 0.0015545, 0.0026920, 0.0039674, 0.0051824, 0.0078702, 0.0107163", \
+                        "0.0003581, 0.0005558, 0.0009463, 0.0015793, 0.0026705, 0.0039366, 0.0051421, 0.0078244, 0.0106097", \
+                        "0.0001021, 0.0000971, 0.0003030, 0.0010753, 0.0025309, 0.0039225, 0.0051962, 0.0079396, 0.0106220", \
+                        "0.0001015, 0.0001111, 0.0001199, 0.0004234, 0.0019446, 0.0034949, 0.0050256, 0.0078868, 0.0108020", \
+                        "0.0001300, 0.0001359, 0.0001505, 0.0001879, 0.0013000, 0.0029576, 0.0044810, 0.0080078, 0.0105928", \
+                        "0.0001979, 0.0001988, 0.0002080, 0.0002424, 0.0003679, 0.0014502, 0.0030153, 0.0068534, 0.0101483", \
+                        "0.0002479, 0.0002480, 0.0002464, 0.0003141, 0.0004847, 0.0005775, 0.0018226, 0.0052373, 0.0087693", \
+                        "0.0003775, 0.0004195, 0.0004480, 0.0004372, 0.0006938, 0.0007855, 0.0008730, 0.0021204, 0.0049809", \
+                        "0.0006503, 0.0006554, 0.0007007, 0.0005871, 0.0006548, 0.0011986, 0.0008783, 0.0014724, 0.0021676", \
+                        "0.0010998, 0.0011312, 0.0011519, 0.0012186, 0.0013866, 0.0014889, 0.0013180, 0.0019386, 0.0019630", \
+                        "0.0015057, 0.0018078, 0.0016852, 0.0017132, 0.0019902, 0.0020917, 0.0025943, 0.0020951, 0.0020060");
+                }
             }
             timing () {
                 related_pin : "B";
@@ -294,6 +351,66 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                         "0.0758667, 0.0846976, 0.1000870, 0.1251480, 0.1461670, 0.1639880, 0.2227230, 0.2715890, 0.3129770", \
                         "0.1070960, 0.1191740, 0.1400110, 0.1732740, 0.2007110, 0.2237640, 0.2989810, 0.3608160, 0.4129060", \
                         "0.1350660, 0.1498780, 0.1752620, 0.2158240, 0.2492050, 0.2763490, 0.3660260, 0.4384940, 0.4993470");
+                }
+                ocv_sigma_cell_rise ("del_8_7") {
+                    sigma_type : "early_and_late";
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0010790, 0.0013002, 0.0018256, 0.0028794, 0.0052016, 0.0101929, 0.0208641", \
+                        "0.0010663, 0.0012903, 0.0017936, 0.0029131, 0.0052074, 0.0101584, 0.0209979", \
+                        "0.0011499, 0.0013809, 0.0018946, 0.0029586, 0.0052656, 0.0102661, 0.0210276", \
+                        "0.0015817, 0.0017390, 0.0021678, 0.0031818, 0.0054556, 0.0104328, 0.0212293", \
+                        "0.0035082, 0.0035313, 0.0036536, 0.0040892, 0.0061411, 0.0109465, 0.0217039", \
+                        "0.0074437, 0.0075270, 0.0076326, 0.0078259, 0.0084037, 0.0127177, 0.0228880", \
+                        "0.0116294, 0.0116442, 0.0118388, 0.0122220, 0.0128639, 0.0150811, 0.0248361", \
+                        "0.0173390, 0.0166636, 0.0162492, 0.0164265, 0.0171417, 0.0187211, 0.0269045");
+                }
+                ocv_sigma_cell_fall ("del_13_11") {
+                    sigma_type : "early_and_late";
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.2876858000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175696000, 0.0240539000, 0.0381244000, 0.0521950000");
+                    values("0.0007363, 0.0008347, 0.0010289, 0.0012372, 0.0014479, 0.0018870, 0.0023270, 0.0032829, 0.0042375, 0.0063064, 0.0083763", \
+                        "0.0008631, 0.0009842, 0.0011911, 0.0014151, 0.0016225, 0.0020600, 0.0025142, 0.0034653, 0.0044237, 0.0064934, 0.0085613", \
+                        "0.0017734, 0.0017961, 0.0018037, 0.0018084, 0.0020319, 0.0024722, 0.0029414, 0.0038967, 0.0048445, 0.0069334, 0.0089793", \
+                        "0.0028376, 0.0028608, 0.0028869, 0.0029285, 0.0029700, 0.0030000, 0.0033691, 0.0043805, 0.0053624, 0.0074273, 0.0095112", \
+                        "0.0039036, 0.0039315, 0.0039698, 0.0040270, 0.0040316, 0.0041186, 0.0041677, 0.0048175, 0.0058314, 0.0079553, 0.0100242", \
+                        "0.0062856, 0.0063192, 0.0064208, 0.0064654, 0.0065320, 0.0065748, 0.0067166, 0.0067714, 0.0068844, 0.0089783, 0.0112052", \
+                        "0.0086376, 0.0087088, 0.0087979, 0.0089062, 0.0089444, 0.0090398, 0.0091811, 0.0093654, 0.0093853, 0.0101162, 0.0122452", \
+                        "0.0138873, 0.0140110, 0.0141910, 0.0143687, 0.0144189, 0.0146941, 0.0147969, 0.0150546, 0.0152344, 0.0154963, 0.0157862", \
+                        "0.0189742, 0.0191614, 0.0194489, 0.0196782, 0.0198380, 0.0201397, 0.0203923, 0.0207027, 0.0208979, 0.0212533, 0.0216352", \
+                        "0.0246821, 0.0249075, 0.0253249, 0.0256592, 0.0259214, 0.0264073, 0.0266079, 0.0270940, 0.0273547, 0.0278086, 0.0281601", \
+                        "0.0302646, 0.0305736, 0.0311659, 0.0315732, 0.0319175, 0.0325067, 0.0328493, 0.0334116, 0.0337378, 0.0343914, 0.0346783", \
+                        "0.0358467, 0.0362175, 0.0368510, 0.0374272, 0.0377947, 0.0384770, 0.0390177, 0.0397086, 0.0401382, 0.0408216, 0.0410693", \
+                        "0.0411143, 0.0416215, 0.0424262, 0.0431320, 0.0436781, 0.0444781, 0.0450684, 0.0459378, 0.0465340, 0.0473118, 0.0480853");
+                }
+                ocv_sigma_rise_transition ("del_8_7") {
+                    sigma_type : "early_and_late";
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0008087, 0.0008979, 0.0014567, 0.0028907, 0.0053640, 0.0113434, 0.0251201", \
+                        "0.0006402, 0.0008526, 0.0017219, 0.0024118, 0.0052901, 0.0111108, 0.0252272", \
+                        "0.0008303, 0.0009870, 0.0013895, 0.0026588, 0.0058343, 0.0119569, 0.0258501", \
+                        "0.0004633, 0.0005894, 0.0012910, 0.0026318, 0.0055454, 0.0107666, 0.0249570", \
+                        "0.0005602, 0.0006053, 0.0011029, 0.0024170, 0.0057135, 0.0112538, 0.0239968", \
+                        "0.0009204, 0.0007000, 0.0008868, 0.0016828, 0.0042506, 0.0116455, 0.0245757", \
+                        "0.0026113, 0.0024579, 0.0018301, 0.0015945, 0.0029960, 0.0101031, 0.0238700", \
+                        "0.0051167, 0.0055479, 0.0047475, 0.0034034, 0.0030263, 0.0094090, 0.0242979");
+                }
+                ocv_sigma_fall_transition ("del_11_9") {
+                    sigma_type : "early_and_late";
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0240539000, 0.0381244000, 0.0521950000");
+                    values("0.0004467, 0.0005656, 0.0008074, 0.0013538, 0.0019115, 0.0024826, 0.0049684, 0.0078266, 0.0106426", \
+                        "0.0002715, 0.0004161, 0.0007609, 0.0013471, 0.0019448, 0.0024551, 0.0049804, 0.0078640, 0.0106499", \
+                        "0.0000773, 0.0000878, 0.0002027, 0.0008506, 0.0016599, 0.0023650, 0.0050326, 0.0076593, 0.0105842", \
+                        "0.0001126, 0.0001194, 0.0001474, 0.0002490, 0.0009966, 0.0017809, 0.0049336, 0.0077552, 0.0104966", \
+                        "0.0001381, 0.0001441, 0.0001636, 0.0001960, 0.0004214, 0.0010609, 0.0043758, 0.0076959, 0.0105089", \
+                        "0.0002387, 0.0002416, 0.0002132, 0.0002680, 0.0004139, 0.0004118, 0.0031310, 0.0062318, 0.0098704", \
+                        "0.0002684, 0.0003268, 0.0002834, 0.0004093, 0.0003653, 0.0004063, 0.0014988, 0.0048276, 0.0083047", \
+                        "0.0005662, 0.0005076, 0.0005759, 0.0005691, 0.0006402, 0.0005799, 0.0008175, 0.0019456, 0.0052854", \
+                        "0.0009055, 0.0007655, 0.0007439, 0.0009550, 0.0010412, 0.0008998, 0.0011065, 0.0014925, 0.0021696", \
+                        "0.0015883, 0.0015055, 0.0014737, 0.0013998, 0.0019111, 0.0016890, 0.0021414, 0.0019237, 0.0021759", \
+                        "0.0019959, 0.0020914, 0.0022300, 0.0022374, 0.0022769, 0.0020353, 0.0024803, 0.0018115, 0.0025390");
                 }
             }
             timing () {
@@ -361,6 +478,72 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                         "0.0744384, 0.0836312, 0.0992916, 0.1243010, 0.1452210, 0.1626770, 0.1946900, 0.2219190, 0.2700760, 0.3115920", \
                         "0.1073710, 0.1196320, 0.1403050, 0.1732980, 0.2004470, 0.2231160, 0.2644600, 0.2982850, 0.3604770, 0.4116160", \
                         "0.1376030, 0.1523460, 0.1775950, 0.2171700, 0.2496250, 0.2768350, 0.3255350, 0.3658310, 0.4380540, 0.4986030");
+                }
+                ocv_sigma_cell_rise ("del_10_8") {
+                    sigma_type : "early_and_late";
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0009192, 0.0011716, 0.0016540, 0.0027327, 0.0039022, 0.0050783, 0.0100442, 0.0208253", \
+                        "0.0009470, 0.0012293, 0.0016816, 0.0027732, 0.0039255, 0.0050560, 0.0100571, 0.0208685", \
+                        "0.0010026, 0.0012984, 0.0018081, 0.0028231, 0.0040453, 0.0051368, 0.0101599, 0.0210236", \
+                        "0.0014506, 0.0014263, 0.0020450, 0.0031336, 0.0042837, 0.0054361, 0.0103155, 0.0213114", \
+                        "0.0022769, 0.0023433, 0.0023684, 0.0034909, 0.0045827, 0.0057803, 0.0107501, 0.0215632", \
+                        "0.0030724, 0.0031482, 0.0032423, 0.0038029, 0.0049525, 0.0061362, 0.0110484, 0.0219113", \
+                        "0.0051928, 0.0050747, 0.0051109, 0.0053711, 0.0058263, 0.0070176, 0.0118468, 0.0227103", \
+                        "0.0074083, 0.0070747, 0.0072014, 0.0073683, 0.0075184, 0.0078342, 0.0127696, 0.0234594", \
+                        "0.0136762, 0.0128353, 0.0120063, 0.0118561, 0.0117144, 0.0120788, 0.0147040, 0.0253863", \
+                        "0.0206397, 0.0192799, 0.0175630, 0.0165714, 0.0162611, 0.0165693, 0.0174816, 0.0274426");
+                }
+                ocv_sigma_cell_fall ("del_14_13") {
+                    sigma_type : "early_and_late";
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.3744190000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.2876858000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0017196000, 0.0023542700, 0.0030428000, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175696000, 0.0240539000, 0.0381244000, 0.0521950000");
+                    values("0.0004983, 0.0006019, 0.0007104, 0.0007982, 0.0009039, 0.0010132, 0.0012150, 0.0016786, 0.0021154, 0.0030482, 0.0039609, 0.0061733, 0.0081288", \
+                        "0.0007696, 0.0007583, 0.0008772, 0.0009723, 0.0010925, 0.0011834, 0.0014031, 0.0018535, 0.0023252, 0.0032633, 0.0041564, 0.0062556, 0.0084747", \
+                        "0.0016721, 0.0017039, 0.0017262, 0.0017583, 0.0017951, 0.0018203, 0.0017987, 0.0022434, 0.0027282, 0.0036989, 0.0046083, 0.0066329, 0.0087690", \
+                        "0.0026824, 0.0027554, 0.0027744, 0.0028140, 0.0028406, 0.0028495, 0.0028880, 0.0030048, 0.0031856, 0.0041429, 0.0051283, 0.0071890, 0.0091911", \
+                        "0.0037010, 0.0037624, 0.0037777, 0.0038383, 0.0039298, 0.0039046, 0.0039986, 0.0039791, 0.0041941, 0.0046601, 0.0055823, 0.0075761, 0.0097501", \
+                        "0.0059676, 0.0060968, 0.0061785, 0.0061982, 0.0063323, 0.0063435, 0.0063618, 0.0064800, 0.0067142, 0.0066214, 0.0068902, 0.0087920, 0.0108896", \
+                        "0.0081979, 0.0083203, 0.0084977, 0.0085271, 0.0086525, 0.0086490, 0.0087923, 0.0090071, 0.0089264, 0.0093424, 0.0093613, 0.0099580, 0.0120300", \
+                        "0.0106809, 0.0109166, 0.0110736, 0.0112002, 0.0113325, 0.0114381, 0.0116352, 0.0117494, 0.0118461, 0.0120486, 0.0121102, 0.0127126, 0.0133610", \
+                        "0.0131076, 0.0134239, 0.0137176, 0.0137989, 0.0138970, 0.0140394, 0.0142340, 0.0145227, 0.0147289, 0.0148890, 0.0151516, 0.0155275, 0.0154550", \
+                        "0.0179019, 0.0182960, 0.0186469, 0.0189113, 0.0190658, 0.0192002, 0.0196097, 0.0200358, 0.0202725, 0.0204804, 0.0208826, 0.0212641, 0.0213481", \
+                        "0.0233041, 0.0239141, 0.0242853, 0.0245361, 0.0249014, 0.0251739, 0.0254283, 0.0260500, 0.0264420, 0.0269769, 0.0277394, 0.0275031, 0.0276068", \
+                        "0.0286572, 0.0293731, 0.0298448, 0.0301815, 0.0304704, 0.0308748, 0.0314270, 0.0321679, 0.0326402, 0.0330869, 0.0333449, 0.0341624, 0.0348936", \
+                        "0.0339098, 0.0346807, 0.0353718, 0.0358417, 0.0363263, 0.0366432, 0.0373121, 0.0378808, 0.0387226, 0.0393125, 0.0399797, 0.0402621, 0.0417991", \
+                        "0.0390321, 0.0399325, 0.0404880, 0.0412302, 0.0418941, 0.0420663, 0.0430465, 0.0438875, 0.0449918, 0.0459738, 0.0463630, 0.0466413, 0.0478691");
+                }
+                ocv_sigma_rise_transition ("del_11_7") {
+                    sigma_type : "early_and_late";
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0006645, 0.0009469, 0.0014069, 0.0028426, 0.0055316, 0.0112907, 0.0245056", \
+                        "0.0006774, 0.0009229, 0.0014782, 0.0026246, 0.0052886, 0.0115722, 0.0244217", \
+                        "0.0006361, 0.0010245, 0.0014719, 0.0026597, 0.0056656, 0.0116580, 0.0250340", \
+                        "0.0005803, 0.0009501, 0.0014739, 0.0026964, 0.0053705, 0.0118397, 0.0256068", \
+                        "0.0005535, 0.0007311, 0.0012346, 0.0027582, 0.0055474, 0.0112106, 0.0233630", \
+                        "0.0007189, 0.0006162, 0.0009329, 0.0025155, 0.0053653, 0.0117605, 0.0246865", \
+                        "0.0007386, 0.0007988, 0.0009026, 0.0022201, 0.0052064, 0.0111601, 0.0251149", \
+                        "0.0018265, 0.0018176, 0.0013118, 0.0014999, 0.0045298, 0.0120865, 0.0247109", \
+                        "0.0031313, 0.0026531, 0.0024957, 0.0021169, 0.0033441, 0.0111591, 0.0251702", \
+                        "0.0054265, 0.0055762, 0.0053858, 0.0042882, 0.0027828, 0.0091909, 0.0247715", \
+                        "0.0070912, 0.0078124, 0.0084474, 0.0069309, 0.0052085, 0.0080363, 0.0219447");
+                }
+                ocv_sigma_fall_transition ("del_11_10") {
+                    sigma_type : "early_and_late";
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878034000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175696000, 0.0240539000, 0.0381244000, 0.0521950000");
+                    values("0.0002903, 0.0003965, 0.0006584, 0.0011867, 0.0017759, 0.0023805, 0.0036483, 0.0049365, 0.0075705, 0.0104308", \
+                        "0.0000385, 0.0001802, 0.0005334, 0.0012001, 0.0017677, 0.0023573, 0.0036020, 0.0050105, 0.0076787, 0.0102479", \
+                        "0.0000513, 0.0000678, 0.0000552, 0.0006715, 0.0014405, 0.0020788, 0.0035936, 0.0049154, 0.0076908, 0.0104693", \
+                        "0.0001086, 0.0001420, 0.0000940, 0.0001002, 0.0008291, 0.0015113, 0.0030658, 0.0047590, 0.0077102, 0.0103253", \
+                        "0.0001949, 0.0001433, 0.0001560, 0.0003039, 0.0001507, 0.0009385, 0.0025480, 0.0042319, 0.0074763, 0.0103051", \
+                        "0.0003044, 0.0002437, 0.0002223, 0.0003162, 0.0002409, 0.0006025, 0.0010457, 0.0027391, 0.0062201, 0.0099277", \
+                        "0.0004543, 0.0004692, 0.0004385, 0.0003453, 0.0004331, 0.0004429, 0.0007827, 0.0012370, 0.0048090, 0.0082487", \
+                        "0.0006696, 0.0007819, 0.0007129, 0.0006599, 0.0006967, 0.0008615, 0.0006876, 0.0006341, 0.0018628, 0.0047886", \
+                        "0.0009141, 0.0009627, 0.0009854, 0.0008595, 0.0009034, 0.0010398, 0.0012446, 0.0010157, 0.0010266, 0.0018375", \
+                        "0.0013735, 0.0016316, 0.0017483, 0.0016130, 0.0018912, 0.0018632, 0.0015978, 0.0018980, 0.0010300, 0.0023047", \
+                        "0.0018363, 0.0019981, 0.0021663, 0.0023921, 0.0021962, 0.0022272, 0.0018983, 0.0021021, 0.0026471, 0.0031736");
                 }
             }
         }

@@ -1,0 +1,221 @@
+"""Sigma proof against Monte Carlo"""
+
+import math
+import re
+import statistics
+from dataclasses import asdict, dataclass
+
+import numpy as np
+from sklearn.linear_model import LinearRegression
+
+from .. import bench
+from ..characterise import QUANTITIES
+
+SAMPLES = 200
+SEED = 20261220  # sample k draws with seed SEED + k
+TARGET_PS = 5.0
+BOUND_PS = 1.5
+LOWEST_RATIO = 0.75
+HIGHEST_RATIO = 1.25
+DISTINCT = 0.95  # least share of distinct values among the samples of one figure
+# Delay and transition table of each output edge, and the LVF group that Liberty gives each
+EDGES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+SIGMA_KINDS = {quantity: f"ocv_sigma_{quantity}" for quantity in QUANTITIES}
+
+
+class ProofError(ValueError):
+    pass
+
+
+@dataclass
+class Check:
+    """One written sigma against the Monte Carlo at one point."""
+
+    corner: str
+    cell: str
+    arc: str  # related pin - pin
+    sense: str
+    edge: str
+    measure: str  # delay or transition
+    slew: float  # ns
+    load: float  # pF
+    written: float  # ns
+    monte_carlo: float  # ns
+    difference: float  # ns, written less Monte Carlo
+    ratio: float
+    passed: bool
+    # Reported only: the Monte Carlo's linear part over the drawn delvto, and its transistor furthest from the step decks
+    linear: float = 0.0  # share of the Monte Carlo sigma that a linear fit on the draws explains
+    device: str = ""
+    device_model: float = 0.0  # ns, that transistor's part of the written sigma, s·σ_m
+    device_monte_carlo: float = 0.0  # ns, its part by the Monte Carlo's slope on its draws, times the same delvto spread
+
+    def text(self):
+        return (f"{self.corner:<22}{self.cell:<10}{self.arc:<7}{self.edge:<6}{self.measure:<12}{self.slew:>9.4f}{self.load * 1e3:>9.3f}"
+                f"{self.written * 1e3:>10.3f}{self.monte_carlo * 1e3:>10.3f}{self.difference * 1e3:>+9.3f}{self.ratio:>8.3f}  "
+                + ("pass" if self.passed else "MISS")
+                + f"{self.linear:>9.3f}  {self.device:<4}{self.device_model * 1e3:>8.3f}{self.device_monte_carlo * 1e3:>8.3f}")
+
+
+HEADING = (f"{'corner':<22}{'cell':<10}{'arc':<7}{'edge':<6}{'measure':<12}{'slew ns':>9}{'load fF':>9}{'LVF ps':>10}"
+           f"{'MC ps':>10}{'diff ps':>9}{'ratio':>8}{'':6}{'linear':>9}  {'dev':<4}{'LVF ps':>8}{'MC ps':>8}")
+
+
+def selected_groups(keys, every=False):
+    """Indices of the timing groups to prove: every one, or the first of each timing sense in file order."""
+    if every:
+        return list(range(len(keys)))
+    chosen, senses = [], set()
+    for at, (_, _, sense) in enumerate(keys):
+        if sense not in senses:
+            senses.add(sense)
+            chosen.append(at)
+    return chosen
+
+
+def nearest_point(slews, loads, values, target, allowed=None):
+    """(slew, load) of the entry nearest target; the first in row order wins a tie. allowed limits the points."""
+    best = None
+    for slew, row in zip(slews, values):
+        if len(row) != len(loads):
+            raise ProofError(f"a row of {len(row)} values does not match {len(loads)} loads")
+        for load, value in zip(loads, row):
+            if not math.isfinite(value):
+                raise ProofError(f"the sigma at {slew} ns and {load} pF is not a number")
+            if allowed is not None and (slew, load) not in allowed:
+                continue
+            if best is None or abs(value - target) < best[0]:
+                best = (abs(value - target), (slew, load))
+    if best is None or len(values) != len(slews):
+        raise ProofError("no grid point to choose from")
+    return best[1]
+
+
+def entry(table, slew, load):
+    """The value at a grid point of a (slews, loads, values) table read from Liberty."""
+    slews, loads, values = table
+    matches = [(row, column) for row, value in enumerate(slews) if math.isclose(value, slew, rel_tol=1e-9)
+               for column, other in enumerate(loads) if math.isclose(other, load, rel_tol=1e-9)]
+    if len(matches) != 1:
+        raise ProofError(f"the table has no single grid point at {slew} ns and {load} pF")
+    row, column = matches[0]
+    return values[row][column]
+
+
+def spread(values, what):
+    """Sample standard deviation of one figure over the Monte Carlo samples."""
+    if len(values) < SAMPLES:
+        raise ProofError(f"{what}: {len(values)} samples, not {SAMPLES}")
+    if not all(math.isfinite(value) for value in values):
+        raise ProofError(f"{what}: a sample is not a number")
+
+    # Refuse samples that share their draws, which would show no spread or a repeated one
+    if len(set(values)) < DISTINCT * len(values):
+        raise ProofError(f"{what}: only {len(set(values))} of {len(values)} samples differ, so the draws are not per sample")
+    return statistics.stdev(values)
+
+
+def judge(written, monte_carlo):
+    """(difference, ratio, passed) of a written sigma against the Monte Carlo's, both in ns."""
+    if not (math.isfinite(written) and written >= 0):
+        raise ProofError(f"a written sigma of {written} ns is not a number of zero or more")
+    if not (math.isfinite(monte_carlo) and monte_carlo > 0):
+        raise ProofError(f"a Monte Carlo sigma of {monte_carlo} ns is not a positive number")
+    difference, ratio = written - monte_carlo, written / monte_carlo
+    return difference, ratio, abs(difference) <= BOUND_PS * 1e-3 and LOWEST_RATIO <= ratio <= HIGHEST_RATIO
+
+
+def sample_values(outputs, conditions, arcs, runs, names, transistors=0):
+    """([per run {output edge: (delays, transitions)}], [per sample delvto per transistor]) over the samples.
+
+    outputs[k] is sample k's tagged text; transistors is how many drawn delvto each sample must print.
+    """
+    if len(outputs) != len(names):
+        raise ProofError(f"{len(outputs)} Monte Carlo outputs for {len(names)} decks")
+    found = [{edge: ([], []) for edge in EDGES} for _ in runs]
+    draws = []
+    for text, name in zip(outputs, names):
+        if text is None:
+            raise ProofError(f"{name} gave no output")
+        results, _ = bench.parse_results(text, conditions, arcs, runs, deck=name)
+        for at, result in enumerate(results):
+            for edge, figure in result.items():
+                found[at][edge][0].append(figure.delay)
+                found[at][edge][1].append(figure.transition)
+        if transistors:
+            draws.append(read_draws(text, transistors, name))
+    return found, draws
+
+
+def read_draws(text, count, deck):
+    """The delvto that one sample drew for each of count transistors, from its @draw lines."""
+    found = {}
+    for line in text.split("\n"):
+        if not line.startswith("@draw"):
+            continue
+        match = re.fullmatch(r"@draw (\d+) (\S+)\s*", line)
+        if not match or int(match[1]) >= count or int(match[1]) in found:
+            raise ProofError(f"{deck}: garbled draw line: {line.strip()[:160]}")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise ProofError(f"{deck}: garbled draw line: {line.strip()[:160]}") from None
+        if not math.isfinite(value):
+            raise ProofError(f"{deck}: garbled draw line: {line.strip()[:160]}")
+        found[int(match[1])] = value
+    missing = [at for at in range(count) if at not in found]
+    if missing:
+        raise ProofError(f"{deck}: no draw of transistor {missing[0]}")
+    return [found[at] for at in range(count)]
+
+
+def linear_parts(samples, draws, scales):
+    """(part per transistor in ns, share of the spread that a linear fit on the draws explains).
+
+    Each part is the least-squares slope of the samples on that transistor's drawn delvto times its scale, the delvto
+    spread that the written sigma assumes, so that it compares with the step decks' part alone. The share is the spread
+    of the fitted values over the spread of the samples.
+    """
+    draws, samples = np.asarray(draws, float), np.asarray(samples, float)
+    if draws.ndim != 2 or len(draws) != len(samples) or len(samples) < draws.shape[1] + 2:
+        raise ProofError(f"{len(samples)} samples cannot be fitted on draws of shape {draws.shape}")
+    if not np.all(np.isfinite(draws)) or np.any(np.ptp(draws, axis=0) == 0):
+        raise ProofError("a transistor's draws are not numbers or do not vary")
+    if len(scales) != draws.shape[1]:
+        raise ProofError(f"{len(scales)} scales for {draws.shape[1]} transistors")
+    fitted = LinearRegression().fit(draws, samples)
+    explained = fitted.predict(draws).std(ddof=1) / samples.std(ddof=1)
+    return (fitted.coef_ * np.asarray(scales, float)).tolist(), float(explained)
+
+
+def furthest(devices, modelled, measured):
+    """(device, modelled part, measured part) of the transistor whose parts differ most, the first on a tie."""
+    if not len(devices) == len(modelled) == len(measured) or not devices:
+        raise ProofError(f"{len(devices)} devices with {len(modelled)} modelled and {len(measured)} measured parts")
+    at = max(range(len(devices)), key=lambda index: (abs(modelled[index] - measured[index]), -index))
+    return devices[at], modelled[at], measured[at]
+
+
+def point_values(found, runs, at, point, edge):
+    """(delays, transitions) of one timing group, point and output edge: per sample the largest over side states."""
+    chosen = [index for index, run in enumerate(runs) if run.arc == at and (run.slew, run.load) == point]
+    if not chosen:
+        raise ProofError(f"no Monte Carlo run of timing group {at} at {point}")
+    delays = [max(found[index][edge][0][sample] for index in chosen) for sample in range(len(found[chosen[0]][edge][0]))]
+    transitions = [max(found[index][edge][1][sample] for index in chosen) for sample in range(len(found[chosen[0]][edge][1]))]
+    return delays, transitions
+
+
+def check(corner, cell, arc, sense, edge, measure, point, written, samples, parts=None):
+    """One Check; parts is (transistor names, modelled parts, Monte Carlo parts, linear share), reported only."""
+    monte_carlo = spread(samples, f"{cell} {arc} {edge} {measure} at {corner}")
+    difference, ratio, passed = judge(written, monte_carlo)
+    found = Check(corner, cell, arc, sense, edge, measure, point[0], point[1], written, monte_carlo, difference, ratio, passed)
+    if parts is not None:
+        devices, modelled, measured, found.linear = parts
+        found.device, found.device_model, found.device_monte_carlo = furthest(devices, modelled, measured)
+    return found
+
+
+def record(checks):
+    return [asdict(item) for item in checks]

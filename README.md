@@ -2,7 +2,7 @@
 
 dodrift re-characterises sky130_fd_sc_hd combinational cells with ngspice so that you can time an aged (NBTI) corner in OpenSTA instead of adding a flat margin. It implements the canonical aging-aware gate model of the TUM aging talk ("Aging analysis on gate level", slide "Canonical gate model"), q_aged = q_fresh + Σ χ_m·ΔVth_m, with one sensitivity per transistor.
 
-This release writes the fresh corner for eight cells and the aged corners `five_year_industrial` and `ten_year_harsh` for nor3_1. Each library carries NLDM delay and transition tables and pin capacitances. The LVF sigma tables (`ocv_sigma_*`), the aged corners of the other seven cells, and the path and mapping proofs are not built yet. Every part of the specification that is still open stands, with its reason, in `signoff/pending`, which CI prints.
+This release writes the fresh corner for eight cells and the aged corners `five_year_industrial` and `ten_year_harsh` for nor3_1. Each library carries NLDM delay and transition tables and pin capacitances, and nor3_1 carries LVF sigma tables (`ocv_sigma_*`) at every corner. The LVF of the other seven cells, their aged corners, and the path and mapping proofs are not built yet. Every part of the specification that is still open stands, with its reason, in `signoff/pending`, which CI prints.
 
 ## Requirements
 
@@ -22,7 +22,7 @@ On a fresh machine you need two commands:
 
 ```
 make          # characterise the eight cells at fresh and nor3_1 at both aged corners, merge each corner and write the report
-make check    # the test command: the CI sample, pytest, the capacitance cross-check, the held-out and slew-range proofs, signoff and the list of unmet figures
+make check    # the test command: the CI sample, pytest, the capacitance cross-check, the held-out, slew-range and sigma proofs, signoff and the list of unmet figures
 ```
 
 `make` uses every core (`JOBS=N` sets the count). `make check` builds the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1 at fresh, and nor3_1 at the aged corners) and signs off its merged libraries with `signoff/dodrift.toml` and its per-cell libraries with `signoff/dodrift_cells.toml`. fa_1 and inv_8 are built only by `make`, and you judge every fresh cell with `signoff run signoff/dodrift_full.toml` (merged) and `signoff run signoff/dodrift_full_cells.toml` (per cell). `.ci/run` installs the Debian packages it needs and runs `make check`, and is what CI calls.
@@ -30,10 +30,13 @@ make check    # the test command: the CI sample, pytest, the capacitance cross-c
 An aged corner is named after its profile in `profiles.toml`. Its cells are characterised after the fresh corner, because the aged tables start from the fresh ones:
 
 ```
-dodrift characterise --corner fresh --cells nor3_1
+dodrift characterise --corner fresh --cells nor3_1 --lvf nor3_1
 dodrift characterise --corner ten_year_harsh --cells nor3_1
 dodrift prove heldout --corners five_year_industrial ten_year_harsh --cells nor3_1
+dodrift prove sigma --corners fresh ten_year_harsh --cells nor3_1
 ```
+
+`--lvf` names the cells whose fresh library carries LVF. An aged corner always carries it.
 
 The default workload is `workloads/probabilistic.toml` (SP 0.5 on every input pin). For another workload, add `workloads/<name>.toml` with an SP for every input pin of every cell and name the corner `<profile>__<name>`.
 
@@ -46,7 +49,9 @@ The default workload is `workloads/probabilistic.toml` (SP 0.5 on every input pi
 | `build/tables/<corner>/<cell>.json` | every table with its grid, side states, refinement record and, at an aged corner, its held-out figures |
 | `build/fit/<cell>.json` | the box, the 64 shift vectors and χ with its residuals for every entry |
 | `build/devices/devices.json` | Vth and sigma_m of every device geometry of the eight cells |
-| `build/report/summary.md` | stress probabilities, grids, capacitance, devices, χ, drift, held-out errors and sign-off verdicts (`dodrift report`) |
+| `build/sigma/<corner>/<cell>.json` | the local sensitivity of every entry, side state and transistor at the corner |
+| `build/report/sigma.json` | the last sigma proof, a row for each figure |
+| `build/report/summary.md` | stress probabilities, grids, capacitance, devices, χ, local sensitivities, drift, held-out errors, the sigma proof and sign-off verdicts (`dodrift report`) |
 
 Nothing under `build/` is committed. `reports/summary.md` is the report of a whole `make JOBS=5` build, with `make ci-libraries` and the four sign-off configurations run on it, and its first line names the commit. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib` of each corner is a sample written by `dodrift characterise`, and signoff checks that each build reproduces it.
 
@@ -73,19 +78,33 @@ Decks are cached in `build/cache` under the SHA-256 of their text, and run in a 
 | `five_year_industrial` | 8% of the PMOS's \|Vth\| | 100 °C, 1.2 V, 5 years |
 | `ten_year_harsh` | 17% of the PMOS's \|Vth\| | 125 °C, 1.32 V, 10 years |
 
-Every corner is timed at the shipped tt conditions (1.80 V, 25 °C). A PMOS m is shifted by ΔVth = f·|Vth_m|·P_stress(m)^(1/6), where f is the profile's share and P_stress the talk's product of gate-low and path-to-supply probabilities. NMOS devices are not shifted. Vth is the gate-source voltage at which |I_D| = 100 nA·W/L with |V_DS| = 50 mV and V_SB = 0, found by a DC sweep of each device geometry under the kit's tt section, and sigma_m is the spread of that Vth over 200 seeded instances under tt_mm.
+Every corner is timed at the shipped tt conditions (1.80 V, 25 °C). A PMOS m is shifted by ΔVth = f·|Vth_m|·P_stress(m)^(1/6), where f is the profile's share and P_stress the talk's product of gate-low and path-to-supply probabilities. NMOS devices are not shifted. Vth is the gate-source voltage at which |I_D| = 100 nA·W/L with |V_DS| = 50 mV and V_SB = 0, found by a DC sweep of each device geometry under the kit's tt section. sigma_m is the spread of that Vth over 2000 instances under tt_mm (10 decks of 200, seeds 1 to 10). Each instance also prints the `delvto` that the kit drew for it, and the slope of Vth against `delvto` (0.90 to 0.91 for the PMOS, 1.01 to 1.02 for the NMOS) carries the kit formula's `delvto` sigma to a Vth sigma. `dodrift characterise` refuses a geometry whose sigma_m lies more than 5% from the formula's sigma times the slope.
 
 A shift is a DC source in series with the transistor's gate. It raises a PMOS gate and lowers an NMOS gate, so a positive shift weakens either type. It leaves out the change of body effect that a real threshold shift would bring.
 
-Each PMOS's shift is drawn 64 times by a seeded Latin hypercube (`profiles.toml`) in the box from −3σ_m to 20% of |Vth| plus 3σ_m. A profile past the 20% ceiling is refused. Every NMOS is held at zero in the box, because no corner of this release shifts an NMOS. With the NMOS shifted by ±3σ_m as well (about ±100 mV on nor3_1), the fitted PMOS sensitivities of slow-input falling delays missed the unseen points by up to 1.35 times the bound (a one-off script on the build of this change, before commit 39d5152; `doc/design_review.rst`, case 27). One deck per vector runs every arc and side state. For every table entry and side state, `sklearn.linear_model.LinearRegression` fits the change from the unshifted sample, q − q_fresh, with no intercept. The line therefore passes through q_fresh, which is where the aged table q_fresh + Σ χ_m·ΔVth_m is anchored. The aged table takes the slowest side state of the aged entries, and the largest transition.
+Each PMOS's shift is drawn 64 times by a seeded Latin hypercube (`profiles.toml`) in the box from −3σ_m to 20% of |Vth| plus 3σ_m. A profile past the 20% ceiling is refused. Every NMOS is held at zero in the box, because no corner of this release shifts an NMOS. With the NMOS shifted by ±3σ_m as well (about ±100 mV on nor3_1), the fitted PMOS sensitivities of slow-input falling delays missed the unseen points by up to 1.35 times the bound (a one-off script on the build of this change, before commit 39d5152; the design review, case 27). One deck per vector runs every arc and side state. For every table entry and side state, `sklearn.linear_model.LinearRegression` fits the change from the unshifted sample, q − q_fresh, with no intercept. The line therefore passes through q_fresh, which is where the aged table q_fresh + Σ χ_m·ΔVth_m is anchored. The aged table takes the slowest side state of the aged entries, and the largest transition.
 
 The fit decks run on the shipped grid unless the ageing change of an arc bends between shipped points. A screening deck at the box's far corner (every PMOS at the top of the box) runs the written grid and its cell centres. Where the change (far corner less fresh) at an added point or centre misses its bilinear estimate from the shipped grid by more than 2% or 0.8 ps, that arc's fit decks run every written grid point. All three arcs of nor3_1 need this. Aged runs get twice the fresh transient window, because a weakened pull-up approaches the rail slowly. The alpha-power baseline of the talk is fitted from one run with every PMOS shifted alike, and the report compares it with the canonical model. It gates nothing.
 
 `dodrift prove heldout` runs the aged netlist directly at each corner's vector and at 16 unseen vectors, at every written grid point and side state. Each unseen vector is the shift that a workload and a profile give, drawn by a seeded Latin hypercube over an SP for every input pin and a profile share up to the 20% ceiling, so it is a vector that the fit never saw and that some corner can ask for. The worst entry of each table must lie within 5% or 2 ps of the direct run, whichever is larger. Four more vectors are drawn anywhere in the box, most of them with shifts that no workload gives (a lower PMOS of a stack shifted more than an upper one). Their errors are printed and reported but gate nothing, and on nor3_1 they reach 1.59 times the bound (the CI run of commit 39d5152). `dodrift characterise` leaves an arc out of the aged library when any of its tables misses, and `dodrift prove heldout` fails when such an arc is written, or is missing from `signoff/pending` or its row does not quote the measured miss (for example `cell_fall ... 1.79 times its bound`).
 
-Aged delay is judged against fresh entry by entry on the written arcs. An entry counts as modelled below fresh where it lies more than 0.2 ps (the bench's measurement resolution) below the fresh table. The direct run at the corner's vector is then compared with an unshifted run of the same window, because the aged runs' longer window alone moves an entry by up to 0.5 ps on nor3_1 C to Y cell_fall (`doc/design_review.rst`, case 30). Where the direct run is not below its unshifted run, the arc is left out of the corner's library and must stand in `signoff/pending` with its largest modelled drop (as `cell_fall ... N.NN ps below fresh`). Where the direct run is below too, the entry is a measured exception of the physics: on nor3_1 almost every falling delay becomes faster, because a weaker pull-up fights the falling output less. Each table with exceptions stands in `signoff/pending` as `spec:invariant:aged_not_below_fresh/CELL/CORNER/PIN-OUTPUT/TABLE`, quoting the entry count and the fresh, model, direct and unshifted values of its largest drop. The report lists them. The faster entries are written as measured, because a hold analysis needs them.
+Aged delay is judged against fresh entry by entry on the written arcs. An entry counts as modelled below fresh where it lies more than 0.2 ps (the bench's measurement resolution) below the fresh table. The direct run at the corner's vector is then compared with an unshifted run of the same window, because the aged runs' longer window alone moves an entry by up to 0.5 ps on nor3_1 C to Y cell_fall (the design review, case 30). Where the direct run is not below its unshifted run, the arc is left out of the corner's library and must stand in `signoff/pending` with its largest modelled drop (as `cell_fall ... N.NN ps below fresh`). Where the direct run is below too, the entry is a measured exception of the physics: on nor3_1 almost every falling delay becomes faster, because a weaker pull-up fights the falling output less. Each table with exceptions stands in `signoff/pending` as `spec:invariant:aged_not_below_fresh/CELL/CORNER/PIN-OUTPUT/TABLE`, quoting the entry count and the fresh, model, direct and unshifted values of its largest drop. The report lists them. The faster entries are written as measured, because a hold analysis needs them.
 
 `max_capacitance` of an output is the load at which its largest transition reaches the largest slew index (1.5 ns), rounded down, or the largest load index where the transition stays inside. This holds at every corner, because the fresh nor3_1 tables already pass 1.5 ns at 45.5 fF of the 52.2 fF grid (the CI run of commit 39d5152). `dodrift prove slews`, which `make` and `make check` run on every written library, reads each library back and fails where a transition table exceeds the largest slew index at any written load up to `max_capacitance` or at `max_capacitance` itself.
+
+## LVF sigma
+
+The library of an aged cell carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` beside each NLDM table, at every corner, the fresh one included. They give the local-mismatch sigma in ns on the grid of the table they belong to, with `sigma_type : "early_and_late"`.
+
+The sigma of an entry is √(Σ_m (s_m·σ_m)²) over every transistor of the cell, NMOS included. σ_m is the Vth spread of the device's geometry under tt_mm (see "Aged corners"), and s_m is the transistor's local sensitivity at the corner. The fitted χ is not used, because it is the slope over the whole ageing box and not the slope at the corner, and because the box holds every NMOS still. For every parallel group of transistors (same type, size, gate net and channel nets), one step deck runs the corner's netlist with each member's `delvto` moved, through `alter` of the BSIM4 instance, by σ_m over the geometry's slope, so that its Vth moves by σ_m in the direction that weakens it. The change from the corner's own run (the unshifted run at fresh) divided by σ_m is the group's sensitivity, and each member takes an equal share. An entry uses the sensitivities of the side state that it took. The step decks run on the same points as the fit decks, and an entry between them takes its sensitivities interpolated on the shipped grid. The deck prints `delvto` before and after every step, and a step that was not taken fails the build.
+
+The step moves `delvto` and not the gate source that carries the ageing shift, because the kit's mismatch is a term of `delvto`. For the devices on the switching input the two differ in more than the drain current. On nor3_1 A to Y, at 0.122 ns and 5.1 fF, a gate-source step gave 0.70 ps per σ for the effect of X2 on the rise transition, where a regression over 1000 explicit `delvto` draws gave 1.27 ps, and −0.055 against +0.181 ps for X0 on the fall transition (the design review, case 32).
+
+`dodrift prove sigma` runs 200 decks of the corner's netlist under tt_mm, each with its own seed, at the grid point of each timing group and output edge whose written delay sigma is nearest 5 ps. The sigma of the delay and of the transition of that edge, taken as the sample standard deviation over the 200 decks, is compared with the written tables, read back from the Liberty. They must agree within 1.5 ps, and the ratio of written to Monte Carlo sigma must lie within 0.75 to 1.25. `make check` proves the first timing group of each timing sense of each cell, and `make` proves every timing group.
+
+Each Monte Carlo deck also prints the `delvto` that it drew for every transistor. The proof fits the samples on the draws and reports, beside each figure, the share of the spread that the fit explains and, for the transistor whose part differs most, the part of the written sigma beside the part that the Monte Carlo's own slope gives. These columns gate nothing. The one-sided step of the step decks puts the dominant transistor's part a few percent above the Monte Carlo's (the design review, case 35).
+
+In the `make` build that `reports/summary.md` reports, which proves every timing group, the worst difference is +0.53 ps at fresh, +0.51 ps at five_year_industrial and +0.56 ps at ten_year_harsh, and the ratio of written to Monte Carlo sigma runs from 0.946 to 1.135 over the three corners. The falling figures lie 4% to 14% above the Monte Carlo and the rising ones within 6% of it. A linear fit on the draws explains 97% or more of every Monte Carlo spread that the proof measures.
 
 ## Sign-off
 
@@ -93,7 +112,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 `make check` and `.ci/run` fail when a row of `signoff/pending` puts an accuracy gate (the kit median, the delay and slew checks, or a built accuracy proof such as the held-out proof) on the list, under any configuration in `signoff/`.
 
-The aged corners of `signoff/dodrift.toml` set `unlike_kit`, because the kit ships no aged tables, so the kit median is judged at fresh only. The aged libraries hold nor3_1 alone, and each other cell of the CI sample stands in `signoff/pending` as not present at the aged corners. The `flip_chi_sign` fault negates χ of one nor3_1 PMOS, and `dodrift prove heldout` must then fail.
+The aged corners of `signoff/dodrift.toml` set `unlike_kit`, because the kit ships no aged tables, so the kit median is judged at fresh only. The aged libraries hold nor3_1 alone, and each other cell of the CI sample stands in `signoff/pending` as not present at the aged corners. The `flip_chi_sign` fault negates χ of one nor3_1 PMOS, and `dodrift prove heldout` must then fail. The `variance_as_sigma` fault writes σ² in place of σ into the LVF tables, and `dodrift prove sigma` must then fail. signoff reads the LVF tables with OpenSTA but does not simulate them, so the sigma proof is the project's own.
 
 ## Design review
 
