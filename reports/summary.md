@@ -1,6 +1,6 @@
 # dodrift report
 
-Made by `dodrift report` from the build of `make JOBS=5` at commit 6864305, dodrift 0.1.0.
+Made by `dodrift report` from the build of `make JOBS=5` at commit f230061, dodrift 0.1.0.
 
 ## NBTI stress probability
 
@@ -207,7 +207,7 @@ Decks and runs that the last characterisation of each cell asked for, cached or 
 
 | cell | decks | runs |
 |---|---|---|
-| nor3_1 | 55 | 1121 |
+| nor3_1 | 65 | 6019 |
 | o211ai_2 | 46 | 2380 |
 | mux2i_1 | 42 | 1725 |
 | fa_1 | 33 | 2289 |
@@ -229,16 +229,16 @@ None.
 
 ## Devices
 
-Vth is the gate-source voltage at which |I_D| = 100 nA · W/L, at |V_DS| = 50 mV, V_SB = 0 and 25 °C, under the kit's tt section. sigma_m is the spread of that Vth over 200 instances of the device under the tt_mm section (seed 1), and the formula is the kit's mismatch term (sw_mm_vth0 over √(W·L·mult) with the type's geometry factors).
+Vth is the gate-source voltage at which |I_D| = 100 nA · W/L, at |V_DS| = 50 mV, V_SB = 0 and 25 °C, under the kit's tt section. sigma_m is the spread of that Vth over 2000 instances of the device under the tt_mm section (10 decks of 200, seeds 1 to 10). The kit draws its mismatch as a term of delvto, whose sigma the formula gives (sw_mm_vth0 over √(W·L·mult) with the type's geometry factors). The slope is dVth/d(delvto) by least squares over the same instances, and the formula's sigma times the slope must lie within 5% of sigma_m.
 
-| device | W (um) | L (um) | Vth (V) | sigma_m (mV) | formula (mV) | ratio |
-|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.42 | 0.15 | 0.7012 | 60.37 | 55.45 | 1.089 |
-| nfet_01v8 | 0.52 | 0.15 | 0.6985 | 45.47 | 42.04 | 1.082 |
-| nfet_01v8 | 0.65 | 0.15 | 0.6938 | 34.67 | 32.19 | 1.077 |
-| pfet_01v8_hvt | 0.42 | 0.15 | -0.8697 | 20.57 | 21.91 | 0.939 |
-| pfet_01v8_hvt | 0.79 | 0.15 | -0.8811 | 15.09 | 15.98 | 0.945 |
-| pfet_01v8_hvt | 1 | 0.15 | -0.8970 | 13.50 | 14.20 | 0.950 |
+| device | W (um) | L (um) | Vth (V) | sigma_m (mV) | formula (mV) | slope | sigma_m / (slope · formula) |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8 | 0.42 | 0.15 | 0.7012 | 57.26 | 55.45 | 1.022 | 1.010 |
+| nfet_01v8 | 0.52 | 0.15 | 0.6985 | 43.14 | 42.04 | 1.016 | 1.010 |
+| nfet_01v8 | 0.65 | 0.15 | 0.6938 | 32.89 | 32.19 | 1.011 | 1.010 |
+| pfet_01v8_hvt | 0.42 | 0.15 | -0.8697 | 19.80 | 21.91 | 0.902 | 1.001 |
+| pfet_01v8_hvt | 0.79 | 0.15 | -0.8811 | 14.52 | 15.98 | 0.907 | 1.001 |
+| pfet_01v8_hvt | 1 | 0.15 | -0.8970 | 12.98 | 14.20 | 0.913 | 1.001 |
 
 ## Sensitivities
 
@@ -250,18 +250,138 @@ The box holds every NMOS at zero ("held"), since no corner of this release shift
 
 | arc | table | fit grid | X0 | X1 | X2 | X3 | X4 | X5 | rms | worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A-Y | cell_rise | written | held | held | 0.1595 | held | 0.2006 | 0.1056 | 21.233 | 55.505 |
-| A-Y | cell_fall | written | held | held | -0.0001 | held | -0.0102 | -0.0006 | 1.342 | 3.347 |
-| A-Y | rise_transition | written | held | held | 0.0783 | held | 0.1785 | 0.1196 | 26.550 | 69.339 |
-| A-Y | fall_transition | written | held | held | -0.0006 | held | -0.0067 | -0.0005 | 0.612 | 2.063 |
-| B-Y | cell_rise | written | held | held | 0.0649 | held | 0.1978 | 0.1805 | 21.249 | 55.559 |
-| B-Y | cell_fall | written | held | held | 0.0003 | held | -0.0068 | -0.0014 | 1.423 | 3.018 |
-| B-Y | rise_transition | written | held | held | 0.0782 | held | 0.1785 | 0.1196 | 26.474 | 67.507 |
-| B-Y | fall_transition | written | held | held | -0.0003 | held | -0.0050 | 0.0008 | 0.498 | 1.208 |
-| C-Y | cell_rise | written | held | held | 0.0446 | held | 0.2599 | 0.0850 | 20.893 | 54.160 |
-| C-Y | cell_fall | written | held | held | 0.0003 | held | -0.0025 | 0.0003 | 1.551 | 3.489 |
-| C-Y | rise_transition | written | held | held | 0.0786 | held | 0.1819 | 0.1209 | 27.374 | 69.615 |
-| C-Y | fall_transition | written | held | held | -0.0001 | held | 0.0019 | -0.0001 | 0.543 | 1.278 |
+| A-Y | cell_rise | written | held | held | 0.1591 | held | 0.2003 | 0.1052 | 20.793 | 54.256 |
+| A-Y | cell_fall | written | held | held | -0.0001 | held | -0.0102 | -0.0006 | 1.317 | 3.285 |
+| A-Y | rise_transition | written | held | held | 0.0780 | held | 0.1782 | 0.1191 | 26.091 | 67.346 |
+| A-Y | fall_transition | written | held | held | -0.0006 | held | -0.0066 | -0.0005 | 0.620 | 1.981 |
+| B-Y | cell_rise | written | held | held | 0.0645 | held | 0.1975 | 0.1802 | 20.817 | 54.295 |
+| B-Y | cell_fall | written | held | held | 0.0003 | held | -0.0068 | -0.0013 | 1.397 | 2.958 |
+| B-Y | rise_transition | written | held | held | 0.0780 | held | 0.1782 | 0.1190 | 26.018 | 66.172 |
+| B-Y | fall_transition | written | held | held | -0.0002 | held | -0.0050 | 0.0008 | 0.493 | 1.176 |
+| C-Y | cell_rise | written | held | held | 0.0444 | held | 0.2595 | 0.0847 | 20.478 | 52.981 |
+| C-Y | cell_fall | written | held | held | 0.0003 | held | -0.0025 | 0.0003 | 1.521 | 3.427 |
+| C-Y | rise_transition | written | held | held | 0.0782 | held | 0.1817 | 0.1204 | 26.827 | 67.819 |
+| C-Y | fall_transition | written | held | held | -0.0001 | held | 0.0019 | -0.0002 | 0.545 | 1.321 |
+
+## Local sensitivities
+
+The LVF sigma of an entry is √(Σ (s·σ_m)²) over every transistor of the cell, NMOS included, where s is the local sensitivity. At each corner's own shift vector one step deck per parallel group moves the group's delvto (the parameter that the kit's mismatch moves) by sigma_m over the slope of the devices table, so that Vth moves by sigma_m in the direction that weakens the group. The change from the corner's own run over sigma_m is the group's sensitivity, and each member takes an equal share. χ is the least-squares slope over the whole fitting box and serves the aged tables only.
+
+Each table gives s / χ per transistor in ps/mV at the central shipped grid point, both of side state 0, and the entry's sigma in ps from the side state that the entry took. s comes from `build/sigma/<corner>/<cell>.json`, χ from `build/fit/<cell>.json` and the side state from the corner's table record.
+
+### nor3_1 at fresh
+
+| arc | table | X0 s / χ | X1 s / χ | X2 s / χ | X3 s / χ | X4 s / χ | X5 s / χ | sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| A-Y | cell_rise | 0.0043 / held | -0.0003 / held | 0.1696 / 0.1591 | -0.0003 / held | 0.1627 / 0.2003 | 0.0930 / 0.1052 | 3.284 |
+| A-Y | cell_fall | 0.1248 / held | 0.0000 / held | -0.0006 / -0.0001 | 0.0000 / held | -0.0101 / -0.0102 | -0.0003 / -0.0006 | 4.105 |
+| A-Y | rise_transition | 0.0000 / held | 0.0000 / held | 0.0994 / 0.0780 | 0.0000 / held | 0.1357 / 0.1782 | 0.1164 / 0.1191 | 2.656 |
+| A-Y | fall_transition | 0.0050 / held | 0.0001 / held | 0.0010 / -0.0006 | 0.0001 / held | -0.0062 / -0.0066 | -0.0030 / -0.0005 | 0.188 |
+| B-Y | cell_rise | -0.0002 / held | 0.0043 / held | 0.0787 / 0.0645 | -0.0002 / held | 0.1571 / 0.1975 | 0.1704 / 0.1802 | 3.182 |
+| B-Y | cell_fall | 0.0000 / held | 0.1226 / held | 0.0005 / 0.0003 | 0.0000 / held | -0.0068 / -0.0068 | -0.0017 / -0.0013 | 4.032 |
+| B-Y | rise_transition | -0.0001 / held | -0.0001 / held | 0.0973 / 0.0780 | -0.0001 / held | 0.1354 / 0.1782 | 0.1152 / 0.1190 | 2.632 |
+| B-Y | fall_transition | 0.0000 / held | 0.0054 / held | 0.0013 / -0.0002 | 0.0000 / held | -0.0064 / -0.0050 | 0.0009 / 0.0008 | 0.196 |
+| C-Y | cell_rise | -0.0001 / held | -0.0001 / held | 0.0551 / 0.0444 | 0.0052 / held | 0.2204 / 0.2595 | 0.0803 / 0.0847 | 3.134 |
+| C-Y | cell_fall | 0.0000 / held | 0.0000 / held | 0.0051 / 0.0003 | 0.1216 / held | -0.0033 / -0.0025 | 0.0048 / 0.0003 | 3.999 |
+| C-Y | rise_transition | 0.0009 / held | 0.0009 / held | 0.1023 / 0.0782 | 0.0028 / held | 0.1390 / 0.1817 | 0.1236 / 0.1204 | 2.758 |
+| C-Y | fall_transition | 0.0000 / held | 0.0000 / held | 0.0050 / -0.0001 | 0.0086 / held | 0.0026 / 0.0019 | 0.0064 / -0.0002 | 0.304 |
+
+### nor3_1 at five_year_industrial
+
+| arc | table | X0 s / χ | X1 s / χ | X2 s / χ | X3 s / χ | X4 s / χ | X5 s / χ | sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| A-Y | cell_rise | 0.0056 / held | -0.0001 / held | 0.1801 / 0.1591 | -0.0001 / held | 0.1872 / 0.2003 | 0.1131 / 0.1052 | 3.684 |
+| A-Y | cell_fall | 0.1243 / held | 0.0000 / held | -0.0003 / -0.0001 | 0.0000 / held | -0.0106 / -0.0102 | -0.0007 / -0.0006 | 4.091 |
+| A-Y | rise_transition | -0.0019 / held | -0.0000 / held | 0.1074 / 0.0780 | -0.0000 / held | 0.1610 / 0.1782 | 0.1243 / 0.1191 | 2.988 |
+| A-Y | fall_transition | 0.0054 / held | 0.0000 / held | -0.0000 / -0.0006 | 0.0000 / held | -0.0059 / -0.0066 | -0.0001 / -0.0005 | 0.193 |
+| B-Y | cell_rise | 0.0006 / held | 0.0049 / held | 0.0906 / 0.0645 | 0.0006 / held | 0.1825 / 0.1975 | 0.1861 / 0.1802 | 3.586 |
+| B-Y | cell_fall | 0.0000 / held | 0.1230 / held | 0.0008 / 0.0003 | 0.0000 / held | -0.0068 / -0.0068 | -0.0020 / -0.0013 | 4.047 |
+| B-Y | rise_transition | -0.0042 / held | -0.0000 / held | 0.1020 / 0.0780 | -0.0042 / held | 0.1610 / 0.1782 | 0.1214 / 0.1190 | 2.940 |
+| B-Y | fall_transition | 0.0000 / held | 0.0058 / held | -0.0008 / -0.0002 | 0.0000 / held | -0.0034 / -0.0050 | -0.0034 / 0.0008 | 0.200 |
+| C-Y | cell_rise | -0.0000 / held | -0.0000 / held | 0.0652 / 0.0444 | 0.0069 / held | 0.2434 / 0.2595 | 0.0953 / 0.0847 | 3.506 |
+| C-Y | cell_fall | 0.0000 / held | 0.0000 / held | 0.0007 / 0.0003 | 0.1215 / held | -0.0030 / -0.0025 | 0.0006 / 0.0003 | 3.997 |
+| C-Y | rise_transition | -0.0014 / held | -0.0014 / held | 0.1035 / 0.0782 | 0.0014 / held | 0.1765 / 0.1817 | 0.1367 / 0.1204 | 3.196 |
+| C-Y | fall_transition | -0.0000 / held | -0.0000 / held | 0.0020 / -0.0001 | 0.0075 / held | 0.0029 / 0.0019 | 0.0011 / -0.0002 | 0.252 |
+
+### nor3_1 at ten_year_harsh
+
+| arc | table | X0 s / χ | X1 s / χ | X2 s / χ | X3 s / χ | X4 s / χ | X5 s / χ | sigma (ps) |
+|---|---|---|---|---|---|---|---|---|
+| A-Y | cell_rise | 0.0050 / held | 0.0004 / held | 0.1975 / 0.1591 | 0.0004 / held | 0.2189 / 0.2003 | 0.1383 / 0.1052 | 4.231 |
+| A-Y | cell_fall | 0.1238 / held | 0.0000 / held | -0.0009 / -0.0001 | 0.0000 / held | -0.0116 / -0.0102 | -0.0010 / -0.0006 | 4.075 |
+| A-Y | rise_transition | -0.0005 / held | 0.0002 / held | 0.1335 / 0.0780 | 0.0002 / held | 0.1918 / 0.1782 | 0.1593 / 0.1191 | 3.672 |
+| A-Y | fall_transition | 0.0043 / held | 0.0000 / held | 0.0010 / -0.0006 | 0.0000 / held | -0.0065 / -0.0066 | -0.0000 / -0.0005 | 0.166 |
+| B-Y | cell_rise | 0.0002 / held | 0.0059 / held | 0.1110 / 0.0645 | 0.0002 / held | 0.2140 / 0.1975 | 0.2063 / 0.1802 | 4.123 |
+| B-Y | cell_fall | 0.0000 / held | 0.1233 / held | 0.0006 / 0.0003 | 0.0000 / held | -0.0072 / -0.0068 | -0.0017 / -0.0013 | 4.056 |
+| B-Y | rise_transition | 0.0008 / held | 0.0005 / held | 0.1345 / 0.0780 | 0.0008 / held | 0.1976 / 0.1782 | 0.1591 / 0.1190 | 3.729 |
+| B-Y | fall_transition | 0.0000 / held | 0.0042 / held | -0.0006 / -0.0002 | 0.0000 / held | -0.0061 / -0.0050 | -0.0010 / 0.0008 | 0.159 |
+| C-Y | cell_rise | 0.0000 / held | 0.0000 / held | 0.0796 / 0.0444 | 0.0093 / held | 0.2777 / 0.2595 | 0.1179 / 0.0847 | 4.063 |
+| C-Y | cell_fall | 0.0000 / held | 0.0000 / held | 0.0062 / 0.0003 | 0.1226 / held | -0.0034 / -0.0025 | 0.0006 / 0.0003 | 4.034 |
+| C-Y | rise_transition | 0.0001 / held | 0.0001 / held | 0.1363 / 0.0782 | 0.0023 / held | 0.2113 / 0.1817 | 0.1676 / 0.1204 | 3.924 |
+| C-Y | fall_transition | 0.0000 / held | 0.0000 / held | 0.0053 / -0.0001 | 0.0076 / held | 0.0036 / 0.0019 | 0.0009 / -0.0002 | 0.262 |
+
+## Sigma against Monte Carlo
+
+`dodrift prove sigma` runs 200 samples of each corner's netlist under the kit's tt_mm section, sample k with seed 20261220 + k. Each timing group that it proves (every one with `--every-group`, else the first of each timing sense) is taken, for each output edge, at the written grid point whose delay sigma is nearest 5 ps. There the written LVF sigma of the delay and of the transition is compared with the standard deviation over the samples, each sample taking its largest value over the side states. A figure passes when the two differ by at most 1.5 ps and the ratio of written to Monte Carlo sigma is within 0.75 to 1.25. The rows are those of `build/report/sigma.json`.
+
+Each sample also prints the delvto that it drew for every transistor. The last three columns are reported only. The linear share is the part of the Monte Carlo spread that a least-squares fit on the draws explains. For the transistor whose part differs most, the part of the written sigma (s·σ_m) stands beside the part that the Monte Carlo's own slope gives with the same σ_m, both in ps and in the sense that weakens the transistor.
+
+### The fresh corner
+
+| cell | arc | edge | measure | slew (ns) | load (fF) | LVF (ps) | Monte Carlo (ps) | difference (ps) | ratio | result | linear share | transistor | its part, LVF / Monte Carlo (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor3_1 | A-Y | rise | delay | 0.0231 | 11.085 | 5.258 | 5.139 | +0.118 | 1.023 | pass | 1.000 | X4 | 4.070 / 3.928 |
+| nor3_1 | A-Y | rise | transition | 0.0231 | 11.085 | 5.588 | 5.336 | +0.252 | 1.047 | pass | 0.999 | X5 | 3.064 / 2.765 |
+| nor3_1 | A-Y | fall | delay | 0.1225 | 17.570 | 5.007 | 4.602 | +0.405 | 1.088 | pass | 0.999 | X0 | 5.006 / 4.878 |
+| nor3_1 | A-Y | fall | transition | 0.1225 | 17.570 | 2.958 | 2.607 | +0.351 | 1.135 | pass | 0.996 | X0 | 2.954 / 2.749 |
+| nor3_1 | B-Y | rise | delay | 0.0100 | 11.085 | 5.202 | 5.092 | +0.110 | 1.022 | pass | 1.000 | X4 | 4.082 / 3.972 |
+| nor3_1 | B-Y | rise | transition | 0.0100 | 11.085 | 5.364 | 5.313 | +0.051 | 1.010 | pass | 0.999 | X1 | 0.178 / -0.000 |
+| nor3_1 | B-Y | fall | delay | 0.0531 | 24.054 | 4.845 | 4.646 | +0.198 | 1.043 | pass | 0.999 | X1 | 4.844 / 4.700 |
+| nor3_1 | B-Y | fall | transition | 0.0531 | 24.054 | 5.033 | 4.782 | +0.251 | 1.052 | pass | 0.999 | X1 | 5.032 / 4.837 |
+| nor3_1 | C-Y | rise | delay | 0.0231 | 11.085 | 5.056 | 4.946 | +0.110 | 1.022 | pass | 1.000 | X4 | 4.200 / 4.095 |
+| nor3_1 | C-Y | rise | transition | 0.0231 | 11.085 | 5.289 | 5.295 | -0.006 | 0.999 | pass | 0.999 | X3 | 0.135 / 0.004 |
+| nor3_1 | C-Y | fall | delay | 0.0878 | 24.054 | 5.128 | 4.745 | +0.383 | 1.081 | pass | 0.999 | X3 | 5.128 / 4.947 |
+| nor3_1 | C-Y | fall | transition | 0.0878 | 24.054 | 4.759 | 4.227 | +0.532 | 1.126 | pass | 0.997 | X3 | 4.759 / 4.403 |
+
+The worst difference is +0.532 ps (nor3_1 C-Y fall transition), the ratio runs from 0.999 to 1.135, and 12 of 12 figures pass.
+
+### The five_year_industrial corner
+
+| cell | arc | edge | measure | slew (ns) | load (fF) | LVF (ps) | Monte Carlo (ps) | difference (ps) | ratio | result | linear share | transistor | its part, LVF / Monte Carlo (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor3_1 | A-Y | rise | delay | 0.2823 | 5.109 | 4.630 | 4.606 | +0.023 | 1.005 | pass | 1.000 | X4 | 2.349 / 2.264 |
+| nor3_1 | A-Y | rise | transition | 0.2823 | 5.109 | 2.924 | 2.849 | +0.074 | 1.026 | pass | 0.999 | X4 | 2.124 / 1.999 |
+| nor3_1 | A-Y | fall | delay | 0.1225 | 17.570 | 4.984 | 4.578 | +0.406 | 1.089 | pass | 0.999 | X0 | 4.983 / 4.853 |
+| nor3_1 | A-Y | fall | transition | 0.1225 | 17.570 | 2.901 | 2.570 | +0.331 | 1.129 | pass | 0.996 | X0 | 2.900 / 2.712 |
+| nor3_1 | B-Y | rise | delay | 0.2823 | 5.109 | 4.389 | 4.237 | +0.152 | 1.036 | pass | 1.000 | X4 | 2.050 / 1.996 |
+| nor3_1 | B-Y | rise | transition | 0.2823 | 5.109 | 2.821 | 2.741 | +0.080 | 1.029 | pass | 0.999 | X4 | 2.153 / 2.024 |
+| nor3_1 | B-Y | fall | delay | 0.0531 | 24.054 | 4.833 | 4.635 | +0.198 | 1.043 | pass | 0.999 | X1 | 4.832 / 4.689 |
+| nor3_1 | B-Y | fall | transition | 0.0531 | 24.054 | 4.955 | 4.772 | +0.183 | 1.038 | pass | 0.998 | X1 | 4.953 / 4.827 |
+| nor3_1 | C-Y | rise | delay | 0.4665 | 0.500 | 5.021 | 5.252 | -0.231 | 0.956 | pass | 0.998 | X3 | -1.688 / -2.079 |
+| nor3_1 | C-Y | rise | transition | 0.4665 | 0.500 | 1.459 | 1.457 | +0.002 | 1.001 | pass | 0.990 | X3 | 1.311 / 1.384 |
+| nor3_1 | C-Y | fall | delay | 0.0878 | 24.054 | 5.111 | 4.751 | +0.360 | 1.076 | pass | 0.999 | X3 | 5.110 / 4.953 |
+| nor3_1 | C-Y | fall | transition | 0.0878 | 24.054 | 4.718 | 4.210 | +0.509 | 1.121 | pass | 0.997 | X3 | 4.718 / 4.383 |
+
+The worst difference is +0.509 ps (nor3_1 C-Y fall transition), the ratio runs from 0.956 to 1.129, and 12 of 12 figures pass.
+
+### The ten_year_harsh corner
+
+| cell | arc | edge | measure | slew (ns) | load (fF) | LVF (ps) | Monte Carlo (ps) | difference (ps) | ratio | result | linear share | transistor | its part, LVF / Monte Carlo (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor3_1 | A-Y | rise | delay | 0.2823 | 5.109 | 5.119 | 5.115 | +0.004 | 1.001 | pass | 1.000 | X4 | 2.764 / 2.692 |
+| nor3_1 | A-Y | rise | transition | 0.2823 | 5.109 | 3.737 | 3.571 | +0.167 | 1.047 | pass | 0.999 | X2 | 1.716 / 1.598 |
+| nor3_1 | A-Y | fall | delay | 0.0531 | 24.054 | 4.991 | 4.554 | +0.438 | 1.096 | pass | 0.999 | X0 | 4.990 / 4.824 |
+| nor3_1 | A-Y | fall | transition | 0.0531 | 24.054 | 5.133 | 4.657 | +0.476 | 1.102 | pass | 0.999 | X0 | 5.129 / 4.930 |
+| nor3_1 | B-Y | rise | delay | 0.2823 | 5.109 | 4.891 | 4.747 | +0.144 | 1.030 | pass | 1.000 | X4 | 2.531 / 2.443 |
+| nor3_1 | B-Y | rise | transition | 0.2823 | 5.109 | 3.442 | 3.399 | +0.043 | 1.013 | pass | 0.999 | X5 | 1.762 / 1.672 |
+| nor3_1 | B-Y | fall | delay | 0.0531 | 24.054 | 4.821 | 4.620 | +0.200 | 1.043 | pass | 0.999 | X1 | 4.820 / 4.674 |
+| nor3_1 | B-Y | fall | transition | 0.0531 | 24.054 | 5.071 | 4.752 | +0.319 | 1.067 | pass | 0.999 | X1 | 5.070 / 4.806 |
+| nor3_1 | C-Y | rise | delay | 0.4665 | 1.085 | 5.067 | 5.269 | -0.202 | 0.962 | pass | 0.999 | X3 | -0.742 / -1.042 |
+| nor3_1 | C-Y | rise | transition | 0.4665 | 1.085 | 0.960 | 1.015 | -0.055 | 0.946 | pass | 0.974 | X4 | 0.105 / 0.277 |
+| nor3_1 | C-Y | fall | delay | 0.0878 | 24.054 | 5.157 | 4.743 | +0.414 | 1.087 | pass | 0.999 | X3 | 5.157 / 4.944 |
+| nor3_1 | C-Y | fall | transition | 0.0878 | 24.054 | 4.787 | 4.223 | +0.564 | 1.134 | pass | 0.997 | X3 | 4.784 / 4.397 |
+
+The worst difference is +0.564 ps (nor3_1 C-Y fall transition), the ratio runs from 0.946 to 1.134, and 12 of 12 figures pass.
 
 ## The five_year_industrial corner
 
@@ -279,27 +399,27 @@ Each table against direct runs at the corner's vector and at 16 unseen vectors, 
 
 | cell | arc | table | worst | ≤0.25 | ≤0.5 | ≤0.75 | ≤1 | ≤1.5 | ≤2 | >2 | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nor3_1 | A-Y | cell_rise | 0.44 | 504 | 329 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | A-Y | cell_fall | 0.82 | 2203 | 26 | 14 | 1 | 0 | 0 | 0 | written |
-| nor3_1 | A-Y | rise_transition | 0.45 | 350 | 483 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | A-Y | cell_rise | 0.43 | 511 | 322 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | A-Y | cell_fall | 0.82 | 2204 | 25 | 14 | 1 | 0 | 0 | 0 | written |
+| nor3_1 | A-Y | rise_transition | 0.44 | 357 | 476 | 0 | 0 | 0 | 0 | 0 | written |
 | nor3_1 | A-Y | fall_transition | 0.09 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | cell_rise | 0.44 | 587 | 365 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | cell_fall | 0.81 | 2313 | 79 | 34 | 5 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | rise_transition | 0.51 | 443 | 508 | 1 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | cell_rise | 0.43 | 597 | 355 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | cell_fall | 0.80 | 2315 | 79 | 32 | 5 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | rise_transition | 0.50 | 447 | 505 | 0 | 0 | 0 | 0 | 0 | written |
 | nor3_1 | B-Y | fall_transition | 0.06 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | cell_rise | 0.44 | 866 | 494 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | cell_fall | 0.93 | 2779 | 174 | 111 | 30 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | rise_transition | 0.51 | 635 | 672 | 2 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | cell_rise | 0.44 | 880 | 480 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | cell_fall | 0.92 | 2785 | 173 | 109 | 27 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | rise_transition | 0.50 | 642 | 667 | 0 | 0 | 0 | 0 | 0 | written |
 | nor3_1 | C-Y | fall_transition | 0.10 | 1870 | 0 | 0 | 0 | 0 | 0 | 0 | written |
 
 The 4 box vectors are drawn in the whole box, most of them with shifts that no workload gives (a lower PMOS of the stack shifted more than an upper one). Their worst entries are reported only.
 
 | cell | table | worst | entry |
 |---|---|---|---|
-| nor3_1 | A-Y/cell_fall | 1.10 | 1.10 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 41.62 ps, direct 39.42 ps) |
-| nor3_1 | B-Y/cell_fall | 1.59 | 1.59 times its bound at box vector 1, 1.5 ns and 0.5 fF (model -18.84 ps, direct -15.66 ps) |
-| nor3_1 | B-Y/cell_rise | 0.56 | 0.56 times its bound at box vector 2, 1.5 ns and 0.5 fF (model 332.55 ps, direct 342.21 ps) |
-| nor3_1 | C-Y/cell_fall | 1.28 | 1.28 times its bound at box vector 2, 1.5 ns and 1.08496 fF (model -31.86 ps, direct -34.42 ps) |
+| nor3_1 | A-Y/cell_fall | 1.09 | 1.09 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 41.46 ps, direct 39.29 ps) |
+| nor3_1 | B-Y/cell_fall | 1.57 | 1.57 times its bound at box vector 1, 1.5 ns and 0.5 fF (model -18.71 ps, direct -15.58 ps) |
+| nor3_1 | B-Y/cell_rise | 0.54 | 0.54 times its bound at box vector 2, 1.5 ns and 0.5 fF (model 334.42 ps, direct 343.62 ps) |
+| nor3_1 | C-Y/cell_fall | 1.27 | 1.27 times its bound at box vector 2, 1.5 ns and 1.08496 fF (model -31.91 ps, direct -34.46 ps) |
 
 Tables whose box worst is 0.5 or less are not shown.
 
@@ -309,17 +429,17 @@ Entries at each arc's central shipped grid point, in ps.
 
 | cell | arc | table | fresh | model | direct | model − fresh | direct − fresh |
 |---|---|---|---|---|---|---|---|
-| nor3_1 | A-Y | cell_rise | 240.39 | 266.78 | 263.10 | +26.39 | +22.71 |
+| nor3_1 | A-Y | cell_rise | 240.39 | 266.72 | 263.10 | +26.33 | +22.71 |
 | nor3_1 | A-Y | cell_fall | 72.28 | 71.72 | 71.73 | -0.56 | -0.55 |
-| nor3_1 | A-Y | rise_transition | 207.89 | 228.77 | 224.77 | +20.88 | +16.88 |
+| nor3_1 | A-Y | rise_transition | 207.89 | 228.70 | 224.77 | +20.81 | +16.88 |
 | nor3_1 | A-Y | fall_transition | 48.38 | 47.97 | 47.97 | -0.41 | -0.41 |
-| nor3_1 | B-Y | cell_rise | 228.64 | 253.10 | 249.48 | +24.46 | +20.84 |
+| nor3_1 | B-Y | cell_rise | 228.64 | 253.05 | 249.48 | +24.40 | +20.84 |
 | nor3_1 | B-Y | cell_fall | 69.71 | 69.31 | 69.32 | -0.40 | -0.38 |
-| nor3_1 | B-Y | rise_transition | 207.89 | 228.76 | 224.77 | +20.87 | +16.88 |
+| nor3_1 | B-Y | rise_transition | 207.89 | 228.70 | 224.77 | +20.81 | +16.88 |
 | nor3_1 | B-Y | fall_transition | 45.76 | 45.53 | 45.50 | -0.23 | -0.25 |
-| nor3_1 | C-Y | cell_rise | 198.78 | 219.65 | 216.43 | +20.88 | +17.65 |
-| nor3_1 | C-Y | cell_fall | 63.18 | 63.10 | 63.07 | -0.09 | -0.12 |
-| nor3_1 | C-Y | rise_transition | 207.23 | 228.37 | 224.30 | +21.14 | +17.08 |
+| nor3_1 | C-Y | cell_rise | 198.78 | 219.60 | 216.43 | +20.83 | +17.65 |
+| nor3_1 | C-Y | cell_fall | 63.18 | 63.09 | 63.07 | -0.09 | -0.12 |
+| nor3_1 | C-Y | rise_transition | 207.23 | 228.30 | 224.30 | +21.07 | +17.08 |
 | nor3_1 | C-Y | fall_transition | 44.16 | 44.24 | 44.22 | +0.08 | +0.06 |
 
 ### Alpha-power baseline
@@ -328,7 +448,7 @@ The baseline of the TUM aging talk ("State of the art", slide "Aged gate delay a
 
 | cell | alpha | shift (mV) | entries | baseline worst | baseline median | canonical worst | canonical median |
 |---|---|---|---|---|---|---|---|
-| nor3_1 | 1.283 | 57.2 | 292 | 7.81 | 0.99 | 0.77 | 0.10 |
+| nor3_1 | 1.283 | 57.2 | 292 | 7.81 | 0.99 | 0.76 | 0.10 |
 
 ### Aged delay against fresh
 
@@ -336,9 +456,9 @@ Written delay entries that the model puts more than 0.2 ps below fresh. The dire
 
 | cell | arc | table | entries | direct below too | largest drop (model, ps) |
 |---|---|---|---|---|---|
-| nor3_1 | A-Y | cell_fall | 132 | 132 | 10.55 |
-| nor3_1 | B-Y | cell_fall | 143 | 143 | 9.93 |
-| nor3_1 | C-Y | cell_fall | 89 | 89 | 9.32 |
+| nor3_1 | A-Y | cell_fall | 132 | 132 | 10.57 |
+| nor3_1 | B-Y | cell_fall | 143 | 143 | 9.95 |
+| nor3_1 | C-Y | cell_fall | 89 | 89 | 9.35 |
 
 ## The ten_year_harsh corner
 
@@ -356,27 +476,27 @@ Each table against direct runs at the corner's vector and at 16 unseen vectors, 
 
 | cell | arc | table | worst | ≤0.25 | ≤0.5 | ≤0.75 | ≤1 | ≤1.5 | ≤2 | >2 | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nor3_1 | A-Y | cell_rise | 0.44 | 511 | 322 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | A-Y | cell_fall | 0.82 | 2207 | 24 | 12 | 1 | 0 | 0 | 0 | written |
-| nor3_1 | A-Y | rise_transition | 0.45 | 349 | 484 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | A-Y | cell_rise | 0.43 | 519 | 314 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | A-Y | cell_fall | 0.82 | 2208 | 23 | 12 | 1 | 0 | 0 | 0 | written |
+| nor3_1 | A-Y | rise_transition | 0.44 | 357 | 476 | 0 | 0 | 0 | 0 | 0 | written |
 | nor3_1 | A-Y | fall_transition | 0.09 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | cell_rise | 0.44 | 596 | 356 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | cell_fall | 0.81 | 2316 | 79 | 32 | 4 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | rise_transition | 0.51 | 443 | 508 | 1 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | cell_rise | 0.43 | 606 | 346 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | cell_fall | 0.80 | 2318 | 80 | 29 | 4 | 0 | 0 | 0 | written |
+| nor3_1 | B-Y | rise_transition | 0.50 | 448 | 504 | 0 | 0 | 0 | 0 | 0 | written |
 | nor3_1 | B-Y | fall_transition | 0.06 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | cell_rise | 0.44 | 880 | 480 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | cell_fall | 0.93 | 2782 | 171 | 113 | 28 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | rise_transition | 0.51 | 638 | 669 | 2 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | cell_rise | 0.44 | 894 | 466 | 0 | 0 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | cell_fall | 0.92 | 2788 | 172 | 109 | 25 | 0 | 0 | 0 | written |
+| nor3_1 | C-Y | rise_transition | 0.50 | 644 | 665 | 0 | 0 | 0 | 0 | 0 | written |
 | nor3_1 | C-Y | fall_transition | 0.10 | 1870 | 0 | 0 | 0 | 0 | 0 | 0 | written |
 
 The 4 box vectors are drawn in the whole box, most of them with shifts that no workload gives (a lower PMOS of the stack shifted more than an upper one). Their worst entries are reported only.
 
 | cell | table | worst | entry |
 |---|---|---|---|
-| nor3_1 | A-Y/cell_fall | 1.10 | 1.10 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 41.62 ps, direct 39.42 ps) |
-| nor3_1 | B-Y/cell_fall | 1.59 | 1.59 times its bound at box vector 1, 1.5 ns and 0.5 fF (model -18.84 ps, direct -15.66 ps) |
-| nor3_1 | B-Y/cell_rise | 0.56 | 0.56 times its bound at box vector 2, 1.5 ns and 0.5 fF (model 332.55 ps, direct 342.21 ps) |
-| nor3_1 | C-Y/cell_fall | 1.28 | 1.28 times its bound at box vector 2, 1.5 ns and 1.08496 fF (model -31.86 ps, direct -34.42 ps) |
+| nor3_1 | A-Y/cell_fall | 1.09 | 1.09 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 41.46 ps, direct 39.29 ps) |
+| nor3_1 | B-Y/cell_fall | 1.57 | 1.57 times its bound at box vector 1, 1.5 ns and 0.5 fF (model -18.71 ps, direct -15.58 ps) |
+| nor3_1 | B-Y/cell_rise | 0.54 | 0.54 times its bound at box vector 2, 1.5 ns and 0.5 fF (model 334.42 ps, direct 343.62 ps) |
+| nor3_1 | C-Y/cell_fall | 1.27 | 1.27 times its bound at box vector 2, 1.5 ns and 1.08496 fF (model -31.91 ps, direct -34.46 ps) |
 
 Tables whose box worst is 0.5 or less are not shown.
 
@@ -386,17 +506,17 @@ Entries at each arc's central shipped grid point, in ps.
 
 | cell | arc | table | fresh | model | direct | model − fresh | direct − fresh |
 |---|---|---|---|---|---|---|---|
-| nor3_1 | A-Y | cell_rise | 240.39 | 296.46 | 293.02 | +56.07 | +52.63 |
+| nor3_1 | A-Y | cell_rise | 240.39 | 296.34 | 293.02 | +55.95 | +52.63 |
 | nor3_1 | A-Y | cell_fall | 72.28 | 71.09 | 71.11 | -1.19 | -1.17 |
-| nor3_1 | A-Y | rise_transition | 207.89 | 252.26 | 248.40 | +44.37 | +40.51 |
-| nor3_1 | A-Y | fall_transition | 48.38 | 47.51 | 47.52 | -0.87 | -0.86 |
-| nor3_1 | B-Y | cell_rise | 228.64 | 280.62 | 277.29 | +51.98 | +48.65 |
+| nor3_1 | A-Y | rise_transition | 207.89 | 252.12 | 248.40 | +44.22 | +40.51 |
+| nor3_1 | A-Y | fall_transition | 48.38 | 47.52 | 47.52 | -0.86 | -0.86 |
+| nor3_1 | B-Y | cell_rise | 228.64 | 280.50 | 277.29 | +51.86 | +48.65 |
 | nor3_1 | B-Y | cell_fall | 69.71 | 68.86 | 68.88 | -0.85 | -0.83 |
-| nor3_1 | B-Y | rise_transition | 207.89 | 252.24 | 248.37 | +44.35 | +40.48 |
+| nor3_1 | B-Y | rise_transition | 207.89 | 252.10 | 248.37 | +44.21 | +40.48 |
 | nor3_1 | B-Y | fall_transition | 45.76 | 45.28 | 45.24 | -0.48 | -0.52 |
-| nor3_1 | C-Y | cell_rise | 198.78 | 243.14 | 240.29 | +44.37 | +41.51 |
-| nor3_1 | C-Y | cell_fall | 63.18 | 63.00 | 62.95 | -0.19 | -0.23 |
-| nor3_1 | C-Y | rise_transition | 207.23 | 252.15 | 248.17 | +44.92 | +40.95 |
+| nor3_1 | C-Y | cell_rise | 198.78 | 243.04 | 240.29 | +44.26 | +41.51 |
+| nor3_1 | C-Y | cell_fall | 63.18 | 62.99 | 62.95 | -0.19 | -0.23 |
+| nor3_1 | C-Y | rise_transition | 207.23 | 252.01 | 248.17 | +44.78 | +40.95 |
 | nor3_1 | C-Y | fall_transition | 44.16 | 44.34 | 44.29 | +0.18 | +0.13 |
 
 ### Alpha-power baseline
@@ -405,7 +525,7 @@ The baseline of the TUM aging talk ("State of the art", slide "Aged gate delay a
 
 | cell | alpha | shift (mV) | entries | baseline worst | baseline median | canonical worst | canonical median |
 |---|---|---|---|---|---|---|---|
-| nor3_1 | 1.283 | 121.6 | 292 | 15.33 | 2.02 | 0.72 | 0.08 |
+| nor3_1 | 1.283 | 121.6 | 292 | 15.33 | 2.02 | 0.69 | 0.07 |
 
 ### Aged delay against fresh
 
@@ -413,6 +533,6 @@ Written delay entries that the model puts more than 0.2 ps below fresh. The dire
 
 | cell | arc | table | entries | direct below too | largest drop (model, ps) |
 |---|---|---|---|---|---|
-| nor3_1 | A-Y | cell_fall | 132 | 132 | 22.42 |
-| nor3_1 | B-Y | cell_fall | 143 | 143 | 21.11 |
-| nor3_1 | C-Y | cell_fall | 163 | 163 | 19.81 |
+| nor3_1 | A-Y | cell_fall | 132 | 132 | 22.45 |
+| nor3_1 | B-Y | cell_fall | 143 | 143 | 21.15 |
+| nor3_1 | C-Y | cell_fall | 163 | 163 | 19.86 |
