@@ -372,13 +372,13 @@ def _sigma_checks(proof, kit, view, build, corner, name, library, netlist, misma
     worker.stretch = ageing.STRETCH
     keys = [(timing.related_pin, timing.pin, timing.timing_sense) for timing in cell.timings]
 
-    # Choose the point of each timing group and output edge
+    # Choose the point of each written timing group and output edge
+    for key in keys:
+        if key not in written:
+            characterise.say(f"  {name.removeprefix(PREFIX)} {key[0]}-{key[1]} at {corner} is left out of the library, so its sigma "
+                             "is not proven")
     selections = []
-    for at in proof.selected_groups(keys, every):
-        if keys[at] not in written:
-            characterise.say(f"  {name.removeprefix(PREFIX)} {keys[at][0]}-{keys[at][1]} at {corner} is left out of the library, "
-                             "so its sigma is not proven")
-            continue
+    for at in proof.selected_groups(keys, every, written):
         tables = written[keys[at]]
         for edge, kinds in proof.EDGES.items():
             sigma_kinds = [proof.SIGMA_KINDS[kind] for kind in kinds]

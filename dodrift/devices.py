@@ -150,7 +150,7 @@ def _checked_signs(values, devices, deck):
 
 
 def spread(values, deck):
-    """Sample standard deviation of one Monte Carlo deck's thresholds."""
+    """Sample standard deviation of the values of one Monte Carlo, whose draws must differ per instance."""
     if len(values) < 2:
         raise bench.BenchError(f"{deck}: a spread needs two thresholds or more")
 
@@ -158,7 +158,7 @@ def spread(values, deck):
     # digits, so a few of 200 thresholds may still coincide by chance.
     distinct = len(set(values))
     if distinct < DISTINCT * len(values):
-        raise bench.BenchError(f"{deck}: only {distinct} of {len(values)} thresholds differ, so the mismatch draws are not per instance")
+        raise bench.BenchError(f"{deck}: only {distinct} of {len(values)} values differ, so the mismatch draws are not per instance")
     return statistics.stdev(values)
 
 

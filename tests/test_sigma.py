@@ -338,6 +338,15 @@ def test_selected_groups_take_the_first_of_each_sense():
     assert sigma.selected_groups(keys, every=True) == [0, 1, 2, 3, 4, 5]
 
 
+def test_selected_groups_pass_over_a_group_left_out():
+    print("choosing the timing groups of a cell whose first group of each sense is left out of the library")
+    keys = [("A", "Y", "negative_unate"), ("B", "Y", "negative_unate"), ("S", "Y", "positive_unate"), ("D", "Y", "positive_unate")]
+    written = {keys[1], keys[3]}
+    assert sigma.selected_groups(keys, written=written) == [1, 3]
+    assert sigma.selected_groups(keys, every=True, written=written) == [1, 3]
+    assert sigma.selected_groups(keys, written=set()) == []
+
+
 # Local sensitivities
 
 POINT = (0.1, 0.01)

@@ -8,7 +8,7 @@ from dataclasses import asdict, dataclass
 import numpy as np
 from sklearn.linear_model import LinearRegression
 
-from .. import bench
+from .. import bench, devices
 from ..characterise import QUANTITIES
 
 SAMPLES = 200
@@ -17,7 +17,6 @@ TARGET_PS = 5.0
 BOUND_PS = 1.5
 LOWEST_RATIO = 0.75
 HIGHEST_RATIO = 1.25
-DISTINCT = 0.95  # least share of distinct values among the samples of one figure
 # Delay and transition table of each output edge, and the LVF group that Liberty gives each
 EDGES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 SIGMA_KINDS = {quantity: f"ocv_sigma_{quantity}" for quantity in QUANTITIES}
@@ -61,14 +60,17 @@ HEADING = (f"{'corner':<22}{'cell':<10}{'arc':<7}{'edge':<6}{'measure':<12}{'sle
            f"{'MC ps':>10}{'diff ps':>9}{'ratio':>8}{'':6}{'linear':>9}  {'dev':<4}{'LVF ps':>8}{'MC ps':>8}")
 
 
-def selected_groups(keys, every=False):
-    """Indices of the timing groups to prove: every one, or the first of each timing sense in file order."""
-    if every:
-        return list(range(len(keys)))
+def selected_groups(keys, every=False, written=None):
+    """Indices of the timing groups to prove: every written one, or the first written one of each timing sense in file order.
+
+    written holds the keys that the library carries; a group left out of it cannot be proven, so the next of its sense is.
+    """
     chosen, senses = [], set()
-    for at, (_, _, sense) in enumerate(keys):
-        if sense not in senses:
-            senses.add(sense)
+    for at, key in enumerate(keys):
+        if written is not None and key not in written:
+            continue
+        if every or key[2] not in senses:
+            senses.add(key[2])
             chosen.append(at)
     return chosen
 
@@ -108,11 +110,10 @@ def spread(values, what):
         raise ProofError(f"{what}: {len(values)} samples, not {SAMPLES}")
     if not all(math.isfinite(value) for value in values):
         raise ProofError(f"{what}: a sample is not a number")
-
-    # Refuse samples that share their draws, which would show no spread or a repeated one
-    if len(set(values)) < DISTINCT * len(values):
-        raise ProofError(f"{what}: only {len(set(values))} of {len(values)} samples differ, so the draws are not per sample")
-    return statistics.stdev(values)
+    try:
+        return devices.spread(values, what)
+    except bench.BenchError as error:
+        raise ProofError(str(error)) from None
 
 
 def judge(written, monte_carlo):
