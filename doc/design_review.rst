@@ -177,7 +177,7 @@ Where the covering test or run does not exist yet, the row names the entry of ``
    * - 33
      - sigma_m is a spread of Vth, but it was used as a ``delvto`` step. Vth follows ``delvto`` with a slope of 0.913 on the 1 µm PMOS and 1.011 on the 0.65 µm NMOS. The 200 draws of seed 1 also ran 6.5% (NMOS) and 4.1% (PMOS) above the kit's ``delvto`` sigma. Every NMOS part of the written sigma was 7.7% high and every PMOS part 4.9% low, and nor3_1 C to Y fall transition came out at 1.232 and 1.235 times the Monte Carlo against the 1.25 bound.
      - major
-     - The slope dVth/d(``delvto``) of each geometry is fitted over the Monte Carlo instances, which print their draws, and each step moves ``delvto`` by sigma_m over the slope. sigma_m is the spread over 2000 instances (10 decks of 200, seeds 1 to 10), with a standard error of 1.6%. The hand check compares sigma_m with the formula's sigma times the slope, within 5%, and ``dodrift characterise`` refuses a geometry past it. The nor3_1 proof then runs from 0.946 to 1.135 (every timing group, three corners).
+     - The slope dVth/d(``delvto``) of each geometry is fitted over the Monte Carlo instances, which print their draws, and each step moves ``delvto`` by sigma_m over the slope. sigma_m is the spread over 2000 instances (10 decks of 200, seeds 1 to 10), with a standard error of 1.6%. The hand check compares sigma_m with the formula's sigma times the slope, within 5%, and ``dodrift characterise`` refuses a geometry past it. In the ``make`` build of commit f230061 the nor3_1 proof then runs from 0.946 to 1.135 (every timing group, three corners).
      - ``tests/test_devices.py`` (the slope against a second simulation, the agreement just past 5%); ``dodrift prove sigma``
    * - 34
      - The sigma of an entry comes from the slowest side state alone. On fa_1 A to COUT at 0.01 ns and 0.5 fF two mirror states (76.78 and 77.23 ps) rest on different transistors, and the slowest state flips between samples. The written sigma would be 1.31 times the Monte Carlo's spread of the maximum, and 1.40 on the fall transition.
@@ -187,12 +187,12 @@ Where the covering test or run does not exist yet, the row names the entry of ``
    * - 35
      - The one-sided step is biased by more than the 2% of the plan's budget. Against central steps on nor3_1 at fresh the bias is +3.8% on A to Y fall delay, +6.5% on C to Y fall and A to Y rise transition, and +11.7% on C to Y rise transition at 0.122 ns and 17.6 fF.
      - medium
-     - None in this release. Central steps would double the step decks, about 1,840 core-seconds for the whole CI sample. The proof reports, at each of its points, the transistor whose step-deck part differs most from the part that the Monte Carlo's own slope gives. Over the 36 points of the full nor3_1 proof that difference runs from −0.17 to +0.39 ps, and where that transistor dominates, its step-deck part is 3% to 11% the larger.
+     - None in this release. Central steps would double the step decks, about 1,840 core-seconds for the whole CI sample. The proof reports, at each of its points, the transistor whose step-deck part differs most from the part that the Monte Carlo's own slope gives. Over the 36 points of the full nor3_1 proof in the ``make`` build of commit f230061 that difference runs from −0.17 to +0.39 ps, and where that transistor dominates, its step-deck part is 3% to 11% the larger.
      - ``dodrift prove sigma`` (reported columns)
    * - 36
      - The proof's totals cannot tell the ``delvto`` steps from the gate-source steps that they replace. At the proof's points on nor3_1, gate-source steps gave ratios from 0.81 to 1.08, and the gain of case 32 shows only at transition sigmas near 0.2 ps.
      - medium
-     - Every Monte Carlo sample prints the ``delvto`` it drew for each transistor. The proof fits the samples on the draws and reports the share of the spread that the fit explains (0.97 to 1.00 on nor3_1) and, for the transistor whose part differs most, the written part beside the Monte Carlo's. These columns are reported only, and gate nothing.
+     - Every Monte Carlo sample prints the ``delvto`` it drew for each transistor. The proof fits the samples on the draws and reports the share of the spread that the fit explains (0.97 to 1.00 on nor3_1 in the same build) and, for the transistor whose part differs most, the written part beside the Monte Carlo's. These columns are reported only, and gate nothing.
      - ``dodrift prove sigma`` (reported columns); ``tests/test_sigma.py``
    * - 37
      - A transition sigma below about 1 ps is not linear in the draws. On inv_8 at 1.5 ns and 0.5 fF the fall transition has a Monte Carlo sigma of 0.426 ps, of which a linear fit explains 0.148 ps, also at ``reltol=1e-5``. Where such a point is the proof's, the ratio bound on transitions can fail.

@@ -78,7 +78,7 @@ Decks are cached in `build/cache` under the SHA-256 of their text, and run in a 
 | `five_year_industrial` | 8% of the PMOS's \|Vth\| | 100 °C, 1.2 V, 5 years |
 | `ten_year_harsh` | 17% of the PMOS's \|Vth\| | 125 °C, 1.32 V, 10 years |
 
-Every corner is timed at the shipped tt conditions (1.80 V, 25 °C). A PMOS m is shifted by ΔVth = f·|Vth_m|·P_stress(m)^(1/6), where f is the profile's share and P_stress the talk's product of gate-low and path-to-supply probabilities. NMOS devices are not shifted. Vth is the gate-source voltage at which |I_D| = 100 nA·W/L with |V_DS| = 50 mV and V_SB = 0, found by a DC sweep of each device geometry under the kit's tt section. sigma_m is the spread of that Vth over 2000 instances under tt_mm (10 decks of 200, seeds 1 to 10). Each instance also prints the `delvto` that the kit drew for it, and the slope of Vth against `delvto` (0.90 to 0.91 for the PMOS, 1.01 to 1.02 for the NMOS) carries the kit formula's `delvto` sigma to a Vth sigma. `dodrift characterise` refuses a geometry whose sigma_m lies more than 5% from the formula's sigma times the slope.
+Every corner is timed at the shipped tt conditions (1.80 V, 25 °C). A PMOS m is shifted by ΔVth = f·|Vth_m|·P_stress(m)^(1/6), where f is the profile's share and P_stress the talk's product of gate-low and path-to-supply probabilities. NMOS devices are not shifted. Vth is the gate-source voltage at which |I_D| = 100 nA·W/L with |V_DS| = 50 mV and V_SB = 0, found by a DC sweep of each device geometry under the kit's tt section. sigma_m is the spread of that Vth over 2000 instances under tt_mm (10 decks of 200, seeds 1 to 10). Each instance also prints the `delvto` that the kit drew for it, and the slope of Vth against `delvto` (0.90 to 0.91 for the PMOS and 1.01 to 1.02 for the NMOS, in the `make` build that `reports/summary.md` reports) carries the kit formula's `delvto` sigma to a Vth sigma. `dodrift characterise` refuses a geometry whose sigma_m lies more than 5% from the formula's sigma times the slope.
 
 A shift is a DC source in series with the transistor's gate. It raises a PMOS gate and lowers an NMOS gate, so a positive shift weakens either type. It leaves out the change of body effect that a real threshold shift would bring.
 
