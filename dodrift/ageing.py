@@ -1,5 +1,6 @@
 """Aged corner characterisation"""
 
+import bisect
 import math
 import statistics
 from dataclasses import dataclass, field
@@ -13,9 +14,14 @@ from .prove.heldout import unphysical_drops as heldout_unphysical
 
 HELDOUT_PCT = 5.0
 HELDOUT_PS = 2.0
-STRETCH = 2.0
 # A modelled drop below fresh smaller than this is within what the bench resolves (the arc bound's measurement share)
 RESOLUTION_PS = 0.2
+# An aged run lasts this many times the fresh run's settle time at the same point, plus the input ramp.
+SETTLE_FACTOR = 1.5
+# A side state may be left out of the fit and step decks where it is at least this much faster than the slowest.
+SCREEN_PCT = 10.0
+# Relative slack on the screen's limit, so that a gap of exactly SCREEN_PCT survives rounding
+SCREEN_SLACK = 1e-12
 
 
 def heldout_bound(value):
@@ -104,24 +110,241 @@ def invariant(fresh, aged, direct, unshifted):
     return found
 
 
-class Ager:
-    """Fit and corner runs of one cell; deck names carry no corner, so corners share the fit decks through the cache."""
+# Windows
 
-    def __init__(self, view_cell, header, netlist, models, runner, fresh, devices, settings):
+def settle_times(fresh):
+    """{(arc, state, slew, load): {output edge: ns}} of every fresh run, from the fresh table record."""
+    if fresh.corner != profiles.FRESH or len(fresh.settled) != len(fresh.arcs):
+        raise bench.BenchError(f"{fresh.cell}: the fresh table record holds no settle times; characterise it at fresh again")
+    found = {}
+    for at, rows in enumerate(fresh.settled):
+        for slew, load, state, rise, fall in rows:
+            if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in (rise, fall)):
+                raise bench.BenchError(f"{fresh.cell}: a garbled settle time at {slew} ns and {load} pF")
+            found[at, state, slew, load] = {"rise": rise, "fall": fall}
+    return found
+
+
+def sized_window(conditions, slew, load, settled):
+    """The window of an aged run: the fresh run's settle time times SETTLE_FACTOR plus the input ramp, with the fresh
+    run's time steps."""
+    fresh = bench.fresh_window(conditions, slew, load)
+    return bench.Window(bench.LEAD + SETTLE_FACTOR * settled + bench.full_ramp(conditions, slew), fresh.step, fresh.largest)
+
+
+class Windows:
+    """The sized Window of each input edge of an aged run, from the fresh record of the same cell."""
+
+    def __init__(self, conditions, arcs, fresh):
+        self.conditions, self.arcs, self.cell = conditions, arcs, fresh.cell
+        self.settled = settle_times(fresh)
+
+    def __call__(self, run):
+        settled = self.settled.get((run.arc, run.state, run.slew, run.load))
+        if settled is None:
+            raise bench.BenchError(f"{self.cell}: no fresh run of {self.arcs[run.arc].name} state {run.state} at {run.slew} ns "
+                                   f"and {run.load} pF sizes the window of its aged run")
+        arc = self.arcs[run.arc]
+        return tuple(sized_window(self.conditions, run.slew, run.load, settled[arc.output_edge(edge)]) for edge in ("rise", "fall"))
+
+
+# Fit grid
+
+def _along(axis, values, at):
+    """Linear interpolation on one axis of known values {coordinate: ns}."""
+    row = min(max(bisect.bisect_right(axis, at) - 1, 0), len(axis) - 2)
+    share = (at - axis[row]) / (axis[row + 1] - axis[row])
+    return (1 - share) * values[axis[row]] + share * values[axis[row + 1]]
+
+
+def fit_grid(shipped_slews, shipped_loads, slews, loads, change, reference):
+    """(slews, loads, worst) of the grid that a table's fit and step decks run: the shipped grid plus those added rows and
+    columns of the written grid (slews by loads) where the ageing change misses its bilinear estimate.
+
+    change and reference map every written point to the ageing change and to the aged value that sets its bound. Each
+    round adds the row or column of the worst missed point, so that a bend in one row adds that row only; worst is the
+    largest remaining miss over its bound.
+    """
+    if not set(shipped_slews) <= set(slews) or not set(shipped_loads) <= set(loads):
+        raise grid.GridError("the written grid does not hold every shipped point")
+    missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in change or (slew, load) not in reference]
+    if missing:
+        raise grid.GridError(f"no ageing change at {missing[0]}")
+    if not all(math.isfinite(value) for value in list(change.values()) + list(reference.values())):
+        raise grid.GridError("an ageing change is not a number")
+    run_slews, run_loads = sorted(shipped_slews), sorted(shipped_loads)
+    while True:
+        table = [[change[slew, load] for load in run_loads] for slew in run_slews]
+        worst, where = 0.0, None
+        for slew in slews:
+            for load in loads:
+                if slew in run_slews and load in run_loads:
+                    continue
+                ratio = abs(grid.bilinear(run_slews, run_loads, table, slew, load) - change[slew, load]) / grid.bound(reference[slew, load])
+                if ratio > worst:
+                    worst, where = ratio, (slew, load)
+        if worst <= 1:
+            return run_slews, run_loads, worst
+        slew, load = where
+        if slew in run_slews:
+            run_loads = sorted(run_loads + [load])
+        elif load in run_loads:
+            run_slews = sorted(run_slews + [slew])
+        else:
+            # Add the axis along which the point misses more
+            along_slew = abs(_along(run_slews, {row: change[row, load] for row in run_slews}, slew) - change[slew, load])
+            along_load = abs(_along(run_loads, {column: change[slew, column] for column in run_loads}, load) - change[slew, load])
+            if along_slew >= along_load:
+                run_slews = sorted(run_slews + [slew])
+            else:
+                run_loads = sorted(run_loads + [load])
+
+
+# Side-state screen
+
+def faster(value, slowest):
+    """Whether a state's value lies at least SCREEN_PCT below the slowest state's."""
+    return slowest - value > 0 and slowest - value >= SCREEN_PCT / 100 * abs(slowest) * (1 - SCREEN_SLACK)
+
+
+def screen_states(states, shipped_slews, shipped_loads, written_slews, written_loads, references):
+    """{shipped point: side states kept} of one arc.
+
+    references are the screening runs, each {point: {state: bench result}} at every shipped point. A state is left out
+    at the four corners of a shipped grid cell that holds no added point where every screening run shows it SCREEN_PCT
+    faster than the slowest state in every table quantity at all four corners. A point keeps a state wherever any grid
+    cell that it bounds keeps it, because interpolation there needs it.
+    """
+    every = tuple(range(states))
+    points = [(slew, load) for slew in shipped_slews for load in shipped_loads]
+    for reference in references:
+        for point in points:
+            if point not in reference or sorted(reference[point]) != list(every):
+                raise bench.BenchError(f"the screening runs lack a side state at {point[0]} ns and {point[1]} pF")
+    if states == 1:
+        return {point: every for point in points}
+
+    passes = {}
+    for row in range(len(shipped_slews) - 1):
+        for column in range(len(shipped_loads) - 1):
+            low_slew, high_slew = shipped_slews[row], shipped_slews[row + 1]
+            low_load, high_load = shipped_loads[column], shipped_loads[column + 1]
+            added = any(low_slew < slew < high_slew for slew in written_slews) or any(low_load < load < high_load for load in written_loads)
+            corners = [(low_slew, low_load), (low_slew, high_load), (high_slew, low_load), (high_slew, high_load)]
+            for state in every:
+                passes[row, column, state] = not added and all(
+                    faster(state_value(reference[corner][state], quantity),
+                           max(state_value(result, quantity) for result in reference[corner].values()))
+                    for reference in references for corner in corners for quantity in QUANTITIES)
+    kept = {}
+    for row, slew in enumerate(shipped_slews):
+        for column, load in enumerate(shipped_loads):
+            cells = [(cell_row, cell_column) for cell_row in (row - 1, row) for cell_column in (column - 1, column)
+                     if 0 <= cell_row < len(shipped_slews) - 1 and 0 <= cell_column < len(shipped_loads) - 1]
+            kept[slew, load] = tuple(state for state in every if not all(passes[cell + (state,)] for cell in cells))
+    return kept
+
+
+def restore(plan, samples, states):
+    """Side states left out somewhere in plan ({point: states kept}) that a direct sample finds slowest where they were
+    left out. samples are direct runs, each {point: {state: bench result}} with every side state."""
+    found = set()
+    for sample in samples:
+        for point, kept in plan.items():
+            left_out = [state for state in range(states) if state not in kept]
+            if not left_out:
+                continue
+            if point not in sample or sorted(sample[point]) != list(range(states)):
+                raise bench.BenchError(f"a direct run lacks a side state at {point[0]} ns and {point[1]} pF")
+            for quantity in QUANTITIES:
+                slowest = max(state_value(result, quantity) for result in sample[point].values())
+                found |= {state for state in left_out if state_value(sample[point][state], quantity) >= slowest}
+    return sorted(found)
+
+
+@dataclass
+class ArcPlan:
+    """Where the fit and step decks of one arc run."""
+
+    points: dict  # (slew, load): side states run there
+    grids: dict  # quantity: (slews, loads) of its fit grid
+    refined: bool = False
+    change_miss: float = 0.0
+    restored: list = field(default_factory=list)
+
+    def left_out(self, states):
+        return sum(states - len(kept) for kept in self.points.values())
+
+
+def plan_of(arc_fit, states):
+    """The ArcPlan that a fit record ran."""
+    index = arc_fit.index()
+    quantity = QUANTITIES[0]
+    points = {tuple(point): tuple(state for state in range(states) if arc_fit.chi[quantity][state][index[tuple(point)]] is not None)
+              for point in arc_fit.points}
+    return ArcPlan(points, {quantity: tuple(arc_fit.grid(quantity)) for quantity in QUANTITIES}, arc_fit.refined,
+                   arc_fit.change_miss, list(arc_fit.restored))
+
+
+def arc_plan(shipped_slews, shipped_loads, tables, states, unshifted, far, held_out):
+    """The ArcPlan of one arc.
+
+    tables are the arc's written fresh tables by quantity; unshifted and far are the screening runs without shift and at
+    the box's far corner, each {point: {state: bench result}} at every written point and cell centre; held_out are the
+    corner and held-out runs at every written point, which restore a left-out side state that they find slowest.
+    """
+    grids, worst, refined = {}, 0.0, False
+    for quantity, table in tables.items():
+        change = {point: combined(far[point], quantity) - combined(unshifted[point], quantity) for point in unshifted}
+        reference = {point: combined(far[point], quantity) for point in unshifted}
+        slews, loads, _ = fit_grid(shipped_slews, shipped_loads, table.slews, table.loads, change, reference)
+        grids[quantity] = (slews, loads)
+        refined |= (len(slews), len(loads)) != (len(shipped_slews), len(shipped_loads))
+
+        # Report the worst miss of the change estimated on the fit grid, at written points and centres
+        estimates = [[change[slew, load] for load in loads] for slew in slews]
+        worst = max([worst] + [abs(grid.bilinear(slews, loads, estimates, *point) - change[point]) / grid.bound(reference[point])
+                               for point in change])
+    for quantity in QUANTITIES:
+        grids.setdefault(quantity, (list(shipped_slews), list(shipped_loads)))
+
+    # Screen the side states on the shipped grid and restore those that a direct run finds slowest
+    slews = sorted({slew for table in tables.values() for slew in table.slews})
+    loads = sorted({load for table in tables.values() for load in table.loads})
+    kept = screen_states(states, shipped_slews, shipped_loads, slews, loads, [unshifted, far])
+    points = {}
+    for fit_slews, fit_loads in grids.values():
+        for point in ((slew, load) for slew in fit_slews for load in fit_loads):
+            points[point] = kept.get(point, tuple(range(states)))
+    restored = restore(points, held_out, states)
+    if restored:
+        points = {point: tuple(sorted(set(kept_states) | set(restored))) for point, kept_states in points.items()}
+    return ArcPlan(dict(sorted(points.items())), grids, refined, worst, restored)
+
+
+class Ager:
+    """Fit and corner runs of one cell; deck names carry no corner, so corners share the fit decks through the cache.
+
+    corners maps the name of every corner whose runs decide which left-out side states are restored to its shift vector.
+    """
+
+    def __init__(self, view_cell, header, netlist, models, runner, fresh, devices, settings, corners=None):
         self.cell = view_cell
         self.netlist = netlist
         self.fresh = fresh
         self.devices = devices
         self.settings = settings
+        self.corners = dict(corners or {})
         self.characteriser = characterise.Characteriser(view_cell, header, netlist, models, runner, corner="aged")
-        # Weakened pull-ups approach the rail slowly, so aged runs get twice the fresh window.
-        self.characteriser.stretch = STRETCH
         self.arcs = self.characteriser.arcs
         self.limits = fit.box(devices, settings.ceiling)
         self.vectors = fit.draw(self.limits, settings.fit_vectors, settings.fit_seed)
         names = [device.name for device in structure.read_cell(netlist).transistors]
         if names != [device.name for device in devices]:
             raise fit.FitError(f"{view_cell.name}: devices {names} do not match the fit's")
+        if fresh is not None:
+            self.characteriser.windows = Windows(self.characteriser.conditions, self.arcs, fresh)
+        self._plan = None
 
     # Points of each arc
 
@@ -129,16 +352,18 @@ class Ager:
         timing = self.cell.timings[at]
         return [(slew, load) for slew in timing.slews for load in timing.loads]
 
+    def written_tables(self, at):
+        return {quantity: table for quantity, table in self.fresh.arcs[at].tables.items() if table.states}
+
     def written_points(self, at):
-        tables = [table for table in self.fresh.arcs[at].tables.values() if table.states]
+        tables = self.written_tables(at).values()
         return sorted({(slew, load) for table in tables for slew in table.slews for load in table.loads})
 
     def centres(self, at):
         found = set()
-        for table in self.fresh.arcs[at].tables.values():
-            if table.states:
-                found |= {(grid.midpoint(table.slews[row], table.slews[row + 1]), grid.midpoint(table.loads[column], table.loads[column + 1]))
-                          for row in range(len(table.slews) - 1) for column in range(len(table.loads) - 1)}
+        for table in self.written_tables(at).values():
+            found |= {(grid.midpoint(table.slews[row], table.slews[row + 1]), grid.midpoint(table.loads[column], table.loads[column + 1]))
+                      for row in range(len(table.slews) - 1) for column in range(len(table.loads) - 1)}
         return sorted(found)
 
     # Simulation
@@ -148,11 +373,17 @@ class Ager:
             self.netlist, {device.name: float(value) for device, value in zip(self.devices, vector)})
 
     def simulate(self, samples):
-        """{label: (per arc {point: {state: result}}, capacitances)} for {label: (vector or None, points per arc, probes[, steps])}."""
+        """{label: (per arc {point: {state: result}}, capacitances)} for {label: (vector or None, points per arc, probes[, steps])}.
+
+        The points of an arc are a list, each run in every side state, or a dict {point: side states}.
+        """
         batches, labels = {}, {}
         for label, (vector, points, probes, *steps) in samples.items():
-            runs = [bench.Run(at, state, slew, load) for at, arc_points in enumerate(points) for slew, load in arc_points
-                    for state in range(len(self.arcs[at].states))]
+            runs = []
+            for at, arc_points in enumerate(points):
+                every = range(len(self.arcs[at].states))
+                plan = arc_points if isinstance(arc_points, dict) else {point: every for point in arc_points}
+                runs += [bench.Run(at, state, slew, load) for (slew, load), states in plan.items() for state in states]
             name = f"{self.cell.name}-{label}"
             batches[name] = (runs, tuple(probes), self.shifted_netlist(vector), *steps)
             labels[name] = label
@@ -164,59 +395,65 @@ class Ager:
             found[labels[name]] = (per_arc, capacitances)
         return found
 
-    # Fit
-
-    def change_miss(self, at, far, fresh_centres):
-        """Worst miss of the ageing change (far corner less fresh) interpolated from the shipped grid, over its bound."""
-        timing = self.cell.timings[at]
-        worst = 0.0
-        for quantity, table in self.fresh.arcs[at].tables.items():
-            if not table.states:
-                continue
-            fresh = {(slew, load): value for slew, row in zip(table.slews, table.values) for load, value in zip(table.loads, row)}
-            fresh |= {point: combined(results, quantity) for point, results in fresh_centres[at].items()}
-            change = {point: combined(far[at][point], quantity) - fresh[point] for point in fresh if point in far[at]}
-            shipped = [[change[slew, load] for load in timing.loads] for slew in timing.slews]
-            for point, value in change.items():
-                estimate = grid.bilinear(timing.slews, timing.loads, shipped, *point)
-                worst = max(worst, abs(estimate - value) / grid.bound(value + fresh[point]))
-        return worst
+    # Fit plan
 
     def uniform_shift(self):
         return fit.UNIFORM_SHARE * statistics.mean(abs(device.vth) for device in self.devices if device.type == structure.NBTI_TYPE)
 
-    def screen(self):
-        """(screening runs, change miss per arc, points per arc) that decide where the fit and step decks run."""
+    def held_out_samples(self):
+        """The corner decks of every corner in self.corners and the unseen decks, as the held-out proof runs them."""
+        arcs = range(len(self.arcs))
+        points = [self.written_points(at) for at in arcs]
+        samples = {f"corner-{corner}": (vector, points, characterise.capacitance_probes(self.cell, self.arcs))
+                   for corner, vector in self.corners.items()}
+        return samples | {f"unseen{number}": (unseen, points, ()) for number, unseen in enumerate(self.unseen())}
+
+    def plan(self):
+        """(ArcPlan per arc, screening runs): where the fit and step decks run, from the screening runs at the box's far
+        corner and without shift, and the corner and held-out runs that restore a left-out side state."""
+        if self._plan is not None:
+            return self._plan
         far = fit.far_corner(self.devices, self.limits)
         uniform = np.array([self.uniform_shift() if device.type == structure.NBTI_TYPE else 0.0 for device in self.devices])
         arcs = range(len(self.arcs))
-        characterise.say(f"  {self.cell.name}: screening the ageing change at the box's far corner")
-        screen = self.simulate({
+        characterise.say(f"  {self.cell.name}: screening the ageing change and the side states at the box's far corner")
+        held_out = self.held_out_samples()
+        runs = self.simulate({
             "far": (far, [sorted(set(self.written_points(at)) | set(self.centres(at))) for at in arcs], ()),
-            "fresh-centres": (None, [self.centres(at) for at in arcs], ()),
+            "unshifted": (None, [self.written_points(at) for at in arcs], ()),
+            "unshifted-centres": (None, [self.centres(at) for at in arcs], ()),
             "uniform": (uniform, [self.shipped_points(at) for at in arcs], ()),
-        })
-        misses = [self.change_miss(at, screen["far"][0], screen["fresh-centres"][0]) for at in arcs]
-        points = [self.written_points(at) if misses[at] > 1 else self.shipped_points(at) for at in arcs]
+        } | held_out)
+        plans = []
         for at in arcs:
-            if misses[at] > 1:
-                characterise.say(f"  {self.cell.name}: {self.arcs[at].name} ageing change misses its shipped-grid estimate "
-                                 f"by {misses[at]:.2f} times the bound, so its fit and step decks run the added points too")
-        return screen, misses, points
+            timing = self.cell.timings[at]
+            base = runs["unshifted"][0][at] | runs["unshifted-centres"][0][at]
+            plan = arc_plan(timing.slews, timing.loads, self.written_tables(at), len(self.arcs[at].states), base,
+                            runs["far"][0][at], [runs[label][0][at] for label in held_out])
+            left_out = plan.left_out(len(self.arcs[at].states))
+            characterise.say(f"  {self.cell.name}: {self.arcs[at].name} fits {len(plan.points)} points"
+                             + (f" on added rows or columns (change miss {plan.change_miss:.2f})" if plan.refined else " on the shipped grid")
+                             + (f", {left_out} side-state runs left out" if left_out else "")
+                             + (f", side states {plan.restored} restored" if plan.restored else ""))
+            plans.append(plan)
+        self._plan = (plans, runs)
+        return self._plan
+
+    # Fit
 
     def fit_cell(self):
         pmos = [device for device in self.devices if device.type == structure.NBTI_TYPE]
         uniform_shift = self.uniform_shift()
         arcs = range(len(self.arcs))
-        screen, misses, points = self.screen()
+        plans, screen = self.plan()
 
         characterise.say(f"  {self.cell.name}: {len(self.vectors)} fit decks")
-        batch = {f"fit{number:02d}": (vector, points, ()) for number, vector in enumerate(self.vectors)}
-        # Name the unshifted sample as the proof names its unshifted deck, so that on refined arcs both are one deck
-        samples = self.simulate(batch | {"unshifted": (None, points, ())})
+        batch = {f"fit{number:02d}": (vector, [plan.points for plan in plans], ()) for number, vector in enumerate(self.vectors)}
+        samples = self.simulate(batch)
         ordered = [samples[f"fit{number:02d}"][0] for number in range(len(self.vectors))]
-        fits = [fit.fit_arc(self.vectors, [sample[at] for sample in ordered], samples["unshifted"][0][at], points[at],
-                            len(self.arcs[at].states), misses[at] > 1, misses[at]) for at in arcs]
+        fits = [fit.fit_arc(self.vectors, [sample[at] for sample in ordered], screen["unshifted"][0][at], plans[at].points,
+                            len(self.arcs[at].states), plans[at].grids, plans[at].refined, plans[at].change_miss, plans[at].restored)
+                for at in arcs]
 
         # Fit the talk's baseline alongside
         overdrive = self.characteriser.conditions.vdd - statistics.mean(abs(device.vth) for device in pmos)
@@ -227,7 +464,7 @@ class Ager:
                 if not table.states:
                     continue
                 for point in self.shipped_points(at):
-                    fresh = table.values[table.slews.index(point[0])][table.loads.index(point[1])]
+                    fresh = combined(screen["unshifted"][0][at][point], quantity)
                     # Skip a delay of zero or less (slow input, light load), to which no proportional drift applies
                     if fresh <= 0:
                         continue
@@ -271,8 +508,9 @@ class Ager:
 
     # Local sensitivities
 
-    def local_sensitivities(self, corner, vector, points):
-        """fit.CellSteps at one corner: on each parallel group of the corner's netlist, a delvto step that moves Vth by sigma_m.
+    def local_sensitivities(self, corner, vector, plans):
+        """fit.CellSteps at one corner: on each parallel group of the corner's netlist, a delvto step that moves Vth by sigma_m,
+        run where the ArcPlan of each arc puts the fit decks.
 
         The step moves delvto, as the kit's mismatch does, rather than the gate source that carries the ageing shift. A
         gate source gave about half of the Monte Carlo's transition sensitivity to the switching input's own devices on
@@ -281,11 +519,12 @@ class Ager:
         cell = structure.read_cell(self.netlist)
         groups = [[[device.name for device in self.devices].index(name) for name in group] for group in structure.parallel_groups(cell)]
         arcs = range(len(self.arcs))
+        points = [self.written_points(at) for at in arcs]
         if vector is None:
             base_label, samples = "unshifted", {"unshifted": (None, points, ())}
         else:
             base_label = f"corner-{corner}"
-            samples = {base_label: (vector, [self.written_points(at) for at in arcs], characterise.capacitance_probes(self.cell, self.arcs))}
+            samples = {base_label: (vector, points, characterise.capacitance_probes(self.cell, self.arcs))}
         sigmas = []
         for number, group in enumerate(groups):
             sigma = self.devices[group[0]].sigma
@@ -294,11 +533,12 @@ class Ager:
             sigmas.append(sigma)
             steps = tuple(bench.Step(self.devices[member].name, cell.transistor(self.devices[member].name).model,
                                      weakening(self.devices[member].type) * sigma / self.devices[member].slope) for member in group)
-            samples[f"{corner}-step{number}"] = (vector, points, (), steps)
+            samples[f"{corner}-step{number}"] = (vector, [plan.points for plan in plans], (), steps)
         characterise.say(f"  {self.cell.name}: {len(groups)} step decks at {corner}")
         runs = self.simulate(samples)
         arc_steps = [fit.arc_steps(runs[base_label][0][at], [runs[f"{corner}-step{number}"][0][at] for number in range(len(groups))],
-                                   groups, sigmas, points[at], len(self.arcs[at].states), len(self.devices)) for at in arcs]
+                                   groups, sigmas, plans[at].points, len(self.arcs[at].states), len(self.devices), plans[at].grids)
+                     for at in arcs]
         return fit.CellSteps(self.cell.name, corner, [device.name for device in self.devices], groups,
                              [device.sigma for device in self.devices],
                              [0.0] * len(self.devices) if vector is None else [float(value) for value in vector], arc_steps,
@@ -337,21 +577,42 @@ class Ager:
     def corner(self, corner, vector, cell_fit):
         """(aged tables with the arcs that miss left out, judgement) at one corner."""
         runs = self.direct(corner, vector)
-        timings = self.cell.timings
-        aged = model.aged_cell(self.fresh, cell_fit, timings, vector, corner)
+        unseen_vectors = self.unseen()
+
+        # Refuse a fit whose left-out side state a corner or held-out run finds slowest
+        for at, arc_fit in enumerate(cell_fit.arcs):
+            states = len(self.arcs[at].states)
+            found = restore(plan_of(arc_fit, states).points, [runs[f"corner-{corner}"][0][at]]
+                            + [runs[f"unseen{number}"][0][at] for number in range(len(unseen_vectors))], states)
+            if found:
+                raise fit.FitError(f"{self.cell.name}: the fit left out side states {found} of {self.arcs[at].name}, which the direct "
+                                   f"runs at {corner} find slowest; characterise the cell again at {corner}")
+        aged = model.aged_cell(self.fresh, cell_fit, vector, corner)
         judgement = Judgement()
-        counts = {}
-        worst_miss(aged, runs[f"corner-{corner}"][0], f"{corner}", judgement.misses, counts)
-        for number, unseen in enumerate(self.unseen()):
-            modelled = model.aged_cell(self.fresh, cell_fit, timings, unseen, f"unseen{number}")
-            worst_miss(modelled, runs[f"unseen{number}"][0], f"unseen vector {number}", judgement.misses, counts)
-        scores = {}
+        counts, own, unseen_misses, scores = {}, {}, {}, {}
+        worst_miss(aged, runs[f"corner-{corner}"][0], f"{corner}", own, counts)
+        for number, unseen in enumerate(unseen_vectors):
+            modelled = model.aged_cell(self.fresh, cell_fit, unseen, f"unseen{number}")
+            worst_miss(modelled, runs[f"unseen{number}"][0], f"unseen vector {number}", unseen_misses, counts)
         for number, inside in enumerate(self.box_vectors()):
-            modelled = model.aged_cell(self.fresh, cell_fit, timings, inside, f"box{number}")
+            modelled = model.aged_cell(self.fresh, cell_fit, inside, f"box{number}")
             worst_miss(modelled, runs[f"box{number}"][0], f"box vector {number}", scores)
+
+        # Judge each table by its worst over the corner's vector and the unseen vectors, the corner's on a tie
+        judgement.misses = dict(own)
+        for key, miss in unseen_misses.items():
+            if key not in judgement.misses or miss.ratio > judgement.misses[key].ratio:
+                judgement.misses[key] = miss
+
+        def table_key(at, quantity):
+            return f"{aged.arcs[at].related_pin}-{aged.arcs[at].pin}/{quantity}"
+
         aged.proof = {"histogram": counts, "bins": [edge if edge != float("inf") else None for edge in BINS],
-                      "box": {f"{aged.arcs[at].related_pin}-{aged.arcs[at].pin}/{quantity}": [miss.ratio, miss.text()]
-                              for (at, quantity), miss in scores.items()},
+                      "box": {table_key(*key): [miss.ratio, miss.text()] for key, miss in scores.items()},
+                      "corner_worst": {table_key(*key): [miss.ratio, miss.text()] for key, miss in own.items()},
+                      "unseen_worst": {table_key(*key): [miss.ratio, miss.text()] for key, miss in unseen_misses.items()},
+                      "degradation": {table_key(*key): list(found) for key, found in
+                                      degradation(self.fresh, aged, runs[f"corner-{corner}"][0], runs["unshifted"][0]).items()},
                       "vector": [float(value) for value in vector],
                       **self.figures(aged, runs[f"corner-{corner}"][0], cell_fit, vector)}
 
@@ -377,6 +638,25 @@ class Ager:
                             zip(characterise.capacitance_probes(self.cell, self.arcs), rise_fall)}
         aged.decks = list(self.characteriser.decks)
         return aged, judgement
+
+
+def degradation(fresh, aged, direct, unshifted):
+    """{(arc index, quantity): (median, entries)} of (model − fresh)/(direct − unshifted) over each written table's grid, on the
+    entries whose direct change passes the floor; reported only."""
+    from .prove.heldout import degradation as heldout_degradation
+
+    found = {}
+    for at, (fresh_arc, aged_arc) in enumerate(zip(fresh.arcs, aged.arcs)):
+        for quantity, table in aged_arc.tables.items():
+            if not table.states:
+                continue
+            fresh_table = fresh_arc.tables[quantity]
+            points = [(slew, load) for slew in table.slews for load in table.loads]
+            values = [{(slew, load): value for slew, row in zip(table.slews, rows) for load, value in zip(table.loads, row)}
+                      for rows in (fresh_table.values, table.values)]
+            measured = [{point: combined(runs[at][point], quantity) for point in points} for runs in (direct, unshifted)]
+            found[at, quantity] = heldout_degradation(*values, *measured)
+    return found
 
 
 def weakening(kind):

@@ -76,6 +76,15 @@ class Step:
 
 
 @dataclass(frozen=True)
+class Window:
+    """Transient of one input edge: stop time, print step and largest time step, in ns."""
+
+    stop: float
+    step: float
+    largest: float
+
+
+@dataclass(frozen=True)
 class Conditions:
     vdd: float
     temperature: float
@@ -136,9 +145,25 @@ def _input_threshold(conditions, edge):
     return conditions.vdd * conditions.thresholds[f"input_threshold_pct_{edge}"] / 100
 
 
-def _edges(conditions, slew, load, stretch=1.0):
+def _edges(conditions, slew, load):
     ramp = full_ramp(conditions, slew)
-    return ramp, LEAD, LEAD + ramp + stretch * window(conditions, slew, load)
+    return ramp, LEAD, LEAD + ramp + window(conditions, slew, load)
+
+
+def fresh_window(conditions, slew, load):
+    """The transient of a fresh run."""
+    stop = _edges(conditions, slew, load)[2]
+    return Window(stop, stop / 1000, stop / 50)
+
+
+def fresh_windows(conditions, run):
+    window = fresh_window(conditions, run.slew, run.load)
+    return window, window
+
+
+def settle_level(conditions, edge):
+    """The output level past which an edge counts as settled, SETTLED short of its rail."""
+    return conditions.vdd * (1 - SETTLED) if edge == "rise" else conditions.vdd * SETTLED
 
 
 def _sources(conditions, inputs, levels, moving, input_edge, start, ramp):
@@ -154,13 +179,14 @@ def _sources(conditions, inputs, levels, moving, input_edge, start, ramp):
     return lines
 
 
-def _run_lines(tag, conditions, inputs, levels, related, output, slew, load, arc_edges, stretch=1.0):
+def _run_lines(tag, conditions, inputs, levels, related, output, slew, load, arc_edges, windows):
     """Control lines of one run: two transients, each from the DC state, with the related pin rising and then falling."""
-    ramp, start, stop = _edges(conditions, slew, load, stretch)
+    ramp = full_ramp(conditions, slew)
     lines = [f"alter c_{node(output)} = {load:.6g}p"]
-    for at, (input_edge, output_edge) in enumerate(arc_edges, 1):
-        lines += _sources(conditions, inputs, levels, related, input_edge, start, ramp)
-        lines.append(f"tran {stop / 1000:.4g}n {stop:.6g}n 0 {stop / 50:.4g}n")
+    for at, ((input_edge, output_edge), window) in enumerate(zip(arc_edges, windows), 1):
+        stop = window.stop
+        lines += _sources(conditions, inputs, levels, related, input_edge, LEAD, ramp)
+        lines.append(f"tran {window.step:.4g}n {stop:.6g}n 0 {window.largest:.4g}n")
         middle, (early, late) = _crossings(conditions, output_edge)
         trigger = f"trig v({node(related)}) val={_input_threshold(conditions, input_edge):.6g} {input_edge}=1"
         target = f"v({node(output)}) val={middle:.6g}"
@@ -168,8 +194,9 @@ def _run_lines(tag, conditions, inputs, levels, related, output, slew, load, arc
             f"meas tran d{at} {trigger} targ {target} {output_edge}=1",
             f"meas tran l{at} {trigger} targ {target} {output_edge}=last",
             f"meas tran s{at} trig v({node(output)}) val={early:.6g} {output_edge}=1 targ v({node(output)}) val={late:.6g} {output_edge}=1",
-            f"meas tran v{at} find v({node(output)}) at={stop - 0.05 * (stop - start):.6g}n",
-            f'echo "@{tag} {at} $&d{at} $&l{at} $&s{at} $&v{at}"',
+            f"meas tran v{at} find v({node(output)}) at={stop - 0.05 * (stop - LEAD):.6g}n",
+            f"meas tran t{at} when v({node(output)})={settle_level(conditions, output_edge):.6g} cross=last",
+            f'echo "@{tag} {at} $&d{at} $&l{at} $&s{at} $&v{at} $&t{at}"',
             "destroy all",
         ]
     return lines
@@ -213,12 +240,13 @@ def node(pin):
     return re.sub(r"\W", "_", pin.lower())
 
 
-def deck_text(title, cell, netlist, models, conditions, inputs, outputs, arcs, runs, probes=(), smallest_load=0.0005, stretch=1.0,
+def deck_text(title, cell, netlist, models, conditions, inputs, outputs, arcs, runs, probes=(), smallest_load=0.0005, windows=None,
               steps=(), seed=None, drawn=()):
     """One deck: the cell, a source on every input and a load on every output, and one transient per run.
 
-    steps change the delvto of single transistors before the first run. seed fixes the draws of a mismatch section, and
-    the delvto of every (device, model) in drawn is printed.
+    windows(run) gives the Window of the related pin's rise and of its fall (default: the fresh ones). steps change the
+    delvto of single transistors before the first run. seed fixes the draws of a mismatch section, and the delvto of every
+    (device, model) in drawn is printed.
     """
     ports = ports_of(netlist, cell)
     unknown = [port for port in ports if port not in SUPPLIES and port not in inputs and port not in outputs]
@@ -232,7 +260,8 @@ def deck_text(title, cell, netlist, models, conditions, inputs, outputs, arcs, r
         arc = arcs[run.arc]
         levels = dict(arc.states[run.state])
         edges = [("rise", arc.output_edge("rise")), ("fall", arc.output_edge("fall"))]
-        lines += _run_lines(f"run {at}", conditions, inputs, levels, arc.related, arc.pin, run.slew, run.load, edges, stretch)
+        edge_windows = windows(run) if windows else fresh_windows(conditions, run)
+        lines += _run_lines(f"run {at}", conditions, inputs, levels, arc.related, arc.pin, run.slew, run.load, edges, edge_windows)
         lines.append(f"alter c_{node(arc.pin)} = {smallest_load:.6g}p")
     for at, probe in enumerate(probes):
         output = outputs[0]
@@ -252,6 +281,7 @@ def deck_text(title, cell, netlist, models, conditions, inputs, outputs, arcs, r
 class Edge:
     delay: float  # ns
     transition: float  # ns
+    settled: float = 0.0  # ns from the start of the input edge to the output's last crossing of its settle level
 
 
 def _numbers(line, count, deck):
@@ -313,7 +343,7 @@ def parse_results(text, conditions, arcs, runs, probes=(), deck="deck"):
         arc = arcs[run.arc]
         result = {}
         for edge_at, input_edge in enumerate(("rise", "fall"), 1):
-            delay, last, transition, volts = _numbers(_line(tagged, ("run", at, edge_at), deck), 4, deck)
+            delay, last, transition, volts, settled = _numbers(_line(tagged, ("run", at, edge_at), deck), 5, deck)
             edge = arc.output_edge(input_edge)
             if abs(volts - rails[edge]) > SETTLED * conditions.vdd:
                 raise BenchError(f"{deck}: run {at} ({arc.name}) did not settle: {volts:.3f} V after the {edge} edge")
@@ -322,7 +352,9 @@ def parse_results(text, conditions, arcs, runs, probes=(), deck="deck"):
                                  f"({delay * 1e12:.2f} and {last * 1e12:.2f} ps)")
             if transition <= 0:
                 raise BenchError(f"{deck}: run {at} ({arc.name}) has a transition of zero or less")
-            result[edge] = Edge(delay * 1e9, transition * 1e9 / conditions.slew_derate)
+            if not 0 < settled * 1e9 - LEAD:
+                raise BenchError(f"{deck}: run {at} ({arc.name}) settles before its input edge starts")
+            result[edge] = Edge(delay * 1e9, transition * 1e9 / conditions.slew_derate, settled * 1e9 - LEAD)
         results.append(result)
     capacitances = []
     for at, probe in enumerate(probes):

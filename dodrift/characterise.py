@@ -69,6 +69,7 @@ class CellTables:
     decks: list = field(default_factory=list)  # [name, runs, seconds]
     max_capacitance: dict = field(default_factory=dict)  # output pin: pF
     proof: dict = field(default_factory=dict)  # held-out figures of an aged corner, for the report
+    settled: list = field(default_factory=list)  # per arc [[slew, load, state, ns to settle of the rising, of the falling output]]
 
     def save(self, path):
         path = Path(path)
@@ -122,13 +123,13 @@ class Characteriser:
                                            header.thresholds, header.slew_derate)
         self.arcs = bench.arcs_of(cell)
         self.decks = []
-        self.stretch = 1.0
+        self.windows = None  # run -> Window per input edge; None gives the fresh windows
         self.seed = None
 
     def _deck(self, name, runs, probes=(), netlist=None, steps=(), drawn=()):
         return bench.deck_text(f"{self.cell.name} {self.corner} {name}", self.cell.name, netlist or self.netlist, self.models,
                                self.conditions, self.cell.inputs, self.cell.outputs, self.arcs, runs, probes,
-                               smallest_load=min(timing.loads[0] for timing in self.cell.timings), stretch=self.stretch,
+                               smallest_load=min(timing.loads[0] for timing in self.cell.timings), windows=self.windows,
                                steps=steps, seed=self.seed, drawn=drawn)
 
     def _simulate(self, batches):
@@ -181,8 +182,11 @@ class Characteriser:
                         values[at][point] = combine(arc, states)[0]
         else:
             raise bench.BenchError(f"{cell.name}: grid refinement did not settle in {ROUNDS} rounds")
+        settled = [[[slew, load, state, result["rise"].settled, result["fall"].settled]
+                    for (slew, load), states in sorted(raw[at].items()) for state, result in sorted(states.items())]
+                   for at in range(len(self.arcs))]
         return CellTables(cell.name, self.corner, [self._tables(at, refinement, raw[at]) for at, refinement in enumerate(refinements)],
-                          capacitance, self.decks)
+                          capacitance, self.decks, settled=settled)
 
     def _tables(self, at, refinements, raw):
         arc, timing = self.arcs[at], self.cell.timings[at]

@@ -68,8 +68,18 @@ def device_figures(kit, build, runner):
     return vth, sigma, slope
 
 
+def corner_vectors(cell, devices, settings, workload, sp):
+    """{corner name: ΔVth per device} of every profile at one workload."""
+    return {profiles.corner_name(name, workload): ageing.corner_shifts(cell, devices, profile, sp)[0]
+            for name, profile in settings.profiles.items()}
+
+
 class AgedCell:
-    """What the aged corners of one cell are built from: fresh tables, devices, corner vector and the fit's decks."""
+    """What the aged corners of one cell are built from: fresh tables, devices, corner vector and the fit's decks.
+
+    The corner runs of every profile at the corner's workload decide, with the held-out runs, which side states the fit
+    restores, so that every corner of one workload shares one fit.
+    """
 
     def __init__(self, arguments, kit, view, build, runner, name, figures, models):
         self.settings = profiles.load_settings()
@@ -82,8 +92,9 @@ class AgedCell:
         self.fresh = characterise.CellTables.load(fresh_path)
         self.devices = ageing.cell_devices(self.cell, *figures, devices.device_key)
         self.vector, self.stress = ageing.corner_shifts(self.cell, self.devices, self.profile, sp)
+        corners = corner_vectors(self.cell, self.devices, self.settings, workload, sp)
         self.ager = ageing.Ager(view.cells[name], view.header, kits.subcircuit(kit, name), models, runner, self.fresh,
-                                self.devices, self.settings)
+                                self.devices, self.settings, corners)
 
 
 def characterise_cells(arguments):
@@ -109,7 +120,7 @@ def characterise_cells(arguments):
             tables, judgement = source.ager.corner(arguments.corner, source.vector, cell_fit)
             netlists.write_aged(kit, build, arguments.corner, name, dict(zip(cell_fit.devices, source.vector.tolist())))
             steps = source.ager.local_sensitivities(arguments.corner, source.vector,
-                                                    [[tuple(point) for point in arc.points] for arc in cell_fit.arcs])
+                                                    [ageing.plan_of(arc, len(tables.arcs[at].states)) for at, arc in enumerate(cell_fit.arcs)])
             tables.decks = list(source.ager.characteriser.decks)
         else:
             worker = characterise.Characteriser(view.cells[name], view.header, kits.subcircuit(kit, name),
@@ -119,13 +130,17 @@ def characterise_cells(arguments):
             steps = None
             if name in lvf:
                 cell = structure.read_cell(kits.subcircuit(kit, name))
+                settings = profiles.load_settings()
+                cell_devices = ageing.cell_devices(cell, *figures, devices.device_key)
+                sp = profiles.load_workload(profiles.DEFAULT_WORKLOAD, {name: cell})[name]
                 ager = ageing.Ager(view.cells[name], view.header, kits.subcircuit(kit, name), f"../../models/{models.name}", runner,
-                                   tables, ageing.cell_devices(cell, *figures, devices.device_key), profiles.load_settings())
-                steps = ager.local_sensitivities(arguments.corner, None, ager.screen()[2])
+                                   tables, cell_devices, settings,
+                                   corner_vectors(cell, cell_devices, settings, profiles.DEFAULT_WORKLOAD, sp))
+                steps = ager.local_sensitivities(arguments.corner, None, ager.plan()[0])
                 tables.decks += ager.characteriser.decks
         if steps is not None:
             steps.save(steps_path(build, arguments.corner, name))
-            model.apply_sigma(tables, steps, view.cells[name].timings)
+            model.apply_sigma(tables, steps)
         largest_slew = max(table.slews[-1] for arc in tables.arcs for table in arc.tables.values())
         tables.max_capacitance = model.max_capacitance(tables, largest_slew)
         tables.save(tables_path(build, arguments.corner, name))
@@ -369,7 +384,7 @@ def _sigma_checks(proof, kit, view, build, corner, name, library, netlist, misma
     written = liberty.timing_tables(library, name, tuple(proof.EDGES["rise"] + proof.EDGES["fall"]) + tuple(proof.SIGMA_KINDS.values()))
     worker = characterise.Characteriser(cell, view.header, netlist.read_text(), f"../../models/{mismatch.name}", runner,
                                         corner=f"{corner} Monte Carlo")
-    worker.stretch = ageing.STRETCH
+    worker.windows = ageing.Windows(worker.conditions, worker.arcs, characterise.CellTables.load(tables_path(build, profiles.FRESH, name)))
     keys = [(timing.related_pin, timing.pin, timing.timing_sense) for timing in cell.timings]
 
     # Choose the point of each written timing group and output edge
@@ -411,8 +426,7 @@ def _sigma_checks(proof, kit, view, build, corner, name, library, netlist, misma
     for at, edge, point in selections:
         tables = written[keys[at]]
         for measure, kind, samples in zip(("delay", "transition"), proof.EDGES[edge], proof.point_values(found, runs, at, point, edge)):
-            modelled = model.entry_parts(record.arcs[at].tables[kind], steps.arcs[at], cell.timings[at].slews, cell.timings[at].loads,
-                                         kind, steps.sigma, *point)
+            modelled = model.entry_parts(record.arcs[at].tables[kind], steps.arcs[at], kind, steps.sigma, *point)
             measured, linear = proof.linear_parts(samples, draws, [sigma / slope for sigma, slope in zip(steps.sigma, steps.slope)])
             checks.append(proof.check(corner, name.removeprefix(PREFIX), f"{keys[at][0]}-{keys[at][1]}", keys[at][2], edge, measure,
                                       point, proof.entry(tables[proof.SIGMA_KINDS[kind]], *point), samples,

@@ -102,17 +102,28 @@ def _load(kind, arc_kind, path, what):
         raise FitError(f"{path} is not {what}: {error}") from None
 
 
+def _grid_of(grids, quantity, what):
+    if quantity not in grids or len(grids[quantity]) != 2:
+        raise FitError(f"the {what} holds no grid for {quantity}; characterise the cell again")
+    return grids[quantity]
+
+
 @dataclass
 class ArcFit:
     points: list  # [[slew, load]] the fit decks ran
-    refined: bool  # the fit decks also ran the arc's added rows and columns
-    change_miss: float  # worst miss of the ageing change interpolated from the shipped grid, over its bound
-    chi: dict  # quantity: [[[χ per device] per point] per side state], ns/V
+    refined: bool  # a table's fit grid holds added rows or columns
+    change_miss: float  # worst miss of the ageing change at a written point, estimated on the fit grid, over its bound
+    chi: dict  # quantity: [[[χ per device], or None where the state was left out, per point] per side state], ns/V
     rms: dict  # quantity: [[rms residual per point] per side state], ns
     worst: dict  # quantity: [[worst residual per point] per side state], ns
+    grids: dict = field(default_factory=dict)  # quantity: [slews, loads] of the fit grid between whose points χ is interpolated
+    restored: list = field(default_factory=list)  # side states that the screen left out and a corner or held-out run found slowest
 
     def index(self):
         return {tuple(point): at for at, point in enumerate(self.points)}
+
+    def grid(self, quantity):
+        return _grid_of(self.grids, quantity, "fit record")
 
 
 @dataclass
@@ -136,46 +147,64 @@ class CellFit:
         found = _load(cls, ArcFit, path, "a fit record")
         if any(not isinstance(vector, list) or len(vector) != len(found.devices) for vector in found.vectors):
             raise FitError(f"{path}: a fit vector does not match the devices")
+        for arc in found.arcs:
+            for states in arc.chi.values():
+                if any(len(rows) != len(arc.points) or any(row is not None and len(row) != len(found.devices) for row in rows)
+                       for rows in states):
+                    raise FitError(f"{path}: a χ table does not match the points or the devices")
         return found
 
 
-def fit_arc(vectors, samples, fresh, points, states, refined=False, change_miss=0.0):
-    """χ of one arc from its samples, samples[sample][point][state] = {edge: bench.Edge}, and the unshifted sample fresh."""
+def fit_arc(vectors, samples, fresh, plan, states, grids, refined=False, change_miss=0.0, restored=()):
+    """χ of one arc from its samples, samples[sample][point][state] = {edge: bench.Edge}, and the unshifted sample fresh.
+
+    plan maps each point the fit decks ran to the side states they ran there; a state left out of a point gets None.
+    """
     from .characterise import QUANTITIES, state_value
 
+    points = sorted(plan)
     chi, rms, worst = {}, {}, {}
     for quantity in QUANTITIES:
         chi[quantity], rms[quantity], worst[quantity] = [], [], []
         for state in range(states):
             rows = []
             for point in points:
+                if state not in plan[point]:
+                    rows.append((None, None, None))
+                    continue
                 values = [state_value(sample[point][state], quantity) for sample in samples]
-                rows.append(regress(vectors, values, state_value(fresh[point][state], quantity)))
-            chi[quantity].append([list(map(float, row[0])) for row in rows])
+                row = regress(vectors, values, state_value(fresh[point][state], quantity))
+                rows.append((list(map(float, row[0])), row[1], row[2]))
+            chi[quantity].append([row[0] for row in rows])
             rms[quantity].append([row[1] for row in rows])
             worst[quantity].append([row[2] for row in rows])
-    return ArcFit([list(point) for point in points], refined, change_miss, chi, rms, worst)
+    return ArcFit([list(point) for point in points], refined, change_miss, chi, rms, worst,
+                  {quantity: [list(slews), list(loads)] for quantity, (slews, loads) in grids.items()}, list(restored))
 
 
-def at_point(index, table, shipped_slews, shipped_loads, slew, load):
-    """One value per device at a point: as simulated where the decks ran, else interpolated on the shipped grid.
+def at_point(index, table, slews, loads, slew, load):
+    """One value per device at a point: as simulated where the decks ran, else interpolated on the grid slews by loads.
 
-    index maps each simulated (slew, load) to its row of table, which holds one value per device.
+    index maps each simulated (slew, load) to its row of table, which holds one value per device, or None where the
+    side state was left out there. A left-out entry at the point itself gives None; one that interpolation needs fails.
     """
     if (slew, load) in index:
-        return np.array(table[index[slew, load]])
-    missing = [(s, l) for s in shipped_slews for l in shipped_loads if (s, l) not in index]
+        found = table[index[slew, load]]
+        return None if found is None else np.array(found)
+    missing = [(s, l) for s in slews for l in loads if (s, l) not in index]
     if missing:
-        raise FitError(f"the simulated grid lacks shipped grid point {missing[0]}")
-    devices = len(table[0])
-    return np.array([grid.bilinear(shipped_slews, shipped_loads,
-                                   [[table[index[s, l]][device] for l in shipped_loads] for s in shipped_slews], slew, load)
+        raise FitError(f"the simulated grid lacks grid point {missing[0]}")
+    rows = [[table[index[s, l]] for l in loads] for s in slews]
+    if any(value is None for row in rows for value in row):
+        raise FitError(f"the interpolation at {slew} ns and {load} pF needs a side state that was left out")
+    devices = len(rows[0][0])
+    return np.array([grid.bilinear(slews, loads, [[value[device] for value in row] for row in rows], slew, load)
                      for device in range(devices)])
 
 
-def chi_at(arc_fit, shipped_slews, shipped_loads, quantity, state, slew, load):
-    """χ per device of one entry, fitted where the fit decks ran and interpolated on the shipped grid elsewhere."""
-    return at_point(arc_fit.index(), arc_fit.chi[quantity][state], shipped_slews, shipped_loads, slew, load)
+def chi_at(arc_fit, quantity, state, slew, load):
+    """χ per device of one entry, fitted where the fit decks ran and interpolated on the table's fit grid elsewhere."""
+    return at_point(arc_fit.index(), arc_fit.chi[quantity][state], *arc_fit.grid(quantity), slew, load)
 
 
 def alpha_of(fresh, uniform, shift, overdrive):
@@ -190,10 +219,18 @@ def alpha_of(fresh, uniform, shift, overdrive):
 @dataclass
 class ArcSteps:
     points: list  # [[slew, load]] the step decks ran
-    sensitivity: dict  # quantity: [[[s per device] per point] per side state], ns/V
+    sensitivity: dict  # quantity: [[[s per device], or None where the state was left out, per point] per side state], ns/V
+    grids: dict = field(default_factory=dict)  # quantity: [slews, loads] between whose points s is interpolated
 
     def index(self):
         return {tuple(point): at for at, point in enumerate(self.points)}
+
+    def grid(self, quantity):
+        return _grid_of(self.grids, quantity, "record of local sensitivities")
+
+    def at(self, quantity, state, slew, load):
+        """s per device of one entry and side state, interpolated off the points the step decks ran."""
+        return at_point(self.index(), self.sensitivity[quantity][state], *self.grid(quantity), slew, load)
 
 
 @dataclass
@@ -222,16 +259,17 @@ class CellSteps:
             raise FitError(f"{path}: the parallel groups do not hold each device once")
         for arc in found.arcs:
             for states in arc.sensitivity.values():
-                if any(len(rows) != len(arc.points) or any(len(row) != count for row in rows) for rows in states):
+                if any(len(rows) != len(arc.points) or any(row is not None and len(row) != count for row in rows) for rows in states):
                     raise FitError(f"{path}: a sensitivity table does not match the points or the devices")
         return found
 
 
-def arc_steps(base, stepped, groups, sigmas, points, states, devices):
+def arc_steps(base, stepped, groups, sigmas, plan, states, devices, grids):
     """Local sensitivities of one arc from one step deck per parallel group.
 
     base[point][state] and stepped[group][point][state] are bench results; groups hold device indices and sigmas the
-    step of each group in V. Each member takes an equal share of its group's sensitivity.
+    step of each group in V. plan maps each point the decks ran to its side states, and a state left out gets None.
+    Each member takes an equal share of its group's sensitivity.
     """
     from .characterise import QUANTITIES, state_value
 
@@ -242,12 +280,16 @@ def arc_steps(base, stepped, groups, sigmas, points, states, devices):
         raise FitError(f"{len(stepped)} step decks and {len(sigmas)} steps do not match {len(groups)} groups")
     if not all(math.isfinite(sigma) and sigma > 0 for sigma in sigmas):
         raise FitError(f"a step of {sigmas} V is not a positive number")
+    points = sorted(plan)
     sensitivity = {}
     for quantity in QUANTITIES:
         sensitivity[quantity] = []
         for state in range(states):
             rows = []
             for point in points:
+                if state not in plan[point]:
+                    rows.append(None)
+                    continue
                 row = [0.0] * devices
                 reference = state_value(base[point][state], quantity)
                 for group, sigma, results in zip(groups, sigmas, stepped):
@@ -258,4 +300,5 @@ def arc_steps(base, stepped, groups, sigmas, points, states, devices):
                         row[device] = share
                 rows.append(row)
             sensitivity[quantity].append(rows)
-    return ArcSteps([list(point) for point in points], sensitivity)
+    return ArcSteps([list(point) for point in points], sensitivity,
+                    {quantity: [list(slews), list(loads)] for quantity, (slews, loads) in grids.items()})

@@ -55,12 +55,22 @@ def device_lines(build):
     return lines + [""]
 
 
+def _kept_state(arc_fit, quantity, point):
+    """The first side state that the fit kept at a point."""
+    for state in range(len(arc_fit.chi[quantity])):
+        if fit.chi_at(arc_fit, quantity, state, *point) is not None:
+            return state
+    raise fit.FitError(f"the fit keeps no side state at {point}")
+
+
 def chi_lines(build, cells, view_timings):
     """χ at each arc's central shipped point, with the fit's residuals over the whole table; every entry goes to a CSV."""
     lines = ["## Sensitivities", "",
              "χ is fitted per table entry and side state by a least-squares line through the unshifted sample over "
-             "64 Latin-hypercube shift vectors. The table gives χ at the central shipped grid point in ps/mV, and the fit's "
-             "largest rms and worst residual over the table's entries in ps. Every entry is in `chi-<cell>.csv`.", ""]
+             "64 Latin-hypercube shift vectors. The table gives χ at the central shipped grid point in ps/mV for the first side "
+             "state that the fit kept there, the size of the grid that the fit decks ran for the table (the shipped grid plus "
+             "the added rows and columns where the ageing change bends), and the fit's largest rms and worst residual over the "
+             "table's entries in ps. Every entry is in `chi-<cell>.csv`.", ""]
     for name in cells:
         path = Path(build) / "fit" / f"{name}.json"
         cell_fit = fit.CellFit.load(path)
@@ -68,7 +78,7 @@ def chi_lines(build, cells, view_timings):
         lines += [f"### {_short(name)}", "", "The box holds every NMOS at zero (\"held\"), since no corner of this release shifts "
                   f"an NMOS. The alpha-power baseline's alpha is {cell_fit.alpha:.3f}, from one run with every "
                   f"PMOS shifted by {cell_fit.uniform_shift * 1e3:.1f} mV.", "",
-                  f"| arc | table | fit grid | {header} | rms | worst |", "|---|---|---|" + "---|" * (len(cell_fit.devices) + 2)]
+                  f"| arc | table | fit grid | state | {header} | rms | worst |", "|---|---|---|---|" + "---|" * (len(cell_fit.devices) + 2)]
         rows = ["arc,table,state,slew_ns,load_pf," + ",".join(f"chi_{device}_ps_per_mv" for device in cell_fit.devices) + ",rms_ps,worst_ps"]
         for arc_fit, timing in zip(cell_fit.arcs, view_timings[name]):
             if not arc_fit.points:
@@ -76,20 +86,35 @@ def chi_lines(build, cells, view_timings):
             label = f"{timing.related_pin}-{timing.pin}"
             point = (timing.slews[len(timing.slews) // 2], timing.loads[len(timing.loads) // 2])
             for quantity in characterise.QUANTITIES:
-                chi = fit.chi_at(arc_fit, timing.slews, timing.loads, quantity, 0, *point)
-                rms = max(max(values) for values in arc_fit.rms[quantity])
-                worst = max(max(values) for values in arc_fit.worst[quantity])
-                lines.append(f"| {label} | {quantity} | {'written' if arc_fit.refined else 'shipped'} | "
+                state = _kept_state(arc_fit, quantity, point)
+                chi = fit.chi_at(arc_fit, quantity, state, *point)
+                rms = max(max(value for value in values if value is not None) for values in arc_fit.rms[quantity])
+                worst = max(max(value for value in values if value is not None) for values in arc_fit.worst[quantity])
+                slews, loads = arc_fit.grid(quantity)
+                lines.append(f"| {label} | {quantity} | {len(slews)}x{len(loads)} | {state} | "
                              + " | ".join(f"{value:.4f}" if high > low else "held" for value, (low, high) in zip(chi, cell_fit.limits))
                              + f" | {rms * 1e3:.3f} | {worst * 1e3:.3f} |")
                 for state, entries in enumerate(arc_fit.chi[quantity]):
                     for (slew, load), values, error, largest in zip(arc_fit.points, entries, arc_fit.rms[quantity][state],
                                                                     arc_fit.worst[quantity][state]):
-                        rows.append(f"{label},{quantity},{state},{slew},{load}," + ",".join(f"{value:.6g}" for value in values)
-                                    + f",{error * 1e3:.4g},{largest * 1e3:.4g}")
+                        if values is not None:
+                            rows.append(f"{label},{quantity},{state},{slew},{load}," + ",".join(f"{value:.6g}" for value in values)
+                                        + f",{error * 1e3:.4g},{largest * 1e3:.4g}")
         (Path(build) / "report" / f"chi-{_short(name)}.csv").write_text("\n".join(rows) + "\n")
         lines.append("")
+        lines += screen_lines(cell_fit, view_timings[name])
     return lines
+
+
+def screen_lines(cell_fit, timings):
+    """The side-state runs that the screen left out of the fit and step decks, and the states restored."""
+    lines = ["| arc | side states | fit points | side-state runs left out | restored states |", "|---|---|---|---|---|"]
+    for arc_fit, timing in zip(cell_fit.arcs, timings):
+        states = len(arc_fit.chi[characterise.QUANTITIES[0]])
+        left_out = sum(value is None for values in arc_fit.chi[characterise.QUANTITIES[0]] for value in values)
+        lines.append(f"| {timing.related_pin}-{timing.pin} | {states} | {len(arc_fit.points)} | {left_out} | "
+                     f"{', '.join(map(str, arc_fit.restored)) or 'none'} |")
+    return lines + [""]
 
 
 def _position(values, value):
@@ -97,14 +122,6 @@ def _position(values, value):
     if len(found) != 1:
         raise ValueError(f"the written grid has no single point at {value}")
     return found[0]
-
-
-def _central_sigma(table, arc_steps, timing, quantity, point, sigmas):
-    """The entry's sigma in ns, from the local sensitivities of the side state that the entry took."""
-    row, column = _position(table.slews, point[0]), _position(table.loads, point[1])
-    state = max(range(len(table.states)), key=lambda at: (table.states[at][row][column], -at))
-    local = fit.at_point(arc_steps.index(), arc_steps.sensitivity[quantity][state], timing.slews, timing.loads, *point)
-    return model.entry_sigma(local, sigmas)
 
 
 def local_lines(build, cells, corners, view_timings):
@@ -115,9 +132,9 @@ def local_lines(build, cells, corners, view_timings):
              "sigma_m in the direction that weakens the group. The change from the corner's "
              "own run over sigma_m is the group's sensitivity, and each member takes an equal share. χ is the least-squares slope "
              "over the whole fitting box and serves the aged tables only.", "",
-             "Each table gives s / χ per transistor in ps/mV at the central shipped grid point, both of side state 0, and the "
-             "entry's sigma in ps from the side state that the entry took. s comes from `build/sigma/<corner>/<cell>.json`, χ from "
-             "`build/fit/<cell>.json` and the side state from the corner's table record.", ""]
+             "Each table gives s / χ per transistor in ps/mV at the central shipped grid point, both of the first side state that "
+             "the fit kept there, and the entry's sigma in ps as the LVF table holds it. s comes from "
+             "`build/sigma/<corner>/<cell>.json`, χ from `build/fit/<cell>.json` and the side states from the corner's table record.", ""]
     for name in cells:
         cell_fit = fit.CellFit.load(Path(build) / "fit" / f"{name}.json")
         for corner in corners:
@@ -133,10 +150,11 @@ def local_lines(build, cells, corners, view_timings):
                     continue
                 point = (timing.slews[len(timing.slews) // 2], timing.loads[len(timing.loads) // 2])
                 for quantity in characterise.QUANTITIES:
-                    local = fit.at_point(arc_steps.index(), arc_steps.sensitivity[quantity][0], timing.slews, timing.loads, *point)
-                    chi = fit.chi_at(arc_fit, timing.slews, timing.loads, quantity, 0, *point)
+                    state = _kept_state(arc_fit, quantity, point)
+                    local = arc_steps.at(quantity, state, *point)
+                    chi = fit.chi_at(arc_fit, quantity, state, *point)
                     table = arc.tables[quantity]
-                    sigma = (f"{_central_sigma(table, arc_steps, timing, quantity, point, steps.sigma) * 1e3:.3f}"
+                    sigma = (f"{model.sigma_entry(table, arc_steps, quantity, steps.sigma, _position(table.slews, point[0]), _position(table.loads, point[1])) * 1e3:.3f}"
                              if table.states else "not written")
                     lines.append(f"| {arc.related_pin}-{arc.pin} | {quantity} | "
                                  + " | ".join(f"{value:.4f} / " + (f"{slope:.4f}" if high > low else "held")

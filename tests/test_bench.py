@@ -34,7 +34,7 @@ def test_results_are_read_per_output_edge(setting):
 
 
 @pytest.mark.parametrize("change, message", [
-    (("@run 1 2 2.01e-10 2.01e-10 1.95e-10 1.7995\n", ""), "run 1 edge 2 gave no result"),
+    (("@run 1 2 2.01e-10 2.01e-10 1.95e-10 1.7995 6.53e-10\n", ""), "run 1 edge 2 gave no result"),
     (("2.01e-10 2.01e-10 1.95e-10 1.7995", "$&d2 2.01e-10 1.95e-10 1.7995"), "a measure failed"),
     (("2.01e-10 2.01e-10 1.95e-10 1.7995", "2.01e-10 1.95e-10 1.7995"), "garbled"),
     (("@probe 0 2 3.6623e-15\n", ""), "probe 0 edge 2 gave no result"),

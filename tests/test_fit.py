@@ -37,7 +37,7 @@ def _arc_fit(points=None, extra=None):
             row, column = SLEWS.index(slew), LOADS.index(load)
             table.append([CHI[device][row][column] for device in range(2)])
     return fit.ArcFit([list(point) for point in points], bool(extra), 0.0, {"cell_rise": [table]},
-                      {"cell_rise": [[0.0] * len(points)]}, {"cell_rise": [[0.0] * len(points)]})
+                      {"cell_rise": [[0.0] * len(points)]}, {"cell_rise": [[0.0] * len(points)]}, {"cell_rise": [SLEWS, LOADS]})
 
 
 def _strata(vectors, limits):
@@ -233,9 +233,11 @@ def test_fit_arc_recovers_every_quantity_state_and_point():
 
     samples = [{point: {state: result(vector, state, point) for state in range(2)} for point in points} for vector in vectors]
     fresh = {point: {state: result(np.zeros(2), state, point) for state in range(2)} for point in points}
-    arc_fit = fit.fit_arc(vectors, samples, fresh, points, 2, refined=True, change_miss=1.4)
+    grids = {quantity: ([0.01, 0.5], [0.001, 0.02]) for quantity in characterise.QUANTITIES}
+    arc_fit = fit.fit_arc(vectors, samples, fresh, {point: (0, 1) for point in points}, 2, grids, refined=True, change_miss=1.4)
     assert arc_fit.points == [list(point) for point in points]
     assert arc_fit.refined and arc_fit.change_miss == 1.4
+    assert arc_fit.grid("rise_transition") == [[0.01, 0.5], [0.001, 0.02]]
     for quantity in characterise.QUANTITIES:
         for state in range(2):
             for at, point in enumerate(points):
@@ -250,7 +252,7 @@ def test_chi_at_a_fitted_point_is_the_fit():
     arc_fit = _arc_fit()
     for row, slew in enumerate(SLEWS):
         for column, load in enumerate(LOADS):
-            assert fit.chi_at(arc_fit, SLEWS, LOADS, "cell_rise", 0, slew, load).tolist() == \
+            assert fit.chi_at(arc_fit, "cell_rise", 0, slew, load).tolist() == \
                 [CHI[0][row][column], CHI[1][row][column]]
 
 
@@ -260,7 +262,7 @@ def test_chi_off_the_grid_in_both_axes():
     expected = [0.75 * 0.7 * table[0][0] + 0.75 * 0.3 * table[0][1] + 0.25 * 0.7 * table[1][0] + 0.25 * 0.3 * table[1][1]
                 for table in CHI]
     assert expected == pytest.approx([2.025, 0.045])
-    assert fit.chi_at(_arc_fit(), SLEWS, LOADS, "cell_rise", 0, slew, load).tolist() == pytest.approx(expected)
+    assert fit.chi_at(_arc_fit(), "cell_rise", 0, slew, load).tolist() == pytest.approx(expected)
 
 
 def test_chi_in_the_last_interval():
@@ -269,21 +271,21 @@ def test_chi_in_the_last_interval():
     expected = [0.4 * 0.2 * table[1][1] + 0.4 * 0.8 * table[1][2] + 0.6 * 0.2 * table[2][1] + 0.6 * 0.8 * table[2][2]
                 for table in CHI]
     assert expected == pytest.approx([13.86, 0.348])
-    assert fit.chi_at(_arc_fit(), SLEWS, LOADS, "cell_rise", 0, slew, load).tolist() == pytest.approx(expected)
+    assert fit.chi_at(_arc_fit(), "cell_rise", 0, slew, load).tolist() == pytest.approx(expected)
 
 
 def test_chi_at_an_added_point_of_a_refined_fit_is_its_own():
     print("reading χ at a point that the fit decks ran besides the shipped grid")
     points = [(slew, load) for slew in SLEWS for load in LOADS] + [(0.55, 0.03)]
     arc_fit = _arc_fit(points, {(0.55, 0.03): (-4.0, 5.0)})
-    assert fit.chi_at(arc_fit, SLEWS, LOADS, "cell_rise", 0, 0.55, 0.03).tolist() == [-4.0, 5.0]
+    assert fit.chi_at(arc_fit, "cell_rise", 0, 0.55, 0.03).tolist() == [-4.0, 5.0]
 
 
 def test_chi_refuses_a_fit_without_a_shipped_point():
     print("interpolating χ from a fit that lacks the last shipped point")
     points = [(slew, load) for slew in SLEWS for load in LOADS][:-1]
-    with pytest.raises(fit.FitError, match="lacks shipped grid point"):
-        fit.chi_at(_arc_fit(points), SLEWS, LOADS, "cell_rise", 0, 0.5, 0.02)
+    with pytest.raises(fit.FitError, match="lacks grid point"):
+        fit.chi_at(_arc_fit(points), "cell_rise", 0, 0.5, 0.02)
 
 
 # Alpha-power baseline
@@ -317,14 +319,14 @@ def test_alpha_refuses_no_shift_or_no_overdrive(shift, overdrive):
 def test_fit_record_round_trip(tmp_path):
     print("saving and loading a fit record")
     limits = fit.box(DEVICES, CEILING)
-    record = fit.CellFit("sky130_fd_sc_hd__nor3_1", [device.name for device in DEVICES], [device.type for device in DEVICES],
-                         [list(limit) for limit in limits], 7, fit.draw(limits, 5, 7).tolist(), [_arc_fit()], 1.31, 0.041,
+    record = fit.CellFit("sky130_fd_sc_hd__nor3_1", [device.name for device in DEVICES[:2]], [device.type for device in DEVICES[:2]],
+                         [list(limit) for limit in limits[:2]], 7, fit.draw(limits[:2], 5, 7).tolist(), [_arc_fit()], 1.31, 0.041,
                          [1.2, 1.31, 1.4])
     path = tmp_path / "fit" / "nor3_1.json"
     record.save(path)
     loaded = fit.CellFit.load(path)
     assert loaded == record
-    assert fit.chi_at(loaded.arcs[0], SLEWS, LOADS, "cell_rise", 0, 0.1, 0.01).tolist() == [7.0, -1.3]
+    assert fit.chi_at(loaded.arcs[0], "cell_rise", 0, 0.1, 0.01).tolist() == [7.0, -1.3]
 
 
 @pytest.mark.parametrize("name, message", [("garbled_fit.json", "not a fit record"), ("no_arcs_fit.json", "not a fit record"),

@@ -54,7 +54,8 @@ def _aged_inputs():
     flat = [[[0.5, 0.5] for _ in POINTS] for _ in range(2)]
     nmos_only = [[[0.0, 1.0] for _ in POINTS] for _ in range(2)]
     chi = {"cell_rise": RISE_CHI, "cell_fall": flat, "rise_transition": flat, "fall_transition": nmos_only}
-    arc_fit = fit.ArcFit([list(point) for point in POINTS], False, 0.0, chi, {}, {})
+    arc_fit = fit.ArcFit([list(point) for point in POINTS], False, 0.0, chi, {}, {},
+                         {quantity: [list(SHIPPED.slews), list(SHIPPED.loads)] for quantity in chi})
     cell_fit = fit.CellFit("sky130_fd_sc_hd__test_1", ["M1000", "M1001"], ["pmos", "nmos"], [[-0.03, 0.07], [-0.06, 0.06]],
                            7, [], [arc_fit])
     return fresh, cell_fit
@@ -82,7 +83,7 @@ def test_state_tables_add_chi_times_shift():
     print("ageing each side state of cell_rise by one vector")
     fresh, cell_fit = _aged_inputs()
     table = fresh.arcs[0].tables["cell_rise"]
-    aged = model.state_tables(table, cell_fit.arcs[0], SHIPPED.slews, SHIPPED.loads, "cell_rise", VECTOR)
+    aged = model.state_tables(table, cell_fit.arcs[0], "cell_rise", VECTOR)
 
     # Check shipped points against q_fresh + χ·ΔVth
     assert aged[0][0][0] == pytest.approx(0.050 + 0.2 * 0.03 - 0.1 * 0.01)
@@ -101,7 +102,7 @@ def test_state_tables_at_no_shift_are_fresh():
     print("ageing cell_rise by a zero vector")
     fresh, cell_fit = _aged_inputs()
     table = fresh.arcs[0].tables["cell_rise"]
-    assert model.state_tables(table, cell_fit.arcs[0], SHIPPED.slews, SHIPPED.loads, "cell_rise", [0.0, 0.0]) == \
+    assert model.state_tables(table, cell_fit.arcs[0], "cell_rise", [0.0, 0.0]) == \
         pytest.approx(np.array(RISE_FRESH))
 
 
@@ -119,7 +120,7 @@ def test_aged_cell_by_hand():
     print("ageing a small record of one arc")
     fresh, cell_fit = _aged_inputs()
     before = copy.deepcopy(fresh)
-    aged = model.aged_cell(fresh, cell_fit, [SHIPPED], VECTOR, "ten_year_harsh")
+    aged = model.aged_cell(fresh, cell_fit, VECTOR, "ten_year_harsh")
     assert fresh == before
     assert aged.corner == "ten_year_harsh"
     rise = aged.arcs[0].tables["cell_rise"]

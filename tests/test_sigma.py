@@ -208,7 +208,7 @@ def test_read_draws_refuses_a_missing_or_garbled_line(text, message):
 
 
 @pytest.mark.parametrize("change, error", [
-    (lambda outputs: outputs[:1] + [outputs[1].replace("@run 1 2 2.02415e-10 2.02415e-10 1.96031e-10 1.79951\n", "")] + outputs[2:],
+    (lambda outputs: outputs[:1] + [outputs[1].replace("@run 1 2 2.02415e-10 2.02415e-10 1.96031e-10 1.79951 6.57245e-10\n", "")] + outputs[2:],
      bench.BenchError),
     (lambda outputs: outputs[:1] + [outputs[1].replace("1.96031e-10 1.79951", "1.96031e-10")] + outputs[2:], bench.BenchError),
     (lambda outputs: outputs[:1] + [outputs[1].replace("6.48837e-11 4.95120e-11", "$&d1 4.95120e-11")] + outputs[2:],
@@ -359,7 +359,7 @@ def test_arc_steps_share_a_group_of_eight():
     base = {POINT: {0: _edges(0.040, 0.030, 0.050, 0.035)}}
     nmos = {POINT: {0: _edges(0.040, 0.0316, 0.050, 0.0374)}}
     pmos = {POINT: {0: _edges(0.0432, 0.030, 0.0556, 0.035)}}
-    steps = fit.arc_steps(base, [nmos, pmos], [NMOS_FINGERS, PMOS_FINGERS], [0.02, 0.016], [POINT], 1, 16)
+    steps = fit.arc_steps(base, [nmos, pmos], [NMOS_FINGERS, PMOS_FINGERS], [0.02, 0.016], {POINT: (0,)}, 1, 16, {})
     assert steps.points == [list(POINT)]
 
     # Check each finger takes an eighth of its group's change over the step
@@ -389,7 +389,7 @@ def test_arc_steps_refuse_bad_groups_steps_or_decks(groups, sigmas, decks, messa
     base = {POINT: {0: _edges(0.040, 0.030, 0.050, 0.035)}}
     stepped = [{POINT: {0: _edges(0.041, 0.031, 0.051, 0.036)}}] * decks
     with pytest.raises(fit.FitError, match=message):
-        fit.arc_steps(base, stepped, groups, sigmas, [POINT], 1, 4)
+        fit.arc_steps(base, stepped, groups, sigmas, {POINT: (0,)}, 1, 4, {})
 
 
 def _cell_steps():
@@ -397,7 +397,7 @@ def _cell_steps():
                    for quantity in QUANTITIES}
     return fit.CellSteps(NOR3, "ten_year_harsh", ["X0", "X1", "X2", "X3", "X4", "X5"], [[0], [1], [2], [3], [4], [5]],
                          [0.0347, 0.0347, 0.0135, 0.0347, 0.0135, 0.0135], [0.0, 0.0, 0.0412, 0.0, 0.0217, 0.0305],
-                         [fit.ArcSteps([list(POINT)], sensitivity)], SLOPE)
+                         [fit.ArcSteps([list(POINT)], sensitivity, {quantity: [[POINT[0]], [POINT[1]]] for quantity in QUANTITIES})], SLOPE)
 
 
 def test_cell_steps_round_trip(tmp_path):
@@ -469,8 +469,8 @@ def test_sigma_table_takes_the_larger_state_either_way(swap):
     order = [1, 0] if swap else [0, 1]
     table = characterise.Table([0.01, 0.1], [0.001, 0.01], [], [], [], True, states=[states[at] for at in order])
     steps = fit.ArcSteps([[0.01, 0.001], [0.01, 0.01], [0.1, 0.001], [0.1, 0.01]],
-                         {"cell_rise": [per_point[at] for at in order]})
-    found = model.sigma_table(table, steps, [0.01, 0.1], [0.001, 0.01], "cell_rise", [0.01, 0.01])
+                         {"cell_rise": [per_point[at] for at in order]}, {"cell_rise": [[0.01, 0.1], [0.001, 0.01]]})
+    found = model.sigma_table(table, steps, "cell_rise", [0.01, 0.01])
     assert np.array(found) == pytest.approx(np.array([[0.004, 0.003], [0.003, 0.004]]), rel=1e-12)
 
 
@@ -480,7 +480,7 @@ def _two_state_entries(swap):
     order = [1, 0] if swap else [0, 1]
     table = characterise.Table([0.01, 0.1], [0.001, 0.01], [], [], [], True, states=[states[at] for at in order])
     steps = fit.ArcSteps([[0.01, 0.001], [0.01, 0.01], [0.1, 0.001], [0.1, 0.01]],
-                         {"cell_rise": [sensitivity[at] for at in order]})
+                         {"cell_rise": [sensitivity[at] for at in order]}, {"cell_rise": [[0.01, 0.1], [0.001, 0.01]]})
     return table, steps
 
 
@@ -490,8 +490,8 @@ def test_entry_parts_take_the_larger_state_either_way(swap):
     table, steps = _two_state_entries(swap)
 
     # Check the first state at 0.09 ns and the second at 0.13 ns
-    first = model.entry_parts(table, steps, [0.01, 0.1], [0.001, 0.01], "cell_rise", [0.01, 0.02], 0.01, 0.01)
-    second = model.entry_parts(table, steps, [0.01, 0.1], [0.001, 0.01], "cell_rise", [0.01, 0.02], 0.1, 0.01)
+    first = model.entry_parts(table, steps, "cell_rise", [0.01, 0.02], 0.01, 0.01)
+    second = model.entry_parts(table, steps, "cell_rise", [0.01, 0.02], 0.1, 0.01)
     assert first == pytest.approx([0.3 * 0.01, -0.2 * 0.02], rel=1e-12)
     assert second == pytest.approx([0.1 * 0.01, 0.5 * 0.02], rel=1e-12)
 
@@ -501,7 +501,7 @@ def test_entry_parts_refuse_a_point_off_the_grid(slew, load):
     print(f"taking s·σ_m per transistor at {slew} ns and {load} pF, off the table's grid")
     table, steps = _two_state_entries(False)
     with pytest.raises(fit.FitError, match="no single grid point"):
-        model.entry_parts(table, steps, [0.01, 0.1], [0.001, 0.01], "cell_rise", [0.01, 0.02], slew, load)
+        model.entry_parts(table, steps, "cell_rise", [0.01, 0.02], slew, load)
 
 
 def test_sigma_table_interpolates_off_the_shipped_grid():
@@ -513,7 +513,7 @@ def test_sigma_table_interpolates_off_the_shipped_grid():
     table = characterise.Table(slews, loads, values, [first_slew, last_slew], [first_load, last_load], True, states=[values])
     points = [[slew, load] for slew in SLEWS for load in LOADS]
     rows = [[SENSITIVITY[0][row][column], SENSITIVITY[1][row][column]] for row in range(3) for column in range(3)]
-    found = model.sigma_table(table, fit.ArcSteps(points, {"cell_fall": [rows]}), SLEWS, LOADS, "cell_fall", [0.01, 0.02])
+    found = model.sigma_table(table, fit.ArcSteps(points, {"cell_fall": [rows]}, {"cell_fall": [SLEWS, LOADS]}), "cell_fall", [0.01, 0.02])
 
     # Check the hand bilinear values: (1 - x)(1 - y), (1 - x)y, x(1 - y), xy of the four corners
     first = [0.75 * 0.7 * 1.0 + 0.75 * 0.3 * 2.0 + 0.25 * 0.7 * 3.0 + 0.25 * 0.3 * 7.0,
@@ -531,15 +531,11 @@ def test_apply_sigma_refuses_another_corner():
     arc = characterise.ArcTables("Y", "A", "negative_unate", "combinational", [{}], {"cell_rise": table})
     tables = characterise.CellTables("nor3_1", "ten_year_harsh", [arc], {})
     steps = fit.CellSteps("nor3_1", "fresh", ["X0"], [[0]], [0.01], [0.0],
-                          [fit.ArcSteps([[0.01, 0.001]], {"cell_rise": [[[0.3]]]})])
+                          [fit.ArcSteps([[0.01, 0.001]], {"cell_rise": [[[0.3]]]}, {"cell_rise": [[0.01], [0.001]]})])
     with pytest.raises(fit.FitError, match="do not match"):
-        model.apply_sigma(tables, steps, [None])
+        model.apply_sigma(tables, steps)
     steps.corner = "ten_year_harsh"
-
-    class Timing:
-        slews, loads = [0.01], [0.001]
-
-    assert model.apply_sigma(tables, steps, [Timing]).arcs[0].tables["cell_rise"].sigma == [[pytest.approx(0.003)]]
+    assert model.apply_sigma(tables, steps).arcs[0].tables["cell_rise"].sigma == [[pytest.approx(0.003)]]
 
 
 # Step lines of a deck
@@ -610,7 +606,6 @@ def test_delvto_step_moves_the_falling_delay_of_nor3(pdk, view, tmp_path):
     netlist = kit.subcircuit(pdk, NOR3)
     worker = characterise.Characteriser(cell, view.header, netlist, f"../../models/{include.name}",
                                         bench.Runner(tmp_path, jobs=2, progress=False), corner="step")
-    worker.stretch = 2.0
     timing = cell.timings[0]
     assert (timing.related_pin, timing.pin) == ("A", "Y")
     runs = [bench.Run(0, state, timing.slews[3], timing.loads[3]) for state in range(len(worker.arcs[0].states))]
