@@ -2,6 +2,7 @@
 
 import copy
 import math
+import numbers
 
 import numpy as np
 
@@ -75,6 +76,92 @@ def apply_sigma(tables, cell_steps, timings):
         for quantity, table in arc.tables.items():
             table.sigma = sigma_table(table, arc_steps, timing.slews, timing.loads, quantity, cell_steps.sigma) if table.states else []
     return tables
+
+
+def _number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool)
+
+
+def _states(means, parts, skip):
+    """[(mean, parts array)] of the states that count, refusing garbled input."""
+    try:
+        means, parts = list(means), list(parts)
+    except TypeError as error:
+        raise fit.FitError(f"means and parts must be lists: {error}") from None
+    if len(means) != len(parts):
+        raise fit.FitError(f"{len(means)} means against {len(parts)} lists of parts")
+    states = []
+    for mean, state in zip(means, parts):
+        if skip and (mean is None or (_number(mean) and math.isnan(mean))):
+            continue
+        if not _number(mean) or not math.isfinite(mean):
+            raise fit.FitError(f"the state mean {mean!r} is not a number")
+        try:
+            state = list(state)
+        except TypeError:
+            raise fit.FitError(f"the parts {state!r} are not a list") from None
+        if not state or not all(_number(part) and math.isfinite(part) for part in state):
+            raise fit.FitError(f"the parts {state!r} are not a list of numbers")
+        states.append((float(mean), np.array(state, float)))
+    if not states:
+        raise fit.FitError("no state has a mean")
+    if len({len(state) for _, state in states}) != 1:
+        raise fit.FitError(f"the parts differ in length: {sorted({len(state) for _, state in states})}")
+    return states
+
+
+def _fold_order(state):
+    """Slowest first, then the widest, then by parts, to make the result independent of the input order."""
+    mean, parts = state
+    return -mean, -float(parts @ parts), tuple(parts)
+
+
+def statistical_max(means, parts):
+    """(mean, sigma) in ns of the largest of several Gaussian states, by Clark's moments folded one state at a time.
+
+    means[k] is the mean of state k and parts[k] its s·σ_m per transistor, so that the covariance of two states is the dot
+    product of their parts.
+    """
+    states = sorted(_states(means, parts, skip=False), key=_fold_order)
+    mean, linear = states[0]
+    residual = 0.0
+    for other_mean, other in states[1:]:
+        theta = math.sqrt(float(np.sum((linear - other) ** 2)) + residual)
+        if theta == 0.0:
+            continue
+
+        # Take moments about the running mean to keep the second moment from cancelling against the square of the first
+        alpha = (mean - other_mean) / theta
+        share = 0.5 * math.erfc(-alpha / math.sqrt(2.0))
+        density = math.exp(-alpha * alpha / 2.0) / math.sqrt(2.0 * math.pi)
+        behind = other_mean - mean
+        first = behind * (1.0 - share) + theta * density
+        second = ((float(linear @ linear) + residual) * share + (behind * behind + float(other @ other)) * (1.0 - share)
+                  + behind * theta * density)
+        variance = max(second - first * first, 0.0)
+
+        # Carry the shared parts and an independent residual
+        mean += first
+        linear = share * linear + (1.0 - share) * other
+        residual = max(variance - float(linear @ linear), 0.0)
+    return mean, math.sqrt(float(linear @ linear) + residual)
+
+
+def entry_sigma_over_states(means, parts, within=3.0):
+    """sigma in ns of one entry over the side states within `within` sigma of the slowest.
+
+    A state left out of the fit has a mean of None or nan and is skipped, parts and all. The slowest is the largest mean,
+    and its own sigma sets the window.
+    """
+    if not _number(within) or not math.isfinite(within) or within < 0:
+        raise fit.FitError(f"the window of {within!r} sigma is not a number of at least zero")
+    states = _states(means, parts, skip=True)
+    slowest_mean, slowest_parts = min(states, key=_fold_order)
+    window = within * entry_sigma(slowest_parts, np.ones(len(slowest_parts)))
+    near = [(mean, state) for mean, state in states if slowest_mean - mean <= window]
+    if len(near) == 1:
+        return entry_sigma(slowest_parts, np.ones(len(slowest_parts)))
+    return statistical_max([mean for mean, _ in near], [state.tolist() for _, state in near])[1]
 
 
 def reach(slews, loads, values, limit):

@@ -96,6 +96,21 @@ def test_worst_miss_takes_the_larger_entry_either_way(swap):
     assert misses[0, "cell_fall"].ratio == 0.0
 
 
+def test_worst_miss_keeps_the_first_of_equal_misses():
+    print("judging a table with two misses of exactly 0.49 times their bound")
+    # Use binary fractions to make both differences, and with them both ratios, exactly equal
+    modelled = {"cell_rise": [[2 ** -6, 2 ** -5], [0.045, 0.100]]} | {quantity: FRESH[quantity] for quantity in FRESH
+                                                                     if quantity != "cell_rise"}
+    measured = _with(modelled, "cell_rise", 0, 0, 2 ** -6 - 2 ** -10)
+    measured = _with(measured, "cell_rise", 0, 1, 2 ** -5 - 2 ** -10)
+    assert 2 ** -6 - measured["cell_rise"][0][0] == 2 ** -5 - measured["cell_rise"][0][1] == 2 ** -10
+    misses = {}
+    ageing.worst_miss(_cell(modelled), [_direct(measured)], CORNER, misses)
+    worst = misses[0, "cell_rise"]
+    assert worst.ratio == 2 ** -10 / 2e-3
+    assert (worst.slew, worst.load, worst.model, worst.direct) == (SLEWS[0], LOADS[0], 2 ** -6, 2 ** -6 - 2 ** -10)
+
+
 @pytest.mark.parametrize("larger_first", [False, True])
 def test_worst_miss_keeps_the_larger_over_calls_either_way(larger_first):
     print(f"judging the corner and an unseen vector, the larger miss {'first' if larger_first else 'second'}")

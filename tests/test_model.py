@@ -1,6 +1,7 @@
 """Aged table model tests"""
 
 import copy
+import itertools
 from types import SimpleNamespace
 
 import numpy as np
@@ -185,6 +186,19 @@ def test_reach_just_below_the_limit_at_the_first_load():
     assert found > 0.0005
 
 
+def test_reach_exactly_at_the_limit_at_the_first_load_only():
+    print("finding the reach of a table that equals 1.5 ns at the first load and falls below it after")
+    values = [[0.1, 1.2, 1.3], [LARGEST_SLEW, 1.4, 1.45], [0.3, 1.1, 1.35]]
+    assert model.reach(SLEWS, LOADS, values, LARGEST_SLEW) == 0.0005
+
+
+@pytest.mark.parametrize("after", [LARGEST_SLEW, 1.4])
+def test_reach_exactly_at_the_limit_at_a_later_load(after):
+    print(f"finding the reach of a table that equals 1.5 ns at 10 fF and is {after} ns at 50 fF")
+    values = [[0.1, 1.2, 1.3], [0.2, LARGEST_SLEW, 1.0], [0.3, 1.1, after]]
+    assert model.reach(SLEWS, LOADS, values, LARGEST_SLEW) == pytest.approx(0.01, abs=1e-15)
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_max_capacitance_takes_the_smaller_arc_either_way(swap):
     print(f"taking max_capacitance of two arcs of Y, the smaller {'second' if swap else 'first'}")
@@ -239,3 +253,167 @@ def test_max_capacitance_rounded_down_passes():
     limits = model.max_capacitance(tables, LARGEST_SLEW)
     assert limits["Y"] <= model.reach(SLEWS, LOADS, values, LARGEST_SLEW)
     assert slews.past_range(_written(tables), limits, LARGEST_SLEW) == []
+
+
+# Statistical maximum over side states
+
+# Two states of 100 and 97 ps, sigma 5 and 4 ps, correlated by 0.4 through three transistors
+RHO = 0.4
+NEAR_MEANS = [0.100, 0.097]
+NEAR_PARTS = [[0.005, 0.0, 0.0], [0.004 * RHO, 0.004 * np.sqrt(1 - RHO ** 2), 0.0]]
+UNCORRELATED = [[0.005, 0.0, 0.0], [0.0, 0.004, 0.0]]
+# Three states with every pair correlated
+THREE_MEANS = [0.100, 0.098, 0.097]
+THREE_PARTS = [[0.005, 0.001, 0.0, 0.002], [0.002, 0.004, 0.0, 0.001], [0.001, 0.0015, 0.0045, 0.0]]
+# Three states, the third following the second only, so the fold must carry the parts of the first two by their shares
+FOLLOWING_MEANS = [0.100, 0.096, 0.099]
+FOLLOWING_PARTS = [[0.005, 0.0, 0.0], [0.0, 0.005, 0.0], [0.0, 0.005, 0.0005]]
+SAMPLES = 400_000
+# Slowest state of sigma 5 ps and a wide one of 20 ps
+SLOW_PARTS = [0.003, 0.004]
+WIDE_PARTS = [0.0, 0.02]
+
+
+def _sampled_max(means, parts, seed):
+    """Mean and sigma of the largest of correlated Gaussian states, sampled through independent transistors."""
+    generator = np.random.default_rng(seed)
+    draws = generator.standard_normal((SAMPLES, len(parts[0])))
+    largest = (np.array(means) + draws @ np.array(parts).T).max(axis=1)
+    return float(largest.mean()), float(largest.std())
+
+
+def test_statistical_max_of_two_states_against_sampling():
+    print("comparing Clark's maximum of two states at rho 0.4 with 400000 samples, and at rho 0")
+    mean, sigma = model.statistical_max(NEAR_MEANS, NEAR_PARTS)
+    sampled_mean, sampled_sigma = _sampled_max(NEAR_MEANS, NEAR_PARTS, 11)
+    print(f"  Clark {mean * 1e3:.3f} ps, sigma {sigma * 1e3:.3f} ps; "
+          f"sampled {sampled_mean * 1e3:.3f} ps, sigma {sampled_sigma * 1e3:.3f} ps")
+    assert mean == pytest.approx(sampled_mean, abs=5e-5)
+    assert sigma == pytest.approx(sampled_sigma, rel=0.01)
+
+    # Check the tolerance catches a dropped correlation and a factor of 2
+    uncorrelated_mean, uncorrelated = model.statistical_max(NEAR_MEANS, UNCORRELATED)
+    assert abs(uncorrelated_mean - sampled_mean) > 5e-5
+    assert abs(uncorrelated - sampled_sigma) > 0.01 * sampled_sigma
+    assert abs(2 * sigma - sampled_sigma) > 0.01 * sampled_sigma
+
+
+@pytest.mark.parametrize("means, parts, kind", [(THREE_MEANS, THREE_PARTS, "every pair correlated"),
+                                                 (FOLLOWING_MEANS, FOLLOWING_PARTS, "the third following the second")])
+def test_statistical_max_of_three_states_against_sampling(means, parts, kind):
+    print(f"comparing Clark's fold of three states, {kind}, with 400000 samples to 5 % of sigma in mean and 3 % in sigma")
+    mean, sigma = model.statistical_max(means, parts)
+    sampled_mean, sampled_sigma = _sampled_max(means, parts, 12)
+    print(f"  Clark {mean * 1e3:.3f} ps, sigma {sigma * 1e3:.3f} ps; "
+          f"sampled {sampled_mean * 1e3:.3f} ps, sigma {sampled_sigma * 1e3:.3f} ps")
+    assert mean == pytest.approx(sampled_mean, abs=0.05 * sampled_sigma)
+    assert sigma == pytest.approx(sampled_sigma, rel=0.03)
+    assert abs(2 * sigma - sampled_sigma) > 0.03 * sampled_sigma
+    assert abs(sigma / 2 - sampled_sigma) > 0.03 * sampled_sigma
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_statistical_max_of_states_far_apart_is_the_slowest(swap):
+    print(f"taking Clark's maximum of states at 100 and 50 ps, the slower {'second' if swap else 'first'}")
+    means, parts = [0.100, 0.050], [[0.003, 0.004], [0.001, 0.002]]
+    order = [1, 0] if swap else [0, 1]
+    mean, sigma = model.statistical_max([means[at] for at in order], [parts[at] for at in order])
+    assert mean == pytest.approx(0.100, rel=1e-12)
+    assert sigma == pytest.approx(0.005, rel=1e-12)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_statistical_max_of_identical_parts_is_the_larger_mean(swap):
+    print(f"taking Clark's maximum of 100 and 99 ps states with the same parts, the slower {'second' if swap else 'first'}")
+    means = [0.099, 0.100] if swap else [0.100, 0.099]
+    assert model.statistical_max(means, [SLOW_PARTS, SLOW_PARTS]) == (0.100, 0.005)
+    assert model.statistical_max([0.100, 0.100], [SLOW_PARTS, SLOW_PARTS]) == (0.100, 0.005)
+
+
+def test_statistical_max_does_not_depend_on_the_order():
+    print("taking Clark's maximum of two and of three states in every order")
+    assert model.statistical_max(NEAR_MEANS, NEAR_PARTS) == model.statistical_max(NEAR_MEANS[::-1], NEAR_PARTS[::-1])
+    found = {model.statistical_max([THREE_MEANS[at] for at in order], [THREE_PARTS[at] for at in order])
+             for order in itertools.permutations(range(3))}
+    assert len(found) == 1
+
+    # Check ties in mean are folded the same way too
+    means = [0.100, 0.100, 0.099]
+    found = {model.statistical_max([means[at] for at in order], [THREE_PARTS[at] for at in order])
+             for order in itertools.permutations(range(3))}
+    assert len(found) == 1
+
+
+def test_entry_sigma_over_one_state_is_entry_sigma():
+    print("taking the sigma of an entry whose other state lies far behind")
+    sensitivities, sigmas = [0.31, -0.12, 0.07], [0.021, 0.018, 0.025]
+    parts = (np.array(sensitivities) * np.array(sigmas)).tolist()
+    expected = model.entry_sigma(sensitivities, sigmas)
+    assert model.entry_sigma_over_states([0.100], [parts]) == expected
+    assert model.entry_sigma_over_states([0.050, 0.100], [[0.01, 0.01, 0.01], parts]) == expected
+
+
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("share, counted", [(0.999, True), (1.001, False)])
+def test_entry_sigma_over_states_within_three_sigma(share, counted, swap):
+    print(f"taking the sigma of an entry with a wide state {share:g} times 3 sigma behind, "
+          f"the slowest {'second' if swap else 'first'}")
+    means, parts = [0.100, 0.100 - share * 3 * 0.005], [SLOW_PARTS, WIDE_PARTS]
+    if swap:
+        means, parts = means[::-1], parts[::-1]
+    found = model.entry_sigma_over_states(means, parts)
+    if counted:
+        assert found == model.statistical_max(means, parts)[1]
+        assert found > 0.008
+    else:
+        assert found == 0.005
+
+
+@pytest.mark.parametrize("skipped", [None, float("nan")])
+def test_entry_sigma_over_states_skips_a_state_left_out(skipped):
+    print(f"taking the sigma of an entry with a state left out as {skipped}")
+    means, parts = [0.100, 0.099], [SLOW_PARTS, WIDE_PARTS]
+    expected = model.entry_sigma_over_states(means, parts)
+    assert model.entry_sigma_over_states([skipped] + means, [None] + parts) == expected
+    assert model.entry_sigma_over_states(means + [skipped], parts + [[1.0, 2.0, 3.0]]) == expected
+
+
+@pytest.mark.parametrize("means, parts", [
+    ([0.100, 0.099], [SLOW_PARTS, [0.001, 0.002, 0.003]]),
+    ([0.100, 0.099], [SLOW_PARTS, [0.001, "0.002"]]),
+    ([0.100, 0.099], [SLOW_PARTS, [0.001, float("nan")]]),
+    ([0.100, 0.099], [SLOW_PARTS, None]),
+    ([0.100, 0.099], [SLOW_PARTS, []]),
+    (["0.100", 0.099], [SLOW_PARTS, WIDE_PARTS]),
+    ([float("inf"), 0.099], [SLOW_PARTS, WIDE_PARTS]),
+    ([None, float("nan")], [SLOW_PARTS, WIDE_PARTS]),
+    ([], []),
+    ([0.100, 0.099], [SLOW_PARTS]),
+    ([0.100], [SLOW_PARTS, WIDE_PARTS]),
+])
+def test_entry_sigma_over_states_refuses_garbled_input(means, parts):
+    print(f"taking the sigma of an entry from means {means} and parts {parts}")
+    with pytest.raises(fit.FitError):
+        model.entry_sigma_over_states(means, parts)
+
+
+@pytest.mark.parametrize("within", [-1e-9, float("nan"), float("inf"), "3"])
+def test_entry_sigma_over_states_refuses_a_garbled_window(within):
+    print(f"taking the sigma of an entry over a window of {within!r} sigma")
+    with pytest.raises(fit.FitError):
+        model.entry_sigma_over_states([0.100, 0.099], [SLOW_PARTS, WIDE_PARTS], within)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_entry_sigma_over_states_at_no_window_takes_states_of_equal_mean(swap):
+    print(f"taking the sigma of an entry over a window of 0 sigma, the wider of two equal means {'second' if swap else 'first'}")
+    means, parts = [0.100, 0.100, 0.100 - 1e-12], [WIDE_PARTS, SLOW_PARTS, [0.001, 0.001]]
+    if swap:
+        parts = [SLOW_PARTS, WIDE_PARTS, [0.001, 0.001]]
+    assert model.entry_sigma_over_states(means, parts, 0.0) == model.statistical_max(means[:2], parts[:2])[1]
+
+@pytest.mark.parametrize("means", [[None, 0.099], [float("nan"), 0.099]])
+def test_statistical_max_refuses_a_state_without_a_mean(means):
+    print(f"taking Clark's maximum of states with means {means}")
+    with pytest.raises(fit.FitError):
+        model.statistical_max(means, [SLOW_PARTS, WIDE_PARTS])
