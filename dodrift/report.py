@@ -6,6 +6,7 @@ import math
 from pathlib import Path
 
 from . import ageing, characterise, devices, fit, grid, kit as kits, model, pending, profiles, shipped, structure
+from .prove import heldout
 from .prove import sigma as sigma_proof
 
 DEFAULT_SP = 0.5
@@ -214,11 +215,112 @@ def sigma_lines(build, corners):
     return lines
 
 
-def aged_lines(build, corner, cells):
+def _figures(record, key):
+    """One table-keyed group of held-out figures of a record; a record from before the group was kept must be built again."""
+    found = record.proof.get(key)
+    if not isinstance(found, dict):
+        raise ValueError(f"{_short(record.cell)} at {record.corner} holds no {key} figures, so the cell must be characterised "
+                         "again at that corner")
+    return found
+
+
+def _real(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _entry(record, key, figures, table_key, table):
+    """The [ratio, text] or [median, entries] of one table, or None where the table was not judged."""
+    value = figures.get(table_key)
+    if value is None and not table.states:
+        return None
+    if key == "degradation":
+        valid = (isinstance(value, list) and len(value) == 2 and isinstance(value[1], int) and not isinstance(value[1], bool)
+                 and value[1] >= 0 and (_real(value[0]) if value[1] else value[0] is None))
+    else:
+        valid = isinstance(value, list) and len(value) == 2 and _real(value[0]) and isinstance(value[1], str)
+    if not valid:
+        raise ValueError(f"{_short(record.cell)} at {record.corner} holds no valid {key} figure of {table_key} ({value!r}), "
+                         "so the cell must be characterised again at that corner")
+    return value
+
+
+def _tables(record):
+    for arc in record.arcs:
+        for quantity, table in arc.tables.items():
+            yield arc, f"{arc.related_pin}-{arc.pin}", quantity, table
+
+
+def unseen_lines(records, unseen_vectors):
+    """The worst entry of each table at the unseen vectors, once for every aged corner; records is {corner: {cell: CellTables}}."""
+    found, first = {}, {}
+    for corner, cells in records.items():
+        for name, record in cells.items():
+            figures = _figures(record, "unseen_worst")
+            if name not in found:
+                found[name], first[name] = (record, figures), corner
+                continue
+            other = found[name][1]
+            differing = sorted(key for key in set(figures) | set(other) if figures.get(key) != other.get(key))
+            if differing:
+                raise ValueError(f"{_short(name)} holds other unseen worst entries at {corner} than at {first[name]} "
+                                 f"({', '.join(differing)}); characterise it again at every aged corner")
+
+    lines = ["## Unseen vectors", "",
+             f"Every aged table is also judged against direct runs at {unseen_vectors} unseen vectors, at every written grid point. An "
+             "unseen vector is the shift that a seeded workload (an SP per pin) and profile share up to the ceiling give. The "
+             "vectors and their model are the same at every aged corner, so the worst entry of each table is given here once, "
+             f"over its bound of {ageing.HELDOUT_PCT:g}% or {ageing.HELDOUT_PS:g} ps, with the vector and grid point where it lies. "
+             "Every corner's record must hold the same figures.", "",
+             "| cell | arc | table | worst | entry |", "|---|---|---|---|---|"]
+    for name, (record, figures) in found.items():
+        for _, arc, quantity, table in _tables(record):
+            value = _entry(record, "unseen_worst", figures, f"{arc}/{quantity}", table)
+            ratio, text = ("not judged", "its fresh grid was left out") if value is None else (f"{value[0]:.2f}", value[1])
+            lines.append(f"| {_short(name)} | {arc} | {quantity} | {ratio} | {text} |")
+    return lines + [""]
+
+
+def heldout_lines(corner, records, unseen_vectors):
+    """The held-out table of one aged corner; records is {cell: CellTables}."""
+    edges = ["≤0.25", "≤0.5", "≤0.75", "≤1", "≤1.5", "≤2", ">2"]
+    lines = ["### Held-out tables", "",
+             "Each table is compared with direct runs at every written grid point, with a bound of "
+             f"{ageing.HELDOUT_PCT:g}% or {ageing.HELDOUT_PS:g} ps. The corner vector column gives the worst entry at the corner's own "
+             f"vector over that bound. The histogram counts the entries of the corner's vector and the {unseen_vectors} unseen "
+             "vectors together by the same share, and the status comes from the worst of both. The unseen vectors' own worst "
+             "entries are under Unseen vectors.", "",
+             "The degradation column gives the median over the written grid of (model − fresh)/(direct − unshifted) and, in "
+             "parentheses, the number of entries it takes. Fresh is the fresh table, model the aged table, direct the run at the "
+             "corner's vector and unshifted a run of the same window without shifts. An entry takes part only where direct and "
+             f"unshifted differ by more than {heldout.DEGRADATION_FLOOR_PS:g} ps. The figure is reported only and gates nothing. "
+             "It can run above 1 at a mild profile, because χ is the least-squares slope over the whole fitting box, so it "
+             "overstates the change at a corner near the unshifted point.", "",
+             "| cell | arc | table | corner vector | " + " | ".join(edges) + " | status | degradation |",
+             "|---|---|---|---|" + "---|" * (len(edges) + 2)]
+    for name, record in records.items():
+        corner_worst, degradation = _figures(record, "corner_worst"), _figures(record, "degradation")
+        for arc, label, quantity, table in _tables(record):
+            key = f"{label}/{quantity}"
+            worst = _entry(record, "corner_worst", corner_worst, key, table)
+            change = _entry(record, "degradation", degradation, key, table)
+            counts = record.proof.get("histogram", {}).get(key)
+            status = "written" if arc.converged else ("missed" if table.failed else "left out with its arc")
+            lines.append(f"| {_short(name)} | {label} | {quantity} | {'not judged' if worst is None else f'{worst[0]:.2f}'} | "
+                         + " | ".join(str(count) for count in counts or [""] * len(edges)) + f" | {status} | "
+                         + ("not judged" if change is None else f"{'none' if change[0] is None else f'{change[0]:.2f}'} ({change[1]})")
+                         + " |")
+    return lines + [""]
+
+
+def aged_records(build, corners, cells):
+    """{corner: {cell: CellTables}} of the aged corners."""
+    return {corner: {name: characterise.CellTables.load(Path(build) / "tables" / corner / f"{name}.json") for name in cells}
+            for corner in corners}
+
+
+def aged_lines(corner, records, settings):
     kit = kits.open_kit()
-    settings = profiles.load_settings()
     profile, workload = profiles.split_corner(corner, settings)
-    vth = devices.load(Path(build) / "devices" / "devices.json")[0]
     lines = [f"## The {corner} corner", "",
              f"The profile's largest shift is {100 * profile.fraction:g}% of |Vth| at full stress ({profile.years:g} years at "
              f"{profile.temperature:g} °C and {profile.voltage:g} V in the TUM aging talk, \"Identifying possible critical paths\", "
@@ -226,45 +328,28 @@ def aged_lines(build, corner, cells):
              "Each shift is a DC source in series with the gate, which leaves out the change of body effect that a real threshold "
              "shift would bring.", ""]
     lines += ["| cell | device | gate | P_stress (talk) | P_stress (exact) | ΔVth (mV) |", "|---|---|---|---|---|---|"]
-    tables = {}
-    for name in cells:
+    for name, record in records.items():
         cell = structure.read_cell(kits.subcircuit(kit, name))
         sp = profiles.load_workload(workload, {name: cell})[name]
         stress = structure.stress_probabilities(cell, sp)
-        record = characterise.CellTables.load(Path(build) / "tables" / corner / f"{name}.json")
-        tables[name] = record
         for device, shift in zip(cell.transistors, record.proof["vector"]):
             if device.type == structure.NBTI_TYPE:
                 lines.append(f"| {_short(name)} | {device.name} | {device.gate} | {stress[device.name].talk:.4f} | "
                              f"{stress[device.name].exact:.4f} | {shift * 1e3:.2f} |")
 
-    lines += ["", f"### Unseen points", "",
-              f"Each table against direct runs at the corner's vector and at {settings.heldout_vectors} unseen vectors, at "
-              f"every written grid point. An unseen vector is the shift that a seeded workload (an SP per pin) and profile share "
-              f"up to the ceiling give. The worst entry is given over its bound of {ageing.HELDOUT_PCT:g}% or {ageing.HELDOUT_PS:g} ps, "
-              "and the histogram counts entries by that share.", ""]
-    edges = ["≤0.25", "≤0.5", "≤0.75", "≤1", "≤1.5", "≤2", ">2"]
-    lines += ["| cell | arc | table | worst | " + " | ".join(edges) + " | status |", "|---|---|---|---|" + "---|" * (len(edges) + 1)]
-    for name, record in tables.items():
-        for arc in record.arcs:
-            for quantity, table in arc.tables.items():
-                counts = record.proof["histogram"].get(f"{arc.related_pin}-{arc.pin}/{quantity}")
-                status = "written" if arc.converged else ("missed" if table.failed else "left out with its arc")
-                lines.append(f"| {_short(name)} | {arc.related_pin}-{arc.pin} | {quantity} | {table.worst_heldout:.2f} | "
-                             + " | ".join(str(count) for count in counts or [""] * len(edges)) + f" | {status} |")
-    lines.append("")
+    lines += [""] + heldout_lines(corner, records, settings.heldout_vectors)
 
     lines += [f"The {settings.box_vectors} box vectors are drawn in the whole box, most of them with shifts that no workload gives "
               "(a lower PMOS of the stack shifted more than an upper one). Their worst entries are reported only.", "",
               "| cell | table | worst | entry |", "|---|---|---|---|"]
-    for name, record in tables.items():
+    for name, record in records.items():
         lines += [f"| {_short(name)} | {key} | {ratio:.2f} | {text} |" for key, (ratio, text) in sorted(record.proof.get("box", {}).items())
                   if ratio > 0.5]
     lines += ["", "Tables whose box worst is 0.5 or less are not shown.", ""]
 
     lines += ["### Central point", "", "Entries at each arc's central shipped grid point, in ps.", "",
               "| cell | arc | table | fresh | model | direct | model − fresh | direct − fresh |", "|---|---|---|---|---|---|---|---|"]
-    for name, record in tables.items():
+    for name, record in records.items():
         for central in record.proof["central"]:
             for quantity, (before, modelled, measured) in central["entries"].items():
                 lines.append(f"| {_short(name)} | {central['arc']} | {quantity} | {before * 1e3:.2f} | {modelled * 1e3:.2f} | "
@@ -276,7 +361,7 @@ def aged_lines(build, corner, cells):
               "Errors are over the bound of the unseen points, on the shipped grid's positive delays. The baseline gates nothing.", "",
               "| cell | alpha | shift (mV) | entries | baseline worst | baseline median | canonical worst | canonical median |",
               "|---|---|---|---|---|---|---|---|"]
-    for name, record in tables.items():
+    for name, record in records.items():
         base = record.proof["baseline"]
         lines.append(f"| {_short(name)} | {base['alpha']:.3f} | {base['shift'] * 1e3:.1f} | {base['entries']} | {base['worst']:.2f} | "
                      f"{base['median']:.2f} | {base['model_worst']:.2f} | {base['model_median']:.2f} |")
@@ -287,7 +372,7 @@ def aged_lines(build, corner, cells):
               "a measured exception of the physics and its table stands in `signoff/pending`. Where it is not, the arc is left out "
               "of the corner's library and listed.", "",
               "| cell | arc | table | entries | direct below too | largest drop (model, ps) |", "|---|---|---|---|---|---|"]
-    for name, record in tables.items():
+    for name, record in records.items():
         groups = {}
         for entry in record.proof["invariant"]:
             groups.setdefault((entry[0], entry[1]), []).append(entry)
@@ -365,8 +450,11 @@ def write(build, corner, cells, run_note, aged_corners=(), aged_cells=()):
         lines += chi_lines(build, aged_cells, timings)
         lines += local_lines(build, aged_cells, [profiles.FRESH, *aged_corners], timings)
         lines += sigma_lines(build, [profiles.FRESH, *aged_corners])
+        settings = profiles.load_settings()
+        records = aged_records(build, aged_corners, aged_cells)
+        lines += unseen_lines(records, settings.heldout_vectors)
         for aged in aged_corners:
-            lines += aged_lines(build, aged, aged_cells)
+            lines += aged_lines(aged, records[aged], settings)
     target = build / "report" / "summary.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines))

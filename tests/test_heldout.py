@@ -1,5 +1,7 @@
 """Held-out judgement tests"""
 
+import json
+
 import pytest
 
 from dodrift import ageing, bench, characterise, pending
@@ -405,3 +407,107 @@ def test_invariant_entries_flow_into_the_judgement():
     text = f"{INVARIANT_KEY}  contention speeds up the slow edge: {figure}\n"
     assert _judge({"cell_rise": 0.99}, _written(aged_values), text, found, _cell(aged_values))[1] == []
     assert pending.rows(text) == [(INVARIANT_KEY, f"contention speeds up the slow edge: {figure}")]
+
+
+# Degradation ratio
+
+ENTRY = CASES / "heldout" / "degradation_entry.json"
+# (model − fresh)/(direct − unshifted) of the case's entries
+RATIOS = {"cell_fall": 0.8845, "cell_rise": 1.3176}
+
+
+def _entry_ns(quantity):
+    entry = json.loads(ENTRY.read_text())["entries_ps"][quantity]
+    return [entry[name] * 1e-3 for name in ("fresh", "model", "direct", "unshifted")]
+
+
+@pytest.mark.parametrize("quantity", ["cell_fall", "cell_rise"])
+def test_degradation_ratio_of_one_entry(quantity):
+    print(f"recomputing the degradation ratio of nor3_1 A to Y {quantity} at 1.5 ns and 0.5 fF")
+    assert heldout.degradation_ratio(*_entry_ns(quantity)) == pytest.approx(RATIOS[quantity], abs=0.005)
+
+
+@pytest.mark.parametrize("quantity", ["cell_fall", "cell_rise"])
+def test_degradation_of_a_one_entry_table_is_its_ratio(quantity):
+    print(f"taking the degradation median of a table that holds only the {quantity} case entry")
+    point = (1.5, 0.0005)
+    median, entries = heldout.degradation(*({point: value} for value in _entry_ns(quantity)))
+    assert entries == 1 and median == pytest.approx(RATIOS[quantity], abs=0.005)
+
+
+def _grid(*rows):
+    """Four tables {(slew, load): ns} from rows of (fresh, model, direct, unshifted) in ps, one grid point each."""
+    points = [(slew, load) for slew in SLEWS for load in LOADS] + [(1.5, 0.0005), (1.5, 0.05)]
+    return [{point: row[at] * 1e-3 for point, row in zip(points, rows)} for at in range(4)]
+
+
+@pytest.mark.parametrize("change_ps, counted", [(1.001, True), (0.999, False), (-1.001, True), (-0.999, False)])
+def test_degradation_floor(change_ps, counted):
+    print(f"taking the degradation median with the direct run {change_ps:+.3f} ps from its unshifted run")
+    tables = _grid((40.0, 40.0 + 2 * change_ps, 45.0 + change_ps, 45.0))
+    median, entries = heldout.degradation(*tables)
+    assert (median, entries) == ((pytest.approx(2.0), 1) if counted else (None, 0))
+
+
+# Ratios 0.5, 2.0 and 0.9 past the floor, and one of 50 at 0.5 ps that must take no part
+ODD = [(40.0, 41.0, 47.0, 45.0), (30.0, 34.0, 22.0, 20.0), (60.0, 69.0, 70.0, 60.0), (10.0, 35.0, 10.5, 10.0)]
+# Ratios 0.5, 0.9, 1.1 and 3.0
+EVEN = [(40.0, 41.0, 47.0, 45.0), (60.0, 69.0, 70.0, 60.0), (20.0, 31.0, 30.0, 20.0), (50.0, 53.3, 53.1, 52.0)]
+
+
+@pytest.mark.parametrize("rows, median, count", [(ODD, 0.9, 3), (ODD[::-1], 0.9, 3), (EVEN, 1.0, 4), (EVEN[::-1], 1.0, 4)])
+def test_degradation_median(rows, median, count):
+    print(f"taking the degradation median over {count} entries, the first ratio {(rows[0][1] - rows[0][0]) / (rows[0][2] - rows[0][3]):g}")
+    assert heldout.degradation(*_grid(*rows)) == (pytest.approx(median), count)
+
+
+@pytest.mark.parametrize("table", range(4))
+@pytest.mark.parametrize("change", ["missing", "extra"])
+def test_degradation_refuses_other_grid_points(table, change):
+    print(f"taking the degradation median with an {change} grid point in table {table}")
+    tables = _grid(*EVEN)
+    if change == "missing":
+        del tables[table][SLEWS[0], LOADS[0]]
+    else:
+        tables[table][2.0, 0.1] = 0.05
+    with pytest.raises(ValueError, match="other grid points"):
+        heldout.degradation(*tables)
+
+
+@pytest.mark.parametrize("value", [None, "0.045", float("nan"), float("inf"), True])
+@pytest.mark.parametrize("table", range(4))
+def test_degradation_refuses_a_value_that_is_not_a_number(value, table):
+    print(f"taking the degradation median with {value!r} in table {table}")
+    tables = _grid(*EVEN)
+    tables[table][SLEWS[-1], LOADS[-1]] = value
+    with pytest.raises(ValueError, match="not a number"):
+        heldout.degradation(*tables)
+
+
+def test_degradation_refuses_a_table_that_is_not_a_map():
+    print("taking the degradation median with the direct table given as a list")
+    tables = _grid(*EVEN)
+    tables[2] = list(tables[2].values())
+    with pytest.raises(ValueError, match="not a map"):
+        heldout.degradation(*tables)
+
+
+def test_degradation_refuses_empty_tables():
+    print("taking the degradation median of four empty tables")
+    with pytest.raises(ValueError, match="no grid point"):
+        heldout.degradation({}, {}, {}, {})
+
+
+@pytest.mark.parametrize("at", range(4))
+def test_degradation_ratio_refuses_a_value_that_is_not_a_number(at):
+    print(f"taking the degradation ratio of one entry with a text as value {at}")
+    values = _entry_ns("cell_fall")
+    values[at] = "garbled"
+    with pytest.raises(ValueError, match="not a number"):
+        heldout.degradation_ratio(*values)
+
+
+def test_degradation_ratio_refuses_a_direct_run_equal_to_its_unshifted_run():
+    print("taking the degradation ratio of an entry whose direct run equals its unshifted run")
+    with pytest.raises(ValueError, match="no measured change"):
+        heldout.degradation_ratio(0.040, 0.041, 0.045, 0.045)

@@ -1,6 +1,9 @@
 """Aged tables against direct runs at unseen shift vectors"""
 
+import math
 import re
+import statistics
+from collections.abc import Mapping
 
 from .. import liberty, pending
 
@@ -8,6 +11,8 @@ INVARIANT = "spec:invariant:aged_not_below_fresh"
 # Written tables hold seven decimals of a nanosecond
 WRITTEN_NS = 1e-6
 WRITTEN_INDEX = 1e-9
+# Entries whose direct run moves no more than this from its unshifted run take no part in the degradation ratio
+DEGRADATION_FLOOR_PS = 1.0
 
 
 def exception_key(cell, corner, arc, quantity):
@@ -110,6 +115,48 @@ def judge(cell, corner, tables, judgement, written, pending_text):
         if key.startswith(f"{INVARIANT}/{cell}/{corner}/") and key not in below:
             problems.append(f"{key} lists an exception that the direct runs no longer show; remove the row")
     return rows, problems
+
+
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{what} is not a number: {value!r}")
+    return float(value)
+
+
+def degradation_ratio(fresh, modelled, direct, unshifted):
+    """The model's change from fresh over the direct run's change from its unshifted run, of one entry in ns."""
+    fresh, modelled, direct, unshifted = (_number(value, f"the {name} entry") for value, name in
+                                          zip((fresh, modelled, direct, unshifted), ("fresh", "model", "direct", "unshifted")))
+    if direct == unshifted:
+        raise ValueError(f"the direct run equals its unshifted run ({direct * 1e3:.2f} ps), so the entry has no measured change")
+    return (modelled - fresh) / (direct - unshifted)
+
+
+def degradation(fresh, modelled, direct, unshifted, floor_ps=DEGRADATION_FLOOR_PS):
+    """(median ratio or None, entries) of one table given as {(slew, load): ns} per source.
+
+    Only entries whose direct run moves more than floor_ps from its unshifted run take part, because a smaller change is
+    within a few times what the bench resolves and its ratio would be noise.
+    """
+    floor = _number(floor_ps, "the floor") * 1e-3
+
+    # Refuse tables on other grids
+    sources = {"fresh": fresh, "model": modelled, "direct": direct, "unshifted": unshifted}
+    for name, table in sources.items():
+        if not isinstance(table, Mapping):
+            raise ValueError(f"the {name} table is not a map of grid points: {table!r}")
+        if set(table) != set(fresh):
+            raise ValueError(f"the {name} table holds other grid points than the fresh table")
+    if not fresh:
+        raise ValueError("the tables hold no grid point")
+
+    # Take the ratio of every entry past the floor
+    ratios = []
+    for point in fresh:
+        values = [_number(table[point], f"the {name} entry at {point}") for name, table in sources.items()]
+        if abs(values[2] - values[3]) > floor:
+            ratios.append(degradation_ratio(*values))
+    return (statistics.median(ratios) if ratios else None), len(ratios)
 
 
 def written_tables(path, cell):
