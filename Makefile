@@ -10,8 +10,8 @@ CELLS := nor3_1 o211ai_2 mux2i_1 fa_1 xor2_1 inv_8 nand2_1 buf_1
 # The CI sample: the faults need nor3_1, the aged path mux2i_1, o211ai_2 and xor2_1, and mapping nand2_1 and buf_1.
 CI_CELLS := nor3_1 mux2i_1 o211ai_2 xor2_1 nand2_1 buf_1
 AGED := five_year_industrial ten_year_harsh
-# The aged corners hold nor3_1 only in this release.
-AGED_CELLS := nor3_1
+# The aged corners hold nor3_1 and mux2i_1 in this release.
+AGED_CELLS := nor3_1 mux2i_1
 PENDING ?= signoff/pending
 
 .PHONY: all check venv libraries ci-libraries tests capacitance heldout slews sigma signoff pending clean

@@ -40,7 +40,9 @@ def bound(value):
 
 
 def midpoint(low, high):
-    return round((low + high) / 2, DIGITS)
+    # Round a Python float, because numpy rounds a tie such as 0.00959105 the other way and the same grid read back from
+    # JSON would then name other points.
+    return round((float(low) + float(high)) / 2, DIGITS)
 
 
 @dataclass

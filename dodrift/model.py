@@ -59,11 +59,19 @@ def entry_sigma(sensitivities, sigmas):
     return float(np.sqrt(np.sum((np.asarray(sensitivities, float) * np.asarray(sigmas, float)) ** 2)))
 
 
-def sigma_entry(table, arc_steps, quantity, sigmas, row, column):
-    """The sigma of one entry, from the local sensitivities of the side state that it took."""
+def entry_states(table, arc_steps, quantity, sigmas, row, column):
+    """(means, parts) of one entry: each side state's value, None where it was left out, and its s·σ_m per transistor."""
     slew, load = table.slews[row], table.loads[column]
-    state = int(np.nanargmax(stacked(table.states)[:, row, column]))
-    return entry_sigma(arc_steps.at(quantity, state, slew, load), sigmas)
+    means, parts = [], []
+    for state, values in enumerate(table.states):
+        means.append(values[row][column])
+        parts.append(None if values[row][column] is None else (arc_steps.at(quantity, state, slew, load) * np.asarray(sigmas, float)).tolist())
+    return means, parts
+
+
+def sigma_entry(table, arc_steps, quantity, sigmas, row, column):
+    """The sigma of one entry: the slowest side state's, or Clark's maximum over the states within 3σ of it."""
+    return entry_sigma_over_states(*entry_states(table, arc_steps, quantity, sigmas, row, column))
 
 
 def sigma_table(table, arc_steps, quantity, sigmas):
@@ -73,7 +81,7 @@ def sigma_table(table, arc_steps, quantity, sigmas):
 
 
 def entry_parts(table, arc_steps, quantity, sigmas, slew, load):
-    """s·σ_m per transistor of one written entry, from the side state that it took."""
+    """s·σ_m per transistor of one written entry, from the side state that it took, which the sigma proof reports."""
     rows = [at for at, value in enumerate(table.slews) if math.isclose(value, slew, rel_tol=1e-9)]
     columns = [at for at, value in enumerate(table.loads) if math.isclose(value, load, rel_tol=1e-9)]
     if len(rows) != 1 or len(columns) != 1:

@@ -231,3 +231,9 @@ def test_grid_that_will_not_converge_is_reported():
 def test_step_before_all_points_are_known_fails():
     with pytest.raises(grid.GridError):
         grid.step(grid.Refinement([0.0, 1.0], [0.0, 1.0]), {})
+
+
+def test_midpoint_of_numpy_and_python_floats_agree():
+    print("rounding the tie 0.00959105 between 8.0969 and 11.0852 fF from numpy and from Python floats")
+    assert grid.midpoint(np.float64(0.0080969), np.float64(0.0110852)) == grid.midpoint(0.0080969, 0.0110852)
+    assert isinstance(grid.midpoint(np.float64(0.01), np.float64(0.02)), float)

@@ -464,7 +464,8 @@ def test_entry_sigma_by_hand():
 @pytest.mark.parametrize("swap", [False, True])
 def test_sigma_table_takes_the_larger_state_either_way(swap):
     print(f"choosing the side state of each entry, the first state {'second' if swap else 'first'}")
-    states = [[[0.05, 0.09], [0.07, 0.12]], [[0.06, 0.08], [0.07 - 1e-6, 0.13]]]
+    # Every entry's states lie more than 3σ apart, so each takes its slowest state's sigma
+    states = [[[0.05, 0.09], [0.07, 0.12]], [[0.07, 0.07], [0.05, 0.14]]]
     per_point = [[[0.3, 0.0]] * 4, [[0.0, 0.4]] * 4]
     order = [1, 0] if swap else [0, 1]
     table = characterise.Table([0.01, 0.1], [0.001, 0.01], [], [], [], True, states=[states[at] for at in order])
@@ -472,6 +473,27 @@ def test_sigma_table_takes_the_larger_state_either_way(swap):
                          {"cell_rise": [per_point[at] for at in order]}, {"cell_rise": [[0.01, 0.1], [0.001, 0.01]]})
     found = model.sigma_table(table, steps, "cell_rise", [0.01, 0.01])
     assert np.array(found) == pytest.approx(np.array([[0.004, 0.003], [0.003, 0.004]]), rel=1e-12)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_sigma_table_takes_clark_over_states_of_equal_delay(swap):
+    print(f"taking the sigma of two independent side states of equal delay, the first state {'second' if swap else 'first'}")
+    states = [[[0.05]], [[0.05]]]
+    per_point = [[[0.4, 0.0]], [[0.0, 0.4]]]
+    order = [1, 0] if swap else [0, 1]
+    table = characterise.Table([0.01], [0.001], [], [], [], True, states=[states[at] for at in order])
+    steps = fit.ArcSteps([[0.01, 0.001]], {"cell_rise": [per_point[at] for at in order]}, {"cell_rise": [[0.01], [0.001]]})
+
+    # The larger of two independent Gaussians of equal mean and sigma has sigma σ·√(1 − 1/π)
+    found = model.sigma_table(table, steps, "cell_rise", [0.01, 0.01])
+    assert found[0][0] == pytest.approx(0.004 * math.sqrt(1 - 1 / math.pi), rel=1e-9)
+
+
+def test_sigma_table_skips_a_left_out_state():
+    print("taking the sigma of an entry whose second side state was left out of the fit")
+    table = characterise.Table([0.01], [0.001], [], [], [], True, states=[[[0.05]], [[None]]])
+    steps = fit.ArcSteps([[0.01, 0.001]], {"cell_rise": [[[0.4, 0.0]], [None]]}, {"cell_rise": [[0.01], [0.001]]})
+    assert model.sigma_table(table, steps, "cell_rise", [0.01, 0.01])[0][0] == pytest.approx(0.004, rel=1e-12)
 
 
 def _two_state_entries(swap):

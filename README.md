@@ -2,7 +2,7 @@
 
 dodrift re-characterises sky130_fd_sc_hd combinational cells with ngspice so that you can time an aged (NBTI) corner in OpenSTA instead of adding a flat margin. It implements the canonical aging-aware gate model of the TUM aging talk ("Aging analysis on gate level", slide "Canonical gate model"), q_aged = q_fresh + Σ χ_m·ΔVth_m, with one sensitivity per transistor.
 
-This release writes the fresh corner for eight cells and the aged corners `five_year_industrial` and `ten_year_harsh` for nor3_1. Each library carries NLDM delay and transition tables and pin capacitances, and nor3_1 carries LVF sigma tables (`ocv_sigma_*`) at every corner. The LVF of the other seven cells, their aged corners, and the path and mapping proofs are not built yet. Every part of the specification that is still open stands, with its reason, in `signoff/pending`, which CI prints.
+This release writes the fresh corner for eight cells and the aged corners `five_year_industrial` and `ten_year_harsh` for nor3_1 and mux2i_1. Each library carries NLDM delay and transition tables and pin capacitances, and nor3_1 and mux2i_1 carry LVF sigma tables (`ocv_sigma_*`) at every corner. The LVF and aged corners of the other six cells, and the path and mapping proofs, are not built yet. Every part of the specification that is still open stands, with its reason, in `signoff/pending`, which CI prints.
 
 ## Requirements
 
@@ -21,11 +21,11 @@ The Python packages (networkx, numpy, scipy, scikit-learn, liberty-parser, matpl
 On a fresh machine you need two commands:
 
 ```
-make          # characterise the eight cells at fresh and nor3_1 at both aged corners, merge each corner and write the report
+make          # characterise the eight cells at fresh and nor3_1 and mux2i_1 at both aged corners, merge each corner and write the report
 make check    # the test command: the CI sample, pytest, the capacitance cross-check, the held-out, slew-range and sigma proofs, signoff and the list of unmet figures
 ```
 
-`make` uses every core (`JOBS=N` sets the count). `make check` builds the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1 at fresh, and nor3_1 at the aged corners) and signs off its merged libraries with `signoff/dodrift.toml` and its per-cell libraries with `signoff/dodrift_cells.toml`. fa_1 and inv_8 are built only by `make`, and you judge every fresh cell with `signoff run signoff/dodrift_full.toml` (merged) and `signoff run signoff/dodrift_full_cells.toml` (per cell). `.ci/run` installs the Debian packages it needs and runs `make check`, and is what CI calls.
+`make` uses every core (`JOBS=N` sets the count). `make check` builds the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1 at fresh, and nor3_1 and mux2i_1 at the aged corners) and signs off its merged libraries with `signoff/dodrift.toml` and its per-cell libraries with `signoff/dodrift_cells.toml`. fa_1 and inv_8 are built only by `make`, and you judge every fresh cell with `signoff run signoff/dodrift_full.toml` (merged) and `signoff run signoff/dodrift_full_cells.toml` (per cell). `.ci/run` installs the Debian packages it needs and runs `make check`, and is what CI calls.
 
 An aged corner is named after its profile in `profiles.toml`. Its cells are characterised after the fresh corner, because the aged tables start from the fresh ones:
 
