@@ -79,7 +79,7 @@ def worst_miss(tables, direct, where, misses, counts=None):
                         raise bench.BenchError(f"{tables.cell}: the direct run at {where}, {slew} ns and {load} pF is not a number")
                     ratio = abs(value - measured) / heldout_bound(measured)
                     if counts is not None:
-                        bins = counts.setdefault(f"{arc.related_pin}-{arc.pin}/{quantity}", [0] * len(BINS))
+                        bins = counts.setdefault(f"{arc.label}/{quantity}", [0] * len(BINS))
                         bins[next(index for index, edge in enumerate(BINS) if ratio <= edge)] += 1
                     found = misses.setdefault((at, quantity), Miss())
                     if ratio > found.ratio:
@@ -501,7 +501,7 @@ class Ager:
                     guess = before * (1 + cell_fit.alpha * shift / overdrive)
                     baseline.append(abs(guess - measured) / heldout_bound(measured))
                     canonical.append(abs(table.values[row][column] - measured) / heldout_bound(measured))
-            central.append({"arc": f"{aged_arc.related_pin}-{aged_arc.pin}", "slew": point[0], "load": point[1], "entries": entries})
+            central.append({"arc": aged_arc.label, "slew": point[0], "load": point[1], "entries": entries})
         return {"central": central, "baseline": {"alpha": cell_fit.alpha, "shift": shift, "entries": len(baseline),
                                                  "worst": max(baseline), "median": statistics.median(baseline),
                                                  "model_worst": max(canonical), "model_median": statistics.median(canonical)}}
@@ -605,7 +605,7 @@ class Ager:
                 judgement.misses[key] = miss
 
         def table_key(at, quantity):
-            return f"{aged.arcs[at].related_pin}-{aged.arcs[at].pin}/{quantity}"
+            return f"{aged.arcs[at].label}/{quantity}"
 
         aged.proof = {"histogram": counts, "bins": [edge if edge != float("inf") else None for edge in BINS],
                       "box": {table_key(*key): [miss.ratio, miss.text()] for key, miss in scores.items()},
@@ -631,7 +631,7 @@ class Ager:
                 table = aged.arcs[at].tables[quantity]
                 table.converged, table.below_fresh = False, drop
                 table.failed = f"is modelled below fresh where the direct run is not, by up to {drop * 1e3:.2f} ps"
-        aged.proof["invariant"] = [[f"{aged.arcs[entry[0]].related_pin}-{aged.arcs[entry[0]].pin}", *entry[1:]]
+        aged.proof["invariant"] = [[aged.arcs[entry[0]].label, *entry[1:]]
                                    for entry in judgement.invariant]
         rise_fall = runs[f"corner-{corner}"][1]
         aged.capacitance = {probe.pin: list(pair) for probe, pair in

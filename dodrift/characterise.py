@@ -56,6 +56,10 @@ class ArcTables:
         return all(table.converged for table in self.tables.values())
 
     @property
+    def label(self):
+        return arc_label(self.related_pin, self.pin, self.timing_sense)
+
+    @property
     def failed(self):
         return "; ".join(f"{quantity} {table.failed}" for quantity, table in self.tables.items() if table.failed)
 
@@ -85,6 +89,11 @@ class CellTables:
             return cls(**data)
         except (TypeError, KeyError, AttributeError) as error:
             raise ValueError(f"{path} is not a table record: {error}") from None
+
+
+def arc_label(related_pin, pin, timing_sense):
+    """Short name of a timing group, such as A-Y, with a + on a positive-unate group of a pin that has both."""
+    return f"{related_pin}-{pin}" + ("+" if timing_sense == "positive_unate" else "")
 
 
 def state_value(result, quantity):

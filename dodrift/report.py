@@ -84,7 +84,7 @@ def chi_lines(build, cells, view_timings):
         for arc_fit, timing in zip(cell_fit.arcs, view_timings[name]):
             if not arc_fit.points:
                 continue
-            label = f"{timing.related_pin}-{timing.pin}"
+            label = characterise.arc_label(timing.related_pin, timing.pin, timing.timing_sense)
             point = (timing.slews[len(timing.slews) // 2], timing.loads[len(timing.loads) // 2])
             for quantity in characterise.QUANTITIES:
                 state = _kept_state(arc_fit, quantity, point)
@@ -113,7 +113,7 @@ def screen_lines(cell_fit, timings):
     for arc_fit, timing in zip(cell_fit.arcs, timings):
         states = len(arc_fit.chi[characterise.QUANTITIES[0]])
         left_out = sum(value is None for values in arc_fit.chi[characterise.QUANTITIES[0]] for value in values)
-        lines.append(f"| {timing.related_pin}-{timing.pin} | {states} | {len(arc_fit.points)} | {left_out} | "
+        lines.append(f"| {characterise.arc_label(timing.related_pin, timing.pin, timing.timing_sense)} | {states} | {len(arc_fit.points)} | {left_out} | "
                      f"{', '.join(map(str, arc_fit.restored)) or 'none'} |")
     return lines + [""]
 
@@ -157,7 +157,7 @@ def local_lines(build, cells, corners, view_timings):
                     table = arc.tables[quantity]
                     sigma = (f"{model.sigma_entry(table, arc_steps, quantity, steps.sigma, _position(table.slews, point[0]), _position(table.loads, point[1])) * 1e3:.3f}"
                              if table.states else "not written")
-                    lines.append(f"| {arc.related_pin}-{arc.pin} | {quantity} | "
+                    lines.append(f"| {arc.label} | {quantity} | "
                                  + " | ".join(f"{value:.4f} / " + (f"{slope:.4f}" if high > low else "held")
                                               for value, slope, (low, high) in zip(local, chi, cell_fit.limits))
                                  + f" | {sigma} |")
@@ -265,7 +265,7 @@ def _entry(record, key, figures, table_key, table):
 def _tables(record):
     for arc in record.arcs:
         for quantity, table in arc.tables.items():
-            yield arc, f"{arc.related_pin}-{arc.pin}", quantity, table
+            yield arc, arc.label, quantity, table
 
 
 def unseen_lines(records, unseen_vectors):

@@ -16,7 +16,7 @@ DEGRADATION_FLOOR_PS = 1.0
 
 
 def exception_key(cell, corner, arc, quantity):
-    return f"{INVARIANT}/{cell}/{corner}/{arc.related_pin}-{arc.pin}/{quantity}"
+    return f"{INVARIANT}/{cell}/{corner}/{arc.label}/{quantity}"
 
 
 def exception_figure(entries):
@@ -167,7 +167,7 @@ def written_tables(path, cell):
 def report_lines(cell, corner, rows):
     lines = []
     for arc, quantity, worst in rows:
-        label = f"{cell.removeprefix('sky130_fd_sc_hd__')} {arc.related_pin} to {arc.pin}"
+        label = f"{cell.removeprefix('sky130_fd_sc_hd__')} {arc.label.replace('-', ' to ')}"
         if quantity is None:
             lines.append(f"{corner:<22}{label:<22}{worst}")
         else:

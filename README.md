@@ -84,7 +84,13 @@ A shift is a DC source in series with the transistor's gate. It raises a PMOS ga
 
 Each PMOS's shift is drawn 64 times by a seeded Latin hypercube (`profiles.toml`) in the box from −3σ_m to 20% of |Vth| plus 3σ_m. A profile past the 20% ceiling is refused. Every NMOS is held at zero in the box, because no corner of this release shifts an NMOS. With the NMOS shifted by ±3σ_m as well (about ±100 mV on nor3_1), the fitted PMOS sensitivities of slow-input falling delays missed the unseen points by up to 1.35 times the bound (a one-off script on the build of this change, before commit 39d5152; the design review, case 27). One deck per vector runs every arc and side state. For every table entry and side state, `sklearn.linear_model.LinearRegression` fits the change from the unshifted sample, q − q_fresh, with no intercept. The line therefore passes through q_fresh, which is where the aged table q_fresh + Σ χ_m·ΔVth_m is anchored. The aged table takes the slowest side state of the aged entries, and the largest transition.
 
-The fit decks run on the shipped grid unless the ageing change of an arc bends between shipped points. A screening deck at the box's far corner (every PMOS at the top of the box) runs the written grid and its cell centres. Where the change (far corner less fresh) at an added point or centre misses its bilinear estimate from the shipped grid by more than 2% or 0.8 ps, that arc's fit decks run every written grid point. All three arcs of nor3_1 need this. Aged runs get twice the fresh transient window, because a weakened pull-up approaches the rail slowly. The alpha-power baseline of the talk is fitted from one run with every PMOS shifted alike, and the report compares it with the canonical model. It gates nothing.
+Every fresh run also records when its output settled, as the time from the start of its input edge to the output's last crossing of the level 2% of the supply short of its rail. An aged run lasts 1.5 times the settle time of the fresh run at the same arc, side state and point, plus the full input ramp, and keeps the fresh run's print step and largest time step. This holds for every run of the fit, screening, step, corner, held-out and Monte Carlo decks, the unshifted and fresh-netlist ones included. A weakened pull-up approaches the rail more slowly, and the settle check still fails a run that ends short of it. The window is not a multiple of the fresh one, because a largest time step that grows with the window moved nor3_1 C to Y cell_fall by up to 0.5 ps (the design review, case 38).
+
+The fit decks run on the shipped grid plus those added rows and columns where the ageing change bends. A screening deck at the box's far corner (every PMOS at the top of the box) and an unshifted deck run every written grid point and cell centre. For each table, the change (far corner less unshifted) at every written point is estimated by bilinear interpolation on the table's fit grid, which starts as the shipped grid. Each round adds the row or column of the written point that misses its estimate most, by more than 2% of its far-corner value or 0.8 ps, until none misses. χ and the local sensitivities at the other written points are interpolated on the table's fit grid. On nor3_1 the fit decks run 56, 56 and 78 points of A, B and C to Y, where they ran every written point (132, 143 and 182) before, and on mux2i_1 70, 70, 56 and 49 points of A0, A1, S and S+ to Y against 142, 142, 121 and 49 (builds of nor3_1 and mux2i_1 with and without this change, in `doc/budget.rst`).
+
+A side state is left out of the fit and step decks at the four corners of a shipped grid cell where the unshifted and far-corner runs show it at least 10% faster than the slowest state (by 10% of the slowest state's magnitude) at all four corners in every table, and the cell holds no added row or column. A point keeps a state wherever a cell that it bounds keeps it, because interpolation needs it there. Before any fit deck runs, the corner runs of every profile at the corner's workload and the 16 held-out runs are read. They keep every side state, and a left-out state that any of them finds slowest at a point where it was left out is restored at every point of its arc. The fit and step decks then include it, so the arc is not left out for it. A corner of another workload can restore more states, and its fit then replaces the cell's fit record, so you must characterise the other corners again after it. On nor3_1 (one state per arc) and mux2i_1 (whose two states of A0 and A1 lie within 10% of each other) the screen leaves nothing out.
+
+The alpha-power baseline of the talk is fitted from one run with every PMOS shifted alike, and the report compares it with the canonical model. It gates nothing.
 
 `dodrift prove heldout` runs the aged netlist directly at each corner's vector and at 16 unseen vectors, at every written grid point and side state. Each unseen vector is the shift that a workload and a profile give, drawn by a seeded Latin hypercube over an SP for every input pin and a profile share up to the 20% ceiling, so it is a vector that the fit never saw and that some corner can ask for. The worst entry of each table must lie within 5% or 2 ps of the direct run, whichever is larger. Four more vectors are drawn anywhere in the box, most of them with shifts that no workload gives (a lower PMOS of a stack shifted more than an upper one). Their errors are printed and reported but gate nothing, and on nor3_1 they reach 1.59 times the bound (the CI run of commit 39d5152). `dodrift characterise` leaves an arc out of the aged library when any of its tables misses, and `dodrift prove heldout` fails when such an arc is written, or is missing from `signoff/pending` or its row does not quote the measured miss (for example `cell_fall ... 1.79 times its bound`).
 
@@ -96,7 +102,7 @@ Aged delay is judged against fresh entry by entry on the written arcs. An entry 
 
 The library of an aged cell carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` beside each NLDM table, at every corner, the fresh one included. They give the local-mismatch sigma in ns on the grid of the table they belong to, with `sigma_type : "early_and_late"`.
 
-The sigma of an entry is √(Σ_m (s_m·σ_m)²) over every transistor of the cell, NMOS included. σ_m is the Vth spread of the device's geometry under tt_mm (see "Aged corners"), and s_m is the transistor's local sensitivity at the corner. The fitted χ is not used, because it is the slope over the whole ageing box and not the slope at the corner, and because the box holds every NMOS still. For every parallel group of transistors (same type, size, gate net and channel nets), one step deck runs the corner's netlist with each member's `delvto` moved, through `alter` of the BSIM4 instance, by σ_m over the geometry's slope, so that its Vth moves by σ_m in the direction that weakens it. The change from the corner's own run (the unshifted run at fresh) divided by σ_m is the group's sensitivity, and each member takes an equal share. An entry uses the sensitivities of the side state that it took. The step decks run on the same points as the fit decks, and an entry between them takes its sensitivities interpolated on the shipped grid. The deck prints `delvto` before and after every step, and a step that was not taken fails the build.
+The sigma of an entry is √(Σ_m (s_m·σ_m)²) over every transistor of the cell, NMOS included. Where more than one side state lies within three times the slowest state's sigma of the slowest, the sigma is Clark's statistical maximum over those states, with the covariance of two states Σ_m s_a,m·s_b,m·σ_m², folded one state at a time. The written mean stays the table entry. On mux2i_1 A0 and A1 to Y both states switch through the same transistors, so their correlation is near 1 and Clark's maximum stays close to the slowest state's sigma. σ_m is the Vth spread of the device's geometry under tt_mm (see "Aged corners"), and s_m is the transistor's local sensitivity at the corner. The fitted χ is not used, because it is the slope over the whole ageing box and not the slope at the corner, and because the box holds every NMOS still. For every parallel group of transistors (same type, size, gate net and channel nets), one step deck runs the corner's netlist with each member's `delvto` moved, through `alter` of the BSIM4 instance, by σ_m over the geometry's slope, so that its Vth moves by σ_m in the direction that weakens it. The change from the corner's own run (the unshifted run at fresh) divided by σ_m is the group's sensitivity, and each member takes an equal share. The step decks run on the same points and side states as the fit decks, and an entry between them takes its sensitivities interpolated on the table's fit grid. The deck prints `delvto` before and after every step, and a step that was not taken fails the build.
 
 The step moves `delvto` and not the gate source that carries the ageing shift, because the kit's mismatch is a term of `delvto`. For the devices on the switching input the two differ in more than the drain current. On nor3_1 A to Y, at 0.122 ns and 5.1 fF, a gate-source step gave 0.70 ps per σ for the effect of X2 on the rise transition, where a regression over 1000 explicit `delvto` draws gave 1.27 ps, and −0.055 against +0.181 ps for X0 on the fall transition (the design review, case 32).
 
