@@ -204,7 +204,10 @@ def at_point(index, table, slews, loads, slew, load):
 
 def chi_at(arc_fit, quantity, state, slew, load):
     """χ per device of one entry, fitted where the fit decks ran and interpolated on the table's fit grid elsewhere."""
-    return at_point(arc_fit.index(), arc_fit.chi[quantity][state], *arc_fit.grid(quantity), slew, load)
+    slews, loads = arc_fit.grid(quantity)
+    if quantity not in arc_fit.chi or not 0 <= state < len(arc_fit.chi[quantity]):
+        raise FitError(f"the fit record holds no χ of {quantity} in side state {state}")
+    return at_point(arc_fit.index(), arc_fit.chi[quantity][state], slews, loads, slew, load)
 
 
 def alpha_of(fresh, uniform, shift, overdrive):
@@ -230,7 +233,10 @@ class ArcSteps:
 
     def at(self, quantity, state, slew, load):
         """s per device of one entry and side state, interpolated off the points the step decks ran."""
-        return at_point(self.index(), self.sensitivity[quantity][state], *self.grid(quantity), slew, load)
+        slews, loads = self.grid(quantity)
+        if quantity not in self.sensitivity or not 0 <= state < len(self.sensitivity[quantity]):
+            raise FitError(f"the record holds no sensitivity of {quantity} in side state {state}")
+        return at_point(self.index(), self.sensitivity[quantity][state], slews, loads, slew, load)
 
 
 @dataclass

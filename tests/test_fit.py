@@ -341,3 +341,41 @@ def test_fit_record_missing_fails(tmp_path):
     print("loading a fit record that is not there")
     with pytest.raises((fit.FitError, OSError)):
         fit.CellFit.load(tmp_path / "absent.json")
+
+
+# Interpolation on a fit grid with an added row
+
+FIT_SLEWS = [0.01, 0.1, 0.55, 1.0]
+# χ of one device on the fit grid FIT_SLEWS by LOADS; every corner of every cell differs
+FIT_CHI = [[1.0, 2.0, 4.5], [3.0, 7.0, 8.0], [8.5, 3.5, 12.0], [6.0, 9.5, 20.0]]
+
+
+def _refined_fit():
+    points = [(slew, load) for slew in FIT_SLEWS for load in LOADS]
+    table = [[FIT_CHI[FIT_SLEWS.index(slew)][LOADS.index(load)]] for slew, load in points]
+    return fit.ArcFit([list(point) for point in points], True, 0.0, {"cell_fall": [table]}, {}, {},
+                      {"cell_fall": [FIT_SLEWS, LOADS]})
+
+
+def test_chi_on_a_fit_grid_with_an_added_row_off_the_grid_in_both_axes():
+    print("interpolating χ a third along slew and 0.3 along load between the shipped row 0.1 ns and the added row 0.55 ns")
+    slew, load = 0.1 + 0.45 / 3, 0.001 + 0.3 * 0.009
+    expected = (2 / 3) * 0.7 * 3.0 + (2 / 3) * 0.3 * 7.0 + (1 / 3) * 0.7 * 8.5 + (1 / 3) * 0.3 * 3.5
+    assert expected == pytest.approx(5.13333333)
+    assert fit.chi_at(_refined_fit(), "cell_fall", 0, slew, load).tolist() == pytest.approx([expected])
+    # Interpolating on the shipped grid alone would give another value
+    shipped = (1 - 0.15 / 0.9) * 0.7 * 3.0 + (1 - 0.15 / 0.9) * 0.3 * 7.0 + (0.15 / 0.9) * 0.7 * 6.0 + (0.15 / 0.9) * 0.3 * 9.5
+    assert abs(expected - shipped) > 0.1
+
+
+def test_chi_on_a_fit_grid_with_an_added_row_in_the_last_interval():
+    print("interpolating χ 0.6 along slew and 0.8 along load in the last cell, above the added row")
+    slew, load = 0.55 + 0.6 * 0.45, 0.01 + 0.8 * 0.04
+    expected = 0.4 * 0.2 * 3.5 + 0.4 * 0.8 * 12.0 + 0.6 * 0.2 * 9.5 + 0.6 * 0.8 * 20.0
+    assert fit.chi_at(_refined_fit(), "cell_fall", 0, slew, load).tolist() == pytest.approx([expected])
+
+
+def test_chi_of_a_table_without_its_fit_grid_fails():
+    print("reading χ of a table that the fit record holds no grid for")
+    with pytest.raises(fit.FitError, match="no grid for cell_rise"):
+        fit.chi_at(_refined_fit(), "cell_rise", 0, 0.1, 0.01)
