@@ -182,8 +182,8 @@ Where the covering test or run does not exist yet, the row names the entry of ``
    * - 34
      - The sigma of an entry comes from the slowest side state alone. On fa_1 A to COUT at 0.01 ns and 0.5 fF two mirror states (76.78 and 77.23 ps) rest on different transistors, and the slowest state flips between samples. The written sigma would be 1.31 times the Monte Carlo's spread of the maximum, and 1.40 on the fall transition.
      - major
-     - None yet, because nor3_1 has one side state per arc. Before a cell with several side states gets LVF, its entries must take the statistical maximum (Clark's) over every state within about 3σ of the slowest, from the sensitivities that the step decks already hold.
-     - ``spec:lvf``, which states the rule
+     - Where more than one side state lies within three times the slowest state's sigma of the slowest, the entry's sigma is Clark's maximum over those states, folded one state at a time with the covariance Σ s_a s_b σ_m² from the step decks, and the written mean stays the table entry. Built with mux2i_1, whose states of A0 and A1 switch through the same transistors, so that its Monte Carlo proof cannot tell Clark's maximum from the slowest state's sigma. fa_1 has no LVF yet.
+     - ``tests/test_model.py`` (Clark's moments against 400,000 sampled pairs, with the correlation dropped and the sigma doubled as cases that must fail, and three states against sampling); ``tests/test_sigma.py`` (two independent states of equal delay give σ·√(1 − 1/π)); ``dodrift prove sigma`` on mux2i_1; ``spec:lvf`` for the ratio check on o211ai_2
    * - 35
      - The one-sided step is biased by more than the 2% of the plan's budget. Against central steps on nor3_1 at fresh the bias is +3.8% on A to Y fall delay, +6.5% on C to Y fall and A to Y rise transition, and +11.7% on C to Y rise transition at 0.122 ns and 17.6 fF.
      - medium
@@ -199,3 +199,44 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - medium
      - None. The ratio bound stays as it is. inv_8 has no LVF in this release, and its proof points will show whether the case arises.
      - ``spec:lvf``, for inv_8
+
+   * - 38
+     - Aged runs took twice the fresh window (case 29), and the largest time step, a fiftieth of the window, grew with it. Between an unshifted run in that window and the fresh table, nor3_1 C to Y cell_fall moved by up to 0.51 ps and the rise transitions of nor3_1 by up to 1.18 ps, and mux2i_1 A0 to Y rise transition by 1.81 ps, against a 2 ps bound (the nor3_1 and mux2i_1 build of commit 7ad4928).
+     - medium
+     - Each fresh run records the time from the start of its input edge to the output's last crossing of the level 2% of the supply short of its rail. The window of every aged run (fit, screening, step, corner, held-out and Monte Carlo, the unshifted and fresh-netlist runs included) is 1.5 times that time plus the full input ramp, with the fresh run's print step and largest time step. The settle check still fails a run that ends short of its rail. In the build of this change the unshifted run in the aged window equals the fresh table at every written point of nor3_1 and mux2i_1 to the printed digit, and the held-out worst of nor3_1 at five_year_industrial is A 0.69 and 0.82, B 0.76 and 0.80, C 0.76 and 0.87 (corner vector and unseen vectors), against 0.70 and 0.82, 0.76 and 0.80, 0.78 and 0.92 before.
+     - ``tests/test_plan.py`` (the window by hand, the settle time of each output edge, a record without settle times); ``tests/test_bench.py``; ``dodrift prove heldout``
+   * - 39
+     - Where the ageing change of an arc missed its estimate from the shipped grid anywhere, the fit and step decks ran every written point of the arc, 132, 143 and 182 points on nor3_1 and 142, 142 and 121 on mux2i_1 A0, A1 and S to Y, although the change bent in a few rows only.
+     - medium
+     - For each table, a fit grid starts as the shipped grid, and each round adds the row or column of the written point whose ageing change (far corner less unshifted) misses its bilinear estimate on the fit grid most, by more than 2% of its far-corner value or 0.8 ps, until none misses. A point off both axes adds the axis along which it misses more. The fit and step decks run the union of the tables' fit grids (56, 56 and 78 points on nor3_1, and 70, 70, 56 and 49 on mux2i_1), and χ and the local sensitivities at the other points are interpolated on the table's own fit grid. The cell centres of the screening deck are reported only.
+     - ``tests/test_plan.py`` (a change that bends in one row gains that row only, the worst row first, a row and a column in both orders, the 2 ps limit just past); ``tests/test_fit.py`` (interpolation on a fit grid with an added row); ``dodrift prove heldout``
+   * - 40
+     - A side state restored after the fit of the first aged corner would change the fit record that the second corner and the fresh LVF share, so the libraries of one build would rest on two fits, and ``dodrift prove heldout`` would judge a written corner against a model it was not written from.
+     - medium
+     - The screen of the plan is built per shipped grid cell, and a point keeps a state wherever a cell it bounds keeps it. The corner runs of every profile at the corner's workload and the 16 held-out runs, which keep every side state, run before the fit decks, and a left-out state that any of them finds slowest at a point where it was left out is restored at every point of its arc before the fit and step decks run. The held-out proof refuses a fit whose left-out state its corner runs find slowest. A corner of another workload can restore more states, and the other corners must then be characterised again. On nor3_1 and mux2i_1 the screen leaves nothing out.
+     - ``tests/test_plan.py`` (10.0% and 9.9% at one corner in both orders, a cell with an added point, a planted held-out result that restores a state and refits it, garbled and missing screening results)
+   * - 41
+     - The report's held-out tables gave the worst over the corner's vector and the 16 unseen vectors, which the aged corners share, so both corners showed the same figure. The degradation ratio of the scale-out review had no second calculation, so an inverted ratio or the other edge would pass.
+     - minor
+     - Each corner's table gives the worst at its own vector and the median over the written grid of (model − fresh)/(direct − unshifted) where the direct change exceeds 1 ps, and the unseen vectors' worst is given once. The figure is reported only.
+     - ``tests/test_heldout.py`` (nor3_1 A to Y cell_fall at 1.5 ns and 0.5 fF, (34.50 − 45.07)/(33.11 − 45.06) = 0.88, and a cell_rise entry of 1.32); ``tests/test_report.py``
+   * - 42
+     - A grid midpoint was rounded by numpy's rule in the fresh refinement and by Python's once the grid was read back from its record, so the tie 0.00959105 pF became 0.009591 in one and 0.0095911 in the other. The aged runs of nor3_1 then found no fresh run to size their window from.
+     - minor
+     - Midpoints are rounded as Python floats in every stage.
+     - ``tests/test_grid.py``
+   * - 43
+     - The held-out figures and the exception rows named a timing group by its pins alone, so mux2i_1 S to Y negative and positive unate shared one key, and the report printed one group's figures under both.
+     - minor
+     - A positive-unate group carries a + (S-Y+) in every figure key, report row and exception row.
+     - ``dodrift report``; ``dodrift prove heldout``
+   * - 44
+     - Two mutations of the code survived every test: ``>=`` changed to ``>`` in ``model.reach``, and ``>`` changed to ``>=`` on exactly equal misses in ``ageing.worst_miss``.
+     - minor
+     - Tests at an exact equality at the first and at a later load, and with two exactly equal misses, fail on each mutant.
+     - ``tests/test_model.py``; ``tests/test_heldout.py``
+   * - 45
+     - The linear model misses mux2i_1 A0 and A1 to Y cell_fall at 1.5 ns and 0.5 fF by 1.04 times the bound at unseen vectors 12 and 13 (model 29.06 against 26.98 ps, and 29.66 against 27.59 ps). The fit's own rms residual there is 1.9 to 2.1 ps, so the change is not linear over the box where a slow input meets a light load.
+     - major
+     - None in this release. Both arcs are left out of the aged libraries and listed with their figures, so the aged path through mux2i_1 A0 to Y cannot be timed until the model meets them.
+     - ``dodrift prove heldout``; the ``spec:arc`` rows of mux2i_1

@@ -291,7 +291,9 @@ def arc_plan(shipped_slews, shipped_loads, tables, states, unshifted, far, held_
 
     tables are the arc's written fresh tables by quantity; unshifted and far are the screening runs without shift and at
     the box's far corner, each {point: {state: bench result}} at every written point and cell centre; held_out are the
-    corner and held-out runs at every written point, which restore a left-out side state that they find slowest.
+    corner and held-out runs at every written point, which restore a left-out side state that they find slowest. The
+    plan's change_miss is the worst miss of the change at a table's cell centres, estimated on its fit grid, and is
+    reported only.
     """
     grids, worst, refined = {}, 0.0, False
     for quantity, table in tables.items():
@@ -301,10 +303,12 @@ def arc_plan(shipped_slews, shipped_loads, tables, states, unshifted, far, held_
         grids[quantity] = (slews, loads)
         refined |= (len(slews), len(loads)) != (len(shipped_slews), len(shipped_loads))
 
-        # Report the worst miss of the change estimated on the fit grid, at written points and centres
+        # Report the worst miss of the change estimated on the fit grid at the table's own cell centres
         estimates = [[change[slew, load] for load in loads] for slew in slews]
+        centres = [(grid.midpoint(table.slews[row], table.slews[row + 1]), grid.midpoint(table.loads[column], table.loads[column + 1]))
+                   for row in range(len(table.slews) - 1) for column in range(len(table.loads) - 1)]
         worst = max([worst] + [abs(grid.bilinear(slews, loads, estimates, *point) - change[point]) / grid.bound(reference[point])
-                               for point in change])
+                               for point in centres])
     for quantity in QUANTITIES:
         grids.setdefault(quantity, (list(shipped_slews), list(shipped_loads)))
 
@@ -432,7 +436,7 @@ class Ager:
                             runs["far"][0][at], [runs[label][0][at] for label in held_out])
             left_out = plan.left_out(len(self.arcs[at].states))
             characterise.say(f"  {self.cell.name}: {self.arcs[at].name} fits {len(plan.points)} points"
-                             + (f" on added rows or columns (change miss {plan.change_miss:.2f})" if plan.refined else " on the shipped grid")
+                             + (f" on added rows or columns (change miss at cell centres {plan.change_miss:.2f}, reported only)" if plan.refined else " on the shipped grid")
                              + (f", {left_out} side-state runs left out" if left_out else "")
                              + (f", side states {plan.restored} restored" if plan.restored else ""))
             plans.append(plan)
@@ -508,9 +512,19 @@ class Ager:
 
     # Local sensitivities
 
+    def step_points(self, at, plan):
+        """{point: side states} of the step decks of one arc: every written point, with the side states that the fit kept.
+
+        The step decks do not take the fit grid, which follows the PMOS ageing change only. The sigma of nor3_1 fall
+        transitions rests on the NMOS of the switching input and bends like the fresh table, so on the fit grid its
+        interpolation missed the Monte Carlo by a factor of 2 at added points.
+        """
+        every = tuple(range(len(self.arcs[at].states)))
+        return {point: plan.points.get(point, every) for point in self.written_points(at)}
+
     def local_sensitivities(self, corner, vector, plans):
         """fit.CellSteps at one corner: on each parallel group of the corner's netlist, a delvto step that moves Vth by sigma_m,
-        run where the ArcPlan of each arc puts the fit decks.
+        run at every written point in the side states that the ArcPlan of each arc keeps.
 
         The step moves delvto, as the kit's mismatch does, rather than the gate source that carries the ageing shift. A
         gate source gave about half of the Monte Carlo's transition sensitivity to the switching input's own devices on
@@ -533,11 +547,12 @@ class Ager:
             sigmas.append(sigma)
             steps = tuple(bench.Step(self.devices[member].name, cell.transistor(self.devices[member].name).model,
                                      weakening(self.devices[member].type) * sigma / self.devices[member].slope) for member in group)
-            samples[f"{corner}-step{number}"] = (vector, [plan.points for plan in plans], (), steps)
+            samples[f"{corner}-step{number}"] = (vector, [self.step_points(at, plans[at]) for at in arcs], (), steps)
         characterise.say(f"  {self.cell.name}: {len(groups)} step decks at {corner}")
         runs = self.simulate(samples)
         arc_steps = [fit.arc_steps(runs[base_label][0][at], [runs[f"{corner}-step{number}"][0][at] for number in range(len(groups))],
-                                   groups, sigmas, plans[at].points, len(self.arcs[at].states), len(self.devices), plans[at].grids)
+                                   groups, sigmas, self.step_points(at, plans[at]), len(self.arcs[at].states), len(self.devices),
+                                   {quantity: (table.slews, table.loads) for quantity, table in self.written_tables(at).items()})
                      for at in arcs]
         return fit.CellSteps(self.cell.name, corner, [device.name for device in self.devices], groups,
                              [device.sigma for device in self.devices],

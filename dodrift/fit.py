@@ -1,5 +1,6 @@
 """Sensitivity fit of the canonical gate model"""
 
+import bisect
 import json
 import math
 from dataclasses import asdict, dataclass, field
@@ -112,7 +113,7 @@ def _grid_of(grids, quantity, what):
 class ArcFit:
     points: list  # [[slew, load]] the fit decks ran
     refined: bool  # a table's fit grid holds added rows or columns
-    change_miss: float  # worst miss of the ageing change at a written point, estimated on the fit grid, over its bound
+    change_miss: float  # worst miss of the ageing change at a table's cell centres, estimated on its fit grid, over its bound
     chi: dict  # quantity: [[[χ per device], or None where the state was left out, per point] per side state], ns/V
     rms: dict  # quantity: [[rms residual per point] per side state], ns
     worst: dict  # quantity: [[worst residual per point] per side state], ns
@@ -186,7 +187,8 @@ def at_point(index, table, slews, loads, slew, load):
     """One value per device at a point: as simulated where the decks ran, else interpolated on the grid slews by loads.
 
     index maps each simulated (slew, load) to its row of table, which holds one value per device, or None where the
-    side state was left out there. A left-out entry at the point itself gives None; one that interpolation needs fails.
+    side state was left out there. A left-out entry at the point itself gives None; one at a corner of the grid cell that
+    interpolation needs fails.
     """
     if (slew, load) in index:
         found = table[index[slew, load]]
@@ -194,11 +196,18 @@ def at_point(index, table, slews, loads, slew, load):
     missing = [(s, l) for s in slews for l in loads if (s, l) not in index]
     if missing:
         raise FitError(f"the simulated grid lacks grid point {missing[0]}")
-    rows = [[table[index[s, l]] for l in loads] for s in slews]
-    if any(value is None for row in rows for value in row):
+    if len(slews) < 2 or len(loads) < 2:
+        raise FitError(f"a grid of {len(slews)} slews and {len(loads)} loads cannot be interpolated")
+
+    # Take the grid cell that bilinear interpolation would, so that only its corners must hold the state
+    row = min(max(bisect.bisect_right(slews, slew) - 1, 0), len(slews) - 2)
+    column = min(max(bisect.bisect_right(loads, load) - 1, 0), len(loads) - 2)
+    cell_slews, cell_loads = slews[row:row + 2], loads[column:column + 2]
+    corners = [[table[index[s, l]] for l in cell_loads] for s in cell_slews]
+    if any(value is None for pair in corners for value in pair):
         raise FitError(f"the interpolation at {slew} ns and {load} pF needs a side state that was left out")
-    devices = len(rows[0][0])
-    return np.array([grid.bilinear(slews, loads, [[value[device] for value in row] for row in rows], slew, load)
+    devices = len(corners[0][0])
+    return np.array([grid.bilinear(cell_slews, cell_loads, [[value[device] for value in pair] for pair in corners], slew, load)
                      for device in range(devices)])
 
 

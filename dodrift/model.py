@@ -60,12 +60,15 @@ def entry_sigma(sensitivities, sigmas):
 
 
 def entry_states(table, arc_steps, quantity, sigmas, row, column):
-    """(means, parts) of one entry: each side state's value, None where it was left out, and its s·σ_m per transistor."""
+    """(means, parts) of one entry: each side state's value and its s·σ_m per transistor, or None for both where the state
+    was left out of the fit or the step decks."""
     slew, load = table.slews[row], table.loads[column]
     means, parts = [], []
     for state, values in enumerate(table.states):
-        means.append(values[row][column])
-        parts.append(None if values[row][column] is None else (arc_steps.at(quantity, state, slew, load) * np.asarray(sigmas, float)).tolist())
+        local = None if values[row][column] is None else arc_steps.at(quantity, state, slew, load)
+        # A state left out of the step decks is at least 10% faster than the slowest there, so it is skipped
+        means.append(None if local is None else values[row][column])
+        parts.append(None if local is None else (local * np.asarray(sigmas, float)).tolist())
     return means, parts
 
 

@@ -302,3 +302,40 @@ def test_settle_times_refuse_a_record_without_them(fresh, message):
     print(f"reading settle times from a record: {message}")
     with pytest.raises(bench.BenchError, match=message):
         ageing.settle_times(fresh)
+
+
+def test_interpolation_needs_the_state_at_its_own_cell_corners_only():
+    print("interpolating χ of a state left out at 1 ns and 50 fF, in the first cell and in the last")
+    points = [[slew, load] for slew in SLEWS for load in LOADS]
+    rows = [[1.0 + slew + 10 * load] for slew, load in points]
+    rows[points.index([1.0, 0.05])] = None
+    arc_fit = fit.ArcFit(points, False, 0.0, {"cell_rise": [rows]}, {}, {}, {"cell_rise": [SLEWS, LOADS]})
+    assert fit.chi_at(arc_fit, "cell_rise", 0, 0.055, 0.0055).tolist() == pytest.approx([1.0 + 0.055 + 0.055])
+    with pytest.raises(fit.FitError, match="left out"):
+        fit.chi_at(arc_fit, "cell_rise", 0, 0.55, 0.03)
+
+
+def test_fresh_sigma_skips_a_state_left_out_of_the_step_decks():
+    print("taking the fresh sigma of an entry whose fresh table holds a state that the step decks left out")
+    from dodrift import model
+    table = characterise.Table([0.01], [0.001], [], [], [], True, states=[[[0.05]], [[0.04]]])
+    steps = fit.ArcSteps([[0.01, 0.001]], {"cell_rise": [[[0.4, 0.0]], [None]]}, {"cell_rise": [[0.01], [0.001]]})
+    assert model.sigma_table(table, steps, "cell_rise", [0.01, 0.01])[0][0] == pytest.approx(0.004, rel=1e-12)
+
+
+def test_centres_of_a_record_read_back_are_the_refinement_centres(tmp_path):
+    print("writing a fresh record whose grid holds numpy floats, reading it back and taking its cell centres")
+    import numpy as np
+    slews = [np.float64(0.01), np.float64(0.0080969), np.float64(0.0110852)]
+    loads = [np.float64(0.0080969), np.float64(0.0110852)]
+    table = characterise.Table(sorted(slews), loads, [[0.1, 0.2]] * 3, [], [], True, states=[[[0.1, 0.2]] * 3])
+    arc = characterise.ArcTables("Y", "A", "negative_unate", "combinational", [{}], {"cell_rise": table})
+    record = characterise.CellTables("sky130_fd_sc_hd__test_1", "fresh", [arc], {})
+    record.save(tmp_path / "fresh.json")
+    loaded = characterise.CellTables.load(tmp_path / "fresh.json").arcs[0].tables["cell_rise"]
+
+    def centres(grid_table):
+        return [(grid.midpoint(grid_table.slews[row], grid_table.slews[row + 1]), grid.midpoint(grid_table.loads[0], grid_table.loads[1]))
+                for row in range(len(grid_table.slews) - 1)]
+
+    assert centres(loaded) == centres(table)

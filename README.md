@@ -53,7 +53,7 @@ The default workload is `workloads/probabilistic.toml` (SP 0.5 on every input pi
 | `build/report/sigma.json` | the last sigma proof, a row for each figure |
 | `build/report/summary.md` | stress probabilities, grids, capacitance, devices, χ, local sensitivities, drift, held-out errors, the sigma proof and sign-off verdicts (`dodrift report`) |
 
-Nothing under `build/` is committed. `reports/summary.md` is the report of a whole `make JOBS=5` build, with `make ci-libraries` and the four sign-off configurations run on it, and its first line names the commit. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib` of each corner is a sample written by `dodrift characterise`, and signoff checks that each build reproduces it.
+Nothing under `build/` is committed. `reports/summary.md` is the report of a whole `make JOBS=5` build, with `make ci-libraries` and the four sign-off configurations run on it, and its first line names the commit. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib` and `sky130_fd_sc_hd__mux2i_1.lib` of each corner are samples written by `dodrift characterise`, and signoff checks that each build reproduces them.
 
 ## Method
 
@@ -88,7 +88,7 @@ Every fresh run also records when its output settled, as the time from the start
 
 The fit decks run on the shipped grid plus those added rows and columns where the ageing change bends. A screening deck at the box's far corner (every PMOS at the top of the box) and an unshifted deck run every written grid point and cell centre. For each table, the change (far corner less unshifted) at every written point is estimated by bilinear interpolation on the table's fit grid, which starts as the shipped grid. Each round adds the row or column of the written point that misses its estimate most, by more than 2% of its far-corner value or 0.8 ps, until none misses. χ and the local sensitivities at the other written points are interpolated on the table's fit grid. On nor3_1 the fit decks run 56, 56 and 78 points of A, B and C to Y, where they ran every written point (132, 143 and 182) before, and on mux2i_1 70, 70, 56 and 49 points of A0, A1, S and S+ to Y against 142, 142, 121 and 49 (builds of nor3_1 and mux2i_1 with and without this change, in `doc/budget.rst`).
 
-A side state is left out of the fit and step decks at the four corners of a shipped grid cell where the unshifted and far-corner runs show it at least 10% faster than the slowest state (by 10% of the slowest state's magnitude) at all four corners in every table, and the cell holds no added row or column. A point keeps a state wherever a cell that it bounds keeps it, because interpolation needs it there. Before any fit deck runs, the corner runs of every profile at the corner's workload and the 16 held-out runs are read. They keep every side state, and a left-out state that any of them finds slowest at a point where it was left out is restored at every point of its arc. The fit and step decks then include it, so the arc is not left out for it. A corner of another workload can restore more states, and its fit then replaces the cell's fit record, so you must characterise the other corners again after it. On nor3_1 (one state per arc) and mux2i_1 (whose two states of A0 and A1 lie within 10% of each other) the screen leaves nothing out.
+A side state is left out of the fit and step decks at the four corners of a shipped grid cell where the unshifted and far-corner runs show it at least 10% faster than the slowest state (by 10% of the slowest state's magnitude) at all four corners in every table, and the cell holds no added row or column. A point keeps a state wherever a cell that it bounds keeps it, because interpolation needs it there. Before any fit deck runs, the corner runs of every profile at the corner's workload and the 16 held-out runs are read. They keep every side state, and a left-out state that any of them finds slowest at a point where it was left out is restored at every point of its arc. The fit and step decks then include it, so the arc is not left out for it. A corner of another workload can restore more states, and its fit then replaces the cell's fit record, so you must characterise the other corners again after it. The screen leaves nothing out on nor3_1, which has one state per arc, nor on mux2i_1, where each state of A0 and A1 to Y is the slowest of one output edge somewhere on the grid, and a run holds both edges.
 
 The alpha-power baseline of the talk is fitted from one run with every PMOS shifted alike, and the report compares it with the canonical model. It gates nothing.
 
@@ -102,11 +102,11 @@ Aged delay is judged against fresh entry by entry on the written arcs. An entry 
 
 The library of an aged cell carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` beside each NLDM table, at every corner, the fresh one included. They give the local-mismatch sigma in ns on the grid of the table they belong to, with `sigma_type : "early_and_late"`.
 
-The sigma of an entry is √(Σ_m (s_m·σ_m)²) over every transistor of the cell, NMOS included. Where more than one side state lies within three times the slowest state's sigma of the slowest, the sigma is Clark's statistical maximum over those states, with the covariance of two states Σ_m s_a,m·s_b,m·σ_m², folded one state at a time. The written mean stays the table entry. On mux2i_1 A0 and A1 to Y both states switch through the same transistors, so their correlation is near 1 and Clark's maximum stays close to the slowest state's sigma. σ_m is the Vth spread of the device's geometry under tt_mm (see "Aged corners"), and s_m is the transistor's local sensitivity at the corner. The fitted χ is not used, because it is the slope over the whole ageing box and not the slope at the corner, and because the box holds every NMOS still. For every parallel group of transistors (same type, size, gate net and channel nets), one step deck runs the corner's netlist with each member's `delvto` moved, through `alter` of the BSIM4 instance, by σ_m over the geometry's slope, so that its Vth moves by σ_m in the direction that weakens it. The change from the corner's own run (the unshifted run at fresh) divided by σ_m is the group's sensitivity, and each member takes an equal share. The step decks run on the same points and side states as the fit decks, and an entry between them takes its sensitivities interpolated on the table's fit grid. The deck prints `delvto` before and after every step, and a step that was not taken fails the build.
+The sigma of an entry is √(Σ_m (s_m·σ_m)²) over every transistor of the cell, NMOS included. Where more than one side state lies within three times the slowest state's sigma of the slowest, the sigma is Clark's statistical maximum over those states, with the covariance of two states Σ_m s_a,m·s_b,m·σ_m², folded one state at a time. The written mean stays the table entry. On mux2i_1 A0 and A1 to Y both states switch through the same transistors, so their correlation is near 1 and Clark's maximum stays close to the slowest state's sigma. σ_m is the Vth spread of the device's geometry under tt_mm (see "Aged corners"), and s_m is the transistor's local sensitivity at the corner. The fitted χ is not used, because it is the slope over the whole ageing box and not the slope at the corner, and because the box holds every NMOS still. For every parallel group of transistors (same type, size, gate net and channel nets), one step deck runs the corner's netlist with each member's `delvto` moved, through `alter` of the BSIM4 instance, by σ_m over the geometry's slope, so that its Vth moves by σ_m in the direction that weakens it. The change from the corner's own run (the unshifted run at fresh) divided by σ_m is the group's sensitivity, and each member takes an equal share. The step decks run every written point, in the side states that the fit keeps there. They do not take the fit grid, because that grid follows the PMOS ageing change alone, while the sigma of nor3_1 fall transitions rests on the NMOS of the switching input and bends like the fresh table. Interpolated on the fit grid it came out at twice the Monte Carlo's at added points (the design review, case 46). The deck prints `delvto` before and after every step, and a step that was not taken fails the build.
 
 The step moves `delvto` and not the gate source that carries the ageing shift, because the kit's mismatch is a term of `delvto`. For the devices on the switching input the two differ in more than the drain current. On nor3_1 A to Y, at 0.122 ns and 5.1 fF, a gate-source step gave 0.70 ps per σ for the effect of X2 on the rise transition, where a regression over 1000 explicit `delvto` draws gave 1.27 ps, and −0.055 against +0.181 ps for X0 on the fall transition (the design review, case 32).
 
-`dodrift prove sigma` runs 200 decks of the corner's netlist under tt_mm, each with its own seed, at the grid point of each timing group and output edge whose written delay sigma is nearest 5 ps. The sigma of the delay and of the transition of that edge, taken as the sample standard deviation over the 200 decks, is compared with the written tables, read back from the Liberty. They must agree within 1.5 ps, and the ratio of written to Monte Carlo sigma must lie within 0.75 to 1.25. `make check` proves the first timing group of each timing sense of each cell, and `make` proves every timing group.
+`dodrift prove sigma` runs 200 decks of the corner's netlist under tt_mm, each with its own seed, at the grid point of each timing group and output edge whose written delay sigma is nearest 5 ps. The sigma of the delay and of the transition of that edge, taken as the sample standard deviation over the 200 decks, is compared with the written tables, read back from the Liberty. They must agree within 1.5 ps, and the ratio of written to Monte Carlo sigma must lie within 0.75 to 1.25. `make check` proves the first written timing group of each timing sense of each cell, and `make` proves every timing group. Each sample takes, per point, the largest value over every side state, so the proof compares Clark's maximum with the spread of the per-sample maximum. On mux2i_1 the first negative-unate group is A0 to Y at fresh and S to Y at the aged corners, whose libraries leave A0 and A1 to Y out.
 
 Each Monte Carlo deck also prints the `delvto` that it drew for every transistor. The proof fits the samples on the draws and reports, beside each figure, the share of the spread that the fit explains and, for the transistor whose part differs most, the part of the written sigma beside the part that the Monte Carlo's own slope gives. These columns gate nothing. The one-sided step of the step decks puts the dominant transistor's part a few percent above the Monte Carlo's (the design review, case 35).
 
@@ -118,7 +118,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 `make check` and `.ci/run` fail when a row of `signoff/pending` puts an accuracy gate (the kit median, the delay and slew checks, or a built accuracy proof such as the held-out proof) on the list, under any configuration in `signoff/`.
 
-The aged corners of `signoff/dodrift.toml` set `unlike_kit`, because the kit ships no aged tables, so the kit median is judged at fresh only. The aged libraries hold nor3_1 alone, and each other cell of the CI sample stands in `signoff/pending` as not present at the aged corners. The `flip_chi_sign` fault negates χ of one nor3_1 PMOS, and `dodrift prove heldout` must then fail. The `variance_as_sigma` fault writes σ² in place of σ into the LVF tables, and `dodrift prove sigma` must then fail. signoff reads the LVF tables with OpenSTA but does not simulate them, so the sigma proof is the project's own.
+The aged corners of `signoff/dodrift.toml` set `unlike_kit`, because the kit ships no aged tables, so the kit median is judged at fresh only. The aged libraries hold nor3_1 and mux2i_1, without the A0 and A1 to Y arcs of mux2i_1, which miss the held-out bound and stand in `signoff/pending` with their figures. Each other cell of the CI sample stands there as not present at the aged corners. The `flip_chi_sign` fault negates χ of one nor3_1 PMOS, and `dodrift prove heldout` must then fail. The `variance_as_sigma` fault writes σ² in place of σ into the LVF tables, and `dodrift prove sigma` must then fail. signoff reads the LVF tables with OpenSTA but does not simulate them, so the sigma proof is the project's own.
 
 ## Design review
 
