@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed.
+Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed. Cases 38 to 45 come from building the aged corners and LVF of mux2i_1. The fixes of cases 34 and 38 to 41 change the plan's windows, fit grid, side-state screen, sigma over side states and report, and case 45 is a measured miss of the model. These changes were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 46 to 50 hold what that review showed, with figures from its own runs and Monte Carlo on the build of this change before case 46 was fixed. The before and after figures of cases 38 and 39 come from builds of nor3_1 and mux2i_1 at commit 7ad4928 and at this change, and from one-off scripts on them that are not committed.
 
 Where the covering test or run does not exist yet, the row names the entry of ``signoff/pending`` that stands for it, and that entry states the rule.
 
@@ -203,7 +203,7 @@ Where the covering test or run does not exist yet, the row names the entry of ``
    * - 38
      - Aged runs took twice the fresh window (case 29), and the largest time step, a fiftieth of the window, grew with it. Between an unshifted run in that window and the fresh table, nor3_1 C to Y cell_fall moved by up to 0.51 ps and the rise transitions of nor3_1 by up to 1.18 ps, and mux2i_1 A0 to Y rise transition by 1.81 ps, against a 2 ps bound (the nor3_1 and mux2i_1 build of commit 7ad4928).
      - medium
-     - Each fresh run records the time from the start of its input edge to the output's last crossing of the level 2% of the supply short of its rail. The window of every aged run (fit, screening, step, corner, held-out and Monte Carlo, the unshifted and fresh-netlist runs included) is 1.5 times that time plus the full input ramp, with the fresh run's print step and largest time step. The settle check still fails a run that ends short of its rail. In the build of this change the unshifted run in the aged window equals the fresh table at every written point of nor3_1 and mux2i_1 to the printed digit, and the held-out worst of nor3_1 at five_year_industrial is A 0.69 and 0.82, B 0.76 and 0.80, C 0.76 and 0.87 (corner vector and unseen vectors), against 0.70 and 0.82, 0.76 and 0.80, 0.78 and 0.92 before.
+     - Each fresh run records the time from the start of its input edge to the output's last crossing of the level 2% of the supply short of its rail. The window of every aged run (fit, screening, step, corner, held-out and Monte Carlo, the unshifted and fresh-netlist runs included) is 1.5 times that time plus the full input ramp, with the fresh run's print step and largest time step. The settle check still fails a run that ends short of its rail. In the build of this change the unshifted run in the aged window equals the fresh table at every written point of nor3_1 and mux2i_1 to the printed digit, and the held-out worst of nor3_1 at five_year_industrial is A 0.69 and 0.82, B 0.76 and 0.80, C 0.76 and 0.87 (corner vector and unseen vectors), against 0.70 and 0.82, 0.76 and 0.80, 0.78 and 0.92 before. The review found the far-corner run of nor3_1 C to Y at 0.01 ns and 52.2 fF settling at 0.976 of the time at which the settle check reads, a margin of 2.4%, and no run of the plan harsher than the far corner.
      - ``tests/test_plan.py`` (the window by hand, the settle time of each output edge, a record without settle times); ``tests/test_bench.py``; ``dodrift prove heldout``
    * - 39
      - Where the ageing change of an arc missed its estimate from the shipped grid anywhere, the fit and step decks ran every written point of the arc, 132, 143 and 182 points on nor3_1 and 142, 142 and 121 on mux2i_1 A0, A1 and S to Y, although the change bent in a few rows only.
@@ -240,3 +240,28 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - major
      - None in this release. Both arcs are left out of the aged libraries and listed with their figures, so the aged path through mux2i_1 A0 to Y cannot be timed until the model meets them.
      - ``dodrift prove heldout``; the ``spec:arc`` rows of mux2i_1
+   * - 46
+     - The step decks first ran on the fit grid of case 39, which follows the PMOS ageing change alone, and the sigma at other written points was interpolated on it. The sigma of nor3_1 fall transitions rests on X3, the NMOS of C, and bends like the fresh table (along 0.2823 ns it is 1.24, 4.98 and 8.43 ps at 24, 38 and 52 fF). At 0.466527 ns and 38.1244 fF, off the fit grid, the written C to Y sigma was 3.143 ps against a Monte Carlo of 1.401 ps at fresh (2.24), and A to Y 3.327 against 1.629 ps. 26 of 494 off-grid nor3_1 entries at fresh lay outside 0.75 to 1.25 of step decks run there. The sigma proof's point, nearest 5 ps, never reached them.
+     - major
+     - The step decks run every written point, in the side states that the fit keeps there, so no written sigma is interpolated. This costs about 4,800 runs more for nor3_1 and 10,800 for mux2i_1 over three corners.
+     - the review's 200-sample Monte Carlo at that point; ``dodrift prove sigma``
+   * - 47
+     - The side-state screen leaves nothing out on the CI sample. On mux2i_1 A0 and A1 to Y each state is the slowest of one output edge somewhere on the grid (state 0 passes the 10% test for cell_rise in 12 of 36 shipped cells and for cell_fall in none, state 1 the other way round), and on o211ai_2 B1 and C1 to Y the state (A1, A2) = (1, 1) passes for cell_fall in 35 or 36 cells but for cell_rise in none. The plan's saving of 430 to 540 core-seconds is therefore 0.
+     - medium
+     - None in this release. The budget holds the measured 0. A screen per output edge would need each edge to be a run of its own.
+     - ``doc/budget.rst``; the fresh ``--lvf`` run of o211ai_2 in the review
+   * - 48
+     - A left-out state failed interpolation wherever any point of the fit grid lacked it, not only the corners of the cell that interpolation uses, and at fresh a state that the fresh table holds but the step decks left out raised a TypeError in the sigma. Neither path ran in CI, because of case 47.
+     - medium
+     - Interpolation checks the four corners of its own grid cell only, and a state without step sensitivities at an entry is skipped in its sigma.
+     - ``tests/test_plan.py`` (a state left out at one far corner, and a fresh sigma with a state left out of the step decks)
+   * - 49
+     - The reported change miss of nor3_1 C to Y was 1.99, taken over the points of every table against one table's fit grid. On each table's own written points the worst is 0.94, and on its own centres 1.59.
+     - minor
+     - The figure is the worst at each table's own cell centres, estimated on its fit grid, and is reported only.
+     - the fit record's ``change_miss``
+   * - 50
+     - The plan puts the check of Clark's ratio at o211ai_2 B1 to Y cell_fall. At the proof's point (0.2024 ns, 14.46 fF) the state means are 134.94, 148.33 and 122.32 ps, Clark gives exactly the slowest state's 4.977 ps, and Clark changes B1 to Y cell_fall by at most 0.2% anywhere. Clark matters at B1 to Y fall_transition at 1.5 ns and 52.67 fF, where it gives 0.855 of the slowest state's sigma, a dropped correlation 0.774, and a sampled maximum the same as Clark.
+     - medium
+     - None in this release. The check of Clark's ratio is to be placed where Clark moves the sigma most, when o211ai_2 is built.
+     - ``spec:lvf``
