@@ -243,8 +243,8 @@ Where the covering test or run does not exist yet, the row names the entry of ``
    * - 46
      - The step decks first ran on the fit grid of case 39, which follows the PMOS ageing change alone, and the sigma at other written points was interpolated on it. The sigma of nor3_1 fall transitions rests on X3, the NMOS of C, and bends like the fresh table (along 0.2823 ns it is 1.24, 4.98 and 8.43 ps at 24, 38 and 52 fF). At 0.466527 ns and 38.1244 fF, off the fit grid, the written C to Y sigma was 3.143 ps against a Monte Carlo of 1.401 ps at fresh (2.24), and A to Y 3.327 against 1.629 ps. 26 of 494 off-grid nor3_1 entries at fresh lay outside 0.75 to 1.25 of step decks run there. The sigma proof's point, nearest 5 ps, never reached them.
      - major
-     - The step decks run every written point, in the side states that the fit keeps there, so no written sigma is interpolated. This costs about 4,800 runs more for nor3_1 and 10,800 for mux2i_1 over three corners.
-     - the review's 200-sample Monte Carlo at that point; ``dodrift prove sigma``
+     - The step decks run every written point, in the side states that the fit keeps there, so no written sigma is interpolated. This costs about 4,800 runs more for nor3_1 and 10,800 for mux2i_1 over three corners. At the same point the written sigma is then 1.568 and 1.874 ps for C and A to Y at fresh, and 1.688 and 1.680 ps for C and B to Y at ten_year_harsh, against a Monte Carlo of 1.401, 1.629, 1.370 and 1.577 ps (ratios 1.12, 1.15, 1.23 and 1.07; a one-off 200-sample Monte Carlo, seeded as the proof's, on the nor3_1 and mux2i_1 build of commit 97db132).
+     - the same Monte Carlo; ``dodrift prove sigma``
    * - 47
      - The side-state screen leaves nothing out on the CI sample. On mux2i_1 A0 and A1 to Y each state is the slowest of one output edge somewhere on the grid (state 0 passes the 10% test for cell_rise in 12 of 36 shipped cells and for cell_fall in none, state 1 the other way round), and on o211ai_2 B1 and C1 to Y the state (A1, A2) = (1, 1) passes for cell_fall in 35 or 36 cells but for cell_rise in none. The plan's saving of 430 to 540 core-seconds is therefore 0.
      - medium
