@@ -128,10 +128,13 @@ def _position(values, value):
 def local_lines(build, cells, corners, view_timings):
     lines = ["## Local sensitivities", "",
              "The LVF sigma of an entry is √(Σ (s·σ_m)²) over every transistor of the cell, NMOS included, where s is the local "
-             "sensitivity. At each corner's own shift vector one step deck per parallel group moves the group's delvto (the "
+             "sensitivity. Where more than one side state lies within three times the slowest state's sigma of the slowest, the "
+             "entry's sigma is Clark's statistical maximum over them, with the covariance of two states Σ s_a·s_b·σ_m². "
+             "At each corner's own shift vector one step deck per parallel group moves the group's delvto (the "
              "parameter that the kit's mismatch moves) by sigma_m over the slope of the devices table, so that Vth moves by "
              "sigma_m in the direction that weakens the group. The change from the corner's "
-             "own run over sigma_m is the group's sensitivity, and each member takes an equal share. χ is the least-squares slope "
+             "own run over sigma_m is the group's sensitivity, and each member takes an equal share. The step decks run every "
+             "written point in the side states that the fit keeps there. χ is the least-squares slope "
              "over the whole fitting box and serves the aged tables only.", "",
              "Each table gives s / χ per transistor in ps/mV at the central shipped grid point, both of the first side state that "
              "the fit kept there, and the entry's sigma in ps as the LVF table holds it. s comes from "
@@ -203,9 +206,10 @@ def sigma_lines(build, corners):
     checks = proof_checks(path)
     lines += [f"`dodrift prove sigma` runs {sigma_proof.SAMPLES} samples of each corner's netlist under the kit's tt_mm section, "
               f"sample k with seed {sigma_proof.SEED} + k. Each timing group that it proves (every one with `--every-group`, else "
-              "the first of each timing sense) is taken, for each output edge, at the written grid point whose delay sigma is "
+              "the first written one of each timing sense) is taken, for each output edge, at the written grid point whose delay sigma is "
               f"nearest {sigma_proof.TARGET_PS:g} ps. There the written LVF sigma of the delay and of the transition is compared "
-              "with the standard deviation over the samples, each sample taking its largest value over the side states. A figure "
+              "with the standard deviation over the samples, each sample taking its largest value over the side states, so an entry "
+              "whose sigma is Clark's maximum over several states is compared with the spread of the per-sample maximum. A figure "
               f"passes when the two differ by at most {sigma_proof.BOUND_PS:g} ps and the ratio of written to Monte Carlo sigma "
               f"is within {sigma_proof.LOWEST_RATIO:g} to {sigma_proof.HIGHEST_RATIO:g}. The rows are those of "
               "`build/report/sigma.json`.", "",
