@@ -339,3 +339,15 @@ def test_centres_of_a_record_read_back_are_the_refinement_centres(tmp_path):
                 for row in range(len(grid_table.slews) - 1)]
 
     assert centres(loaded) == centres(table)
+
+
+def test_step_decks_run_every_written_point_in_the_states_the_fit_keeps():
+    print("placing the step decks of an arc whose fit grid is the shipped grid and whose written grid has an added slew")
+    ager = ageing.Ager.__new__(ageing.Ager)
+    ager.arcs = [bench.Arc("Y", "A", "negative_unate", ((("B", 0),), (("B", 1),)))]
+    written = sorted(SLEWS + [0.055])
+    ager.written_points = lambda at: [(slew, load) for slew in written for load in LOADS]
+    plan = ageing.ArcPlan({(slew, load): (0,) if slew == 1.0 else (0, 1) for slew in SLEWS for load in LOADS}, {})
+    points = ager.step_points(0, plan)
+    assert sorted(points) == sorted(ager.written_points(0))
+    assert all(points[0.055, load] == (0, 1) for load in LOADS) and all(points[1.0, load] == (0,) for load in LOADS)
