@@ -109,6 +109,42 @@ A run is two transients, one per input edge. The figures that this page gave bef
 Aged corners
 ------------
 
-nor3_1 at the aged corners cost 597 s of ngspice for 41,483 runs in the ``make JOBS=5`` build of commit 39d5152 under ``taskset -c 2-6``, or about 14 ms a run. The far-corner screen sent all three arcs to the written grid, so each fit deck ran 457 points instead of the 147 of the shipped grid. On 2 cores that was 299 s in CI.
+The ageing work of a cell is every deck beyond its fresh refinement: the screening and unshifted decks, the corner and held-out decks, the 64 fit decks, the step decks of every corner and the box vectors. The table gives it for nor3_1 and mux2i_1, with the decks that ran (not those the cache answered), their runs and their seconds of ngspice, which are core-seconds because each deck runs on one core. Each row is a build of both cells from an empty build folder (fresh with LVF, both aged corners, ``prove heldout``, ``prove sigma`` and ``prove slews``) with ``-j 6`` on cores 2 to 7, run one after another in one session in which ``dodrift budget --cells nor3_1`` gave 1.94 to 2.34 s on core 0.
 
-The other cells of the CI sample are not aged yet. Scaled from the per-deck figures above (27.6 s a sample for the five cells), 65 fit and fresh-sample decks on the shipped grid and about 25 screen, corner and held-out decks on the written grid, taken as three times the size, come to about 3,900 core-seconds more, and the fit decks cost up to three times as much where the screen sends arcs to the written grid, as it did on nor3_1. With their step decks (3 corners times their parallel groups, on the same points as the fit decks) and the Monte Carlo of the sigma proof, that would pass 45 minutes on 2 cores. The cuts that ``spec:part:fit`` in ``signoff/pending`` states must therefore be built before another cell joins the aged CI sample, and the whole sample is then measured on 2 cores again.
+.. list-table::
+   :header-rows: 1
+
+   * - build
+     - nor3_1 runs
+     - nor3_1 core-seconds
+     - mux2i_1 runs
+     - mux2i_1 core-seconds
+     - wall time on 6 cores
+   * - commit 7ad4928: doubled window, fit and step decks on every written point of an arc whose change bends
+     - 51,264
+     - 722
+     - 92,603
+     - 2,268
+     - 11 min 12 s
+   * - sized windows (cut 2)
+     - 49,690
+     - 610
+     - 89,328
+     - 1,862
+     - 9 min 33 s
+   * - and fit decks on the rows and columns where the change bends (cut 3), step decks on every written point
+     - 32,602
+     - 409
+     - 66,946
+     - 1,429
+     - 8 min 15 s
+   * - and the side-state screen (cut 1), commit 97db132
+     - 32,602
+     - 409
+     - 66,946
+     - 1,429
+     - 8 min 15 s
+
+The middle row is commit 1276d11 with a patch, not committed, that runs the fit decks of an arc on every written point as before. The screen leaves no side state out of nor3_1, which has one per arc, nor of mux2i_1, and a run of o211ai_2 at fresh with this change left nothing out either (the design review, case 47), so the plan's saving of 430 to 540 core-seconds on the CI sample is 0. The sized windows cut the fit decks by 15 to 17%, because a run stops soon after its output settles. The fit rows cut the fit decks of nor3_1 from 457 to 190 runs and of mux2i_1 from 738 to 385. Running the step decks on every written point, where the fit grid missed the Monte Carlo by a factor of 2 (case 46), keeps them at 2,742 runs a deck for nor3_1 and 7,450 for mux2i_1. The sigma proof took 41 s of wall time on 6 cores in every row.
+
+The ageing work of nor3_1 and mux2i_1 together fell from 2,990 to 1,838 core-seconds, 39% less. Of what is left, the fit decks take 38%, the step decks 31%, the screening, corner and held-out decks, which run every written point in every side state, 26% and the box vectors 5%.

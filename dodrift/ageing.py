@@ -523,34 +523,32 @@ class Ager:
         return {point: plan.points.get(point, every) for point in self.written_points(at)}
 
     def local_sensitivities(self, corner, vector, plans):
-        """fit.CellSteps at one corner: on each parallel group of the corner's netlist, a delvto step that moves Vth by sigma_m,
-        run at every written point in the side states that the ArcPlan of each arc keeps.
+        """fit.CellSteps at one corner: on each parallel group of the corner's netlist, delvto steps that move Vth by sigma_m
+        either way, run at every written point in the side states that the ArcPlan of each arc keeps.
 
         The step moves delvto, as the kit's mismatch does, rather than the gate source that carries the ageing shift. A
         gate source gave about half of the Monte Carlo's transition sensitivity to the switching input's own devices on
-        nor3_1. Vth follows delvto with a slope of about 0.91 on the PMOS, so the step is sigma_m over that slope.
+        nor3_1. Vth follows delvto with a slope of about 0.91 on the PMOS, so the step is sigma_m over that slope. The
+        steps are taken both ways because a one-sided step read nor3_1 C to Y rise transition at ten_year_harsh 26% low.
         """
         cell = structure.read_cell(self.netlist)
         groups = [[[device.name for device in self.devices].index(name) for name in group] for group in structure.parallel_groups(cell)]
         arcs = range(len(self.arcs))
-        points = [self.written_points(at) for at in arcs]
-        if vector is None:
-            base_label, samples = "unshifted", {"unshifted": (None, points, ())}
-        else:
-            base_label = f"corner-{corner}"
-            samples = {base_label: (vector, points, characterise.capacitance_probes(self.cell, self.arcs))}
-        sigmas = []
+        samples, sigmas = {}, []
         for number, group in enumerate(groups):
             sigma = self.devices[group[0]].sigma
             if any(self.devices[member].sigma != sigma for member in group):
                 raise fit.FitError(f"{self.cell.name}: the parallel group {group} mixes sigma_m values")
             sigmas.append(sigma)
-            steps = tuple(bench.Step(self.devices[member].name, cell.transistor(self.devices[member].name).model,
-                                     weakening(self.devices[member].type) * sigma / self.devices[member].slope) for member in group)
-            samples[f"{corner}-step{number}"] = (vector, [self.step_points(at, plans[at]) for at in arcs], (), steps)
-        characterise.say(f"  {self.cell.name}: {len(groups)} step decks at {corner}")
+            for way, sign in (("weaker", 1.0), ("stronger", -1.0)):
+                steps = tuple(bench.Step(self.devices[member].name, cell.transistor(self.devices[member].name).model,
+                                         sign * weakening(self.devices[member].type) * sigma / self.devices[member].slope)
+                              for member in group)
+                samples[f"{corner}-{way}{number}"] = (vector, [self.step_points(at, plans[at]) for at in arcs], (), steps)
+        characterise.say(f"  {self.cell.name}: {len(samples)} step decks at {corner}")
         runs = self.simulate(samples)
-        arc_steps = [fit.arc_steps(runs[base_label][0][at], [runs[f"{corner}-step{number}"][0][at] for number in range(len(groups))],
+        arc_steps = [fit.arc_steps([runs[f"{corner}-weaker{number}"][0][at] for number in range(len(groups))],
+                                   [runs[f"{corner}-stronger{number}"][0][at] for number in range(len(groups))],
                                    groups, sigmas, self.step_points(at, plans[at]), len(self.arcs[at].states), len(self.devices),
                                    {quantity: (table.slews, table.loads) for quantity, table in self.written_tables(at).items()})
                      for at in arcs]

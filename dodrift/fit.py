@@ -279,20 +279,21 @@ class CellSteps:
         return found
 
 
-def arc_steps(base, stepped, groups, sigmas, plan, states, devices, grids):
-    """Local sensitivities of one arc from one step deck per parallel group.
+def arc_steps(weaker, stronger, groups, sigmas, plan, states, devices, grids):
+    """Local sensitivities of one arc from two step decks per parallel group, one each way.
 
-    base[point][state] and stepped[group][point][state] are bench results; groups hold device indices and sigmas the
-    step of each group in V. plan maps each point the decks ran to its side states, and a state left out gets None.
-    Each member takes an equal share of its group's sensitivity.
+    weaker[group][point][state] and stronger[group][point][state] are bench results of the group's Vth moved by sigmas[group]
+    in V in the direction that weakens it and in the other; groups hold device indices. plan maps each point the decks ran
+    to its side states, and a state left out gets None. Each member takes an equal share of its group's sensitivity, the
+    central difference over the two steps.
     """
     from .characterise import QUANTITIES, state_value
 
     members = sorted(device for group in groups for device in group)
     if members != list(range(devices)):
         raise FitError(f"the parallel groups {groups} do not hold each of {devices} devices once")
-    if len(stepped) != len(groups) or len(sigmas) != len(groups):
-        raise FitError(f"{len(stepped)} step decks and {len(sigmas)} steps do not match {len(groups)} groups")
+    if not len(weaker) == len(stronger) == len(sigmas) == len(groups):
+        raise FitError(f"{len(weaker)} and {len(stronger)} step decks and {len(sigmas)} steps do not match {len(groups)} groups")
     if not all(math.isfinite(sigma) and sigma > 0 for sigma in sigmas):
         raise FitError(f"a step of {sigmas} V is not a positive number")
     points = sorted(plan)
@@ -306,9 +307,8 @@ def arc_steps(base, stepped, groups, sigmas, plan, states, devices, grids):
                     rows.append(None)
                     continue
                 row = [0.0] * devices
-                reference = state_value(base[point][state], quantity)
-                for group, sigma, results in zip(groups, sigmas, stepped):
-                    share = (state_value(results[point][state], quantity) - reference) / sigma / len(group)
+                for group, sigma, up, down in zip(groups, sigmas, weaker, stronger):
+                    share = (state_value(up[point][state], quantity) - state_value(down[point][state], quantity)) / (2 * sigma) / len(group)
                     if not math.isfinite(share):
                         raise FitError(f"the step of devices {group} at {point} is not a number")
                     for device in group:

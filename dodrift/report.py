@@ -130,10 +130,10 @@ def local_lines(build, cells, corners, view_timings):
              "The LVF sigma of an entry is √(Σ (s·σ_m)²) over every transistor of the cell, NMOS included, where s is the local "
              "sensitivity. Where more than one side state lies within three times the slowest state's sigma of the slowest, the "
              "entry's sigma is Clark's statistical maximum over them, with the covariance of two states Σ s_a·s_b·σ_m². "
-             "At each corner's own shift vector one step deck per parallel group moves the group's delvto (the "
+             "At each corner's own shift vector two step decks per parallel group move the group's delvto (the "
              "parameter that the kit's mismatch moves) by sigma_m over the slope of the devices table, so that Vth moves by "
-             "sigma_m in the direction that weakens the group. The change from the corner's "
-             "own run over sigma_m is the group's sensitivity, and each member takes an equal share. The step decks run every "
+             "sigma_m in the direction that weakens the group in one deck and the other way in the other. The difference of the "
+             "two over 2·sigma_m is the group's sensitivity, and each member takes an equal share. The step decks run every "
              "written point in the side states that the fit keeps there. χ is the least-squares slope "
              "over the whole fitting box and serves the aged tables only.", "",
              "Each table gives s / χ per transistor in ps/mV at the central shipped grid point, both of the first side state that "

@@ -356,10 +356,12 @@ PMOS_FINGERS = [1, 4, 5, 6, 7, 8, 9, 15]
 
 def test_arc_steps_share_a_group_of_eight():
     print("sharing the steps of inv_8's two groups of eight fingers")
-    base = {POINT: {0: _edges(0.040, 0.030, 0.050, 0.035)}}
+    # Each group moves the entries by the same amount either way about 40, 30, 50 and 35 ps
     nmos = {POINT: {0: _edges(0.040, 0.0316, 0.050, 0.0374)}}
     pmos = {POINT: {0: _edges(0.0432, 0.030, 0.0556, 0.035)}}
-    steps = fit.arc_steps(base, [nmos, pmos], [NMOS_FINGERS, PMOS_FINGERS], [0.02, 0.016], {POINT: (0,)}, 1, 16, {})
+    nmos_back = {POINT: {0: _edges(0.040, 0.0284, 0.050, 0.0326)}}
+    pmos_back = {POINT: {0: _edges(0.0368, 0.030, 0.0444, 0.035)}}
+    steps = fit.arc_steps([nmos, pmos], [nmos_back, pmos_back], [NMOS_FINGERS, PMOS_FINGERS], [0.02, 0.016], {POINT: (0,)}, 1, 16, {})
     assert steps.points == [list(POINT)]
 
     # Check each finger takes an eighth of its group's change over the step
@@ -386,10 +388,20 @@ def test_arc_steps_share_a_group_of_eight():
 ])
 def test_arc_steps_refuse_bad_groups_steps_or_decks(groups, sigmas, decks, message):
     print(f"taking sensitivities of groups {groups} with steps {sigmas} V from {decks} step decks")
-    base = {POINT: {0: _edges(0.040, 0.030, 0.050, 0.035)}}
     stepped = [{POINT: {0: _edges(0.041, 0.031, 0.051, 0.036)}}] * decks
     with pytest.raises(fit.FitError, match=message):
-        fit.arc_steps(base, stepped, groups, sigmas, {POINT: (0,)}, 1, 4, {})
+        fit.arc_steps(stepped, stepped, groups, sigmas, {POINT: (0,)}, 1, 4, {})
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_arc_steps_take_the_central_difference(swap):
+    print(f"a step that moves cell_rise by +1.6 ps one way and -0.4 ps the other, {'stronger' if swap else 'weaker'} first")
+    # A one-sided step would read 1.6 ps over 20 mV; the central difference reads 1.0 ps over 20 mV
+    weaker = [{POINT: {0: _edges(0.0416, 0.030, 0.050, 0.035)}}]
+    stronger = [{POINT: {0: _edges(0.0396, 0.030, 0.050, 0.035)}}]
+    first, second = (stronger, weaker) if swap else (weaker, stronger)
+    steps = fit.arc_steps(first, second, [[0]], [0.02], {POINT: (0,)}, 1, 1, {})
+    assert steps.sensitivity["cell_rise"][0][0] == pytest.approx([(-1.0 if swap else 1.0) * 0.001 / 0.02])
 
 
 def _cell_steps():

@@ -102,13 +102,13 @@ Aged delay is judged against fresh entry by entry on the written arcs. An entry 
 
 The library of an aged cell carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` beside each NLDM table, at every corner, the fresh one included. They give the local-mismatch sigma in ns on the grid of the table they belong to, with `sigma_type : "early_and_late"`.
 
-The sigma of an entry is √(Σ_m (s_m·σ_m)²) over every transistor of the cell, NMOS included. Where more than one side state lies within three times the slowest state's sigma of the slowest, the sigma is Clark's statistical maximum over those states, with the covariance of two states Σ_m s_a,m·s_b,m·σ_m², folded one state at a time. The written mean stays the table entry. On mux2i_1 A0 and A1 to Y both states switch through the same transistors, so their correlation is near 1 and Clark's maximum stays close to the slowest state's sigma. σ_m is the Vth spread of the device's geometry under tt_mm (see "Aged corners"), and s_m is the transistor's local sensitivity at the corner. The fitted χ is not used, because it is the slope over the whole ageing box and not the slope at the corner, and because the box holds every NMOS still. For every parallel group of transistors (same type, size, gate net and channel nets), one step deck runs the corner's netlist with each member's `delvto` moved, through `alter` of the BSIM4 instance, by σ_m over the geometry's slope, so that its Vth moves by σ_m in the direction that weakens it. The change from the corner's own run (the unshifted run at fresh) divided by σ_m is the group's sensitivity, and each member takes an equal share. The step decks run every written point, in the side states that the fit keeps there. They do not take the fit grid, because that grid follows the PMOS ageing change alone, while the sigma of nor3_1 fall transitions rests on the NMOS of the switching input and bends like the fresh table. Interpolated on the fit grid it came out at twice the Monte Carlo's at added points (the design review, case 46). The deck prints `delvto` before and after every step, and a step that was not taken fails the build.
+The sigma of an entry is √(Σ_m (s_m·σ_m)²) over every transistor of the cell, NMOS included. Where more than one side state lies within three times the slowest state's sigma of the slowest, the sigma is Clark's statistical maximum over those states, with the covariance of two states Σ_m s_a,m·s_b,m·σ_m², folded one state at a time. The written mean stays the table entry. On mux2i_1 A0 and A1 to Y both states switch through the same transistors, so their correlation is near 1 and Clark's maximum stays close to the slowest state's sigma. σ_m is the Vth spread of the device's geometry under tt_mm (see "Aged corners"), and s_m is the transistor's local sensitivity at the corner. The fitted χ is not used, because it is the slope over the whole ageing box and not the slope at the corner, and because the box holds every NMOS still. For every parallel group of transistors (same type, size, gate net and channel nets), two step decks run the corner's netlist with each member's `delvto` moved, through `alter` of the BSIM4 instance, by σ_m over the geometry's slope, so that its Vth moves by σ_m in the direction that weakens it in one deck and the other way in the other. The difference of the two runs divided by 2σ_m is the group's sensitivity, and each member takes an equal share. A step one way alone read the sigma of nor3_1 C to Y rise transition at ten_year_harsh, 0.466527 ns and 0.5 fF, as 0.792 ps against a Monte Carlo of 1.066 ps, where both ways give 1.100 ps, because NMOS X3's effect on that transition is not linear over one σ_m (the design review, case 35). The step decks run every written point, in the side states that the fit keeps there. They do not take the fit grid, because that grid follows the PMOS ageing change alone, while the sigma of nor3_1 fall transitions rests on the NMOS of the switching input and bends like the fresh table. Interpolated on the fit grid it came out at twice the Monte Carlo's at added points (the design review, case 46). The deck prints `delvto` before and after every step, and a step that was not taken fails the build.
 
 The step moves `delvto` and not the gate source that carries the ageing shift, because the kit's mismatch is a term of `delvto`. For the devices on the switching input the two differ in more than the drain current. On nor3_1 A to Y, at 0.122 ns and 5.1 fF, a gate-source step gave 0.70 ps per σ for the effect of X2 on the rise transition, where a regression over 1000 explicit `delvto` draws gave 1.27 ps, and −0.055 against +0.181 ps for X0 on the fall transition (the design review, case 32).
 
 `dodrift prove sigma` runs 200 decks of the corner's netlist under tt_mm, each with its own seed, at the grid point of each timing group and output edge whose written delay sigma is nearest 5 ps. The sigma of the delay and of the transition of that edge, taken as the sample standard deviation over the 200 decks, is compared with the written tables, read back from the Liberty. They must agree within 1.5 ps, and the ratio of written to Monte Carlo sigma must lie within 0.75 to 1.25. `make check` proves the first written timing group of each timing sense of each cell, and `make` proves every timing group. Each sample takes, per point, the largest value over every side state, so the proof compares Clark's maximum with the spread of the per-sample maximum. On mux2i_1 the first negative-unate group is A0 to Y at fresh and S to Y at the aged corners, whose libraries leave A0 and A1 to Y out.
 
-Each Monte Carlo deck also prints the `delvto` that it drew for every transistor. The proof fits the samples on the draws and reports, beside each figure, the share of the spread that the fit explains and, for the transistor whose part differs most, the part of the written sigma beside the part that the Monte Carlo's own slope gives. These columns gate nothing. The one-sided step of the step decks puts the dominant transistor's part a few percent above the Monte Carlo's (the design review, case 35).
+Each Monte Carlo deck also prints the `delvto` that it drew for every transistor. The proof fits the samples on the draws and reports, beside each figure, the share of the spread that the fit explains and, for the transistor whose part differs most, the part of the written sigma beside the part that the Monte Carlo's own slope gives. These columns gate nothing. Before the steps were taken both ways, the step decks put the dominant transistor's part 3% to 11% above the Monte Carlo's (the design review, case 35).
 
 In the `make` build that `reports/summary.md` reports, which proves every timing group, the worst difference is +0.53 ps at fresh, +0.51 ps at five_year_industrial and +0.56 ps at ten_year_harsh, and the ratio of written to Monte Carlo sigma runs from 0.946 to 1.135 over the three corners. The falling figures lie 4% to 14% above the Monte Carlo and the rising ones within 6% of it. A linear fit on the draws explains 97% or more of every Monte Carlo spread that the proof measures.
 
