@@ -187,7 +187,7 @@ Where the covering test or run does not exist yet, the row names the entry of ``
    * - 35
      - The one-sided step is biased by more than the 2% of the plan's budget. Against central steps on nor3_1 at fresh the bias is +3.8% on A to Y fall delay, +6.5% on C to Y fall and A to Y rise transition, and +11.7% on C to Y rise transition at 0.122 ns and 17.6 fF.
      - medium
-     - At first none, because central steps double the step decks. The proof reported, at each of its points, the transistor whose step-deck part differs most from the part that the Monte Carlo's own slope gives, and over the 36 points of the full nor3_1 proof in the ``make`` build of commit f230061 that difference ran from −0.17 to +0.39 ps. With mux2i_1, the full proof of nor3_1 C to Y rise transition at ten_year_harsh moved to 0.466527 ns and 0.5 fF, where the one-sided step read 0.792 ps against a Monte Carlo of 1.066 ps (0.743, past 0.75). X3, the NMOS of C, gave 0.566 ps one way against 0.932 ps by the Monte Carlo's own slope. The steps are now taken both ways and the sensitivity is their central difference, which gives 1.100 ps there (the ``make JOBS=5`` build of commit 97db132 and a one-off script on it). This adds the step decks' cost once more, about 575 core-seconds for nor3_1 and mux2i_1.
+     - At first none, because central steps double the step decks. The proof reported, at each of its points, the transistor whose step-deck part differs most from the part that the Monte Carlo's own slope gives, and over the 36 points of the full nor3_1 proof in the ``make`` build of commit f230061 that difference ran from −0.17 to +0.39 ps. With mux2i_1, the full proof of nor3_1 C to Y rise transition at ten_year_harsh moved to 0.466527 ns and 0.5 fF, where the one-sided step read 0.792 ps against a Monte Carlo of 1.066 ps (0.743, past 0.75). X3, the NMOS of C, gave 0.566 ps one way against 0.932 ps by the Monte Carlo's own slope. The steps are now taken both ways and the sensitivity is their central difference, which gives 1.100 ps there (the ``make JOBS=5`` build of commit 22cdde9 and a one-off script on it). This adds the step decks' cost once more, about 575 core-seconds for nor3_1 and mux2i_1.
      - ``tests/test_sigma.py`` (a step that moves an entry by +1.6 ps one way and −0.4 ps the other, with the two ways swapped); ``dodrift prove sigma``
    * - 36
      - The proof's totals cannot tell the ``delvto`` steps from the gate-source steps that they replace. At the proof's points on nor3_1, gate-source steps gave ratios from 0.81 to 1.08, and the gain of case 32 shows only at transition sigmas near 0.2 ps.
