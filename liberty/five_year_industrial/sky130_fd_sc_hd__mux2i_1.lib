@@ -200,56 +200,56 @@ library ("dodrift_sky130_fd_sc_hd__mux2i_1__five_year_industrial") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0013613, 0.0015688, 0.0020415, 0.0031444, 0.0056638, 0.0114183, 0.0243597", \
-                        "0.0013749, 0.0015762, 0.0020541, 0.0031630, 0.0056846, 0.0114529, 0.0243731", \
-                        "0.0014849, 0.0016835, 0.0021535, 0.0032628, 0.0057807, 0.0115197, 0.0245999", \
-                        "0.0018567, 0.0020411, 0.0024783, 0.0035430, 0.0060192, 0.0117403, 0.0248236", \
-                        "0.0035182, 0.0035650, 0.0037193, 0.0043797, 0.0066978, 0.0122881, 0.0252300", \
-                        "0.0076676, 0.0077033, 0.0077523, 0.0079535, 0.0088338, 0.0139494, 0.0265314", \
-                        "0.0122801, 0.0123195, 0.0124033, 0.0126091, 0.0132375, 0.0162875, 0.0282883", \
-                        "0.0165415, 0.0165904, 0.0168514, 0.0171686, 0.0177115, 0.0194437, 0.0303652");
+                    values("0.0013219, 0.0015221, 0.0019887, 0.0030662, 0.0055256, 0.0111198, 0.0238021", \
+                        "0.0013353, 0.0015321, 0.0020014, 0.0030839, 0.0055463, 0.0111485, 0.0238131", \
+                        "0.0014446, 0.0016429, 0.0021048, 0.0031823, 0.0056432, 0.0112444, 0.0240245", \
+                        "0.0018212, 0.0020044, 0.0024310, 0.0034644, 0.0058945, 0.0114651, 0.0241598", \
+                        "0.0034898, 0.0035292, 0.0036803, 0.0043091, 0.0065633, 0.0119998, 0.0246021", \
+                        "0.0076340, 0.0076483, 0.0076938, 0.0078922, 0.0087143, 0.0136602, 0.0259092", \
+                        "0.0121820, 0.0122329, 0.0123332, 0.0125167, 0.0131149, 0.0160489, 0.0277500", \
+                        "0.0165516, 0.0165823, 0.0167669, 0.0170563, 0.0176098, 0.0194060, 0.0298111");
                 }
                 ocv_sigma_cell_fall ("del_11_11") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0042198000, 0.0058598000, 0.0095851000, 0.0133103000, 0.0217720000, 0.0302337000, 0.0494541000, 0.0686745000");
-                    values("0.0010013, 0.0011407, 0.0014595, 0.0018209, 0.0021847, 0.0030061, 0.0038302, 0.0057011, 0.0075741, 0.0118271, 0.0160814", \
-                        "0.0011948, 0.0013275, 0.0016327, 0.0019792, 0.0023322, 0.0031401, 0.0039566, 0.0058145, 0.0076798, 0.0119264, 0.0161774", \
-                        "0.0019078, 0.0019667, 0.0021275, 0.0024300, 0.0027496, 0.0034949, 0.0042705, 0.0060792, 0.0079191, 0.0121348, 0.0163712", \
-                        "0.0040395, 0.0040756, 0.0041300, 0.0042289, 0.0043424, 0.0048244, 0.0053686, 0.0069810, 0.0086973, 0.0127605, 0.0169158", \
-                        "0.0065275, 0.0065496, 0.0066053, 0.0066769, 0.0067533, 0.0070528, 0.0073927, 0.0085850, 0.0099321, 0.0137376, 0.0177395", \
-                        "0.0090172, 0.0090269, 0.0090899, 0.0091493, 0.0092099, 0.0093822, 0.0095771, 0.0104118, 0.0114037, 0.0149300, 0.0187464", \
-                        "0.0145674, 0.0145999, 0.0146950, 0.0147802, 0.0148660, 0.0150347, 0.0152104, 0.0157633, 0.0163945, 0.0188498, 0.0216910", \
-                        "0.0201184, 0.0201736, 0.0203013, 0.0204134, 0.0205259, 0.0207054, 0.0208865, 0.0212639, 0.0216760, 0.0232444, 0.0251728", \
-                        "0.0262171, 0.0263290, 0.0265541, 0.0267250, 0.0268963, 0.0271283, 0.0273616, 0.0277493, 0.0281531, 0.0293802, 0.0308529", \
-                        "0.0323164, 0.0324850, 0.0328074, 0.0330370, 0.0332672, 0.0335522, 0.0338382, 0.0342468, 0.0346620, 0.0356408, 0.0367822", \
-                        "0.0439070, 0.0442325, 0.0448148, 0.0452379, 0.0456618, 0.0461263, 0.0465918, 0.0471175, 0.0476464, 0.0485417, 0.0494979");
+                    values("0.0009657, 0.0010999, 0.0014039, 0.0017507, 0.0020969, 0.0028855, 0.0036740, 0.0054672, 0.0072601, 0.0113349, 0.0154079", \
+                        "0.0011638, 0.0012900, 0.0015783, 0.0019124, 0.0022456, 0.0030206, 0.0037980, 0.0055816, 0.0073676, 0.0114368, 0.0155075", \
+                        "0.0018941, 0.0019471, 0.0020892, 0.0023770, 0.0026765, 0.0033872, 0.0041260, 0.0058561, 0.0076148, 0.0116511, 0.0157053", \
+                        "0.0040275, 0.0040530, 0.0041043, 0.0041966, 0.0043048, 0.0046419, 0.0052475, 0.0067778, 0.0084114, 0.0122949, 0.0162665", \
+                        "0.0065195, 0.0065395, 0.0065799, 0.0066440, 0.0067092, 0.0069099, 0.0071666, 0.0082249, 0.0096782, 0.0133058, 0.0171273", \
+                        "0.0089851, 0.0090027, 0.0090483, 0.0091105, 0.0091737, 0.0093291, 0.0095285, 0.0101091, 0.0112018, 0.0145236, 0.0181753", \
+                        "0.0145629, 0.0146015, 0.0146847, 0.0147674, 0.0148432, 0.0149979, 0.0151469, 0.0155435, 0.0160745, 0.0180144, 0.0212107", \
+                        "0.0199963, 0.0200710, 0.0202103, 0.0203412, 0.0204469, 0.0206392, 0.0208104, 0.0211669, 0.0215698, 0.0227641, 0.0247464", \
+                        "0.0260900, 0.0262178, 0.0264499, 0.0266524, 0.0268071, 0.0270696, 0.0272821, 0.0276854, 0.0280362, 0.0290247, 0.0302998", \
+                        "0.0319981, 0.0322091, 0.0325600, 0.0328413, 0.0330692, 0.0334336, 0.0337013, 0.0341469, 0.0345291, 0.0354069, 0.0365224", \
+                        "0.0433664, 0.0437425, 0.0443985, 0.0449268, 0.0453169, 0.0459318, 0.0463564, 0.0470100, 0.0474715, 0.0483477, 0.0492587");
                 }
                 ocv_sigma_rise_transition ("del_8_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0010887, 0.0013361, 0.0018284, 0.0033302, 0.0064369, 0.0136878, 0.0320674", \
-                        "0.0010990, 0.0013419, 0.0019235, 0.0033298, 0.0061300, 0.0139869, 0.0289422", \
-                        "0.0010972, 0.0012918, 0.0018542, 0.0032644, 0.0061374, 0.0137793, 0.0308223", \
-                        "0.0009883, 0.0011889, 0.0018952, 0.0032175, 0.0063501, 0.0130352, 0.0303978", \
-                        "0.0008472, 0.0009365, 0.0015037, 0.0028101, 0.0064498, 0.0134933, 0.0299385", \
-                        "0.0009838, 0.0009541, 0.0010633, 0.0019887, 0.0053891, 0.0137172, 0.0309608", \
-                        "0.0013878, 0.0012401, 0.0010906, 0.0016778, 0.0041371, 0.0115927, 0.0316563", \
-                        "0.0024452, 0.0021992, 0.0017434, 0.0014765, 0.0035013, 0.0097220, 0.0288833");
+                    values("0.0010761, 0.0012878, 0.0018219, 0.0031931, 0.0062660, 0.0132655, 0.0303167", \
+                        "0.0010756, 0.0012947, 0.0018674, 0.0031989, 0.0061563, 0.0135470, 0.0291321", \
+                        "0.0010654, 0.0012950, 0.0018296, 0.0031719, 0.0061282, 0.0132624, 0.0295003", \
+                        "0.0009524, 0.0011729, 0.0018382, 0.0031483, 0.0062864, 0.0131697, 0.0289179", \
+                        "0.0008341, 0.0009227, 0.0014151, 0.0027585, 0.0061632, 0.0130369, 0.0289519", \
+                        "0.0010133, 0.0009431, 0.0010076, 0.0019376, 0.0052216, 0.0128131, 0.0293588", \
+                        "0.0014727, 0.0012856, 0.0011221, 0.0016065, 0.0039962, 0.0117712, 0.0298112", \
+                        "0.0028128, 0.0025434, 0.0020528, 0.0016358, 0.0035135, 0.0106679, 0.0279524");
                 }
                 ocv_sigma_fall_transition ("del_8_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0005836, 0.0007355, 0.0011442, 0.0020440, 0.0040305, 0.0090282, 0.0194158", \
-                        "0.0006040, 0.0007585, 0.0011890, 0.0021209, 0.0042055, 0.0090674, 0.0193228", \
-                        "0.0003559, 0.0005929, 0.0010115, 0.0020131, 0.0042415, 0.0085647, 0.0197735", \
-                        "0.0001464, 0.0002600, 0.0005989, 0.0015191, 0.0038744, 0.0091147, 0.0200517", \
-                        "0.0003710, 0.0002901, 0.0002315, 0.0007610, 0.0025637, 0.0078968, 0.0199671", \
-                        "0.0007679, 0.0006751, 0.0005184, 0.0005458, 0.0013995, 0.0053471, 0.0173642", \
-                        "0.0012526, 0.0011385, 0.0009942, 0.0008766, 0.0012101, 0.0040060, 0.0127045", \
-                        "0.0019168, 0.0018175, 0.0016384, 0.0014259, 0.0015024, 0.0033937, 0.0118612");
+                    values("0.0005533, 0.0007267, 0.0011042, 0.0019845, 0.0038993, 0.0084609, 0.0186104", \
+                        "0.0005680, 0.0007314, 0.0011077, 0.0019787, 0.0039739, 0.0084872, 0.0186382", \
+                        "0.0003259, 0.0005568, 0.0009660, 0.0019255, 0.0039828, 0.0083980, 0.0186465", \
+                        "0.0001344, 0.0002279, 0.0005281, 0.0014269, 0.0036989, 0.0084312, 0.0187361", \
+                        "0.0003747, 0.0003096, 0.0002402, 0.0006888, 0.0023893, 0.0077136, 0.0189389", \
+                        "0.0007936, 0.0006878, 0.0005445, 0.0005133, 0.0012856, 0.0048756, 0.0164044", \
+                        "0.0012896, 0.0011924, 0.0010702, 0.0009286, 0.0011882, 0.0035094, 0.0123998", \
+                        "0.0019432, 0.0018807, 0.0017467, 0.0015310, 0.0015587, 0.0030479, 0.0105847");
                 }
             }
             timing () {
@@ -305,50 +305,50 @@ library ("dodrift_sky130_fd_sc_hd__mux2i_1__five_year_industrial") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0015730, 0.0017645, 0.0021985, 0.0032550, 0.0057257, 0.0114208, 0.0244266", \
-                        "0.0016815, 0.0018601, 0.0022735, 0.0033082, 0.0057589, 0.0114459, 0.0244826", \
-                        "0.0022368, 0.0023731, 0.0027079, 0.0036363, 0.0059560, 0.0115544, 0.0245164", \
-                        "0.0041515, 0.0042183, 0.0044150, 0.0050393, 0.0068982, 0.0120586, 0.0247440", \
-                        "0.0087871, 0.0088274, 0.0089278, 0.0092517, 0.0103778, 0.0143952, 0.0259876", \
-                        "0.0191421, 0.0191596, 0.0191999, 0.0193482, 0.0199338, 0.0222764, 0.0311063", \
-                        "0.0300675, 0.0300876, 0.0301235, 0.0302023, 0.0305686, 0.0321627, 0.0388206", \
-                        "0.0410067, 0.0410321, 0.0410729, 0.0411107, 0.0413619, 0.0425719, 0.0478087");
+                    values("0.0015263, 0.0017109, 0.0021420, 0.0031706, 0.0055844, 0.0111464, 0.0238264", \
+                        "0.0016358, 0.0018082, 0.0022202, 0.0032254, 0.0056184, 0.0111725, 0.0238696", \
+                        "0.0022045, 0.0023376, 0.0026732, 0.0035570, 0.0058183, 0.0112736, 0.0239297", \
+                        "0.0041125, 0.0041828, 0.0043782, 0.0049707, 0.0067770, 0.0118002, 0.0241547", \
+                        "0.0087357, 0.0087682, 0.0088671, 0.0091765, 0.0102624, 0.0141208, 0.0254084", \
+                        "0.0189443, 0.0189672, 0.0190042, 0.0191550, 0.0197088, 0.0219673, 0.0305699", \
+                        "0.0299937, 0.0300060, 0.0300204, 0.0301108, 0.0304578, 0.0319922, 0.0383619", \
+                        "0.0404186, 0.0404382, 0.0404720, 0.0405118, 0.0407531, 0.0419270, 0.0469934");
                 }
                 ocv_sigma_cell_fall ("del_7_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0016224, 0.0017194, 0.0019657, 0.0025710, 0.0040858, 0.0077506, 0.0161947", \
-                        "0.0016425, 0.0017445, 0.0019818, 0.0025798, 0.0040968, 0.0077471, 0.0162037", \
-                        "0.0017000, 0.0018012, 0.0020299, 0.0026216, 0.0041249, 0.0077567, 0.0162139", \
-                        "0.0020960, 0.0021821, 0.0023810, 0.0029078, 0.0043185, 0.0078808, 0.0162765", \
-                        "0.0037117, 0.0037614, 0.0038851, 0.0042468, 0.0053297, 0.0085143, 0.0166291", \
-                        "0.0075527, 0.0075663, 0.0076261, 0.0078207, 0.0084808, 0.0108145, 0.0179843", \
-                        "0.0169897, 0.0169689, 0.0169386, 0.0169563, 0.0172296, 0.0185025, 0.0235243");
+                    values("0.0015757, 0.0016728, 0.0019014, 0.0024737, 0.0039238, 0.0074200, 0.0155167", \
+                        "0.0015972, 0.0016903, 0.0019167, 0.0024870, 0.0039336, 0.0074247, 0.0155215", \
+                        "0.0016524, 0.0017441, 0.0019661, 0.0025239, 0.0039582, 0.0074359, 0.0155278", \
+                        "0.0020637, 0.0021385, 0.0023256, 0.0028220, 0.0041638, 0.0075649, 0.0156068", \
+                        "0.0036784, 0.0037220, 0.0038382, 0.0041705, 0.0051932, 0.0082002, 0.0159604", \
+                        "0.0075567, 0.0075672, 0.0076170, 0.0077905, 0.0083991, 0.0105883, 0.0173676", \
+                        "0.0173022, 0.0172747, 0.0172360, 0.0172324, 0.0174605, 0.0186182, 0.0232539");
                 }
                 ocv_sigma_rise_transition ("del_7_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0010943, 0.0013468, 0.0019243, 0.0032155, 0.0064738, 0.0134846, 0.0305317", \
-                        "0.0010973, 0.0013551, 0.0018648, 0.0032635, 0.0064234, 0.0136887, 0.0295725", \
-                        "0.0011054, 0.0013429, 0.0018707, 0.0032801, 0.0063666, 0.0138767, 0.0300268", \
-                        "0.0010953, 0.0013688, 0.0019141, 0.0031817, 0.0065848, 0.0134795, 0.0304567", \
-                        "0.0010753, 0.0013004, 0.0019006, 0.0032654, 0.0064076, 0.0139069, 0.0304549", \
-                        "0.0010400, 0.0013052, 0.0018530, 0.0032298, 0.0064118, 0.0136586, 0.0301921", \
-                        "0.0009801, 0.0011879, 0.0017652, 0.0031626, 0.0064310, 0.0136370, 0.0298873");
+                    values("0.0010827, 0.0013097, 0.0018481, 0.0031498, 0.0062036, 0.0131697, 0.0296604", \
+                        "0.0010791, 0.0013145, 0.0018408, 0.0031653, 0.0062369, 0.0133664, 0.0293818", \
+                        "0.0010998, 0.0012972, 0.0018575, 0.0031623, 0.0061943, 0.0132028, 0.0294939", \
+                        "0.0010953, 0.0013172, 0.0018471, 0.0031259, 0.0062189, 0.0132173, 0.0296585", \
+                        "0.0010892, 0.0012860, 0.0018471, 0.0031591, 0.0062720, 0.0132777, 0.0296603", \
+                        "0.0010476, 0.0012794, 0.0018481, 0.0031401, 0.0061747, 0.0133613, 0.0293929", \
+                        "0.0009724, 0.0011720, 0.0017656, 0.0030962, 0.0062721, 0.0132924, 0.0294416");
                 }
                 ocv_sigma_fall_transition ("del_7_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0005708, 0.0007051, 0.0011128, 0.0020758, 0.0042606, 0.0089861, 0.0198476", \
-                        "0.0005494, 0.0007244, 0.0011340, 0.0020063, 0.0042278, 0.0087372, 0.0194384", \
-                        "0.0005421, 0.0007166, 0.0011198, 0.0020660, 0.0042147, 0.0089546, 0.0193214", \
-                        "0.0005020, 0.0007101, 0.0010758, 0.0020728, 0.0041608, 0.0087693, 0.0193345", \
-                        "0.0003948, 0.0006154, 0.0010659, 0.0020053, 0.0040739, 0.0088179, 0.0196052", \
-                        "0.0002070, 0.0003551, 0.0007546, 0.0018437, 0.0040898, 0.0087633, 0.0193120", \
-                        "0.0007415, 0.0007305, 0.0006438, 0.0014301, 0.0036861, 0.0088386, 0.0194039");
+                    values("0.0005082, 0.0006860, 0.0010603, 0.0019486, 0.0039534, 0.0083926, 0.0185487", \
+                        "0.0005023, 0.0006876, 0.0010687, 0.0019412, 0.0039548, 0.0084326, 0.0186020", \
+                        "0.0005205, 0.0006742, 0.0010703, 0.0019547, 0.0039575, 0.0084428, 0.0187764", \
+                        "0.0004781, 0.0006581, 0.0010373, 0.0019408, 0.0039784, 0.0084084, 0.0183917", \
+                        "0.0003849, 0.0005900, 0.0009840, 0.0019068, 0.0039166, 0.0084612, 0.0184146", \
+                        "0.0002161, 0.0003269, 0.0006960, 0.0017046, 0.0038701, 0.0083737, 0.0184648", \
+                        "0.0007603, 0.0007514, 0.0007400, 0.0013225, 0.0034347, 0.0082813, 0.0184833");
                 }
             }
         }

@@ -238,58 +238,58 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__five_year_industrial") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0012766, 0.0015791, 0.0021261, 0.0033423, 0.0060666, 0.0116703, 0.0239995", \
-                        "0.0013006, 0.0015634, 0.0021222, 0.0033247, 0.0059233, 0.0117940, 0.0240008", \
-                        "0.0013854, 0.0016424, 0.0022029, 0.0033630, 0.0059534, 0.0117293, 0.0241388", \
-                        "0.0018437, 0.0020538, 0.0025408, 0.0036735, 0.0062463, 0.0119656, 0.0243282", \
-                        "0.0035052, 0.0035898, 0.0037165, 0.0046030, 0.0069868, 0.0125298, 0.0249510", \
-                        "0.0077497, 0.0077490, 0.0078126, 0.0080535, 0.0092980, 0.0142935, 0.0260264", \
-                        "0.0172289, 0.0172768, 0.0173808, 0.0175257, 0.0179502, 0.0198721, 0.0299264");
+                    values("0.0012440, 0.0015213, 0.0020765, 0.0032650, 0.0058404, 0.0113951, 0.0233987", \
+                        "0.0012692, 0.0015186, 0.0020710, 0.0032705, 0.0058111, 0.0114453, 0.0233988", \
+                        "0.0013622, 0.0016076, 0.0021451, 0.0033071, 0.0058646, 0.0114526, 0.0236319", \
+                        "0.0018206, 0.0020122, 0.0024964, 0.0036097, 0.0061409, 0.0116341, 0.0237384", \
+                        "0.0034834, 0.0035619, 0.0036677, 0.0045320, 0.0068348, 0.0122378, 0.0243320", \
+                        "0.0077175, 0.0077180, 0.0077627, 0.0080079, 0.0091504, 0.0139229, 0.0254237", \
+                        "0.0171310, 0.0171831, 0.0172778, 0.0174066, 0.0178627, 0.0196937, 0.0294278");
                 }
                 ocv_sigma_cell_fall ("del_12_11") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0007188, 0.0008447, 0.0010930, 0.0013261, 0.0015594, 0.0020232, 0.0024872, 0.0034504, 0.0044138, 0.0064871, 0.0085607", \
-                        "0.0008210, 0.0009681, 0.0012366, 0.0014834, 0.0017303, 0.0021958, 0.0026615, 0.0036243, 0.0045873, 0.0066619, 0.0087367", \
-                        "0.0018087, 0.0018141, 0.0018369, 0.0019547, 0.0020727, 0.0025726, 0.0030726, 0.0040453, 0.0050182, 0.0070958, 0.0091737", \
-                        "0.0029001, 0.0029156, 0.0029381, 0.0030073, 0.0030766, 0.0033484, 0.0036203, 0.0045591, 0.0054981, 0.0075818, 0.0096656", \
-                        "0.0039918, 0.0040174, 0.0040395, 0.0040600, 0.0040807, 0.0041243, 0.0041680, 0.0050730, 0.0059780, 0.0080677, 0.0101576", \
-                        "0.0064400, 0.0064675, 0.0065179, 0.0065415, 0.0065653, 0.0066322, 0.0066993, 0.0072183, 0.0077374, 0.0095017, 0.0112660", \
-                        "0.0088884, 0.0089180, 0.0089965, 0.0090231, 0.0090499, 0.0091402, 0.0092306, 0.0093637, 0.0094968, 0.0109356, 0.0123745", \
-                        "0.0143534, 0.0144022, 0.0145231, 0.0145954, 0.0146677, 0.0147915, 0.0149153, 0.0150983, 0.0152814, 0.0161550, 0.0170288", \
-                        "0.0198189, 0.0198867, 0.0200501, 0.0201678, 0.0202857, 0.0204428, 0.0206001, 0.0208330, 0.0210659, 0.0213745, 0.0216833", \
-                        "0.0258199, 0.0259651, 0.0262042, 0.0263782, 0.0265524, 0.0267698, 0.0269875, 0.0272694, 0.0275516, 0.0279332, 0.0283149", \
-                        "0.0318215, 0.0320440, 0.0323587, 0.0325888, 0.0328193, 0.0330969, 0.0333749, 0.0337060, 0.0340373, 0.0344918, 0.0349465", \
-                        "0.0433885, 0.0437187, 0.0442791, 0.0446748, 0.0450710, 0.0455685, 0.0460668, 0.0466453, 0.0472243, 0.0477294, 0.0482346");
+                    values("0.0006911, 0.0008142, 0.0010521, 0.0012849, 0.0015025, 0.0019550, 0.0023942, 0.0033256, 0.0042467, 0.0062419, 0.0082312", \
+                        "0.0008054, 0.0009347, 0.0011926, 0.0014374, 0.0016635, 0.0021261, 0.0025661, 0.0035049, 0.0044228, 0.0064209, 0.0084107", \
+                        "0.0018030, 0.0018093, 0.0018270, 0.0018299, 0.0020128, 0.0025141, 0.0029646, 0.0039246, 0.0048527, 0.0068488, 0.0088457", \
+                        "0.0029004, 0.0029149, 0.0029377, 0.0029535, 0.0029769, 0.0030161, 0.0034004, 0.0043793, 0.0053406, 0.0073383, 0.0093377", \
+                        "0.0039754, 0.0039921, 0.0040229, 0.0040395, 0.0040714, 0.0041178, 0.0041498, 0.0048536, 0.0057980, 0.0078402, 0.0098301", \
+                        "0.0064360, 0.0064650, 0.0064963, 0.0065398, 0.0065798, 0.0066263, 0.0067085, 0.0068130, 0.0069572, 0.0089141, 0.0109580", \
+                        "0.0088646, 0.0088894, 0.0089588, 0.0089895, 0.0090365, 0.0091016, 0.0092201, 0.0093260, 0.0094373, 0.0100091, 0.0120900", \
+                        "0.0143338, 0.0144059, 0.0144995, 0.0145904, 0.0146522, 0.0147793, 0.0148633, 0.0150692, 0.0152317, 0.0155150, 0.0157504", \
+                        "0.0197038, 0.0197890, 0.0199605, 0.0200843, 0.0202001, 0.0203570, 0.0205380, 0.0206974, 0.0209459, 0.0212982, 0.0215968", \
+                        "0.0257230, 0.0258692, 0.0261114, 0.0263094, 0.0264738, 0.0267636, 0.0269302, 0.0272205, 0.0274411, 0.0278137, 0.0282620", \
+                        "0.0316031, 0.0318042, 0.0321202, 0.0324124, 0.0326347, 0.0329995, 0.0332669, 0.0336899, 0.0339362, 0.0344122, 0.0348910", \
+                        "0.0430190, 0.0433484, 0.0439020, 0.0443436, 0.0447351, 0.0453112, 0.0457105, 0.0464596, 0.0468221, 0.0475390, 0.0480480");
                 }
                 ocv_sigma_rise_transition ("del_7_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0007308, 0.0010212, 0.0016789, 0.0030873, 0.0065904, 0.0128015, 0.0275945", \
-                        "0.0006991, 0.0009683, 0.0017381, 0.0030239, 0.0063234, 0.0137300, 0.0272903", \
-                        "0.0007437, 0.0010577, 0.0016923, 0.0031916, 0.0060382, 0.0131518, 0.0275245", \
-                        "0.0006892, 0.0012083, 0.0016851, 0.0031977, 0.0062262, 0.0128805, 0.0278685", \
-                        "0.0005555, 0.0008768, 0.0012954, 0.0030917, 0.0063937, 0.0133419, 0.0279905", \
-                        "0.0007115, 0.0006367, 0.0010413, 0.0022176, 0.0057428, 0.0131737, 0.0287676", \
-                        "0.0017172, 0.0014052, 0.0012227, 0.0013523, 0.0043028, 0.0114797, 0.0274181");
+                    values("0.0007280, 0.0009968, 0.0016051, 0.0031139, 0.0062122, 0.0128889, 0.0271865", \
+                        "0.0007182, 0.0010404, 0.0016088, 0.0029973, 0.0061537, 0.0131199, 0.0267803", \
+                        "0.0007230, 0.0010168, 0.0016343, 0.0030497, 0.0060159, 0.0127731, 0.0276837", \
+                        "0.0006882, 0.0009642, 0.0016542, 0.0029759, 0.0061287, 0.0127572, 0.0274268", \
+                        "0.0004994, 0.0007196, 0.0013202, 0.0029126, 0.0060607, 0.0129301, 0.0276187", \
+                        "0.0007126, 0.0006346, 0.0010514, 0.0022423, 0.0055317, 0.0128275, 0.0274019", \
+                        "0.0016137, 0.0013757, 0.0011014, 0.0016310, 0.0044512, 0.0113341, 0.0269070");
                 }
                 ocv_sigma_fall_transition ("del_11_9") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0006417, 0.0007643, 0.0010116, 0.0015431, 0.0026518, 0.0039021, 0.0051530, 0.0078708, 0.0105891", \
-                        "0.0003101, 0.0005190, 0.0009074, 0.0015698, 0.0026786, 0.0039075, 0.0051365, 0.0078314, 0.0105275", \
-                        "0.0000946, 0.0000819, 0.0002754, 0.0010481, 0.0025677, 0.0038728, 0.0051786, 0.0078061, 0.0104339", \
-                        "0.0001176, 0.0000978, 0.0002103, 0.0006157, 0.0019568, 0.0034013, 0.0048467, 0.0076894, 0.0105326", \
-                        "0.0001414, 0.0001146, 0.0001548, 0.0001888, 0.0013466, 0.0029299, 0.0045149, 0.0075728, 0.0106316", \
-                        "0.0002072, 0.0001766, 0.0002108, 0.0002256, 0.0008929, 0.0019949, 0.0030992, 0.0063323, 0.0095655", \
-                        "0.0002756, 0.0002398, 0.0002673, 0.0002697, 0.0004420, 0.0010609, 0.0016845, 0.0050929, 0.0085017", \
-                        "0.0004286, 0.0004309, 0.0004206, 0.0004167, 0.0006541, 0.0010008, 0.0013529, 0.0032944, 0.0052376", \
-                        "0.0005922, 0.0006381, 0.0005752, 0.0005675, 0.0008677, 0.0009449, 0.0010251, 0.0015007, 0.0019851", \
-                        "0.0010974, 0.0011260, 0.0010920, 0.0011729, 0.0010881, 0.0011126, 0.0012900, 0.0016724, 0.0019669", \
-                        "0.0016559, 0.0019660, 0.0016996, 0.0015775, 0.0010113, 0.0012903, 0.0016019, 0.0018587, 0.0021555");
+                    values("0.0006082, 0.0007270, 0.0009745, 0.0014703, 0.0025478, 0.0037320, 0.0049565, 0.0075832, 0.0101832", \
+                        "0.0002797, 0.0004785, 0.0008492, 0.0014909, 0.0025670, 0.0037406, 0.0049403, 0.0075748, 0.0101404", \
+                        "0.0000896, 0.0000904, 0.0002225, 0.0009594, 0.0024173, 0.0037615, 0.0049796, 0.0075787, 0.0101389", \
+                        "0.0001115, 0.0001019, 0.0001160, 0.0003023, 0.0017870, 0.0033245, 0.0048004, 0.0076393, 0.0102146", \
+                        "0.0001332, 0.0001227, 0.0001456, 0.0001852, 0.0011998, 0.0027411, 0.0042882, 0.0074311, 0.0102816", \
+                        "0.0001851, 0.0001694, 0.0001950, 0.0002644, 0.0003353, 0.0013401, 0.0027906, 0.0061873, 0.0094522", \
+                        "0.0002642, 0.0002473, 0.0002523, 0.0003113, 0.0004074, 0.0004852, 0.0014376, 0.0047019, 0.0079483", \
+                        "0.0004058, 0.0003657, 0.0003918, 0.0004527, 0.0006708, 0.0007004, 0.0008592, 0.0014943, 0.0048120", \
+                        "0.0005617, 0.0005696, 0.0006015, 0.0005762, 0.0006800, 0.0008748, 0.0009023, 0.0011350, 0.0016359", \
+                        "0.0011220, 0.0010914, 0.0011627, 0.0010493, 0.0012675, 0.0012192, 0.0012532, 0.0015683, 0.0017160", \
+                        "0.0017010, 0.0017673, 0.0018110, 0.0018866, 0.0016761, 0.0014496, 0.0018193, 0.0015007, 0.0020951");
                 }
             }
             timing () {
@@ -356,61 +356,61 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__five_year_industrial") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0012384, 0.0014933, 0.0020777, 0.0032752, 0.0059743, 0.0117373, 0.0239963", \
-                        "0.0012383, 0.0014853, 0.0020543, 0.0033589, 0.0059950, 0.0116907, 0.0239656", \
-                        "0.0012937, 0.0015472, 0.0021067, 0.0033114, 0.0059364, 0.0118395, 0.0241658", \
-                        "0.0016585, 0.0018912, 0.0024325, 0.0035820, 0.0061873, 0.0119556, 0.0243554", \
-                        "0.0035124, 0.0035529, 0.0035559, 0.0043842, 0.0068241, 0.0124558, 0.0250065", \
-                        "0.0077385, 0.0077568, 0.0077795, 0.0080068, 0.0089765, 0.0141278, 0.0259035", \
-                        "0.0120469, 0.0121848, 0.0124079, 0.0126486, 0.0131771, 0.0164666, 0.0280088", \
-                        "0.0162491, 0.0163193, 0.0166193, 0.0170977, 0.0177154, 0.0191889, 0.0298337");
+                    values("0.0011882, 0.0014525, 0.0020157, 0.0032097, 0.0057851, 0.0114050, 0.0233967", \
+                        "0.0011646, 0.0014456, 0.0020041, 0.0032193, 0.0057939, 0.0113550, 0.0233846", \
+                        "0.0012606, 0.0015085, 0.0020595, 0.0032635, 0.0058542, 0.0114161, 0.0234801", \
+                        "0.0016519, 0.0018666, 0.0023565, 0.0035192, 0.0060484, 0.0116119, 0.0237675", \
+                        "0.0035061, 0.0035293, 0.0035408, 0.0043321, 0.0066761, 0.0121652, 0.0242253", \
+                        "0.0076890, 0.0077177, 0.0077565, 0.0079408, 0.0088707, 0.0138237, 0.0254756", \
+                        "0.0120370, 0.0121384, 0.0123107, 0.0125550, 0.0130895, 0.0162335, 0.0273189", \
+                        "0.0166121, 0.0165175, 0.0166261, 0.0170102, 0.0175568, 0.0190259, 0.0293476");
                 }
                 ocv_sigma_cell_fall ("del_13_11") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.2876858000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0007209, 0.0008200, 0.0010174, 0.0012245, 0.0014318, 0.0018722, 0.0023128, 0.0032676, 0.0042226, 0.0062914, 0.0083603", \
-                        "0.0008524, 0.0009656, 0.0011807, 0.0013949, 0.0016092, 0.0020550, 0.0025008, 0.0034555, 0.0044103, 0.0064782, 0.0085463", \
-                        "0.0017717, 0.0017868, 0.0018225, 0.0019192, 0.0020159, 0.0024706, 0.0029253, 0.0038819, 0.0048385, 0.0069044, 0.0089703", \
-                        "0.0028485, 0.0028643, 0.0029050, 0.0029630, 0.0030211, 0.0032851, 0.0035491, 0.0044390, 0.0053290, 0.0074043, 0.0094798", \
-                        "0.0039254, 0.0039419, 0.0039876, 0.0040069, 0.0040263, 0.0040996, 0.0041729, 0.0049961, 0.0058194, 0.0079043, 0.0099892", \
-                        "0.0063235, 0.0063581, 0.0064295, 0.0064656, 0.0065016, 0.0065824, 0.0066633, 0.0071581, 0.0076529, 0.0093795, 0.0111062", \
-                        "0.0087217, 0.0087745, 0.0088716, 0.0089243, 0.0089770, 0.0090654, 0.0091538, 0.0093201, 0.0094864, 0.0108548, 0.0122232", \
-                        "0.0140404, 0.0141465, 0.0143070, 0.0144035, 0.0145001, 0.0146485, 0.0147969, 0.0149929, 0.0151889, 0.0160341, 0.0168792", \
-                        "0.0193595, 0.0195188, 0.0197427, 0.0198829, 0.0200233, 0.0202316, 0.0204401, 0.0206657, 0.0208914, 0.0212133, 0.0215353", \
-                        "0.0252107, 0.0254227, 0.0257450, 0.0259766, 0.0262086, 0.0265225, 0.0268366, 0.0271262, 0.0274161, 0.0278047, 0.0281933", \
-                        "0.0310627, 0.0313272, 0.0317477, 0.0320706, 0.0323941, 0.0328135, 0.0332332, 0.0335868, 0.0339407, 0.0343960, 0.0348513", \
-                        "0.0366509, 0.0370064, 0.0376031, 0.0380289, 0.0384554, 0.0389477, 0.0394406, 0.0399269, 0.0404135, 0.0409559, 0.0414984", \
-                        "0.0422399, 0.0426862, 0.0434591, 0.0439876, 0.0445170, 0.0450821, 0.0456481, 0.0462670, 0.0468863, 0.0475158, 0.0481455");
+                    values("0.0006974, 0.0007897, 0.0009805, 0.0011803, 0.0013784, 0.0018039, 0.0022280, 0.0031468, 0.0040643, 0.0060499, 0.0080408", \
+                        "0.0008216, 0.0009379, 0.0011496, 0.0013579, 0.0015605, 0.0019882, 0.0024146, 0.0033337, 0.0042508, 0.0062414, 0.0082248", \
+                        "0.0017706, 0.0017851, 0.0018082, 0.0018242, 0.0019600, 0.0024009, 0.0028390, 0.0037546, 0.0046795, 0.0066759, 0.0086608", \
+                        "0.0028434, 0.0028625, 0.0028986, 0.0029214, 0.0029473, 0.0029884, 0.0033045, 0.0042439, 0.0051695, 0.0071648, 0.0091518", \
+                        "0.0039076, 0.0039287, 0.0039721, 0.0040060, 0.0040347, 0.0040919, 0.0041500, 0.0047235, 0.0056729, 0.0076528, 0.0096563", \
+                        "0.0063120, 0.0063465, 0.0064173, 0.0064721, 0.0065251, 0.0066049, 0.0066637, 0.0067574, 0.0068823, 0.0087703, 0.0107912", \
+                        "0.0086907, 0.0087415, 0.0088435, 0.0088896, 0.0089509, 0.0090504, 0.0091597, 0.0092855, 0.0094014, 0.0098847, 0.0119132", \
+                        "0.0140240, 0.0141237, 0.0142974, 0.0143880, 0.0144872, 0.0147011, 0.0147978, 0.0150011, 0.0151199, 0.0154638, 0.0156952", \
+                        "0.0192097, 0.0193753, 0.0196320, 0.0198270, 0.0199424, 0.0202440, 0.0203661, 0.0206937, 0.0208550, 0.0212248, 0.0214892", \
+                        "0.0250472, 0.0252821, 0.0256676, 0.0259554, 0.0261747, 0.0264612, 0.0267485, 0.0271552, 0.0273440, 0.0277858, 0.0281012", \
+                        "0.0307627, 0.0310610, 0.0315458, 0.0319220, 0.0322021, 0.0327307, 0.0330912, 0.0335207, 0.0338498, 0.0344129, 0.0346948", \
+                        "0.0363820, 0.0367705, 0.0373965, 0.0379029, 0.0382786, 0.0388807, 0.0392626, 0.0398641, 0.0402746, 0.0408560, 0.0412038", \
+                        "0.0418656, 0.0423167, 0.0430740, 0.0436778, 0.0441533, 0.0448807, 0.0453824, 0.0461778, 0.0466959, 0.0474788, 0.0479159");
                 }
                 ocv_sigma_rise_transition ("del_8_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0008436, 0.0009986, 0.0016058, 0.0032260, 0.0065538, 0.0136715, 0.0278873", \
-                        "0.0008097, 0.0011616, 0.0018194, 0.0030997, 0.0062751, 0.0126945, 0.0275699", \
-                        "0.0006910, 0.0009865, 0.0015887, 0.0031935, 0.0060868, 0.0131524, 0.0280730", \
-                        "0.0005273, 0.0009224, 0.0015155, 0.0033051, 0.0062946, 0.0133105, 0.0282167", \
-                        "0.0005179, 0.0006601, 0.0012338, 0.0028047, 0.0060304, 0.0131305, 0.0286682", \
-                        "0.0008996, 0.0006816, 0.0008640, 0.0019417, 0.0054446, 0.0129859, 0.0286756", \
-                        "0.0012308, 0.0010926, 0.0011159, 0.0013029, 0.0040362, 0.0123735, 0.0284710", \
-                        "0.0035254, 0.0027252, 0.0022489, 0.0023577, 0.0054632, 0.0105321, 0.0280596");
+                    values("0.0007545, 0.0009854, 0.0015798, 0.0030773, 0.0061829, 0.0128473, 0.0274458", \
+                        "0.0007419, 0.0010172, 0.0016486, 0.0030007, 0.0061568, 0.0127856, 0.0272005", \
+                        "0.0007132, 0.0009748, 0.0015766, 0.0030452, 0.0062538, 0.0127781, 0.0269591", \
+                        "0.0005505, 0.0008916, 0.0015415, 0.0030320, 0.0061644, 0.0131243, 0.0276096", \
+                        "0.0004653, 0.0006583, 0.0011773, 0.0026992, 0.0060707, 0.0129037, 0.0276952", \
+                        "0.0007628, 0.0006215, 0.0008042, 0.0018364, 0.0052848, 0.0127812, 0.0275313", \
+                        "0.0014200, 0.0012750, 0.0009872, 0.0013371, 0.0039859, 0.0117674, 0.0277029", \
+                        "0.0037208, 0.0035765, 0.0027377, 0.0024269, 0.0039867, 0.0101425, 0.0272278");
                 }
                 ocv_sigma_fall_transition ("del_11_9") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0004503, 0.0005534, 0.0007922, 0.0013176, 0.0018984, 0.0024793, 0.0050567, 0.0078770, 0.0106992", \
-                        "0.0002460, 0.0004236, 0.0007534, 0.0013400, 0.0019123, 0.0024848, 0.0050925, 0.0078264, 0.0105605", \
-                        "0.0000786, 0.0000784, 0.0001842, 0.0008772, 0.0016372, 0.0023985, 0.0050072, 0.0076402, 0.0102733", \
-                        "0.0001065, 0.0001016, 0.0001615, 0.0005498, 0.0011281, 0.0017097, 0.0046692, 0.0075563, 0.0104437", \
-                        "0.0001368, 0.0001322, 0.0001487, 0.0002451, 0.0006212, 0.0010216, 0.0043318, 0.0074730, 0.0106146", \
-                        "0.0001956, 0.0002018, 0.0002449, 0.0002697, 0.0004855, 0.0007129, 0.0029136, 0.0062601, 0.0096072", \
-                        "0.0002572, 0.0002761, 0.0003497, 0.0002974, 0.0003530, 0.0004104, 0.0014974, 0.0050488, 0.0086019", \
-                        "0.0004557, 0.0005591, 0.0005060, 0.0005396, 0.0005182, 0.0004982, 0.0012216, 0.0033075, 0.0053957", \
-                        "0.0006654, 0.0008491, 0.0006673, 0.0007887, 0.0006853, 0.0005865, 0.0009512, 0.0015731, 0.0022000", \
-                        "0.0014725, 0.0014375, 0.0013934, 0.0010999, 0.0014570, 0.0013712, 0.0013763, 0.0016222, 0.0020137", \
-                        "0.0022627, 0.0020819, 0.0023022, 0.0022242, 0.0022438, 0.0022830, 0.0015597, 0.0017044, 0.0020052");
+                    values("0.0004280, 0.0005308, 0.0007615, 0.0012544, 0.0018226, 0.0023815, 0.0048135, 0.0075213, 0.0100858", \
+                        "0.0002229, 0.0003894, 0.0006989, 0.0012811, 0.0018366, 0.0023846, 0.0048336, 0.0073955, 0.0100712", \
+                        "0.0000708, 0.0000835, 0.0001442, 0.0007995, 0.0014946, 0.0022517, 0.0048341, 0.0074190, 0.0100038", \
+                        "0.0000951, 0.0001133, 0.0001135, 0.0002292, 0.0009203, 0.0016062, 0.0046536, 0.0074333, 0.0101531", \
+                        "0.0001321, 0.0001298, 0.0001492, 0.0002182, 0.0003217, 0.0009685, 0.0040538, 0.0073441, 0.0101345", \
+                        "0.0002243, 0.0002074, 0.0001957, 0.0002205, 0.0002909, 0.0003573, 0.0026109, 0.0060333, 0.0093251", \
+                        "0.0002761, 0.0002837, 0.0002875, 0.0003220, 0.0003482, 0.0003993, 0.0012977, 0.0045760, 0.0079288", \
+                        "0.0004924, 0.0005159, 0.0004260, 0.0005884, 0.0004367, 0.0005693, 0.0007606, 0.0014221, 0.0046823", \
+                        "0.0007585, 0.0007852, 0.0007544, 0.0007436, 0.0007622, 0.0006682, 0.0010427, 0.0012886, 0.0019125", \
+                        "0.0014839, 0.0014727, 0.0014082, 0.0013356, 0.0014576, 0.0013836, 0.0014830, 0.0012367, 0.0018324", \
+                        "0.0022097, 0.0021538, 0.0023007, 0.0023310, 0.0018998, 0.0020453, 0.0016721, 0.0019956, 0.0021503");
                 }
             }
             timing () {
@@ -483,67 +483,67 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__five_year_industrial") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0010798, 0.0013502, 0.0018969, 0.0030995, 0.0044433, 0.0057892, 0.0114649, 0.0238947", \
-                        "0.0010675, 0.0013454, 0.0019162, 0.0031588, 0.0044690, 0.0057827, 0.0115363, 0.0239046", \
-                        "0.0012080, 0.0014753, 0.0020569, 0.0032211, 0.0045310, 0.0058470, 0.0115944, 0.0239522", \
-                        "0.0015045, 0.0016302, 0.0023059, 0.0035070, 0.0048257, 0.0061540, 0.0118192, 0.0244391", \
-                        "0.0023031, 0.0023830, 0.0025552, 0.0038557, 0.0051787, 0.0065413, 0.0122272, 0.0245834", \
-                        "0.0030613, 0.0031710, 0.0033138, 0.0042238, 0.0055500, 0.0068971, 0.0125480, 0.0247858", \
-                        "0.0049289, 0.0051199, 0.0052277, 0.0054837, 0.0067141, 0.0077510, 0.0133684, 0.0259051", \
-                        "0.0070248, 0.0070959, 0.0069671, 0.0073055, 0.0079325, 0.0086000, 0.0141419, 0.0267401", \
-                        "0.0123739, 0.0121078, 0.0117560, 0.0116926, 0.0121921, 0.0123435, 0.0163089, 0.0284308", \
-                        "0.0186929, 0.0176585, 0.0166440, 0.0163507, 0.0165632, 0.0168808, 0.0183586, 0.0305410");
+                    values("0.0010537, 0.0013158, 0.0018616, 0.0030289, 0.0043508, 0.0056648, 0.0111620, 0.0233064", \
+                        "0.0010746, 0.0013278, 0.0018841, 0.0030744, 0.0043736, 0.0056513, 0.0112815, 0.0233197", \
+                        "0.0011426, 0.0014217, 0.0019957, 0.0031835, 0.0044700, 0.0057572, 0.0113674, 0.0233642", \
+                        "0.0014919, 0.0016191, 0.0022661, 0.0034463, 0.0047248, 0.0060531, 0.0116174, 0.0238095", \
+                        "0.0023018, 0.0023538, 0.0025315, 0.0037750, 0.0050919, 0.0063946, 0.0119433, 0.0240176", \
+                        "0.0030943, 0.0031797, 0.0032942, 0.0041656, 0.0054542, 0.0067424, 0.0122528, 0.0242147", \
+                        "0.0050637, 0.0051362, 0.0052065, 0.0054191, 0.0063341, 0.0075956, 0.0131120, 0.0251974", \
+                        "0.0071958, 0.0071977, 0.0071431, 0.0072912, 0.0075716, 0.0084896, 0.0139930, 0.0261258", \
+                        "0.0128387, 0.0123184, 0.0117885, 0.0117469, 0.0120674, 0.0122875, 0.0160328, 0.0279246", \
+                        "0.0193708, 0.0183131, 0.0170513, 0.0164254, 0.0163715, 0.0167971, 0.0181996, 0.0300435");
                 }
                 ocv_sigma_cell_fall ("del_14_13") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.3744190000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.2876858000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0017196000, 0.0023542700, 0.0030428000, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0005037, 0.0006019, 0.0006983, 0.0007946, 0.0009071, 0.0010126, 0.0012237, 0.0016530, 0.0020823, 0.0030433, 0.0040043, 0.0060229, 0.0080416", \
-                        "0.0007773, 0.0007633, 0.0008652, 0.0009671, 0.0010769, 0.0011806, 0.0013880, 0.0018440, 0.0023000, 0.0032516, 0.0042033, 0.0062552, 0.0083079", \
-                        "0.0016858, 0.0017338, 0.0017527, 0.0017715, 0.0017971, 0.0017978, 0.0017993, 0.0022488, 0.0026984, 0.0036518, 0.0046052, 0.0067506, 0.0088971", \
-                        "0.0027200, 0.0027700, 0.0028116, 0.0028532, 0.0028479, 0.0028663, 0.0029030, 0.0031559, 0.0034089, 0.0042628, 0.0051167, 0.0072588, 0.0094016", \
-                        "0.0037541, 0.0038063, 0.0038706, 0.0039348, 0.0038989, 0.0039348, 0.0040068, 0.0040631, 0.0041198, 0.0048741, 0.0056286, 0.0077670, 0.0099062", \
-                        "0.0060501, 0.0061658, 0.0062034, 0.0063162, 0.0063088, 0.0063602, 0.0063757, 0.0065632, 0.0066952, 0.0070656, 0.0068044, 0.0092340, 0.0108251", \
-                        "0.0083231, 0.0084661, 0.0085362, 0.0086064, 0.0087188, 0.0087856, 0.0089194, 0.0090633, 0.0092071, 0.0092573, 0.0093075, 0.0107011, 0.0120950", \
-                        "0.0108276, 0.0110301, 0.0111546, 0.0112792, 0.0113814, 0.0114659, 0.0116352, 0.0118127, 0.0119902, 0.0120892, 0.0121883, 0.0133085, 0.0144290", \
-                        "0.0134083, 0.0136876, 0.0137732, 0.0139913, 0.0140442, 0.0141464, 0.0144935, 0.0145621, 0.0147774, 0.0149212, 0.0152533, 0.0159160, 0.0158547", \
-                        "0.0183430, 0.0187231, 0.0190107, 0.0192986, 0.0193700, 0.0195074, 0.0197828, 0.0200609, 0.0203394, 0.0205851, 0.0208310, 0.0211308, 0.0214310", \
-                        "0.0238390, 0.0243298, 0.0247189, 0.0251088, 0.0251924, 0.0254299, 0.0259055, 0.0262903, 0.0266758, 0.0270034, 0.0273310, 0.0275546, 0.0277789", \
-                        "0.0293360, 0.0299377, 0.0304281, 0.0309197, 0.0310154, 0.0313530, 0.0320288, 0.0325199, 0.0330124, 0.0334217, 0.0338313, 0.0339790, 0.0341303", \
-                        "0.0345507, 0.0353446, 0.0359154, 0.0364874, 0.0368218, 0.0371676, 0.0378606, 0.0384384, 0.0390173, 0.0396489, 0.0402820, 0.0405549, 0.0408296", \
-                        "0.0397669, 0.0407519, 0.0414033, 0.0420559, 0.0426288, 0.0429825, 0.0436925, 0.0443573, 0.0450237, 0.0458764, 0.0467328, 0.0471312, 0.0475305");
+                    values("0.0004848, 0.0005820, 0.0006826, 0.0007715, 0.0008762, 0.0009804, 0.0011731, 0.0015902, 0.0020142, 0.0029516, 0.0038561, 0.0058382, 0.0077999", \
+                        "0.0007772, 0.0007735, 0.0008461, 0.0009427, 0.0010500, 0.0011508, 0.0013576, 0.0017885, 0.0022094, 0.0031335, 0.0040445, 0.0060121, 0.0080671", \
+                        "0.0016836, 0.0017199, 0.0017404, 0.0017667, 0.0017826, 0.0017948, 0.0018185, 0.0022012, 0.0026326, 0.0035480, 0.0044895, 0.0064512, 0.0084632", \
+                        "0.0027047, 0.0027598, 0.0027901, 0.0028229, 0.0028514, 0.0028801, 0.0029061, 0.0029391, 0.0031066, 0.0040546, 0.0049972, 0.0069970, 0.0088679", \
+                        "0.0037223, 0.0037897, 0.0038369, 0.0038703, 0.0038986, 0.0039378, 0.0040097, 0.0040527, 0.0041090, 0.0045196, 0.0054537, 0.0074636, 0.0094591", \
+                        "0.0060169, 0.0061092, 0.0061827, 0.0062758, 0.0063342, 0.0063397, 0.0063642, 0.0065592, 0.0066411, 0.0067693, 0.0068331, 0.0085111, 0.0105913", \
+                        "0.0082647, 0.0084149, 0.0085421, 0.0085949, 0.0086894, 0.0087594, 0.0088813, 0.0090174, 0.0091087, 0.0092491, 0.0093165, 0.0097836, 0.0117460", \
+                        "0.0108052, 0.0110155, 0.0111698, 0.0112883, 0.0113717, 0.0114600, 0.0116230, 0.0117084, 0.0118992, 0.0121163, 0.0123531, 0.0126241, 0.0130536", \
+                        "0.0133265, 0.0135735, 0.0137907, 0.0139079, 0.0140670, 0.0141475, 0.0143694, 0.0145445, 0.0147457, 0.0149001, 0.0151186, 0.0153818, 0.0159303", \
+                        "0.0182157, 0.0185733, 0.0188626, 0.0191234, 0.0192954, 0.0194977, 0.0196033, 0.0200205, 0.0202783, 0.0204023, 0.0206911, 0.0213552, 0.0215731", \
+                        "0.0236598, 0.0242187, 0.0246094, 0.0249448, 0.0251985, 0.0253735, 0.0256690, 0.0262041, 0.0266324, 0.0269325, 0.0272668, 0.0276205, 0.0282001", \
+                        "0.0290738, 0.0296871, 0.0302401, 0.0306097, 0.0309262, 0.0313091, 0.0316862, 0.0323077, 0.0327303, 0.0333700, 0.0335716, 0.0342135, 0.0345440", \
+                        "0.0344029, 0.0351877, 0.0357452, 0.0361928, 0.0366925, 0.0370366, 0.0376303, 0.0383586, 0.0388721, 0.0396753, 0.0400346, 0.0403644, 0.0412354", \
+                        "0.0395447, 0.0404381, 0.0411392, 0.0417026, 0.0423086, 0.0427171, 0.0433849, 0.0442596, 0.0450002, 0.0458875, 0.0463365, 0.0469594, 0.0477006");
                 }
                 ocv_sigma_rise_transition ("del_11_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0007691, 0.0010343, 0.0015402, 0.0032381, 0.0062859, 0.0141535, 0.0286242", \
-                        "0.0007929, 0.0011553, 0.0017242, 0.0031036, 0.0063944, 0.0132532, 0.0284424", \
-                        "0.0007614, 0.0010822, 0.0016452, 0.0031649, 0.0062938, 0.0132742, 0.0282897", \
-                        "0.0006230, 0.0009339, 0.0016187, 0.0031846, 0.0061294, 0.0128537, 0.0289332", \
-                        "0.0005590, 0.0007946, 0.0015925, 0.0032062, 0.0059667, 0.0124372, 0.0295769", \
-                        "0.0006653, 0.0006170, 0.0011499, 0.0028384, 0.0063295, 0.0137387, 0.0283143", \
-                        "0.0005639, 0.0007456, 0.0012716, 0.0025708, 0.0064056, 0.0132934, 0.0294947", \
-                        "0.0014240, 0.0015237, 0.0016785, 0.0021553, 0.0059819, 0.0132796, 0.0290144", \
-                        "0.0026417, 0.0023038, 0.0019003, 0.0017647, 0.0048127, 0.0133236, 0.0284944", \
-                        "0.0051958, 0.0053741, 0.0043267, 0.0033480, 0.0040375, 0.0121958, 0.0282795", \
-                        "0.0075956, 0.0080170, 0.0073300, 0.0066024, 0.0033135, 0.0090672, 0.0287653");
+                    values("0.0007574, 0.0010098, 0.0016135, 0.0030393, 0.0062641, 0.0129167, 0.0276883", \
+                        "0.0007665, 0.0009639, 0.0015958, 0.0030720, 0.0061364, 0.0130703, 0.0276561", \
+                        "0.0007694, 0.0010750, 0.0016219, 0.0030093, 0.0062065, 0.0128678, 0.0274640", \
+                        "0.0006061, 0.0009212, 0.0016659, 0.0030437, 0.0061274, 0.0128070, 0.0268010", \
+                        "0.0005457, 0.0008404, 0.0015582, 0.0031221, 0.0059712, 0.0125515, 0.0282901", \
+                        "0.0006690, 0.0006731, 0.0011581, 0.0028844, 0.0061352, 0.0129172, 0.0276410", \
+                        "0.0006295, 0.0007443, 0.0010274, 0.0024693, 0.0061971, 0.0129692, 0.0276673", \
+                        "0.0015790, 0.0014438, 0.0013190, 0.0019361, 0.0056363, 0.0128228, 0.0276820", \
+                        "0.0028057, 0.0023845, 0.0021505, 0.0019023, 0.0044324, 0.0127181, 0.0275369", \
+                        "0.0053188, 0.0054402, 0.0046837, 0.0036113, 0.0034904, 0.0107976, 0.0276885", \
+                        "0.0074207, 0.0078654, 0.0078317, 0.0063606, 0.0044695, 0.0092756, 0.0268066");
                 }
                 ocv_sigma_fall_transition ("del_11_10") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0002752, 0.0003994, 0.0006591, 0.0011862, 0.0017709, 0.0023557, 0.0036333, 0.0049110, 0.0075980, 0.0102851", \
-                        "0.0000228, 0.0001771, 0.0005039, 0.0012141, 0.0017803, 0.0023467, 0.0035873, 0.0048281, 0.0076222, 0.0104165", \
-                        "0.0000478, 0.0000709, 0.0000369, 0.0006777, 0.0013953, 0.0021142, 0.0034981, 0.0048822, 0.0075971, 0.0103120", \
-                        "0.0000824, 0.0000939, 0.0000920, 0.0004300, 0.0009783, 0.0015271, 0.0029892, 0.0044516, 0.0074060, 0.0103605", \
-                        "0.0001173, 0.0001179, 0.0001520, 0.0001842, 0.0005635, 0.0009431, 0.0024805, 0.0040210, 0.0072150, 0.0104092", \
-                        "0.0002838, 0.0002332, 0.0002351, 0.0002180, 0.0005232, 0.0004034, 0.0017186, 0.0026913, 0.0059040, 0.0096786", \
-                        "0.0004054, 0.0003447, 0.0003381, 0.0003540, 0.0004843, 0.0006146, 0.0009612, 0.0013095, 0.0045932, 0.0078842", \
-                        "0.0007454, 0.0006982, 0.0007266, 0.0004553, 0.0007044, 0.0009155, 0.0009438, 0.0008707, 0.0030200, 0.0052035", \
-                        "0.0010534, 0.0010130, 0.0008738, 0.0009825, 0.0009254, 0.0008746, 0.0009280, 0.0009913, 0.0014865, 0.0020089", \
-                        "0.0018770, 0.0016375, 0.0017844, 0.0016252, 0.0016200, 0.0016016, 0.0017327, 0.0014352, 0.0021509, 0.0016583", \
-                        "0.0022351, 0.0024619, 0.0024649, 0.0022762, 0.0023177, 0.0023827, 0.0025405, 0.0027344, 0.0028303, 0.0029305");
+                    values("0.0002714, 0.0003826, 0.0006224, 0.0011368, 0.0016992, 0.0022543, 0.0034609, 0.0047017, 0.0072907, 0.0099551", \
+                        "0.0000137, 0.0001574, 0.0004691, 0.0011412, 0.0016971, 0.0022725, 0.0034724, 0.0046721, 0.0073112, 0.0099343", \
+                        "0.0000510, 0.0000648, 0.0000704, 0.0006124, 0.0013093, 0.0020219, 0.0034802, 0.0046500, 0.0073141, 0.0099865", \
+                        "0.0000762, 0.0000869, 0.0001238, 0.0001525, 0.0006486, 0.0014102, 0.0029183, 0.0043694, 0.0073412, 0.0099519", \
+                        "0.0001433, 0.0001468, 0.0001292, 0.0002132, 0.0002316, 0.0007889, 0.0023137, 0.0038267, 0.0070776, 0.0099456", \
+                        "0.0002782, 0.0002651, 0.0002246, 0.0002104, 0.0003591, 0.0004168, 0.0009811, 0.0024383, 0.0056835, 0.0090876", \
+                        "0.0004269, 0.0003690, 0.0003793, 0.0003488, 0.0004719, 0.0004965, 0.0007165, 0.0010410, 0.0043521, 0.0077363", \
+                        "0.0007480, 0.0007399, 0.0006692, 0.0005556, 0.0006336, 0.0007350, 0.0006326, 0.0008979, 0.0012767, 0.0045861", \
+                        "0.0010432, 0.0010260, 0.0009366, 0.0010149, 0.0007878, 0.0007470, 0.0008288, 0.0011017, 0.0012492, 0.0015013", \
+                        "0.0017127, 0.0016481, 0.0017090, 0.0015443, 0.0014941, 0.0015798, 0.0015870, 0.0017377, 0.0017780, 0.0015462", \
+                        "0.0021048, 0.0023318, 0.0023812, 0.0023888, 0.0024338, 0.0023070, 0.0018625, 0.0023045, 0.0019252, 0.0025015");
                 }
             }
         }

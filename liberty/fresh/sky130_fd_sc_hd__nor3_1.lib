@@ -238,58 +238,58 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0011304, 0.0013539, 0.0018679, 0.0029165, 0.0052325, 0.0101172, 0.0209153", \
-                        "0.0011397, 0.0013585, 0.0018484, 0.0029319, 0.0052144, 0.0101776, 0.0209063", \
-                        "0.0012729, 0.0014510, 0.0019404, 0.0029877, 0.0052669, 0.0102820, 0.0211466", \
-                        "0.0017373, 0.0019309, 0.0023276, 0.0033016, 0.0055036, 0.0104526, 0.0213042", \
-                        "0.0034811, 0.0035324, 0.0037218, 0.0042866, 0.0062570, 0.0110003, 0.0217470", \
-                        "0.0076898, 0.0077061, 0.0077323, 0.0079600, 0.0087769, 0.0127967, 0.0229125", \
-                        "0.0162706, 0.0163849, 0.0166325, 0.0169821, 0.0175279, 0.0192747, 0.0270224");
+                    values("0.0011075, 0.0013328, 0.0018231, 0.0028712, 0.0051135, 0.0099383, 0.0204210", \
+                        "0.0011119, 0.0013307, 0.0018171, 0.0028597, 0.0050963, 0.0099815, 0.0204014", \
+                        "0.0012377, 0.0014392, 0.0019084, 0.0029232, 0.0051460, 0.0100505, 0.0205241", \
+                        "0.0017193, 0.0018824, 0.0022813, 0.0032274, 0.0053985, 0.0102215, 0.0207972", \
+                        "0.0034587, 0.0035131, 0.0036949, 0.0042261, 0.0061636, 0.0107525, 0.0212550", \
+                        "0.0076591, 0.0076656, 0.0076973, 0.0079044, 0.0086618, 0.0125702, 0.0224013", \
+                        "0.0164596, 0.0164712, 0.0165999, 0.0168777, 0.0174027, 0.0190840, 0.0266250");
                 }
                 ocv_sigma_cell_fall ("del_12_11") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0007448, 0.0008717, 0.0011237, 0.0013557, 0.0015879, 0.0020492, 0.0025107, 0.0034749, 0.0044393, 0.0065124, 0.0085856", \
-                        "0.0008419, 0.0009913, 0.0012661, 0.0015073, 0.0017485, 0.0022184, 0.0026885, 0.0036522, 0.0046162, 0.0066893, 0.0087626", \
-                        "0.0018068, 0.0018171, 0.0018356, 0.0019660, 0.0020965, 0.0025943, 0.0030922, 0.0040650, 0.0050380, 0.0071163, 0.0091946", \
-                        "0.0028910, 0.0029143, 0.0029397, 0.0030156, 0.0030915, 0.0033610, 0.0036306, 0.0045805, 0.0055304, 0.0076182, 0.0097061", \
-                        "0.0039756, 0.0040117, 0.0040440, 0.0040652, 0.0040866, 0.0041278, 0.0041691, 0.0050959, 0.0060229, 0.0081202, 0.0102176", \
-                        "0.0064087, 0.0064472, 0.0064845, 0.0065230, 0.0065616, 0.0066234, 0.0066853, 0.0072175, 0.0077498, 0.0095421, 0.0113346", \
-                        "0.0088421, 0.0088829, 0.0089253, 0.0089809, 0.0090367, 0.0091190, 0.0092015, 0.0093390, 0.0094767, 0.0109641, 0.0124516", \
-                        "0.0141700, 0.0142318, 0.0143486, 0.0144591, 0.0145698, 0.0147082, 0.0148467, 0.0150564, 0.0152663, 0.0161673, 0.0170684", \
-                        "0.0194987, 0.0195814, 0.0197724, 0.0199376, 0.0201031, 0.0202975, 0.0204921, 0.0207739, 0.0210559, 0.0213706, 0.0216855", \
-                        "0.0252828, 0.0254215, 0.0257454, 0.0259777, 0.0262104, 0.0264836, 0.0267572, 0.0270918, 0.0274266, 0.0278545, 0.0282825", \
-                        "0.0310679, 0.0312626, 0.0317192, 0.0320184, 0.0323181, 0.0326700, 0.0330225, 0.0334099, 0.0337975, 0.0343384, 0.0348795", \
-                        "0.0422389, 0.0424591, 0.0430672, 0.0436085, 0.0441508, 0.0447701, 0.0453906, 0.0460802, 0.0467706, 0.0473785, 0.0479868");
+                    values("0.0007164, 0.0008387, 0.0010776, 0.0013098, 0.0015271, 0.0019809, 0.0024178, 0.0033466, 0.0042722, 0.0062643, 0.0082576", \
+                        "0.0008147, 0.0009565, 0.0012193, 0.0014608, 0.0016892, 0.0021471, 0.0025930, 0.0035247, 0.0044462, 0.0064513, 0.0084311", \
+                        "0.0018043, 0.0018139, 0.0018275, 0.0018327, 0.0020350, 0.0025384, 0.0029893, 0.0039462, 0.0048721, 0.0068793, 0.0088666", \
+                        "0.0028964, 0.0029174, 0.0029386, 0.0029590, 0.0029740, 0.0030220, 0.0034281, 0.0044061, 0.0053530, 0.0073717, 0.0093736", \
+                        "0.0039628, 0.0039896, 0.0040214, 0.0040398, 0.0040761, 0.0041223, 0.0041493, 0.0048840, 0.0058374, 0.0078271, 0.0098505", \
+                        "0.0064086, 0.0064435, 0.0064802, 0.0065205, 0.0065659, 0.0066158, 0.0067048, 0.0068043, 0.0069667, 0.0089251, 0.0109085", \
+                        "0.0088121, 0.0088447, 0.0089108, 0.0089617, 0.0090249, 0.0090983, 0.0091825, 0.0093150, 0.0094303, 0.0100355, 0.0121225", \
+                        "0.0141704, 0.0142548, 0.0143731, 0.0144826, 0.0145683, 0.0147082, 0.0148232, 0.0150306, 0.0151909, 0.0154915, 0.0157339", \
+                        "0.0193705, 0.0194767, 0.0196806, 0.0198511, 0.0200005, 0.0202263, 0.0204248, 0.0206539, 0.0208939, 0.0212685, 0.0215404", \
+                        "0.0251646, 0.0253391, 0.0256586, 0.0259171, 0.0261260, 0.0264793, 0.0266847, 0.0270291, 0.0273236, 0.0277297, 0.0282784", \
+                        "0.0308388, 0.0310629, 0.0314577, 0.0318354, 0.0321135, 0.0325656, 0.0328778, 0.0334401, 0.0337394, 0.0342322, 0.0347350", \
+                        "0.0418200, 0.0421255, 0.0427327, 0.0432874, 0.0437750, 0.0445013, 0.0450248, 0.0459083, 0.0464547, 0.0472548, 0.0477999");
                 }
                 ocv_sigma_rise_transition ("del_7_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0006970, 0.0009748, 0.0014980, 0.0028687, 0.0053989, 0.0116031, 0.0241923", \
-                        "0.0006254, 0.0008503, 0.0015982, 0.0026765, 0.0053134, 0.0117523, 0.0244643", \
-                        "0.0006872, 0.0009330, 0.0013836, 0.0027027, 0.0054649, 0.0109707, 0.0255275", \
-                        "0.0005846, 0.0008945, 0.0014644, 0.0027158, 0.0053854, 0.0120244, 0.0246115", \
-                        "0.0005518, 0.0006069, 0.0009848, 0.0024656, 0.0052709, 0.0121471, 0.0244933", \
-                        "0.0009019, 0.0007441, 0.0008577, 0.0020946, 0.0046328, 0.0110447, 0.0252279", \
-                        "0.0017292, 0.0013932, 0.0013835, 0.0015833, 0.0041184, 0.0098511, 0.0235476");
+                    values("0.0006182, 0.0009040, 0.0014197, 0.0025839, 0.0053931, 0.0111045, 0.0238729", \
+                        "0.0006333, 0.0008707, 0.0013787, 0.0025766, 0.0054638, 0.0113469, 0.0235268", \
+                        "0.0006731, 0.0008712, 0.0013684, 0.0026779, 0.0053042, 0.0109164, 0.0243168", \
+                        "0.0005890, 0.0008503, 0.0014328, 0.0026322, 0.0052739, 0.0110922, 0.0239675", \
+                        "0.0004603, 0.0005667, 0.0010175, 0.0023939, 0.0052101, 0.0115467, 0.0244926", \
+                        "0.0008767, 0.0006403, 0.0007736, 0.0018778, 0.0044902, 0.0109240, 0.0240820", \
+                        "0.0017715, 0.0015530, 0.0016547, 0.0015065, 0.0036494, 0.0094431, 0.0232434");
                 }
                 ocv_sigma_fall_transition ("del_11_9") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0006694, 0.0007944, 0.0010431, 0.0015624, 0.0026885, 0.0039520, 0.0052172, 0.0079592, 0.0107020", \
-                        "0.0003479, 0.0005577, 0.0009467, 0.0015936, 0.0026885, 0.0039438, 0.0051994, 0.0079487, 0.0106988", \
-                        "0.0000892, 0.0000951, 0.0002856, 0.0010761, 0.0025412, 0.0038596, 0.0051782, 0.0078978, 0.0106186", \
-                        "0.0001097, 0.0001104, 0.0002051, 0.0006098, 0.0019360, 0.0033964, 0.0048572, 0.0077291, 0.0106016", \
-                        "0.0001318, 0.0001280, 0.0001294, 0.0001652, 0.0013325, 0.0029338, 0.0045372, 0.0075605, 0.0105847", \
-                        "0.0001764, 0.0001983, 0.0001871, 0.0002441, 0.0009340, 0.0020260, 0.0031196, 0.0063564, 0.0095949", \
-                        "0.0002255, 0.0002697, 0.0002484, 0.0003240, 0.0005409, 0.0011200, 0.0017056, 0.0051528, 0.0086052", \
-                        "0.0004373, 0.0004400, 0.0004161, 0.0005554, 0.0005993, 0.0009380, 0.0012830, 0.0033266, 0.0053745", \
-                        "0.0006608, 0.0006261, 0.0005896, 0.0007914, 0.0006639, 0.0007597, 0.0008624, 0.0015064, 0.0021634", \
-                        "0.0011600, 0.0011253, 0.0010823, 0.0011524, 0.0013148, 0.0014301, 0.0011427, 0.0018378, 0.0019433", \
-                        "0.0015735, 0.0015263, 0.0016843, 0.0020143, 0.0020263, 0.0021022, 0.0021946, 0.0021700, 0.0022046");
+                    values("0.0006439, 0.0007517, 0.0009946, 0.0014905, 0.0025875, 0.0037801, 0.0049613, 0.0075603, 0.0102390", \
+                        "0.0003105, 0.0005085, 0.0008683, 0.0015096, 0.0025856, 0.0037728, 0.0049715, 0.0075525, 0.0102492", \
+                        "0.0000913, 0.0000885, 0.0002392, 0.0009842, 0.0024189, 0.0038022, 0.0050339, 0.0076424, 0.0102274", \
+                        "0.0001078, 0.0001121, 0.0001242, 0.0003248, 0.0018408, 0.0033670, 0.0048710, 0.0076247, 0.0102315", \
+                        "0.0001297, 0.0001312, 0.0001290, 0.0001799, 0.0011998, 0.0026990, 0.0043101, 0.0075319, 0.0102097", \
+                        "0.0002007, 0.0001926, 0.0002071, 0.0002288, 0.0004029, 0.0014108, 0.0028590, 0.0061865, 0.0094871", \
+                        "0.0002380, 0.0002593, 0.0002483, 0.0002997, 0.0004522, 0.0005158, 0.0015430, 0.0048362, 0.0080520", \
+                        "0.0004185, 0.0004434, 0.0004325, 0.0004760, 0.0005916, 0.0006883, 0.0008986, 0.0016071, 0.0046380", \
+                        "0.0005743, 0.0005937, 0.0005890, 0.0007151, 0.0007301, 0.0009602, 0.0008761, 0.0014396, 0.0018575", \
+                        "0.0009602, 0.0010007, 0.0011237, 0.0012542, 0.0014557, 0.0014779, 0.0013339, 0.0019380, 0.0020397", \
+                        "0.0013899, 0.0015010, 0.0016240, 0.0018264, 0.0020697, 0.0020527, 0.0021469, 0.0022996, 0.0021196");
                 }
             }
             timing () {
@@ -356,61 +356,61 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0010716, 0.0012976, 0.0018295, 0.0029155, 0.0052512, 0.0102053, 0.0209082", \
-                        "0.0010672, 0.0012975, 0.0017877, 0.0029200, 0.0051646, 0.0102179, 0.0208991", \
-                        "0.0011417, 0.0013743, 0.0018586, 0.0029412, 0.0052398, 0.0101968, 0.0209087", \
-                        "0.0016038, 0.0017373, 0.0021760, 0.0031867, 0.0055029, 0.0105127, 0.0213156", \
-                        "0.0034971, 0.0035256, 0.0036513, 0.0040825, 0.0061115, 0.0109228, 0.0217220", \
-                        "0.0074440, 0.0075234, 0.0076473, 0.0078228, 0.0084175, 0.0126538, 0.0228947", \
-                        "0.0116197, 0.0116487, 0.0118385, 0.0122401, 0.0128638, 0.0150316, 0.0249966", \
-                        "0.0173189, 0.0167054, 0.0162515, 0.0164269, 0.0170886, 0.0186635, 0.0271120");
+                    values("0.0010435, 0.0012713, 0.0017673, 0.0028159, 0.0050904, 0.0099618, 0.0204388", \
+                        "0.0010411, 0.0012670, 0.0017557, 0.0028173, 0.0050629, 0.0099798, 0.0204004", \
+                        "0.0011329, 0.0013425, 0.0018266, 0.0028576, 0.0051439, 0.0100000, 0.0204010", \
+                        "0.0015771, 0.0017182, 0.0021335, 0.0031272, 0.0053263, 0.0101822, 0.0208002", \
+                        "0.0034740, 0.0035075, 0.0036205, 0.0040121, 0.0060130, 0.0106875, 0.0212130", \
+                        "0.0073894, 0.0074711, 0.0075861, 0.0077751, 0.0083138, 0.0124107, 0.0224549", \
+                        "0.0119461, 0.0118222, 0.0118628, 0.0121641, 0.0127316, 0.0148919, 0.0243847", \
+                        "0.0182157, 0.0173902, 0.0166216, 0.0164940, 0.0170313, 0.0185266, 0.0265305");
                 }
                 ocv_sigma_cell_fall ("del_13_11") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.2876858000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0007383, 0.0008369, 0.0010322, 0.0012392, 0.0014464, 0.0018874, 0.0023286, 0.0032830, 0.0042375, 0.0063059, 0.0083743", \
-                        "0.0008641, 0.0009803, 0.0011953, 0.0014088, 0.0016223, 0.0020680, 0.0025138, 0.0034708, 0.0044280, 0.0064951, 0.0085623", \
-                        "0.0017686, 0.0017840, 0.0018127, 0.0019222, 0.0020318, 0.0024845, 0.0029372, 0.0038953, 0.0048535, 0.0069179, 0.0089823", \
-                        "0.0028363, 0.0028534, 0.0028994, 0.0029646, 0.0030299, 0.0032900, 0.0035502, 0.0044450, 0.0053399, 0.0074198, 0.0094998", \
-                        "0.0039041, 0.0039230, 0.0039862, 0.0040071, 0.0040280, 0.0040956, 0.0041632, 0.0049948, 0.0058264, 0.0079218, 0.0100172", \
-                        "0.0062699, 0.0063151, 0.0063908, 0.0064385, 0.0064863, 0.0065666, 0.0066469, 0.0071504, 0.0076539, 0.0093908, 0.0111277", \
-                        "0.0086358, 0.0087072, 0.0087954, 0.0088699, 0.0089446, 0.0090376, 0.0091307, 0.0093060, 0.0094814, 0.0108598, 0.0122382", \
-                        "0.0138151, 0.0139410, 0.0141237, 0.0142592, 0.0143948, 0.0145641, 0.0147334, 0.0149417, 0.0151500, 0.0160196, 0.0168892", \
-                        "0.0189951, 0.0191753, 0.0194524, 0.0196487, 0.0198453, 0.0200906, 0.0203363, 0.0205774, 0.0208186, 0.0211794, 0.0215403", \
-                        "0.0246472, 0.0249147, 0.0252759, 0.0255818, 0.0258882, 0.0262382, 0.0265886, 0.0269383, 0.0272882, 0.0277175, 0.0281468", \
-                        "0.0303004, 0.0306550, 0.0311001, 0.0315155, 0.0319316, 0.0323860, 0.0328411, 0.0332993, 0.0337579, 0.0342556, 0.0347533", \
-                        "0.0357068, 0.0361378, 0.0367679, 0.0372662, 0.0377656, 0.0383469, 0.0389292, 0.0395348, 0.0401410, 0.0407596, 0.0413784", \
-                        "0.0411145, 0.0416215, 0.0424364, 0.0430175, 0.0436001, 0.0443082, 0.0450176, 0.0457704, 0.0465241, 0.0472637, 0.0480035");
+                    values("0.0007142, 0.0008056, 0.0009954, 0.0011950, 0.0013928, 0.0018180, 0.0022431, 0.0031618, 0.0040782, 0.0060669, 0.0080558", \
+                        "0.0008353, 0.0009541, 0.0011640, 0.0013718, 0.0015756, 0.0019980, 0.0024283, 0.0033471, 0.0042659, 0.0062539, 0.0082428", \
+                        "0.0017644, 0.0017840, 0.0018025, 0.0018203, 0.0019717, 0.0024126, 0.0028506, 0.0037696, 0.0046895, 0.0066884, 0.0086718", \
+                        "0.0028320, 0.0028566, 0.0028885, 0.0029190, 0.0029431, 0.0029868, 0.0033217, 0.0042589, 0.0051868, 0.0071778, 0.0091697", \
+                        "0.0038844, 0.0039110, 0.0039571, 0.0039962, 0.0040233, 0.0040982, 0.0041425, 0.0047289, 0.0056789, 0.0076723, 0.0096667", \
+                        "0.0062570, 0.0063072, 0.0063865, 0.0064446, 0.0065007, 0.0065892, 0.0066491, 0.0067483, 0.0068818, 0.0087603, 0.0107887", \
+                        "0.0085974, 0.0086650, 0.0087764, 0.0088396, 0.0089140, 0.0090149, 0.0091382, 0.0092660, 0.0093924, 0.0098857, 0.0119227", \
+                        "0.0138046, 0.0139248, 0.0141248, 0.0142616, 0.0143677, 0.0145997, 0.0147279, 0.0149776, 0.0151364, 0.0154537, 0.0156882", \
+                        "0.0188476, 0.0190284, 0.0193349, 0.0195760, 0.0197446, 0.0200803, 0.0202343, 0.0205917, 0.0207985, 0.0211828, 0.0214777", \
+                        "0.0245193, 0.0247578, 0.0251995, 0.0255210, 0.0257834, 0.0261621, 0.0265106, 0.0269884, 0.0272225, 0.0277008, 0.0280368", \
+                        "0.0300611, 0.0303882, 0.0308903, 0.0313438, 0.0317033, 0.0322828, 0.0326807, 0.0332283, 0.0336765, 0.0342695, 0.0346164", \
+                        "0.0355070, 0.0358966, 0.0365778, 0.0371474, 0.0376010, 0.0382998, 0.0387824, 0.0395001, 0.0399851, 0.0406877, 0.0410749", \
+                        "0.0408477, 0.0412912, 0.0421190, 0.0427600, 0.0432514, 0.0441312, 0.0447485, 0.0456943, 0.0463323, 0.0471584, 0.0477571");
                 }
                 ocv_sigma_rise_transition ("del_8_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0006874, 0.0010017, 0.0013013, 0.0025359, 0.0056758, 0.0114883, 0.0244691", \
-                        "0.0005751, 0.0008928, 0.0014762, 0.0025083, 0.0058271, 0.0110741, 0.0242208", \
-                        "0.0007635, 0.0008324, 0.0014441, 0.0026407, 0.0054332, 0.0116830, 0.0251098", \
-                        "0.0005602, 0.0006426, 0.0013361, 0.0026812, 0.0055936, 0.0107202, 0.0245656", \
-                        "0.0005552, 0.0006218, 0.0010275, 0.0023521, 0.0055999, 0.0119788, 0.0245706", \
-                        "0.0007870, 0.0005552, 0.0008130, 0.0016838, 0.0043130, 0.0119083, 0.0248346", \
-                        "0.0022449, 0.0022051, 0.0019294, 0.0015264, 0.0027064, 0.0094274, 0.0242174", \
-                        "0.0052658, 0.0054184, 0.0047827, 0.0042158, 0.0024262, 0.0093160, 0.0232565");
+                    values("0.0006528, 0.0008908, 0.0013964, 0.0026086, 0.0052893, 0.0113175, 0.0240271", \
+                        "0.0006661, 0.0009300, 0.0014244, 0.0025648, 0.0053339, 0.0108487, 0.0238616", \
+                        "0.0006735, 0.0008461, 0.0014303, 0.0025966, 0.0051411, 0.0114018, 0.0238143", \
+                        "0.0004654, 0.0006669, 0.0013426, 0.0025587, 0.0053898, 0.0109736, 0.0241606", \
+                        "0.0004804, 0.0005791, 0.0009745, 0.0023475, 0.0053305, 0.0113613, 0.0246941", \
+                        "0.0008122, 0.0005387, 0.0008225, 0.0015346, 0.0042312, 0.0111891, 0.0241572", \
+                        "0.0027327, 0.0024934, 0.0023565, 0.0018216, 0.0029459, 0.0097544, 0.0241000", \
+                        "0.0055381, 0.0057835, 0.0055391, 0.0038819, 0.0028288, 0.0088781, 0.0230951");
                 }
                 ocv_sigma_fall_transition ("del_11_9") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0004570, 0.0005757, 0.0008217, 0.0013159, 0.0019135, 0.0025114, 0.0049654, 0.0077440, 0.0105226", \
-                        "0.0002765, 0.0004353, 0.0007570, 0.0013662, 0.0019012, 0.0024368, 0.0050335, 0.0078443, 0.0106557", \
-                        "0.0000775, 0.0001047, 0.0002306, 0.0008579, 0.0015843, 0.0023107, 0.0050267, 0.0077616, 0.0104978", \
-                        "0.0001105, 0.0001265, 0.0001910, 0.0005040, 0.0011065, 0.0017103, 0.0046901, 0.0075958, 0.0105024", \
-                        "0.0001438, 0.0001485, 0.0001618, 0.0001658, 0.0006294, 0.0011123, 0.0043539, 0.0074305, 0.0105082", \
-                        "0.0002174, 0.0002405, 0.0002445, 0.0002858, 0.0005365, 0.0008010, 0.0029515, 0.0061792, 0.0094076", \
-                        "0.0002933, 0.0003355, 0.0003274, 0.0004175, 0.0004555, 0.0005016, 0.0015504, 0.0049286, 0.0083080", \
-                        "0.0005602, 0.0005909, 0.0005565, 0.0006353, 0.0006431, 0.0006535, 0.0012143, 0.0031894, 0.0051655", \
-                        "0.0008365, 0.0008473, 0.0007922, 0.0008657, 0.0008353, 0.0008073, 0.0008811, 0.0014634, 0.0020467", \
-                        "0.0015256, 0.0014484, 0.0015517, 0.0014143, 0.0015339, 0.0016956, 0.0020647, 0.0018495, 0.0019142", \
-                        "0.0019962, 0.0020951, 0.0022070, 0.0022485, 0.0022375, 0.0022384, 0.0026075, 0.0022628, 0.0019574");
+                    values("0.0004396, 0.0005423, 0.0007756, 0.0012842, 0.0018249, 0.0024188, 0.0047984, 0.0074403, 0.0101542", \
+                        "0.0002436, 0.0004050, 0.0007149, 0.0013004, 0.0018398, 0.0023786, 0.0048312, 0.0073836, 0.0101057", \
+                        "0.0000748, 0.0000919, 0.0001625, 0.0008135, 0.0015257, 0.0022177, 0.0048276, 0.0074598, 0.0100852", \
+                        "0.0000916, 0.0001136, 0.0001302, 0.0001944, 0.0009328, 0.0016411, 0.0046382, 0.0074984, 0.0101831", \
+                        "0.0001318, 0.0001338, 0.0001451, 0.0001837, 0.0003054, 0.0010223, 0.0040412, 0.0073179, 0.0102037", \
+                        "0.0002220, 0.0002148, 0.0002022, 0.0002731, 0.0002835, 0.0004532, 0.0027559, 0.0060575, 0.0091842", \
+                        "0.0003144, 0.0003052, 0.0003178, 0.0003459, 0.0003627, 0.0004473, 0.0013048, 0.0045233, 0.0078838", \
+                        "0.0005858, 0.0005294, 0.0005843, 0.0006299, 0.0005479, 0.0006530, 0.0007554, 0.0015234, 0.0047500", \
+                        "0.0008186, 0.0008406, 0.0007730, 0.0008531, 0.0008713, 0.0008983, 0.0010094, 0.0013276, 0.0017459", \
+                        "0.0013295, 0.0014013, 0.0015075, 0.0014910, 0.0016481, 0.0016133, 0.0018256, 0.0018707, 0.0020933", \
+                        "0.0017794, 0.0019315, 0.0020297, 0.0021690, 0.0022737, 0.0020823, 0.0022092, 0.0026288, 0.0024563");
                 }
             }
             timing () {
@@ -483,67 +483,67 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__fresh") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0009711, 0.0011649, 0.0016567, 0.0027443, 0.0039258, 0.0051086, 0.0100661, 0.0208400", \
-                        "0.0009756, 0.0012122, 0.0016834, 0.0027437, 0.0038857, 0.0050321, 0.0100945, 0.0208607", \
-                        "0.0010313, 0.0012652, 0.0017810, 0.0028636, 0.0039988, 0.0051419, 0.0102073, 0.0208856", \
-                        "0.0014610, 0.0014301, 0.0020259, 0.0031242, 0.0042627, 0.0054092, 0.0104974, 0.0213406", \
-                        "0.0022670, 0.0022829, 0.0023587, 0.0034815, 0.0046125, 0.0057981, 0.0107207, 0.0216051", \
-                        "0.0030948, 0.0031543, 0.0032401, 0.0038117, 0.0049823, 0.0061764, 0.0110455, 0.0217939", \
-                        "0.0051562, 0.0050437, 0.0051621, 0.0053852, 0.0062423, 0.0068998, 0.0118951, 0.0228135", \
-                        "0.0073723, 0.0070560, 0.0070709, 0.0073533, 0.0075680, 0.0078246, 0.0127733, 0.0234245", \
-                        "0.0136210, 0.0127869, 0.0120277, 0.0117531, 0.0118717, 0.0120365, 0.0146791, 0.0254178", \
-                        "0.0206232, 0.0192472, 0.0175651, 0.0163015, 0.0163267, 0.0165069, 0.0174720, 0.0274604");
+                    values("0.0009302, 0.0011511, 0.0016324, 0.0026559, 0.0038023, 0.0049420, 0.0098164, 0.0204079", \
+                        "0.0009554, 0.0011834, 0.0016556, 0.0026835, 0.0038315, 0.0049587, 0.0097759, 0.0203865", \
+                        "0.0010214, 0.0012479, 0.0017505, 0.0027851, 0.0039207, 0.0050613, 0.0099167, 0.0204197", \
+                        "0.0014460, 0.0014085, 0.0020086, 0.0030640, 0.0041898, 0.0052986, 0.0101915, 0.0207722", \
+                        "0.0022293, 0.0022981, 0.0023866, 0.0034072, 0.0045361, 0.0056637, 0.0105270, 0.0210913", \
+                        "0.0031078, 0.0031306, 0.0032141, 0.0037626, 0.0048923, 0.0060188, 0.0108172, 0.0213560", \
+                        "0.0052218, 0.0051460, 0.0051372, 0.0053421, 0.0057679, 0.0068559, 0.0116874, 0.0222912", \
+                        "0.0075782, 0.0072664, 0.0070513, 0.0072660, 0.0074496, 0.0077110, 0.0125509, 0.0230334", \
+                        "0.0141395, 0.0132098, 0.0122714, 0.0117431, 0.0118805, 0.0120609, 0.0145561, 0.0249832", \
+                        "0.0213593, 0.0199137, 0.0182078, 0.0167469, 0.0166711, 0.0165480, 0.0173520, 0.0270733");
                 }
                 ocv_sigma_cell_fall ("del_14_13") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.3744190000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.2876858000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0017196000, 0.0023542700, 0.0030428000, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0004982, 0.0006055, 0.0007070, 0.0008085, 0.0009103, 0.0010142, 0.0012221, 0.0016615, 0.0021009, 0.0030683, 0.0040357, 0.0060877, 0.0081399", \
-                        "0.0007707, 0.0007601, 0.0008686, 0.0009771, 0.0010873, 0.0011882, 0.0013900, 0.0018563, 0.0023228, 0.0032688, 0.0042150, 0.0063462, 0.0084777", \
-                        "0.0016640, 0.0017124, 0.0017281, 0.0017439, 0.0017882, 0.0017915, 0.0017982, 0.0022353, 0.0026724, 0.0036357, 0.0045991, 0.0066781, 0.0087571", \
-                        "0.0026804, 0.0027412, 0.0027721, 0.0028031, 0.0028397, 0.0028571, 0.0028920, 0.0031664, 0.0034408, 0.0042905, 0.0051401, 0.0072007, 0.0092613", \
-                        "0.0036970, 0.0037700, 0.0038163, 0.0038625, 0.0038913, 0.0039227, 0.0039858, 0.0040975, 0.0042093, 0.0049452, 0.0056811, 0.0077233, 0.0097655", \
-                        "0.0059770, 0.0061141, 0.0061321, 0.0062367, 0.0062806, 0.0063189, 0.0063996, 0.0064918, 0.0066402, 0.0070756, 0.0069043, 0.0092296, 0.0108904", \
-                        "0.0081773, 0.0083625, 0.0084479, 0.0085335, 0.0086701, 0.0087151, 0.0088053, 0.0088864, 0.0089685, 0.0092062, 0.0094460, 0.0107360, 0.0120261", \
-                        "0.0106145, 0.0108582, 0.0109801, 0.0111022, 0.0113129, 0.0113797, 0.0115133, 0.0116318, 0.0117510, 0.0120380, 0.0123260, 0.0133346, 0.0143432", \
-                        "0.0131453, 0.0134867, 0.0135126, 0.0137968, 0.0139559, 0.0140443, 0.0142200, 0.0143774, 0.0147554, 0.0148698, 0.0151000, 0.0159333, 0.0158073", \
-                        "0.0179285, 0.0183464, 0.0185781, 0.0188100, 0.0192420, 0.0193738, 0.0196376, 0.0198686, 0.0201006, 0.0205336, 0.0209669, 0.0211308, 0.0212946", \
-                        "0.0232801, 0.0238639, 0.0241703, 0.0244772, 0.0248452, 0.0250645, 0.0255037, 0.0259233, 0.0263436, 0.0268033, 0.0272630, 0.0276741, 0.0280853", \
-                        "0.0286324, 0.0293820, 0.0297629, 0.0301447, 0.0304494, 0.0307562, 0.0313705, 0.0319787, 0.0325877, 0.0330733, 0.0335592, 0.0342177, 0.0348766", \
-                        "0.0338327, 0.0347130, 0.0351957, 0.0356796, 0.0361190, 0.0364743, 0.0371855, 0.0379351, 0.0386868, 0.0393697, 0.0400545, 0.0405271, 0.0410002", \
-                        "0.0390336, 0.0400450, 0.0406293, 0.0412152, 0.0417888, 0.0421927, 0.0430010, 0.0438918, 0.0447862, 0.0456664, 0.0465510, 0.0468378, 0.0471250");
+                    values("0.0004843, 0.0005818, 0.0006822, 0.0007859, 0.0008791, 0.0009806, 0.0011723, 0.0016103, 0.0020270, 0.0029316, 0.0038669, 0.0058747, 0.0079210", \
+                        "0.0007709, 0.0007687, 0.0008483, 0.0009462, 0.0010564, 0.0011604, 0.0013480, 0.0017931, 0.0022208, 0.0031338, 0.0040474, 0.0060966, 0.0081268", \
+                        "0.0016661, 0.0017038, 0.0017378, 0.0017584, 0.0017738, 0.0017936, 0.0018075, 0.0022032, 0.0026150, 0.0035912, 0.0044701, 0.0065807, 0.0084611", \
+                        "0.0026753, 0.0027330, 0.0027908, 0.0028077, 0.0028459, 0.0028643, 0.0028941, 0.0029301, 0.0031087, 0.0040403, 0.0050015, 0.0069567, 0.0089777", \
+                        "0.0036717, 0.0037505, 0.0038172, 0.0038672, 0.0039054, 0.0039058, 0.0039699, 0.0040105, 0.0041561, 0.0045311, 0.0054512, 0.0074971, 0.0094691", \
+                        "0.0059329, 0.0060643, 0.0061261, 0.0062088, 0.0062729, 0.0063455, 0.0063538, 0.0065145, 0.0065953, 0.0067228, 0.0069286, 0.0085157, 0.0105977", \
+                        "0.0081327, 0.0082912, 0.0084521, 0.0085026, 0.0086037, 0.0086804, 0.0087339, 0.0089411, 0.0090377, 0.0092878, 0.0093830, 0.0097631, 0.0117026", \
+                        "0.0106197, 0.0108330, 0.0110248, 0.0111483, 0.0112478, 0.0113669, 0.0115137, 0.0116943, 0.0118856, 0.0120501, 0.0123217, 0.0125388, 0.0130776", \
+                        "0.0130562, 0.0133271, 0.0135353, 0.0136845, 0.0138982, 0.0139413, 0.0141582, 0.0145384, 0.0146660, 0.0148651, 0.0150906, 0.0154931, 0.0156681", \
+                        "0.0178153, 0.0182233, 0.0184887, 0.0187352, 0.0190437, 0.0191821, 0.0194547, 0.0198454, 0.0200025, 0.0202915, 0.0207849, 0.0212005, 0.0214008", \
+                        "0.0231751, 0.0237112, 0.0241039, 0.0244497, 0.0247173, 0.0250500, 0.0254031, 0.0259326, 0.0262755, 0.0267038, 0.0272047, 0.0276216, 0.0282861", \
+                        "0.0284705, 0.0291475, 0.0295951, 0.0299598, 0.0303687, 0.0307046, 0.0311445, 0.0319823, 0.0324746, 0.0330097, 0.0334085, 0.0342037, 0.0348009", \
+                        "0.0337097, 0.0343960, 0.0350196, 0.0355923, 0.0359253, 0.0362677, 0.0370136, 0.0379428, 0.0384715, 0.0392195, 0.0398063, 0.0408645, 0.0410494", \
+                        "0.0387814, 0.0397253, 0.0403335, 0.0408901, 0.0414337, 0.0418812, 0.0425972, 0.0435978, 0.0443568, 0.0455322, 0.0462046, 0.0468662, 0.0475048");
                 }
                 ocv_sigma_rise_transition ("del_11_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0006940, 0.0009472, 0.0013615, 0.0026781, 0.0055347, 0.0112175, 0.0244980", \
-                        "0.0006803, 0.0009480, 0.0014357, 0.0026675, 0.0050865, 0.0117961, 0.0255796", \
-                        "0.0006790, 0.0008719, 0.0015334, 0.0026477, 0.0051920, 0.0118110, 0.0242073", \
-                        "0.0005808, 0.0007813, 0.0014346, 0.0026242, 0.0053326, 0.0116617, 0.0247400", \
-                        "0.0005634, 0.0007366, 0.0013389, 0.0026071, 0.0054743, 0.0115148, 0.0252734", \
-                        "0.0006948, 0.0006104, 0.0009267, 0.0022685, 0.0055492, 0.0113333, 0.0242025", \
-                        "0.0007086, 0.0007655, 0.0009216, 0.0022706, 0.0056527, 0.0113784, 0.0248516", \
-                        "0.0018048, 0.0015978, 0.0013359, 0.0017911, 0.0040918, 0.0113356, 0.0233156", \
-                        "0.0031253, 0.0025623, 0.0025134, 0.0019028, 0.0034845, 0.0112324, 0.0245901", \
-                        "0.0053816, 0.0055296, 0.0053186, 0.0042721, 0.0038676, 0.0086241, 0.0249742", \
-                        "0.0068160, 0.0078510, 0.0084533, 0.0071414, 0.0056380, 0.0076956, 0.0223913");
+                    values("0.0006985, 0.0009049, 0.0014300, 0.0026268, 0.0053318, 0.0108010, 0.0245068", \
+                        "0.0006676, 0.0008927, 0.0014194, 0.0026125, 0.0052391, 0.0115310, 0.0243660", \
+                        "0.0006574, 0.0008839, 0.0015033, 0.0026403, 0.0051980, 0.0111447, 0.0237540", \
+                        "0.0005893, 0.0007709, 0.0014781, 0.0026238, 0.0053008, 0.0111273, 0.0240173", \
+                        "0.0005439, 0.0007264, 0.0013857, 0.0026826, 0.0053999, 0.0114323, 0.0239987", \
+                        "0.0005986, 0.0006726, 0.0009998, 0.0022817, 0.0053996, 0.0113749, 0.0236904", \
+                        "0.0008427, 0.0008304, 0.0008707, 0.0020078, 0.0052003, 0.0114683, 0.0242588", \
+                        "0.0019156, 0.0017805, 0.0014531, 0.0015955, 0.0041205, 0.0112620, 0.0238257", \
+                        "0.0031632, 0.0028547, 0.0025514, 0.0020572, 0.0038671, 0.0109079, 0.0240356", \
+                        "0.0053640, 0.0056703, 0.0055326, 0.0046159, 0.0037810, 0.0088362, 0.0239809", \
+                        "0.0068003, 0.0077970, 0.0083802, 0.0075334, 0.0057773, 0.0070298, 0.0218383");
                 }
                 ocv_sigma_fall_transition ("del_11_10") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0002788, 0.0004003, 0.0006551, 0.0011926, 0.0017819, 0.0023712, 0.0036532, 0.0049355, 0.0077041, 0.0104731", \
-                        "0.0000370, 0.0001727, 0.0005302, 0.0011874, 0.0017628, 0.0023382, 0.0035903, 0.0048425, 0.0075495, 0.0102566", \
-                        "0.0000470, 0.0000377, 0.0000391, 0.0006750, 0.0013972, 0.0021199, 0.0034995, 0.0048792, 0.0076970, 0.0105150", \
-                        "0.0001190, 0.0000733, 0.0000853, 0.0004742, 0.0010144, 0.0015548, 0.0029861, 0.0044182, 0.0074573, 0.0104966", \
-                        "0.0001910, 0.0001094, 0.0001410, 0.0002779, 0.0006355, 0.0009938, 0.0024734, 0.0039576, 0.0072182, 0.0104793", \
-                        "0.0003163, 0.0003024, 0.0002646, 0.0002107, 0.0005222, 0.0004807, 0.0016465, 0.0027411, 0.0060267, 0.0097722", \
-                        "0.0004911, 0.0004144, 0.0004099, 0.0004321, 0.0004290, 0.0004527, 0.0008259, 0.0012401, 0.0048353, 0.0084321", \
-                        "0.0007202, 0.0007284, 0.0007205, 0.0006067, 0.0006961, 0.0006151, 0.0009323, 0.0006424, 0.0031425, 0.0046610", \
-                        "0.0010003, 0.0010260, 0.0010409, 0.0008289, 0.0009898, 0.0011637, 0.0010536, 0.0009671, 0.0014510, 0.0019367", \
-                        "0.0014953, 0.0016001, 0.0018275, 0.0015815, 0.0016232, 0.0017054, 0.0014773, 0.0019620, 0.0017601, 0.0022979", \
-                        "0.0018306, 0.0020678, 0.0021551, 0.0022769, 0.0022651, 0.0022760, 0.0019152, 0.0016173, 0.0020722, 0.0025311");
+                    values("0.0002704, 0.0003842, 0.0006212, 0.0011456, 0.0016961, 0.0022577, 0.0034697, 0.0046897, 0.0073537, 0.0099444", \
+                        "0.0000197, 0.0001652, 0.0004911, 0.0011404, 0.0016973, 0.0022515, 0.0034963, 0.0046966, 0.0073021, 0.0099116", \
+                        "0.0000513, 0.0000633, 0.0000719, 0.0006049, 0.0013449, 0.0020363, 0.0034439, 0.0046911, 0.0073516, 0.0099519", \
+                        "0.0000991, 0.0000938, 0.0001181, 0.0001381, 0.0006833, 0.0013900, 0.0029205, 0.0044021, 0.0073101, 0.0099636", \
+                        "0.0001671, 0.0001239, 0.0001756, 0.0002352, 0.0001753, 0.0008361, 0.0024110, 0.0037915, 0.0070334, 0.0099488", \
+                        "0.0003183, 0.0002803, 0.0002435, 0.0002405, 0.0003282, 0.0004287, 0.0009621, 0.0024566, 0.0059103, 0.0092854", \
+                        "0.0004487, 0.0004374, 0.0004156, 0.0004144, 0.0004516, 0.0004797, 0.0007403, 0.0011093, 0.0043783, 0.0077551", \
+                        "0.0007134, 0.0007186, 0.0007213, 0.0006688, 0.0006637, 0.0006212, 0.0007658, 0.0008228, 0.0014933, 0.0043844", \
+                        "0.0009471, 0.0009799, 0.0010290, 0.0009297, 0.0009284, 0.0010192, 0.0009341, 0.0010885, 0.0010544, 0.0016048", \
+                        "0.0012987, 0.0014442, 0.0015804, 0.0016078, 0.0016553, 0.0015900, 0.0017781, 0.0019543, 0.0018758, 0.0018533", \
+                        "0.0016762, 0.0018157, 0.0020441, 0.0022473, 0.0022391, 0.0024543, 0.0021613, 0.0019842, 0.0023436, 0.0026868");
                 }
             }
         }

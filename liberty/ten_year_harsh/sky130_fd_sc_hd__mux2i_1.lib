@@ -200,56 +200,56 @@ library ("dodrift_sky130_fd_sc_hd__mux2i_1__ten_year_harsh") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0016226, 0.0018759, 0.0024581, 0.0038017, 0.0068667, 0.0138469, 0.0295775", \
-                        "0.0016276, 0.0018867, 0.0024726, 0.0038155, 0.0068750, 0.0138532, 0.0297252", \
-                        "0.0017259, 0.0019642, 0.0025480, 0.0039000, 0.0069683, 0.0139456, 0.0298152", \
-                        "0.0020739, 0.0023086, 0.0028556, 0.0041674, 0.0072072, 0.0141521, 0.0301115", \
-                        "0.0035656, 0.0036377, 0.0037747, 0.0049482, 0.0078348, 0.0146993, 0.0304071", \
-                        "0.0077698, 0.0077585, 0.0078401, 0.0081200, 0.0098014, 0.0161913, 0.0316462", \
-                        "0.0126420, 0.0126684, 0.0126553, 0.0128237, 0.0135275, 0.0184575, 0.0332318", \
-                        "0.0173927, 0.0174822, 0.0174905, 0.0175965, 0.0181316, 0.0208675, 0.0352042");
+                    values("0.0015772, 0.0018240, 0.0023945, 0.0037029, 0.0066882, 0.0134801, 0.0288745", \
+                        "0.0015798, 0.0018317, 0.0024010, 0.0037165, 0.0067055, 0.0134967, 0.0289346", \
+                        "0.0016748, 0.0019148, 0.0024861, 0.0037991, 0.0067922, 0.0135781, 0.0290711", \
+                        "0.0020328, 0.0022603, 0.0027963, 0.0040710, 0.0070362, 0.0138135, 0.0292044", \
+                        "0.0035329, 0.0035997, 0.0037242, 0.0048565, 0.0076617, 0.0143055, 0.0296606", \
+                        "0.0077255, 0.0077237, 0.0077802, 0.0080511, 0.0096445, 0.0158544, 0.0308930", \
+                        "0.0125987, 0.0125864, 0.0125949, 0.0127395, 0.0134143, 0.0180849, 0.0325755", \
+                        "0.0172984, 0.0173326, 0.0173841, 0.0175005, 0.0179808, 0.0206328, 0.0345048");
                 }
                 ocv_sigma_cell_fall ("del_11_11") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0042198000, 0.0058598000, 0.0095851000, 0.0133103000, 0.0217720000, 0.0302337000, 0.0494541000, 0.0686745000");
-                    values("0.0009739, 0.0011159, 0.0014358, 0.0017955, 0.0021575, 0.0029784, 0.0038020, 0.0056736, 0.0075474, 0.0117998, 0.0160533", \
-                        "0.0011726, 0.0013031, 0.0016089, 0.0019543, 0.0023064, 0.0031128, 0.0039282, 0.0057861, 0.0076516, 0.0118946, 0.0161421", \
-                        "0.0019005, 0.0019580, 0.0021124, 0.0024115, 0.0027284, 0.0034729, 0.0042486, 0.0060560, 0.0078950, 0.0121122, 0.0163503", \
-                        "0.0040425, 0.0040675, 0.0041237, 0.0042203, 0.0043321, 0.0048089, 0.0053484, 0.0069575, 0.0086716, 0.0127363, 0.0168938", \
-                        "0.0065404, 0.0065586, 0.0065982, 0.0066721, 0.0067511, 0.0070472, 0.0073833, 0.0085687, 0.0099098, 0.0137239, 0.0177357", \
-                        "0.0090399, 0.0090525, 0.0090814, 0.0091470, 0.0092140, 0.0093845, 0.0095771, 0.0104020, 0.0113845, 0.0149262, 0.0187602", \
-                        "0.0146860, 0.0147043, 0.0147631, 0.0148359, 0.0149094, 0.0150669, 0.0152314, 0.0157730, 0.0163921, 0.0188404, 0.0216772", \
-                        "0.0203326, 0.0203568, 0.0204457, 0.0205269, 0.0206085, 0.0207669, 0.0209272, 0.0212915, 0.0216896, 0.0232312, 0.0251337", \
-                        "0.0266868, 0.0267363, 0.0268700, 0.0269842, 0.0270987, 0.0272828, 0.0274680, 0.0278260, 0.0281997, 0.0293890, 0.0308231", \
-                        "0.0330413, 0.0331161, 0.0332947, 0.0334419, 0.0335894, 0.0337995, 0.0340105, 0.0343723, 0.0347407, 0.0356708, 0.0367621", \
-                        "0.0454072, 0.0455931, 0.0459132, 0.0461591, 0.0464055, 0.0466922, 0.0469797, 0.0473970, 0.0478174, 0.0486643, 0.0495719");
+                    values("0.0009395, 0.0010732, 0.0013791, 0.0017235, 0.0020700, 0.0028575, 0.0036459, 0.0054390, 0.0072323, 0.0113055, 0.0153796", \
+                        "0.0011423, 0.0012683, 0.0015560, 0.0018866, 0.0022212, 0.0029941, 0.0037736, 0.0055545, 0.0073406, 0.0114084, 0.0154825", \
+                        "0.0018887, 0.0019385, 0.0020744, 0.0023584, 0.0026557, 0.0033632, 0.0041026, 0.0058295, 0.0075893, 0.0116230, 0.0156824", \
+                        "0.0040276, 0.0040503, 0.0041048, 0.0041872, 0.0042968, 0.0046221, 0.0052305, 0.0067556, 0.0083896, 0.0122698, 0.0162402", \
+                        "0.0065312, 0.0065410, 0.0065824, 0.0066431, 0.0067063, 0.0069057, 0.0071620, 0.0082114, 0.0096651, 0.0132776, 0.0171052", \
+                        "0.0090150, 0.0090278, 0.0090651, 0.0091241, 0.0091830, 0.0093348, 0.0095268, 0.0101009, 0.0111931, 0.0145090, 0.0181536", \
+                        "0.0146740, 0.0146966, 0.0147551, 0.0148182, 0.0148898, 0.0150249, 0.0151775, 0.0155575, 0.0160610, 0.0179921, 0.0212060", \
+                        "0.0202649, 0.0202991, 0.0203851, 0.0204685, 0.0205478, 0.0207148, 0.0208651, 0.0212012, 0.0215847, 0.0227645, 0.0247745", \
+                        "0.0265996, 0.0266738, 0.0268000, 0.0269237, 0.0270423, 0.0272418, 0.0274037, 0.0277362, 0.0280921, 0.0290589, 0.0303254", \
+                        "0.0328388, 0.0329515, 0.0331474, 0.0333199, 0.0334551, 0.0337041, 0.0339147, 0.0342818, 0.0346219, 0.0354545, 0.0365315", \
+                        "0.0450231, 0.0452482, 0.0456114, 0.0459156, 0.0461552, 0.0465348, 0.0468201, 0.0472930, 0.0476790, 0.0484811, 0.0493354");
                 }
                 ocv_sigma_rise_transition ("del_8_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0013030, 0.0016131, 0.0023000, 0.0040352, 0.0075646, 0.0158213, 0.0367252", \
-                        "0.0013107, 0.0016185, 0.0022843, 0.0038874, 0.0080699, 0.0171443, 0.0367344", \
-                        "0.0013022, 0.0016117, 0.0023060, 0.0038710, 0.0077240, 0.0166863, 0.0363440", \
-                        "0.0012535, 0.0016215, 0.0022882, 0.0038777, 0.0076492, 0.0172454, 0.0370371", \
-                        "0.0009665, 0.0011737, 0.0018846, 0.0036485, 0.0077596, 0.0164115, 0.0366326", \
-                        "0.0010519, 0.0010607, 0.0013927, 0.0027396, 0.0066154, 0.0167689, 0.0359361", \
-                        "0.0013894, 0.0012460, 0.0012727, 0.0022912, 0.0057471, 0.0153175, 0.0363406", \
-                        "0.0016925, 0.0015443, 0.0011486, 0.0019620, 0.0048352, 0.0143308, 0.0372394");
+                    values("0.0012850, 0.0015495, 0.0022277, 0.0038018, 0.0075727, 0.0161259, 0.0357097", \
+                        "0.0012881, 0.0015449, 0.0022306, 0.0038097, 0.0076521, 0.0160755, 0.0358633", \
+                        "0.0012836, 0.0015609, 0.0022349, 0.0037974, 0.0075567, 0.0162915, 0.0356847", \
+                        "0.0012164, 0.0015388, 0.0022178, 0.0038412, 0.0075973, 0.0161109, 0.0362589", \
+                        "0.0009424, 0.0011520, 0.0018388, 0.0035622, 0.0077137, 0.0163073, 0.0364000", \
+                        "0.0010610, 0.0010635, 0.0013490, 0.0026322, 0.0066641, 0.0163514, 0.0354773", \
+                        "0.0013752, 0.0012317, 0.0012079, 0.0022099, 0.0055138, 0.0150290, 0.0354026", \
+                        "0.0017289, 0.0015394, 0.0012255, 0.0017679, 0.0046362, 0.0140268, 0.0356496");
                 }
                 ocv_sigma_fall_transition ("del_8_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0005708, 0.0007337, 0.0011436, 0.0020513, 0.0040183, 0.0087052, 0.0195135", \
-                        "0.0005817, 0.0007292, 0.0011644, 0.0020635, 0.0041097, 0.0086966, 0.0196521", \
-                        "0.0003137, 0.0005531, 0.0009987, 0.0019628, 0.0041886, 0.0087850, 0.0192339", \
-                        "0.0001476, 0.0002283, 0.0005571, 0.0014940, 0.0038505, 0.0086699, 0.0193572", \
-                        "0.0003828, 0.0003008, 0.0002511, 0.0007536, 0.0025722, 0.0078749, 0.0196057", \
-                        "0.0007795, 0.0006669, 0.0005100, 0.0004561, 0.0013886, 0.0053256, 0.0176948", \
-                        "0.0011652, 0.0010207, 0.0008469, 0.0006918, 0.0009040, 0.0032958, 0.0134096", \
-                        "0.0016197, 0.0014360, 0.0012154, 0.0010202, 0.0011439, 0.0030235, 0.0106847");
+                    values("0.0005431, 0.0007064, 0.0010939, 0.0019654, 0.0039211, 0.0084508, 0.0186790", \
+                        "0.0005517, 0.0007083, 0.0010786, 0.0019526, 0.0039610, 0.0084591, 0.0184735", \
+                        "0.0003011, 0.0005272, 0.0009635, 0.0018880, 0.0039458, 0.0084525, 0.0184699", \
+                        "0.0001375, 0.0001980, 0.0005286, 0.0013956, 0.0037015, 0.0083286, 0.0186350", \
+                        "0.0003822, 0.0003090, 0.0002222, 0.0007072, 0.0023880, 0.0075373, 0.0188023", \
+                        "0.0007863, 0.0006725, 0.0005198, 0.0004532, 0.0012997, 0.0047948, 0.0165084", \
+                        "0.0012001, 0.0010714, 0.0008838, 0.0007185, 0.0010067, 0.0033185, 0.0127808", \
+                        "0.0016627, 0.0015092, 0.0013176, 0.0010817, 0.0011818, 0.0027667, 0.0102636");
                 }
             }
             timing () {
@@ -305,50 +305,50 @@ library ("dodrift_sky130_fd_sc_hd__mux2i_1__ten_year_harsh") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0018167, 0.0020566, 0.0025954, 0.0039029, 0.0069269, 0.0138673, 0.0296914", \
-                        "0.0019134, 0.0021369, 0.0026799, 0.0039439, 0.0069525, 0.0138772, 0.0297017", \
-                        "0.0024254, 0.0025813, 0.0030549, 0.0042169, 0.0071099, 0.0139780, 0.0297306", \
-                        "0.0042758, 0.0043678, 0.0046449, 0.0054787, 0.0079338, 0.0144089, 0.0299461", \
-                        "0.0089627, 0.0090082, 0.0091361, 0.0096116, 0.0111832, 0.0164584, 0.0309866", \
-                        "0.0197104, 0.0197234, 0.0197860, 0.0200133, 0.0208311, 0.0240729, 0.0356750", \
-                        "0.0314292, 0.0314351, 0.0314714, 0.0316230, 0.0321319, 0.0343521, 0.0432879", \
-                        "0.0431622, 0.0431658, 0.0431888, 0.0433073, 0.0436589, 0.0453506, 0.0524307");
+                    values("0.0017625, 0.0019952, 0.0025334, 0.0037990, 0.0067453, 0.0135073, 0.0289126", \
+                        "0.0018620, 0.0020794, 0.0026018, 0.0038438, 0.0067719, 0.0135203, 0.0289364", \
+                        "0.0023725, 0.0025487, 0.0029922, 0.0041226, 0.0069345, 0.0136090, 0.0289752", \
+                        "0.0042370, 0.0043356, 0.0046043, 0.0054134, 0.0077807, 0.0140654, 0.0291821", \
+                        "0.0089126, 0.0089570, 0.0090878, 0.0095411, 0.0110389, 0.0161100, 0.0302512", \
+                        "0.0195600, 0.0195801, 0.0196487, 0.0198473, 0.0206309, 0.0237387, 0.0349495", \
+                        "0.0313564, 0.0313730, 0.0314056, 0.0315329, 0.0320401, 0.0341698, 0.0427350", \
+                        "0.0426613, 0.0426689, 0.0426896, 0.0427862, 0.0431363, 0.0447402, 0.0515560");
                 }
                 ocv_sigma_cell_fall ("del_7_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0017180, 0.0018168, 0.0020457, 0.0026251, 0.0041084, 0.0077404, 0.0161796", \
-                        "0.0017341, 0.0018332, 0.0020647, 0.0026382, 0.0041233, 0.0077473, 0.0161934", \
-                        "0.0017967, 0.0018857, 0.0021156, 0.0026786, 0.0041484, 0.0077618, 0.0161914", \
-                        "0.0021054, 0.0021872, 0.0023780, 0.0028970, 0.0042999, 0.0078494, 0.0162524", \
-                        "0.0037402, 0.0037998, 0.0039187, 0.0042663, 0.0053242, 0.0084944, 0.0166009", \
-                        "0.0077231, 0.0077539, 0.0078156, 0.0079676, 0.0086199, 0.0109176, 0.0180273", \
-                        "0.0168666, 0.0168670, 0.0168718, 0.0169350, 0.0172238, 0.0185005, 0.0234896");
+                    values("0.0016709, 0.0017619, 0.0019782, 0.0025291, 0.0039465, 0.0074194, 0.0155001", \
+                        "0.0016895, 0.0017810, 0.0019972, 0.0025424, 0.0039571, 0.0074272, 0.0155081", \
+                        "0.0017501, 0.0018377, 0.0020492, 0.0025835, 0.0039845, 0.0074399, 0.0155142", \
+                        "0.0020633, 0.0021381, 0.0023240, 0.0028154, 0.0041470, 0.0075365, 0.0155765", \
+                        "0.0037161, 0.0037620, 0.0038733, 0.0041964, 0.0051899, 0.0081918, 0.0159393", \
+                        "0.0077014, 0.0077211, 0.0077658, 0.0079245, 0.0085237, 0.0106760, 0.0174010", \
+                        "0.0169711, 0.0169652, 0.0169614, 0.0170013, 0.0172502, 0.0184245, 0.0230913");
                 }
                 ocv_sigma_rise_transition ("del_7_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0013281, 0.0016082, 0.0023091, 0.0039905, 0.0076452, 0.0169608, 0.0375061", \
-                        "0.0013225, 0.0015928, 0.0023043, 0.0039076, 0.0078034, 0.0168249, 0.0366871", \
-                        "0.0013208, 0.0015831, 0.0023241, 0.0039847, 0.0078744, 0.0164763, 0.0366181", \
-                        "0.0013103, 0.0015876, 0.0022822, 0.0040222, 0.0078887, 0.0163592, 0.0367925", \
-                        "0.0013263, 0.0015811, 0.0023327, 0.0039353, 0.0079673, 0.0165871, 0.0360765", \
-                        "0.0013002, 0.0015827, 0.0022857, 0.0039337, 0.0076794, 0.0161622, 0.0369051", \
-                        "0.0012246, 0.0014835, 0.0022587, 0.0039920, 0.0077764, 0.0164781, 0.0364781");
+                    values("0.0012972, 0.0015641, 0.0022339, 0.0038321, 0.0075429, 0.0161687, 0.0357750", \
+                        "0.0012883, 0.0015599, 0.0022359, 0.0038493, 0.0076437, 0.0164173, 0.0358394", \
+                        "0.0012961, 0.0015553, 0.0022472, 0.0038840, 0.0076471, 0.0161464, 0.0357147", \
+                        "0.0012835, 0.0015566, 0.0022254, 0.0038704, 0.0076583, 0.0160893, 0.0358406", \
+                        "0.0013061, 0.0015598, 0.0022607, 0.0038563, 0.0076679, 0.0162646, 0.0354885", \
+                        "0.0012728, 0.0015424, 0.0022064, 0.0038531, 0.0075333, 0.0159864, 0.0358621", \
+                        "0.0011723, 0.0014433, 0.0021614, 0.0038509, 0.0075993, 0.0160053, 0.0357718");
                 }
                 ocv_sigma_fall_transition ("del_7_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0011357300, 0.0025797600, 0.0058598000, 0.0133103000, 0.0302337000, 0.0686745000");
-                    values("0.0005161, 0.0006874, 0.0010773, 0.0019929, 0.0041734, 0.0086930, 0.0195127", \
-                        "0.0005048, 0.0006804, 0.0011045, 0.0020358, 0.0042479, 0.0088254, 0.0195434", \
-                        "0.0005498, 0.0006788, 0.0010890, 0.0019985, 0.0041199, 0.0087846, 0.0194457", \
-                        "0.0005109, 0.0006996, 0.0010682, 0.0019794, 0.0041556, 0.0087642, 0.0192407", \
-                        "0.0003937, 0.0005894, 0.0010142, 0.0019544, 0.0041383, 0.0087320, 0.0191710", \
-                        "0.0001744, 0.0002751, 0.0007665, 0.0017744, 0.0039027, 0.0090446, 0.0197355", \
-                        "0.0005712, 0.0005539, 0.0005593, 0.0014144, 0.0036400, 0.0088292, 0.0198854");
+                    values("0.0004940, 0.0006503, 0.0010407, 0.0019249, 0.0039423, 0.0083114, 0.0185714", \
+                        "0.0004885, 0.0006637, 0.0010464, 0.0019210, 0.0039529, 0.0084051, 0.0186819", \
+                        "0.0005065, 0.0006574, 0.0010537, 0.0019117, 0.0039191, 0.0083606, 0.0185412", \
+                        "0.0004861, 0.0006576, 0.0010287, 0.0019043, 0.0039230, 0.0083496, 0.0184252", \
+                        "0.0003663, 0.0005606, 0.0009587, 0.0018570, 0.0038740, 0.0083496, 0.0184394", \
+                        "0.0001430, 0.0002270, 0.0006671, 0.0016727, 0.0037920, 0.0083307, 0.0185557", \
+                        "0.0006128, 0.0005766, 0.0005859, 0.0012023, 0.0033518, 0.0082380, 0.0185815");
                 }
             }
         }

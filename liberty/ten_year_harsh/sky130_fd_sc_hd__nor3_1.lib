@@ -238,58 +238,58 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__ten_year_harsh") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0015170, 0.0018701, 0.0025078, 0.0039724, 0.0071971, 0.0139276, 0.0286749", \
-                        "0.0014793, 0.0018069, 0.0024846, 0.0039114, 0.0070965, 0.0138836, 0.0286568", \
-                        "0.0016102, 0.0019226, 0.0025858, 0.0039796, 0.0071509, 0.0139190, 0.0286427", \
-                        "0.0020330, 0.0022978, 0.0028644, 0.0043128, 0.0073126, 0.0141152, 0.0288519", \
-                        "0.0035533, 0.0035745, 0.0039155, 0.0050704, 0.0081250, 0.0145603, 0.0291559", \
-                        "0.0077682, 0.0077821, 0.0078287, 0.0082864, 0.0101693, 0.0161944, 0.0307296", \
-                        "0.0177957, 0.0176991, 0.0177646, 0.0177582, 0.0183270, 0.0212995, 0.0340789");
+                    values("0.0014674, 0.0017968, 0.0024409, 0.0038681, 0.0069446, 0.0135244, 0.0279272", \
+                        "0.0014667, 0.0017709, 0.0024327, 0.0038450, 0.0069106, 0.0135287, 0.0279179", \
+                        "0.0015584, 0.0018618, 0.0024767, 0.0038868, 0.0069729, 0.0135793, 0.0279091", \
+                        "0.0019640, 0.0022248, 0.0028036, 0.0041628, 0.0071622, 0.0137129, 0.0280493", \
+                        "0.0035410, 0.0035367, 0.0038823, 0.0050360, 0.0078202, 0.0142150, 0.0285456", \
+                        "0.0077304, 0.0077419, 0.0077873, 0.0082199, 0.0099976, 0.0158745, 0.0298303", \
+                        "0.0177171, 0.0176673, 0.0176498, 0.0176522, 0.0181118, 0.0210990, 0.0335101");
                 }
                 ocv_sigma_cell_fall ("del_12_11") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0006897, 0.0008158, 0.0010638, 0.0012983, 0.0015329, 0.0019941, 0.0024555, 0.0034200, 0.0043849, 0.0064582, 0.0085318", \
-                        "0.0007990, 0.0009391, 0.0012122, 0.0014524, 0.0016927, 0.0021585, 0.0026244, 0.0035963, 0.0045684, 0.0066425, 0.0087168", \
-                        "0.0018091, 0.0018082, 0.0018299, 0.0019374, 0.0020450, 0.0025395, 0.0030341, 0.0040101, 0.0049863, 0.0070689, 0.0091517", \
-                        "0.0028984, 0.0029075, 0.0029255, 0.0029951, 0.0030648, 0.0033304, 0.0035962, 0.0045331, 0.0054702, 0.0075606, 0.0096512", \
-                        "0.0039878, 0.0040069, 0.0040213, 0.0040529, 0.0040846, 0.0041214, 0.0041583, 0.0050561, 0.0059541, 0.0080523, 0.0101507", \
-                        "0.0064570, 0.0064794, 0.0065142, 0.0065501, 0.0065862, 0.0066396, 0.0066931, 0.0072097, 0.0077265, 0.0095040, 0.0112816", \
-                        "0.0089266, 0.0089521, 0.0090073, 0.0090476, 0.0090879, 0.0091579, 0.0092280, 0.0093634, 0.0094989, 0.0109557, 0.0124125", \
-                        "0.0144925, 0.0145322, 0.0146037, 0.0146805, 0.0147574, 0.0148492, 0.0149411, 0.0151252, 0.0153094, 0.0161657, 0.0170220", \
-                        "0.0200588, 0.0201126, 0.0202002, 0.0203136, 0.0204270, 0.0205406, 0.0206544, 0.0208871, 0.0211200, 0.0213757, 0.0216315", \
-                        "0.0263064, 0.0264047, 0.0265392, 0.0266735, 0.0268080, 0.0269862, 0.0271644, 0.0273938, 0.0276232, 0.0279724, 0.0283216", \
-                        "0.0325544, 0.0326971, 0.0328784, 0.0330336, 0.0331891, 0.0334318, 0.0336746, 0.0339004, 0.0341264, 0.0345690, 0.0350116", \
-                        "0.0446155, 0.0447870, 0.0452392, 0.0454909, 0.0457430, 0.0461287, 0.0465147, 0.0469578, 0.0474013, 0.0478509, 0.0483006");
+                    values("0.0006636, 0.0007857, 0.0010232, 0.0012546, 0.0014754, 0.0019274, 0.0023649, 0.0032968, 0.0042201, 0.0062125, 0.0082043", \
+                        "0.0008012, 0.0009096, 0.0011643, 0.0014124, 0.0016359, 0.0020975, 0.0025356, 0.0034748, 0.0044014, 0.0063945, 0.0083878", \
+                        "0.0018000, 0.0018033, 0.0018230, 0.0018297, 0.0019905, 0.0024856, 0.0029383, 0.0038918, 0.0048228, 0.0068164, 0.0088122", \
+                        "0.0028951, 0.0029092, 0.0029320, 0.0029468, 0.0029674, 0.0030109, 0.0033814, 0.0043677, 0.0053167, 0.0073144, 0.0093047", \
+                        "0.0039857, 0.0039973, 0.0040214, 0.0040371, 0.0040748, 0.0041189, 0.0041490, 0.0048237, 0.0057775, 0.0078103, 0.0098172", \
+                        "0.0064504, 0.0064880, 0.0065159, 0.0065286, 0.0065761, 0.0066404, 0.0067036, 0.0067910, 0.0069158, 0.0089147, 0.0109526", \
+                        "0.0088978, 0.0089301, 0.0089830, 0.0090036, 0.0090573, 0.0091218, 0.0092283, 0.0093372, 0.0094205, 0.0099882, 0.0120545", \
+                        "0.0144865, 0.0145111, 0.0146009, 0.0146711, 0.0147137, 0.0148436, 0.0148990, 0.0150819, 0.0152335, 0.0155011, 0.0157051", \
+                        "0.0199712, 0.0200220, 0.0201373, 0.0202322, 0.0203335, 0.0204777, 0.0206132, 0.0207495, 0.0209840, 0.0213122, 0.0216035", \
+                        "0.0261869, 0.0263156, 0.0264981, 0.0266465, 0.0267104, 0.0269761, 0.0270670, 0.0273186, 0.0275127, 0.0278437, 0.0283063", \
+                        "0.0323226, 0.0324579, 0.0327057, 0.0329117, 0.0330567, 0.0333504, 0.0335545, 0.0338411, 0.0340348, 0.0344833, 0.0349386", \
+                        "0.0442703, 0.0445147, 0.0449248, 0.0452818, 0.0455505, 0.0459586, 0.0462870, 0.0468085, 0.0471118, 0.0477079, 0.0481371");
                 }
                 ocv_sigma_rise_transition ("del_7_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0008669, 0.0013126, 0.0020044, 0.0038140, 0.0078182, 0.0160713, 0.0339440", \
-                        "0.0008609, 0.0012450, 0.0020040, 0.0036486, 0.0075680, 0.0155148, 0.0339700", \
-                        "0.0009312, 0.0011471, 0.0019910, 0.0037190, 0.0076338, 0.0156995, 0.0337749", \
-                        "0.0008781, 0.0012037, 0.0019882, 0.0036659, 0.0074787, 0.0160192, 0.0332256", \
-                        "0.0006245, 0.0010147, 0.0017506, 0.0037047, 0.0074543, 0.0160610, 0.0338991", \
-                        "0.0006169, 0.0007935, 0.0014320, 0.0029222, 0.0072495, 0.0161471, 0.0332766", \
-                        "0.0015182, 0.0013404, 0.0006764, 0.0014389, 0.0062655, 0.0147182, 0.0343707");
+                    values("0.0008669, 0.0012337, 0.0019482, 0.0036031, 0.0073686, 0.0157054, 0.0332173", \
+                        "0.0008527, 0.0012091, 0.0019431, 0.0036123, 0.0073646, 0.0151683, 0.0330907", \
+                        "0.0008719, 0.0011922, 0.0019304, 0.0036741, 0.0072886, 0.0152916, 0.0329155", \
+                        "0.0008287, 0.0011943, 0.0019323, 0.0036361, 0.0073739, 0.0155807, 0.0325574", \
+                        "0.0006452, 0.0009420, 0.0017028, 0.0035482, 0.0073361, 0.0155592, 0.0330033", \
+                        "0.0006189, 0.0007175, 0.0013902, 0.0028638, 0.0068362, 0.0155994, 0.0332550", \
+                        "0.0015375, 0.0012767, 0.0008134, 0.0019221, 0.0055726, 0.0141510, 0.0330623");
                 }
                 ocv_sigma_fall_transition ("del_11_9") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0006090, 0.0007253, 0.0009961, 0.0014962, 0.0026295, 0.0038829, 0.0051369, 0.0079008, 0.0106652", \
-                        "0.0002940, 0.0004853, 0.0008750, 0.0015274, 0.0026584, 0.0038894, 0.0051220, 0.0078966, 0.0106714", \
-                        "0.0000904, 0.0000789, 0.0002492, 0.0010046, 0.0025317, 0.0038768, 0.0052225, 0.0079248, 0.0106282", \
-                        "0.0001118, 0.0001025, 0.0001814, 0.0006071, 0.0018914, 0.0033727, 0.0048557, 0.0077289, 0.0106027", \
-                        "0.0001343, 0.0001334, 0.0001292, 0.0002195, 0.0012535, 0.0028688, 0.0044892, 0.0075331, 0.0105774", \
-                        "0.0001714, 0.0001904, 0.0001521, 0.0002739, 0.0008549, 0.0019723, 0.0030922, 0.0063755, 0.0096599", \
-                        "0.0002139, 0.0002597, 0.0001806, 0.0003289, 0.0004684, 0.0010786, 0.0016966, 0.0052187, 0.0087440", \
-                        "0.0003561, 0.0003719, 0.0002996, 0.0003824, 0.0005368, 0.0009518, 0.0013716, 0.0034294, 0.0054905", \
-                        "0.0005181, 0.0004927, 0.0004780, 0.0004388, 0.0006266, 0.0008304, 0.0010480, 0.0016442, 0.0022430", \
-                        "0.0010423, 0.0008993, 0.0008956, 0.0005585, 0.0010991, 0.0009517, 0.0014460, 0.0015268, 0.0019712", \
-                        "0.0014765, 0.0011604, 0.0015407, 0.0012776, 0.0012863, 0.0010916, 0.0009278, 0.0014118, 0.0019066");
+                    values("0.0005849, 0.0006984, 0.0009432, 0.0014435, 0.0025271, 0.0037189, 0.0049134, 0.0075548, 0.0102046", \
+                        "0.0002623, 0.0004473, 0.0008066, 0.0014544, 0.0025598, 0.0037100, 0.0048806, 0.0075424, 0.0102051", \
+                        "0.0000858, 0.0000867, 0.0002012, 0.0009268, 0.0023699, 0.0037402, 0.0049466, 0.0075570, 0.0102184", \
+                        "0.0001025, 0.0000958, 0.0001099, 0.0002946, 0.0017635, 0.0033069, 0.0047796, 0.0076025, 0.0101880", \
+                        "0.0001265, 0.0001217, 0.0001324, 0.0002158, 0.0011489, 0.0026970, 0.0042561, 0.0074366, 0.0101665", \
+                        "0.0001728, 0.0001517, 0.0001951, 0.0002583, 0.0003989, 0.0012551, 0.0028676, 0.0060836, 0.0094479", \
+                        "0.0002218, 0.0002266, 0.0002026, 0.0003539, 0.0003374, 0.0005581, 0.0015485, 0.0047887, 0.0080296", \
+                        "0.0003896, 0.0003802, 0.0003610, 0.0004286, 0.0005309, 0.0006525, 0.0008698, 0.0017699, 0.0048186", \
+                        "0.0005315, 0.0004929, 0.0004726, 0.0005365, 0.0006397, 0.0007277, 0.0009945, 0.0012999, 0.0019237", \
+                        "0.0009750, 0.0008953, 0.0007905, 0.0008190, 0.0010879, 0.0010004, 0.0013531, 0.0016098, 0.0017813", \
+                        "0.0016735, 0.0014364, 0.0015216, 0.0014213, 0.0011056, 0.0015719, 0.0013093, 0.0019198, 0.0019923");
                 }
             }
             timing () {
@@ -356,61 +356,61 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__ten_year_harsh") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0013981, 0.0017411, 0.0024384, 0.0039160, 0.0070448, 0.0138582, 0.0286695", \
-                        "0.0014112, 0.0017715, 0.0024264, 0.0039296, 0.0070726, 0.0138330, 0.0286672", \
-                        "0.0014196, 0.0017681, 0.0024383, 0.0038634, 0.0070575, 0.0138372, 0.0286708", \
-                        "0.0018048, 0.0020913, 0.0027479, 0.0042896, 0.0071837, 0.0139881, 0.0287602", \
-                        "0.0035473, 0.0036232, 0.0036987, 0.0049227, 0.0079442, 0.0144891, 0.0292974", \
-                        "0.0078822, 0.0078587, 0.0078709, 0.0082040, 0.0098774, 0.0160857, 0.0307291", \
-                        "0.0127158, 0.0127350, 0.0127993, 0.0129273, 0.0135913, 0.0184719, 0.0325142", \
-                        "0.0171067, 0.0172997, 0.0174722, 0.0176885, 0.0180551, 0.0211189, 0.0343922");
+                    values("0.0013826, 0.0017268, 0.0023769, 0.0038038, 0.0068682, 0.0134819, 0.0279210", \
+                        "0.0013686, 0.0016791, 0.0023643, 0.0037812, 0.0068768, 0.0135108, 0.0279210", \
+                        "0.0014328, 0.0017425, 0.0023707, 0.0037852, 0.0068845, 0.0135465, 0.0279243", \
+                        "0.0018062, 0.0020799, 0.0026945, 0.0040724, 0.0070841, 0.0137002, 0.0280126", \
+                        "0.0035204, 0.0035893, 0.0036426, 0.0048471, 0.0077325, 0.0141667, 0.0285667", \
+                        "0.0078334, 0.0078217, 0.0078523, 0.0081266, 0.0097556, 0.0158267, 0.0297419", \
+                        "0.0126130, 0.0126471, 0.0127165, 0.0128400, 0.0134199, 0.0182047, 0.0315526", \
+                        "0.0170425, 0.0171894, 0.0173675, 0.0175519, 0.0180150, 0.0208557, 0.0335760");
                 }
                 ocv_sigma_cell_fall ("del_13_11") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.2876858000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0007016, 0.0008011, 0.0009981, 0.0012053, 0.0014127, 0.0018532, 0.0022939, 0.0032479, 0.0042020, 0.0062726, 0.0083433", \
-                        "0.0008349, 0.0009496, 0.0011655, 0.0013796, 0.0015937, 0.0020391, 0.0024846, 0.0034399, 0.0043954, 0.0064638, 0.0085323", \
-                        "0.0017744, 0.0017902, 0.0018272, 0.0019175, 0.0020078, 0.0024620, 0.0029162, 0.0038699, 0.0048235, 0.0068959, 0.0089683", \
-                        "0.0028551, 0.0028674, 0.0029086, 0.0029637, 0.0030190, 0.0032835, 0.0035481, 0.0044318, 0.0053155, 0.0073931, 0.0094708", \
-                        "0.0039358, 0.0039447, 0.0039900, 0.0040101, 0.0040302, 0.0041050, 0.0041800, 0.0049937, 0.0058075, 0.0078904, 0.0099733", \
-                        "0.0063640, 0.0063745, 0.0064495, 0.0064850, 0.0065206, 0.0065974, 0.0066744, 0.0071629, 0.0076514, 0.0093846, 0.0111178", \
-                        "0.0087924, 0.0088043, 0.0089091, 0.0089600, 0.0090111, 0.0090899, 0.0091688, 0.0093321, 0.0094954, 0.0108788, 0.0122623", \
-                        "0.0142511, 0.0143114, 0.0144450, 0.0145241, 0.0146034, 0.0147359, 0.0148684, 0.0150404, 0.0152124, 0.0160553, 0.0168982", \
-                        "0.0197101, 0.0198187, 0.0199810, 0.0200883, 0.0201958, 0.0203819, 0.0205680, 0.0207487, 0.0209295, 0.0212318, 0.0215342", \
-                        "0.0257460, 0.0259289, 0.0261649, 0.0263570, 0.0265494, 0.0267857, 0.0270221, 0.0272683, 0.0275145, 0.0278753, 0.0282362", \
-                        "0.0317823, 0.0320394, 0.0323489, 0.0326259, 0.0329031, 0.0331896, 0.0334763, 0.0337879, 0.0340995, 0.0345189, 0.0349382", \
-                        "0.0376004, 0.0379238, 0.0384221, 0.0387773, 0.0391329, 0.0394859, 0.0398392, 0.0402356, 0.0406321, 0.0411097, 0.0415872", \
-                        "0.0434189, 0.0438087, 0.0444957, 0.0449290, 0.0453628, 0.0457823, 0.0462022, 0.0466834, 0.0471647, 0.0477005, 0.0482363");
+                    values("0.0006782, 0.0007713, 0.0009626, 0.0011630, 0.0013611, 0.0017867, 0.0022101, 0.0031293, 0.0040454, 0.0060315, 0.0080244", \
+                        "0.0008056, 0.0009208, 0.0011332, 0.0013412, 0.0015436, 0.0019739, 0.0023968, 0.0033199, 0.0042328, 0.0062235, 0.0082108", \
+                        "0.0017721, 0.0017898, 0.0018100, 0.0018207, 0.0019409, 0.0023861, 0.0028195, 0.0037454, 0.0046661, 0.0066609, 0.0086524", \
+                        "0.0028595, 0.0028757, 0.0029026, 0.0029265, 0.0029534, 0.0029882, 0.0032866, 0.0042339, 0.0051540, 0.0071519, 0.0091423", \
+                        "0.0039185, 0.0039364, 0.0039750, 0.0040142, 0.0040383, 0.0040937, 0.0041441, 0.0047081, 0.0056515, 0.0076404, 0.0096383", \
+                        "0.0063562, 0.0063912, 0.0064474, 0.0064926, 0.0065389, 0.0066184, 0.0066662, 0.0067735, 0.0068699, 0.0087774, 0.0107687", \
+                        "0.0087673, 0.0087893, 0.0088939, 0.0089354, 0.0089846, 0.0090799, 0.0091733, 0.0092946, 0.0094039, 0.0098653, 0.0119249", \
+                        "0.0142222, 0.0142981, 0.0144386, 0.0145132, 0.0145905, 0.0147601, 0.0148504, 0.0149966, 0.0151520, 0.0154723, 0.0157157", \
+                        "0.0195717, 0.0196868, 0.0198888, 0.0200467, 0.0201269, 0.0203658, 0.0204790, 0.0207581, 0.0208895, 0.0212753, 0.0214982", \
+                        "0.0256117, 0.0258006, 0.0261023, 0.0263270, 0.0264888, 0.0267161, 0.0269367, 0.0272892, 0.0274360, 0.0278493, 0.0281502", \
+                        "0.0315533, 0.0317883, 0.0321848, 0.0324673, 0.0327102, 0.0330416, 0.0333533, 0.0337114, 0.0340371, 0.0344789, 0.0347567", \
+                        "0.0373875, 0.0377068, 0.0382490, 0.0386726, 0.0389364, 0.0393881, 0.0396787, 0.0401784, 0.0404827, 0.0410034, 0.0413063", \
+                        "0.0430708, 0.0434777, 0.0441462, 0.0446269, 0.0449961, 0.0455885, 0.0459738, 0.0465792, 0.0470148, 0.0476884, 0.0480813");
                 }
                 ocv_sigma_rise_transition ("del_8_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0008536, 0.0012969, 0.0019871, 0.0036753, 0.0074403, 0.0154323, 0.0343896", \
-                        "0.0008945, 0.0012569, 0.0019769, 0.0038252, 0.0076053, 0.0158543, 0.0341685", \
-                        "0.0008576, 0.0013136, 0.0020333, 0.0036107, 0.0074611, 0.0159089, 0.0338524", \
-                        "0.0008581, 0.0011831, 0.0019778, 0.0037746, 0.0076696, 0.0160567, 0.0333652", \
-                        "0.0005949, 0.0007328, 0.0014966, 0.0035098, 0.0075774, 0.0159014, 0.0344960", \
-                        "0.0008099, 0.0006232, 0.0011774, 0.0029007, 0.0067154, 0.0158102, 0.0345405", \
-                        "0.0010613, 0.0011064, 0.0011130, 0.0021904, 0.0063961, 0.0152405, 0.0338999", \
-                        "0.0018480, 0.0012931, 0.0009901, 0.0019467, 0.0046942, 0.0135825, 0.0338315");
+                    values("0.0008838, 0.0012332, 0.0019199, 0.0035194, 0.0072781, 0.0152149, 0.0334629", \
+                        "0.0008614, 0.0011649, 0.0019227, 0.0035466, 0.0073677, 0.0157534, 0.0332775", \
+                        "0.0008433, 0.0012104, 0.0019329, 0.0035483, 0.0072809, 0.0156218, 0.0330202", \
+                        "0.0007462, 0.0011539, 0.0019180, 0.0036949, 0.0073887, 0.0155718, 0.0328425", \
+                        "0.0006013, 0.0007689, 0.0015222, 0.0033218, 0.0074657, 0.0152744, 0.0332113", \
+                        "0.0008045, 0.0006242, 0.0010504, 0.0025682, 0.0067140, 0.0153582, 0.0331439", \
+                        "0.0011987, 0.0009898, 0.0009152, 0.0019838, 0.0054860, 0.0148439, 0.0332584", \
+                        "0.0016638, 0.0015343, 0.0013110, 0.0016532, 0.0044092, 0.0133624, 0.0334201");
                 }
                 ocv_sigma_fall_transition ("del_11_9") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0004366, 0.0005382, 0.0007774, 0.0013205, 0.0018948, 0.0024699, 0.0049521, 0.0076775, 0.0104033", \
-                        "0.0002246, 0.0003950, 0.0007309, 0.0013166, 0.0018950, 0.0024742, 0.0049755, 0.0076388, 0.0103033", \
-                        "0.0000770, 0.0000675, 0.0001678, 0.0008574, 0.0015983, 0.0023405, 0.0050203, 0.0078792, 0.0107397", \
-                        "0.0000801, 0.0000841, 0.0001850, 0.0005355, 0.0011450, 0.0017561, 0.0045972, 0.0076019, 0.0106080", \
-                        "0.0000931, 0.0001029, 0.0002079, 0.0002222, 0.0006935, 0.0011732, 0.0041768, 0.0073268, 0.0104792", \
-                        "0.0001581, 0.0001543, 0.0002460, 0.0002354, 0.0005146, 0.0007984, 0.0028375, 0.0060510, 0.0092662", \
-                        "0.0002263, 0.0002145, 0.0002991, 0.0002618, 0.0003467, 0.0004342, 0.0015003, 0.0047771, 0.0080562", \
-                        "0.0004573, 0.0004310, 0.0004150, 0.0004011, 0.0004689, 0.0005408, 0.0012010, 0.0031778, 0.0051572", \
-                        "0.0007122, 0.0006937, 0.0005351, 0.0005408, 0.0005920, 0.0006496, 0.0009057, 0.0015811, 0.0022603", \
-                        "0.0013414, 0.0012513, 0.0014152, 0.0010764, 0.0009511, 0.0008921, 0.0011385, 0.0018054, 0.0020789", \
-                        "0.0020715, 0.0020262, 0.0020421, 0.0015107, 0.0013137, 0.0011190, 0.0015317, 0.0020417, 0.0025598");
+                    values("0.0004241, 0.0005237, 0.0007517, 0.0012681, 0.0018098, 0.0023464, 0.0047817, 0.0074666, 0.0100362", \
+                        "0.0002040, 0.0003605, 0.0006817, 0.0012559, 0.0017985, 0.0023509, 0.0047771, 0.0074491, 0.0099465", \
+                        "0.0000685, 0.0000629, 0.0001337, 0.0007841, 0.0015096, 0.0021808, 0.0047993, 0.0073463, 0.0100636", \
+                        "0.0000862, 0.0001015, 0.0001303, 0.0001866, 0.0008759, 0.0016012, 0.0046157, 0.0074530, 0.0099736", \
+                        "0.0001053, 0.0001181, 0.0001806, 0.0001702, 0.0003008, 0.0009877, 0.0040160, 0.0073064, 0.0101155", \
+                        "0.0001931, 0.0001297, 0.0002064, 0.0002267, 0.0003007, 0.0003897, 0.0027150, 0.0058227, 0.0092309", \
+                        "0.0002354, 0.0002177, 0.0002274, 0.0002744, 0.0003553, 0.0004536, 0.0013452, 0.0045006, 0.0078143", \
+                        "0.0004760, 0.0003831, 0.0004111, 0.0004240, 0.0004366, 0.0006278, 0.0009133, 0.0013435, 0.0047152", \
+                        "0.0006503, 0.0005962, 0.0005229, 0.0006304, 0.0006773, 0.0006781, 0.0008100, 0.0012094, 0.0018079", \
+                        "0.0012454, 0.0012829, 0.0012914, 0.0010752, 0.0009977, 0.0010642, 0.0011853, 0.0014577, 0.0018726", \
+                        "0.0021209, 0.0020231, 0.0022151, 0.0018190, 0.0018018, 0.0015334, 0.0012013, 0.0017759, 0.0021323");
                 }
             }
             timing () {
@@ -483,67 +483,67 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__ten_year_harsh") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0012449, 0.0015628, 0.0022372, 0.0037262, 0.0052935, 0.0068628, 0.0136515, 0.0285033", \
-                        "0.0012881, 0.0015728, 0.0022636, 0.0036972, 0.0052938, 0.0068955, 0.0136599, 0.0285568", \
-                        "0.0013466, 0.0016735, 0.0022755, 0.0038057, 0.0053523, 0.0069055, 0.0137235, 0.0286063", \
-                        "0.0015082, 0.0019120, 0.0026576, 0.0040994, 0.0056233, 0.0071611, 0.0139477, 0.0287426", \
-                        "0.0023308, 0.0024425, 0.0029658, 0.0044235, 0.0059619, 0.0076801, 0.0143009, 0.0289642", \
-                        "0.0031600, 0.0033625, 0.0034006, 0.0048288, 0.0063163, 0.0078259, 0.0147925, 0.0295686", \
-                        "0.0050804, 0.0052506, 0.0054763, 0.0055840, 0.0074466, 0.0087973, 0.0158258, 0.0301497", \
-                        "0.0069674, 0.0071376, 0.0073329, 0.0075579, 0.0086328, 0.0097499, 0.0165668, 0.0311420", \
-                        "0.0117878, 0.0114568, 0.0120592, 0.0119790, 0.0126443, 0.0126643, 0.0185268, 0.0331359", \
-                        "0.0171271, 0.0165988, 0.0162142, 0.0164221, 0.0167584, 0.0171932, 0.0206105, 0.0351228");
+                    values("0.0012133, 0.0015318, 0.0022055, 0.0036161, 0.0051591, 0.0066691, 0.0132938, 0.0276416", \
+                        "0.0012382, 0.0015719, 0.0021906, 0.0036067, 0.0051481, 0.0066949, 0.0133270, 0.0277217", \
+                        "0.0013312, 0.0016431, 0.0022713, 0.0036788, 0.0052179, 0.0067625, 0.0134092, 0.0278797", \
+                        "0.0014654, 0.0018781, 0.0025870, 0.0039706, 0.0054863, 0.0070328, 0.0136399, 0.0280276", \
+                        "0.0023688, 0.0024147, 0.0029085, 0.0043674, 0.0058894, 0.0074465, 0.0139761, 0.0282485", \
+                        "0.0031667, 0.0033042, 0.0033818, 0.0047410, 0.0062515, 0.0077332, 0.0144396, 0.0288213", \
+                        "0.0051544, 0.0051785, 0.0053873, 0.0055149, 0.0071410, 0.0086195, 0.0152876, 0.0293802", \
+                        "0.0071250, 0.0071477, 0.0072207, 0.0074875, 0.0080005, 0.0096106, 0.0161191, 0.0302461", \
+                        "0.0121566, 0.0118490, 0.0118917, 0.0119800, 0.0122280, 0.0125549, 0.0181925, 0.0324973", \
+                        "0.0175709, 0.0169977, 0.0164522, 0.0166059, 0.0167670, 0.0169829, 0.0203008, 0.0342794");
                 }
                 ocv_sigma_cell_fall ("del_14_13") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.3744190000, 0.4665270000, 0.6507430000, 0.8630572000, 1.0753715000, 1.2876858000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0017196000, 0.0023542700, 0.0030428000, 0.0037314000, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0004948, 0.0005979, 0.0006973, 0.0007968, 0.0009100, 0.0010133, 0.0012199, 0.0016538, 0.0020877, 0.0030189, 0.0039502, 0.0060771, 0.0082042", \
-                        "0.0007886, 0.0007604, 0.0008656, 0.0009709, 0.0010720, 0.0011711, 0.0013693, 0.0018178, 0.0022663, 0.0032216, 0.0041771, 0.0062421, 0.0083080", \
-                        "0.0016963, 0.0017386, 0.0017596, 0.0017806, 0.0017956, 0.0017989, 0.0018056, 0.0022329, 0.0026601, 0.0036620, 0.0046642, 0.0067065, 0.0087492", \
-                        "0.0027335, 0.0027834, 0.0028206, 0.0028578, 0.0028865, 0.0028969, 0.0029180, 0.0031565, 0.0033952, 0.0042788, 0.0051628, 0.0072588, 0.0093552", \
-                        "0.0037707, 0.0038281, 0.0038815, 0.0039350, 0.0039776, 0.0039952, 0.0040308, 0.0040803, 0.0041303, 0.0048956, 0.0056614, 0.0078110, 0.0099612", \
-                        "0.0061543, 0.0062270, 0.0062724, 0.0062775, 0.0063977, 0.0064269, 0.0064711, 0.0065429, 0.0066972, 0.0070619, 0.0068386, 0.0092473, 0.0109396", \
-                        "0.0084635, 0.0085655, 0.0086632, 0.0087611, 0.0088179, 0.0088587, 0.0089406, 0.0090057, 0.0090737, 0.0092285, 0.0093850, 0.0106835, 0.0119820", \
-                        "0.0110400, 0.0112072, 0.0113278, 0.0114485, 0.0115440, 0.0116002, 0.0117129, 0.0118257, 0.0119397, 0.0121194, 0.0122998, 0.0133230, 0.0143463", \
-                        "0.0137041, 0.0138731, 0.0139923, 0.0141219, 0.0142700, 0.0143419, 0.0144710, 0.0146458, 0.0147944, 0.0150105, 0.0153057, 0.0159626, 0.0159669", \
-                        "0.0187705, 0.0191324, 0.0193216, 0.0195110, 0.0197222, 0.0198253, 0.0200317, 0.0202861, 0.0205421, 0.0207930, 0.0210441, 0.0212416, 0.0214391", \
-                        "0.0244100, 0.0249695, 0.0252782, 0.0255874, 0.0257293, 0.0259127, 0.0262796, 0.0265970, 0.0269152, 0.0271518, 0.0273885, 0.0277862, 0.0281840", \
-                        "0.0300504, 0.0308072, 0.0312352, 0.0316640, 0.0317366, 0.0320002, 0.0325277, 0.0329080, 0.0332886, 0.0335108, 0.0337330, 0.0343308, 0.0349290", \
-                        "0.0355406, 0.0363976, 0.0368993, 0.0374023, 0.0377080, 0.0379839, 0.0385370, 0.0390805, 0.0396249, 0.0399482, 0.0402716, 0.0408893, 0.0415080", \
-                        "0.0410313, 0.0419885, 0.0425639, 0.0431410, 0.0436799, 0.0439680, 0.0445462, 0.0452530, 0.0459612, 0.0463858, 0.0468104, 0.0474482, 0.0480877");
+                    values("0.0004831, 0.0005785, 0.0006794, 0.0007733, 0.0008689, 0.0009700, 0.0011734, 0.0015844, 0.0020063, 0.0029361, 0.0038246, 0.0058967, 0.0077529", \
+                        "0.0007813, 0.0007807, 0.0008447, 0.0009417, 0.0010527, 0.0011536, 0.0013440, 0.0017818, 0.0021904, 0.0031263, 0.0040363, 0.0060561, 0.0079956", \
+                        "0.0016924, 0.0017227, 0.0017567, 0.0017785, 0.0017813, 0.0017873, 0.0018208, 0.0021870, 0.0026124, 0.0035654, 0.0044721, 0.0064531, 0.0084732", \
+                        "0.0027357, 0.0027827, 0.0028131, 0.0028457, 0.0028658, 0.0028850, 0.0028909, 0.0030175, 0.0031003, 0.0040570, 0.0049642, 0.0069772, 0.0089526", \
+                        "0.0037590, 0.0038192, 0.0038513, 0.0039080, 0.0039455, 0.0039468, 0.0039787, 0.0040457, 0.0041438, 0.0045191, 0.0054482, 0.0074609, 0.0095536", \
+                        "0.0061138, 0.0061748, 0.0062461, 0.0063154, 0.0063139, 0.0063500, 0.0064395, 0.0065613, 0.0066357, 0.0067610, 0.0068721, 0.0085452, 0.0106422", \
+                        "0.0084173, 0.0085516, 0.0086154, 0.0087099, 0.0087681, 0.0088068, 0.0088949, 0.0089815, 0.0091022, 0.0091684, 0.0093670, 0.0097470, 0.0117216", \
+                        "0.0110494, 0.0112021, 0.0113076, 0.0114162, 0.0115033, 0.0115706, 0.0116835, 0.0118518, 0.0118952, 0.0121162, 0.0121535, 0.0125880, 0.0130096", \
+                        "0.0136148, 0.0138399, 0.0139865, 0.0141168, 0.0141933, 0.0142658, 0.0144189, 0.0145640, 0.0147338, 0.0149507, 0.0151892, 0.0154410, 0.0156716", \
+                        "0.0186523, 0.0189580, 0.0192303, 0.0194406, 0.0196137, 0.0197223, 0.0199656, 0.0202433, 0.0204185, 0.0205550, 0.0208497, 0.0213353, 0.0216981", \
+                        "0.0243216, 0.0247867, 0.0251591, 0.0254492, 0.0257246, 0.0258103, 0.0260354, 0.0264505, 0.0268560, 0.0271047, 0.0273461, 0.0276776, 0.0281526", \
+                        "0.0298379, 0.0305159, 0.0309807, 0.0313712, 0.0316301, 0.0318008, 0.0321885, 0.0327919, 0.0332035, 0.0338010, 0.0339786, 0.0346386, 0.0345069", \
+                        "0.0353259, 0.0361617, 0.0367116, 0.0371720, 0.0374548, 0.0378679, 0.0383456, 0.0389159, 0.0393435, 0.0398218, 0.0405804, 0.0406691, 0.0414520", \
+                        "0.0406203, 0.0415277, 0.0423110, 0.0427326, 0.0432685, 0.0436958, 0.0442054, 0.0450292, 0.0455346, 0.0464384, 0.0465000, 0.0474416, 0.0478131");
                 }
                 ocv_sigma_rise_transition ("del_11_7") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0009110, 0.0012468, 0.0019793, 0.0038155, 0.0075062, 0.0164204, 0.0345876", \
-                        "0.0008884, 0.0012051, 0.0019207, 0.0035975, 0.0077093, 0.0156019, 0.0346027", \
-                        "0.0009204, 0.0013277, 0.0019570, 0.0037683, 0.0075371, 0.0157747, 0.0341737", \
-                        "0.0007895, 0.0011891, 0.0019790, 0.0037325, 0.0075696, 0.0157728, 0.0340382", \
-                        "0.0007131, 0.0010841, 0.0020020, 0.0036979, 0.0076031, 0.0157710, 0.0339032", \
-                        "0.0007047, 0.0008160, 0.0016988, 0.0035933, 0.0074938, 0.0154388, 0.0345283", \
-                        "0.0006762, 0.0007928, 0.0013266, 0.0032081, 0.0078470, 0.0159674, 0.0345418", \
-                        "0.0007920, 0.0010337, 0.0011188, 0.0028249, 0.0072230, 0.0161283, 0.0337874", \
-                        "0.0017399, 0.0018570, 0.0014844, 0.0017634, 0.0065409, 0.0158636, 0.0337941", \
-                        "0.0047964, 0.0043273, 0.0033036, 0.0022907, 0.0041568, 0.0148577, 0.0342805", \
-                        "0.0074278, 0.0070843, 0.0064866, 0.0040537, 0.0048595, 0.0122156, 0.0340009");
+                    values("0.0009275, 0.0012338, 0.0019447, 0.0036238, 0.0073155, 0.0153669, 0.0327854", \
+                        "0.0008506, 0.0011886, 0.0019129, 0.0035862, 0.0073383, 0.0155213, 0.0331962", \
+                        "0.0008849, 0.0012120, 0.0019647, 0.0036001, 0.0073585, 0.0155213, 0.0334065", \
+                        "0.0007188, 0.0012097, 0.0020187, 0.0036350, 0.0074225, 0.0155289, 0.0331964", \
+                        "0.0006903, 0.0010589, 0.0019642, 0.0036404, 0.0072939, 0.0156419, 0.0329364", \
+                        "0.0006684, 0.0007964, 0.0015994, 0.0035616, 0.0073609, 0.0154141, 0.0330615", \
+                        "0.0006595, 0.0007987, 0.0012851, 0.0033291, 0.0074331, 0.0156232, 0.0330665", \
+                        "0.0011004, 0.0011632, 0.0011095, 0.0026652, 0.0069226, 0.0155417, 0.0329757", \
+                        "0.0020282, 0.0018703, 0.0015591, 0.0019889, 0.0061193, 0.0154038, 0.0333020", \
+                        "0.0047810, 0.0045231, 0.0037350, 0.0024639, 0.0041988, 0.0142829, 0.0329201", \
+                        "0.0073366, 0.0073864, 0.0065017, 0.0047246, 0.0042317, 0.0119976, 0.0334676");
                 }
                 ocv_sigma_fall_transition ("del_11_10") {
                     sigma_type : "early_and_late";
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.0878035000, 0.1224740000, 0.2023925000, 0.2823110000, 0.4665270000, 0.6507430000, 1.0753715000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0080969000, 0.0110852000, 0.0175695000, 0.0240539000, 0.0381244000, 0.0521950000");
-                    values("0.0002809, 0.0004013, 0.0006545, 0.0011959, 0.0017650, 0.0023343, 0.0036426, 0.0049517, 0.0077166, 0.0104820", \
-                        "0.0000224, 0.0001784, 0.0005114, 0.0011631, 0.0017643, 0.0023657, 0.0036534, 0.0049411, 0.0076011, 0.0102614", \
-                        "0.0000479, 0.0000602, 0.0000401, 0.0006651, 0.0013958, 0.0021274, 0.0034690, 0.0048114, 0.0075883, 0.0103670", \
-                        "0.0000889, 0.0000815, 0.0000907, 0.0004435, 0.0009919, 0.0015442, 0.0029852, 0.0044264, 0.0074035, 0.0103824", \
-                        "0.0001310, 0.0001031, 0.0001420, 0.0002354, 0.0005890, 0.0009615, 0.0025023, 0.0040435, 0.0072196, 0.0103985", \
-                        "0.0002368, 0.0001800, 0.0002093, 0.0002177, 0.0004992, 0.0006260, 0.0017421, 0.0026277, 0.0060758, 0.0099336", \
-                        "0.0003024, 0.0003174, 0.0001986, 0.0004194, 0.0004169, 0.0004360, 0.0009886, 0.0015622, 0.0049338, 0.0083148", \
-                        "0.0006737, 0.0006663, 0.0006003, 0.0005179, 0.0004998, 0.0005482, 0.0009381, 0.0008255, 0.0032761, 0.0049554", \
-                        "0.0010204, 0.0009326, 0.0008431, 0.0006299, 0.0005997, 0.0006077, 0.0008932, 0.0011794, 0.0016246, 0.0020732", \
-                        "0.0018741, 0.0017196, 0.0014600, 0.0014825, 0.0012711, 0.0016809, 0.0013200, 0.0018041, 0.0017995, 0.0020800", \
-                        "0.0028545, 0.0026661, 0.0027026, 0.0023229, 0.0019633, 0.0016040, 0.0017641, 0.0019293, 0.0019784, 0.0021461");
+                    values("0.0002737, 0.0003841, 0.0006255, 0.0011331, 0.0017044, 0.0022594, 0.0034718, 0.0046830, 0.0073607, 0.0100126", \
+                        "0.0000179, 0.0001578, 0.0004652, 0.0011230, 0.0017009, 0.0022538, 0.0034794, 0.0046931, 0.0072697, 0.0099016", \
+                        "0.0000453, 0.0000561, 0.0000829, 0.0006056, 0.0013075, 0.0019946, 0.0034674, 0.0046591, 0.0072851, 0.0099288", \
+                        "0.0000793, 0.0000823, 0.0001041, 0.0000911, 0.0007049, 0.0014113, 0.0028841, 0.0044568, 0.0073088, 0.0099032", \
+                        "0.0001170, 0.0001064, 0.0001397, 0.0001669, 0.0002070, 0.0008425, 0.0022914, 0.0038528, 0.0071311, 0.0099536", \
+                        "0.0002164, 0.0002066, 0.0002218, 0.0002013, 0.0002996, 0.0004315, 0.0010229, 0.0024308, 0.0055769, 0.0091582", \
+                        "0.0003221, 0.0003207, 0.0002470, 0.0003675, 0.0002584, 0.0004280, 0.0005228, 0.0011714, 0.0042887, 0.0076433", \
+                        "0.0006492, 0.0005822, 0.0006082, 0.0004603, 0.0004822, 0.0005295, 0.0005813, 0.0009144, 0.0014476, 0.0043214", \
+                        "0.0010370, 0.0009868, 0.0007743, 0.0007470, 0.0007543, 0.0009088, 0.0010243, 0.0010134, 0.0012797, 0.0019680", \
+                        "0.0018940, 0.0016455, 0.0015491, 0.0015744, 0.0011444, 0.0013188, 0.0014178, 0.0016161, 0.0018653, 0.0014579", \
+                        "0.0026736, 0.0025308, 0.0025642, 0.0022437, 0.0019704, 0.0019848, 0.0014243, 0.0017486, 0.0018141, 0.0022167");
                 }
             }
         }

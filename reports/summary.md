@@ -1,6 +1,6 @@
 # dodrift report
 
-Made by `dodrift report` from the build of `make JOBS=5` at commit f230061, dodrift 0.1.0.
+Made by `dodrift report` from the build of `make JOBS=5` at commit c94c371, dodrift 0.1.0.
 
 ## NBTI stress probability
 
@@ -207,9 +207,9 @@ Decks and runs that the last characterisation of each cell asked for, cached or 
 
 | cell | decks | runs |
 |---|---|---|
-| nor3_1 | 65 | 6019 |
+| nor3_1 | 89 | 16993 |
 | o211ai_2 | 46 | 2380 |
-| mux2i_1 | 42 | 1725 |
+| mux2i_1 | 84 | 33601 |
 | fa_1 | 33 | 2289 |
 | xor2_1 | 40 | 871 |
 | inv_8 | 24 | 658 |
@@ -218,7 +218,7 @@ Decks and runs that the last characterisation of each cell asked for, cached or 
 
 ## Sign-off
 
-The sign-off configuration dodrift: OPEN (kit_median_error_fresh_plain_pct = 9.061).
+The sign-off configuration dodrift: FAIL (kit_median_error_fresh_plain_pct = 9.061).
 The sign-off configuration dodrift_cells: OPEN (kit_median_error_fresh_plain_pct = 9.061).
 The sign-off configuration dodrift_full: PASS (kit_median_error_fresh_plain_pct = 10.37).
 The sign-off configuration dodrift_full_cells: PASS (kit_median_error_fresh_plain_pct = 10.37).
@@ -242,87 +242,186 @@ Vth is the gate-source voltage at which |I_D| = 100 nA · W/L, at |V_DS| = 50 mV
 
 ## Sensitivities
 
-χ is fitted per table entry and side state by a least-squares line through the unshifted sample over 64 Latin-hypercube shift vectors. The table gives χ at the central shipped grid point in ps/mV, and the fit's largest rms and worst residual over the table's entries in ps. Every entry is in `chi-<cell>.csv`.
+χ is fitted per table entry and side state by a least-squares line through the unshifted sample over 64 Latin-hypercube shift vectors. The table gives χ at the central shipped grid point in ps/mV for the first side state that the fit kept there, the size of the grid that the fit decks ran for the table (the shipped grid plus the added rows and columns where the ageing change bends), and the fit's largest rms and worst residual over the table's entries in ps. Every entry is in `chi-<cell>.csv`.
 
 ### nor3_1
 
-The box holds every NMOS at zero ("held"), since no corner of this release shifts an NMOS. The alpha-power baseline's alpha is 1.283, from one run with every PMOS shifted by 89.7 mV.
+The box holds every NMOS at zero ("held"), since no corner of this release shifts an NMOS. The alpha-power baseline's alpha is 1.282, from one run with every PMOS shifted by 89.7 mV.
 
-| arc | table | fit grid | X0 | X1 | X2 | X3 | X4 | X5 | rms | worst |
-|---|---|---|---|---|---|---|---|---|---|---|
-| A-Y | cell_rise | written | held | held | 0.1591 | held | 0.2003 | 0.1052 | 20.793 | 54.256 |
-| A-Y | cell_fall | written | held | held | -0.0001 | held | -0.0102 | -0.0006 | 1.317 | 3.285 |
-| A-Y | rise_transition | written | held | held | 0.0780 | held | 0.1782 | 0.1191 | 26.091 | 67.346 |
-| A-Y | fall_transition | written | held | held | -0.0006 | held | -0.0066 | -0.0005 | 0.620 | 1.981 |
-| B-Y | cell_rise | written | held | held | 0.0645 | held | 0.1975 | 0.1802 | 20.817 | 54.295 |
-| B-Y | cell_fall | written | held | held | 0.0003 | held | -0.0068 | -0.0013 | 1.397 | 2.958 |
-| B-Y | rise_transition | written | held | held | 0.0780 | held | 0.1782 | 0.1190 | 26.018 | 66.172 |
-| B-Y | fall_transition | written | held | held | -0.0002 | held | -0.0050 | 0.0008 | 0.493 | 1.176 |
-| C-Y | cell_rise | written | held | held | 0.0444 | held | 0.2595 | 0.0847 | 20.478 | 52.981 |
-| C-Y | cell_fall | written | held | held | 0.0003 | held | -0.0025 | 0.0003 | 1.521 | 3.427 |
-| C-Y | rise_transition | written | held | held | 0.0782 | held | 0.1817 | 0.1204 | 26.827 | 67.819 |
-| C-Y | fall_transition | written | held | held | -0.0001 | held | 0.0019 | -0.0002 | 0.545 | 1.321 |
+| arc | table | fit grid | state | X0 | X1 | X2 | X3 | X4 | X5 | rms | worst |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| A-Y | cell_rise | 7x7 | 0 | held | held | 0.1592 | held | 0.2000 | 0.1053 | 20.823 | 54.269 |
+| A-Y | cell_fall | 8x7 | 0 | held | held | -0.0001 | held | -0.0103 | -0.0006 | 1.318 | 3.286 |
+| A-Y | rise_transition | 7x7 | 0 | held | held | 0.0781 | held | 0.1783 | 0.1193 | 26.063 | 67.525 |
+| A-Y | fall_transition | 7x7 | 0 | held | held | -0.0006 | held | -0.0067 | -0.0006 | 0.585 | 2.021 |
+| B-Y | cell_rise | 7x7 | 0 | held | held | 0.0647 | held | 0.1973 | 0.1801 | 20.841 | 54.429 |
+| B-Y | cell_fall | 8x7 | 0 | held | held | 0.0004 | held | -0.0067 | -0.0014 | 1.396 | 2.955 |
+| B-Y | rise_transition | 8x7 | 0 | held | held | 0.0782 | held | 0.1783 | 0.1193 | 26.134 | 65.796 |
+| B-Y | fall_transition | 7x7 | 0 | held | held | -0.0003 | held | -0.0052 | 0.0007 | 0.460 | 1.135 |
+| C-Y | cell_rise | 7x7 | 0 | held | held | 0.0445 | held | 0.2595 | 0.0846 | 20.499 | 53.346 |
+| C-Y | cell_fall | 8x8 | 0 | held | held | 0.0003 | held | -0.0025 | 0.0003 | 1.521 | 3.412 |
+| C-Y | rise_transition | 9x7 | 0 | held | held | 0.0781 | held | 0.1815 | 0.1204 | 26.939 | 67.961 |
+| C-Y | fall_transition | 7x7 | 0 | held | held | -0.0001 | held | 0.0019 | -0.0001 | 0.467 | 1.241 |
+
+| arc | side states | fit points | side-state runs left out | restored states |
+|---|---|---|---|---|
+| A-Y | 1 | 56 | 0 | none |
+| B-Y | 1 | 56 | 0 | none |
+| C-Y | 1 | 78 | 0 | none |
+
+### mux2i_1
+
+The box holds every NMOS at zero ("held"), since no corner of this release shifts an NMOS. The alpha-power baseline's alpha is 1.101, from one run with every PMOS shifted by 89.7 mV.
+
+| arc | table | fit grid | state | X0 | X1 | X2 | X3 | X4 | X5 | X6 | X7 | X8 | X9 | rms | worst |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A0-Y | cell_rise | 7x7 | 0 | -0.0050 | 0.0702 | 0.2270 | held | -0.0027 | held | held | -0.0086 | held | held | 13.235 | 38.676 |
+| A0-Y | cell_fall | 8x7 | 0 | 0.0000 | 0.0005 | -0.0022 | held | 0.0000 | held | held | -0.0082 | held | held | 2.095 | 4.435 |
+| A0-Y | rise_transition | 10x7 | 0 | -0.0044 | 0.1118 | 0.2097 | held | -0.0014 | held | held | -0.0462 | held | held | 19.670 | 54.111 |
+| A0-Y | fall_transition | 7x7 | 0 | 0.0000 | -0.0002 | 0.0013 | held | 0.0001 | held | held | -0.0079 | held | held | 0.575 | 1.465 |
+| A1-Y | cell_rise | 7x7 | 0 | -0.0063 | -0.0014 | -0.0033 | held | 0.0665 | held | held | 0.2247 | held | held | 14.299 | 37.079 |
+| A1-Y | cell_fall | 8x7 | 0 | -0.0000 | -0.0000 | -0.0081 | held | 0.0005 | held | held | -0.0021 | held | held | 2.089 | 4.570 |
+| A1-Y | rise_transition | 10x7 | 0 | -0.0073 | -0.0010 | -0.0380 | held | 0.1088 | held | held | 0.2078 | held | held | 20.631 | 50.237 |
+| A1-Y | fall_transition | 7x7 | 0 | 0.0000 | 0.0001 | -0.0082 | held | -0.0003 | held | held | 0.0012 | held | held | 0.601 | 1.466 |
+| S-Y | cell_rise | 7x7 | 0 | -0.0057 | 0.1781 | 0.1920 | held | -0.0031 | held | held | -0.0061 | held | held | 13.201 | 37.969 |
+| S-Y | cell_fall | 8x7 | 0 | 0.0000 | -0.0004 | -0.0083 | held | 0.0001 | held | held | 0.0000 | held | held | 1.824 | 4.242 |
+| S-Y | rise_transition | 7x7 | 0 | -0.0059 | 0.1064 | 0.2024 | held | -0.0038 | held | held | -0.0054 | held | held | 18.209 | 53.068 |
+| S-Y | fall_transition | 7x7 | 0 | -0.0001 | -0.0001 | -0.0081 | held | -0.0001 | held | held | -0.0001 | held | held | 0.514 | 1.099 |
+| S-Y+ | cell_rise | 7x7 | 0 | -0.0081 | -0.0013 | -0.0001 | held | 0.1136 | held | held | 0.1975 | held | held | 14.424 | 37.608 |
+| S-Y+ | cell_fall | 7x7 | 0 | 0.1146 | -0.0001 | -0.0001 | held | -0.0082 | held | held | -0.0083 | held | held | 3.732 | 7.999 |
+| S-Y+ | rise_transition | 7x7 | 0 | -0.0079 | -0.0013 | 0.0011 | held | 0.1033 | held | held | 0.1995 | held | held | 18.433 | 47.851 |
+| S-Y+ | fall_transition | 7x7 | 0 | 0.0008 | -0.0001 | -0.0001 | held | -0.0000 | held | held | -0.0083 | held | held | 0.196 | 0.505 |
+
+| arc | side states | fit points | side-state runs left out | restored states |
+|---|---|---|---|---|
+| A0-Y | 2 | 70 | 0 | none |
+| A1-Y | 2 | 70 | 0 | none |
+| S-Y | 1 | 56 | 0 | none |
+| S-Y+ | 1 | 49 | 0 | none |
 
 ## Local sensitivities
 
-The LVF sigma of an entry is √(Σ (s·σ_m)²) over every transistor of the cell, NMOS included, where s is the local sensitivity. At each corner's own shift vector one step deck per parallel group moves the group's delvto (the parameter that the kit's mismatch moves) by sigma_m over the slope of the devices table, so that Vth moves by sigma_m in the direction that weakens the group. The change from the corner's own run over sigma_m is the group's sensitivity, and each member takes an equal share. χ is the least-squares slope over the whole fitting box and serves the aged tables only.
+The LVF sigma of an entry is √(Σ (s·σ_m)²) over every transistor of the cell, NMOS included, where s is the local sensitivity. Where more than one side state lies within three times the slowest state's sigma of the slowest, the entry's sigma is Clark's statistical maximum over them, with the covariance of two states Σ s_a·s_b·σ_m². At each corner's own shift vector two step decks per parallel group move the group's delvto (the parameter that the kit's mismatch moves) by sigma_m over the slope of the devices table, so that Vth moves by sigma_m in the direction that weakens the group in one deck and the other way in the other. The difference of the two over 2·sigma_m is the group's sensitivity, and each member takes an equal share. The step decks run every written point in the side states that the fit keeps there. χ is the least-squares slope over the whole fitting box and serves the aged tables only.
 
-Each table gives s / χ per transistor in ps/mV at the central shipped grid point, both of side state 0, and the entry's sigma in ps from the side state that the entry took. s comes from `build/sigma/<corner>/<cell>.json`, χ from `build/fit/<cell>.json` and the side state from the corner's table record.
+Each table gives s / χ per transistor in ps/mV at the central shipped grid point, both of the first side state that the fit kept there, and the entry's sigma in ps as the LVF table holds it. s comes from `build/sigma/<corner>/<cell>.json`, χ from `build/fit/<cell>.json` and the side states from the corner's table record.
 
 ### nor3_1 at fresh
 
 | arc | table | X0 s / χ | X1 s / χ | X2 s / χ | X3 s / χ | X4 s / χ | X5 s / χ | sigma (ps) |
 |---|---|---|---|---|---|---|---|---|
-| A-Y | cell_rise | 0.0043 / held | -0.0003 / held | 0.1696 / 0.1591 | -0.0003 / held | 0.1627 / 0.2003 | 0.0930 / 0.1052 | 3.284 |
-| A-Y | cell_fall | 0.1248 / held | 0.0000 / held | -0.0006 / -0.0001 | 0.0000 / held | -0.0101 / -0.0102 | -0.0003 / -0.0006 | 4.105 |
-| A-Y | rise_transition | 0.0000 / held | 0.0000 / held | 0.0994 / 0.0780 | 0.0000 / held | 0.1357 / 0.1782 | 0.1164 / 0.1191 | 2.656 |
-| A-Y | fall_transition | 0.0050 / held | 0.0001 / held | 0.0010 / -0.0006 | 0.0001 / held | -0.0062 / -0.0066 | -0.0030 / -0.0005 | 0.188 |
-| B-Y | cell_rise | -0.0002 / held | 0.0043 / held | 0.0787 / 0.0645 | -0.0002 / held | 0.1571 / 0.1975 | 0.1704 / 0.1802 | 3.182 |
-| B-Y | cell_fall | 0.0000 / held | 0.1226 / held | 0.0005 / 0.0003 | 0.0000 / held | -0.0068 / -0.0068 | -0.0017 / -0.0013 | 4.032 |
-| B-Y | rise_transition | -0.0001 / held | -0.0001 / held | 0.0973 / 0.0780 | -0.0001 / held | 0.1354 / 0.1782 | 0.1152 / 0.1190 | 2.632 |
-| B-Y | fall_transition | 0.0000 / held | 0.0054 / held | 0.0013 / -0.0002 | 0.0000 / held | -0.0064 / -0.0050 | 0.0009 / 0.0008 | 0.196 |
-| C-Y | cell_rise | -0.0001 / held | -0.0001 / held | 0.0551 / 0.0444 | 0.0052 / held | 0.2204 / 0.2595 | 0.0803 / 0.0847 | 3.134 |
-| C-Y | cell_fall | 0.0000 / held | 0.0000 / held | 0.0051 / 0.0003 | 0.1216 / held | -0.0033 / -0.0025 | 0.0048 / 0.0003 | 3.999 |
-| C-Y | rise_transition | 0.0009 / held | 0.0009 / held | 0.1023 / 0.0782 | 0.0028 / held | 0.1390 / 0.1817 | 0.1236 / 0.1204 | 2.758 |
-| C-Y | fall_transition | 0.0000 / held | 0.0000 / held | 0.0050 / -0.0001 | 0.0086 / held | 0.0026 / 0.0019 | 0.0064 / -0.0002 | 0.304 |
+| A-Y | cell_rise | 0.0047 / held | 0.0002 / held | 0.1680 / 0.1592 | 0.0002 / held | 0.1591 / 0.2000 | 0.0901 / 0.1053 | 3.227 |
+| A-Y | cell_fall | 0.1239 / held | 0.0000 / held | -0.0009 / -0.0001 | 0.0000 / held | -0.0102 / -0.0103 | -0.0007 / -0.0006 | 4.076 |
+| A-Y | rise_transition | 0.0001 / held | 0.0001 / held | 0.1004 / 0.0781 | 0.0001 / held | 0.1329 / 0.1783 | 0.1156 / 0.1193 | 2.632 |
+| A-Y | fall_transition | 0.0049 / held | 0.0000 / held | 0.0002 / -0.0006 | 0.0000 / held | -0.0063 / -0.0067 | -0.0007 / -0.0006 | 0.180 |
+| B-Y | cell_rise | -0.0001 / held | 0.0044 / held | 0.0771 / 0.0647 | -0.0001 / held | 0.1542 / 0.1973 | 0.1678 / 0.1801 | 3.127 |
+| B-Y | cell_fall | 0.0000 / held | 0.1223 / held | 0.0006 / 0.0004 | 0.0000 / held | -0.0066 / -0.0067 | -0.0019 / -0.0014 | 4.023 |
+| B-Y | rise_transition | 0.0031 / held | 0.0013 / held | 0.0972 / 0.0782 | 0.0031 / held | 0.1268 / 0.1783 | 0.1147 / 0.1193 | 2.559 |
+| B-Y | fall_transition | 0.0000 / held | 0.0052 / held | -0.0004 / -0.0003 | 0.0000 / held | -0.0051 / -0.0052 | 0.0005 / 0.0007 | 0.184 |
+| C-Y | cell_rise | 0.0003 / held | 0.0003 / held | 0.0546 / 0.0445 | 0.0045 / held | 0.2153 / 0.2595 | 0.0790 / 0.0846 | 3.064 |
+| C-Y | cell_fall | 0.0000 / held | 0.0000 / held | 0.0009 / 0.0003 | 0.1207 / held | -0.0036 / -0.0025 | 0.0009 / 0.0003 | 3.970 |
+| C-Y | rise_transition | -0.0005 / held | -0.0005 / held | 0.0927 / 0.0781 | 0.0009 / held | 0.1483 / 0.1815 | 0.1099 / 0.1204 | 2.683 |
+| C-Y | fall_transition | 0.0000 / held | 0.0000 / held | 0.0004 / -0.0001 | 0.0071 / held | 0.0015 / 0.0019 | 0.0003 / -0.0001 | 0.235 |
 
 ### nor3_1 at five_year_industrial
 
 | arc | table | X0 s / χ | X1 s / χ | X2 s / χ | X3 s / χ | X4 s / χ | X5 s / χ | sigma (ps) |
 |---|---|---|---|---|---|---|---|---|
-| A-Y | cell_rise | 0.0056 / held | -0.0001 / held | 0.1801 / 0.1591 | -0.0001 / held | 0.1872 / 0.2003 | 0.1131 / 0.1052 | 3.684 |
-| A-Y | cell_fall | 0.1243 / held | 0.0000 / held | -0.0003 / -0.0001 | 0.0000 / held | -0.0106 / -0.0102 | -0.0007 / -0.0006 | 4.091 |
-| A-Y | rise_transition | -0.0019 / held | -0.0000 / held | 0.1074 / 0.0780 | -0.0000 / held | 0.1610 / 0.1782 | 0.1243 / 0.1191 | 2.988 |
-| A-Y | fall_transition | 0.0054 / held | 0.0000 / held | -0.0000 / -0.0006 | 0.0000 / held | -0.0059 / -0.0066 | -0.0001 / -0.0005 | 0.193 |
-| B-Y | cell_rise | 0.0006 / held | 0.0049 / held | 0.0906 / 0.0645 | 0.0006 / held | 0.1825 / 0.1975 | 0.1861 / 0.1802 | 3.586 |
-| B-Y | cell_fall | 0.0000 / held | 0.1230 / held | 0.0008 / 0.0003 | 0.0000 / held | -0.0068 / -0.0068 | -0.0020 / -0.0013 | 4.047 |
-| B-Y | rise_transition | -0.0042 / held | -0.0000 / held | 0.1020 / 0.0780 | -0.0042 / held | 0.1610 / 0.1782 | 0.1214 / 0.1190 | 2.940 |
-| B-Y | fall_transition | 0.0000 / held | 0.0058 / held | -0.0008 / -0.0002 | 0.0000 / held | -0.0034 / -0.0050 | -0.0034 / 0.0008 | 0.200 |
-| C-Y | cell_rise | -0.0000 / held | -0.0000 / held | 0.0652 / 0.0444 | 0.0069 / held | 0.2434 / 0.2595 | 0.0953 / 0.0847 | 3.506 |
-| C-Y | cell_fall | 0.0000 / held | 0.0000 / held | 0.0007 / 0.0003 | 0.1215 / held | -0.0030 / -0.0025 | 0.0006 / 0.0003 | 3.997 |
-| C-Y | rise_transition | -0.0014 / held | -0.0014 / held | 0.1035 / 0.0782 | 0.0014 / held | 0.1765 / 0.1817 | 0.1367 / 0.1204 | 3.196 |
-| C-Y | fall_transition | -0.0000 / held | -0.0000 / held | 0.0020 / -0.0001 | 0.0075 / held | 0.0029 / 0.0019 | 0.0011 / -0.0002 | 0.252 |
+| A-Y | cell_rise | 0.0052 / held | -0.0000 / held | 0.1792 / 0.1592 | -0.0000 / held | 0.1826 / 0.2000 | 0.1081 / 0.1053 | 3.610 |
+| A-Y | cell_fall | 0.1237 / held | 0.0000 / held | -0.0004 / -0.0001 | 0.0000 / held | -0.0105 / -0.0103 | -0.0008 / -0.0006 | 4.071 |
+| A-Y | rise_transition | 0.0003 / held | 0.0000 / held | 0.1055 / 0.0781 | 0.0000 / held | 0.1588 / 0.1783 | 0.1272 / 0.1193 | 2.976 |
+| A-Y | fall_transition | 0.0051 / held | 0.0000 / held | -0.0002 / -0.0006 | 0.0000 / held | -0.0062 / -0.0067 | -0.0007 / -0.0006 | 0.185 |
+| B-Y | cell_rise | -0.0002 / held | 0.0051 / held | 0.0901 / 0.0647 | -0.0002 / held | 0.1770 / 0.1973 | 0.1840 / 0.1801 | 3.519 |
+| B-Y | cell_fall | 0.0000 / held | 0.1227 / held | 0.0006 / 0.0004 | 0.0000 / held | -0.0069 / -0.0067 | -0.0017 / -0.0014 | 4.035 |
+| B-Y | rise_transition | 0.0001 / held | -0.0023 / held | 0.1049 / 0.0782 | 0.0001 / held | 0.1652 / 0.1783 | 0.1272 / 0.1193 | 3.032 |
+| B-Y | fall_transition | 0.0000 / held | 0.0062 / held | -0.0004 / -0.0003 | 0.0000 / held | -0.0058 / -0.0052 | 0.0016 / 0.0007 | 0.218 |
+| C-Y | cell_rise | -0.0000 / held | -0.0000 / held | 0.0642 / 0.0445 | 0.0066 / held | 0.2396 / 0.2595 | 0.0931 / 0.0846 | 3.446 |
+| C-Y | cell_fall | 0.0000 / held | 0.0000 / held | 0.0012 / 0.0003 | 0.1219 / held | -0.0031 / -0.0025 | 0.0012 / 0.0003 | 4.010 |
+| C-Y | rise_transition | 0.0018 / held | 0.0018 / held | 0.1101 / 0.0781 | -0.0022 / held | 0.1676 / 0.1815 | 0.1324 / 0.1204 | 3.122 |
+| C-Y | fall_transition | 0.0000 / held | 0.0000 / held | -0.0001 / -0.0001 | 0.0064 / held | 0.0021 / 0.0019 | -0.0005 / -0.0001 | 0.213 |
 
 ### nor3_1 at ten_year_harsh
 
 | arc | table | X0 s / χ | X1 s / χ | X2 s / χ | X3 s / χ | X4 s / χ | X5 s / χ | sigma (ps) |
 |---|---|---|---|---|---|---|---|---|
-| A-Y | cell_rise | 0.0050 / held | 0.0004 / held | 0.1975 / 0.1591 | 0.0004 / held | 0.2189 / 0.2003 | 0.1383 / 0.1052 | 4.231 |
-| A-Y | cell_fall | 0.1238 / held | 0.0000 / held | -0.0009 / -0.0001 | 0.0000 / held | -0.0116 / -0.0102 | -0.0010 / -0.0006 | 4.075 |
-| A-Y | rise_transition | -0.0005 / held | 0.0002 / held | 0.1335 / 0.0780 | 0.0002 / held | 0.1918 / 0.1782 | 0.1593 / 0.1191 | 3.672 |
-| A-Y | fall_transition | 0.0043 / held | 0.0000 / held | 0.0010 / -0.0006 | 0.0000 / held | -0.0065 / -0.0066 | -0.0000 / -0.0005 | 0.166 |
-| B-Y | cell_rise | 0.0002 / held | 0.0059 / held | 0.1110 / 0.0645 | 0.0002 / held | 0.2140 / 0.1975 | 0.2063 / 0.1802 | 4.123 |
-| B-Y | cell_fall | 0.0000 / held | 0.1233 / held | 0.0006 / 0.0003 | 0.0000 / held | -0.0072 / -0.0068 | -0.0017 / -0.0013 | 4.056 |
-| B-Y | rise_transition | 0.0008 / held | 0.0005 / held | 0.1345 / 0.0780 | 0.0008 / held | 0.1976 / 0.1782 | 0.1591 / 0.1190 | 3.729 |
-| B-Y | fall_transition | 0.0000 / held | 0.0042 / held | -0.0006 / -0.0002 | 0.0000 / held | -0.0061 / -0.0050 | -0.0010 / 0.0008 | 0.159 |
-| C-Y | cell_rise | 0.0000 / held | 0.0000 / held | 0.0796 / 0.0444 | 0.0093 / held | 0.2777 / 0.2595 | 0.1179 / 0.0847 | 4.063 |
-| C-Y | cell_fall | 0.0000 / held | 0.0000 / held | 0.0062 / 0.0003 | 0.1226 / held | -0.0034 / -0.0025 | 0.0006 / 0.0003 | 4.034 |
-| C-Y | rise_transition | 0.0001 / held | 0.0001 / held | 0.1363 / 0.0782 | 0.0023 / held | 0.2113 / 0.1817 | 0.1676 / 0.1204 | 3.924 |
-| C-Y | fall_transition | 0.0000 / held | 0.0000 / held | 0.0053 / -0.0001 | 0.0076 / held | 0.0036 / 0.0019 | 0.0009 / -0.0002 | 0.262 |
+| A-Y | cell_rise | 0.0064 / held | -0.0002 / held | 0.1965 / 0.1592 | -0.0002 / held | 0.2131 / 0.2000 | 0.1360 / 0.1053 | 4.163 |
+| A-Y | cell_fall | 0.1238 / held | -0.0000 / held | -0.0009 / -0.0001 | -0.0000 / held | -0.0109 / -0.0103 | -0.0006 / -0.0006 | 4.075 |
+| A-Y | rise_transition | -0.0010 / held | -0.0012 / held | 0.1269 / 0.0781 | -0.0012 / held | 0.1975 / 0.1783 | 0.1526 / 0.1193 | 3.636 |
+| A-Y | fall_transition | 0.0062 / held | 0.0000 / held | -0.0003 / -0.0006 | 0.0000 / held | -0.0053 / -0.0067 | 0.0005 / -0.0006 | 0.216 |
+| B-Y | cell_rise | -0.0004 / held | 0.0058 / held | 0.1072 / 0.0647 | -0.0004 / held | 0.2104 / 0.1973 | 0.2059 / 0.1801 | 4.072 |
+| B-Y | cell_fall | 0.0000 / held | 0.1228 / held | 0.0005 / 0.0004 | 0.0000 / held | -0.0072 / -0.0067 | -0.0018 / -0.0014 | 4.038 |
+| B-Y | rise_transition | -0.0000 / held | -0.0011 / held | 0.1269 / 0.0782 | -0.0000 / held | 0.1972 / 0.1783 | 0.1611 / 0.1193 | 3.695 |
+| B-Y | fall_transition | 0.0000 / held | 0.0045 / held | -0.0004 / -0.0003 | 0.0000 / held | -0.0062 / -0.0052 | 0.0016 / 0.0007 | 0.170 |
+| C-Y | cell_rise | -0.0006 / held | -0.0006 / held | 0.0772 / 0.0445 | 0.0086 / held | 0.2723 / 0.2595 | 0.1137 / 0.0846 | 3.971 |
+| C-Y | cell_fall | 0.0000 / held | 0.0000 / held | 0.0010 / 0.0003 | 0.1210 / held | -0.0021 / -0.0025 | 0.0004 / 0.0003 | 3.979 |
+| C-Y | rise_transition | -0.0001 / held | -0.0001 / held | 0.1277 / 0.0781 | 0.0007 / held | 0.1950 / 0.1815 | 0.1558 / 0.1204 | 3.640 |
+| C-Y | fall_transition | 0.0000 / held | 0.0000 / held | 0.0019 / -0.0001 | 0.0050 / held | 0.0021 / 0.0019 | -0.0001 / -0.0001 | 0.167 |
+
+### mux2i_1 at fresh
+
+| arc | table | X0 s / χ | X1 s / χ | X2 s / χ | X3 s / χ | X4 s / χ | X5 s / χ | X6 s / χ | X7 s / χ | X8 s / χ | X9 s / χ | sigma (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A0-Y | cell_rise | 0.0000 / -0.0050 | 0.0752 / 0.0702 | 0.1910 / 0.2270 | 0.0000 / held | 0.0000 / -0.0027 | 0.0009 / held | 0.0000 / held | -0.0049 / -0.0086 | 0.0001 / held | 0.0023 / held | 3.027 |
+| A0-Y | cell_fall | -0.0000 / 0.0000 | 0.0010 / 0.0005 | -0.0027 / -0.0022 | 0.0000 / held | -0.0001 / 0.0000 | 0.0219 / held | 0.0000 / held | -0.0077 / -0.0082 | 0.0000 / held | 0.1213 / held | 4.056 |
+| A0-Y | rise_transition | 0.0000 / -0.0044 | 0.1258 / 0.1118 | 0.1706 / 0.2097 | 0.0000 / held | 0.0000 / -0.0014 | 0.0000 / held | 0.0000 / held | -0.0303 / -0.0462 | 0.0000 / held | 0.0001 / held | 2.780 |
+| A0-Y | fall_transition | 0.0005 / 0.0000 | -0.0002 / -0.0002 | 0.0031 / 0.0013 | 0.0000 / held | 0.0017 / 0.0001 | 0.0241 / held | 0.0000 / held | -0.0091 / -0.0079 | 0.0000 / held | 0.0185 / held | 0.920 |
+| A1-Y | cell_rise | 0.0000 / -0.0063 | 0.0000 / -0.0014 | -0.0053 / -0.0033 | 0.0011 / held | 0.0751 / 0.0665 | 0.0000 / held | -0.0001 / held | 0.1913 / 0.2247 | 0.0022 / held | -0.0000 / held | 3.026 |
+| A1-Y | cell_fall | 0.0000 / -0.0000 | 0.0000 / -0.0000 | -0.0082 / -0.0081 | 0.0220 / held | 0.0007 / 0.0005 | 0.0000 / held | 0.0000 / held | -0.0030 / -0.0021 | 0.1217 / held | 0.0000 / held | 4.068 |
+| A1-Y | rise_transition | 0.0000 / -0.0073 | 0.0000 / -0.0010 | -0.0305 / -0.0380 | 0.0000 / held | 0.1270 / 0.1088 | 0.0000 / held | 0.0000 / held | 0.1701 / 0.2078 | 0.0002 / held | -0.0001 / held | 2.784 |
+| A1-Y | fall_transition | 0.0000 / 0.0000 | -0.0000 / 0.0001 | -0.0050 / -0.0082 | 0.0238 / held | 0.0046 / -0.0003 | -0.0000 / held | 0.0000 / held | 0.0011 / 0.0012 | 0.0158 / held | 0.0000 / held | 0.957 |
+| S-Y | cell_rise | -0.0001 / -0.0057 | 0.1783 / 0.1781 | 0.1533 / 0.1920 | 0.0029 / held | 0.0001 / -0.0031 | 0.0000 / held | -0.0000 / held | -0.0006 / -0.0061 | -0.0070 / held | -0.0000 / held | 3.063 |
+| S-Y | cell_fall | -0.0001 / 0.0000 | -0.0008 / -0.0004 | -0.0083 / -0.0083 | 0.1265 / held | -0.0002 / 0.0001 | 0.0001 / held | -0.0001 / held | -0.0000 / 0.0000 | 0.0342 / held | -0.0001 / held | 4.309 |
+| S-Y | rise_transition | -0.0027 / -0.0059 | 0.1189 / 0.1064 | 0.1637 / 0.2024 | -0.0003 / held | -0.0013 / -0.0038 | -0.0003 / held | 0.0000 / held | 0.0010 / -0.0054 | -0.0185 / held | -0.0009 / held | 2.697 |
+| S-Y | fall_transition | -0.0002 / -0.0001 | 0.0016 / -0.0001 | -0.0085 / -0.0081 | 0.0152 / held | -0.0023 / -0.0001 | 0.0009 / held | 0.0004 / held | 0.0000 / -0.0001 | 0.0429 / held | 0.0001 / held | 1.501 |
+| S-Y+ | cell_rise | -0.0027 / -0.0081 | 0.0001 / -0.0013 | -0.0005 / -0.0001 | -0.0001 / held | 0.1208 / 0.1136 | -0.0014 / held | 0.1174 / held | 0.1637 / 0.1975 | 0.0000 / held | -0.0076 / held | 4.686 |
+| S-Y+ | cell_fall | 0.1141 / 0.1146 | -0.0000 / -0.0001 | 0.0000 / -0.0001 | 0.0000 / held | -0.0084 / -0.0082 | 0.0568 / held | -0.0012 / held | -0.0079 / -0.0083 | -0.0001 / held | 0.0467 / held | 2.840 |
+| S-Y+ | rise_transition | -0.0027 / -0.0079 | -0.0001 / -0.0013 | 0.0002 / 0.0011 | -0.0002 / held | 0.1183 / 0.1033 | 0.0011 / held | 0.0005 / held | 0.1640 / 0.1995 | 0.0000 / held | -0.0188 / held | 2.697 |
+| S-Y+ | fall_transition | 0.0007 / 0.0008 | -0.0008 / -0.0001 | -0.0001 / -0.0001 | -0.0000 / held | 0.0009 / -0.0000 | 0.0300 / held | -0.0001 / held | -0.0099 / -0.0083 | 0.0001 / held | 0.0511 / held | 1.953 |
+
+### mux2i_1 at five_year_industrial
+
+| arc | table | X0 s / χ | X1 s / χ | X2 s / χ | X3 s / χ | X4 s / χ | X5 s / χ | X6 s / χ | X7 s / χ | X8 s / χ | X9 s / χ | sigma (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A0-Y | cell_rise | -0.0000 / -0.0050 | 0.0879 / 0.0702 | 0.2146 / 0.2270 | 0.0000 / held | -0.0000 / -0.0027 | 0.0011 / held | 0.0000 / held | -0.0044 / -0.0086 | 0.0002 / held | 0.0036 / held | 3.442 |
+| A0-Y | cell_fall | -0.0000 / 0.0000 | 0.0008 / 0.0005 | -0.0028 / -0.0022 | 0.0000 / held | -0.0000 / 0.0000 | 0.0217 / held | 0.0000 / held | -0.0083 / -0.0082 | 0.0000 / held | 0.1219 / held | 4.073 |
+| A0-Y | rise_transition | 0.0000 / -0.0044 | 0.1424 / 0.1118 | 0.2029 / 0.2097 | 0.0000 / held | 0.0000 / -0.0014 | 0.0000 / held | 0.0000 / held | -0.0356 / -0.0462 | -0.0005 / held | 0.0004 / held | 3.251 |
+| A0-Y | fall_transition | -0.0000 / 0.0000 | -0.0006 / -0.0002 | -0.0001 / 0.0013 | 0.0000 / held | -0.0000 / 0.0001 | 0.0236 / held | 0.0000 / held | -0.0096 / -0.0079 | 0.0000 / held | 0.0172 / held | 0.895 |
+| A1-Y | cell_rise | 0.0000 / -0.0063 | 0.0000 / -0.0014 | -0.0046 / -0.0033 | 0.0013 / held | 0.0879 / 0.0665 | 0.0000 / held | -0.0001 / held | 0.2151 / 0.2247 | 0.0039 / held | -0.0000 / held | 3.442 |
+| A1-Y | cell_fall | 0.0000 / -0.0000 | -0.0000 / -0.0000 | -0.0085 / -0.0081 | 0.0217 / held | 0.0008 / 0.0005 | 0.0000 / held | 0.0000 / held | -0.0027 / -0.0021 | 0.1222 / held | 0.0000 / held | 4.082 |
+| A1-Y | rise_transition | 0.0000 / -0.0073 | 0.0000 / -0.0010 | -0.0355 / -0.0380 | 0.0001 / held | 0.1426 / 0.1088 | 0.0000 / held | 0.0000 / held | 0.2029 / 0.2078 | 0.0001 / held | 0.0000 / held | 3.253 |
+| A1-Y | fall_transition | 0.0000 / 0.0000 | -0.0000 / 0.0001 | -0.0065 / -0.0082 | 0.0232 / held | -0.0034 / -0.0003 | -0.0000 / held | -0.0000 / held | 0.0031 / 0.0012 | 0.0167 / held | 0.0000 / held | 0.939 |
+| S-Y | cell_rise | -0.0002 / -0.0057 | 0.1945 / 0.1781 | 0.1815 / 0.1920 | 0.0032 / held | 0.0001 / -0.0031 | 0.0000 / held | -0.0000 / held | -0.0007 / -0.0061 | -0.0076 / held | -0.0000 / held | 3.464 |
+| S-Y | cell_fall | -0.0000 / 0.0000 | -0.0008 / -0.0004 | -0.0087 / -0.0083 | 0.1265 / held | -0.0001 / 0.0001 | 0.0001 / held | -0.0001 / held | -0.0000 / 0.0000 | 0.0336 / held | -0.0001 / held | 4.305 |
+| S-Y | rise_transition | 0.0013 / -0.0059 | 0.1336 / 0.1064 | 0.1951 / 0.2024 | -0.0014 / held | -0.0000 / -0.0038 | -0.0008 / held | -0.0004 / held | 0.0009 / -0.0054 | -0.0211 / held | 0.0006 / held | 3.148 |
+| S-Y | fall_transition | -0.0005 / -0.0001 | -0.0023 / -0.0001 | -0.0104 / -0.0081 | 0.0140 / held | -0.0023 / -0.0001 | -0.0008 / held | -0.0003 / held | 0.0000 / -0.0001 | 0.0408 / held | -0.0002 / held | 1.427 |
+| S-Y+ | cell_rise | -0.0016 / -0.0081 | 0.0001 / -0.0013 | -0.0006 / -0.0001 | -0.0001 / held | 0.1394 / 0.1136 | -0.0014 / held | 0.1187 / held | 0.1906 / 0.1975 | 0.0001 / held | -0.0083 / held | 4.971 |
+| S-Y+ | cell_fall | 0.1154 / 0.1146 | -0.0001 / -0.0001 | 0.0000 / -0.0001 | 0.0000 / held | -0.0089 / -0.0082 | 0.0558 / held | 0.0005 / held | -0.0084 / -0.0083 | -0.0001 / held | 0.0464 / held | 2.822 |
+| S-Y+ | rise_transition | -0.0021 / -0.0079 | -0.0001 / -0.0013 | 0.0002 / 0.0011 | 0.0000 / held | 0.1363 / 0.1033 | 0.0002 / held | -0.0002 / held | 0.1912 / 0.1995 | -0.0005 / held | -0.0210 / held | 3.126 |
+| S-Y+ | fall_transition | 0.0024 / 0.0008 | 0.0003 / -0.0001 | 0.0000 / -0.0001 | -0.0004 / held | -0.0006 / -0.0000 | 0.0302 / held | 0.0000 / held | -0.0086 / -0.0083 | 0.0001 / held | 0.0506 / held | 1.941 |
+
+### mux2i_1 at ten_year_harsh
+
+| arc | table | X0 s / χ | X1 s / χ | X2 s / χ | X3 s / χ | X4 s / χ | X5 s / χ | X6 s / χ | X7 s / χ | X8 s / χ | X9 s / χ | sigma (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A0-Y | cell_rise | 0.0000 / -0.0050 | 0.1094 / 0.0702 | 0.2502 / 0.2270 | 0.0000 / held | 0.0000 / -0.0027 | 0.0013 / held | 0.0000 / held | -0.0033 / -0.0086 | 0.0000 / held | 0.0057 / held | 4.062 |
+| A0-Y | cell_fall | -0.0000 / 0.0000 | 0.0007 / 0.0005 | -0.0028 / -0.0022 | 0.0000 / held | -0.0000 / 0.0000 | 0.0215 / held | 0.0000 / held | -0.0091 / -0.0082 | 0.0000 / held | 0.1221 / held | 4.079 |
+| A0-Y | rise_transition | 0.0000 / -0.0044 | 0.1685 / 0.1118 | 0.2474 / 0.2097 | 0.0000 / held | 0.0000 / -0.0014 | -0.0000 / held | 0.0000 / held | -0.0478 / -0.0462 | 0.0002 / held | 0.0003 / held | 3.936 |
+| A0-Y | fall_transition | -0.0002 / 0.0000 | -0.0004 / -0.0002 | -0.0002 / 0.0013 | 0.0000 / held | -0.0000 / 0.0001 | 0.0224 / held | 0.0000 / held | -0.0057 / -0.0079 | 0.0000 / held | 0.0157 / held | 0.946 |
+| A1-Y | cell_rise | 0.0000 / -0.0063 | 0.0000 / -0.0014 | -0.0036 / -0.0033 | 0.0014 / held | 0.1086 / 0.0665 | 0.0000 / held | -0.0000 / held | 0.2500 / 0.2247 | 0.0060 / held | -0.0001 / held | 4.063 |
+| A1-Y | cell_fall | 0.0000 / -0.0000 | -0.0000 / -0.0000 | -0.0090 / -0.0081 | 0.0216 / held | 0.0006 / 0.0005 | 0.0000 / held | 0.0000 / held | -0.0023 / -0.0021 | 0.1220 / held | 0.0000 / held | 4.076 |
+| A1-Y | rise_transition | 0.0000 / -0.0073 | 0.0000 / -0.0010 | -0.0474 / -0.0380 | 0.0000 / held | 0.1679 / 0.1088 | 0.0000 / held | -0.0000 / held | 0.2469 / 0.2078 | -0.0000 / held | -0.0000 / held | 3.925 |
+| A1-Y | fall_transition | 0.0000 / 0.0000 | 0.0000 / 0.0001 | -0.0094 / -0.0082 | 0.0218 / held | -0.0007 / -0.0003 | -0.0000 / held | -0.0000 / held | 0.0008 / 0.0012 | 0.0139 / held | 0.0000 / held | 0.916 |
+| S-Y | cell_rise | -0.0003 / -0.0057 | 0.2196 / 0.1781 | 0.2226 / 0.1920 | 0.0036 / held | 0.0002 / -0.0031 | 0.0000 / held | -0.0000 / held | -0.0008 / -0.0061 | -0.0084 / held | -0.0000 / held | 4.071 |
+| S-Y | cell_fall | -0.0000 / 0.0000 | -0.0010 / -0.0004 | -0.0091 / -0.0083 | 0.1264 / held | 0.0000 / 0.0001 | 0.0001 / held | -0.0001 / held | 0.0000 / 0.0000 | 0.0331 / held | -0.0001 / held | 4.297 |
+| S-Y | rise_transition | -0.0030 / -0.0059 | 0.1637 / 0.1064 | 0.2398 / 0.2024 | -0.0006 / held | 0.0023 / -0.0038 | -0.0002 / held | 0.0014 / held | 0.0006 / -0.0054 | -0.0224 / held | -0.0002 / held | 3.841 |
+| S-Y | fall_transition | 0.0012 / -0.0001 | 0.0003 / -0.0001 | -0.0097 / -0.0081 | 0.0132 / held | 0.0005 / -0.0001 | 0.0003 / held | -0.0004 / held | -0.0000 / -0.0001 | 0.0402 / held | 0.0000 / held | 1.396 |
+| S-Y+ | cell_rise | -0.0008 / -0.0081 | 0.0000 / -0.0013 | -0.0005 / -0.0001 | -0.0001 / held | 0.1672 / 0.1136 | -0.0016 / held | 0.1199 / held | 0.2305 / 0.1975 | 0.0001 / held | -0.0090 / held | 5.413 |
+| S-Y+ | cell_fall | 0.1182 / 0.1146 | -0.0000 / -0.0001 | 0.0000 / -0.0001 | 0.0000 / held | -0.0097 / -0.0082 | 0.0550 / held | 0.0018 / held | -0.0088 / -0.0083 | -0.0001 / held | 0.0458 / held | 2.815 |
+| S-Y+ | rise_transition | -0.0040 / -0.0079 | -0.0000 / -0.0013 | 0.0001 / 0.0011 | 0.0000 / held | 0.1620 / 0.1033 | -0.0007 / held | 0.0012 / held | 0.2422 / 0.1995 | 0.0004 / held | -0.0247 / held | 3.870 |
+| S-Y+ | fall_transition | 0.0007 / 0.0008 | 0.0012 / -0.0001 | -0.0000 / -0.0001 | 0.0003 / held | 0.0006 / -0.0000 | 0.0293 / held | 0.0002 / held | -0.0084 / -0.0083 | -0.0003 / held | 0.0499 / held | 1.904 |
 
 ## Sigma against Monte Carlo
 
-`dodrift prove sigma` runs 200 samples of each corner's netlist under the kit's tt_mm section, sample k with seed 20261220 + k. Each timing group that it proves (every one with `--every-group`, else the first of each timing sense) is taken, for each output edge, at the written grid point whose delay sigma is nearest 5 ps. There the written LVF sigma of the delay and of the transition is compared with the standard deviation over the samples, each sample taking its largest value over the side states. A figure passes when the two differ by at most 1.5 ps and the ratio of written to Monte Carlo sigma is within 0.75 to 1.25. The rows are those of `build/report/sigma.json`.
+`dodrift prove sigma` runs 200 samples of each corner's netlist under the kit's tt_mm section, sample k with seed 20261220 + k. Each timing group that it proves (every one with `--every-group`, else the first written one of each timing sense) is taken, for each output edge, at the written grid point whose delay sigma is nearest 5 ps. There the written LVF sigma of the delay and of the transition is compared with the standard deviation over the samples, each sample taking its largest value over the side states, so an entry whose sigma is Clark's maximum over several states is compared with the spread of the per-sample maximum. A figure passes when the two differ by at most 1.5 ps and the ratio of written to Monte Carlo sigma is within 0.75 to 1.25. The rows are those of `build/report/sigma.json`.
 
 Each sample also prints the delvto that it drew for every transistor. The last three columns are reported only. The linear share is the part of the Monte Carlo spread that a least-squares fit on the draws explains. For the transistor whose part differs most, the part of the written sigma (s·σ_m) stands beside the part that the Monte Carlo's own slope gives with the same σ_m, both in ps and in the sense that weakens the transistor.
 
@@ -330,58 +429,125 @@ Each sample also prints the delvto that it drew for every transistor. The last t
 
 | cell | arc | edge | measure | slew (ns) | load (fF) | LVF (ps) | Monte Carlo (ps) | difference (ps) | ratio | result | linear share | transistor | its part, LVF / Monte Carlo (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nor3_1 | A-Y | rise | delay | 0.0231 | 11.085 | 5.258 | 5.139 | +0.118 | 1.023 | pass | 1.000 | X4 | 4.070 / 3.928 |
-| nor3_1 | A-Y | rise | transition | 0.0231 | 11.085 | 5.588 | 5.336 | +0.252 | 1.047 | pass | 0.999 | X5 | 3.064 / 2.765 |
-| nor3_1 | A-Y | fall | delay | 0.1225 | 17.570 | 5.007 | 4.602 | +0.405 | 1.088 | pass | 0.999 | X0 | 5.006 / 4.878 |
-| nor3_1 | A-Y | fall | transition | 0.1225 | 17.570 | 2.958 | 2.607 | +0.351 | 1.135 | pass | 0.996 | X0 | 2.954 / 2.749 |
-| nor3_1 | B-Y | rise | delay | 0.0100 | 11.085 | 5.202 | 5.092 | +0.110 | 1.022 | pass | 1.000 | X4 | 4.082 / 3.972 |
-| nor3_1 | B-Y | rise | transition | 0.0100 | 11.085 | 5.364 | 5.313 | +0.051 | 1.010 | pass | 0.999 | X1 | 0.178 / -0.000 |
-| nor3_1 | B-Y | fall | delay | 0.0531 | 24.054 | 4.845 | 4.646 | +0.198 | 1.043 | pass | 0.999 | X1 | 4.844 / 4.700 |
-| nor3_1 | B-Y | fall | transition | 0.0531 | 24.054 | 5.033 | 4.782 | +0.251 | 1.052 | pass | 0.999 | X1 | 5.032 / 4.837 |
-| nor3_1 | C-Y | rise | delay | 0.0231 | 11.085 | 5.056 | 4.946 | +0.110 | 1.022 | pass | 1.000 | X4 | 4.200 / 4.095 |
-| nor3_1 | C-Y | rise | transition | 0.0231 | 11.085 | 5.289 | 5.295 | -0.006 | 0.999 | pass | 0.999 | X3 | 0.135 / 0.004 |
-| nor3_1 | C-Y | fall | delay | 0.0878 | 24.054 | 5.128 | 4.745 | +0.383 | 1.081 | pass | 0.999 | X3 | 5.128 / 4.947 |
-| nor3_1 | C-Y | fall | transition | 0.0878 | 24.054 | 4.759 | 4.227 | +0.532 | 1.126 | pass | 0.997 | X3 | 4.759 / 4.403 |
+| nor3_1 | A-Y | rise | delay | 0.0231 | 11.085 | 5.096 | 5.143 | -0.047 | 0.991 | pass | 1.000 | X5 | 2.402 / 2.389 |
+| nor3_1 | A-Y | rise | transition | 0.0231 | 11.085 | 5.464 | 5.348 | +0.116 | 1.022 | pass | 0.999 | X5 | 2.954 / 2.773 |
+| nor3_1 | A-Y | fall | delay | 0.1225 | 17.569 | 4.884 | 4.599 | +0.285 | 1.062 | pass | 1.000 | X4 | -0.097 / -0.075 |
+| nor3_1 | A-Y | fall | transition | 0.1225 | 17.569 | 2.699 | 2.596 | +0.103 | 1.040 | pass | 0.996 | X2 | 0.037 / -0.019 |
+| nor3_1 | B-Y | rise | delay | 0.0231 | 11.085 | 5.063 | 5.085 | -0.022 | 0.996 | pass | 1.000 | X2 | 1.898 / 1.908 |
+| nor3_1 | B-Y | rise | transition | 0.0231 | 11.085 | 5.334 | 5.359 | -0.025 | 0.995 | pass | 0.999 | X5 | 2.861 / 2.796 |
+| nor3_1 | B-Y | fall | delay | 0.0878 | 24.054 | 5.187 | 5.129 | +0.058 | 1.011 | pass | 0.999 | X5 | -0.022 / -0.057 |
+| nor3_1 | B-Y | fall | transition | 0.0878 | 24.054 | 4.638 | 4.621 | +0.017 | 1.004 | pass | 0.998 | X5 | 0.018 / -0.057 |
+| nor3_1 | C-Y | rise | delay | 0.0231 | 11.085 | 4.959 | 4.942 | +0.017 | 1.003 | pass | 1.000 | X4 | 4.117 / 4.097 |
+| nor3_1 | C-Y | rise | transition | 0.0231 | 11.085 | 5.239 | 5.319 | -0.080 | 0.985 | pass | 0.999 | X3 | -0.168 / 0.006 |
+| nor3_1 | C-Y | fall | delay | 0.0878 | 24.054 | 5.002 | 4.753 | +0.248 | 1.052 | pass | 0.999 | X3 | 5.001 / 4.955 |
+| nor3_1 | C-Y | fall | transition | 0.0878 | 24.054 | 4.402 | 4.229 | +0.173 | 1.041 | pass | 0.997 | X4 | 0.064 / 0.013 |
+| mux2i_1 | A0-Y | rise | delay | 0.0531 | 13.310 | 4.915 | 4.977 | -0.062 | 0.988 | pass | 1.000 | X1 | 2.369 / 2.390 |
+| mux2i_1 | A0-Y | rise | transition | 0.0531 | 13.310 | 5.499 | 5.571 | -0.071 | 0.987 | pass | 0.999 | X2 | 4.545 / 4.483 |
+| mux2i_1 | A0-Y | fall | delay | 0.0878 | 13.310 | 4.896 | 4.677 | +0.219 | 1.047 | pass | 0.999 | X5 | 1.440 / 1.396 |
+| mux2i_1 | A0-Y | fall | transition | 0.0878 | 13.310 | 3.778 | 3.651 | +0.127 | 1.035 | pass | 0.997 | X3 | -0.031 / 0.015 |
+| mux2i_1 | A1-Y | rise | delay | 0.0531 | 13.310 | 4.925 | 4.910 | +0.015 | 1.003 | pass | 1.000 | X1 | 0.000 / 0.035 |
+| mux2i_1 | A1-Y | rise | transition | 0.0531 | 13.310 | 5.475 | 5.416 | +0.058 | 1.011 | pass | 0.999 | X7 | 4.570 / 4.492 |
+| mux2i_1 | A1-Y | fall | delay | 0.0878 | 13.310 | 4.899 | 5.278 | -0.379 | 0.928 | pass | 0.999 | X2 | -0.095 / -0.157 |
+| mux2i_1 | A1-Y | fall | transition | 0.0878 | 13.310 | 3.766 | 3.980 | -0.213 | 0.946 | pass | 0.995 | X2 | 0.001 / -0.089 |
+| mux2i_1 | S-Y | rise | delay | 0.0531 | 13.310 | 4.882 | 5.029 | -0.147 | 0.971 | pass | 1.000 | X1 | 2.887 / 2.910 |
+| mux2i_1 | S-Y | rise | transition | 0.0531 | 13.310 | 5.295 | 5.469 | -0.174 | 0.968 | pass | 0.999 | X1 | 2.899 / 2.980 |
+| mux2i_1 | S-Y | fall | delay | 0.1225 | 13.310 | 5.263 | 5.208 | +0.055 | 1.011 | pass | 0.999 | X2 | -0.101 / -0.161 |
+| mux2i_1 | S-Y | fall | transition | 0.1225 | 13.310 | 3.682 | 3.967 | -0.285 | 0.928 | pass | 0.996 | X2 | -0.144 / -0.199 |
+| mux2i_1 | S-Y | rise | delay | 0.0531 | 13.310 | 5.086 | 5.203 | -0.117 | 0.978 | pass | 1.000 | X1 | -0.003 / 0.037 |
+| mux2i_1 | S-Y | rise | transition | 0.0531 | 13.310 | 5.331 | 5.264 | +0.067 | 1.013 | pass | 0.999 | X9 | -0.546 / -0.633 |
+| mux2i_1 | S-Y | fall | delay | 0.2823 | 13.310 | 5.189 | 5.279 | -0.090 | 0.983 | pass | 0.999 | X9 | 2.827 / 2.871 |
+| mux2i_1 | S-Y | fall | transition | 0.2823 | 13.310 | 3.922 | 3.813 | +0.109 | 1.028 | pass | 0.998 | X9 | 3.416 / 3.474 |
 
-The worst difference is +0.532 ps (nor3_1 C-Y fall transition), the ratio runs from 0.999 to 1.135, and 12 of 12 figures pass.
+The worst difference is -0.379 ps (mux2i_1 A1-Y fall delay), the ratio runs from 0.928 to 1.062, and 28 of 28 figures pass.
 
 ### The five_year_industrial corner
 
 | cell | arc | edge | measure | slew (ns) | load (fF) | LVF (ps) | Monte Carlo (ps) | difference (ps) | ratio | result | linear share | transistor | its part, LVF / Monte Carlo (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nor3_1 | A-Y | rise | delay | 0.2823 | 5.109 | 4.630 | 4.606 | +0.023 | 1.005 | pass | 1.000 | X4 | 2.349 / 2.264 |
-| nor3_1 | A-Y | rise | transition | 0.2823 | 5.109 | 2.924 | 2.849 | +0.074 | 1.026 | pass | 0.999 | X4 | 2.124 / 1.999 |
-| nor3_1 | A-Y | fall | delay | 0.1225 | 17.570 | 4.984 | 4.578 | +0.406 | 1.089 | pass | 0.999 | X0 | 4.983 / 4.853 |
-| nor3_1 | A-Y | fall | transition | 0.1225 | 17.570 | 2.901 | 2.570 | +0.331 | 1.129 | pass | 0.996 | X0 | 2.900 / 2.712 |
-| nor3_1 | B-Y | rise | delay | 0.2823 | 5.109 | 4.389 | 4.237 | +0.152 | 1.036 | pass | 1.000 | X4 | 2.050 / 1.996 |
-| nor3_1 | B-Y | rise | transition | 0.2823 | 5.109 | 2.821 | 2.741 | +0.080 | 1.029 | pass | 0.999 | X4 | 2.153 / 2.024 |
-| nor3_1 | B-Y | fall | delay | 0.0531 | 24.054 | 4.833 | 4.635 | +0.198 | 1.043 | pass | 0.999 | X1 | 4.832 / 4.689 |
-| nor3_1 | B-Y | fall | transition | 0.0531 | 24.054 | 4.955 | 4.772 | +0.183 | 1.038 | pass | 0.998 | X1 | 4.953 / 4.827 |
-| nor3_1 | C-Y | rise | delay | 0.4665 | 0.500 | 5.021 | 5.252 | -0.231 | 0.956 | pass | 0.998 | X3 | -1.688 / -2.079 |
-| nor3_1 | C-Y | rise | transition | 0.4665 | 0.500 | 1.459 | 1.457 | +0.002 | 1.001 | pass | 0.990 | X3 | 1.311 / 1.384 |
-| nor3_1 | C-Y | fall | delay | 0.0878 | 24.054 | 5.111 | 4.751 | +0.360 | 1.076 | pass | 0.999 | X3 | 5.110 / 4.953 |
-| nor3_1 | C-Y | fall | transition | 0.0878 | 24.054 | 4.718 | 4.210 | +0.509 | 1.121 | pass | 0.997 | X3 | 4.718 / 4.383 |
+| nor3_1 | A-Y | rise | delay | 0.2823 | 5.109 | 4.532 | 4.606 | -0.074 | 0.984 | pass | 1.000 | X5 | 1.186 / 1.201 |
+| nor3_1 | A-Y | rise | transition | 0.2823 | 5.109 | 2.913 | 2.848 | +0.065 | 1.023 | pass | 0.999 | X2 | 1.225 / 1.147 |
+| nor3_1 | A-Y | fall | delay | 0.1225 | 17.569 | 4.854 | 4.576 | +0.278 | 1.061 | pass | 1.000 | X4 | -0.100 / -0.079 |
+| nor3_1 | A-Y | fall | transition | 0.1225 | 17.569 | 2.741 | 2.576 | +0.165 | 1.064 | pass | 0.996 | X4 | -0.150 / -0.073 |
+| nor3_1 | B-Y | rise | delay | 0.2823 | 5.109 | 4.332 | 4.235 | +0.097 | 1.023 | pass | 1.000 | X1 | 0.170 / 0.163 |
+| nor3_1 | B-Y | rise | transition | 0.2823 | 5.109 | 2.699 | 2.732 | -0.033 | 0.988 | pass | 0.999 | X5 | 1.094 / 1.177 |
+| nor3_1 | B-Y | fall | delay | 0.0878 | 24.054 | 5.169 | 5.117 | +0.053 | 1.010 | pass | 0.999 | X5 | -0.025 / -0.057 |
+| nor3_1 | B-Y | fall | transition | 0.0878 | 24.054 | 4.654 | 4.618 | +0.036 | 1.008 | pass | 0.998 | X5 | 0.041 / -0.050 |
+| nor3_1 | C-Y | rise | delay | 0.4665 | 0.500 | 5.064 | 5.243 | -0.179 | 0.966 | pass | 0.998 | X3 | -1.906 / -2.067 |
+| nor3_1 | C-Y | rise | transition | 0.4665 | 0.500 | 1.579 | 1.469 | +0.110 | 1.075 | pass | 0.990 | X3 | 1.438 / 1.396 |
+| nor3_1 | C-Y | fall | delay | 0.0878 | 24.054 | 4.997 | 4.751 | +0.247 | 1.052 | pass | 0.999 | X3 | 4.997 / 4.953 |
+| nor3_1 | C-Y | fall | transition | 0.0878 | 24.054 | 4.369 | 4.206 | +0.164 | 1.039 | pass | 0.997 | X4 | 0.049 / -0.009 |
+| mux2i_1 | S-Y | rise | delay | 0.0100 | 13.310 | 5.526 | 5.655 | -0.129 | 0.977 | pass | 1.000 | X1 | 3.041 / 3.069 |
+| mux2i_1 | S-Y | rise | transition | 0.0100 | 13.310 | 6.266 | 6.367 | -0.101 | 0.984 | pass | 0.999 | X6 | -0.070 / 0.014 |
+| mux2i_1 | S-Y | fall | delay | 0.1225 | 13.310 | 5.248 | 5.191 | +0.056 | 1.011 | pass | 0.999 | X2 | -0.110 / -0.170 |
+| mux2i_1 | S-Y | fall | transition | 0.1225 | 13.310 | 3.699 | 3.946 | -0.247 | 0.937 | pass | 0.996 | X2 | -0.123 / -0.192 |
+| mux2i_1 | S-Y | rise | delay | 0.1225 | 5.860 | 4.971 | 5.219 | -0.248 | 0.952 | pass | 1.000 | X1 | 0.001 / 0.030 |
+| mux2i_1 | S-Y | rise | transition | 0.1225 | 5.860 | 3.126 | 3.094 | +0.031 | 1.010 | pass | 0.999 | X7 | 2.483 / 2.509 |
+| mux2i_1 | S-Y | fall | delay | 0.2823 | 13.310 | 5.193 | 5.254 | -0.060 | 0.988 | pass | 0.999 | X9 | 2.805 / 2.845 |
+| mux2i_1 | S-Y | fall | transition | 0.2823 | 13.310 | 3.917 | 3.774 | +0.142 | 1.038 | pass | 0.998 | X5 | 1.952 / 1.844 |
 
-The worst difference is +0.509 ps (nor3_1 C-Y fall transition), the ratio runs from 0.956 to 1.129, and 12 of 12 figures pass.
+The worst difference is +0.278 ps (nor3_1 A-Y fall delay), the ratio runs from 0.937 to 1.075, and 20 of 20 figures pass.
 
 ### The ten_year_harsh corner
 
 | cell | arc | edge | measure | slew (ns) | load (fF) | LVF (ps) | Monte Carlo (ps) | difference (ps) | ratio | result | linear share | transistor | its part, LVF / Monte Carlo (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nor3_1 | A-Y | rise | delay | 0.2823 | 5.109 | 5.119 | 5.115 | +0.004 | 1.001 | pass | 1.000 | X4 | 2.764 / 2.692 |
-| nor3_1 | A-Y | rise | transition | 0.2823 | 5.109 | 3.737 | 3.571 | +0.167 | 1.047 | pass | 0.999 | X2 | 1.716 / 1.598 |
-| nor3_1 | A-Y | fall | delay | 0.0531 | 24.054 | 4.991 | 4.554 | +0.438 | 1.096 | pass | 0.999 | X0 | 4.990 / 4.824 |
-| nor3_1 | A-Y | fall | transition | 0.0531 | 24.054 | 5.133 | 4.657 | +0.476 | 1.102 | pass | 0.999 | X0 | 5.129 / 4.930 |
-| nor3_1 | B-Y | rise | delay | 0.2823 | 5.109 | 4.891 | 4.747 | +0.144 | 1.030 | pass | 1.000 | X4 | 2.531 / 2.443 |
-| nor3_1 | B-Y | rise | transition | 0.2823 | 5.109 | 3.442 | 3.399 | +0.043 | 1.013 | pass | 0.999 | X5 | 1.762 / 1.672 |
-| nor3_1 | B-Y | fall | delay | 0.0531 | 24.054 | 4.821 | 4.620 | +0.200 | 1.043 | pass | 0.999 | X1 | 4.820 / 4.674 |
-| nor3_1 | B-Y | fall | transition | 0.0531 | 24.054 | 5.071 | 4.752 | +0.319 | 1.067 | pass | 0.999 | X1 | 5.070 / 4.806 |
-| nor3_1 | C-Y | rise | delay | 0.4665 | 1.085 | 5.067 | 5.269 | -0.202 | 0.962 | pass | 0.999 | X3 | -0.742 / -1.042 |
-| nor3_1 | C-Y | rise | transition | 0.4665 | 1.085 | 0.960 | 1.015 | -0.055 | 0.946 | pass | 0.974 | X4 | 0.105 / 0.277 |
-| nor3_1 | C-Y | fall | delay | 0.0878 | 24.054 | 5.157 | 4.743 | +0.414 | 1.087 | pass | 0.999 | X3 | 5.157 / 4.944 |
-| nor3_1 | C-Y | fall | transition | 0.0878 | 24.054 | 4.787 | 4.223 | +0.564 | 1.134 | pass | 0.997 | X3 | 4.784 / 4.397 |
+| nor3_1 | A-Y | rise | delay | 0.2823 | 5.109 | 5.036 | 5.115 | -0.079 | 0.985 | pass | 1.000 | X5 | 1.516 / 1.532 |
+| nor3_1 | A-Y | rise | transition | 0.2823 | 5.109 | 3.548 | 3.568 | -0.020 | 0.994 | pass | 0.999 | X5 | 2.044 / 2.001 |
+| nor3_1 | A-Y | fall | delay | 0.1225 | 17.569 | 4.824 | 4.551 | +0.273 | 1.060 | pass | 0.999 | X4 | -0.105 / -0.081 |
+| nor3_1 | A-Y | fall | transition | 0.1225 | 17.569 | 2.697 | 2.541 | +0.156 | 1.061 | pass | 0.996 | X2 | 0.025 / -0.020 |
+| nor3_1 | B-Y | rise | delay | 0.2823 | 5.109 | 4.847 | 4.746 | +0.101 | 1.021 | pass | 1.000 | X1 | 0.150 / 0.172 |
+| nor3_1 | B-Y | rise | transition | 0.2823 | 5.109 | 3.322 | 3.401 | -0.079 | 0.977 | pass | 0.999 | X1 | 0.026 / -0.027 |
+| nor3_1 | B-Y | fall | delay | 0.0878 | 24.054 | 5.154 | 5.103 | +0.051 | 1.010 | pass | 0.999 | X5 | -0.024 / -0.058 |
+| nor3_1 | B-Y | fall | transition | 0.0878 | 24.054 | 4.616 | 4.587 | +0.029 | 1.006 | pass | 0.998 | X5 | -0.015 / -0.063 |
+| nor3_1 | C-Y | rise | delay | 0.4665 | 0.500 | 5.154 | 5.227 | -0.073 | 0.986 | pass | 0.998 | X3 | -1.250 / -1.331 |
+| nor3_1 | C-Y | rise | transition | 0.4665 | 0.500 | 1.100 | 1.066 | +0.034 | 1.032 | pass | 0.983 | X4 | 0.421 / 0.347 |
+| nor3_1 | C-Y | fall | delay | 0.0878 | 24.054 | 4.964 | 4.747 | +0.217 | 1.046 | pass | 0.999 | X0 | 0.001 / -0.024 |
+| nor3_1 | C-Y | fall | transition | 0.0878 | 24.054 | 4.457 | 4.227 | +0.230 | 1.054 | pass | 0.997 | X4 | -0.047 / 0.015 |
+| mux2i_1 | S-Y | rise | delay | 0.2823 | 5.860 | 4.856 | 5.121 | -0.264 | 0.948 | pass | 1.000 | X9 | -0.001 / 0.016 |
+| mux2i_1 | S-Y | rise | transition | 0.2823 | 5.860 | 3.562 | 3.650 | -0.088 | 0.976 | pass | 0.999 | X6 | -0.089 / 0.010 |
+| mux2i_1 | S-Y | fall | delay | 0.1225 | 13.310 | 5.231 | 5.170 | +0.060 | 1.012 | pass | 0.999 | X2 | -0.116 / -0.176 |
+| mux2i_1 | S-Y | fall | transition | 0.1225 | 13.310 | 3.701 | 3.923 | -0.222 | 0.943 | pass | 0.996 | X0 | 0.061 / -0.022 |
+| mux2i_1 | S-Y | rise | delay | 0.1225 | 2.580 | 4.604 | 4.835 | -0.231 | 0.952 | pass | 1.000 | X1 | -0.000 / 0.025 |
+| mux2i_1 | S-Y | rise | transition | 0.1225 | 2.580 | 2.225 | 2.157 | +0.068 | 1.032 | pass | 0.999 | X0 | 0.024 / -0.004 |
+| mux2i_1 | S-Y | fall | delay | 0.2823 | 13.310 | 5.190 | 5.230 | -0.040 | 0.992 | pass | 0.999 | X9 | 2.778 / 2.814 |
+| mux2i_1 | S-Y | fall | transition | 0.2823 | 13.310 | 3.874 | 3.747 | +0.127 | 1.034 | pass | 0.998 | X5 | 1.850 / 1.820 |
 
-The worst difference is +0.564 ps (nor3_1 C-Y fall transition), the ratio runs from 0.946 to 1.134, and 12 of 12 figures pass.
+The worst difference is +0.273 ps (nor3_1 A-Y fall delay), the ratio runs from 0.943 to 1.061, and 20 of 20 figures pass.
+
+## Unseen vectors
+
+Every aged table is also judged against direct runs at 16 unseen vectors, at every written grid point. An unseen vector is the shift that a seeded workload (an SP per pin) and profile share up to the ceiling give. The vectors and their model are the same at every aged corner, so the worst entry of each table is given here once, over its bound of 5% or 2 ps, with the vector and grid point where it lies. Every corner's record must hold the same figures.
+
+| cell | arc | table | worst | entry |
+|---|---|---|---|---|
+| nor3_1 | A-Y | cell_rise | 0.43 | 0.43 times its bound at unseen vector 13, 0.01 ns and 52.195 fF (model 1514.98 ps, direct 1482.99 ps) |
+| nor3_1 | A-Y | cell_fall | 0.82 | 0.82 times its bound at unseen vector 1, 1.5 ns and 0.5 fF (model 36.47 ps, direct 34.84 ps) |
+| nor3_1 | A-Y | rise_transition | 0.44 | 0.44 times its bound at unseen vector 12, 0.282311 ns and 5.10857 fF (model 236.15 ps, direct 231.02 ps) |
+| nor3_1 | A-Y | fall_transition | 0.09 | 0.09 times its bound at unseen vector 7, 1.5 ns and 0.5 fF (model 139.47 ps, direct 140.10 ps) |
+| nor3_1 | B-Y | cell_rise | 0.43 | 0.43 times its bound at unseen vector 13, 0.01 ns and 52.195 fF (model 1503.76 ps, direct 1471.77 ps) |
+| nor3_1 | B-Y | cell_fall | 0.80 | 0.80 times its bound at unseen vector 6, 1.5 ns and 0.5 fF (model -2.45 ps, direct -4.04 ps) |
+| nor3_1 | B-Y | rise_transition | 0.51 | 0.51 times its bound at unseen vector 13, 0.122474 ns and 0.5 fF (model 71.76 ps, direct 69.97 ps) |
+| nor3_1 | B-Y | fall_transition | 0.08 | 0.08 times its bound at unseen vector 15, 0.466527 ns and 2.35427 fF (model 79.40 ps, direct 79.09 ps) |
+| nor3_1 | C-Y | cell_rise | 0.44 | 0.44 times its bound at unseen vector 13, 0.01 ns and 52.195 fF (model 1473.62 ps, direct 1442.06 ps) |
+| nor3_1 | C-Y | cell_fall | 0.87 | 0.87 times its bound at unseen vector 13, 1.5 ns and 1.7196 fF (model -7.44 ps, direct -9.18 ps) |
+| nor3_1 | C-Y | rise_transition | 0.52 | 0.52 times its bound at unseen vector 3, 0.0878035 ns and 0.5 fF (model 69.29 ps, direct 67.55 ps) |
+| nor3_1 | C-Y | fall_transition | 0.10 | 0.10 times its bound at unseen vector 12, 1.5 ns and 0.5 fF (model 141.24 ps, direct 140.53 ps) |
+| mux2i_1 | A0-Y | cell_rise | 0.36 | 0.36 times its bound at unseen vector 12, 0.01 ns and 68.6745 fF (model 1315.07 ps, direct 1291.56 ps) |
+| mux2i_1 | A0-Y | cell_fall | 1.04 | 1.04 times its bound at unseen vector 12, 1.5 ns and 0.5 fF (model 29.06 ps, direct 26.98 ps) |
+| mux2i_1 | A0-Y | rise_transition | 0.51 | 0.51 times its bound at unseen vector 5, 1.5 ns and 21.772 fF (model 734.71 ps, direct 716.49 ps) |
+| mux2i_1 | A0-Y | fall_transition | 0.06 | 0.06 times its bound at unseen vector 13, 0.650743 ns and 1.13573 fF (model 123.90 ps, direct 124.29 ps) |
+| mux2i_1 | A1-Y | cell_rise | 0.35 | 0.35 times its bound at unseen vector 13, 0.01 ns and 68.6745 fF (model 1280.84 ps, direct 1258.73 ps) |
+| mux2i_1 | A1-Y | cell_fall | 1.04 | 1.04 times its bound at unseen vector 13, 1.5 ns and 0.5 fF (model 29.66 ps, direct 27.59 ps) |
+| mux2i_1 | A1-Y | rise_transition | 0.38 | 0.38 times its bound at unseen vector 13, 1.5 ns and 68.6745 fF (model 1708.71 ps, direct 1677.09 ps) |
+| mux2i_1 | A1-Y | fall_transition | 0.09 | 0.09 times its bound at unseen vector 14, 1.07537 ns and 9.5851 fF (model 270.43 ps, direct 269.26 ps) |
+| mux2i_1 | S-Y | cell_rise | 0.36 | 0.36 times its bound at unseen vector 12, 0.01 ns and 68.6745 fF (model 1320.32 ps, direct 1296.96 ps) |
+| mux2i_1 | S-Y | cell_fall | 0.84 | 0.84 times its bound at unseen vector 11, 1.5 ns and 0.5 fF (model 52.80 ps, direct 50.68 ps) |
+| mux2i_1 | S-Y | rise_transition | 0.44 | 0.44 times its bound at unseen vector 12, 0.122474 ns and 1.13573 fF (model 75.77 ps, direct 74.15 ps) |
+| mux2i_1 | S-Y | fall_transition | 0.08 | 0.08 times its bound at unseen vector 11, 1.5 ns and 0.5 fF (model 137.32 ps, direct 137.88 ps) |
+| mux2i_1 | S-Y+ | cell_rise | 0.70 | 0.70 times its bound at unseen vector 11, 1.5 ns and 0.5 fF (model 111.02 ps, direct 107.25 ps) |
+| mux2i_1 | S-Y+ | cell_fall | 0.19 | 0.19 times its bound at unseen vector 0, 1.5 ns and 0.5 fF (model 456.20 ps, direct 451.83 ps) |
+| mux2i_1 | S-Y+ | rise_transition | 0.36 | 0.36 times its bound at unseen vector 12, 1.5 ns and 1.13573 fF (model 76.42 ps, direct 75.06 ps) |
+| mux2i_1 | S-Y+ | fall_transition | 0.05 | 0.05 times its bound at unseen vector 11, 0.122474 ns and 0.5 fF (model 19.17 ps, direct 19.07 ps) |
 
 ## The five_year_industrial corner
 
@@ -392,34 +558,65 @@ The profile's largest shift is 8% of |Vth| at full stress (5 years at 100 °C an
 | nor3_1 | X2 | A | 0.5000 | 0.5000 | 63.93 |
 | nor3_1 | X4 | C | 0.1250 | 0.1250 | 50.74 |
 | nor3_1 | X5 | B | 0.2500 | 0.2500 | 56.96 |
+| mux2i_1 | X0 | S | 0.5000 | 0.5000 | 63.93 |
+| mux2i_1 | X1 | S | 0.5000 | 0.5000 | 63.93 |
+| mux2i_1 | X2 | A0 | 0.3750 | 0.3750 | 60.94 |
+| mux2i_1 | X4 | a_283_205# | 0.5000 | 0.5000 | 63.93 |
+| mux2i_1 | X7 | A1 | 0.3750 | 0.3750 | 60.94 |
 
-### Unseen points
+### Held-out tables
 
-Each table against direct runs at the corner's vector and at 16 unseen vectors, at every written grid point. An unseen vector is the shift that a seeded workload (an SP per pin) and profile share up to the ceiling give. The worst entry is given over its bound of 5% or 2 ps, and the histogram counts entries by that share.
+Each table is compared with direct runs at every written grid point, with a bound of 5% or 2 ps. The corner vector column gives the worst entry at the corner's own vector over that bound. The histogram counts the entries of the corner's vector and the 16 unseen vectors together by the same share, and the status comes from the worst of both. The unseen vectors' own worst entries are under Unseen vectors.
 
-| cell | arc | table | worst | ≤0.25 | ≤0.5 | ≤0.75 | ≤1 | ≤1.5 | ≤2 | >2 | status |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| nor3_1 | A-Y | cell_rise | 0.43 | 511 | 322 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | A-Y | cell_fall | 0.82 | 2204 | 25 | 14 | 1 | 0 | 0 | 0 | written |
-| nor3_1 | A-Y | rise_transition | 0.44 | 357 | 476 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | A-Y | fall_transition | 0.09 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | cell_rise | 0.43 | 597 | 355 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | cell_fall | 0.80 | 2315 | 79 | 32 | 5 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | rise_transition | 0.50 | 447 | 505 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | fall_transition | 0.06 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | cell_rise | 0.44 | 880 | 480 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | cell_fall | 0.92 | 2785 | 173 | 109 | 27 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | rise_transition | 0.50 | 642 | 667 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | fall_transition | 0.10 | 1870 | 0 | 0 | 0 | 0 | 0 | 0 | written |
+The degradation column gives the median over the written grid of (model − fresh)/(direct − unshifted) and, in parentheses, the number of entries it takes. Fresh is the fresh table, model the aged table, direct the run at the corner's vector and unshifted a run of the same window without shifts. An entry takes part only where direct and unshifted differ by more than 1 ps. The figure is reported only and gates nothing. It can run above 1 at a mild profile, because χ is the least-squares slope over the whole fitting box, so it overstates the change at a corner near the unshifted point.
+
+| cell | arc | table | corner vector | ≤0.25 | ≤0.5 | ≤0.75 | ≤1 | ≤1.5 | ≤2 | >2 | status | degradation |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor3_1 | A-Y | cell_rise | 0.39 | 513 | 320 | 0 | 0 | 0 | 0 | 0 | written | 1.17 (49) |
+| nor3_1 | A-Y | cell_fall | 0.69 | 2203 | 26 | 14 | 1 | 0 | 0 | 0 | written | 0.95 (53) |
+| nor3_1 | A-Y | rise_transition | 0.40 | 363 | 470 | 0 | 0 | 0 | 0 | 0 | written | 1.25 (46) |
+| nor3_1 | A-Y | fall_transition | 0.06 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written | 1.03 (12) |
+| nor3_1 | B-Y | cell_rise | 0.40 | 596 | 356 | 0 | 0 | 0 | 0 | 0 | written | 1.17 (56) |
+| nor3_1 | B-Y | cell_fall | 0.76 | 2331 | 67 | 28 | 5 | 0 | 0 | 0 | written | 0.88 (52) |
+| nor3_1 | B-Y | rise_transition | 0.44 | 449 | 502 | 1 | 0 | 0 | 0 | 0 | written | 1.24 (52) |
+| nor3_1 | B-Y | fall_transition | 0.05 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written | 0.75 (5) |
+| nor3_1 | C-Y | cell_rise | 0.40 | 870 | 490 | 0 | 0 | 0 | 0 | 0 | written | 1.17 (80) |
+| nor3_1 | C-Y | cell_fall | 0.76 | 2810 | 162 | 98 | 24 | 0 | 0 | 0 | written | 0.79 (52) |
+| nor3_1 | C-Y | rise_transition | 0.44 | 650 | 655 | 4 | 0 | 0 | 0 | 0 | written | 1.23 (77) |
+| nor3_1 | C-Y | fall_transition | 0.08 | 1870 | 0 | 0 | 0 | 0 | 0 | 0 | written | 0.94 (18) |
+| mux2i_1 | A0-Y | cell_rise | 0.35 | 956 | 268 | 0 | 0 | 0 | 0 | 0 | left out with its arc | 1.14 (72) |
+| mux2i_1 | A0-Y | cell_fall | 0.96 | 2187 | 36 | 12 | 7 | 2 | 0 | 0 | missed | 0.91 (51) |
+| mux2i_1 | A0-Y | rise_transition | 0.41 | 934 | 424 | 2 | 0 | 0 | 0 | 0 | left out with its arc | 1.20 (75) |
+| mux2i_1 | A0-Y | fall_transition | 0.06 | 2040 | 0 | 0 | 0 | 0 | 0 | 0 | left out with its arc | 0.85 (21) |
+| mux2i_1 | A1-Y | cell_rise | 0.35 | 944 | 280 | 0 | 0 | 0 | 0 | 0 | left out with its arc | 1.14 (72) |
+| mux2i_1 | A1-Y | cell_fall | 1.00 | 2189 | 33 | 12 | 7 | 3 | 0 | 0 | missed | 0.91 (52) |
+| mux2i_1 | A1-Y | rise_transition | 0.38 | 839 | 351 | 0 | 0 | 0 | 0 | 0 | left out with its arc | 1.19 (65) |
+| mux2i_1 | A1-Y | fall_transition | 0.06 | 2040 | 0 | 0 | 0 | 0 | 0 | 0 | left out with its arc | 0.84 (21) |
+| mux2i_1 | S-Y | cell_rise | 0.35 | 761 | 191 | 0 | 0 | 0 | 0 | 0 | written | 1.13 (56) |
+| mux2i_1 | S-Y | cell_fall | 0.81 | 2016 | 25 | 10 | 6 | 0 | 0 | 0 | written | 0.90 (39) |
+| mux2i_1 | S-Y | rise_transition | 0.40 | 560 | 392 | 0 | 0 | 0 | 0 | 0 | written | 1.20 (51) |
+| mux2i_1 | S-Y | fall_transition | 0.07 | 952 | 0 | 0 | 0 | 0 | 0 | 0 | written | 1.08 (2) |
+| mux2i_1 | S-Y+ | cell_rise | 0.68 | 566 | 358 | 28 | 0 | 0 | 0 | 0 | written | 1.18 (55) |
+| mux2i_1 | S-Y+ | cell_fall | 0.19 | 833 | 0 | 0 | 0 | 0 | 0 | 0 | written | 1.06 (49) |
+| mux2i_1 | S-Y+ | rise_transition | 0.35 | 306 | 527 | 0 | 0 | 0 | 0 | 0 | written | 1.20 (49) |
+| mux2i_1 | S-Y+ | fall_transition | 0.05 | 833 | 0 | 0 | 0 | 0 | 0 | 0 | written | 0.70 (1) |
 
 The 4 box vectors are drawn in the whole box, most of them with shifts that no workload gives (a lower PMOS of the stack shifted more than an upper one). Their worst entries are reported only.
 
 | cell | table | worst | entry |
 |---|---|---|---|
-| nor3_1 | A-Y/cell_fall | 1.09 | 1.09 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 41.46 ps, direct 39.29 ps) |
+| nor3_1 | A-Y/cell_fall | 1.08 | 1.08 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 41.45 ps, direct 39.29 ps) |
 | nor3_1 | B-Y/cell_fall | 1.57 | 1.57 times its bound at box vector 1, 1.5 ns and 0.5 fF (model -18.71 ps, direct -15.58 ps) |
-| nor3_1 | B-Y/cell_rise | 0.54 | 0.54 times its bound at box vector 2, 1.5 ns and 0.5 fF (model 334.42 ps, direct 343.62 ps) |
+| nor3_1 | B-Y/cell_rise | 0.53 | 0.53 times its bound at box vector 2, 1.5 ns and 0.5 fF (model 334.43 ps, direct 343.62 ps) |
 | nor3_1 | C-Y/cell_fall | 1.27 | 1.27 times its bound at box vector 2, 1.5 ns and 1.08496 fF (model -31.91 ps, direct -34.46 ps) |
+| mux2i_1 | A0-Y/cell_fall | 0.85 | 0.85 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 16.42 ps, direct 14.73 ps) |
+| mux2i_1 | A0-Y/rise_transition | 0.73 | 0.73 times its bound at box vector 3, 0.122474 ns and 0.5 fF (model 68.99 ps, direct 66.56 ps) |
+| mux2i_1 | A1-Y/cell_fall | 2.35 | 2.35 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 8.32 ps, direct 13.01 ps) |
+| mux2i_1 | A1-Y/cell_rise | 0.51 | 0.51 times its bound at box vector 3, 0.01 ns and 68.6745 fF (model 1442.35 ps, direct 1480.29 ps) |
+| mux2i_1 | A1-Y/rise_transition | 0.83 | 0.83 times its bound at box vector 3, 0.0531329 ns and 0.5 fF (model 68.12 ps, direct 71.06 ps) |
+| mux2i_1 | S-Y+/cell_rise | 1.21 | 1.21 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 91.41 ps, direct 97.32 ps) |
+| mux2i_1 | S-Y+/rise_transition | 0.57 | 0.57 times its bound at box vector 3, 0.01 ns and 0.5 fF (model 61.62 ps, direct 63.41 ps) |
+| mux2i_1 | S-Y/cell_fall | 0.78 | 0.78 times its bound at box vector 2, 1.5 ns and 0.5 fF (model 51.08 ps, direct 49.15 ps) |
 
 Tables whose box worst is 0.5 or less are not shown.
 
@@ -429,18 +626,34 @@ Entries at each arc's central shipped grid point, in ps.
 
 | cell | arc | table | fresh | model | direct | model − fresh | direct − fresh |
 |---|---|---|---|---|---|---|---|
-| nor3_1 | A-Y | cell_rise | 240.39 | 266.72 | 263.10 | +26.33 | +22.71 |
-| nor3_1 | A-Y | cell_fall | 72.28 | 71.72 | 71.73 | -0.56 | -0.55 |
-| nor3_1 | A-Y | rise_transition | 207.89 | 228.70 | 224.77 | +20.81 | +16.88 |
-| nor3_1 | A-Y | fall_transition | 48.38 | 47.97 | 47.97 | -0.41 | -0.41 |
-| nor3_1 | B-Y | cell_rise | 228.64 | 253.05 | 249.48 | +24.40 | +20.84 |
-| nor3_1 | B-Y | cell_fall | 69.71 | 69.31 | 69.32 | -0.40 | -0.38 |
-| nor3_1 | B-Y | rise_transition | 207.89 | 228.70 | 224.77 | +20.81 | +16.88 |
-| nor3_1 | B-Y | fall_transition | 45.76 | 45.53 | 45.50 | -0.23 | -0.25 |
-| nor3_1 | C-Y | cell_rise | 198.78 | 219.60 | 216.43 | +20.83 | +17.65 |
-| nor3_1 | C-Y | cell_fall | 63.18 | 63.09 | 63.07 | -0.09 | -0.12 |
-| nor3_1 | C-Y | rise_transition | 207.23 | 228.30 | 224.30 | +21.07 | +17.08 |
-| nor3_1 | C-Y | fall_transition | 44.16 | 44.24 | 44.22 | +0.08 | +0.06 |
+| nor3_1 | A-Y | cell_rise | 240.39 | 266.72 | 263.11 | +26.33 | +22.72 |
+| nor3_1 | A-Y | cell_fall | 72.28 | 71.72 | 71.75 | -0.57 | -0.53 |
+| nor3_1 | A-Y | rise_transition | 207.89 | 228.73 | 224.62 | +20.84 | +16.73 |
+| nor3_1 | A-Y | fall_transition | 48.38 | 47.97 | 47.94 | -0.41 | -0.44 |
+| nor3_1 | B-Y | cell_rise | 228.64 | 253.04 | 249.50 | +24.40 | +20.85 |
+| nor3_1 | B-Y | cell_fall | 69.71 | 69.32 | 69.33 | -0.39 | -0.38 |
+| nor3_1 | B-Y | rise_transition | 207.89 | 228.73 | 224.58 | +20.84 | +16.69 |
+| nor3_1 | B-Y | fall_transition | 45.76 | 45.51 | 45.51 | -0.24 | -0.25 |
+| nor3_1 | C-Y | cell_rise | 198.78 | 219.61 | 216.44 | +20.83 | +17.67 |
+| nor3_1 | C-Y | cell_fall | 63.18 | 63.09 | 63.12 | -0.09 | -0.06 |
+| nor3_1 | C-Y | rise_transition | 207.23 | 228.28 | 224.31 | +21.06 | +17.08 |
+| nor3_1 | C-Y | fall_transition | 44.16 | 44.24 | 44.30 | +0.08 | +0.15 |
+| mux2i_1 | A0-Y | cell_rise | 185.86 | 205.85 | 203.33 | +20.00 | +17.48 |
+| mux2i_1 | A0-Y | cell_fall | 94.80 | 94.21 | 94.23 | -0.59 | -0.57 |
+| mux2i_1 | A0-Y | rise_transition | 175.24 | 191.98 | 189.31 | +16.74 | +14.07 |
+| mux2i_1 | A0-Y | fall_transition | 69.21 | 69.23 | 69.21 | +0.03 | +0.00 |
+| mux2i_1 | A1-Y | cell_rise | 185.87 | 205.84 | 203.34 | +19.97 | +17.48 |
+| mux2i_1 | A1-Y | cell_fall | 94.78 | 94.18 | 94.19 | -0.60 | -0.59 |
+| mux2i_1 | A1-Y | rise_transition | 175.25 | 192.02 | 189.33 | +16.78 | +14.08 |
+| mux2i_1 | A1-Y | fall_transition | 69.28 | 69.31 | 69.35 | +0.03 | +0.07 |
+| mux2i_1 | S-Y | cell_rise | 196.55 | 218.71 | 216.14 | +22.16 | +19.59 |
+| mux2i_1 | S-Y | cell_fall | 90.93 | 90.40 | 90.43 | -0.53 | -0.50 |
+| mux2i_1 | S-Y | rise_transition | 163.57 | 181.76 | 178.78 | +18.19 | +15.21 |
+| mux2i_1 | S-Y | fall_transition | 61.73 | 61.21 | 61.18 | -0.52 | -0.55 |
+| mux2i_1 | S-Y+ | cell_rise | 194.25 | 212.94 | 210.13 | +18.69 | +15.89 |
+| mux2i_1 | S-Y+ | cell_fall | 142.76 | 149.05 | 148.96 | +6.29 | +6.20 |
+| mux2i_1 | S-Y+ | rise_transition | 163.65 | 181.89 | 178.94 | +18.23 | +15.29 |
+| mux2i_1 | S-Y+ | fall_transition | 57.22 | 56.75 | 56.68 | -0.47 | -0.54 |
 
 ### Alpha-power baseline
 
@@ -448,7 +661,8 @@ The baseline of the TUM aging talk ("State of the art", slide "Aged gate delay a
 
 | cell | alpha | shift (mV) | entries | baseline worst | baseline median | canonical worst | canonical median |
 |---|---|---|---|---|---|---|---|
-| nor3_1 | 1.283 | 57.2 | 292 | 7.81 | 0.99 | 0.76 | 0.10 |
+| nor3_1 | 1.282 | 57.2 | 292 | 7.81 | 0.99 | 0.76 | 0.10 |
+| mux2i_1 | 1.101 | 62.7 | 392 | 9.49 | 0.85 | 1.00 | 0.11 |
 
 ### Aged delay against fresh
 
@@ -458,7 +672,8 @@ Written delay entries that the model puts more than 0.2 ps below fresh. The dire
 |---|---|---|---|---|---|
 | nor3_1 | A-Y | cell_fall | 132 | 132 | 10.57 |
 | nor3_1 | B-Y | cell_fall | 143 | 143 | 9.95 |
-| nor3_1 | C-Y | cell_fall | 89 | 89 | 9.35 |
+| nor3_1 | C-Y | cell_fall | 92 | 92 | 9.35 |
+| mux2i_1 | S-Y | cell_fall | 121 | 121 | 8.90 |
 
 ## The ten_year_harsh corner
 
@@ -469,34 +684,65 @@ The profile's largest shift is 17% of |Vth| at full stress (10 years at 125 °C 
 | nor3_1 | X2 | A | 0.5000 | 0.5000 | 135.86 |
 | nor3_1 | X4 | C | 0.1250 | 0.1250 | 107.83 |
 | nor3_1 | X5 | B | 0.2500 | 0.2500 | 121.04 |
+| mux2i_1 | X0 | S | 0.5000 | 0.5000 | 135.86 |
+| mux2i_1 | X1 | S | 0.5000 | 0.5000 | 135.86 |
+| mux2i_1 | X2 | A0 | 0.3750 | 0.3750 | 129.50 |
+| mux2i_1 | X4 | a_283_205# | 0.5000 | 0.5000 | 135.86 |
+| mux2i_1 | X7 | A1 | 0.3750 | 0.3750 | 129.50 |
 
-### Unseen points
+### Held-out tables
 
-Each table against direct runs at the corner's vector and at 16 unseen vectors, at every written grid point. An unseen vector is the shift that a seeded workload (an SP per pin) and profile share up to the ceiling give. The worst entry is given over its bound of 5% or 2 ps, and the histogram counts entries by that share.
+Each table is compared with direct runs at every written grid point, with a bound of 5% or 2 ps. The corner vector column gives the worst entry at the corner's own vector over that bound. The histogram counts the entries of the corner's vector and the 16 unseen vectors together by the same share, and the status comes from the worst of both. The unseen vectors' own worst entries are under Unseen vectors.
 
-| cell | arc | table | worst | ≤0.25 | ≤0.5 | ≤0.75 | ≤1 | ≤1.5 | ≤2 | >2 | status |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| nor3_1 | A-Y | cell_rise | 0.43 | 519 | 314 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | A-Y | cell_fall | 0.82 | 2208 | 23 | 12 | 1 | 0 | 0 | 0 | written |
-| nor3_1 | A-Y | rise_transition | 0.44 | 357 | 476 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | A-Y | fall_transition | 0.09 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | cell_rise | 0.43 | 606 | 346 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | cell_fall | 0.80 | 2318 | 80 | 29 | 4 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | rise_transition | 0.50 | 448 | 504 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | B-Y | fall_transition | 0.06 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | cell_rise | 0.44 | 894 | 466 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | cell_fall | 0.92 | 2788 | 172 | 109 | 25 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | rise_transition | 0.50 | 644 | 665 | 0 | 0 | 0 | 0 | 0 | written |
-| nor3_1 | C-Y | fall_transition | 0.10 | 1870 | 0 | 0 | 0 | 0 | 0 | 0 | written |
+The degradation column gives the median over the written grid of (model − fresh)/(direct − unshifted) and, in parentheses, the number of entries it takes. Fresh is the fresh table, model the aged table, direct the run at the corner's vector and unshifted a run of the same window without shifts. An entry takes part only where direct and unshifted differ by more than 1 ps. The figure is reported only and gates nothing. It can run above 1 at a mild profile, because χ is the least-squares slope over the whole fitting box, so it overstates the change at a corner near the unshifted point.
+
+| cell | arc | table | corner vector | ≤0.25 | ≤0.5 | ≤0.75 | ≤1 | ≤1.5 | ≤2 | >2 | status | degradation |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nor3_1 | A-Y | cell_rise | 0.32 | 521 | 312 | 0 | 0 | 0 | 0 | 0 | written | 1.07 (49) |
+| nor3_1 | A-Y | cell_fall | 0.19 | 2207 | 24 | 12 | 1 | 0 | 0 | 0 | written | 1.03 (95) |
+| nor3_1 | A-Y | rise_transition | 0.32 | 362 | 471 | 0 | 0 | 0 | 0 | 0 | written | 1.10 (49) |
+| nor3_1 | A-Y | fall_transition | 0.08 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written | 1.02 (64) |
+| nor3_1 | B-Y | cell_rise | 0.32 | 605 | 347 | 0 | 0 | 0 | 0 | 0 | written | 1.06 (56) |
+| nor3_1 | B-Y | cell_fall | 0.49 | 2333 | 69 | 25 | 4 | 0 | 0 | 0 | written | 1.00 (78) |
+| nor3_1 | B-Y | rise_transition | 0.37 | 449 | 502 | 1 | 0 | 0 | 0 | 0 | written | 1.09 (53) |
+| nor3_1 | B-Y | fall_transition | 0.06 | 1683 | 0 | 0 | 0 | 0 | 0 | 0 | written | 0.96 (16) |
+| nor3_1 | C-Y | cell_rise | 0.32 | 884 | 476 | 0 | 0 | 0 | 0 | 0 | written | 1.06 (80) |
+| nor3_1 | C-Y | cell_fall | 0.74 | 2813 | 164 | 94 | 23 | 0 | 0 | 0 | written | 0.92 (71) |
+| nor3_1 | C-Y | rise_transition | 0.46 | 656 | 649 | 4 | 0 | 0 | 0 | 0 | written | 1.09 (77) |
+| nor3_1 | C-Y | fall_transition | 0.06 | 1870 | 0 | 0 | 0 | 0 | 0 | 0 | written | 0.95 (26) |
+| mux2i_1 | A0-Y | cell_rise | 0.26 | 987 | 237 | 0 | 0 | 0 | 0 | 0 | left out with its arc | 1.03 (72) |
+| mux2i_1 | A0-Y | cell_fall | 0.48 | 2190 | 35 | 11 | 6 | 2 | 0 | 0 | missed | 1.00 (132) |
+| mux2i_1 | A0-Y | rise_transition | 0.45 | 977 | 381 | 2 | 0 | 0 | 0 | 0 | left out with its arc | 1.05 (80) |
+| mux2i_1 | A0-Y | fall_transition | 0.04 | 2040 | 0 | 0 | 0 | 0 | 0 | 0 | left out with its arc | 0.96 (26) |
+| mux2i_1 | A1-Y | cell_rise | 0.26 | 974 | 250 | 0 | 0 | 0 | 0 | 0 | left out with its arc | 1.03 (72) |
+| mux2i_1 | A1-Y | cell_fall | 0.54 | 2191 | 32 | 12 | 7 | 2 | 0 | 0 | missed | 1.00 (132) |
+| mux2i_1 | A1-Y | rise_transition | 0.19 | 873 | 317 | 0 | 0 | 0 | 0 | 0 | left out with its arc | 1.05 (70) |
+| mux2i_1 | A1-Y | fall_transition | 0.06 | 2040 | 0 | 0 | 0 | 0 | 0 | 0 | left out with its arc | 0.96 (26) |
+| mux2i_1 | S-Y | cell_rise | 0.16 | 785 | 167 | 0 | 0 | 0 | 0 | 0 | written | 1.03 (56) |
+| mux2i_1 | S-Y | cell_fall | 0.31 | 2019 | 24 | 9 | 5 | 0 | 0 | 0 | written | 1.01 (121) |
+| mux2i_1 | S-Y | rise_transition | 0.21 | 600 | 352 | 0 | 0 | 0 | 0 | 0 | written | 1.04 (54) |
+| mux2i_1 | S-Y | fall_transition | 0.03 | 952 | 0 | 0 | 0 | 0 | 0 | 0 | written | 1.00 (41) |
+| mux2i_1 | S-Y+ | cell_rise | 0.25 | 610 | 318 | 24 | 0 | 0 | 0 | 0 | written | 1.04 (55) |
+| mux2i_1 | S-Y+ | cell_fall | 0.09 | 833 | 0 | 0 | 0 | 0 | 0 | 0 | written | 1.01 (49) |
+| mux2i_1 | S-Y+ | rise_transition | 0.24 | 355 | 478 | 0 | 0 | 0 | 0 | 0 | written | 1.05 (49) |
+| mux2i_1 | S-Y+ | fall_transition | 0.03 | 833 | 0 | 0 | 0 | 0 | 0 | 0 | written | 0.99 (25) |
 
 The 4 box vectors are drawn in the whole box, most of them with shifts that no workload gives (a lower PMOS of the stack shifted more than an upper one). Their worst entries are reported only.
 
 | cell | table | worst | entry |
 |---|---|---|---|
-| nor3_1 | A-Y/cell_fall | 1.09 | 1.09 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 41.46 ps, direct 39.29 ps) |
+| nor3_1 | A-Y/cell_fall | 1.08 | 1.08 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 41.45 ps, direct 39.29 ps) |
 | nor3_1 | B-Y/cell_fall | 1.57 | 1.57 times its bound at box vector 1, 1.5 ns and 0.5 fF (model -18.71 ps, direct -15.58 ps) |
-| nor3_1 | B-Y/cell_rise | 0.54 | 0.54 times its bound at box vector 2, 1.5 ns and 0.5 fF (model 334.42 ps, direct 343.62 ps) |
+| nor3_1 | B-Y/cell_rise | 0.53 | 0.53 times its bound at box vector 2, 1.5 ns and 0.5 fF (model 334.43 ps, direct 343.62 ps) |
 | nor3_1 | C-Y/cell_fall | 1.27 | 1.27 times its bound at box vector 2, 1.5 ns and 1.08496 fF (model -31.91 ps, direct -34.46 ps) |
+| mux2i_1 | A0-Y/cell_fall | 0.85 | 0.85 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 16.42 ps, direct 14.73 ps) |
+| mux2i_1 | A0-Y/rise_transition | 0.73 | 0.73 times its bound at box vector 3, 0.122474 ns and 0.5 fF (model 68.99 ps, direct 66.56 ps) |
+| mux2i_1 | A1-Y/cell_fall | 2.35 | 2.35 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 8.32 ps, direct 13.01 ps) |
+| mux2i_1 | A1-Y/cell_rise | 0.51 | 0.51 times its bound at box vector 3, 0.01 ns and 68.6745 fF (model 1442.35 ps, direct 1480.29 ps) |
+| mux2i_1 | A1-Y/rise_transition | 0.83 | 0.83 times its bound at box vector 3, 0.0531329 ns and 0.5 fF (model 68.12 ps, direct 71.06 ps) |
+| mux2i_1 | S-Y+/cell_rise | 1.21 | 1.21 times its bound at box vector 3, 1.5 ns and 0.5 fF (model 91.41 ps, direct 97.32 ps) |
+| mux2i_1 | S-Y+/rise_transition | 0.57 | 0.57 times its bound at box vector 3, 0.01 ns and 0.5 fF (model 61.62 ps, direct 63.41 ps) |
+| mux2i_1 | S-Y/cell_fall | 0.78 | 0.78 times its bound at box vector 2, 1.5 ns and 0.5 fF (model 51.08 ps, direct 49.15 ps) |
 
 Tables whose box worst is 0.5 or less are not shown.
 
@@ -506,18 +752,34 @@ Entries at each arc's central shipped grid point, in ps.
 
 | cell | arc | table | fresh | model | direct | model − fresh | direct − fresh |
 |---|---|---|---|---|---|---|---|
-| nor3_1 | A-Y | cell_rise | 240.39 | 296.34 | 293.02 | +55.95 | +52.63 |
-| nor3_1 | A-Y | cell_fall | 72.28 | 71.09 | 71.11 | -1.19 | -1.17 |
-| nor3_1 | A-Y | rise_transition | 207.89 | 252.12 | 248.40 | +44.22 | +40.51 |
-| nor3_1 | A-Y | fall_transition | 48.38 | 47.52 | 47.52 | -0.86 | -0.86 |
-| nor3_1 | B-Y | cell_rise | 228.64 | 280.50 | 277.29 | +51.86 | +48.65 |
-| nor3_1 | B-Y | cell_fall | 69.71 | 68.86 | 68.88 | -0.85 | -0.83 |
-| nor3_1 | B-Y | rise_transition | 207.89 | 252.10 | 248.37 | +44.21 | +40.48 |
-| nor3_1 | B-Y | fall_transition | 45.76 | 45.28 | 45.24 | -0.48 | -0.52 |
-| nor3_1 | C-Y | cell_rise | 198.78 | 243.04 | 240.29 | +44.26 | +41.51 |
-| nor3_1 | C-Y | cell_fall | 63.18 | 62.99 | 62.95 | -0.19 | -0.23 |
-| nor3_1 | C-Y | rise_transition | 207.23 | 252.01 | 248.17 | +44.78 | +40.95 |
-| nor3_1 | C-Y | fall_transition | 44.16 | 44.34 | 44.29 | +0.18 | +0.13 |
+| nor3_1 | A-Y | cell_rise | 240.39 | 296.33 | 293.02 | +55.94 | +52.63 |
+| nor3_1 | A-Y | cell_fall | 72.28 | 71.08 | 71.12 | -1.20 | -1.17 |
+| nor3_1 | A-Y | rise_transition | 207.89 | 252.17 | 248.41 | +44.28 | +40.51 |
+| nor3_1 | A-Y | fall_transition | 48.38 | 47.51 | 47.53 | -0.87 | -0.85 |
+| nor3_1 | B-Y | cell_rise | 228.64 | 280.50 | 277.25 | +51.86 | +48.61 |
+| nor3_1 | B-Y | cell_fall | 69.71 | 68.87 | 68.89 | -0.83 | -0.82 |
+| nor3_1 | B-Y | rise_transition | 207.89 | 252.17 | 248.40 | +44.28 | +40.51 |
+| nor3_1 | B-Y | fall_transition | 45.76 | 45.24 | 45.18 | -0.52 | -0.58 |
+| nor3_1 | C-Y | cell_rise | 198.78 | 243.04 | 240.28 | +44.27 | +41.50 |
+| nor3_1 | C-Y | cell_fall | 63.18 | 63.00 | 62.94 | -0.19 | -0.24 |
+| nor3_1 | C-Y | rise_transition | 207.23 | 251.97 | 248.25 | +44.75 | +41.02 |
+| nor3_1 | C-Y | fall_transition | 44.16 | 44.34 | 44.31 | +0.18 | +0.15 |
+| mux2i_1 | A0-Y | cell_rise | 185.86 | 228.35 | 227.12 | +42.49 | +41.26 |
+| mux2i_1 | A0-Y | cell_fall | 94.80 | 93.54 | 93.54 | -1.26 | -1.26 |
+| mux2i_1 | A0-Y | rise_transition | 175.24 | 210.82 | 209.15 | +35.58 | +33.91 |
+| mux2i_1 | A0-Y | fall_transition | 69.21 | 69.26 | 69.26 | +0.06 | +0.05 |
+| mux2i_1 | A1-Y | cell_rise | 185.87 | 228.30 | 227.15 | +42.43 | +41.28 |
+| mux2i_1 | A1-Y | cell_fall | 94.78 | 93.51 | 93.52 | -1.27 | -1.26 |
+| mux2i_1 | A1-Y | rise_transition | 175.25 | 210.90 | 209.21 | +35.65 | +33.96 |
+| mux2i_1 | A1-Y | fall_transition | 69.28 | 69.35 | 69.30 | +0.06 | +0.02 |
+| mux2i_1 | S-Y | cell_rise | 196.55 | 243.63 | 242.32 | +47.08 | +45.77 |
+| mux2i_1 | S-Y | cell_fall | 90.93 | 89.81 | 89.82 | -1.12 | -1.11 |
+| mux2i_1 | S-Y | rise_transition | 163.57 | 202.22 | 200.59 | +38.65 | +37.02 |
+| mux2i_1 | S-Y | fall_transition | 61.73 | 60.63 | 60.63 | -1.10 | -1.10 |
+| mux2i_1 | S-Y+ | cell_rise | 194.25 | 233.96 | 232.48 | +39.72 | +38.24 |
+| mux2i_1 | S-Y+ | cell_fall | 142.76 | 156.12 | 156.02 | +13.36 | +13.26 |
+| mux2i_1 | S-Y+ | rise_transition | 163.65 | 202.40 | 200.62 | +38.75 | +36.97 |
+| mux2i_1 | S-Y+ | fall_transition | 57.22 | 56.23 | 56.22 | -0.99 | -1.00 |
 
 ### Alpha-power baseline
 
@@ -525,7 +787,8 @@ The baseline of the TUM aging talk ("State of the art", slide "Aged gate delay a
 
 | cell | alpha | shift (mV) | entries | baseline worst | baseline median | canonical worst | canonical median |
 |---|---|---|---|---|---|---|---|
-| nor3_1 | 1.283 | 121.6 | 292 | 15.33 | 2.02 | 0.69 | 0.07 |
+| nor3_1 | 1.282 | 121.6 | 292 | 15.32 | 2.02 | 0.69 | 0.07 |
+| mux2i_1 | 1.101 | 133.3 | 392 | 18.58 | 1.63 | 0.54 | 0.05 |
 
 ### Aged delay against fresh
 
@@ -533,6 +796,7 @@ Written delay entries that the model puts more than 0.2 ps below fresh. The dire
 
 | cell | arc | table | entries | direct below too | largest drop (model, ps) |
 |---|---|---|---|---|---|
-| nor3_1 | A-Y | cell_fall | 132 | 132 | 22.45 |
+| nor3_1 | A-Y | cell_fall | 132 | 132 | 22.46 |
 | nor3_1 | B-Y | cell_fall | 143 | 143 | 21.15 |
-| nor3_1 | C-Y | cell_fall | 163 | 163 | 19.86 |
+| nor3_1 | C-Y | cell_fall | 164 | 164 | 19.86 |
+| mux2i_1 | S-Y | cell_fall | 121 | 121 | 18.92 |
