@@ -1,6 +1,6 @@
 # dodrift report
 
-Made by `dodrift report` from the build of `make JOBS=5` at commit c94c371, dodrift 0.1.0.
+Made by `dodrift report` from the build of `make JOBS=5` at commit a7abf7c, dodrift 0.1.0.
 
 ## NBTI stress probability
 
@@ -218,7 +218,7 @@ Decks and runs that the last characterisation of each cell asked for, cached or 
 
 ## Sign-off
 
-The sign-off configuration dodrift: FAIL (kit_median_error_fresh_plain_pct = 9.061).
+The sign-off configuration dodrift: OPEN (kit_median_error_fresh_plain_pct = 9.061).
 The sign-off configuration dodrift_cells: OPEN (kit_median_error_fresh_plain_pct = 9.061).
 The sign-off configuration dodrift_full: PASS (kit_median_error_fresh_plain_pct = 10.37).
 The sign-off configuration dodrift_full_cells: PASS (kit_median_error_fresh_plain_pct = 10.37).
