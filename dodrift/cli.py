@@ -428,7 +428,7 @@ def _sigma_checks(proof, kit, view, build, corner, name, library, netlist, misma
         for measure, kind, samples in zip(("delay", "transition"), proof.EDGES[edge], proof.point_values(found, runs, at, point, edge)):
             modelled = model.entry_parts(record.arcs[at].tables[kind], steps.arcs[at], kind, steps.sigma, *point)
             measured, linear = proof.linear_parts(samples, draws, [sigma / slope for sigma, slope in zip(steps.sigma, steps.slope)])
-            checks.append(proof.check(corner, name.removeprefix(PREFIX), f"{keys[at][0]}-{keys[at][1]}", keys[at][2], edge, measure,
+            checks.append(proof.check(corner, name.removeprefix(PREFIX), characterise.arc_label(*keys[at]), keys[at][2], edge, measure,
                                       point, proof.entry(tables[proof.SIGMA_KINDS[kind]], *point), samples,
                                       (steps.devices, modelled, measured, linear)))
     return checks
