@@ -110,7 +110,7 @@ The step moves `delvto` and not the gate source that carries the ageing shift, b
 
 Each Monte Carlo deck also prints the `delvto` that it drew for every transistor. The proof fits the samples on the draws and reports, beside each figure, the share of the spread that the fit explains and, for the transistor whose part differs most, the part of the written sigma beside the part that the Monte Carlo's own slope gives. These columns gate nothing. Before the steps were taken both ways, the step decks put the dominant transistor's part 3% to 11% above the Monte Carlo's (the design review, case 35).
 
-In the `make` build that `reports/summary.md` reports, which proves every timing group, the worst difference is +0.53 ps at fresh, +0.51 ps at five_year_industrial and +0.56 ps at ten_year_harsh, and the ratio of written to Monte Carlo sigma runs from 0.946 to 1.135 over the three corners. The falling figures lie 4% to 14% above the Monte Carlo and the rising ones within 6% of it. A linear fit on the draws explains 97% or more of every Monte Carlo spread that the proof measures.
+In the `make` build that `reports/summary.md` reports, which proves every timing group of nor3_1 and mux2i_1 (68 figures), the worst difference is −0.38 ps at fresh (mux2i_1 A1 to Y fall delay), +0.28 ps at five_year_industrial and +0.27 ps at ten_year_harsh, and the ratio of written to Monte Carlo sigma runs from 0.928 to 1.075 over the three corners. A linear fit on the draws explains 98% or more of every Monte Carlo spread that the proof measures. That build is commit c94c371, and its sigma proof and report were run again at commit a0c5923, which names the positive-unate groups apart in the proof's rows.
 
 ## Sign-off
 

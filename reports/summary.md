@@ -1,6 +1,6 @@
 # dodrift report
 
-Made by `dodrift report` from the build of `make JOBS=5` at commit a7abf7c, dodrift 0.1.0.
+Made by `dodrift report` from the build of `make JOBS=5` at commit a0c5923, dodrift 0.1.0.
 
 ## NBTI stress probability
 
@@ -453,10 +453,10 @@ Each sample also prints the delvto that it drew for every transistor. The last t
 | mux2i_1 | S-Y | rise | transition | 0.0531 | 13.310 | 5.295 | 5.469 | -0.174 | 0.968 | pass | 0.999 | X1 | 2.899 / 2.980 |
 | mux2i_1 | S-Y | fall | delay | 0.1225 | 13.310 | 5.263 | 5.208 | +0.055 | 1.011 | pass | 0.999 | X2 | -0.101 / -0.161 |
 | mux2i_1 | S-Y | fall | transition | 0.1225 | 13.310 | 3.682 | 3.967 | -0.285 | 0.928 | pass | 0.996 | X2 | -0.144 / -0.199 |
-| mux2i_1 | S-Y | rise | delay | 0.0531 | 13.310 | 5.086 | 5.203 | -0.117 | 0.978 | pass | 1.000 | X1 | -0.003 / 0.037 |
-| mux2i_1 | S-Y | rise | transition | 0.0531 | 13.310 | 5.331 | 5.264 | +0.067 | 1.013 | pass | 0.999 | X9 | -0.546 / -0.633 |
-| mux2i_1 | S-Y | fall | delay | 0.2823 | 13.310 | 5.189 | 5.279 | -0.090 | 0.983 | pass | 0.999 | X9 | 2.827 / 2.871 |
-| mux2i_1 | S-Y | fall | transition | 0.2823 | 13.310 | 3.922 | 3.813 | +0.109 | 1.028 | pass | 0.998 | X9 | 3.416 / 3.474 |
+| mux2i_1 | S-Y+ | rise | delay | 0.0531 | 13.310 | 5.086 | 5.203 | -0.117 | 0.978 | pass | 1.000 | X1 | -0.003 / 0.037 |
+| mux2i_1 | S-Y+ | rise | transition | 0.0531 | 13.310 | 5.331 | 5.264 | +0.067 | 1.013 | pass | 0.999 | X9 | -0.546 / -0.633 |
+| mux2i_1 | S-Y+ | fall | delay | 0.2823 | 13.310 | 5.189 | 5.279 | -0.090 | 0.983 | pass | 0.999 | X9 | 2.827 / 2.871 |
+| mux2i_1 | S-Y+ | fall | transition | 0.2823 | 13.310 | 3.922 | 3.813 | +0.109 | 1.028 | pass | 0.998 | X9 | 3.416 / 3.474 |
 
 The worst difference is -0.379 ps (mux2i_1 A1-Y fall delay), the ratio runs from 0.928 to 1.062, and 28 of 28 figures pass.
 
@@ -480,10 +480,10 @@ The worst difference is -0.379 ps (mux2i_1 A1-Y fall delay), the ratio runs from
 | mux2i_1 | S-Y | rise | transition | 0.0100 | 13.310 | 6.266 | 6.367 | -0.101 | 0.984 | pass | 0.999 | X6 | -0.070 / 0.014 |
 | mux2i_1 | S-Y | fall | delay | 0.1225 | 13.310 | 5.248 | 5.191 | +0.056 | 1.011 | pass | 0.999 | X2 | -0.110 / -0.170 |
 | mux2i_1 | S-Y | fall | transition | 0.1225 | 13.310 | 3.699 | 3.946 | -0.247 | 0.937 | pass | 0.996 | X2 | -0.123 / -0.192 |
-| mux2i_1 | S-Y | rise | delay | 0.1225 | 5.860 | 4.971 | 5.219 | -0.248 | 0.952 | pass | 1.000 | X1 | 0.001 / 0.030 |
-| mux2i_1 | S-Y | rise | transition | 0.1225 | 5.860 | 3.126 | 3.094 | +0.031 | 1.010 | pass | 0.999 | X7 | 2.483 / 2.509 |
-| mux2i_1 | S-Y | fall | delay | 0.2823 | 13.310 | 5.193 | 5.254 | -0.060 | 0.988 | pass | 0.999 | X9 | 2.805 / 2.845 |
-| mux2i_1 | S-Y | fall | transition | 0.2823 | 13.310 | 3.917 | 3.774 | +0.142 | 1.038 | pass | 0.998 | X5 | 1.952 / 1.844 |
+| mux2i_1 | S-Y+ | rise | delay | 0.1225 | 5.860 | 4.971 | 5.219 | -0.248 | 0.952 | pass | 1.000 | X1 | 0.001 / 0.030 |
+| mux2i_1 | S-Y+ | rise | transition | 0.1225 | 5.860 | 3.126 | 3.094 | +0.031 | 1.010 | pass | 0.999 | X7 | 2.483 / 2.509 |
+| mux2i_1 | S-Y+ | fall | delay | 0.2823 | 13.310 | 5.193 | 5.254 | -0.060 | 0.988 | pass | 0.999 | X9 | 2.805 / 2.845 |
+| mux2i_1 | S-Y+ | fall | transition | 0.2823 | 13.310 | 3.917 | 3.774 | +0.142 | 1.038 | pass | 0.998 | X5 | 1.952 / 1.844 |
 
 The worst difference is +0.278 ps (nor3_1 A-Y fall delay), the ratio runs from 0.937 to 1.075, and 20 of 20 figures pass.
 
@@ -507,10 +507,10 @@ The worst difference is +0.278 ps (nor3_1 A-Y fall delay), the ratio runs from 0
 | mux2i_1 | S-Y | rise | transition | 0.2823 | 5.860 | 3.562 | 3.650 | -0.088 | 0.976 | pass | 0.999 | X6 | -0.089 / 0.010 |
 | mux2i_1 | S-Y | fall | delay | 0.1225 | 13.310 | 5.231 | 5.170 | +0.060 | 1.012 | pass | 0.999 | X2 | -0.116 / -0.176 |
 | mux2i_1 | S-Y | fall | transition | 0.1225 | 13.310 | 3.701 | 3.923 | -0.222 | 0.943 | pass | 0.996 | X0 | 0.061 / -0.022 |
-| mux2i_1 | S-Y | rise | delay | 0.1225 | 2.580 | 4.604 | 4.835 | -0.231 | 0.952 | pass | 1.000 | X1 | -0.000 / 0.025 |
-| mux2i_1 | S-Y | rise | transition | 0.1225 | 2.580 | 2.225 | 2.157 | +0.068 | 1.032 | pass | 0.999 | X0 | 0.024 / -0.004 |
-| mux2i_1 | S-Y | fall | delay | 0.2823 | 13.310 | 5.190 | 5.230 | -0.040 | 0.992 | pass | 0.999 | X9 | 2.778 / 2.814 |
-| mux2i_1 | S-Y | fall | transition | 0.2823 | 13.310 | 3.874 | 3.747 | +0.127 | 1.034 | pass | 0.998 | X5 | 1.850 / 1.820 |
+| mux2i_1 | S-Y+ | rise | delay | 0.1225 | 2.580 | 4.604 | 4.835 | -0.231 | 0.952 | pass | 1.000 | X1 | -0.000 / 0.025 |
+| mux2i_1 | S-Y+ | rise | transition | 0.1225 | 2.580 | 2.225 | 2.157 | +0.068 | 1.032 | pass | 0.999 | X0 | 0.024 / -0.004 |
+| mux2i_1 | S-Y+ | fall | delay | 0.2823 | 13.310 | 5.190 | 5.230 | -0.040 | 0.992 | pass | 0.999 | X9 | 2.778 / 2.814 |
+| mux2i_1 | S-Y+ | fall | transition | 0.2823 | 13.310 | 3.874 | 3.747 | +0.127 | 1.034 | pass | 0.998 | X5 | 1.850 / 1.820 |
 
 The worst difference is +0.273 ps (nor3_1 A-Y fall delay), the ratio runs from 0.943 to 1.061, and 20 of 20 figures pass.
 
