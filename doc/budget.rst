@@ -53,7 +53,7 @@ The clean clone of commit 39d5152, before the LVF tables, passed in 563 s. The L
 One deck per cell
 -----------------
 
-``dodrift budget`` times one uncached fresh deck per cell on the shipped 7 by 7 grid, with every arc and side state, on one core. The figures below are from a clone of commit 115d266 under ``taskset -c 7``, with the other cores busy with CI and ``make``. The fresh decks have not changed since then. Every fit and step deck of the aged corners has this size where the screen keeps its arc on the shipped grid.
+``dodrift budget`` times one uncached fresh deck per cell on the shipped 7 by 7 grid, with every arc and side state, on one core. The machine's speed varies by a factor of 2 to 4 from day to day, so every CI time on this page stands beside a nor3_1 deck of the same session, and a time is judged scaled to a nor3_1 deck of 5 s. The figures below are from commit 1276d11 on core 0, while cores 2 to 7 ran the budget builds of the next section. The nor3_1 deck took 1.94 to 2.79 s in that session, the higher figure while the other cores were busy.
 
 .. list-table::
    :header-rows: 1
@@ -66,45 +66,35 @@ One deck per cell
    * - nor3_1
      - 3
      - 147
-     - 2.69
-     - 18.3
-   * - o211ai_2
-     - 8
-     - 392
-     - 15.19
-     - 38.8
+     - 1.94
+     - 13.2
    * - mux2i_1
      - 6
      - 294
-     - 6.39
-     - 21.7
-   * - fa_1
-     - 18
-     - 882
-     - 74.26
-     - 84.2
+     - 6.52
+     - 22.2
+   * - o211ai_2
+     - 8
+     - 392
+     - 12.49
+     - 31.9
    * - xor2_1
      - 4
      - 196
-     - 4.83
-     - 24.6
-   * - inv_8
-     - 1
-     - 49
-     - 1.48
-     - 30.2
+     - 4.32
+     - 22.0
    * - nand2_1
      - 2
      - 98
-     - 0.72
-     - 7.3
+     - 0.99
+     - 10.1
    * - buf_1
      - 1
      - 49
-     - 0.45
-     - 9.3
+     - 0.61
+     - 12.5
 
-A run is two transients, one per input edge. The figures that this page gave before, from the same command at a commit it did not record, were 2 to 2.5 times these for every cell (for example 5.33 s for nor3_1 and 33.52 s for o211ai_2).
+A run is two transients, one per input edge. fa_1 (74.26 s, 84.2 ms a run) and inv_8 (1.48 s, 30.2 ms a run) were last timed on a day when nor3_1 took 2.69 s (commit 115d266).
 
 Aged corners
 ------------
@@ -125,7 +115,7 @@ The ageing work of a cell is every deck beyond its fresh refinement: the screeni
      - 722
      - 92,603
      - 2,268
-     - 11 min 12 s
+     - 11 min 13 s
    * - sized windows (cut 2)
      - 49,690
      - 610
@@ -137,14 +127,20 @@ The ageing work of a cell is every deck beyond its fresh refinement: the screeni
      - 409
      - 66,946
      - 1,429
-     - 8 min 15 s
+     - 7 min 55 s
    * - and the side-state screen (cut 1), commit 97db132
      - 32,602
      - 409
      - 66,946
      - 1,429
-     - 8 min 15 s
+     - 7 min 55 s
+   * - and the step decks taken both ways (the design review, case 35), commit fc87949
+     - 40,828
+     - 690
+     - 89,296
+     - 2,511
+     - 12 min 52 s
 
-The middle row is commit 1276d11 with a patch, not committed, that runs the fit decks of an arc on every written point as before. The screen leaves no side state out of nor3_1, which has one per arc, nor of mux2i_1, and a run of o211ai_2 at fresh with this change left nothing out either (the design review, case 47), so the plan's saving of 430 to 540 core-seconds on the CI sample is 0. The sized windows cut the fit decks by 15 to 17%, because a run stops soon after its output settles. The fit rows cut the fit decks of nor3_1 from 457 to 190 runs and of mux2i_1 from 738 to 385. Running the step decks on every written point, where the fit grid missed the Monte Carlo by a factor of 2 (case 46), keeps them at 2,742 runs a deck for nor3_1 and 7,450 for mux2i_1. The sigma proof took 41 s of wall time on 6 cores in every row.
+The middle row is commit 1276d11 with a patch, not committed, that runs the fit decks of an arc on every written point as before. The screen leaves no side state out of nor3_1, which has one per arc, nor of mux2i_1, and a run of o211ai_2 at fresh with this change left nothing out either (the design review, case 47), so the plan's saving of 430 to 540 core-seconds on the CI sample is 0. The sized windows cut the fit decks by 15 to 17%, because a run stops soon after its output settles. The fit rows cut the fit decks of nor3_1 from 457 to 190 runs and of mux2i_1 from 738 to 385. Running the step decks on every written point, where the fit grid missed the Monte Carlo by a factor of 2 (case 46), keeps them at 2,742 runs a deck for nor3_1 and 7,450 for mux2i_1. The sigma proof took 41 s of wall time on 6 cores in every row but the last. The last row ran later in the session, when the same fit decks took 17% (nor3_1) and 35% (mux2i_1) longer a run than in the row above, with a 2.79 s nor3_1 deck. Its runs compare with the rows above, and at their speed the second step of each group adds about 103 core-seconds to nor3_1 and 472 to mux2i_1, which gives 512 and 1,901.
 
-The ageing work of nor3_1 and mux2i_1 together fell from 2,990 to 1,838 core-seconds, 39% less. Of what is left, the fit decks take 38%, the step decks 31%, the screening, corner and held-out decks, which run every written point in every side state, 26% and the box vectors 5%.
+The ageing work of nor3_1 and mux2i_1 together fell from 2,990 to 1,838 core-seconds with the three cuts, 39% less, and rose again to about 2,410 at the same speed when the step decks were taken both ways. Of that, the step decks take about 48%, the fit decks 29%, the screening, corner and held-out decks, which run every written point in every side state, 20% and the box vectors 4%.

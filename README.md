@@ -94,7 +94,7 @@ The alpha-power baseline of the talk is fitted from one run with every PMOS shif
 
 `dodrift prove heldout` runs the aged netlist directly at each corner's vector and at 16 unseen vectors, at every written grid point and side state. Each unseen vector is the shift that a workload and a profile give, drawn by a seeded Latin hypercube over an SP for every input pin and a profile share up to the 20% ceiling, so it is a vector that the fit never saw and that some corner can ask for. The worst entry of each table must lie within 5% or 2 ps of the direct run, whichever is larger. Four more vectors are drawn anywhere in the box, most of them with shifts that no workload gives (a lower PMOS of a stack shifted more than an upper one). Their errors are printed and reported but gate nothing, and on nor3_1 they reach 1.59 times the bound (the CI run of commit 39d5152). `dodrift characterise` leaves an arc out of the aged library when any of its tables misses, and `dodrift prove heldout` fails when such an arc is written, or is missing from `signoff/pending` or its row does not quote the measured miss (for example `cell_fall ... 1.79 times its bound`).
 
-Aged delay is judged against fresh entry by entry on the written arcs. An entry counts as modelled below fresh where it lies more than 0.2 ps (the bench's measurement resolution) below the fresh table. The direct run at the corner's vector is then compared with an unshifted run of the same window, because the aged runs' longer window alone moves an entry by up to 0.5 ps on nor3_1 C to Y cell_fall (the design review, case 30). Where the direct run is not below its unshifted run, the arc is left out of the corner's library and must stand in `signoff/pending` with its largest modelled drop (as `cell_fall ... N.NN ps below fresh`). Where the direct run is below too, the entry is a measured exception of the physics: on nor3_1 almost every falling delay becomes faster, because a weaker pull-up fights the falling output less. Each table with exceptions stands in `signoff/pending` as `spec:invariant:aged_not_below_fresh/CELL/CORNER/PIN-OUTPUT/TABLE`, quoting the entry count and the fresh, model, direct and unshifted values of its largest drop. The report lists them. The faster entries are written as measured, because a hold analysis needs them.
+Aged delay is judged against fresh entry by entry on the written arcs. An entry counts as modelled below fresh where it lies more than 0.2 ps (the bench's measurement resolution) below the fresh table. The direct run at the corner's vector is then compared with an unshifted run of the same window (the design review, case 30). With the doubled window of earlier releases the window alone moved an entry by up to 0.5 ps on nor3_1 C to Y cell_fall. With the sized window the unshifted run equals the fresh table at every written point of nor3_1 and mux2i_1 (case 38). Where the direct run is not below its unshifted run, the arc is left out of the corner's library and must stand in `signoff/pending` with its largest modelled drop (as `cell_fall ... N.NN ps below fresh`). Where the direct run is below too, the entry is a measured exception of the physics: on nor3_1 almost every falling delay becomes faster, because a weaker pull-up fights the falling output less. Each table with exceptions stands in `signoff/pending` as `spec:invariant:aged_not_below_fresh/CELL/CORNER/PIN-OUTPUT/TABLE`, quoting the entry count and the fresh, model, direct and unshifted values of its largest drop. The report lists them. The faster entries are written as measured, because a hold analysis needs them.
 
 `max_capacitance` of an output is the load at which its largest transition reaches the largest slew index (1.5 ns), rounded down, or the largest load index where the transition stays inside. This holds at every corner, because the fresh nor3_1 tables already pass 1.5 ns at 45.5 fF of the 52.2 fF grid (the CI run of commit 39d5152). `dodrift prove slews`, which `make` and `make check` run on every written library, reads each library back and fails where a transition table exceeds the largest slew index at any written load up to `max_capacitance` or at `max_capacitance` itself.
 
