@@ -1,54 +1,62 @@
 CI budget
 =========
 
-CI must end within 60 minutes on 2 cores, and the project keeps it under 45 to leave room. Every figure below was measured on this machine with ``taskset``, so that each stage ran on the cores CI has.
+CI must end within 60 minutes. The project holds it under 45 minutes on every core of the machine (8 here) and under 60 minutes on 2 cores (``taskset -c 0,1``), both scaled to a ``dodrift budget --cells nor3_1`` deck of 5 s taken in the same session on a core that CI does not use.
 
 Measured stages
 ---------------
 
-A clean clone of commit f230061 was run as ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``, with a time stamp on every line of its output. It passed, and ``make check`` took 687 s. The stage times below are read off those time stamps.
+Clean clones of commits 2093842 (every core) and 44a1f67 (cores 0 and 1), which hold the same code, were run as ``CI=true HOME=$(mktemp -d) bash .ci/run``, with a time stamp on every line of the output. Both passed. The stage times are read off the time stamps. The nor3_1 deck took 2.60 s just before the run on every core and 3.18 s just after it, and 3.36 s and 2.78 s on core 7 during the run on 2 cores (2.12 s after it).
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - seconds
+     - every core (s)
+     - 2 cores (s)
      - notes
    * - virtual environment and Python packages
-     - 29
+     - 48
+     - 43
      - no pip cache, since HOME is empty
-   * - Vth, sigma_m and slope of the six device geometries
-     - 118
-     - one DC sweep deck and 60 Monte Carlo decks of 200 devices (10 seeds per geometry)
-   * - ``dodrift characterise`` and ``dodrift merge`` of the CI sample at fresh
-     - 115
-     - grid refinement included, and for nor3_1 the far-corner screen and 6 step decks (30 s)
-   * - nor3_1 at five_year_industrial
-     - 241
-     - 64 fit decks on every written grid point (212 s), the corner, 16 unseen, 4 box and unshifted decks, and 6 step decks (15 s)
-   * - nor3_1 at ten_year_harsh
-     - 26
-     - the fit decks come from the cache, so only the corner deck and 6 step decks (14 s) run
+   * - fresh CI sample
+     - 283
+     - 873
+     - Vth, sigma_m and slope of the six device geometries, the refinement of six cells, and for nor3_1 and mux2i_1 the screening, corner and held-out decks and 32 step decks
+   * - nor3_1 and mux2i_1 at five_year_industrial
+     - 247
+     - 777
+     - 128 fit decks, 32 step decks and 8 box decks
+   * - nor3_1 and mux2i_1 at ten_year_harsh
+     - 95
+     - 287
+     - the fit decks come from the cache, so only the 32 step decks run
    * - ``pytest``
-     - 42
-     - 555 tests
-   * - ``dodrift capacitance``, ``dodrift prove heldout`` and ``dodrift prove slews``
-     - 8
+     - 84
+     - 74
+     - 719 tests
+   * - ``dodrift capacitance``, ``prove heldout`` and ``prove slews``
+     - 26
+     - 37
      - every direct deck of the held-out proof comes from the cache
    * - ``dodrift prove sigma``
-     - 31
-     - 600 Monte Carlo decks, one per sample and corner, each with one run of nor3_1 A to Y at the rise point and one at the fall point
-   * - ``signoff run signoff/dodrift.toml``
-     - 70
-     - three corners, with the ``stress_on_nmos``, ``flip_chi_sign`` and ``variance_as_sigma`` faults (66 s)
-   * - ``signoff run signoff/dodrift_cells.toml``
-     - 4
-     - the per-cell libraries
+     - 40
+     - 174
+     - 1,200 Monte Carlo decks
+   * - ``signoff run signoff/dodrift.toml`` and ``dodrift_cells.toml``
+     - 85
+     - 132
+     - three faults (76 s and 118 s)
    * - ``dodrift pending``
-     - 1
-     - the list of unmet figures and the left-out arcs of every built cell and corner
+     - 3
+     - 2
+     -
+   * - ``make check``
+     - 918
+     - 2,404
+     -
 
-The clean clone of commit 39d5152, before the LVF tables, passed in 563 s. The LVF tables of nor3_1 added 124 s. The device Monte Carlo grew from 200 to 2000 instances a geometry (100 s more), and the 18 step decks (59 s), the sigma proof (31 s), the new tests (21 s) and the ``variance_as_sigma`` fault (22 s) came on top, while the far-corner screen moved from the five_year_industrial stage to the fresh one. The fault moves the proof's points, so its 600 Monte Carlo decks run again in the fault's copy. The clean clone of commit b2cf9f8, with the fresh corner alone, passed in 165 s.
+Scaled to a 5 s deck by the decks taken around each run, ``make check`` takes 1,440 to 1,770 s (24 to 29 minutes) on every core and 3,580 to 4,320 s (60 to 72 minutes) on 2 cores. The 2-core figure passes 60 minutes, so it stands in ``signoff/pending`` as ``spec:ci:two_cores`` and CI runs on every core. The clean clone of commit 7ad4928, with nor3_1 alone aged, took 2,196 s on 2 cores beside a 4.95 s deck, or 2,220 s scaled.
 
 One deck per cell
 -----------------
@@ -144,3 +152,49 @@ The ageing work of a cell is every deck beyond its fresh refinement: the screeni
 The middle row is commit 1276d11 with a patch, not committed, that runs the fit decks of an arc on every written point as before. The screen leaves no side state out of nor3_1, which has one per arc, nor of mux2i_1, and a run of o211ai_2 at fresh with this change left nothing out either (the design review, case 47), so the plan's saving of 430 to 540 core-seconds on the CI sample is 0. The sized windows cut the fit decks by 15 to 17%, because a run stops soon after its output settles. The fit rows cut the fit decks of nor3_1 from 457 to 190 runs and of mux2i_1 from 738 to 385. Running the step decks on every written point, where the fit grid missed the Monte Carlo by a factor of 2 (case 46), keeps them at 2,742 runs a deck for nor3_1 and 7,450 for mux2i_1. The sigma proof took 41 s of wall time on 6 cores in every row but the last. The last row ran later in the session, when the same fit decks took 17% (nor3_1) and 35% (mux2i_1) longer a run than in the row above, with a 2.79 s nor3_1 deck. Its runs compare with the rows above, and at their speed the second step of each group adds about 103 core-seconds to nor3_1 and 472 to mux2i_1, which gives 512 and 1,901.
 
 The ageing work of nor3_1 and mux2i_1 together fell from 2,990 to 1,838 core-seconds with the three cuts, 39% less, and rose again to about 2,410 at the same speed when the step decks were taken both ways. Of that, the step decks take about 48%, the fit decks 29%, the screening, corner and held-out decks, which run every written point in every side state, 20% and the box vectors 4%.
+
+Projection of the aged CI sample
+--------------------------------
+
+The plan's aged CI sample holds every cell of the CI sample at both aged corners with LVF, and the Monte Carlo of its 9 CI sigma groups. The ageing runs of a cell are estimated from the decks of nor3_1: 64 fit decks of 1.3 times the shipped runs, two step decks per parallel group at each of three corners, and 23 screening, corner and held-out decks and 4 box decks on 3.1 times the shipped runs (the written grid). That is R·(163 + 18.6·G) runs for a cell of R shipped runs a deck and G parallel groups, 40,410 for nor3_1 against the 40,828 measured and 102,694 for mux2i_1 against 89,296. Each run is taken at the cost of a run of the cell's budget deck (the first table) scaled to a 5 s nor3_1 deck, which is about 10% above what the aged runs of nor3_1 and mux2i_1 cost, because their windows are shorter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - shipped runs a deck
+     - parallel groups
+     - ageing runs
+     - core-seconds at a 5 s deck
+   * - nor3_1 (measured runs)
+     - 147
+     - 6
+     - 40,828
+     - 1,390
+   * - mux2i_1 (measured runs)
+     - 294
+     - 10
+     - 89,296
+     - 5,110
+   * - o211ai_2
+     - 392
+     - 8
+     - 122,343
+     - 10,060
+   * - xor2_1
+     - 196
+     - 10
+     - 68,463
+     - 3,880
+   * - nand2_1
+     - 98
+     - 4
+     - 23,295
+     - 610
+   * - buf_1
+     - 49
+     - 4
+     - 11,647
+     - 380
+
+The four cells not yet aged add about 14,900 core-seconds of ageing work, and their Monte Carlo about 1,100 to 1,900 more (2,400 decks at the 0.27 core-seconds a deck of the run on every core, scaled, and up to 0.45 for the larger decks of o211ai_2). Added to the measured ``make check`` scaled by the mean deck of its run, the aged CI sample comes to about 3,600 to 3,700 s (60 to 62 minutes) on every core, past the 45 minutes of the plan, and about 12,000 to 12,400 s (3.3 to 3.4 hours) on 2 cores, past 60 minutes by a factor of 3. The screen saves nothing on this sample (the design review, case 47). The largest shares are the fit decks, the step decks taken both ways on every written point, and the 16 held-out decks on the written grid, so these are what the next cuts must reach before the four cells join the aged CI sample.
