@@ -57,7 +57,7 @@ Where the covering test or run does not exist yet, the row names the entry of ``
    * - 9
      - Tying the fitting box to the harshest profile means a new profile redraws all 64 vectors and moves committed samples past the 1% of ``[[rebuilt]]``.
      - minor
-     - The box ceiling is fixed at 20% of |Vth| in ``profiles.toml``, and a profile beyond it is refused.
+     - The box ceiling is fixed at 20% of \|Vth\| in ``profiles.toml``, and a profile beyond it is refused.
      - ``spec:part:profiles``
    * - 10
      - Treating the inverted select of mux2i_1 as independent of S gives a stress probability of 0.3125 for the PMOS on A0 at SP 0.5, where the true value is 0.375.
