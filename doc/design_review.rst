@@ -219,7 +219,7 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - The report's held-out tables gave the worst over the corner's vector and the 16 unseen vectors, which the aged corners share, so both corners showed the same figure. The degradation ratio of the scale-out review had no second calculation, so an inverted ratio or the other edge would pass.
      - minor
      - Each corner's table gives the worst at its own vector and the median over the written grid of (model − fresh)/(direct − unshifted) where the direct change exceeds 1 ps, and the unseen vectors' worst is given once. The figure is reported only.
-     - ``tests/test_heldout.py`` (nor3_1 A to Y cell_fall at 1.5 ns and 0.5 fF, (34.50 − 45.07)/(33.11 − 45.06) = 0.88, and a cell_rise entry of 1.32); ``tests/test_report.py``
+     - ``tests/test_heldout.py`` (nor3_1 A to Y cell_fall at 1.5 ns and 0.5 fF in the build of commit 7ad4928, (34.50 − 45.07)/(33.11 − 45.06) = 0.88, and a project-written cell_rise entry of 1.32); ``tests/test_report.py``
    * - 42
      - A grid midpoint was rounded by numpy's rule in the fresh refinement and by Python's once the grid was read back from its record, so the tie 0.00959105 pF became 0.009591 in one and 0.0095911 in the other. The aged runs of nor3_1 then found no fresh run to size their window from.
      - minor

@@ -112,3 +112,15 @@ def test_failed_deck_names_its_file(tmp_path):
     with pytest.raises(bench.BenchError, match=r"deck\.sp"):
         runner.run([("broken", (CASES / "broken_deck.sp").read_text())])
     assert not list((tmp_path / "cache").glob("*.out"))
+
+
+@pytest.mark.parametrize("settled, fails", [("5.0001e-11", False), ("5e-11", True), ("4.9999e-11", True)])
+def test_settle_time_at_or_before_the_input_edge_fails(setting, settled, fails):
+    print(f"reading a run whose output settles at {settled} s, against the input edge starting at 50 ps")
+    text = (CASES / "results_nor3_two_runs.txt").read_text().replace("1.7995 6.53e-10", f"1.7995 {settled}")
+    if fails:
+        with pytest.raises(bench.BenchError, match="settles before its input edge"):
+            _parse(text, setting)
+    else:
+        results, _ = _parse(text, setting)
+        assert results[1]["rise"].settled == pytest.approx(1e-4, abs=1e-9)
