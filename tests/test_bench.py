@@ -123,4 +123,4 @@ def test_settle_time_at_or_before_the_input_edge_fails(setting, settled, fails):
             _parse(text, setting)
     else:
         results, _ = _parse(text, setting)
-        assert results[1]["rise"].settled == pytest.approx(1e-4, abs=1e-9)
+        assert results[1]["rise"].settled == pytest.approx(1e-6, abs=1e-9)
