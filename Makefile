@@ -10,8 +10,8 @@ CELLS := nor3_1 o211ai_2 mux2i_1 fa_1 xor2_1 inv_8 nand2_1 buf_1
 # The CI sample: the faults need nor3_1, the aged path mux2i_1, o211ai_2 and xor2_1, and mapping nand2_1 and buf_1.
 CI_CELLS := nor3_1 mux2i_1 o211ai_2 xor2_1 nand2_1 buf_1
 AGED := five_year_industrial ten_year_harsh
-# The aged corners hold nor3_1 and mux2i_1 in this release.
-AGED_CELLS := nor3_1 mux2i_1
+# Every cell of the CI sample is aged; fa_1 and inv_8 are built at the fresh corner only in this release.
+AGED_CELLS := $(CI_CELLS)
 PENDING ?= signoff/pending
 
 .PHONY: all check venv libraries ci-libraries tests capacitance heldout slews sigma signoff pending clean
@@ -32,25 +32,26 @@ $(VENV)/installed: pyproject.toml
 
 venv: $(VENV)/installed
 
-# Every aged corner starts from the fresh tables. The aged cells carry LVF at every corner, the fresh one included.
+# Every aged corner starts from the fresh tables. One command builds every corner, and each cell goes on to its aged
+# corners as soon as its fresh tables are written. The aged cells carry LVF at every corner, the fresh one included.
 libraries: venv
-	$(PY) -m dodrift --build $(BUILD) characterise --corner fresh --cells $(CELLS) --lvf $(AGED_CELLS) -j $(JOBS)
+	$(PY) -m dodrift --build $(BUILD) characterise --corner fresh $(AGED) --cells $(CELLS) --lvf $(AGED_CELLS) \
+	  --fresh-only $(filter-out $(AGED_CELLS),$(CELLS)) -j $(JOBS)
 	$(PY) -m dodrift --build $(BUILD) merge --corner fresh --cells $(CELLS)
 	for corner in $(AGED); do \
-	  $(PY) -m dodrift --build $(BUILD) characterise --corner $$corner --cells $(AGED_CELLS) -j $(JOBS) && \
 	  $(PY) -m dodrift --build $(BUILD) merge --corner $$corner --cells $(AGED_CELLS) || exit 1; \
 	done
 
 ci-libraries: venv
-	$(PY) -m dodrift --build $(BUILD) characterise --corner fresh --cells $(CI_CELLS) --lvf $(AGED_CELLS) -j $(JOBS)
+	$(PY) -m dodrift --build $(BUILD) characterise --corner fresh $(AGED) --cells $(CI_CELLS) --lvf $(AGED_CELLS) \
+	  --fresh-only $(filter-out $(AGED_CELLS),$(CI_CELLS)) -j $(JOBS)
 	$(PY) -m dodrift --build $(BUILD) merge --corner fresh --cells $(CI_CELLS) --out $(BUILD)/lib/ci/fresh.lib
 	for corner in $(AGED); do \
-	  $(PY) -m dodrift --build $(BUILD) characterise --corner $$corner --cells $(AGED_CELLS) -j $(JOBS) && \
 	  $(PY) -m dodrift --build $(BUILD) merge --corner $$corner --cells $(AGED_CELLS) --out $(BUILD)/lib/ci/$$corner.lib || exit 1; \
 	done
 
 tests: venv
-	$(PY) -m pytest
+	$(PY) -m pytest -n $(JOBS)
 
 capacitance: ci-libraries
 	$(PY) -m dodrift --build $(BUILD) capacitance --corner fresh --cell nor3_1

@@ -256,10 +256,40 @@ def restore(plan, samples, states):
                 continue
             if point not in sample or sorted(sample[point]) != list(range(states)):
                 raise bench.BenchError(f"a direct run lacks a side state at {point[0]} ns and {point[1]} pF")
-            for quantity in QUANTITIES:
+            taken = [quantity for quantity in QUANTITIES if all(characterise.MEASURES[quantity][0] in result
+                                                                for result in sample[point].values())]
+            if not taken:
+                raise bench.BenchError(f"a direct run took no output edge at {point[0]} ns and {point[1]} pF")
+            for quantity in taken:
                 slowest = max(state_value(result, quantity) for result in sample[point].values())
                 found |= {state for state in left_out if state_value(sample[point][state], quantity) >= slowest}
     return sorted(found)
+
+
+def table_centres(table):
+    """The centre of every grid cell of a table."""
+    return [(grid.midpoint(table.slews[row], table.slews[row + 1]), grid.midpoint(table.loads[column], table.loads[column + 1]))
+            for row in range(len(table.slews) - 1) for column in range(len(table.loads) - 1)]
+
+
+def output_edges(grids):
+    """{point: output edges} where grids maps each quantity to the (slews, loads) or the points at which it is needed."""
+    found = {}
+    for quantity, points in grids.items():
+        if isinstance(points, tuple) and len(points) == 2 and not isinstance(points[0], tuple):
+            points = [(slew, load) for slew in points[0] for load in points[1]]
+        for point in points:
+            found.setdefault(tuple(point), set()).add(characterise.MEASURES[quantity][0])
+    return found
+
+
+def merged(*maps):
+    """The union of several {point: output edges}."""
+    found = {}
+    for edges in maps:
+        for point, needed in edges.items():
+            found.setdefault(point, set()).update(needed)
+    return found
 
 
 @dataclass
@@ -278,10 +308,7 @@ class ArcPlan:
 
 def plan_of(arc_fit, states):
     """The ArcPlan that a fit record ran."""
-    index = arc_fit.index()
-    quantity = QUANTITIES[0]
-    points = {tuple(point): tuple(state for state in range(states) if arc_fit.chi[quantity][state][index[tuple(point)]] is not None)
-              for point in arc_fit.points}
+    points = {tuple(point): tuple(state for state in range(states) if arc_fit.kept(state, point)) for point in arc_fit.points}
     return ArcPlan(points, {quantity: tuple(arc_fit.grid(quantity)) for quantity in QUANTITIES}, arc_fit.refined,
                    arc_fit.change_miss, list(arc_fit.restored))
 
@@ -297,18 +324,17 @@ def arc_plan(shipped_slews, shipped_loads, tables, states, unshifted, far, held_
     """
     grids, worst, refined = {}, 0.0, False
     for quantity, table in tables.items():
-        change = {point: combined(far[point], quantity) - combined(unshifted[point], quantity) for point in unshifted}
-        reference = {point: combined(far[point], quantity) for point in unshifted}
+        own = [(slew, load) for slew in table.slews for load in table.loads] + table_centres(table)
+        change = {point: combined(far[point], quantity) - combined(unshifted[point], quantity) for point in own}
+        reference = {point: combined(far[point], quantity) for point in own}
         slews, loads, _ = fit_grid(shipped_slews, shipped_loads, table.slews, table.loads, change, reference)
         grids[quantity] = (slews, loads)
         refined |= (len(slews), len(loads)) != (len(shipped_slews), len(shipped_loads))
 
         # Report the worst miss of the change estimated on the fit grid at the table's own cell centres
         estimates = [[change[slew, load] for load in loads] for slew in slews]
-        centres = [(grid.midpoint(table.slews[row], table.slews[row + 1]), grid.midpoint(table.loads[column], table.loads[column + 1]))
-                   for row in range(len(table.slews) - 1) for column in range(len(table.loads) - 1)]
         worst = max([worst] + [abs(grid.bilinear(slews, loads, estimates, *point) - change[point]) / grid.bound(reference[point])
-                               for point in centres])
+                               for point in table_centres(table)])
     for quantity in QUANTITIES:
         grids.setdefault(quantity, (list(shipped_slews), list(shipped_loads)))
 
@@ -366,9 +392,16 @@ class Ager:
     def centres(self, at):
         found = set()
         for table in self.written_tables(at).values():
-            found |= {(grid.midpoint(table.slews[row], table.slews[row + 1]), grid.midpoint(table.loads[column], table.loads[column + 1]))
-                      for row in range(len(table.slews) - 1) for column in range(len(table.loads) - 1)}
+            found |= set(table_centres(table))
         return sorted(found)
+
+    def written_edges(self, at):
+        """{written point: the output edges of the tables that hold it}."""
+        return output_edges({quantity: (table.slews, table.loads) for quantity, table in self.written_tables(at).items()})
+
+    def centre_edges(self, at):
+        """{cell centre: the output edges of the tables whose grid cell it is the centre of}."""
+        return output_edges({quantity: table_centres(table) for quantity, table in self.written_tables(at).items()})
 
     # Simulation
 
@@ -376,18 +409,26 @@ class Ager:
         return self.netlist if vector is None else netlists.shifted(
             self.netlist, {device.name: float(value) for device, value in zip(self.devices, vector)})
 
-    def simulate(self, samples):
+    def simulate(self, samples, edges=None):
         """{label: (per arc {point: {state: result}}, capacitances)} for {label: (vector or None, points per arc, probes[, steps])}.
 
-        The points of an arc are a list, each run in every side state, or a dict {point: side states}.
+        The points of an arc are a list, each run in every side state, or a dict {point: side states}. edges holds per arc
+        {point: output edges}, or {label: that} for each sample, and a run at a point takes only the transients of those
+        edges; a point it does not name takes both. The result of a run holds the output edges that it took.
         """
         batches, labels = {}, {}
         for label, (vector, points, probes, *steps) in samples.items():
+            edges_of = edges.get(label) if isinstance(edges, dict) else edges
             runs = []
             for at, arc_points in enumerate(points):
-                every = range(len(self.arcs[at].states))
+                arc = self.arcs[at]
+                every = range(len(arc.states))
                 plan = arc_points if isinstance(arc_points, dict) else {point: every for point in arc_points}
-                runs += [bench.Run(at, state, slew, load) for (slew, load), states in plan.items() for state in states]
+                for (slew, load), states in plan.items():
+                    needed = None if edges_of is None else edges_of[at].get((slew, load))
+                    taken = bench.INPUT_EDGES if needed is None else tuple(
+                        edge for edge in bench.INPUT_EDGES if arc.output_edge(edge) in needed)
+                    runs += [bench.Run(at, state, slew, load, taken) for state in states]
             name = f"{self.cell.name}-{label}"
             batches[name] = (runs, tuple(probes), self.shifted_netlist(vector), *steps)
             labels[name] = label
@@ -427,7 +468,9 @@ class Ager:
             "unshifted": (None, [self.written_points(at) for at in arcs], ()),
             "unshifted-centres": (None, [self.centres(at) for at in arcs], ()),
             "uniform": (uniform, [self.shipped_points(at) for at in arcs], ()),
-        } | held_out)
+        } | held_out, {"far": [merged(self.written_edges(at), self.centre_edges(at)) for at in arcs],
+                       "unshifted-centres": [self.centre_edges(at) for at in arcs]}
+           | {label: [self.written_edges(at) for at in arcs] for label in ["unshifted", "uniform", *held_out]})
         plans = []
         for at in arcs:
             timing = self.cell.timings[at]
@@ -453,7 +496,7 @@ class Ager:
 
         characterise.say(f"  {self.cell.name}: {len(self.vectors)} fit decks")
         batch = {f"fit{number:02d}": (vector, [plan.points for plan in plans], ()) for number, vector in enumerate(self.vectors)}
-        samples = self.simulate(batch)
+        samples = self.simulate(batch, [output_edges(plan.grids) for plan in plans])
         ordered = [samples[f"fit{number:02d}"][0] for number in range(len(self.vectors))]
         fits = [fit.fit_arc(self.vectors, [sample[at] for sample in ordered], screen["unshifted"][0][at], plans[at].points,
                             len(self.arcs[at].states), plans[at].grids, plans[at].refined, plans[at].change_miss, plans[at].restored)
@@ -546,7 +589,7 @@ class Ager:
                               for member in group)
                 samples[f"{corner}-{way}{number}"] = (vector, [self.step_points(at, plans[at]) for at in arcs], (), steps)
         characterise.say(f"  {self.cell.name}: {len(samples)} step decks at {corner}")
-        runs = self.simulate(samples)
+        runs = self.simulate(samples, [self.written_edges(at) for at in arcs])
         arc_steps = [fit.arc_steps([runs[f"{corner}-weaker{number}"][0][at] for number in range(len(groups))],
                                    [runs[f"{corner}-stronger{number}"][0][at] for number in range(len(groups))],
                                    groups, sigmas, self.step_points(at, plans[at]), len(self.arcs[at].states), len(self.devices),
@@ -585,7 +628,7 @@ class Ager:
         samples |= {f"unseen{number}": (unseen, points, ()) for number, unseen in enumerate(self.unseen())}
         samples |= {f"box{number}": (inside, points, ()) for number, inside in enumerate(self.box_vectors())}
         samples["unshifted"] = (None, points, ())
-        return self.simulate(samples)
+        return self.simulate(samples, [self.written_edges(at) for at in arcs])
 
     def corner(self, corner, vector, cell_fit):
         """(aged tables with the arcs that miss left out, judgement) at one corner."""

@@ -48,12 +48,20 @@ class Arc:
         return input_edge if self.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[input_edge]
 
 
+INPUT_EDGES = ("rise", "fall")  # the order of a run's transients, tagged 1 and 2
+
+
 @dataclass(frozen=True)
 class Run:
     arc: int
     state: int
     slew: float  # ns
     load: float  # pF
+    edges: tuple = INPUT_EDGES  # input edges whose transients the run takes, in INPUT_EDGES order
+
+    def __post_init__(self):
+        if not self.edges or tuple(edge for edge in INPUT_EDGES if edge in self.edges) != tuple(self.edges):
+            raise BenchError(f"a run takes the input edges {self.edges!r}, not one or both of {INPUT_EDGES} in that order")
 
 
 @dataclass(frozen=True)
@@ -180,10 +188,12 @@ def _sources(conditions, inputs, levels, moving, input_edge, start, ramp):
 
 
 def _run_lines(tag, conditions, inputs, levels, related, output, slew, load, arc_edges, windows):
-    """Control lines of one run: two transients, each from the DC state, with the related pin rising and then falling."""
+    """Control lines of one run: a transient from the DC state for each input edge, the related pin rising (tag 1) and
+    then falling (tag 2)."""
     ramp = full_ramp(conditions, slew)
     lines = [f"alter c_{node(output)} = {load:.6g}p"]
-    for at, ((input_edge, output_edge), window) in enumerate(zip(arc_edges, windows), 1):
+    for (input_edge, output_edge), window in zip(arc_edges, windows):
+        at = INPUT_EDGES.index(input_edge) + 1
         stop = window.stop
         lines += _sources(conditions, inputs, levels, related, input_edge, LEAD, ramp)
         lines.append(f"tran {window.step:.4g}n {stop:.6g}n 0 {window.largest:.4g}n")
@@ -259,8 +269,9 @@ def deck_text(title, cell, netlist, models, conditions, inputs, outputs, arcs, r
     for at, run in enumerate(runs):
         arc = arcs[run.arc]
         levels = dict(arc.states[run.state])
-        edges = [("rise", arc.output_edge("rise")), ("fall", arc.output_edge("fall"))]
+        edges = [(edge, arc.output_edge(edge)) for edge in run.edges]
         edge_windows = windows(run) if windows else fresh_windows(conditions, run)
+        edge_windows = [edge_windows[INPUT_EDGES.index(edge)] for edge in run.edges]
         lines += _run_lines(f"run {at}", conditions, inputs, levels, arc.related, arc.pin, run.slew, run.load, edges, edge_windows)
         lines.append(f"alter c_{node(arc.pin)} = {smallest_load:.6g}p")
     for at, probe in enumerate(probes):
@@ -335,14 +346,18 @@ def check_steps(text, steps, deck="deck"):
 
 
 def parse_results(text, conditions, arcs, runs, probes=(), deck="deck"):
-    """Per run {output edge: Edge}; per probe (rise, fall) capacitance in pF."""
+    """Per run {output edge: Edge} of the edges it took; per probe (rise, fall) capacitance in pF."""
     tagged = _tagged(text, deck)
     results = []
     rails = {"rise": conditions.vdd, "fall": 0.0}
     for at, run in enumerate(runs):
         arc = arcs[run.arc]
         result = {}
-        for edge_at, input_edge in enumerate(("rise", "fall"), 1):
+        extra = [edge for edge in INPUT_EDGES if edge not in run.edges and ("run", at, INPUT_EDGES.index(edge) + 1) in tagged]
+        if extra:
+            raise BenchError(f"{deck}: run {at} reports an input edge ({extra[0]}) that it does not take")
+        for input_edge in run.edges:
+            edge_at = INPUT_EDGES.index(input_edge) + 1
             delay, last, transition, volts, settled = _numbers(_line(tagged, ("run", at, edge_at), deck), 5, deck)
             edge = arc.output_edge(input_edge)
             if abs(volts - rails[edge]) > SETTLED * conditions.vdd:

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import (__version__, ageing, bench, capacitance, characterise, devices, fit, kit as kits, liberty, model, netlists, pending, profiles,
                report, shipped, structure)
 
@@ -74,104 +76,117 @@ def corner_vectors(cell, devices, settings, workload, sp):
             for name, profile in settings.profiles.items()}
 
 
-class AgedCell:
-    """What the aged corners of one cell are built from: fresh tables, devices, corner vector and the fit's decks.
-
-    The corner runs of every profile at the corner's workload decide, with the held-out runs, which side states the fit
-    restores, so that every corner of one workload shares one fit.
-    """
-
-    def __init__(self, arguments, kit, view, build, runner, name, figures, models):
-        self.settings = profiles.load_settings()
-        self.profile, workload = profiles.split_corner(arguments.corner, self.settings)
-        self.cell = structure.read_cell(kits.subcircuit(kit, name))
-        sp = profiles.load_workload(workload, {name: self.cell})[name]
-        fresh_path = tables_path(build, profiles.FRESH, name)
-        if not fresh_path.exists():
-            raise FileNotFoundError(f"{fresh_path} is missing; characterise {name} at the fresh corner first")
-        self.fresh = characterise.CellTables.load(fresh_path)
-        self.devices = ageing.cell_devices(self.cell, *figures, devices.device_key)
-        self.vector, self.stress = ageing.corner_shifts(self.cell, self.devices, self.profile, sp)
-        corners = corner_vectors(self.cell, self.devices, self.settings, workload, sp)
-        self.ager = ageing.Ager(view.cells[name], view.header, kits.subcircuit(kit, name), models, runner, self.fresh,
-                                self.devices, self.settings, corners)
-
-
 def characterise_cells(arguments):
     names = [full_name(cell) for cell in arguments.cells]
+    corners = list(dict.fromkeys(arguments.corner))
+    if profiles.FRESH in corners[1:]:
+        raise SystemExit("the fresh corner must come first, because every aged corner starts from the fresh tables")
     kit, view, build, models = open_view(arguments, names)
     if not shipped.waveform_matches(view.header):
         raise SystemExit("the shipped driver waveform is not the linear ramp that the bench applies")
     executor = concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs)
     runner = bench.Runner(build, arguments.jobs, executor, progress=sys.stderr.isatty())
+    include = f"../../models/{models.name}"
 
-    aged = arguments.corner != profiles.FRESH
+    aged = any(corner != profiles.FRESH for corner in corners)
     lvf = {full_name(cell) for cell in arguments.lvf}
     if lvf - set(names):
         raise SystemExit(f"--lvf names cells that are not characterised here: {', '.join(sorted(lvf - set(names)))}")
+    fresh_only = {full_name(cell) for cell in arguments.fresh_only}
+    if fresh_only - set(names) or profiles.FRESH not in corners and fresh_only:
+        raise SystemExit("--fresh-only names cells that are not characterised here, or no fresh corner is built")
     if aged or lvf:
         figures = device_figures(kit, build, runner)
+    settings = profiles.load_settings()
 
     def one(name):
-        if aged:
-            source = AgedCell(arguments, kit, view, build, runner, name, figures, f"../../models/{models.name}")
-            cell_fit = source.ager.fit_cell()
-            cell_fit.save(fit_path(build, name))
-            tables, judgement = source.ager.corner(arguments.corner, source.vector, cell_fit)
-            netlists.write_aged(kit, build, arguments.corner, name, dict(zip(cell_fit.devices, source.vector.tolist())))
-            steps = source.ager.local_sensitivities(arguments.corner, source.vector,
-                                                    [ageing.plan_of(arc, len(tables.arcs[at].states)) for at, arc in enumerate(cell_fit.arcs)])
-            tables.decks = list(source.ager.characteriser.decks)
-        else:
-            worker = characterise.Characteriser(view.cells[name], view.header, kits.subcircuit(kit, name),
-                                                f"../../models/{models.name}", runner, arguments.corner)
-            tables = worker.run()
-            netlists.write_fresh(kit, build, name)
-            steps = None
-            if name in lvf:
-                cell = structure.read_cell(kits.subcircuit(kit, name))
-                settings = profiles.load_settings()
-                cell_devices = ageing.cell_devices(cell, *figures, devices.device_key)
-                sp = profiles.load_workload(profiles.DEFAULT_WORKLOAD, {name: cell})[name]
-                ager = ageing.Ager(view.cells[name], view.header, kits.subcircuit(kit, name), f"../../models/{models.name}", runner,
-                                   tables, cell_devices, settings,
-                                   corner_vectors(cell, cell_devices, settings, profiles.DEFAULT_WORKLOAD, sp))
-                steps = ager.local_sensitivities(arguments.corner, None, ager.plan()[0])
-                tables.decks += ager.characteriser.decks
-        if steps is not None:
-            steps.save(steps_path(build, arguments.corner, name))
-            model.apply_sigma(tables, steps)
-        largest_slew = max(table.slews[-1] for arc in tables.arcs for table in arc.tables.values())
-        tables.max_capacitance = model.max_capacitance(tables, largest_slew)
-        tables.save(tables_path(build, arguments.corner, name))
-        library = cell_library_path(build, arguments.corner, name)
-        # A cell with no arc left is left out whole, so no stale file may stand in for it.
-        library.unlink(missing_ok=True)
-        if any(arc.converged for arc in tables.arcs):
-            liberty.write_cell(library, view.header, view.cells[name], tables, kits.cell_area(kit, name), arguments.corner,
-                               _note(arguments.corner, "dodrift characterise"))
-        return tables
+        """Every corner of one cell in order, so that a cell's aged corners start while other cells are still fresh.
 
-    characterise.say(f"characterising {len(names)} cells at {arguments.corner} with {arguments.jobs} ngspice workers")
+        One Ager per workload serves the fresh LVF and every aged corner of that workload, whose fit it makes once.
+        """
+        cell = structure.read_cell(kits.subcircuit(kit, name))
+        fresh, agers, fits, done = None, {}, {}, []
+        for corner in corners[:1] if name in fresh_only else corners:
+            if corner == profiles.FRESH:
+                worker = characterise.Characteriser(view.cells[name], view.header, kits.subcircuit(kit, name), include, runner, corner)
+                tables = fresh = worker.run()
+                netlists.write_fresh(kit, build, name)
+                steps = None
+                if name in lvf:
+                    ager = _ager(kit, view, runner, name, cell, figures, settings, profiles.DEFAULT_WORKLOAD, fresh, include, agers)
+                    first = len(ager.characteriser.decks)
+                    steps = ager.local_sensitivities(corner, None, ager.plan()[0])
+                    tables.decks += ager.characteriser.decks[first:]
+            else:
+                profile, workload = profiles.split_corner(corner, settings)
+                if fresh is None:
+                    fresh_path = tables_path(build, profiles.FRESH, name)
+                    if not fresh_path.exists():
+                        raise FileNotFoundError(f"{fresh_path} is missing; characterise {name} at the fresh corner first")
+                    fresh = characterise.CellTables.load(fresh_path)
+                ager = _ager(kit, view, runner, name, cell, figures, settings, workload, fresh, include, agers)
+                first = len(ager.characteriser.decks)
+                sp = profiles.load_workload(workload, {name: cell})[name]
+                vector, _ = ageing.corner_shifts(cell, ager.devices, profile, sp)
+                if workload not in fits:
+                    fits[workload] = ager.fit_cell()
+                    fits[workload].save(fit_path(build, name))
+                tables, _ = ager.corner(corner, vector, fits[workload])
+                netlists.write_aged(kit, build, corner, name, dict(zip(fits[workload].devices, vector.tolist())))
+                steps = ager.local_sensitivities(corner, vector, [ageing.plan_of(arc, len(tables.arcs[at].states))
+                                                                  for at, arc in enumerate(fits[workload].arcs)])
+                tables.decks = list(ager.characteriser.decks[first:])
+            _finish(kit, view, build, corner, name, tables, steps)
+            done.append((corner, tables))
+        return done
+
+    characterise.say(f"characterising {len(names)} cells at {', '.join(corners)} with {arguments.jobs} ngspice workers")
     left_out = []
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as cells:
-            for tables in cells.map(one, names):
-                runs = sum(deck[1] for deck in tables.decks)
-                seconds = sum(deck[2] for deck in tables.decks)
-                grids = ", ".join(f"{arc.related_pin}{'+' if arc.timing_sense == 'positive_unate' else ''} "
-                                  + "/".join(f"{len(table.slews)}x{len(table.loads)}" for table in arc.tables.values())
-                                  for arc in tables.arcs)
-                characterise.say(f"  {tables.cell}: {len(tables.decks)} decks, {runs} runs, {seconds:.1f} s of ngspice; "
-                                 f"grids {grids}")
-                left_out += [f"{pending.arc_key(tables.cell, arguments.corner, arc)}: {arc.failed}"
-                             for arc in tables.arcs if not arc.converged]
+            for done in cells.map(one, names):
+                for corner, tables in done:
+                    runs = sum(deck[1] for deck in tables.decks)
+                    seconds = sum(deck[2] for deck in tables.decks)
+                    grids = ", ".join(f"{arc.related_pin}{'+' if arc.timing_sense == 'positive_unate' else ''} "
+                                      + "/".join(f"{len(table.slews)}x{len(table.loads)}" for table in arc.tables.values())
+                                      for arc in tables.arcs)
+                    characterise.say(f"  {tables.cell} at {corner}: {len(tables.decks)} decks, {runs} runs, {seconds:.1f} s of "
+                                     f"ngspice; grids {grids}")
+                    left_out += [f"{pending.arc_key(tables.cell, corner, arc)}: {arc.failed}" for arc in tables.arcs if not arc.converged]
     finally:
         executor.shutdown(cancel_futures=True)
     # A left-out arc fails the build later, in dodrift pending, unless a row of signoff/pending names it.
     for line in left_out:
         characterise.say(f"  left out: {line}")
     return 0
+
+
+def _ager(kit, view, runner, name, cell, figures, settings, workload, fresh, include, agers):
+    """The Ager of one cell at one workload, made once: the corner runs of every profile at that workload decide, with the
+    held-out runs, which side states the fit restores, so that every corner of one workload shares one fit."""
+    if workload not in agers:
+        cell_devices = ageing.cell_devices(cell, *figures, devices.device_key)
+        sp = profiles.load_workload(workload, {name: cell})[name]
+        agers[workload] = ageing.Ager(view.cells[name], view.header, kits.subcircuit(kit, name), include, runner, fresh, cell_devices,
+                                      settings, corner_vectors(cell, cell_devices, settings, workload, sp))
+    return agers[workload]
+
+
+def _finish(kit, view, build, corner, name, tables, steps):
+    """Sigma, max_capacitance, the table record and the Liberty of one cell at one corner."""
+    if steps is not None:
+        steps.save(steps_path(build, corner, name))
+        model.apply_sigma(tables, steps)
+    largest_slew = max(table.slews[-1] for arc in tables.arcs for table in arc.tables.values())
+    tables.max_capacitance = model.max_capacitance(tables, largest_slew)
+    tables.save(tables_path(build, corner, name))
+    library = cell_library_path(build, corner, name)
+    # A cell with no arc left is left out whole, so no stale file may stand in for it.
+    library.unlink(missing_ok=True)
+    if any(arc.converged for arc in tables.arcs):
+        liberty.write_cell(library, view.header, view.cells[name], tables, kits.cell_area(kit, name), corner,
+                           _note(corner, "dodrift characterise"))
 
 
 def merge_cells(arguments):
@@ -332,7 +347,7 @@ def prove_sigma(arguments):
     kit, view, build, _ = open_view(arguments, names)
     mismatch = kits.model_include(kit, build / "models", "tt_mm")
     runner = bench.Runner(build, arguments.jobs, progress=False)
-    problems, checks = [], []
+    problems, checks, clarks = [], [], []
     print(f"written LVF against {proof.SAMPLES} seeded tt_mm samples of each corner's netlist, at the point of each timing group "
           f"and output edge whose delay sigma is nearest {proof.TARGET_PS:g} ps; bound {proof.BOUND_PS:g} ps and a ratio of "
           f"{proof.LOWEST_RATIO:g} to {proof.HIGHEST_RATIO:g}")
@@ -346,10 +361,16 @@ def prove_sigma(arguments):
                 problems.append(f"{short} at {corner}: {', '.join(missing)} not written")
                 continue
             try:
-                found = _sigma_checks(proof, kit, view, build, corner, name, library, netlist, mismatch, runner, arguments.every_group)
+                found, clark = _sigma_checks(proof, kit, view, build, corner, name, library, netlist, mismatch, runner,
+                                             arguments.every_group)
             except (proof.ProofError, bench.BenchError, structure.StructureError, kits.KitError, ValueError) as error:
                 problems.append(f"{short} at {corner}: {error}")
                 continue
+            clarks += clark
+            for item in clark:
+                if not item.passed:
+                    problems.append(f"{short} {item.arc} {item.edge} {item.measure} at {corner}: Clark's ratio {item.written:.4f} "
+                                    f"against the Monte Carlo's {item.monte_carlo:.4f}, past {item.bound:.4f}")
             for item in found:
                 print(item.text(), flush=True)
                 if not item.passed:
@@ -364,9 +385,22 @@ def prove_sigma(arguments):
                   f"{min(item.ratio for item in mine):.3f} to {max(item.ratio for item in mine):.3f}")
         else:
             problems.append(f"{corner}: no figure was proven")
+    wanted = {(corner, name.removeprefix(PREFIX), characterise.arc_label(*key)) for corner in arguments.corners for name in names
+              for key in proof.clark_keys(name)}
+    if wanted:
+        print(f"Clark's maximum: the written ratio of the sigma over the side states within 3 sigma of the slowest to the slowest "
+              f"state's sigma, against the Monte Carlo's ratio of the spread of each sample's maximum to the slowest state's spread, "
+              f"within {proof.CLARK_Z:g} standard errors of the Monte Carlo's ratio (the last column, reported only, is the written "
+              "ratio with the correlation of the states dropped)")
+        print(proof.CLARK_HEADING)
+        for item in clarks:
+            print(item.text())
+        for corner, short, arc in sorted(wanted - {(item.corner, item.cell, item.arc) for item in clarks}):
+            problems.append(f"{short} {arc} at {corner}: Clark's maximum was not judged")
     report = build / "report" / "sigma.json"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(json.dumps({"samples": proof.SAMPLES, "seed": proof.SEED, "checks": proof.record(checks)}, indent=1) + "\n")
+    report.write_text(json.dumps({"samples": proof.SAMPLES, "seed": proof.SEED, "checks": proof.record(checks),
+                                  "clark": proof.record(clarks)}, indent=1) + "\n")
     for problem in problems:
         print(f"prove sigma: {problem}", file=sys.stderr)
     print("prove sigma: " + ("FAIL" if problems else "pass"))
@@ -392,8 +426,12 @@ def _sigma_checks(proof, kit, view, build, corner, name, library, netlist, misma
         if key not in written:
             characterise.say(f"  {name.removeprefix(PREFIX)} {key[0]}-{key[1]} at {corner} is left out of the library, so its sigma "
                              "is not proven")
+    clark = proof.clark_keys(name)
+    for key in clark:
+        if key not in written:
+            raise proof.ProofError(f"{key[0]}-{key[1]} is left out of the library, so Clark's maximum cannot be judged there")
     selections = []
-    for at in proof.selected_groups(keys, every, written):
+    for at in proof.selected_groups(keys, every, written, clark):
         tables = written[keys[at]]
         for edge, kinds in proof.EDGES.items():
             sigma_kinds = [proof.SIGMA_KINDS[kind] for kind in kinds]
@@ -406,8 +444,21 @@ def _sigma_checks(proof, kit, view, build, corner, name, library, netlist, misma
     if not selections:
         raise proof.ProofError("no timing group to prove")
 
+    # Clark's maximum is judged at the proof's points of its groups, and for each output edge where it moves the sigma most
+    judged = [(at, edge, point) for at, edge, point in selections if keys[at] in clark]
+    for key in clark:
+        at = keys.index(key)
+        for edge, kinds in proof.EDGES.items():
+            shares = []
+            for kind in kinds:
+                table = record.arcs[at].tables[kind]
+                shares.append((table.slews, table.loads, [[ratio / own for ratio, own, _ in (
+                    model.clark_share(table, steps.arcs[at], kind, steps.sigma, row, column) for column in range(len(table.loads)))]
+                    for row in range(len(table.slews))]))
+            judged.append((at, edge, proof.clark_point(shares)))
+
     # Run one deck per sample holding every selected run
-    runs = list(dict.fromkeys(bench.Run(at, state, *point) for at, _, point in selections
+    runs = list(dict.fromkeys(bench.Run(at, state, *point) for at, _, point in selections + judged
                               for state in range(len(worker.arcs[at].states))))
     decks = []
     drawn = [(device.name, device.model) for device in transistors]
@@ -431,7 +482,28 @@ def _sigma_checks(proof, kit, view, build, corner, name, library, netlist, misma
             checks.append(proof.check(corner, name.removeprefix(PREFIX), characterise.arc_label(*keys[at]), keys[at][2], edge, measure,
                                       point, proof.entry(tables[proof.SIGMA_KINDS[kind]], *point), samples,
                                       (steps.devices, modelled, measured, linear)))
-    return checks
+
+    # Judge Clark's maximum where the states switch through different transistors
+    clarks = []
+    for at, edge, point in dict.fromkeys(judged):
+        tables = written[keys[at]]
+        chosen = {runs[index].state: index for index, run in enumerate(runs) if run.arc == at and (run.slew, run.load) == point}
+        for index, (measure, kind, maxima) in enumerate(zip(("delay", "transition"), proof.EDGES[edge],
+                                                               proof.point_values(found, runs, at, point, edge))):
+            table = record.arcs[at].tables[kind]
+            row, column = model.point_index(table, *point)
+            means, parts = model.entry_states(table, steps.arcs[at], kind, steps.sigma, row, column)
+            slowest = model.slowest_state(table, row, column)
+            _, own, near = model.clark_share(table, steps.arcs[at], kind, steps.sigma, row, column)
+            what = f"{name.removeprefix(PREFIX)} {keys[at][0]}-{keys[at][1]} {edge} {measure} at {corner}"
+            ratio, error = proof.ratio_of_spreads(maxima, found[chosen[slowest]][edge][index], what)
+            written_ratio = proof.entry(tables[proof.SIGMA_KINDS[kind]], *point) / own
+            bound, passed = proof.judge_clark(written_ratio, ratio, error, liberty.ROUNDING / own)
+            dropped = model.entry_sigma_over_states(means, proof.independent(parts)) / own
+            clarks.append(proof.ClarkCheck(corner, name.removeprefix(PREFIX), characterise.arc_label(*keys[at]), edge, measure,
+                                           *point, near, written_ratio, ratio, error, bound, passed, dropped,
+                                           "proof" if (at, edge, point) in selections else "most"))
+    return checks, clarks
 
 
 def prove_slews(arguments):
@@ -468,10 +540,13 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("characterise", help="simulate cells and write their Liberty and netlists")
-    command.add_argument("--corner", default="fresh", help="fresh, or a profile of profiles.toml, with __WORKLOAD for another workload")
+    command.add_argument("--corner", nargs="+", default=["fresh"],
+                         help="fresh, or a profile of profiles.toml, with __WORKLOAD for another workload; several corners are "
+                              "built in the order given, each cell going on to its next corner as soon as it is done")
     command.add_argument("--cells", nargs="+", required=True)
     command.add_argument("--lvf", nargs="*", default=[], metavar="CELL",
                          help="cells whose fresh Liberty carries LVF sigma; at an aged corner every cell does")
+    command.add_argument("--fresh-only", nargs="*", default=[], metavar="CELL", help="cells built at the fresh corner only")
     command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     command.set_defaults(handler=characterise_cells)
 

@@ -103,6 +103,21 @@ def _load(kind, arc_kind, path, what):
         raise FitError(f"{path} is not {what}: {error}") from None
 
 
+def _index(points, ran, quantity):
+    """{(slew, load): row} of the points where a quantity ran: every point, or those in ran[quantity]."""
+    if quantity is None or quantity not in ran:
+        return {tuple(point): at for at, point in enumerate(points)}
+    allowed = {tuple(point) for point in ran[quantity]}
+    return {tuple(point): at for at, point in enumerate(points) if tuple(point) in allowed}
+
+
+def _check_ran(record, path):
+    for arc in record.arcs:
+        points = {tuple(point) for point in arc.points}
+        if any(not {tuple(point) for point in found} <= points for found in arc.ran.values()):
+            raise FitError(f"{path}: a quantity ran at a point that the decks did not")
+
+
 def _grid_of(grids, quantity, what):
     if quantity not in grids or len(grids[quantity]) != 2:
         raise FitError(f"the {what} holds no grid for {quantity}; characterise the cell again")
@@ -119,9 +134,15 @@ class ArcFit:
     worst: dict  # quantity: [[worst residual per point] per side state], ns
     grids: dict = field(default_factory=dict)  # quantity: [slews, loads] of the fit grid between whose points χ is interpolated
     restored: list = field(default_factory=list)  # side states that the screen left out and a corner or held-out run found slowest
+    ran: dict = field(default_factory=dict)  # quantity: [[slew, load]] where its output edge ran; every point where absent
 
-    def index(self):
-        return {tuple(point): at for at, point in enumerate(self.points)}
+    def index(self, quantity=None):
+        return _index(self.points, self.ran, quantity)
+
+    def kept(self, state, point):
+        """Whether the fit kept a side state at one of its points, in any quantity that ran there."""
+        at = self.index()[tuple(point)]
+        return any(self.chi[quantity][state][at] is not None for quantity in self.chi)
 
     def grid(self, quantity):
         return _grid_of(self.grids, quantity, "fit record")
@@ -153,6 +174,7 @@ class CellFit:
                 if any(len(rows) != len(arc.points) or any(row is not None and len(row) != len(found.devices) for row in rows)
                        for rows in states):
                     raise FitError(f"{path}: a χ table does not match the points or the devices")
+        _check_ran(found, path)
         return found
 
 
@@ -164,13 +186,17 @@ def fit_arc(vectors, samples, fresh, plan, states, grids, refined=False, change_
     from .characterise import QUANTITIES, state_value
 
     points = sorted(plan)
-    chi, rms, worst = {}, {}, {}
+    chi, rms, worst, ran = {}, {}, {}, {}
     for quantity in QUANTITIES:
         chi[quantity], rms[quantity], worst[quantity] = [], [], []
+        ran[quantity] = [list(point) for point in points if took(quantity, samples, point, plan[point])]
+        if not all(took(quantity, [fresh], tuple(point), plan[tuple(point)]) for point in ran[quantity]):
+            raise FitError(f"the unshifted runs lack the {quantity} of a point that the fit decks ran")
+        taken = {tuple(point) for point in ran[quantity]}
         for state in range(states):
             rows = []
             for point in points:
-                if state not in plan[point]:
+                if state not in plan[point] or point not in taken:
                     rows.append((None, None, None))
                     continue
                 values = [state_value(sample[point][state], quantity) for sample in samples]
@@ -180,7 +206,18 @@ def fit_arc(vectors, samples, fresh, plan, states, grids, refined=False, change_
             rms[quantity].append([row[1] for row in rows])
             worst[quantity].append([row[2] for row in rows])
     return ArcFit([list(point) for point in points], refined, change_miss, chi, rms, worst,
-                  {quantity: [list(slews), list(loads)] for quantity, (slews, loads) in grids.items()}, list(restored))
+                  {quantity: [list(slews), list(loads)] for quantity, (slews, loads) in grids.items()}, list(restored), ran)
+
+
+def took(quantity, samples, point, states):
+    """Whether the runs at a point took the output edge of a quantity, which every sample and side state must agree on."""
+    from .characterise import MEASURES
+
+    edge = MEASURES[quantity][0]
+    found = {edge in sample[point][state] for sample in samples for state in states}
+    if len(found) != 1:
+        raise FitError(f"the runs at {point} disagree on whether they took the {edge} output edge")
+    return found.pop()
 
 
 def at_point(index, table, slews, loads, slew, load):
@@ -216,7 +253,7 @@ def chi_at(arc_fit, quantity, state, slew, load):
     slews, loads = arc_fit.grid(quantity)
     if quantity not in arc_fit.chi or not 0 <= state < len(arc_fit.chi[quantity]):
         raise FitError(f"the fit record holds no χ of {quantity} in side state {state}")
-    return at_point(arc_fit.index(), arc_fit.chi[quantity][state], slews, loads, slew, load)
+    return at_point(arc_fit.index(quantity), arc_fit.chi[quantity][state], slews, loads, slew, load)
 
 
 def alpha_of(fresh, uniform, shift, overdrive):
@@ -233,9 +270,10 @@ class ArcSteps:
     points: list  # [[slew, load]] the step decks ran
     sensitivity: dict  # quantity: [[[s per device], or None where the state was left out, per point] per side state], ns/V
     grids: dict = field(default_factory=dict)  # quantity: [slews, loads] between whose points s is interpolated
+    ran: dict = field(default_factory=dict)  # quantity: [[slew, load]] where its output edge ran; every point where absent
 
-    def index(self):
-        return {tuple(point): at for at, point in enumerate(self.points)}
+    def index(self, quantity=None):
+        return _index(self.points, self.ran, quantity)
 
     def grid(self, quantity):
         return _grid_of(self.grids, quantity, "record of local sensitivities")
@@ -245,7 +283,7 @@ class ArcSteps:
         slews, loads = self.grid(quantity)
         if quantity not in self.sensitivity or not 0 <= state < len(self.sensitivity[quantity]):
             raise FitError(f"the record holds no sensitivity of {quantity} in side state {state}")
-        return at_point(self.index(), self.sensitivity[quantity][state], slews, loads, slew, load)
+        return at_point(self.index(quantity), self.sensitivity[quantity][state], slews, loads, slew, load)
 
 
 @dataclass
@@ -276,6 +314,7 @@ class CellSteps:
             for states in arc.sensitivity.values():
                 if any(len(rows) != len(arc.points) or any(row is not None and len(row) != count for row in rows) for rows in states):
                     raise FitError(f"{path}: a sensitivity table does not match the points or the devices")
+        _check_ran(found, path)
         return found
 
 
@@ -297,13 +336,15 @@ def arc_steps(weaker, stronger, groups, sigmas, plan, states, devices, grids):
     if not all(math.isfinite(sigma) and sigma > 0 for sigma in sigmas):
         raise FitError(f"a step of {sigmas} V is not a positive number")
     points = sorted(plan)
-    sensitivity = {}
+    sensitivity, ran = {}, {}
     for quantity in QUANTITIES:
         sensitivity[quantity] = []
+        ran[quantity] = [list(point) for point in points if took(quantity, [*weaker, *stronger], point, plan[point])]
+        taken = {tuple(point) for point in ran[quantity]}
         for state in range(states):
             rows = []
             for point in points:
-                if state not in plan[point]:
+                if state not in plan[point] or point not in taken:
                     rows.append(None)
                     continue
                 row = [0.0] * devices
@@ -316,4 +357,4 @@ def arc_steps(weaker, stronger, groups, sigmas, plan, states, devices, grids):
                 rows.append(row)
             sensitivity[quantity].append(rows)
     return ArcSteps([list(point) for point in points], sensitivity,
-                    {quantity: [list(slews), list(loads)] for quantity, (slews, loads) in grids.items()})
+                    {quantity: [list(slews), list(loads)] for quantity, (slews, loads) in grids.items()}, ran)

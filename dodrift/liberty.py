@@ -9,10 +9,12 @@ from . import shipped as shipped_view
 
 GENERATOR = "dodrift"
 TEMPLATE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+DECIMALS = 7
+ROUNDING = 0.5 * 10 ** -DECIMALS  # the most that writing moves a value, in the library's units
 
 
 def _number(value):
-    return f"{value:.7f}" if abs(value) >= 1e-5 or value == 0 else f"{value:.7e}"
+    return f"{value:.{DECIMALS}f}" if abs(value) >= 1e-5 or value == 0 else f"{value:.{DECIMALS}e}"
 
 
 def _list(values):

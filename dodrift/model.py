@@ -83,14 +83,36 @@ def sigma_table(table, arc_steps, quantity, sigmas):
             for row in range(len(table.slews))]
 
 
-def entry_parts(table, arc_steps, quantity, sigmas, slew, load):
-    """s·σ_m per transistor of one written entry, from the side state that it took, which the sigma proof reports."""
+def point_index(table, slew, load):
+    """(row, column) of a grid point of a table."""
     rows = [at for at, value in enumerate(table.slews) if math.isclose(value, slew, rel_tol=1e-9)]
     columns = [at for at, value in enumerate(table.loads) if math.isclose(value, load, rel_tol=1e-9)]
     if len(rows) != 1 or len(columns) != 1:
         raise fit.FitError(f"the table has no single grid point at {slew} ns and {load} pF")
-    state = int(np.nanargmax(stacked(table.states)[:, rows[0], columns[0]]))
-    local = arc_steps.at(quantity, state, table.slews[rows[0]], table.loads[columns[0]])
+    return rows[0], columns[0]
+
+
+def slowest_state(table, row, column):
+    """The side state with the largest value at one entry, the first on a tie; a state left out of the fit is passed over."""
+    return int(np.nanargmax(stacked(table.states)[:, row, column]))
+
+
+def clark_share(table, arc_steps, quantity, sigmas, row, column):
+    """(sigma of the entry over its side states, the slowest state's own sigma, states within 3 sigma of the slowest) in ns."""
+    means, parts = entry_states(table, arc_steps, quantity, sigmas, row, column)
+    slowest = slowest_state(table, row, column)
+    if parts[slowest] is None:
+        raise fit.FitError(f"{quantity} at {table.slews[row]} ns and {table.loads[column]} pF: the slowest state has no local "
+                           "sensitivities")
+    own = entry_sigma(parts[slowest], np.ones(len(parts[slowest])))
+    near = sum(mean is not None and means[slowest] - mean <= 3 * own for mean in means)
+    return entry_sigma_over_states(means, parts), own, near
+
+
+def entry_parts(table, arc_steps, quantity, sigmas, slew, load):
+    """s·σ_m per transistor of one written entry, from the side state that it took, which the sigma proof reports."""
+    row, column = point_index(table, slew, load)
+    local = arc_steps.at(quantity, slowest_state(table, row, column), table.slews[row], table.loads[column])
     return (local * np.asarray(sigmas, float)).tolist()
 
 

@@ -19,15 +19,32 @@ def _signoff(build, name):
     return json.loads(path.read_text())
 
 
-def stress_rows(kit, cells):
-    """(cell, device, gate, W, L, talk, exact) at SP 0.5 on every pin."""
+def corner_drifts(cell, cell_devices, settings, corner, folder=profiles.WORKLOADS):
+    """{PMOS: ΔVth in V} of one structure cell at a corner (a profile, with __WORKLOAD for another workload), as the corner's
+    shift vector takes it."""
+    profile, workload = profiles.split_corner(corner, settings)
+    sp = profiles.load_workload(workload, {cell.name: cell}, folder)[cell.name]
+    vector, _ = ageing.corner_shifts(cell, cell_devices, profile, sp)
+    return {device.name: float(shift) for device, shift in zip(cell.transistors, vector) if device.type == structure.NBTI_TYPE}
+
+
+def stress_rows(kit, cells, figures=None, corners=(), settings=None):
+    """(cell, device, gate, W, L, talk, exact, [ΔVth in V per corner]) of every PMOS at SP 0.5 on every pin.
+
+    figures is (vth, sigma, slope) per device geometry, as the build's device record holds them; without it no ΔVth is given.
+    """
     rows = []
     for name in cells:
         cell = structure.read_cell(kits.subcircuit(kit, name))
         stress = structure.stress_probabilities(cell, {pin: DEFAULT_SP for pin in cell.inputs})
+        drifts = []
+        if figures is not None:
+            cell_devices = ageing.cell_devices(cell, *figures, devices.device_key)
+            drifts = [corner_drifts(cell, cell_devices, settings or profiles.load_settings(), corner) for corner in corners]
         for device in cell.transistors:
             if device.type == structure.NBTI_TYPE:
-                rows.append((name, device.name, device.gate, device.width, device.length, *stress[device.name]))
+                rows.append((name, device.name, device.gate, device.width, device.length, *stress[device.name],
+                             [drift[device.name] for drift in drifts]))
     return rows
 
 
@@ -112,7 +129,7 @@ def screen_lines(cell_fit, timings):
     lines = ["| arc | side states | fit points | side-state runs left out | restored states |", "|---|---|---|---|---|"]
     for arc_fit, timing in zip(cell_fit.arcs, timings):
         states = len(arc_fit.chi[characterise.QUANTITIES[0]])
-        left_out = sum(value is None for values in arc_fit.chi[characterise.QUANTITIES[0]] for value in values)
+        left_out = sum(not arc_fit.kept(state, point) for state in range(states) for point in arc_fit.points)
         lines.append(f"| {characterise.arc_label(timing.related_pin, timing.pin, timing.timing_sense)} | {states} | {len(arc_fit.points)} | {left_out} | "
                      f"{', '.join(map(str, arc_fit.restored)) or 'none'} |")
     return lines + [""]
@@ -412,13 +429,24 @@ def write(build, corner, cells, run_note, aged_corners=(), aged_cells=()):
     kit = kits.open_kit()
     lines = [f"# dodrift report", "", run_note, ""]
 
+    figures = None
+    if aged_corners and (build / "devices" / "devices.json").exists():
+        vth, sigma, _, slope = devices.load(build / "devices" / "devices.json")
+        figures = (vth, sigma, slope)
+    shown = list(aged_corners) if figures is not None else []
     lines += ["## NBTI stress probability", "",
               f"Every input pin is at SP {DEFAULT_SP}. The talk's figure is P(C1)·P(C2) (the TUM aging talk, \"Aging analysis on "
               "gate level\", slide \"Calculating stress probability for NBTI\"); the exact figure is P(C1 ∧ C2) over the input vectors. "
-              "NMOS devices carry no NBTI stress.", "",
-              "| cell | device | gate | W (um) | L (um) | talk | exact |", "|---|---|---|---|---|---|---|"]
+              "NMOS devices carry no NBTI stress. The ΔVth of each aged corner is the one its shift vector takes, "
+              "f·|Vth|·P_stress^(1/6) with the talk's product, the corner's share f and the Vth of the device record of this build.",
+              ""]
+    if aged_corners and figures is None:
+        lines += ["The build holds no device record, so no ΔVth is given.", ""]
+    lines += ["| cell | device | gate | W (um) | L (um) | talk | exact |" + "".join(f" ΔVth {corner} (mV) |" for corner in shown),
+              "|---|---|---|---|---|---|---|" + "---|" * len(shown)]
     lines += [f"| {cell.removeprefix(kits.LIBRARY + '__')} | {device} | {gate} | {width:g} | {length:g} | {talk:.4f} | {exact:.4f} |"
-              for cell, device, gate, width, length, talk, exact in stress_rows(kit, cells)]
+              + "".join(f" {drift * 1e3:.2f} |" for drift in drifts)
+              for cell, device, gate, width, length, talk, exact, drifts in stress_rows(kit, cells, figures, shown)]
 
     lines += ["", "## Fresh tables", "",
               f"Each table is refined until bilinear interpolation meets every cell centre within {grid.MIDPOINT_PCT:g}% or "

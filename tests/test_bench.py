@@ -124,3 +124,53 @@ def test_settle_time_at_or_before_the_input_edge_fails(setting, settled, fails):
     else:
         results, _ = _parse(text, setting)
         assert results[1]["rise"].settled == pytest.approx(1e-6, abs=1e-9)
+
+
+# Runs of one input edge
+
+def _one_edge(setting, edges):
+    conditions, arcs, runs, probes = setting
+    return conditions, arcs, [bench.Run(run.arc, run.state, run.slew, run.load, edges) for run in runs], probes
+
+
+def test_run_of_the_falling_input_alone_takes_one_transient_tagged_2(setting):
+    conditions, arcs, runs, _ = _one_edge(setting, ("fall",))
+    text = bench.deck_text("test", NOR3, (CASES / "netlists" / "empty_nor3_1.sp").read_text(), "models.spice", conditions,
+                           ["A", "B", "C"], ["Y"], arcs, runs)
+    assert text.count("\ntran ") == len(runs)
+    assert '"@run 0 2 ' in text and '"@run 0 1 ' not in text
+    both = bench.deck_text("test", NOR3, (CASES / "netlists" / "empty_nor3_1.sp").read_text(), "models.spice", conditions,
+                           ["A", "B", "C"], ["Y"], arcs, setting[2])
+    # The falling input's transient is the same text in both decks
+    assert text.split('"@run 0 2 ')[0].rsplit("tran ", 1)[1] == both.split('"@run 0 2 ')[0].rsplit("tran ", 1)[1]
+
+
+@pytest.mark.parametrize("edges, kept", [(("rise",), "fall"), (("fall",), "rise")])
+def test_results_of_one_edge_give_that_output_edge_only(setting, edges, kept):
+    # nor3_1 is negative unate, so a rising input gives the falling output
+    one = _one_edge(setting, edges)
+    text = "\n".join(line for line in (CASES / "results_nor3_two_runs.txt").read_text().split("\n")
+                     if not line.startswith(f"@run 0 {2 if edges == ('rise',) else 1} ")
+                     and not line.startswith(f"@run 1 {2 if edges == ('rise',) else 1} "))
+    results, _ = bench.parse_results(text, *one[:3], one[3], deck="case")
+    assert [sorted(result) for result in results] == [[kept], [kept]]
+
+
+def test_result_of_an_edge_that_the_run_does_not_take_fails(setting):
+    one = _one_edge(setting, ("rise",))
+    with pytest.raises(bench.BenchError, match="does not take"):
+        bench.parse_results((CASES / "results_nor3_two_runs.txt").read_text(), *one[:3], one[3], deck="case")
+
+
+def test_missing_result_of_the_one_edge_fails(setting):
+    one = _one_edge(setting, ("fall",))
+    text = (CASES / "results_nor3_two_runs.txt").read_text().replace("@run 1 2 2.01e-10 2.01e-10 1.95e-10 1.7995 6.53e-10\n", "")
+    text = "\n".join(line for line in text.split("\n") if not line.startswith("@run 0 1 ") and not line.startswith("@run 1 1 "))
+    with pytest.raises(bench.BenchError, match="run 1 edge 2 gave no result"):
+        bench.parse_results(text, *one[:3], one[3], deck="case")
+
+
+@pytest.mark.parametrize("edges", [(), ("fall", "rise"), ("rise", "rise"), ("up",)])
+def test_run_of_garbled_edges_fails(edges):
+    with pytest.raises(bench.BenchError):
+        bench.Run(0, 0, 0.1, 0.001, edges)

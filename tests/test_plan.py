@@ -351,3 +351,94 @@ def test_step_decks_run_every_written_point_in_the_states_the_fit_keeps():
     points = ager.step_points(0, plan)
     assert sorted(points) == sorted(ager.written_points(0))
     assert all(points[0.055, load] == (0, 1) for load in LOADS) and all(points[1.0, load] == (0,) for load in LOADS)
+
+
+# Runs of the output edges that a point's tables need
+
+def test_output_edges_of_each_table_grid():
+    print("the output edges at the points of a rising table on the shipped grid and a falling table with an added row")
+    edges = ageing.output_edges({"cell_rise": (SLEWS, LOADS), "cell_fall": (WRITTEN_SLEWS, LOADS)})
+    assert edges[0.1, 0.01] == {"rise", "fall"}
+    assert edges[0.55, 0.01] == {"fall"}
+    assert len(edges) == len(WRITTEN_SLEWS) * len(LOADS)
+    centres = ageing.output_edges({"rise_transition": [(0.055, 0.0055)]})
+    assert centres == {(0.055, 0.0055): {"rise"}}
+    assert ageing.merged(edges, centres)[0.055, 0.0055] == {"rise"}
+    assert ageing.merged({(0.1, 0.01): {"fall"}}, {(0.1, 0.01): {"rise"}}) == {(0.1, 0.01): {"rise", "fall"}}
+
+
+def _samples(edges_of_state_one):
+    """Two samples at one point whose state 0 took both output edges and state 1 the given ones."""
+    result = {"rise": Edge(0.2, 0.06), "fall": Edge(0.1, 0.05)}
+    return [{(0.1, 0.01): {0: dict(result), 1: {edge: result[edge] for edge in edges_of_state_one}}} for _ in range(2)]
+
+
+@pytest.mark.parametrize("quantity, took", [("cell_rise", True), ("fall_transition", True)])
+def test_took_an_edge_that_every_state_ran(quantity, took):
+    assert fit.took(quantity, _samples(("rise", "fall")), (0.1, 0.01), (0, 1)) is took
+
+
+@pytest.mark.parametrize("missing", ["rise", "fall"])
+def test_states_that_disagree_on_an_edge_fail(missing):
+    print(f"state 1 did not take the {missing} output edge that state 0 took")
+    kept = [edge for edge in ("rise", "fall") if edge != missing]
+    with pytest.raises(fit.FitError, match="disagree"):
+        fit.took(f"cell_{missing}", _samples(kept), (0.1, 0.01), (0, 1))
+    assert fit.took(f"cell_{kept[0]}", _samples(kept), (0.1, 0.01), (0, 1)) is True
+
+
+def test_fit_of_a_point_that_ran_one_edge_interpolates_the_other():
+    print("χ of cell_rise at a point whose fit runs took the falling output only, on a grid whose corners all differ")
+    import numpy as np
+    vectors = np.array([[0.01 * k, 0.002 * (k % 5)] for k in range(8)])
+
+    def sample(vector, slew, load, edges):
+        values = {"rise": Edge(0.1 + slew + 10 * load + vector[0] * (1 + slew), 0.05),
+                  "fall": Edge(0.2 + 2 * slew + load + vector[1] * (2 + load), 0.04)}
+        return {0: {edge: values[edge] for edge in edges}}
+
+    grids = {quantity: (SLEWS, LOADS) for quantity in characterise.QUANTITIES}
+    extra = (0.55, 0.01)
+    grids["cell_fall"] = grids["fall_transition"] = (sorted(SLEWS + [0.55]), LOADS)
+    points = sorted(ageing.output_edges(grids).items())
+    samples = [{point: sample(vector, *point, edges) for point, edges in points} for vector in vectors]
+    fresh = {point: sample(np.zeros(2), *point, edges) for point, edges in points}
+    arc_fit = fit.fit_arc(vectors, samples, fresh, {point: (0,) for point, _ in points}, 1, grids)
+    assert [extra[0], extra[1]] not in arc_fit.ran["cell_rise"] and [extra[0], extra[1]] in arc_fit.ran["cell_fall"]
+    assert arc_fit.kept(0, list(extra))
+
+    # cell_rise at the falling-only point is interpolated between 0.1 and 1 ns; cell_fall there is fitted
+    share = (0.55 - 0.1) / (1.0 - 0.1)
+    assert fit.chi_at(arc_fit, "cell_rise", 0, *extra) == pytest.approx([1 + 0.1 + share * 0.9, 0.0], abs=1e-9)
+    assert fit.chi_at(arc_fit, "cell_fall", 0, *extra) == pytest.approx([0.0, 2.01], abs=1e-9)
+    assert ageing.plan_of(arc_fit, 1).points[extra] == (0,)
+
+
+def test_fit_whose_unshifted_run_lacks_an_edge_fails():
+    print("a fit whose unshifted run took the rising output alone where the fit decks took both")
+    import numpy as np
+    vectors = np.array([[0.01 * k] for k in range(4)])
+    both = {"rise": Edge(0.1, 0.05), "fall": Edge(0.2, 0.04)}
+    samples = [{(0.1, 0.01): {0: dict(both)}} for _ in vectors]
+    fresh = {(0.1, 0.01): {0: {"rise": both["rise"]}}}
+    with pytest.raises(fit.FitError, match="lack"):
+        fit.fit_arc(vectors, samples, fresh, {(0.1, 0.01): (0,)}, 1, {})
+
+
+def test_restore_judges_the_edge_that_a_point_ran():
+    print("restoring from a direct run that took the falling output alone at a point, and from one that took no edge")
+    plan = {(1.0, 0.05): (0,)}
+    direct = {(1.0, 0.05): {0: {"fall": Edge(0.1, 0.05)}, 1: {"fall": Edge(0.1, 0.02)}}}
+    assert ageing.restore(plan, [direct], 2) == [1]
+    direct[1.0, 0.05][1] = {"fall": Edge(0.1 - 1e-9, 0.02)}
+    assert ageing.restore(plan, [direct], 2) == []
+    with pytest.raises(bench.BenchError, match="no output edge"):
+        ageing.restore(plan, [{(1.0, 0.05): {0: {}, 1: {}}}], 2)
+
+
+def test_record_whose_quantity_ran_off_its_points_fails(tmp_path):
+    arc = fit.ArcSteps([[0.1, 0.01]], {"cell_rise": [[[0.1]]]}, {"cell_rise": [[0.1], [0.01]]}, {"cell_rise": [[0.2, 0.01]]})
+    record = fit.CellSteps("cell", "fresh", ["X0"], [[0]], [0.01], [0.0], [arc], [1.0])
+    record.save(tmp_path / "steps.json")
+    with pytest.raises(fit.FitError, match="did not"):
+        fit.CellSteps.load(tmp_path / "steps.json")

@@ -158,3 +158,46 @@ def test_aged_section_holds_the_corner_table_and_not_the_unseen_one(pdk):
     assert "### Held-out tables" in lines
     assert _row(lines, "cell_fall")[3] == "0.58"
     assert not any(text in line for line in lines for _, text in UNSEEN.values())
+
+
+# xor2_1's output-stage PMOS X8 has the NOR node on its gate and X3 (gate B) or X4 (gate A) above it. Its gate is low
+# when A or B is high, and its upper path conducts when A or B is low, so the talk's product is
+# (1 - (1 - a)(1 - b))·(1 - a·b), 0.5625 at SP 0.5, while the exact probability of both is P(A xor B), 0.5.
+# X3 and X4 hang from the supply, so each is stressed when its own gate pin is low.
+XOR_VTH = {"X3": -0.41, "X4": -0.43, "X5": -0.45, "X6": -0.47, "X8": -0.39}
+
+
+def _xor_devices(pdk):
+    from dodrift import fit, kit, structure
+    cell = structure.read_cell(kit.subcircuit(pdk, "sky130_fd_sc_hd__xor2_1"))
+    return cell, [fit.Device(device.name, device.type, XOR_VTH.get(device.name, 0.4), 0.01, 1.0) for device in cell.transistors]
+
+
+@pytest.mark.parametrize("workload, a, b", [("xor_a_low", 0.2, 0.7), ("xor_b_low", 0.7, 0.2)])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_corner_drift_of_the_xor2_output_stage(pdk, workload, a, b, corner):
+    from .conftest import CASES
+    cell, cell_devices = _xor_devices(pdk)
+    settings = profiles.load_settings()
+    drifts = report.corner_drifts(cell, cell_devices, settings, f"{corner}__{workload}", CASES / "workloads")
+    fraction = settings.profiles[corner].fraction
+    talk = (1 - (1 - a) * (1 - b)) * (1 - a * b)
+    exact = a * (1 - b) + b * (1 - a)
+    assert talk != pytest.approx(exact, rel=1e-3)
+    assert drifts["X8"] == pytest.approx(fraction * 0.39 * talk ** (1 / 6), rel=1e-12)
+    assert drifts["X3"] == pytest.approx(fraction * 0.41 * (1 - b) ** (1 / 6), rel=1e-12)
+    assert drifts["X4"] == pytest.approx(fraction * 0.43 * (1 - a) ** (1 / 6), rel=1e-12)
+    assert set(drifts) == {"X3", "X4", "X5", "X6", "X8"}
+
+
+def test_corner_drift_at_the_default_workload(pdk):
+    cell, cell_devices = _xor_devices(pdk)
+    drifts = report.corner_drifts(cell, cell_devices, profiles.load_settings(), "ten_year_harsh")
+    assert drifts["X8"] == pytest.approx(0.17 * 0.39 * 0.5625 ** (1 / 6), rel=1e-12)
+
+
+def test_corner_drift_of_an_unknown_workload_fails(pdk):
+    from .conftest import CASES
+    cell, cell_devices = _xor_devices(pdk)
+    with pytest.raises(profiles.ProfileError):
+        report.corner_drifts(cell, cell_devices, profiles.load_settings(), "ten_year_harsh__garbled", CASES / "workloads")

@@ -747,3 +747,176 @@ def test_lvf_groups_are_written_and_read_back(view, tmp_path):
     # Check that an empty sigma writes no LVF group
     assert written[("B", "Y", "negative_unate")] == {} and written[("C", "Y", "negative_unate")] == {}
     assert path.read_text().count("ocv_sigma_") == 4
+
+
+# Groups proven beside the first of each sense
+
+def test_selected_groups_add_the_clark_group():
+    print("choosing o211ai_2's groups with B1 to Y added")
+    keys = [("A1", "Y", "negative_unate"), ("A2", "Y", "negative_unate"), ("B1", "Y", "negative_unate"), ("C1", "Y", "negative_unate")]
+    also = sigma.clark_keys("sky130_fd_sc_hd__o211ai_2")
+    assert also == [("B1", "Y", "negative_unate")]
+    assert sigma.selected_groups(keys, also=also) == [0, 2]
+    assert sigma.selected_groups(keys, written={keys[1], keys[2]}, also=also) == [1, 2]
+    assert sigma.selected_groups(keys, written={keys[0]}, also=also) == [0]
+    assert sigma.clark_keys(NOR3) == []
+
+
+# Clark's maximum against the Monte Carlo's maximum
+
+def _states_samples(parts, means, count=sigma.SAMPLES, seed=7):
+    """Gaussian samples of several states whose covariance is the dot product of their parts (ns), one row a state."""
+    parts = np.asarray(parts, float)
+    draws = np.random.default_rng(seed).standard_normal((count, parts.shape[1]))
+    return (draws @ parts.T + np.asarray(means, float)).T
+
+
+def _gate(parts, means, written_parts, written_means=None):
+    """(passed, written ratio, Monte Carlo ratio, bound) of the gate on Gaussian samples of the states."""
+    samples = _states_samples(parts, means)
+    slowest = int(np.argmax(means))
+    own = model.entry_sigma(parts[slowest], np.ones(len(parts[slowest])))
+    written = model.entry_sigma_over_states(written_means or means, written_parts) / own
+    ratio, error = sigma.ratio_of_spreads(samples.max(axis=0), samples[slowest], "case")
+    bound, passed = sigma.judge_clark(written, ratio, error)
+    return passed, written, ratio, bound
+
+
+# Two tied states that share two transistors of a stack (c, d) and switch through one of their own each (a or b), as
+# o211ai_2 B1 to Y falling does with A1 or A2 high (correlation 2/3), and a third state, both a and b, 2 sigma faster.
+TIED_PARTS = [[0.003, 0.0, 0.003, 0.003], [0.0, 0.003, 0.003, 0.003], [0.0015, 0.0015, 0.003, 0.003]]
+TIED_MEANS = [0.100, 0.1002, 0.0898]
+
+
+def test_clark_with_the_correlation_passes():
+    print("Clark's maximum over three states against the spread of each sample's maximum")
+    passed, written, ratio, bound = _gate(TIED_PARTS, TIED_MEANS, TIED_PARTS)
+    print(f"written {written:.4f}, Monte Carlo {ratio:.4f}, bound {bound:.4f}")
+    assert written < 0.95
+    assert passed
+
+
+def test_clark_with_the_correlation_dropped_fails():
+    print("the same states with their correlation dropped from the written sigma")
+    passed, written, ratio, bound = _gate(TIED_PARTS, TIED_MEANS, sigma.independent(TIED_PARTS))
+    print(f"written {written:.4f}, Monte Carlo {ratio:.4f}, bound {bound:.4f}")
+    assert not passed
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss: at 200 samples the Monte Carlo's ratio has a standard error near 3% here, "
+                   "so the slowest state's sigma, 5% above Clark's at a tie with correlation 2/3, lies within 3 standard errors")
+def test_slowest_state_sigma_where_clark_is_needed_fails():
+    print("the slowest state's sigma written where the two tied states differ in their transistors")
+    passed, *_ = _gate(TIED_PARTS, TIED_MEANS, [None, TIED_PARTS[1], None], [None, TIED_MEANS[1], None])
+    assert not passed
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_clark_bound_just_past_and_just_within(side):
+    print("a written ratio just past the bound fails and one just within passes, above and below the Monte Carlo")
+    bound, _ = sigma.judge_clark(1.0, 0.95, 0.01)
+    assert bound == pytest.approx(0.03, abs=1e-12)
+    assert not sigma.judge_clark(0.95 + side * 0.0301, 0.95, 0.01)[1]
+    assert sigma.judge_clark(0.95 + side * 0.0299, 0.95, 0.01)[1]
+    assert sigma.judge_clark(0.95 + side * 0.0305, 0.95, 0.01, rounding=0.001)[1]
+
+
+def test_ratio_error_matches_the_gaussian_formula():
+    print("the delta-method error of the ratio against (1 - rho^2)/n for two Gaussian figures")
+    rng = np.random.default_rng(11)
+    first = rng.standard_normal(20000)
+    second = 0.8 * first + 0.6 * rng.standard_normal(20000)
+    maxima = np.maximum(first, second - 10.0)  # the maximum is the first figure in every sample
+    ratio, error = sigma.ratio_of_spreads(maxima, first, "case")
+    assert ratio == 1.0 and error == 0.0
+    ratio, error = sigma.ratio_of_spreads(first + 1.5 * second + 100, first, "case")
+    rho = np.corrcoef(first + 1.5 * second, first)[0, 1]
+    assert error / ratio == pytest.approx(math.sqrt((1 - rho ** 2) / 20000), rel=0.05)
+
+
+def test_ratio_error_against_repeated_monte_carlo():
+    print("the error of one 200-sample ratio against the spread of the ratio over 400 seeded repeats")
+    ratios, errors = [], []
+    for seed in range(400):
+        samples = _states_samples(TIED_PARTS, TIED_MEANS, seed=seed)
+        ratio, error = sigma.ratio_of_spreads(samples.max(axis=0), samples[1], "case")
+        ratios.append(ratio)
+        errors.append(error)
+    assert statistics.mean(errors) == pytest.approx(statistics.stdev(ratios), rel=0.15)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "below", "flat", "shape"])
+def test_garbled_samples_fail_the_ratio(change):
+    print(f"Monte Carlo samples that are {change}")
+    samples = _states_samples(TIED_PARTS, TIED_MEANS)
+    maxima, slowest = samples.max(axis=0), samples[1].copy()
+    if change == "short":
+        maxima, slowest = maxima[:-1], slowest[:-1]
+    elif change == "nan":
+        maxima[3] = NAN
+    elif change == "below":
+        maxima[5] = slowest[5] - 1e-6
+    elif change == "flat":
+        maxima, slowest = np.full(sigma.SAMPLES, 0.1), np.full(sigma.SAMPLES, 0.1)
+    else:
+        slowest = slowest[:-1]
+    with pytest.raises(sigma.ProofError):
+        sigma.ratio_of_spreads(maxima, slowest, "case")
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 1.0, 0.01), (1.0, NAN, 0.01), (1.0, 1.0, -0.01), (1.0, 1.0, NAN), (-1.0, 1.0, 0.01)])
+def test_garbled_ratios_fail_the_gate(arguments):
+    with pytest.raises(sigma.ProofError):
+        sigma.judge_clark(*arguments)
+
+
+def test_independent_parts_keep_each_sigma_and_drop_the_correlation():
+    parts = sigma.independent([[1.0, 2.0], None, [3.0, -1.0]])
+    assert parts[1] is None
+    assert np.dot(parts[0], parts[2]) == 0.0
+    assert np.dot(parts[0], parts[0]) == 5.0 and np.dot(parts[2], parts[2]) == 10.0
+
+
+def test_clark_point_takes_the_smallest_share_in_either_table():
+    print("the point where Clark moves the sigma most, found in the first or the second table")
+    first = ([0.1, 1.5], [0.001, 0.05], [[1.0, 0.97], [0.99, 0.90]])
+    second = ([0.1, 1.5], [0.001, 0.05], [[1.0, 0.95], [0.85, 0.96]])
+    assert sigma.clark_point([first, second]) == (1.5, 0.001)
+    assert sigma.clark_point([second, first]) == (1.5, 0.001)
+    assert sigma.clark_point([first]) == (1.5, 0.05)
+    tied = ([0.1, 1.5], [0.001, 0.05], [[0.9, 1.0], [1.0, 0.9]])
+    assert sigma.clark_point([tied]) == (0.1, 0.001)
+
+
+@pytest.mark.parametrize("values", [[[1.0, NAN], [1.0, 1.0]], [[1.0, 0.0], [1.0, 1.0]], [[1.0, 1.0]], [[1.0], [1.0, 1.0]]])
+def test_clark_point_of_garbled_shares_fails(values):
+    with pytest.raises(sigma.ProofError):
+        sigma.clark_point([([0.1, 1.5], [0.001, 0.05], values)])
+
+
+def test_clark_point_without_tables_fails():
+    with pytest.raises(sigma.ProofError):
+        sigma.clark_point([])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_clark_share_of_two_independent_tied_states(swap):
+    print(f"Clark's share of the slowest state's sigma for two independent tied states, the first {'second' if swap else 'first'}")
+    states = [[[0.05]], [[0.05 - 1e-9]], [[0.03]]]
+    per_point = [[[0.4, 0.0]], [[0.0, 0.4]], [[0.3, 0.3]]]
+    order = [2, 1, 0] if swap else [0, 1, 2]
+    table = characterise.Table([0.01], [0.001], [], [], [], True, states=[states[at] for at in order])
+    steps = fit.ArcSteps([[0.01, 0.001]], {"cell_rise": [per_point[at] for at in order]}, {"cell_rise": [[0.01], [0.001]]})
+    clark, own, near = model.clark_share(table, steps, "cell_rise", [0.01, 0.01], 0, 0)
+
+    # The third state lies 5 sigma below, so two states fold, σ·√(1 − 1/π) against σ
+    assert own == pytest.approx(0.004, rel=1e-12)
+    assert near == 2
+    assert clark / own == pytest.approx(math.sqrt(1 - 1 / math.pi), rel=1e-6)
+
+
+def test_clark_share_without_the_slowest_state_steps_fails():
+    table = characterise.Table([0.01], [0.001], [], [], [], True, states=[[[0.05]], [[0.04]]])
+    steps = fit.ArcSteps([[0.01, 0.001]], {"cell_rise": [[None], [[0.4, 0.0]]]}, {"cell_rise": [[0.01], [0.001]]})
+    with pytest.raises(fit.FitError):
+        model.clark_share(table, steps, "cell_rise", [0.01, 0.01], 0, 0)

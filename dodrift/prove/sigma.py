@@ -20,6 +20,10 @@ HIGHEST_RATIO = 1.25
 # Delay and transition table of each output edge, and the LVF group that Liberty gives each
 EDGES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 SIGMA_KINDS = {quantity: f"ocv_sigma_{quantity}" for quantity in QUANTITIES}
+# The CI sample's group with three side states that switch through different pull-down pairs, proven in CI beside the
+# first group of each timing sense, and where Clark's maximum is judged against the Monte Carlo's maximum
+CLARK_GROUPS = (("sky130_fd_sc_hd__o211ai_2", ("B1", "Y", "negative_unate")),)
+CLARK_Z = 3.0  # standard errors of the Monte Carlo's ratio that the written ratio may lie from it
 
 
 class ProofError(ValueError):
@@ -60,8 +64,9 @@ HEADING = (f"{'corner':<22}{'cell':<10}{'arc':<7}{'edge':<6}{'measure':<12}{'sle
            f"{'MC ps':>10}{'diff ps':>9}{'ratio':>8}{'':6}{'linear':>9}  {'dev':<4}{'LVF ps':>8}{'MC ps':>8}")
 
 
-def selected_groups(keys, every=False, written=None):
-    """Indices of the timing groups to prove: every written one, or the first written one of each timing sense in file order.
+def selected_groups(keys, every=False, written=None, also=()):
+    """Indices of the timing groups to prove: every written one, or the first written one of each timing sense in file order
+    and the written groups whose keys are in also.
 
     written holds the keys that the library carries; a group left out of it cannot be proven, so the next of its sense is.
     """
@@ -69,10 +74,33 @@ def selected_groups(keys, every=False, written=None):
     for at, key in enumerate(keys):
         if written is not None and key not in written:
             continue
-        if every or key[2] not in senses:
+        if every or key[2] not in senses or key in also:
             senses.add(key[2])
             chosen.append(at)
     return chosen
+
+
+def clark_point(shares):
+    """(slew, load) where the sigma over the side states is the smallest share of the slowest state's sigma, the first in row
+    order on a tie. shares holds (slews, loads, [[share per load] per slew]) of each table that may take the point."""
+    best = None
+    for slews, loads, values in shares:
+        if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+            raise ProofError(f"a table of shares does not match its {len(slews)} slews and {len(loads)} loads")
+        for slew, row in zip(slews, values):
+            for load, value in zip(loads, row):
+                if not (math.isfinite(value) and value > 0):
+                    raise ProofError(f"the share at {slew} ns and {load} pF is not a positive number")
+                if best is None or value < best[0]:
+                    best = (value, (slew, load))
+    if best is None:
+        raise ProofError("no entry to choose Clark's point from")
+    return best[1]
+
+
+def clark_keys(cell):
+    """Keys (related pin, pin, sense) of the cell's groups where Clark's maximum is judged."""
+    return [key for name, key in CLARK_GROUPS if name == cell]
 
 
 def nearest_point(slews, loads, values, target, allowed=None):
@@ -220,3 +248,90 @@ def check(corner, cell, arc, sense, edge, measure, point, written, samples, part
 
 def record(checks):
     return [asdict(item) for item in checks]
+
+
+# Clark's maximum against the Monte Carlo's maximum
+
+@dataclass
+class ClarkCheck:
+    """The written ratio of Clark's sigma to the slowest state's sigma against the Monte Carlo's ratio of the spread of each
+    sample's maximum over the side states to the slowest state's spread, from the same samples."""
+
+    corner: str
+    cell: str
+    arc: str
+    edge: str
+    measure: str
+    slew: float  # ns
+    load: float  # pF
+    states: int  # side states within 3 sigma of the slowest, which the written sigma folds
+    written: float
+    monte_carlo: float
+    error: float  # standard error of the Monte Carlo's ratio
+    bound: float
+    passed: bool
+    dropped: float = 0.0  # reported only: the written ratio with the correlation of the states taken as zero
+    place: str = ""  # "proof" at the proof's point of the group and edge, "most" where Clark moves the edge's sigma most
+
+    def text(self):
+        return (f"{self.corner:<22}{self.cell:<10}{self.arc:<7}{self.edge:<6}{self.measure:<12}{self.place:<7}"
+                f"{self.slew:>9.4f}{self.load * 1e3:>9.3f}{self.states:>7}{self.written:>9.4f}{self.monte_carlo:>9.4f}{self.error:>9.4f}{self.bound:>9.4f}  "
+                + ("pass" if self.passed else "MISS") + f"{self.dropped:>10.4f}")
+
+
+CLARK_HEADING = (f"{'corner':<22}{'cell':<10}{'arc':<7}{'edge':<6}{'measure':<12}{'point':<7}{'slew ns':>9}{'load fF':>9}{'states':>7}"
+                 f"{'written':>9}{'MC':>9}{'MC s.e.':>9}{'bound':>9}{'':6}{'no corr.':>10}")
+
+
+def ratio_of_spreads(maxima, slowest, what):
+    """(R, standard error of R) for R = s(maxima) / s(slowest), two spreads over the same samples.
+
+    By the delta method, log R = (log s_M² − log s_S²) / 2, and over n samples Var(s_X²) = (m4_X − σ_X⁴) / n and
+    Cov(s_M², s_S²) = (m22 − σ_M² σ_S²) / n, where m4 is a fourth central moment and m22 the mean of the product of the two
+    squared deviations. So Var(log R) = [(m4_M/σ_M⁴ − 1) + (m4_S/σ_S⁴ − 1) − 2 (m22/(σ_M² σ_S²) − 1)] / (4n), with every
+    moment taken from the samples. For Gaussian samples of correlation ρ this is (1 − ρ²)/n: the more the maximum follows
+    the slowest state, the smaller the error, and it is zero where every sample's maximum is its slowest state.
+    """
+    maxima, slowest = np.asarray(maxima, float), np.asarray(slowest, float)
+    if maxima.shape != slowest.shape or maxima.ndim != 1 or len(maxima) < SAMPLES:
+        raise ProofError(f"{what}: {maxima.shape} maxima against {slowest.shape} slowest samples, not {SAMPLES} of each")
+    if not (np.all(np.isfinite(maxima)) and np.all(np.isfinite(slowest))):
+        raise ProofError(f"{what}: a sample is not a number")
+    if np.any(maxima < slowest):
+        raise ProofError(f"{what}: a sample's maximum lies below its slowest state")
+    count = len(maxima)
+    deviation_m, deviation_s = maxima - maxima.mean(), slowest - slowest.mean()
+    variance_m, variance_s = float(np.mean(deviation_m ** 2)), float(np.mean(deviation_s ** 2))
+    if variance_m <= 0 or variance_s <= 0:
+        raise ProofError(f"{what}: the samples do not vary")
+    log_variance = ((np.mean(deviation_m ** 4) / variance_m ** 2 - 1) + (np.mean(deviation_s ** 4) / variance_s ** 2 - 1)
+                    - 2 * (np.mean(deviation_m ** 2 * deviation_s ** 2) / (variance_m * variance_s) - 1)) / (4 * count)
+    ratio = float(np.std(maxima, ddof=1) / np.std(slowest, ddof=1))
+    return ratio, ratio * math.sqrt(max(float(log_variance), 0.0))
+
+
+def judge_clark(written, monte_carlo, error, rounding=0.0):
+    """(bound, passed): the written ratio must lie within CLARK_Z standard errors of the Monte Carlo's ratio, widened only
+    by the rounding of the written sigma that the ratio was read from."""
+    for name, value in (("written", written), ("Monte Carlo", monte_carlo)):
+        if not (math.isfinite(value) and value > 0):
+            raise ProofError(f"a {name} ratio of {value} is not a positive number")
+    if not (math.isfinite(error) and error >= 0 and math.isfinite(rounding) and rounding >= 0):
+        raise ProofError(f"a standard error of {error} or a rounding of {rounding} is not a number of zero or more")
+    bound = CLARK_Z * error + rounding
+    return bound, abs(written - monte_carlo) <= bound
+
+
+def independent(parts):
+    """The parts of each state moved to transistors of its own, which keeps each state's sigma and drops every correlation."""
+    width = sum(len(state) for state in parts if state is not None)
+    found, start = [], 0
+    for state in parts:
+        if state is None:
+            found.append(None)
+            continue
+        row = [0.0] * width
+        row[start:start + len(state)] = state
+        found.append(row)
+        start += len(state)
+    return found
