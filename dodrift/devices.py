@@ -18,7 +18,10 @@ SAMPLES = 200  # instances in one Monte Carlo deck
 DECKS = 10  # seeded decks per geometry, seeds SEED to SEED + DECKS - 1
 SEED = 1
 TEMPERATURE = 25.0
-SWEEP_V = 1.8  # gate sweep end, negated for a PMOS
+# Gate sweep, negated for a PMOS. Every threshold of the kit's devices lies well inside it (nfet_01v8 near 0.70 V with at
+# most 57 mV of spread, pfet_01v8_hvt near 0.88 V with at most 20 mV), and a threshold outside fails its measure.
+SWEEP_FROM_V = 0.2
+SWEEP_TO_V = 1.4
 STEP_MV = 1.0
 AGREEMENT = 0.05  # largest relative difference between the Monte Carlo sigma and the formula's, scaled by the slope
 DISTINCT = 0.95  # least share of distinct thresholds in one Monte Carlo deck
@@ -90,7 +93,7 @@ def sweep_deck(title, include, devices, seed=None):
     Each device's delvto is printed too, so that a mismatch deck gives the draw behind every threshold.
     """
     lines = ["vg gn 0 0", "eg gp 0 gn 0 -1"]
-    control = [f"dc vg 0 {SWEEP_V:g} {STEP_MV / 1000:g}"]
+    control = [f"dc vg {SWEEP_FROM_V:g} {SWEEP_TO_V:g} {STEP_MV / 1000:g}"]
     for at, geometry in enumerate(devices):
         gate = "gp" if geometry.type == "pmos" else "gn"
         lines += _device(at, geometry, gate)

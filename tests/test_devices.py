@@ -65,6 +65,15 @@ def test_threshold_gives_the_criterion_current(pdk, build, runner):
             assert ratio < 0.1
 
 
+@pytest.mark.parametrize("start, end", [(0.8, 1.4), (0.2, 0.6)])
+def test_threshold_outside_the_sweep_fails(pdk, tmp_path, monkeypatch, start, end):
+    print(f"sweeping the nor3_1 devices from {start} to {end} V, which misses the NMOS threshold near 0.69 V")
+    monkeypatch.setattr(devices, "SWEEP_FROM_V", start)
+    monkeypatch.setattr(devices, "SWEEP_TO_V", end)
+    with pytest.raises(bench.BenchError):
+        devices.threshold_voltages(pdk, tmp_path, [NOR3], bench.Runner(tmp_path, jobs=1, progress=False))
+
+
 def test_mismatch_sigma_agrees_with_formula(pdk, build, runner):
     print(f"running {devices.DECKS} decks of {devices.SAMPLES} mismatch draws of the 1 um PMOS and the 0.65 um NMOS")
     sigmas, slopes = devices.measure_sigmas(pdk, build, [PMOS, NMOS], runner)

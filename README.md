@@ -86,6 +86,8 @@ Each PMOS's shift is drawn 64 times by a seeded Latin hypercube (`profiles.toml`
 
 Every fresh run also records when its output settled, as the time from the start of its input edge to the output's last crossing of the level 2% of the supply short of its rail. An aged run lasts 1.5 times the settle time of the fresh run at the same arc, side state and point, plus the full input ramp, and keeps the fresh run's print step and largest time step. This holds for every run of the fit, screening, step, corner, held-out and Monte Carlo decks, the unshifted and fresh-netlist ones included. A weakened pull-up approaches the rail more slowly, and the settle check still fails a run that ends short of it. The window is not a multiple of the fresh one, because a largest time step that grows with the window moved nor3_1 C to Y cell_fall by up to 0.5 ps (the design review, case 38).
 
+A run of the aged decks takes only the transients that the tables at its point need. Each table belongs to one output edge (cell_rise and rise_transition to the rising output, cell_fall and fall_transition to the falling one), and the refined grids of the two edges differ, so a written point on the falling tables' grid alone runs the input edge that makes the output fall and not the other. The written-grid decks (screening, corner, held-out, box and step decks) take the edges of the written tables at each point and cell centre, and the fit decks those of the fit grids. Each transient starts from its own DC operating point, so leaving one out does not move the other, and a both-edge run writes the same deck text as before. The fit and step records note, per table, the points where its edge ran, and a table's χ or sensitivity at any other point is interpolated on its fit grid as the plan states. Before, a written point of a falling table that lay on a rising table's fit grid took its falling χ from that point's own fit, which moved buf_1's aged fall transition by up to 0.33 ps (builds of buf_1 before and after this change, on one core).
+
 The fit decks run on the shipped grid plus those added rows and columns where the ageing change bends. A screening deck at the box's far corner (every PMOS at the top of the box) and an unshifted deck run every written grid point and cell centre. For each table, the change (far corner less unshifted) at every written point is estimated by bilinear interpolation on the table's fit grid, which starts as the shipped grid. Each round adds the row or column of the written point that misses its estimate most, by more than 2% of its far-corner value or 0.8 ps, until none misses. χ and the local sensitivities at the other written points are interpolated on the table's fit grid. On nor3_1 the fit decks run 56, 56 and 78 points of A, B and C to Y, where they ran every written point (132, 143 and 182) before, and on mux2i_1 70, 70, 56 and 49 points of A0, A1, S and S+ to Y against 142, 142, 121 and 49 (builds of nor3_1 and mux2i_1 with and without this change, in `doc/budget.rst`).
 
 A side state is left out of the fit and step decks at the four corners of a shipped grid cell where the unshifted and far-corner runs show it at least 10% faster than the slowest state (by 10% of the slowest state's magnitude) at all four corners in every table, and the cell holds no added row or column. A point keeps a state wherever a cell that it bounds keeps it, because interpolation needs it there. Before any fit deck runs, the corner runs of every profile at the corner's workload and the 16 held-out runs are read. They keep every side state, and a left-out state that any of them finds slowest at a point where it was left out is restored at every point of its arc. The fit and step decks then include it, so the arc is not left out for it. A corner of another workload can restore more states, and its fit then replaces the cell's fit record, so you must characterise the other corners again after it. The screen leaves nothing out on nor3_1, which has one state per arc, nor on mux2i_1, where each state of A0 and A1 to Y is the slowest of one output edge somewhere on the grid, and a run holds both edges.
