@@ -283,6 +283,19 @@ def output_edges(grids):
     return found
 
 
+def joined(*samples):
+    """One sample {point: {state: {output edge: result}}} from several runs of one vector, with every output edge that any of
+    them took at a point; where two took the same edge, the first sample's result stands."""
+    found = {}
+    for sample in samples:
+        for point, states in sample.items():
+            for state, result in states.items():
+                edges = found.setdefault(point, {}).setdefault(state, {})
+                for edge, value in result.items():
+                    edges.setdefault(edge, value)
+    return found
+
+
 def merged(*maps):
     """The union of several {point: output edges}."""
     found = {}
@@ -474,7 +487,7 @@ class Ager:
         plans = []
         for at in arcs:
             timing = self.cell.timings[at]
-            base = runs["unshifted"][0][at] | runs["unshifted-centres"][0][at]
+            base = joined(runs["unshifted"][0][at], runs["unshifted-centres"][0][at])
             plan = arc_plan(timing.slews, timing.loads, self.written_tables(at), len(self.arcs[at].states), base,
                             runs["far"][0][at], [runs[label][0][at] for label in held_out])
             left_out = plan.left_out(len(self.arcs[at].states))

@@ -317,14 +317,23 @@ def prove_heldout(arguments):
           f"worst entry of each arc over the bound of {ageing.HELDOUT_PCT:g}% or {ageing.HELDOUT_PS:g} ps")
     print(f"{'corner':<22}{'arc':<22}{'table':<17}{'ratio':>7}  worst entry")
     lines = []
+    settings = profiles.load_settings()
     for corner in arguments.corners:
+        profile, workload = profiles.split_corner(corner, settings)
         for name in names:
-            source = AgedCell(argparse.Namespace(corner=corner), kit, view, build, runner, name, figures, f"../../models/{models.name}")
+            fresh_path = tables_path(build, profiles.FRESH, name)
+            if not fresh_path.exists():
+                problems.append(f"{fresh_path} is missing; characterise {name} at the fresh corner first")
+                continue
+            cell = structure.read_cell(kits.subcircuit(kit, name))
+            ager = _ager(kit, view, runner, name, cell, figures, settings, workload, characterise.CellTables.load(fresh_path),
+                         f"../../models/{models.name}", {})
+            vector, _ = ageing.corner_shifts(cell, ager.devices, profile, profiles.load_workload(workload, {name: cell})[name])
             cell_fit = fit.CellFit.load(fit_path(build, name))
-            if cell_fit.vectors != source.ager.vectors.tolist() or cell_fit.devices != [device.name for device in source.devices]:
+            if cell_fit.vectors != ager.vectors.tolist() or cell_fit.devices != [device.name for device in ager.devices]:
                 problems.append(f"{fit_path(build, name)} was fitted on other vectors or devices; characterise {name} again")
                 continue
-            tables, judgement = source.ager.corner(corner, source.vector, cell_fit)
+            tables, judgement = ager.corner(corner, vector, cell_fit)
             written = heldout.written_tables(cell_library_path(build, corner, name), name)
             rows, found = heldout.judge(name, corner, tables, judgement, written, text)
             for line in heldout.report_lines(name, corner, rows) + heldout.box_lines(name, corner, tables.proof.get("box", {})):
@@ -388,10 +397,11 @@ def prove_sigma(arguments):
     wanted = {(corner, name.removeprefix(PREFIX), characterise.arc_label(*key)) for corner in arguments.corners for name in names
               for key in proof.clark_keys(name)}
     if wanted:
-        print(f"Clark's maximum: the written ratio of the sigma over the side states within 3 sigma of the slowest to the slowest "
-              f"state's sigma, against the Monte Carlo's ratio of the spread of each sample's maximum to the slowest state's spread, "
-              f"within {proof.CLARK_Z:g} standard errors of the Monte Carlo's ratio (the last column, reported only, is the written "
-              "ratio with the correlation of the states dropped)")
+        print(f"Clark's maximum: the ratio of the sigma over the side states within 3 sigma of the slowest to the slowest state's "
+              f"sigma, from the written parts at the state means that the Monte Carlo measured, against the Monte Carlo's ratio of "
+              f"the spread of each sample's maximum to the slowest state's spread, within {proof.CLARK_Z:g} standard errors of their "
+              "difference; the written ratio at the model's means, the ratio with the correlation of the states dropped and the state "
+              "means are reported only")
         print(proof.CLARK_HEADING)
         for item in clarks:
             print(item.text())
@@ -488,21 +498,25 @@ def _sigma_checks(proof, kit, view, build, corner, name, library, netlist, misma
     for at, edge, point in dict.fromkeys(judged):
         tables = written[keys[at]]
         chosen = {runs[index].state: index for index, run in enumerate(runs) if run.arc == at and (run.slew, run.load) == point}
-        for index, (measure, kind, maxima) in enumerate(zip(("delay", "transition"), proof.EDGES[edge],
-                                                               proof.point_values(found, runs, at, point, edge))):
+        for index, (measure, kind) in enumerate(zip(("delay", "transition"), proof.EDGES[edge])):
             table = record.arcs[at].tables[kind]
             row, column = model.point_index(table, *point)
             means, parts = model.entry_states(table, steps.arcs[at], kind, steps.sigma, row, column)
             slowest = model.slowest_state(table, row, column)
-            _, own, near = model.clark_share(table, steps.arcs[at], kind, steps.sigma, row, column)
+            modelled, own, near = model.clark_share(table, steps.arcs[at], kind, steps.sigma, row, column)
             what = f"{name.removeprefix(PREFIX)} {keys[at][0]}-{keys[at][1]} {edge} {measure} at {corner}"
-            ratio, error = proof.ratio_of_spreads(maxima, found[chosen[slowest]][edge][index], what)
-            written_ratio = proof.entry(tables[proof.SIGMA_KINDS[kind]], *point) / own
-            bound, passed = proof.judge_clark(written_ratio, ratio, error, liberty.ROUNDING / own)
-            dropped = model.entry_sigma_over_states(means, proof.independent(parts)) / own
+
+            # Refuse a library whose entry is not the model's sigma
+            entry = proof.entry(tables[proof.SIGMA_KINDS[kind]], *point)
+            if abs(entry - modelled) > liberty.ROUNDING * (1 + 1e-9):
+                raise proof.ProofError(f"{what}: the library holds {entry} ns where the model's sigma is {modelled} ns")
+            samples = [found[chosen[state]][edge][index] for state in range(len(worker.arcs[at].states))]
+            judged_ratio, ratio, error, dropped = proof.clark_figures(samples, parts, slowest, what)
+            bound, passed = proof.judge_clark(judged_ratio, ratio, error)
             clarks.append(proof.ClarkCheck(corner, name.removeprefix(PREFIX), characterise.arc_label(*keys[at]), edge, measure,
-                                           *point, near, written_ratio, ratio, error, bound, passed, dropped,
-                                           "proof" if (at, edge, point) in selections else "most"))
+                                           "proof" if (at, edge, point) in selections else "most", *point, near, entry / own,
+                                           judged_ratio, ratio, error, bound, passed, dropped, means,
+                                           [float(np.mean(values)) for values in samples]))
     return checks, clarks
 
 

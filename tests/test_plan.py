@@ -442,3 +442,17 @@ def test_record_whose_quantity_ran_off_its_points_fails(tmp_path):
     record.save(tmp_path / "steps.json")
     with pytest.raises(fit.FitError, match="did not"):
         fit.CellSteps.load(tmp_path / "steps.json")
+
+
+def test_joined_runs_keep_the_edges_of_both():
+    print("a written point of a falling table that is also the centre of a rising table, run by two decks")
+    written = {(0.2, 0.049): {0: {"fall": Edge(0.1, 0.05)}, 1: {"fall": Edge(0.12, 0.05)}}}
+    centres = {(0.2, 0.049): {0: {"rise": Edge(0.3, 0.06)}, 1: {"rise": Edge(0.31, 0.06)}},
+               (0.5, 0.01): {0: {"rise": Edge(0.4, 0.06)}, 1: {"rise": Edge(0.41, 0.06)}}}
+    for first, second in ((written, centres), (centres, written)):
+        both = ageing.joined(first, second)
+        assert sorted(both[0.2, 0.049][1]) == ["fall", "rise"]
+        assert both[0.2, 0.049][1]["rise"].delay == 0.31 and both[0.2, 0.049][1]["fall"].delay == 0.12
+        assert sorted(both) == [(0.2, 0.049), (0.5, 0.01)]
+    again = {(0.2, 0.049): {0: {"fall": Edge(0.2, 0.05)}}}
+    assert ageing.joined(written, again)[0.2, 0.049][0]["fall"].delay == 0.1

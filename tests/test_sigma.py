@@ -771,15 +771,12 @@ def _states_samples(parts, means, count=sigma.SAMPLES, seed=7):
     return (draws @ parts.T + np.asarray(means, float)).T
 
 
-def _gate(parts, means, written_parts, written_means=None):
-    """(passed, written ratio, Monte Carlo ratio, bound) of the gate on Gaussian samples of the states."""
+def _gate(parts, means, written_parts):
+    """(passed, judged ratio, Monte Carlo ratio, bound) of the gate on Gaussian samples of the states."""
     samples = _states_samples(parts, means)
-    slowest = int(np.argmax(means))
-    own = model.entry_sigma(parts[slowest], np.ones(len(parts[slowest])))
-    written = model.entry_sigma_over_states(written_means or means, written_parts) / own
-    ratio, error = sigma.ratio_of_spreads(samples.max(axis=0), samples[slowest], "case")
-    bound, passed = sigma.judge_clark(written, ratio, error)
-    return passed, written, ratio, bound
+    judged, ratio, error, _ = sigma.clark_figures(samples, written_parts, int(np.argmax(means)), "case", sets=400)
+    bound, passed = sigma.judge_clark(judged, ratio, error)
+    return passed, judged, ratio, bound
 
 
 # Two tied states that share two transistors of a stack (c, d) and switch through one of their own each (a or b), as
@@ -807,18 +804,17 @@ def test_clark_with_the_correlation_dropped_fails():
                    "so the slowest state's sigma, 5% above Clark's at a tie with correlation 2/3, lies within 3 standard errors")
 def test_slowest_state_sigma_where_clark_is_needed_fails():
     print("the slowest state's sigma written where the two tied states differ in their transistors")
-    passed, *_ = _gate(TIED_PARTS, TIED_MEANS, [None, TIED_PARTS[1], None], [None, TIED_MEANS[1], None])
+    passed, *_ = _gate(TIED_PARTS, TIED_MEANS, [None, TIED_PARTS[1], None])
     assert not passed
 
 
 @pytest.mark.parametrize("side", [1, -1])
 def test_clark_bound_just_past_and_just_within(side):
-    print("a written ratio just past the bound fails and one just within passes, above and below the Monte Carlo")
+    print("a judged ratio just past the bound fails and one just within passes, above and below the Monte Carlo")
     bound, _ = sigma.judge_clark(1.0, 0.95, 0.01)
     assert bound == pytest.approx(0.03, abs=1e-12)
     assert not sigma.judge_clark(0.95 + side * 0.0301, 0.95, 0.01)[1]
     assert sigma.judge_clark(0.95 + side * 0.0299, 0.95, 0.01)[1]
-    assert sigma.judge_clark(0.95 + side * 0.0305, 0.95, 0.01, rounding=0.001)[1]
 
 
 def test_ratio_error_matches_the_gaussian_formula():
@@ -920,3 +916,43 @@ def test_clark_share_without_the_slowest_state_steps_fails():
     steps = fit.ArcSteps([[0.01, 0.001]], {"cell_rise": [[None], [[0.4, 0.0]]]}, {"cell_rise": [[0.01], [0.001]]})
     with pytest.raises(fit.FitError):
         model.clark_share(table, steps, "cell_rise", [0.01, 0.01], 0, 0)
+
+
+# Clark's ratio on o211ai_2 B1 to Y at fresh, replayed from its own written model
+
+def _clark_entries():
+    return json.loads((SIGMA_CASES / "clark_o211ai_2.json").read_text())["entries"]
+
+
+def _replays(entry, written_parts, seeds=20):
+    """Failures of the gate over seeded Monte Carlo sets drawn from the entry's own Gaussian states."""
+    failures = 0
+    for seed in range(seeds):
+        draws = (np.random.default_rng(500 + seed).standard_normal((sigma.SAMPLES, len(entry["parts"][0])))
+                 @ np.array(entry["parts"]).T + np.array(entry["means"]))
+        judged, ratio, error, _ = sigma.clark_figures(draws.T, written_parts, entry["slowest"], "replay", sets=300)
+        failures += not sigma.judge_clark(judged, ratio, error)[1]
+    return failures
+
+
+@pytest.mark.parametrize("at", range(3))
+def test_clark_gate_passes_the_right_model_of_o211ai_2(at):
+    entry = _clark_entries()[at]
+    print(f"replaying {entry['table']} at {entry['slew']} ns and {entry['load'] * 1e3:g} fF, written ratio {entry['ratio']:.4f}")
+    assert _replays(entry, entry["parts"]) <= 1
+
+
+def test_clark_gate_fails_o211ai_2_with_the_correlation_dropped():
+    entry = _clark_entries()[0]
+    print(f"replaying {entry['table']} at the proof point with the correlation of the states dropped")
+    assert _replays(entry, sigma.independent(entry["parts"])) >= 19
+
+
+@pytest.mark.parametrize("rho", [0.67, 0.9])
+@pytest.mark.parametrize("gap", [1.0, 1.5, 2.0, 2.5])
+def test_clark_gate_false_failures_where_the_maximum_seldom_moves(rho, gap):
+    print(f"two states of correlation {rho}, the second {gap} sigma behind, and a third far behind")
+    a, b = math.sqrt(rho), math.sqrt(1 - rho)
+    entry = {"parts": [[0.003 * a, 0.003 * b, 0.0], [0.003 * a, 0.0, 0.003 * b], [0.002, 0.0, 0.0]],
+             "means": [0.100, 0.100 - gap * 0.003, 0.080], "slowest": 0}
+    assert _replays(entry, entry["parts"], seeds=40) <= 1

@@ -82,8 +82,12 @@ def selected_groups(keys, every=False, written=None, also=()):
 
 def clark_point(shares):
     """(slew, load) where the sigma over the side states is the smallest share of the slowest state's sigma, the first in row
-    order on a tie. shares holds (slews, loads, [[share per load] per slew]) of each table that may take the point."""
-    best = None
+    order on a tie, among the points that every table holds. shares holds (slews, loads, [[share per load] per slew]) of
+    each table of one output edge."""
+    best, common = None, None
+    for slews, loads, _ in shares:
+        points = {(slew, load) for slew in slews for load in loads}
+        common = points if common is None else common & points
     for slews, loads, values in shares:
         if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
             raise ProofError(f"a table of shares does not match its {len(slews)} slews and {len(loads)} loads")
@@ -91,6 +95,8 @@ def clark_point(shares):
             for load, value in zip(loads, row):
                 if not (math.isfinite(value) and value > 0):
                     raise ProofError(f"the share at {slew} ns and {load} pF is not a positive number")
+                if (slew, load) not in common:
+                    continue
                 if best is None or value < best[0]:
                     best = (value, (slew, load))
     if best is None:
@@ -254,33 +260,41 @@ def record(checks):
 
 @dataclass
 class ClarkCheck:
-    """The written ratio of Clark's sigma to the slowest state's sigma against the Monte Carlo's ratio of the spread of each
-    sample's maximum over the side states to the slowest state's spread, from the same samples."""
+    """Clark's ratio of the sigma over the side states to the slowest state's own sigma, taken with the written parts at the
+    state means that the Monte Carlo measured, against the Monte Carlo's ratio of the spread of each sample's maximum to
+    the slowest state's spread, from the same samples."""
 
     corner: str
     cell: str
     arc: str
     edge: str
     measure: str
+    place: str  # "proof" at the proof's point of the group and edge, "most" where Clark moves the edge's sigma most
     slew: float  # ns
     load: float  # pF
     states: int  # side states within 3 sigma of the slowest, which the written sigma folds
-    written: float
+    written: float  # the LVF entry over the slowest state's sigma, at the model's state means (reported)
+    judged: float  # Clark's ratio at the Monte Carlo's state means
     monte_carlo: float
-    error: float  # standard error of the Monte Carlo's ratio
+    error: float  # standard error of judged less Monte Carlo
     bound: float
     passed: bool
-    dropped: float = 0.0  # reported only: the written ratio with the correlation of the states taken as zero
-    place: str = ""  # "proof" at the proof's point of the group and edge, "most" where Clark moves the edge's sigma most
+    dropped: float = 0.0  # reported only: the judged ratio with the correlation of the states taken as zero
+    model_means: list = None  # ns per side state, the written model's
+    monte_carlo_means: list = None  # ns per side state
 
     def text(self):
         return (f"{self.corner:<22}{self.cell:<10}{self.arc:<7}{self.edge:<6}{self.measure:<12}{self.place:<7}"
-                f"{self.slew:>9.4f}{self.load * 1e3:>9.3f}{self.states:>7}{self.written:>9.4f}{self.monte_carlo:>9.4f}{self.error:>9.4f}{self.bound:>9.4f}  "
-                + ("pass" if self.passed else "MISS") + f"{self.dropped:>10.4f}")
+                f"{self.slew:>9.4f}{self.load * 1e3:>9.3f}{self.states:>7}{self.written:>9.4f}{self.judged:>9.4f}"
+                f"{self.monte_carlo:>9.4f}{self.error:>9.4f}{self.bound:>9.4f}  " + ("pass" if self.passed else "MISS")
+                + f"{self.dropped:>10.4f}  " + " ".join(f"{model * 1e3:.2f}/{measured * 1e3:.2f}" for model, measured
+                                                         in zip(self.model_means, self.monte_carlo_means) if model is not None))
 
 
 CLARK_HEADING = (f"{'corner':<22}{'cell':<10}{'arc':<7}{'edge':<6}{'measure':<12}{'point':<7}{'slew ns':>9}{'load fF':>9}{'states':>7}"
-                 f"{'written':>9}{'MC':>9}{'MC s.e.':>9}{'bound':>9}{'':6}{'no corr.':>10}")
+                 f"{'written':>9}{'judged':>9}{'MC':>9}{'s.e.':>9}{'bound':>9}{'':6}{'no corr.':>10}  state means ps, model/MC")
+NULL_SETS = 2000  # Monte Carlo sets drawn from the written model to find the spread of judged less Monte Carlo
+NULL_SEED = 20261221
 
 
 def ratio_of_spreads(maxima, slowest, what):
@@ -289,8 +303,9 @@ def ratio_of_spreads(maxima, slowest, what):
     By the delta method, log R = (log s_M² − log s_S²) / 2, and over n samples Var(s_X²) = (m4_X − σ_X⁴) / n and
     Cov(s_M², s_S²) = (m22 − σ_M² σ_S²) / n, where m4 is a fourth central moment and m22 the mean of the product of the two
     squared deviations. So Var(log R) = [(m4_M/σ_M⁴ − 1) + (m4_S/σ_S⁴ − 1) − 2 (m22/(σ_M² σ_S²) − 1)] / (4n), with every
-    moment taken from the samples. For Gaussian samples of correlation ρ this is (1 − ρ²)/n: the more the maximum follows
-    the slowest state, the smaller the error, and it is zero where every sample's maximum is its slowest state.
+    moment taken from the samples. For Gaussian figures of correlation ρ this is (1 − ρ²)/n. Where the maximum seldom
+    leaves the slowest state, the samples hold too few changes of state to show the error, which then reads too small, so
+    the gate takes the larger of this and the error drawn from the written model (null_spread).
     """
     maxima, slowest = np.asarray(maxima, float), np.asarray(slowest, float)
     if maxima.shape != slowest.shape or maxima.ndim != 1 or len(maxima) < SAMPLES:
@@ -310,16 +325,67 @@ def ratio_of_spreads(maxima, slowest, what):
     return ratio, ratio * math.sqrt(max(float(log_variance), 0.0))
 
 
-def judge_clark(written, monte_carlo, error, rounding=0.0):
-    """(bound, passed): the written ratio must lie within CLARK_Z standard errors of the Monte Carlo's ratio, widened only
-    by the rounding of the written sigma that the ratio was read from."""
-    for name, value in (("written", written), ("Monte Carlo", monte_carlo)):
+def _parts_matrix(parts, what):
+    kept = [state for state, found in enumerate(parts) if found is not None]
+    if not kept:
+        raise ProofError(f"{what}: no side state has parts")
+    matrix = np.array([parts[state] for state in kept], float)
+    if matrix.ndim != 2 or not np.all(np.isfinite(matrix)):
+        raise ProofError(f"{what}: the parts are not one list of numbers per state")
+    return kept, matrix
+
+
+def clark_ratio(means, parts, slowest):
+    """Clark's sigma over the states within 3 sigma of the slowest, over the slowest state's own sigma, at the given means."""
+    from .. import model
+
+    own = model.entry_sigma(parts[slowest], np.ones(len(parts[slowest])))
+    return model.entry_sigma_over_states([None if found is None else float(mean) for mean, found in zip(means, parts)],
+                                         parts) / own
+
+
+def null_spread(means, parts, slowest, count=SAMPLES, sets=NULL_SETS, seed=NULL_SEED, what="case"):
+    """Standard deviation of (Clark's ratio at a set's own state means less the set's ratio of spreads) over seeded sets of
+    count samples drawn from the Gaussian states that the parts and means give, the spread of the gate's difference
+    where the written model is right."""
+    kept, matrix = _parts_matrix(parts, what)
+    if slowest not in kept:
+        raise ProofError(f"{what}: the slowest state has no parts")
+    generator = np.random.default_rng(seed)
+    centre = np.array([means[state] for state in kept], float)
+    at = kept.index(slowest)
+    differences = []
+    for _ in range(sets):
+        draws = generator.standard_normal((count, matrix.shape[1])) @ matrix.T + centre
+        ratio = float(np.std(draws.max(axis=1), ddof=1) / np.std(draws[:, at], ddof=1))
+        differences.append(clark_ratio(draws.mean(axis=0), matrix.tolist(), at) - ratio)
+    return float(np.std(differences, ddof=1))
+
+
+def clark_figures(samples, parts, slowest, what, sets=NULL_SETS):
+    """(judged, Monte Carlo ratio, error, dropped) of one entry from the Monte Carlo's samples per side state and the
+    written parts (None for a state left out of the step decks). The maximum of each sample is taken over every state."""
+    samples = np.asarray(samples, float)
+    if samples.ndim != 2 or len(samples) != len(parts) or not 0 <= slowest < len(parts):
+        raise ProofError(f"{what}: {samples.shape} samples do not match {len(parts)} states")
+    ratio, plug_in = ratio_of_spreads(samples.max(axis=0), samples[slowest], what)
+    if parts[slowest] is None:
+        raise ProofError(f"{what}: the slowest state has no parts")
+    means = samples.mean(axis=1)
+    judged = clark_ratio(means, parts, slowest)
+    dropped = clark_ratio(means, independent(parts), slowest)
+    return judged, ratio, max(plug_in, null_spread(means, parts, slowest, samples.shape[1], sets, what=what)), dropped
+
+
+def judge_clark(judged, monte_carlo, error):
+    """(bound, passed): the judged ratio must lie within CLARK_Z standard errors of the Monte Carlo's ratio."""
+    for name, value in (("judged", judged), ("Monte Carlo", monte_carlo)):
         if not (math.isfinite(value) and value > 0):
             raise ProofError(f"a {name} ratio of {value} is not a positive number")
-    if not (math.isfinite(error) and error >= 0 and math.isfinite(rounding) and rounding >= 0):
-        raise ProofError(f"a standard error of {error} or a rounding of {rounding} is not a number of zero or more")
-    bound = CLARK_Z * error + rounding
-    return bound, abs(written - monte_carlo) <= bound
+    if not (math.isfinite(error) and error >= 0):
+        raise ProofError(f"a standard error of {error} is not a number of zero or more")
+    bound = CLARK_Z * error
+    return bound, abs(judged - monte_carlo) <= bound
 
 
 def independent(parts):

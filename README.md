@@ -110,7 +110,7 @@ The step moves `delvto` and not the gate source that carries the ageing shift, b
 
 `dodrift prove sigma` runs 200 decks of the corner's netlist under tt_mm, each with its own seed, at the grid point of each timing group and output edge whose written delay sigma is nearest 5 ps. The sigma of the delay and of the transition of that edge, taken as the sample standard deviation over the 200 decks, is compared with the written tables, read back from the Liberty. They must agree within 1.5 ps, and the ratio of written to Monte Carlo sigma must lie within 0.75 to 1.25. `make check` proves the first written timing group of each timing sense of each cell, and `make` proves every timing group. Each sample takes, per point, the largest value over every side state, so the proof compares Clark's maximum with the spread of the per-sample maximum. On mux2i_1 the first negative-unate group is A0 to Y at fresh and S to Y at the aged corners, whose libraries leave A0 and A1 to Y out.
 
-`make check` also proves o211ai_2 B1 to Y, the group of the CI sample with three side states, and there `dodrift prove sigma` judges Clark's maximum as well. On that group the states (A1, A2) = (1, 0) and (0, 1) switch through different NMOS of the pull-down, so their correlation is well below 1, and the 0.75 to 1.25 ratio cannot tell Clark's sigma from the slowest state's. At each output edge's proof point, and at the entry of that edge's delay and transition tables where the written sigma is the smallest share of the slowest state's own sigma (where Clark moves it most, chosen from the written model alone), the proof compares two ratios from the same 200 samples. One is the written ratio, the LVF entry read back from the Liberty over the slowest state's sigma from the step decks. The other is the Monte Carlo's ratio, the spread of each sample's maximum over the side states over the spread of the slowest state's own samples. They must agree within 3 standard errors of the Monte Carlo's ratio, widened only by the rounding of the written entry (0.5e-7 ns). The standard error comes from the delta method on log R = (log s_M² − log s_S²)/2 over n samples, with Var(s_X²) = (m4_X − σ_X⁴)/n and Cov(s_M², s_S²) = (m22 − σ_M²σ_S²)/n, where m4 is each figure's fourth central moment and m22 the mean product of the two squared deviations, all taken from the samples. That gives Var(log R) = [(m4_M/σ_M⁴ − 1) + (m4_S/σ_S⁴ − 1) − 2(m22/(σ_M²σ_S²) − 1)]/(4n), which is (1 − ρ²)/n for Gaussian figures of correlation ρ. The proof also prints, reported only, the written ratio that Clark's maximum would give with the correlation of the states dropped. A left-out B1 to Y, or a corner at which the check did not run, fails the proof. At 200 samples the ratio's standard error is near 3% where two tied states share two of their three stacked transistors, so this check catches a dropped correlation (0.81 against 0.95 in `tests/test_sigma.py`) but not the slowest state's sigma written in place of Clark's (1.00 against 0.95). That case stays in the tests as a listed miss.
+`make check` also proves o211ai_2 B1 to Y, the group of the CI sample with three side states, and there `dodrift prove sigma` judges Clark's maximum as well. On that group the states (A1, A2) = (1, 0) and (0, 1) switch through different NMOS of the pull-down, so their correlation is well below 1, and the 0.75 to 1.25 ratio cannot tell Clark's sigma from the slowest state's. The check runs at each output edge's proof point, and at the entry of that edge's delay and transition tables where the written sigma is the smallest share of the slowest state's own sigma (where Clark moves it most, chosen from the written model alone, among the points that both tables hold). There it compares two ratios from the same 200 samples. The judged ratio is Clark's maximum over the states within 3 sigma of the slowest, from the written parts s·σ_m of each state at the state means that the Monte Carlo measured, over the slowest state's own sigma. The Monte Carlo's ratio is the spread of each sample's maximum over every side state over the spread of the slowest state's samples. The state means come from the samples because near a tie the ratio moves by about 0.02 for each picosecond between the two means (o211ai_2 B1 to Y fall transition at 1.5 ns and 52.67 fF), and the held-out proof already judges the means. The written ratio, the LVF entry read back from the Liberty over the slowest state's sigma, is printed beside it with both sets of means, and the proof fails where the entry is not the model's sigma to the Liberty's rounding. The two ratios must agree within 3 standard errors of their difference. The error is the larger of two. One comes from the delta method on log R = (log s_M² − log s_S²)/2 over n samples, with Var(s_X²) = (m4_X − σ_X⁴)/n and Cov(s_M², s_S²) = (m22 − σ_M²σ_S²)/n, where m4 is each figure's fourth central moment and m22 the mean product of the two squared deviations, all taken from the samples, which gives Var(log R) = [(m4_M/σ_M⁴ − 1) + (m4_S/σ_S⁴ − 1) − 2(m22/(σ_M²σ_S²) − 1)]/(4n), or (1 − ρ²)/n for Gaussian figures of correlation ρ. Where the maximum seldom leaves the slowest state, the samples hold too few changes of state to show their own error, so the other error is the spread of the judged less the Monte Carlo's ratio over 2,000 seeded sets of 200 samples drawn from the Gaussian states that the written parts and the measured means give. With the delta method alone, a right model failed in up to 93% of seeded sets where the second state lay 1.5 sigma behind at correlation 0.9, and in 45% of replays of o211ai_2 B1 to Y fall transition at its proof point (the design review, case 53). The proof also prints, reported only, the judged ratio with the correlation of the states dropped. A left-out B1 to Y, or a corner at which the check did not run, fails the proof. `tests/test_sigma.py` replays three entries of o211ai_2 B1 to Y from their own written model: the right model passes, and with the correlation dropped the proof point's fall transition fails in every replay. At 200 samples the check cannot tell the slowest state's sigma from Clark's where they differ by 5% at a tie of correlation 2/3, and that case stays in the tests as a listed miss.
 
 Each Monte Carlo deck also prints the `delvto` that it drew for every transistor. The proof fits the samples on the draws and reports, beside each figure, the share of the spread that the fit explains and, for the transistor whose part differs most, the part of the written sigma beside the part that the Monte Carlo's own slope gives. These columns gate nothing. Before the steps were taken both ways, the step decks put the dominant transistor's part 3% to 11% above the Monte Carlo's (the design review, case 35).
 
