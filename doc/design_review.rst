@@ -265,3 +265,48 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - medium
      - None in this release. The check of Clark's ratio is to be placed where Clark moves the sigma most, when o211ai_2 is built.
      - ``spec:lvf``
+   * - 51
+     - Clark's maximum that no proof can see (the design review of the scale-out orders, case 19). On mux2i_1 A0 to Y both states switch through the same transistors, so Clark's sigma, the slowest state's and Clark's with the correlation dropped all pass 0.75 to 1.25. On o211ai_2 B1 to Y falling, the states (A1, A2) = (1, 0) and (0, 1) switch through different NMOS, and the ratio bound cannot tell their Clark sigma from the slowest state's either.
+     - medium
+     - ``dodrift prove sigma`` proves o211ai_2 B1 to Y in CI and judges Clark's ratio to the slowest state's sigma against the Monte Carlo's ratio of the spread of each sample's maximum to the slowest state's spread, from the same 200 samples, at each output edge's proof point and where Clark moves that edge's sigma most, within 3 standard errors. Case 50 placed the second point, because Clark equals the slowest state's sigma at the cell_fall proof point.
+     - ``dodrift prove sigma`` in CI; ``tests/test_sigma.py`` (a dropped correlation fails on made-up states and on replays of o211ai_2 B1 to Y, a case just past the bound either way); the slowest state's sigma at a 5% tie of correlation 2/3 passes and is a listed miss there
+   * - 52
+     - Two rules for the CI sigma points (case 20 of the same review). The plan and the code took the first group of each timing sense per cell, which never reaches o211ai_2 B1 or C1, the only groups with three side states.
+     - medium
+     - One list: the first written group of each timing sense of each cell, plus o211ai_2 B1 to Y.
+     - ``dodrift prove sigma`` in CI; ``tests/test_sigma.py`` (the groups chosen with B1 to Y added, and with a group left out)
+   * - 53
+     - The first form of the Clark check took its standard error from the samples' own moments alone. Where no sample's maximum leaves the slowest state, that error is 0, and where the maximum leaves it seldom it reads far too small. A right model then failed in up to 93% of seeded sets (second state 1.5 sigma behind at correlation 0.9), and in 45% of replays of o211ai_2 B1 to Y fall transition at its proof point (0.01 ns, 52.67 fF), where the second state is 1.27 sigma behind.
+     - blocker
+     - The error is the larger of the delta method's and the spread of the judged less the Monte Carlo's ratio over 2,000 seeded sets of 200 samples drawn from the written model.
+     - ``tests/test_sigma.py`` (40 seeded sets at gaps of 1 to 2.5 sigma and correlations of 0.67 and 0.9, and 20 replays of three o211ai_2 entries, each allowing one failure)
+   * - 54
+     - The Clark check also judged the state means. At o211ai_2 B1 to Y fall transition at 1.5 ns and 52.67 fF the two states lie 1.9 ps apart, and 1 ps of error in either mean moves the written ratio by 0.022 to 0.025, about one standard error, while the held-out bound there is 23 ps.
+     - medium
+     - Clark's ratio is judged at the state means that the Monte Carlo measured, with the written parts. The written ratio at the model's means is printed beside it with both sets of means, and the proof fails where the LVF entry is not the model's sigma to the Liberty's rounding.
+     - ``tests/test_sigma.py`` (a model whose mean is 2 ps off passes on samples drawn at the right means)
+   * - 55
+     - With runs of the needed output edges, a point that is a written point of one edge's table and the cell centre of the other edge's table ran one edge in each of two unshifted decks. Their results were joined point by point, so the centre's run replaced the written one and the screen failed with a KeyError on five of the six cells of the CI sample before any fresh library was written.
+     - blocker
+     - The two decks' results are joined per state and output edge.
+     - ``tests/test_plan.py`` (a point run by both decks, in both orders); the CI build
+   * - 56
+     - ``dodrift prove heldout`` still built the class that the one-command characterise removed, and failed with a NameError. No test ran the command.
+     - blocker
+     - The proof builds its Ager as ``dodrift characterise`` does, so its direct decks keep the same text and come from the cache.
+     - ``tests/test_names.py`` (every global name that a function of the package loads exists); ``make check``
+   * - 57
+     - The point where Clark moves an edge's sigma most could lie on the grid of one of the edge's two tables only, and the proof would then stop on the other table.
+     - minor
+     - The point is chosen among the points that both tables hold.
+     - ``tests/test_sigma.py``
+   * - 58
+     - No proof judges the model mean of a side state that is not the slowest. The held-out proof compares the slowest state's entry, and the Clark check takes the means from the samples. At o211ai_2 B1 to Y fall transition at its proof point (0.01 ns, 52.67 fF), state 0's mean raised by 8 ps writes a sigma 3.2% low, which passes every gate.
+     - major
+     - None in this release. The Clark rows print the model's and the Monte Carlo's state means side by side.
+     - a listed miss in ``tests/test_sigma.py``
+   * - 59
+     - At the point where Clark moves o211ai_2 B1 to Y fall transition most (1.5 ns, 52.67 fF), 200 samples are too few. The slowest state's sigma written in place of Clark's (1.09 times) fails the Clark check in 13 of 20 seeded sets, and the correlation dropped (0.91 times) in 8 of 20, so CI catches either there only on some seeds. At the proof point the dropped correlation fails in at least 19 of 20.
+     - medium
+     - None in this release. More samples at the Clark points alone would raise the power.
+     - two listed misses in ``tests/test_sigma.py``

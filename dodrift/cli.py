@@ -378,8 +378,9 @@ def prove_sigma(arguments):
             clarks += clark
             for item in clark:
                 if not item.passed:
-                    problems.append(f"{short} {item.arc} {item.edge} {item.measure} at {corner}: Clark's ratio {item.written:.4f} "
-                                    f"against the Monte Carlo's {item.monte_carlo:.4f}, past {item.bound:.4f}")
+                    problems.append(f"{short} {item.arc} {item.edge} {item.measure} at {corner} ({item.place} point): Clark's ratio "
+                                    f"{item.judged:.4f} at the measured means against the Monte Carlo's {item.monte_carlo:.4f}, "
+                                    f"past {item.bound:.4f} (written ratio {item.written:.4f}, reported only)")
             for item in found:
                 print(item.text(), flush=True)
                 if not item.passed:
@@ -508,8 +509,7 @@ def _sigma_checks(proof, kit, view, build, corner, name, library, netlist, misma
 
             # Refuse a library whose entry is not the model's sigma
             entry = proof.entry(tables[proof.SIGMA_KINDS[kind]], *point)
-            if abs(entry - modelled) > liberty.ROUNDING * (1 + 1e-9):
-                raise proof.ProofError(f"{what}: the library holds {entry} ns where the model's sigma is {modelled} ns")
+            proof.check_entry(entry, modelled, what)
             samples = [found[chosen[state]][edge][index] for state in range(len(worker.arcs[at].states))]
             judged_ratio, ratio, error, dropped = proof.clark_figures(samples, parts, slowest, what)
             bound, passed = proof.judge_clark(judged_ratio, ratio, error)

@@ -956,3 +956,112 @@ def test_clark_gate_false_failures_where_the_maximum_seldom_moves(rho, gap):
     entry = {"parts": [[0.003 * a, 0.003 * b, 0.0], [0.003 * a, 0.0, 0.003 * b], [0.002, 0.0, 0.0]],
              "means": [0.100, 0.100 - gap * 0.003, 0.080], "slowest": 0}
     assert _replays(entry, entry["parts"], seeds=40) <= 1
+
+
+def test_clark_point_takes_a_point_that_both_tables_hold():
+    print("the smallest share lies on a point of the delay table that the transition table lacks")
+    delay = ([0.1, 0.5, 1.5], [0.001, 0.05], [[1.0, 0.97], [0.80, 0.99], [0.99, 0.90]])
+    transition = ([0.1, 1.5], [0.001, 0.05], [[1.0, 0.95], [0.98, 0.96]])
+    assert sigma.clark_point([delay, transition]) == (1.5, 0.05)
+    assert sigma.clark_point([transition, delay]) == (1.5, 0.05)
+
+
+def test_clark_figures_take_the_state_means_from_the_samples():
+    print("a model whose second state's mean is 2 ps off, judged on samples drawn at the right means")
+    entry = _clark_entries()[1]
+    draws = (np.random.default_rng(7).standard_normal((sigma.SAMPLES, len(entry["parts"][0])))
+             @ np.array(entry["parts"]).T + np.array(entry["means"]))
+    judged, ratio, error, _ = sigma.clark_figures(draws.T, entry["parts"], entry["slowest"], "case", sets=300)
+    moved = list(entry["means"])
+    moved[0] -= 0.002
+    written = sigma.clark_ratio(moved, entry["parts"], entry["slowest"])
+    assert abs(written - sigma.clark_ratio(entry["means"], entry["parts"], entry["slowest"])) > error
+    assert sigma.judge_clark(judged, ratio, error)[1]
+
+
+@pytest.mark.parametrize("change", ["states", "slowest", "no parts"])
+def test_clark_figures_of_garbled_input_fail(change):
+    entry = _clark_entries()[0]
+    samples = np.ones((3, sigma.SAMPLES)) * np.array(entry["means"])[:, None]
+    samples += np.random.default_rng(3).standard_normal((3, sigma.SAMPLES)) * 1e-3
+    parts, slowest = entry["parts"], entry["slowest"]
+    if change == "states":
+        samples = samples[:2]
+    elif change == "slowest":
+        slowest = 3
+    else:
+        parts = [None if state == slowest else value for state, value in enumerate(parts)]
+    with pytest.raises(sigma.ProofError):
+        sigma.clark_figures(samples, parts, slowest, "case", sets=50)
+
+
+@pytest.mark.parametrize("share, fails", [(0.99, False), (1.01, True)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_written_entry_just_past_the_rounding_fails(share, fails, sign):
+    print(f"a written sigma {share} of the library's rounding {'above' if sign > 0 else 'below'} the model's")
+    modelled = 0.0064761234
+    entry = modelled + sign * share * liberty.ROUNDING
+    if fails:
+        with pytest.raises(sigma.ProofError, match="model's sigma"):
+            sigma.check_entry(entry, modelled, "case")
+    else:
+        sigma.check_entry(entry, modelled, "case")
+
+
+def test_written_entry_that_is_not_a_number_fails():
+    with pytest.raises(sigma.ProofError):
+        sigma.check_entry(NAN, 0.006, "case")
+
+
+@pytest.mark.parametrize("gap", [1.8, 1.9])
+def test_clark_gate_false_failures_at_the_product_sets(gap):
+    print(f"two states of correlation 0.9, the second {gap} sigma behind, judged with the product's {sigma.NULL_SETS} sets")
+    a, b = math.sqrt(0.9), math.sqrt(0.1)
+    parts = [[0.003 * a, 0.003 * b, 0.0], [0.003 * a, 0.0, 0.003 * b], [0.002, 0.0, 0.0]]
+    means = [0.100, 0.100 - gap * 0.003, 0.080]
+    failures = 0
+    for seed in range(8):
+        draws = np.random.default_rng(900 + seed).standard_normal((sigma.SAMPLES, 3)) @ np.array(parts).T + np.array(means)
+        judged, ratio, error, _ = sigma.clark_figures(draws.T, parts, 0, "case")
+        failures += not sigma.judge_clark(judged, ratio, error)[1]
+    assert failures == 0
+
+
+def _replay_written(entry, written_parts, means, seeds=20):
+    """Failures over seeded sets drawn from the entry's own states, with a written model of other parts or means."""
+    failures = 0
+    for seed in range(seeds):
+        draws = (np.random.default_rng(500 + seed).standard_normal((sigma.SAMPLES, len(entry["parts"][0])))
+                 @ np.array(entry["parts"]).T + np.array(entry["means"]))
+        judged, ratio, error, _ = sigma.clark_figures(draws.T, written_parts, entry["slowest"], "replay", sets=400)
+        failures += not sigma.judge_clark(judged, ratio, error)[1]
+    return failures
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss: at o211ai_2 B1 to Y fall transition, 1.5 ns and 52.67 fF, the slowest "
+                   "state's sigma is 1.09 times Clark's, and 200 samples catch it in 13 of these 20 seeded sets")
+def test_slowest_state_sigma_at_the_o211ai_2_clark_point_fails():
+    entry = _clark_entries()[1]
+    only = [parts if state == entry["slowest"] else None for state, parts in enumerate(entry["parts"])]
+    assert _replay_written(entry, only, entry["means"]) >= 19
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss: at o211ai_2 B1 to Y fall transition, 1.5 ns and 52.67 fF, Clark's sigma "
+                   "with the correlation dropped is 0.91 of the right one, and 200 samples catch it in 8 of these 20 seeded sets")
+def test_dropped_correlation_at_the_o211ai_2_clark_point_fails():
+    entry = _clark_entries()[1]
+    assert _replay_written(entry, sigma.independent(entry["parts"]), entry["means"]) >= 19
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss: the check takes the state means from the samples, and no proof judges the "
+                   "model mean of a state that is not the slowest, so a mean 8 ps too high (written sigma 3.2% low) passes")
+def test_wrong_mean_of_a_state_that_is_not_the_slowest_fails():
+    entry = _clark_entries()[0]
+    means = list(entry["means"])
+    means[0] += 0.008
+    written = sigma.clark_ratio(means, entry["parts"], entry["slowest"])
+    draws = (np.random.default_rng(501).standard_normal((sigma.SAMPLES, len(entry["parts"][0])))
+             @ np.array(entry["parts"]).T + np.array(entry["means"]))
+    judged, ratio, error, _ = sigma.clark_figures(draws.T, entry["parts"], entry["slowest"], "replay", sets=400)
+    assert abs(written - ratio) > sigma.CLARK_Z * error
+    assert not sigma.judge_clark(judged, ratio, error)[1]

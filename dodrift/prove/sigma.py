@@ -276,7 +276,7 @@ class ClarkCheck:
     written: float  # the LVF entry over the slowest state's sigma, at the model's state means (reported)
     judged: float  # Clark's ratio at the Monte Carlo's state means
     monte_carlo: float
-    error: float  # standard error of judged less Monte Carlo
+    error: float  # the larger of the delta method's error of the Monte Carlo ratio and the spread of judged less Monte Carlo
     bound: float
     passed: bool
     dropped: float = 0.0  # reported only: the judged ratio with the correlation of the states taken as zero
@@ -364,7 +364,8 @@ def null_spread(means, parts, slowest, count=SAMPLES, sets=NULL_SETS, seed=NULL_
 
 def clark_figures(samples, parts, slowest, what, sets=NULL_SETS):
     """(judged, Monte Carlo ratio, error, dropped) of one entry from the Monte Carlo's samples per side state and the
-    written parts (None for a state left out of the step decks). The maximum of each sample is taken over every state."""
+    written parts (None for a state left out of the step decks). The Monte Carlo's maximum is taken over every state that
+    it ran, and the sets drawn from the written model take theirs over the states that have parts."""
     samples = np.asarray(samples, float)
     if samples.ndim != 2 or len(samples) != len(parts) or not 0 <= slowest < len(parts):
         raise ProofError(f"{what}: {samples.shape} samples do not match {len(parts)} states")
@@ -375,6 +376,14 @@ def clark_figures(samples, parts, slowest, what, sets=NULL_SETS):
     judged = clark_ratio(means, parts, slowest)
     dropped = clark_ratio(means, independent(parts), slowest)
     return judged, ratio, max(plug_in, null_spread(means, parts, slowest, samples.shape[1], sets, what=what)), dropped
+
+
+def check_entry(entry, modelled, what):
+    """Refuse a written sigma that is not the model's to the library's rounding."""
+    from .. import liberty
+
+    if not (math.isfinite(entry) and math.isfinite(modelled)) or abs(entry - modelled) > liberty.ROUNDING * (1 + 1e-9):
+        raise ProofError(f"{what}: the library holds {entry} ns where the model's sigma is {modelled} ns")
 
 
 def judge_clark(judged, monte_carlo, error):

@@ -21,22 +21,22 @@ The Python packages (networkx, numpy, scipy, scikit-learn, liberty-parser, matpl
 On a fresh machine you need two commands:
 
 ```
-make          # characterise the eight cells at fresh and nor3_1 and mux2i_1 at both aged corners, merge each corner and write the report
+make          # characterise the eight cells at fresh and the six cells of the CI sample at both aged corners, merge each corner and write the report
 make check    # the test command: the CI sample, pytest, the capacitance cross-check, the held-out, slew-range and sigma proofs, signoff and the list of unmet figures
 ```
 
-`make` uses every core (`JOBS=N` sets the count). `make check` builds the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1 at fresh, and nor3_1 and mux2i_1 at the aged corners) and signs off its merged libraries with `signoff/dodrift.toml` and its per-cell libraries with `signoff/dodrift_cells.toml`. fa_1 and inv_8 are built only by `make`, and you judge every fresh cell with `signoff run signoff/dodrift_full.toml` (merged) and `signoff run signoff/dodrift_full_cells.toml` (per cell). `.ci/run` installs the Debian packages it needs and runs `make check`, and is what CI calls.
+`make` uses every core (`JOBS=N` sets the count). `make check` builds the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1) at every corner and signs off its merged libraries with `signoff/dodrift.toml` and its per-cell libraries with `signoff/dodrift_cells.toml`. fa_1 and inv_8 are built only by `make`, and you judge every fresh cell with `signoff run signoff/dodrift_full.toml` (merged) and `signoff run signoff/dodrift_full_cells.toml` (per cell). `.ci/run` installs the Debian packages it needs and runs `make check`, and is what CI calls.
 
-An aged corner is named after its profile in `profiles.toml`. Its cells are characterised after the fresh corner, because the aged tables start from the fresh ones:
+An aged corner is named after its profile in `profiles.toml`. Its cells are characterised after the fresh corner, because the aged tables start from the fresh ones. One command can build several corners in order, and each cell then goes on to its aged corners as soon as its own fresh tables are written, which keeps every core busy while the largest cell is still being refined:
 
 ```
-dodrift characterise --corner fresh --cells nor3_1 --lvf nor3_1
+dodrift characterise --corner fresh five_year_industrial ten_year_harsh --cells nor3_1 o211ai_2 --lvf nor3_1 o211ai_2
 dodrift characterise --corner ten_year_harsh --cells nor3_1
 dodrift prove heldout --corners five_year_industrial ten_year_harsh --cells nor3_1
 dodrift prove sigma --corners fresh ten_year_harsh --cells nor3_1
 ```
 
-`--lvf` names the cells whose fresh library carries LVF. An aged corner always carries it.
+`--lvf` names the cells whose fresh library carries LVF. An aged corner always carries it. `--fresh-only` names cells that skip the aged corners of the command.
 
 The default workload is `workloads/probabilistic.toml` (SP 0.5 on every input pin). For another workload, add `workloads/<name>.toml` with an SP for every input pin of every cell and name the corner `<profile>__<name>`.
 
@@ -51,9 +51,9 @@ The default workload is `workloads/probabilistic.toml` (SP 0.5 on every input pi
 | `build/devices/devices.json` | Vth and sigma_m of every device geometry of the eight cells |
 | `build/sigma/<corner>/<cell>.json` | the local sensitivity of every entry, side state and transistor at the corner |
 | `build/report/sigma.json` | the last sigma proof, a row for each figure |
-| `build/report/summary.md` | stress probabilities, grids, capacitance, devices, χ, local sensitivities, drift, held-out errors, the sigma proof and sign-off verdicts (`dodrift report`) |
+| `build/report/summary.md` | stress probabilities with each aged corner's ΔVth, grids, capacitance, devices, χ, local sensitivities, drift, held-out errors, the sigma proof and sign-off verdicts (`dodrift report`) |
 
-Nothing under `build/` is committed. `reports/summary.md` is the report of a whole `make JOBS=5` build, with `make ci-libraries` and the four sign-off configurations run on it, and its first line names the commit. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib` and `sky130_fd_sc_hd__mux2i_1.lib` of each corner are samples written by `dodrift characterise`, and signoff checks that each build reproduces them.
+Nothing under `build/` is committed. `reports/summary.md` is the report of a whole `make JOBS=5` build, with `make ci-libraries` and the four sign-off configurations run on it, and its first line names the commit. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib`, `sky130_fd_sc_hd__mux2i_1.lib`, `sky130_fd_sc_hd__o211ai_2.lib` and `sky130_fd_sc_hd__xor2_1.lib` of each corner are samples written by `dodrift characterise`, and signoff checks that each build reproduces them.
 
 ## Method
 
@@ -110,7 +110,7 @@ The step moves `delvto` and not the gate source that carries the ageing shift, b
 
 `dodrift prove sigma` runs 200 decks of the corner's netlist under tt_mm, each with its own seed, at the grid point of each timing group and output edge whose written delay sigma is nearest 5 ps. The sigma of the delay and of the transition of that edge, taken as the sample standard deviation over the 200 decks, is compared with the written tables, read back from the Liberty. They must agree within 1.5 ps, and the ratio of written to Monte Carlo sigma must lie within 0.75 to 1.25. `make check` proves the first written timing group of each timing sense of each cell, and `make` proves every timing group. Each sample takes, per point, the largest value over every side state, so the proof compares Clark's maximum with the spread of the per-sample maximum. On mux2i_1 the first negative-unate group is A0 to Y at fresh and S to Y at the aged corners, whose libraries leave A0 and A1 to Y out.
 
-`make check` also proves o211ai_2 B1 to Y, the group of the CI sample with three side states, and there `dodrift prove sigma` judges Clark's maximum as well. On that group the states (A1, A2) = (1, 0) and (0, 1) switch through different NMOS of the pull-down, so their correlation is well below 1, and the 0.75 to 1.25 ratio cannot tell Clark's sigma from the slowest state's. The check runs at each output edge's proof point, and at the entry of that edge's delay and transition tables where the written sigma is the smallest share of the slowest state's own sigma (where Clark moves it most, chosen from the written model alone, among the points that both tables hold). There it compares two ratios from the same 200 samples. The judged ratio is Clark's maximum over the states within 3 sigma of the slowest, from the written parts s·σ_m of each state at the state means that the Monte Carlo measured, over the slowest state's own sigma. The Monte Carlo's ratio is the spread of each sample's maximum over every side state over the spread of the slowest state's samples. The state means come from the samples because near a tie the ratio moves by about 0.02 for each picosecond between the two means (o211ai_2 B1 to Y fall transition at 1.5 ns and 52.67 fF), and the held-out proof already judges the means. The written ratio, the LVF entry read back from the Liberty over the slowest state's sigma, is printed beside it with both sets of means, and the proof fails where the entry is not the model's sigma to the Liberty's rounding. The two ratios must agree within 3 standard errors of their difference. The error is the larger of two. One comes from the delta method on log R = (log s_M² − log s_S²)/2 over n samples, with Var(s_X²) = (m4_X − σ_X⁴)/n and Cov(s_M², s_S²) = (m22 − σ_M²σ_S²)/n, where m4 is each figure's fourth central moment and m22 the mean product of the two squared deviations, all taken from the samples, which gives Var(log R) = [(m4_M/σ_M⁴ − 1) + (m4_S/σ_S⁴ − 1) − 2(m22/(σ_M²σ_S²) − 1)]/(4n), or (1 − ρ²)/n for Gaussian figures of correlation ρ. Where the maximum seldom leaves the slowest state, the samples hold too few changes of state to show their own error, so the other error is the spread of the judged less the Monte Carlo's ratio over 2,000 seeded sets of 200 samples drawn from the Gaussian states that the written parts and the measured means give. With the delta method alone, a right model failed in up to 93% of seeded sets where the second state lay 1.5 sigma behind at correlation 0.9, and in 45% of replays of o211ai_2 B1 to Y fall transition at its proof point (the design review, case 53). The proof also prints, reported only, the judged ratio with the correlation of the states dropped. A left-out B1 to Y, or a corner at which the check did not run, fails the proof. `tests/test_sigma.py` replays three entries of o211ai_2 B1 to Y from their own written model: the right model passes, and with the correlation dropped the proof point's fall transition fails in every replay. At 200 samples the check cannot tell the slowest state's sigma from Clark's where they differ by 5% at a tie of correlation 2/3, and that case stays in the tests as a listed miss.
+`make check` also proves o211ai_2 B1 to Y, the group of the CI sample with three side states, and there `dodrift prove sigma` judges Clark's maximum as well. On that group the states (A1, A2) = (1, 0) and (0, 1) switch through different NMOS of the pull-down, so their correlation is well below 1, and the 0.75 to 1.25 ratio cannot tell Clark's sigma from the slowest state's. The check runs at each output edge's proof point, and at the entry of that edge's delay and transition tables where the written sigma is the smallest share of the slowest state's own sigma (where Clark moves it most, chosen from the written model alone, among the points that both tables hold). There it compares two ratios from the same 200 samples. The judged ratio is Clark's maximum over the states within 3 sigma of the slowest, from the written parts s·σ_m of each state at the state means that the Monte Carlo measured, over the slowest state's own sigma. The Monte Carlo's ratio is the spread of each sample's maximum over every side state over the spread of the slowest state's samples. The state means come from the samples because near a tie the ratio moves by about 0.02 for each picosecond between the two means (o211ai_2 B1 to Y fall transition at 1.5 ns and 52.67 fF), so the check judges Clark's maximum and the parts, not the means. The held-out proof judges the slowest state's mean only, so a model mean of another state is judged by no proof. Raised by 8 ps at o211ai_2 B1 to Y fall transition at its proof point, it writes a sigma 3.2% low and passes every gate, and that case stays in the tests as a listed miss. The written ratio, the LVF entry read back from the Liberty over the slowest state's sigma, is printed beside it with both sets of means, and the proof fails where the entry is not the model's sigma to the Liberty's rounding. The two ratios must agree within 3 standard errors of their difference. The error is the larger of two. One comes from the delta method on log R = (log s_M² − log s_S²)/2 over n samples, with Var(s_X²) = (m4_X − σ_X⁴)/n and Cov(s_M², s_S²) = (m22 − σ_M²σ_S²)/n, where m4 is each figure's fourth central moment and m22 the mean product of the two squared deviations, all taken from the samples, which gives Var(log R) = [(m4_M/σ_M⁴ − 1) + (m4_S/σ_S⁴ − 1) − 2(m22/(σ_M²σ_S²) − 1)]/(4n), or (1 − ρ²)/n for Gaussian figures of correlation ρ. Where the maximum seldom leaves the slowest state, the samples hold too few changes of state to show their own error, so the other error is the spread of the judged less the Monte Carlo's ratio over 2,000 seeded sets of 200 samples drawn from the Gaussian states that the written parts and the measured means give. With the delta method alone, a right model failed in up to 93% of seeded sets where the second state lay 1.5 sigma behind at correlation 0.9, and in 45% of replays of o211ai_2 B1 to Y fall transition at its proof point (the design review, case 53). The proof also prints, reported only, the judged ratio with the correlation of the states dropped. A left-out B1 to Y, or a corner at which the check did not run, fails the proof. `tests/test_sigma.py` replays three entries of o211ai_2 B1 to Y at fresh from their own written model. The right model fails in at most one of 20 seeded sets at each, and with the correlation dropped the proof point's fall transition fails in at least 19 of 20. At the point where Clark moves the sigma most (fall transition at 1.5 ns and 52.67 fF) 200 samples are too few. There the slowest state's sigma, 1.09 times Clark's, fails in 13 of 20 sets, and the correlation dropped, 0.91 times, in 8 of 20, so CI catches either fault there only on some seeds. Those two cases and a made-up tie where the two sigmas differ by 5% stay in the tests as listed misses.
 
 Each Monte Carlo deck also prints the `delvto` that it drew for every transistor. The proof fits the samples on the draws and reports, beside each figure, the share of the spread that the fit explains and, for the transistor whose part differs most, the part of the written sigma beside the part that the Monte Carlo's own slope gives. These columns gate nothing. Before the steps were taken both ways, the step decks put the dominant transistor's part 3% to 11% above the Monte Carlo's (the design review, case 35).
 
