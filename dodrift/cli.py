@@ -303,6 +303,14 @@ def check_pending(arguments):
     return 1 if problems else 0
 
 
+def left_out_whole(build, corner, name):
+    """Whether a cell's library at a corner is missing because every arc of its table record was left out, which its
+    spec:arc rows in signoff/pending must then name."""
+    path = tables_path(build, corner, name)
+    return (not cell_library_path(build, corner, name).exists() and path.exists()
+            and not any(arc.converged for arc in characterise.CellTables.load(path).arcs))
+
+
 def prove_heldout(arguments):
     from .prove import heldout
 
@@ -365,6 +373,9 @@ def prove_sigma(arguments):
         for name in names:
             short = name.removeprefix(PREFIX)
             library, netlist = cell_library_path(build, corner, name), netlists.netlist_path(build, corner, name)
+            if left_out_whole(build, corner, name):
+                print(f"{corner:<22}{short:<10}left out whole: every arc misses, so its sigma is not proven", flush=True)
+                continue
             missing = [str(path) for path in (library, netlist) if not path.exists()]
             if missing:
                 problems.append(f"{short} at {corner}: {', '.join(missing)} not written")
@@ -463,9 +474,10 @@ def _sigma_checks(proof, kit, view, build, corner, name, library, netlist, misma
             shares = []
             for kind in kinds:
                 table = record.arcs[at].tables[kind]
-                shares.append((table.slews, table.loads, [[ratio / own for ratio, own, _ in (
-                    model.clark_share(table, steps.arcs[at], kind, steps.sigma, row, column) for column in range(len(table.loads)))]
-                    for row in range(len(table.slews))]))
+                entries = [[model.clark_share(table, steps.arcs[at], kind, steps.sigma, row, column) for column in range(len(table.loads))]
+                           for row in range(len(table.slews))]
+                shares.append((table.slews, table.loads, [[clark / own for clark, own, _ in row] for row in entries],
+                               [[own for _, own, _ in row] for row in entries]))
             judged.append((at, edge, proof.clark_point(shares)))
 
     # Run one deck per sample holding every selected run
@@ -511,8 +523,8 @@ def _sigma_checks(proof, kit, view, build, corner, name, library, netlist, misma
             entry = proof.entry(tables[proof.SIGMA_KINDS[kind]], *point)
             proof.check_entry(entry, modelled, what)
             samples = [found[chosen[state]][edge][index] for state in range(len(worker.arcs[at].states))]
-            judged_ratio, ratio, error, dropped = proof.clark_figures(samples, parts, slowest, what)
-            bound, passed = proof.judge_clark(judged_ratio, ratio, error)
+            judged_ratio, ratio, error, dropped, bias = proof.clark_figures(samples, parts, slowest, what)
+            bound, passed = proof.judge_clark(judged_ratio, ratio, error, bias)
             clarks.append(proof.ClarkCheck(corner, name.removeprefix(PREFIX), characterise.arc_label(*keys[at]), edge, measure,
                                            "proof" if (at, edge, point) in selections else "most", *point, near, entry / own,
                                            judged_ratio, ratio, error, bound, passed, dropped, means,
@@ -529,6 +541,9 @@ def prove_slews(arguments):
     for corner in arguments.corners:
         for name in names:
             path = cell_library_path(arguments.build, corner, name)
+            if left_out_whole(arguments.build, corner, name):
+                print(f"{corner:<22}{name.removeprefix(PREFIX):<12}left out whole: every arc misses")
+                continue
             if not path.exists():
                 problems.append(f"{path} has not been written")
                 continue

@@ -774,8 +774,8 @@ def _states_samples(parts, means, count=sigma.SAMPLES, seed=7):
 def _gate(parts, means, written_parts):
     """(passed, judged ratio, Monte Carlo ratio, bound) of the gate on Gaussian samples of the states."""
     samples = _states_samples(parts, means)
-    judged, ratio, error, _ = sigma.clark_figures(samples, written_parts, int(np.argmax(means)), "case", sets=400)
-    bound, passed = sigma.judge_clark(judged, ratio, error)
+    judged, ratio, error, _, bias = sigma.clark_figures(samples, written_parts, int(np.argmax(means)), "case", sets=400)
+    bound, passed = sigma.judge_clark(judged, ratio, error, bias)
     return passed, judged, ratio, bound
 
 
@@ -815,6 +815,18 @@ def test_clark_bound_just_past_and_just_within(side):
     assert bound == pytest.approx(0.03, abs=1e-12)
     assert not sigma.judge_clark(0.95 + side * 0.0301, 0.95, 0.01)[1]
     assert sigma.judge_clark(0.95 + side * 0.0299, 0.95, 0.01)[1]
+    assert sigma.judge_clark(0.95 + side * 0.0349, 0.95, 0.01, -0.005)[1]
+    assert not sigma.judge_clark(0.95 + side * 0.0351, 0.95, 0.01, 0.005)[1]
+
+
+def test_clark_gate_of_a_maximum_that_never_leaves_the_slowest_state():
+    print("the second state 2.4 sigma behind, so that 200 samples seldom or never see it overtake the slowest")
+    parts = [[0.003, 0.001, 0.0], [0.003, 0.0, 0.001], [0.002, 0.0, 0.0]]
+    means = [0.100, 0.100 - 2.4 * math.sqrt(0.003 ** 2 + 0.001 ** 2), 0.080]
+    for seed in range(5):
+        draws = np.random.default_rng(40 + seed).standard_normal((sigma.SAMPLES, 3)) @ np.array(parts).T + np.array(means)
+        judged, ratio, error, _, bias = sigma.clark_figures(draws.T, parts, 0, "case", sets=300)
+        assert sigma.judge_clark(judged, ratio, error, bias)[1]
 
 
 def test_ratio_error_matches_the_gaussian_formula():
@@ -860,7 +872,8 @@ def test_garbled_samples_fail_the_ratio(change):
         sigma.ratio_of_spreads(maxima, slowest, "case")
 
 
-@pytest.mark.parametrize("arguments", [(0.0, 1.0, 0.01), (1.0, NAN, 0.01), (1.0, 1.0, -0.01), (1.0, 1.0, NAN), (-1.0, 1.0, 0.01)])
+@pytest.mark.parametrize("arguments", [(0.0, 1.0, 0.01), (1.0, NAN, 0.01), (1.0, 1.0, -0.01), (1.0, 1.0, NAN), (-1.0, 1.0, 0.01),
+                                       (1.0, 1.0, 0.01, NAN)])
 def test_garbled_ratios_fail_the_gate(arguments):
     with pytest.raises(sigma.ProofError):
         sigma.judge_clark(*arguments)
@@ -873,26 +886,38 @@ def test_independent_parts_keep_each_sigma_and_drop_the_correlation():
     assert np.dot(parts[0], parts[0]) == 5.0 and np.dot(parts[2], parts[2]) == 10.0
 
 
+OWN = [[0.004, 0.004], [0.004, 0.004]]
+
+
 def test_clark_point_takes_the_smallest_share_in_either_table():
     print("the point where Clark moves the sigma most, found in the first or the second table")
-    first = ([0.1, 1.5], [0.001, 0.05], [[1.0, 0.97], [0.99, 0.90]])
-    second = ([0.1, 1.5], [0.001, 0.05], [[1.0, 0.95], [0.85, 0.96]])
+    first = ([0.1, 1.5], [0.001, 0.05], [[1.0, 0.97], [0.99, 0.90]], OWN)
+    second = ([0.1, 1.5], [0.001, 0.05], [[1.0, 0.95], [0.85, 0.96]], OWN)
     assert sigma.clark_point([first, second]) == (1.5, 0.001)
     assert sigma.clark_point([second, first]) == (1.5, 0.001)
     assert sigma.clark_point([first]) == (1.5, 0.05)
-    tied = ([0.1, 1.5], [0.001, 0.05], [[0.9, 1.0], [1.0, 0.9]])
+    tied = ([0.1, 1.5], [0.001, 0.05], [[0.9, 1.0], [1.0, 0.9]], OWN)
     assert sigma.clark_point([tied]) == (0.1, 0.001)
+
+
+@pytest.mark.parametrize("own, chosen", [(0.0015, (1.5, 0.001)), (0.0015 - 1e-9, (1.5, 0.05))])
+def test_clark_point_passes_over_a_sigma_below_the_bound(own, chosen):
+    print(f"the smallest share lies where the slowest state's sigma is {own * 1e3:.6f} ps, against the 1.5 ps sigma bound")
+    shares = ([0.1, 1.5], [0.001, 0.05], [[1.0, 0.97], [0.85, 0.90]], [[0.004, 0.004], [own, 0.004]])
+    assert sigma.clark_point([shares]) == chosen
 
 
 @pytest.mark.parametrize("values", [[[1.0, NAN], [1.0, 1.0]], [[1.0, 0.0], [1.0, 1.0]], [[1.0, 1.0]], [[1.0], [1.0, 1.0]]])
 def test_clark_point_of_garbled_shares_fails(values):
     with pytest.raises(sigma.ProofError):
-        sigma.clark_point([([0.1, 1.5], [0.001, 0.05], values)])
+        sigma.clark_point([([0.1, 1.5], [0.001, 0.05], values, OWN)])
 
 
-def test_clark_point_without_tables_fails():
+def test_clark_point_without_tables_or_above_the_floor_fails():
     with pytest.raises(sigma.ProofError):
         sigma.clark_point([])
+    with pytest.raises(sigma.ProofError, match="1.5 ps or more"):
+        sigma.clark_point([([0.1, 1.5], [0.001, 0.05], [[1.0, 0.97], [0.85, 0.90]], [[0.001, 0.001], [0.001, 0.001]])])
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -930,8 +955,8 @@ def _replays(entry, written_parts, seeds=20):
     for seed in range(seeds):
         draws = (np.random.default_rng(500 + seed).standard_normal((sigma.SAMPLES, len(entry["parts"][0])))
                  @ np.array(entry["parts"]).T + np.array(entry["means"]))
-        judged, ratio, error, _ = sigma.clark_figures(draws.T, written_parts, entry["slowest"], "replay", sets=300)
-        failures += not sigma.judge_clark(judged, ratio, error)[1]
+        judged, ratio, error, _, bias = sigma.clark_figures(draws.T, written_parts, entry["slowest"], "replay", sets=300)
+        failures += not sigma.judge_clark(judged, ratio, error, bias)[1]
     return failures
 
 
@@ -960,8 +985,8 @@ def test_clark_gate_false_failures_where_the_maximum_seldom_moves(rho, gap):
 
 def test_clark_point_takes_a_point_that_both_tables_hold():
     print("the smallest share lies on a point of the delay table that the transition table lacks")
-    delay = ([0.1, 0.5, 1.5], [0.001, 0.05], [[1.0, 0.97], [0.80, 0.99], [0.99, 0.90]])
-    transition = ([0.1, 1.5], [0.001, 0.05], [[1.0, 0.95], [0.98, 0.96]])
+    delay = ([0.1, 0.5, 1.5], [0.001, 0.05], [[1.0, 0.97], [0.80, 0.99], [0.99, 0.90]], [[0.004, 0.004]] * 3)
+    transition = ([0.1, 1.5], [0.001, 0.05], [[1.0, 0.95], [0.98, 0.96]], OWN)
     assert sigma.clark_point([delay, transition]) == (1.5, 0.05)
     assert sigma.clark_point([transition, delay]) == (1.5, 0.05)
 
@@ -971,12 +996,12 @@ def test_clark_figures_take_the_state_means_from_the_samples():
     entry = _clark_entries()[1]
     draws = (np.random.default_rng(7).standard_normal((sigma.SAMPLES, len(entry["parts"][0])))
              @ np.array(entry["parts"]).T + np.array(entry["means"]))
-    judged, ratio, error, _ = sigma.clark_figures(draws.T, entry["parts"], entry["slowest"], "case", sets=300)
+    judged, ratio, error, _, bias = sigma.clark_figures(draws.T, entry["parts"], entry["slowest"], "case", sets=300)
     moved = list(entry["means"])
     moved[0] -= 0.002
     written = sigma.clark_ratio(moved, entry["parts"], entry["slowest"])
     assert abs(written - sigma.clark_ratio(entry["means"], entry["parts"], entry["slowest"])) > error
-    assert sigma.judge_clark(judged, ratio, error)[1]
+    assert sigma.judge_clark(judged, ratio, error, bias)[1]
 
 
 @pytest.mark.parametrize("change", ["states", "slowest", "no parts"])
@@ -1022,8 +1047,8 @@ def test_clark_gate_false_failures_at_the_product_sets(gap):
     failures = 0
     for seed in range(8):
         draws = np.random.default_rng(900 + seed).standard_normal((sigma.SAMPLES, 3)) @ np.array(parts).T + np.array(means)
-        judged, ratio, error, _ = sigma.clark_figures(draws.T, parts, 0, "case")
-        failures += not sigma.judge_clark(judged, ratio, error)[1]
+        judged, ratio, error, _, bias = sigma.clark_figures(draws.T, parts, 0, "case")
+        failures += not sigma.judge_clark(judged, ratio, error, bias)[1]
     assert failures == 0
 
 
@@ -1033,8 +1058,8 @@ def _replay_written(entry, written_parts, means, seeds=20):
     for seed in range(seeds):
         draws = (np.random.default_rng(500 + seed).standard_normal((sigma.SAMPLES, len(entry["parts"][0])))
                  @ np.array(entry["parts"]).T + np.array(entry["means"]))
-        judged, ratio, error, _ = sigma.clark_figures(draws.T, written_parts, entry["slowest"], "replay", sets=400)
-        failures += not sigma.judge_clark(judged, ratio, error)[1]
+        judged, ratio, error, _, bias = sigma.clark_figures(draws.T, written_parts, entry["slowest"], "replay", sets=400)
+        failures += not sigma.judge_clark(judged, ratio, error, bias)[1]
     return failures
 
 
@@ -1062,6 +1087,20 @@ def test_wrong_mean_of_a_state_that_is_not_the_slowest_fails():
     written = sigma.clark_ratio(means, entry["parts"], entry["slowest"])
     draws = (np.random.default_rng(501).standard_normal((sigma.SAMPLES, len(entry["parts"][0])))
              @ np.array(entry["parts"]).T + np.array(entry["means"]))
-    judged, ratio, error, _ = sigma.clark_figures(draws.T, entry["parts"], entry["slowest"], "replay", sets=400)
-    assert abs(written - ratio) > sigma.CLARK_Z * error
-    assert not sigma.judge_clark(judged, ratio, error)[1]
+    judged, ratio, error, _, bias = sigma.clark_figures(draws.T, entry["parts"], entry["slowest"], "replay", sets=400)
+    assert abs(written - ratio) > sigma.CLARK_Z * error + abs(bias)
+    assert not sigma.judge_clark(judged, ratio, error, bias)[1]
+
+
+@pytest.mark.parametrize("converged, library, expected", [(False, False, True), (False, True, False), (True, False, False)])
+def test_cell_left_out_whole_is_told_from_a_missing_library(tmp_path, converged, library, expected):
+    from dodrift import cli
+    print(f"a record whose arc {'converged' if converged else 'was left out'}, {'with' if library else 'without'} a library")
+    table = characterise.Table([0.01], [0.001], [[0.05]], [], [], converged, states=[[[0.05]]])
+    arc = characterise.ArcTables("Y", "A", "negative_unate", "combinational", [{}], {"cell_rise": table})
+    characterise.CellTables(NOR3, "ten_year_harsh", [arc], {}).save(cli.tables_path(tmp_path, "ten_year_harsh", NOR3))
+    if library:
+        cli.cell_library_path(tmp_path, "ten_year_harsh", NOR3).parent.mkdir(parents=True, exist_ok=True)
+        cli.cell_library_path(tmp_path, "ten_year_harsh", NOR3).write_text("library (x) {}\n")
+    assert cli.left_out_whole(tmp_path, "ten_year_harsh", NOR3) is expected
+    assert cli.left_out_whole(tmp_path, "five_year_industrial", NOR3) is False

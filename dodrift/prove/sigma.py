@@ -80,27 +80,32 @@ def selected_groups(keys, every=False, written=None, also=()):
     return chosen
 
 
-def clark_point(shares):
+def clark_point(shares, floor=BOUND_PS * 1e-3):
     """(slew, load) where the sigma over the side states is the smallest share of the slowest state's sigma, the first in row
-    order on a tie, among the points that every table holds. shares holds (slews, loads, [[share per load] per slew]) of
-    each table of one output edge."""
+    order on a tie, among the points that every table holds and where the slowest state's sigma is at least floor in ns.
+
+    shares holds (slews, loads, [[share per load] per slew], [[slowest state's sigma per load] per slew]) of each table of
+    one output edge. Below the sigma bound the written sigma is held to that bound alone, and there the Monte Carlo's
+    spread is as much the bench's resolution and the response's curvature as the linear parts.
+    """
     best, common = None, None
-    for slews, loads, _ in shares:
+    for slews, loads, *_ in shares:
         points = {(slew, load) for slew in slews for load in loads}
         common = points if common is None else common & points
-    for slews, loads, values in shares:
-        if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+    for slews, loads, values, owns in shares:
+        if len(values) != len(slews) or any(len(row) != len(loads) for row in values) or \
+                len(owns) != len(slews) or any(len(row) != len(loads) for row in owns):
             raise ProofError(f"a table of shares does not match its {len(slews)} slews and {len(loads)} loads")
-        for slew, row in zip(slews, values):
-            for load, value in zip(loads, row):
-                if not (math.isfinite(value) and value > 0):
-                    raise ProofError(f"the share at {slew} ns and {load} pF is not a positive number")
-                if (slew, load) not in common:
+        for slew, row, own_row in zip(slews, values, owns):
+            for load, value, own in zip(loads, row, own_row):
+                if not (math.isfinite(value) and value > 0 and math.isfinite(own) and own > 0):
+                    raise ProofError(f"the share or sigma at {slew} ns and {load} pF is not a positive number")
+                if (slew, load) not in common or own < floor:
                     continue
                 if best is None or value < best[0]:
                     best = (value, (slew, load))
     if best is None:
-        raise ProofError("no entry to choose Clark's point from")
+        raise ProofError(f"no entry to choose Clark's point from with a sigma of {floor * 1e3:g} ps or more")
     return best[1]
 
 
@@ -345,8 +350,8 @@ def clark_ratio(means, parts, slowest):
 
 
 def null_spread(means, parts, slowest, count=SAMPLES, sets=NULL_SETS, seed=NULL_SEED, what="case"):
-    """Standard deviation of (Clark's ratio at a set's own state means less the set's ratio of spreads) over seeded sets of
-    count samples drawn from the Gaussian states that the parts and means give, the spread of the gate's difference
+    """(mean, standard deviation) of Clark's ratio at a set's own state means less the set's ratio of spreads, over seeded
+    sets of count samples drawn from the Gaussian states that the parts and means give: what the gate's difference is
     where the written model is right."""
     kept, matrix = _parts_matrix(parts, what)
     if slowest not in kept:
@@ -359,11 +364,11 @@ def null_spread(means, parts, slowest, count=SAMPLES, sets=NULL_SETS, seed=NULL_
         draws = generator.standard_normal((count, matrix.shape[1])) @ matrix.T + centre
         ratio = float(np.std(draws.max(axis=1), ddof=1) / np.std(draws[:, at], ddof=1))
         differences.append(clark_ratio(draws.mean(axis=0), matrix.tolist(), at) - ratio)
-    return float(np.std(differences, ddof=1))
+    return float(np.mean(differences)), float(np.std(differences, ddof=1))
 
 
 def clark_figures(samples, parts, slowest, what, sets=NULL_SETS):
-    """(judged, Monte Carlo ratio, error, dropped) of one entry from the Monte Carlo's samples per side state and the
+    """(judged, Monte Carlo ratio, error, dropped, bias) of one entry from the Monte Carlo's samples per side state and the
     written parts (None for a state left out of the step decks). The Monte Carlo's maximum is taken over every state that
     it ran, and the sets drawn from the written model take theirs over the states that have parts."""
     samples = np.asarray(samples, float)
@@ -375,7 +380,8 @@ def clark_figures(samples, parts, slowest, what, sets=NULL_SETS):
     means = samples.mean(axis=1)
     judged = clark_ratio(means, parts, slowest)
     dropped = clark_ratio(means, independent(parts), slowest)
-    return judged, ratio, max(plug_in, null_spread(means, parts, slowest, samples.shape[1], sets, what=what)), dropped
+    bias, spread = null_spread(means, parts, slowest, samples.shape[1], sets, what=what)
+    return judged, ratio, max(plug_in, spread), dropped, bias
 
 
 def check_entry(entry, modelled, what):
@@ -386,14 +392,19 @@ def check_entry(entry, modelled, what):
         raise ProofError(f"{what}: the library holds {entry} ns where the model's sigma is {modelled} ns")
 
 
-def judge_clark(judged, monte_carlo, error):
-    """(bound, passed): the judged ratio must lie within CLARK_Z standard errors of the Monte Carlo's ratio."""
+def judge_clark(judged, monte_carlo, error, bias=0.0):
+    """(bound, passed): the judged ratio must lie within CLARK_Z standard errors, plus the size of the difference that the
+    written model itself gives on average (bias), of the Monte Carlo's ratio.
+
+    The bias is not zero where Clark's moments and a sample's ratio differ by construction: where the maximum never leaves
+    the slowest state in 200 samples the ratio is 1 exactly, against Clark's 0.9999 or so.
+    """
     for name, value in (("judged", judged), ("Monte Carlo", monte_carlo)):
         if not (math.isfinite(value) and value > 0):
             raise ProofError(f"a {name} ratio of {value} is not a positive number")
-    if not (math.isfinite(error) and error >= 0):
-        raise ProofError(f"a standard error of {error} is not a number of zero or more")
-    bound = CLARK_Z * error
+    if not (math.isfinite(error) and error >= 0 and math.isfinite(bias)):
+        raise ProofError(f"a standard error of {error} or a bias of {bias} is not a number, or the error is below zero")
+    bound = CLARK_Z * error + abs(bias)
     return bound, abs(judged - monte_carlo) <= bound
 
 

@@ -154,7 +154,7 @@ library ("dodrift_sky130_fd_sc_hd__mux2i_1__five_year_industrial") {
                         "0.1249523, 0.1362885, 0.1616801, 0.2187062, 0.3472072, 0.6375286, 1.2950821", \
                         "0.1848053, 0.1984928, 0.2268592, 0.2853194, 0.4137779, 0.7043031, 1.3623375", \
                         "0.2927370, 0.3125801, 0.3520015, 0.4264850, 0.5664215, 0.8580468, 1.5166476", \
-                        "0.3936188, 0.4197798, 0.4710186, 0.5645499, 0.7296599, 1.0355455, 1.6948890", \
+                        "0.3922675, 0.4186510, 0.4702896, 0.5643364, 0.7300447, 1.0374908, 1.6949463", \
                         "0.4831391, 0.5145249, 0.5759157, 0.6868307, 0.8768340, 1.2088288, 1.8730251");
                 }
                 cell_fall ("del_11_11") {
@@ -181,7 +181,7 @@ library ("dodrift_sky130_fd_sc_hd__mux2i_1__five_year_industrial") {
                         "0.0584292, 0.0726959, 0.1056434, 0.1817562, 0.3551784, 0.7482829, 1.6407800", \
                         "0.0735572, 0.0868784, 0.1165654, 0.1867150, 0.3555493, 0.7486051, 1.6413215", \
                         "0.1116867, 0.1269257, 0.1586737, 0.2245396, 0.3753954, 0.7510734, 1.6410769", \
-                        "0.1521364, 0.1698676, 0.2057898, 0.2766753, 0.4222202, 0.7718954, 1.6414830", \
+                        "0.1530624, 0.1707840, 0.2067672, 0.2774238, 0.4250626, 0.7719725, 1.6383307", \
                         "0.1880982, 0.2084163, 0.2487956, 0.3260739, 0.4762958, 0.8087376, 1.6496146");
                 }
                 fall_transition ("del_8_7") {

@@ -428,7 +428,7 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__five_year_industrial") {
                         "0.1530740, 0.1745412, 0.2135261, 0.2860925, 0.3640566, 0.4421907, 0.7810287, 1.5150912", \
                         "0.2022225, 0.2296950, 0.2791933, 0.3635417, 0.4437980, 0.5197503, 0.8572333, 1.5903906", \
                         "0.2448011, 0.2770183, 0.3352355, 0.4333600, 0.5213254, 0.5981758, 0.9344013, 1.6666081", \
-                        "0.3314570, 0.3718526, 0.4453822, 0.5702757, 0.6790830, 0.7711826, 1.1152760, 1.8447119", \
+                        "0.3307310, 0.3710382, 0.4445679, 0.5698163, 0.6790830, 0.7734006, 1.1155598, 1.8445403", \
                         "0.4097419, 0.4563760, 0.5415234, 0.6873016, 0.8139556, 0.9224305, 1.2972223, 2.0244426");
                 }
                 cell_fall ("del_14_13") {
@@ -439,10 +439,10 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__five_year_industrial") {
                         "0.0229974, 0.0268416, 0.0303736, 0.0334988, 0.0365235, 0.0392789, 0.0442661, 0.0539723, 0.0636526, 0.0845643, 0.1054771, 0.1508325, 0.1960578", \
                         "0.0267627, 0.0319196, 0.0366043, 0.0407751, 0.0447795, 0.0484617, 0.0550460, 0.0668702, 0.0769554, 0.0978370, 0.1186472, 0.1638480, 0.2092319", \
                         "0.0289482, 0.0351715, 0.0408717, 0.0459408, 0.0508080, 0.0551917, 0.0630948, 0.0774349, 0.0893221, 0.1111392, 0.1319172, 0.1772086, 0.2224520", \
-                        "0.0308059, 0.0391364, 0.0467812, 0.0535114, 0.0599821, 0.0659280, 0.0764349, 0.0953722, 0.1110931, 0.1393421, 0.1626065, 0.2077565, 0.2529687", \
+                        "0.0307589, 0.0391008, 0.0467812, 0.0534668, 0.0599821, 0.0659280, 0.0764184, 0.0953722, 0.1110355, 0.1393421, 0.1626347, 0.2077565, 0.2529862", \
                         "0.0302037, 0.0403021, 0.0496257, 0.0577578, 0.0656294, 0.0727832, 0.0855321, 0.1084809, 0.1274119, 0.1610531, 0.1889193, 0.2387713, 0.2836594", \
                         "0.0275928, 0.0394939, 0.0504409, 0.0601194, 0.0694620, 0.0778117, 0.0928057, 0.1196480, 0.1419732, 0.1813644, 0.2138936, 0.2714564, 0.3193332", \
-                        "0.0238849, 0.0374351, 0.0497204, 0.0608052, 0.0713504, 0.0809277, 0.0979665, 0.1284201, 0.1537056, 0.1983947, 0.2349289, 0.2998655, 0.3530784", \
+                        "0.0237651, 0.0372945, 0.0497204, 0.0606636, 0.0713504, 0.0809277, 0.0978785, 0.1284201, 0.1535765, 0.1983947, 0.2349149, 0.2998655, 0.3529431", \
                         "0.0136157, 0.0301493, 0.0451957, 0.0585610, 0.0713320, 0.0829785, 0.1036145, 0.1404623, 0.1711472, 0.2251124, 0.2690396, 0.3465907, 0.4108287", \
                         "-0.0013351, 0.0182373, 0.0361345, 0.0518140, 0.0669997, 0.0806530, 0.1050881, 0.1484006, 0.1844172, 0.2478545, 0.2991538, 0.3902121, 0.4647004", \
                         "-0.0181770, 0.0041492, 0.0245134, 0.0424406, 0.0597270, 0.0751553, 0.1028317, 0.1520900, 0.1932433, 0.2647006, 0.3236999, 0.4259335, 0.5100641", \
@@ -461,7 +461,7 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__five_year_industrial") {
                         "0.0933169, 0.1131617, 0.1493655, 0.2335927, 0.4357445, 0.8859619, 1.8611351", \
                         "0.1152650, 0.1376417, 0.1795740, 0.2570544, 0.4422961, 0.8858738, 1.8616187", \
                         "0.1355784, 0.1604810, 0.2063677, 0.2886681, 0.4596810, 0.8866880, 1.8612689", \
-                        "0.1754209, 0.2061355, 0.2616248, 0.3569988, 0.5246020, 0.9106111, 1.8613071", \
+                        "0.1751296, 0.2060061, 0.2620023, 0.3575451, 0.5283588, 0.9107268, 1.8585257", \
                         "0.2090968, 0.2447222, 0.3089080, 0.4176721, 0.5987717, 0.9590416, 1.8680726");
                 }
                 fall_transition ("del_11_10") {
@@ -472,9 +472,9 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__five_year_industrial") {
                         "0.0134652, 0.0159216, 0.0204210, 0.0291888, 0.0401471, 0.0519405, 0.0789337, 0.1063573, 0.1660332, 0.2254941", \
                         "0.0185531, 0.0216325, 0.0271970, 0.0367752, 0.0458086, 0.0560452, 0.0804567, 0.1066123, 0.1659112, 0.2255661", \
                         "0.0231147, 0.0267621, 0.0332757, 0.0442414, 0.0539117, 0.0627480, 0.0848747, 0.1091804, 0.1660512, 0.2254801", \
-                        "0.0326791, 0.0373963, 0.0456917, 0.0595060, 0.0714842, 0.0816203, 0.1009142, 0.1215293, 0.1722599, 0.2274176", \
+                        "0.0327161, 0.0374086, 0.0456990, 0.0595506, 0.0714842, 0.0815445, 0.1009142, 0.1215165, 0.1722599, 0.2274513", \
                         "0.0413119, 0.0469930, 0.0568282, 0.0729900, 0.0869283, 0.0987726, 0.1203656, 0.1392576, 0.1842446, 0.2352275", \
-                        "0.0593081, 0.0667871, 0.0796640, 0.1004574, 0.1179837, 0.1329866, 0.1604135, 0.1833164, 0.2255952, 0.2678409", \
+                        "0.0593347, 0.0668197, 0.0797046, 0.1005408, 0.1179837, 0.1330145, 0.1604135, 0.1832714, 0.2255952, 0.2678529", \
                         "0.0755839, 0.0846637, 0.1001268, 0.1248505, 0.1456910, 0.1630674, 0.1949303, 0.2220092, 0.2701958, 0.3117414", \
                         "0.1095335, 0.1217137, 0.1421623, 0.1747175, 0.2017009, 0.2239319, 0.2652099, 0.2988566, 0.3608450, 0.4119567", \
                         "0.1405800, 0.1553821, 0.1804301, 0.2195106, 0.2516628, 0.2785700, 0.3267935, 0.3666150, 0.4386702, 0.4990514");

@@ -154,7 +154,7 @@ library ("dodrift_sky130_fd_sc_hd__mux2i_1__ten_year_harsh") {
                         "0.1378789, 0.1506395, 0.1792741, 0.2436308, 0.3887121, 0.7164874, 1.4589969", \
                         "0.2078401, 0.2222977, 0.2524160, 0.3165814, 0.4615171, 0.7895119, 1.5324684", \
                         "0.3399745, 0.3603667, 0.4012040, 0.4794489, 0.6296257, 0.9575157, 1.7009986", \
-                        "0.4672048, 0.4942884, 0.5472719, 0.6444023, 0.8183931, 1.1516203, 1.8954528", \
+                        "0.4643334, 0.4918896, 0.5457227, 0.6439485, 0.8192108, 1.1557540, 1.8955747", \
                         "0.5800333, 0.6132154, 0.6775793, 0.7930911, 0.9919619, 1.3458863, 2.0899308");
                 }
                 cell_fall ("del_11_11") {
@@ -181,7 +181,7 @@ library ("dodrift_sky130_fd_sc_hd__mux2i_1__ten_year_harsh") {
                         "0.0626533, 0.0790495, 0.1166656, 0.2022179, 0.3959804, 0.8356369, 1.8334699", \
                         "0.0751599, 0.0898015, 0.1234643, 0.2040805, 0.3959428, 0.8355408, 1.8331581", \
                         "0.1110203, 0.1274991, 0.1620427, 0.2341691, 0.4071906, 0.8353218, 1.8336396", \
-                        "0.1512750, 0.1700719, 0.2081814, 0.2845001, 0.4445910, 0.8460141, 1.8334676", \
+                        "0.1532429, 0.1720192, 0.2102582, 0.2860905, 0.4506311, 0.8461781, 1.8267691", \
                         "0.1891256, 0.2103133, 0.2524087, 0.3337779, 0.4956376, 0.8729004, 1.8339286");
                 }
                 fall_transition ("del_8_7") {

@@ -428,7 +428,7 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__ten_year_harsh") {
                         "0.1689961, 0.1912713, 0.2317636, 0.3122279, 0.4000809, 0.4881038, 0.8691744, 1.6946089", \
                         "0.2262530, 0.2549795, 0.3064028, 0.3944676, 0.4848144, 0.5688569, 0.9488930, 1.7734400", \
                         "0.2761539, 0.3101129, 0.3709333, 0.4729657, 0.5673339, 0.6505870, 1.0294945, 1.8531085", \
-                        "0.3775270, 0.4210001, 0.4991169, 0.6297350, 0.7437390, 0.8390568, 1.2180065, 2.0395077", \
+                        "0.3759842, 0.4192693, 0.4973866, 0.6287588, 0.7437390, 0.8437701, 1.2186095, 2.0391432", \
                         "0.4688954, 0.5197438, 0.6114629, 0.7655808, 0.8972591, 1.0107583, 1.4082286, 2.2271480");
                 }
                 cell_fall ("del_14_13") {
@@ -439,10 +439,10 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__ten_year_harsh") {
                         "0.0228801, 0.0267409, 0.0302696, 0.0333915, 0.0364247, 0.0391776, 0.0441596, 0.0538552, 0.0635250, 0.0844236, 0.1053231, 0.1506597, 0.1958664", \
                         "0.0266011, 0.0317924, 0.0364792, 0.0406522, 0.0446623, 0.0483492, 0.0549430, 0.0667607, 0.0768394, 0.0977138, 0.1185169, 0.1636940, 0.2090540", \
                         "0.0287422, 0.0350177, 0.0407256, 0.0458025, 0.0506723, 0.0550680, 0.0629952, 0.0773328, 0.0892175, 0.1110336, 0.1318106, 0.1770732, 0.2222877", \
-                        "0.0304158, 0.0388457, 0.0464980, 0.0533259, 0.0597850, 0.0657474, 0.0763057, 0.0952176, 0.1109966, 0.1392095, 0.1624708, 0.2076310, 0.2528018", \
+                        "0.0303159, 0.0387701, 0.0464980, 0.0532311, 0.0597850, 0.0657474, 0.0762707, 0.0952176, 0.1108740, 0.1392095, 0.1625310, 0.2076310, 0.2528390", \
                         "0.0295237, 0.0397945, 0.0492053, 0.0574248, 0.0653710, 0.0725457, 0.0853363, 0.1082739, 0.1271935, 0.1608934, 0.1888183, 0.2386558, 0.2835293", \
                         "0.0263705, 0.0385384, 0.0496386, 0.0594702, 0.0689470, 0.0773438, 0.0924320, 0.1193207, 0.1416922, 0.1811477, 0.2137413, 0.2713016, 0.3191760", \
-                        "0.0222553, 0.0361900, 0.0485361, 0.0599993, 0.0705788, 0.0802294, 0.0975139, 0.1279725, 0.1535072, 0.1981211, 0.2347408, 0.2996714, 0.3530463", \
+                        "0.0220007, 0.0358912, 0.0485361, 0.0596982, 0.0705788, 0.0802294, 0.0973270, 0.1279725, 0.1532329, 0.1981211, 0.2347112, 0.2996714, 0.3527586", \
                         "0.0107669, 0.0278503, 0.0432474, 0.0569634, 0.0700471, 0.0818195, 0.1027071, 0.1397742, 0.1706782, 0.2247247, 0.2687332, 0.3463181, 0.4105899", \
                         "-0.0059281, 0.0144489, 0.0328637, 0.0490610, 0.0646736, 0.0785413, 0.1034052, 0.1471256, 0.1835501, 0.2471609, 0.2986338, 0.3897757, 0.4643477", \
                         "-0.0245141, -0.0011286, 0.0199202, 0.0385321, 0.0563595, 0.0720909, 0.1003732, 0.1502281, 0.1919779, 0.2637011, 0.3229663, 0.4253334, 0.5095974", \
@@ -461,7 +461,7 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__ten_year_harsh") {
                         "0.0965756, 0.1164667, 0.1563423, 0.2534891, 0.4827465, 0.9829492, 2.0678821", \
                         "0.1196266, 0.1426274, 0.1856681, 0.2713761, 0.4845635, 0.9830669, 2.0678747", \
                         "0.1417753, 0.1668709, 0.2139240, 0.2991003, 0.4959656, 0.9830600, 2.0678964", \
-                        "0.1858956, 0.2170924, 0.2730625, 0.3700857, 0.5494387, 0.9944868, 2.0680787", \
+                        "0.1852766, 0.2168175, 0.2738647, 0.3712466, 0.5574219, 0.9947325, 2.0621685", \
                         "0.2231939, 0.2599550, 0.3250765, 0.4346428, 0.6206133, 1.0306811, 2.0687305");
                 }
                 fall_transition ("del_11_10") {
@@ -472,9 +472,9 @@ library ("dodrift_sky130_fd_sc_hd__nor3_1__ten_year_harsh") {
                         "0.0134918, 0.0159542, 0.0204666, 0.0292451, 0.0401809, 0.0519519, 0.0789395, 0.1063576, 0.1660615, 0.2255504", \
                         "0.0186009, 0.0216689, 0.0272354, 0.0368504, 0.0458809, 0.0561145, 0.0804988, 0.1066273, 0.1659373, 0.2256033", \
                         "0.0231837, 0.0268023, 0.0333069, 0.0443355, 0.0540224, 0.0628753, 0.0849532, 0.1092101, 0.1660751, 0.2254981", \
-                        "0.0328491, 0.0375331, 0.0457811, 0.0595627, 0.0715831, 0.0817967, 0.1009920, 0.1216085, 0.1723115, 0.2274183", \
+                        "0.0329277, 0.0375591, 0.0457966, 0.0596574, 0.0715831, 0.0816354, 0.1009920, 0.1215813, 0.1723115, 0.2274898", \
                         "0.0416661, 0.0472539, 0.0569922, 0.0731095, 0.0870153, 0.0988273, 0.1204428, 0.1393574, 0.1843239, 0.2352865", \
-                        "0.0600996, 0.0674616, 0.0801702, 0.1007322, 0.1182916, 0.1332022, 0.1605872, 0.1834677, 0.2257022, 0.2679408", \
+                        "0.0601562, 0.0675309, 0.0802564, 0.1009097, 0.1182916, 0.1332615, 0.1605872, 0.1833720, 0.2257022, 0.2679664", \
                         "0.0768727, 0.0858252, 0.1010665, 0.1254688, 0.1462197, 0.1635066, 0.1952006, 0.2221106, 0.2703305, 0.3119094", \
                         "0.1119663, 0.1240556, 0.1442517, 0.1763144, 0.2031115, 0.2248498, 0.2660535, 0.2994997, 0.3612590, 0.4123399", \
                         "0.1439291, 0.1587978, 0.1836195, 0.2221437, 0.2539553, 0.2805219, 0.3282105, 0.3674970, 0.4393635, 0.4995559");
