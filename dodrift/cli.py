@@ -312,8 +312,6 @@ def left_out_whole(build, corner, name):
 
 
 def prove_heldout(arguments):
-    from .prove import heldout
-
     names = [full_name(cell) for cell in arguments.cells]
     kit, view, build, models = open_view(arguments, names)
     runner = bench.Runner(build, arguments.jobs, progress=False)
@@ -324,29 +322,16 @@ def prove_heldout(arguments):
     print(f"aged tables against direct runs at each corner's vector and {profiles.load_settings().heldout_vectors} unseen vectors; "
           f"worst entry of each arc over the bound of {ageing.HELDOUT_PCT:g}% or {ageing.HELDOUT_PS:g} ps")
     print(f"{'corner':<22}{'arc':<22}{'table':<17}{'ratio':>7}  worst entry")
+
+    # Judge each cell and corner in a process of its own, since the judgement is Python over cached decks
+    tasks = [(build, arguments.kit, view, corner, name, figures, f"../../models/{models.name}", text)
+             for corner in arguments.corners for name in names]
     lines = []
-    settings = profiles.load_settings()
-    for corner in arguments.corners:
-        profile, workload = profiles.split_corner(corner, settings)
-        for name in names:
-            fresh_path = tables_path(build, profiles.FRESH, name)
-            if not fresh_path.exists():
-                problems.append(f"{fresh_path} is missing; characterise {name} at the fresh corner first")
-                continue
-            cell = structure.read_cell(kits.subcircuit(kit, name))
-            ager = _ager(kit, view, runner, name, cell, figures, settings, workload, characterise.CellTables.load(fresh_path),
-                         f"../../models/{models.name}", {})
-            vector, _ = ageing.corner_shifts(cell, ager.devices, profile, profiles.load_workload(workload, {name: cell})[name])
-            cell_fit = fit.CellFit.load(fit_path(build, name))
-            if cell_fit.vectors != ager.vectors.tolist() or cell_fit.devices != [device.name for device in ager.devices]:
-                problems.append(f"{fit_path(build, name)} was fitted on other vectors or devices; characterise {name} again")
-                continue
-            tables, judgement = ager.corner(corner, vector, cell_fit)
-            written = heldout.written_tables(cell_library_path(build, corner, name), name)
-            rows, found = heldout.judge(name, corner, tables, judgement, written, text)
-            for line in heldout.report_lines(name, corner, rows) + heldout.box_lines(name, corner, tables.proof.get("box", {})):
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, min(arguments.jobs, len(tasks)))) as pool:
+        for found_lines, found in pool.map(_heldout_one, *zip(*tasks)):
+            for line in found_lines:
                 print(line, flush=True)
-                lines.append(line)
+            lines += found_lines
             problems += found
     report = build / "report" / "heldout.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
@@ -355,6 +340,29 @@ def prove_heldout(arguments):
         print(f"prove heldout: {problem}", file=sys.stderr)
     print("prove heldout: " + ("FAIL" if problems else "pass"))
     return 1 if problems else 0
+
+
+def _heldout_one(build, kit_name, view, corner, name, figures, models, text):
+    """(report lines, problems) of one cell at one corner; any deck that the cache lacks runs here, one at a time."""
+    from .prove import heldout
+
+    kit = kits.open_kit(kit_name)
+    runner = bench.Runner(build, 1, progress=False)
+    settings = profiles.load_settings()
+    profile, workload = profiles.split_corner(corner, settings)
+    fresh_path = tables_path(build, profiles.FRESH, name)
+    if not fresh_path.exists():
+        return [], [f"{fresh_path} is missing; characterise {name} at the fresh corner first"]
+    cell = structure.read_cell(kits.subcircuit(kit, name))
+    ager = _ager(kit, view, runner, name, cell, figures, settings, workload, characterise.CellTables.load(fresh_path), models, {})
+    vector, _ = ageing.corner_shifts(cell, ager.devices, profile, profiles.load_workload(workload, {name: cell})[name])
+    cell_fit = fit.CellFit.load(fit_path(build, name))
+    if cell_fit.vectors != ager.vectors.tolist() or cell_fit.devices != [device.name for device in ager.devices]:
+        return [], [f"{fit_path(build, name)} was fitted on other vectors or devices; characterise {name} again"]
+    tables, judgement = ager.corner(corner, vector, cell_fit)
+    written = heldout.written_tables(cell_library_path(build, corner, name), name)
+    rows, found = heldout.judge(name, corner, tables, judgement, written, text)
+    return heldout.report_lines(name, corner, rows) + heldout.box_lines(name, corner, tables.proof.get("box", {})), found
 
 
 def prove_sigma(arguments):
