@@ -6,57 +6,100 @@ CI must end within 60 minutes. The project holds it under 45 minutes on every co
 Measured stages
 ---------------
 
-Clean clones of commits 2093842 (every core) and 44a1f67 (cores 0 and 1), which hold the same code, were run as ``CI=true HOME=$(mktemp -d) bash .ci/run``, with a time stamp on every line of the output. Both passed. The stage times are read off the time stamps. The nor3_1 deck took 2.60 s just before the run on every core and 3.18 s just after it, and 3.36 s and 2.78 s on core 7 during the run on 2 cores (2.12 s after it).
+The whole aged CI sample was first measured on every core with ``make -k check`` on a clean clone of commit 9a3608d, with an empty HOME and a time stamp on every line of the output. Its decks are those of this release. Later commits changed the Clark check's second point, its bound and the list of unmet figures, and ran the held-out judgement in processes, so ``make check`` failed in that run on rows that ``signoff/pending`` did not hold yet, while every stage still ran. The nor3_1 deck took 3.64 and 4.39 s on core 7 just before the run and 4.21 to 4.37 s just after it.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - every core (s)
-     - 2 cores (s)
      - notes
    * - virtual environment and Python packages
-     - 48
-     - 43
+     - 55
      - no pip cache, since HOME is empty
-   * - fresh CI sample
-     - 283
-     - 873
-     - Vth, sigma_m and slope of the six device geometries, the refinement of six cells, and for nor3_1 and mux2i_1 the screening, corner and held-out decks and 32 step decks
-   * - nor3_1 and mux2i_1 at five_year_industrial
-     - 247
-     - 777
-     - 128 fit decks, 32 step decks and 8 box decks
-   * - nor3_1 and mux2i_1 at ten_year_harsh
-     - 95
-     - 287
-     - the fit decks come from the cache, so only the 32 step decks run
-   * - ``pytest``
-     - 84
+   * - ``dodrift characterise`` of every corner
+     - 1,967
+     - Vth, sigma_m and slope of the six device geometries (63 s), then each cell through its fresh, five_year_industrial and ten_year_harsh work, 14,700 core-seconds of ngspice in all
+   * - merge
+     - 11
+     -
+   * - ``pytest -n 8``
      - 74
-     - 719 tests
+     - 811 tests (810 passed, 1 listed miss)
    * - ``dodrift capacitance``, ``prove heldout`` and ``prove slews``
-     - 26
-     - 37
-     - every direct deck of the held-out proof comes from the cache
+     - 140
+     - the held-out judgement of 12 cells and corners ran in one process (126 s), since cut to 48 s on 6 cores by a process for each
    * - ``dodrift prove sigma``
-     - 40
-     - 174
-     - 1,200 Monte Carlo decks
-   * - ``signoff run signoff/dodrift.toml`` and ``dodrift_cells.toml``
-     - 85
-     - 132
-     - three faults (76 s and 118 s)
+     - 267
+     - 3,600 Monte Carlo decks and the Clark checks
+   * - ``signoff run signoff/dodrift.toml``
+     - 145
+     - three faults (135 s); ``dodrift_cells.toml`` did not run, because the first configuration failed on the rows that were missing then
    * - ``dodrift pending``
      - 3
-     - 2
      -
-   * - ``make check``
-     - 918
-     - 2,404
+   * - ``make -k check``
+     - 2,669
      -
 
-Scaled to a 5 s deck by the decks taken around each run, ``make check`` takes 1,440 to 1,770 s (24 to 29 minutes) on every core and 3,580 to 4,320 s (60 to 72 minutes) on 2 cores. The 2-core figure passes 60 minutes, so it stands in ``signoff/pending`` as ``spec:ci:two_cores`` and CI runs on every core. The clean clone of commit 7ad4928, with nor3_1 alone aged, took 2,196 s on 2 cores beside a 4.95 s deck, or 2,220 s scaled.
+Scaled to a 5 s deck by the decks taken around the run (3.64 to 4.39 s), ``make check`` takes 3,040 to 3,670 s (51 to 61 minutes) on every core, past the 45 minutes of the plan, so it stands in ``signoff/pending`` as ``spec:ci:every_core``. The characterise stage kept every ngspice worker busy for 97% of its time (14,700 core-seconds over 8 workers is 1,840 s, against 1,904 s measured after the device figures), so the time is in the decks, not in idle workers.
+
+Ageing work of the CI sample
+----------------------------
+
+Seconds of ngspice per cell and corner in the same run, which are core-seconds because each deck runs on one core. The fresh corner holds the refinement, and for these cells the screening, corner and 16 held-out decks and the fresh step decks. The five_year_industrial corner holds the 64 fit decks, the 4 box decks and its step decks. The ten_year_harsh corner holds its step decks alone, because the fit, held-out and box decks come from the cache.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fresh
+     - five_year_industrial
+     - ten_year_harsh
+     - parallel groups
+   * - nor3_1
+     - 444
+     - 526
+     - 99
+     - 6
+   * - mux2i_1
+     - 1,446
+     - 1,585
+     - 541
+     - 10
+   * - o211ai_2
+     - 2,423
+     - 3,194
+     - 872
+     - 8
+   * - xor2_1
+     - 924
+     - 1,247
+     - 319
+     - 10
+   * - nand2_1
+     - 309
+     - 459
+     - 57
+     - 4
+   * - buf_1
+     - 68
+     - 157
+     - 21
+     - 4
+
+o211ai_2 alone takes 44% of the whole. Of its fresh work the 16 held-out decks take 1,350 core-seconds and its 16 fresh step decks 1,270, and of its five_year_industrial work the fit decks take about 2,000. The proof counts (64 fit vectors, 16 held-out and 4 box vectors, 200 Monte Carlo samples, every written point) are unchanged, so no cut below reduces what is proven.
+
+Cuts of this release
+--------------------
+
+* A run of the aged decks takes only the transients of the output edges whose tables hold its point (see the README, "Aged corners"). On the fresh tables of the CI sample this leaves out 9% (buf_1), 12% (o211ai_2), 16% (nand2_1), 18% (xor2_1), 20% (mux2i_1) and 29% (nor3_1) of the transients of the written-grid decks. Per-cell seconds of two runs on different days cannot show it, because the cost of one run moved by up to 20% with the machine's load, but buf_1 built alone on one core took 106 s against 150 s at five_year_industrial and 14 s against 19 s at ten_year_harsh.
+* One ``dodrift characterise`` builds every corner, and a cell goes on to its aged corners as soon as its fresh tables are written, so no corner waits for the slowest cell of the one before. One Ager per cell serves the fresh LVF and both aged corners, so the screening and fit results are read once.
+* ``pytest`` runs on every core (``pytest-xdist``): 74 s in the run, against 180 s for the same tests in one process earlier that day while a build held the other cores.
+* The device threshold sweep runs from 0.2 to 1.4 V instead of 0 to 1.8 V. Every threshold is unchanged to the six digits that the deck prints, and the device figures took 63 s against 80 s.
+* The held-out proof judges each cell and corner in a process of its own, 48 s against 161 s for the same judgement on 6 cores.
+
+What remains is the decks themselves. Candidates not built in this release are a screen per output edge (o211ai_2 B1 and C1 to Y with (A1, A2) = (1, 1) are at least 10% faster on the falling output in 35 of 36 shipped cells, the design review, case 47), Monte Carlo decks that hold every cell of one sample (3,600 decks now start ngspice and read the models 3,600 times), and step decks for a side state only where it lies within 3 sigma of the slowest, which needs the slowest state's sigma first.
 
 One deck per cell
 -----------------
@@ -104,8 +147,8 @@ One deck per cell
 
 A run is two transients, one per input edge. fa_1 (74.26 s, 84.2 ms a run) and inv_8 (1.48 s, 30.2 ms a run) were last timed on a day when nor3_1 took 2.69 s (commit 115d266).
 
-Aged corners
-------------
+Earlier cuts on nor3_1 and mux2i_1
+----------------------------------
 
 The ageing work of a cell is every deck beyond its fresh refinement: the screening and unshifted decks, the corner and held-out decks, the 64 fit decks, the step decks of every corner and the box vectors. The table gives it for nor3_1 and mux2i_1, with the decks that ran (not those the cache answered), their runs and their seconds of ngspice, which are core-seconds because each deck runs on one core. Each row is a build of both cells from an empty build folder (fresh with LVF, both aged corners, ``prove heldout``, ``prove sigma`` and ``prove slews``) with ``-j 6`` on cores 2 to 7, run one after another in one session in which ``dodrift budget --cells nor3_1`` gave 1.94 to 2.34 s on core 0.
 
@@ -152,49 +195,3 @@ The ageing work of a cell is every deck beyond its fresh refinement: the screeni
 The middle row is commit 1276d11 with a patch, not committed, that runs the fit decks of an arc on every written point as before. The screen leaves no side state out of nor3_1, which has one per arc, nor of mux2i_1, and a run of o211ai_2 at fresh with this change left nothing out either (the design review, case 47), so the plan's saving of 430 to 540 core-seconds on the CI sample is 0. The sized windows cut the fit decks by 15 to 17%, because a run stops soon after its output settles. The fit rows cut the fit decks of nor3_1 from 457 to 190 runs and of mux2i_1 from 738 to 385. Running the step decks on every written point, where the fit grid missed the Monte Carlo by a factor of 2 (case 46), keeps them at 2,742 runs a deck for nor3_1 and 7,450 for mux2i_1. The sigma proof took 41 s of wall time on 6 cores in every row but the last. The last row ran later in the session, when the same fit decks took 17% (nor3_1) and 35% (mux2i_1) longer a run than in the row above, with a 2.79 s nor3_1 deck. Its runs compare with the rows above, and at their speed the second step of each group adds about 103 core-seconds to nor3_1 and 472 to mux2i_1, which gives 512 and 1,901.
 
 The ageing work of nor3_1 and mux2i_1 together fell from 2,990 to 1,838 core-seconds with the three cuts, 39% less, and rose again to about 2,410 at the same speed when the step decks were taken both ways. Of that, the step decks take about 48%, the fit decks 29%, the screening, corner and held-out decks, which run every written point in every side state, 20% and the box vectors 4%.
-
-Projection of the aged CI sample
---------------------------------
-
-The plan's aged CI sample holds every cell of the CI sample at both aged corners with LVF, and the Monte Carlo of its 9 CI sigma groups. The ageing runs of a cell are estimated from the decks of nor3_1: 64 fit decks of 1.3 times the shipped runs, two step decks per parallel group at each of three corners, and 23 screening, corner and held-out decks and 4 box decks on 3.1 times the shipped runs (the written grid). That is R·(163 + 18.6·G) runs for a cell of R shipped runs a deck and G parallel groups, 40,410 for nor3_1 against the 40,828 measured and 102,694 for mux2i_1 against 89,296. Each run is taken at the cost of a run of the cell's budget deck (the first table) scaled to a 5 s nor3_1 deck, which is about 10% above what the aged runs of nor3_1 and mux2i_1 cost, because their windows are shorter.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - shipped runs a deck
-     - parallel groups
-     - ageing runs
-     - core-seconds at a 5 s deck
-   * - nor3_1 (measured runs)
-     - 147
-     - 6
-     - 40,828
-     - 1,390
-   * - mux2i_1 (measured runs)
-     - 294
-     - 10
-     - 89,296
-     - 5,110
-   * - o211ai_2
-     - 392
-     - 8
-     - 122,343
-     - 10,060
-   * - xor2_1
-     - 196
-     - 10
-     - 68,463
-     - 3,880
-   * - nand2_1
-     - 98
-     - 4
-     - 23,295
-     - 610
-   * - buf_1
-     - 49
-     - 4
-     - 11,647
-     - 380
-
-The four cells not yet aged add about 14,900 core-seconds of ageing work, and their Monte Carlo about 1,100 to 1,900 more (2,400 decks at the 0.27 core-seconds a deck of the run on every core, scaled, and up to 0.45 for the larger decks of o211ai_2). Added to the measured ``make check`` scaled by the mean deck of its run, the aged CI sample comes to about 3,600 to 3,700 s (60 to 62 minutes) on every core, past the 45 minutes of the plan, and about 12,000 to 12,400 s (3.3 to 3.4 hours) on 2 cores, past 60 minutes by a factor of 3. The screen saves nothing on this sample (the design review, case 47). The largest shares are the fit decks, the step decks taken both ways on every written point, and the 16 held-out decks on the written grid, so these are what the next cuts must reach before the four cells join the aged CI sample.

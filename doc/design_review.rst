@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed. Cases 38 to 45 come from building the aged corners and LVF of mux2i_1. The fixes of cases 34 and 38 to 41 change the plan's windows, fit grid, side-state screen, sigma over side states and report, and case 45 is a measured miss of the model. These changes were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 46 to 50 hold what that review showed, with figures from its own runs and Monte Carlo on the build of this change before case 46 was fixed. The before and after figures of cases 38 and 39 come from builds of nor3_1 and mux2i_1 at commit 7ad4928 and at this change, and from one-off scripts on them that are not committed.
+Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed. Cases 38 to 45 come from building the aged corners and LVF of mux2i_1. The fixes of cases 34 and 38 to 41 change the plan's windows, fit grid, side-state screen, sigma over side states and report, and case 45 is a measured miss of the model. These changes were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 46 to 50 hold what that review showed, with figures from its own runs and Monte Carlo on the build of this change before case 46 was fixed. The before and after figures of cases 38 and 39 come from builds of nor3_1 and mux2i_1 at commit 7ad4928 and at this change, and from one-off scripts on them that are not committed. Cases 51 to 60 come from ageing the whole CI sample. Cases 51 and 52 are cases 19 and 20 of the review of the scale-out orders. The new Clark check, the runs of the needed output edges and the one command for every corner were given, with the requirements and the plan, to a reviewer who had no part in them, and the revised Clark check to a second one. Cases 53 to 59 hold what those reviews showed, with figures from their own scripts on made-up inputs and on the fresh o211ai_2 tables and step records of commit b3004a6. Cases 58 and 59 are listed misses, and case 60 is the budget.
 
 Where the covering test or run does not exist yet, the row names the entry of ``signoff/pending`` that stands for it, and that entry states the rule.
 
@@ -303,10 +303,15 @@ Where the covering test or run does not exist yet, the row names the entry of ``
    * - 58
      - No proof judges the model mean of a side state that is not the slowest. The held-out proof compares the slowest state's entry, and the Clark check takes the means from the samples. At o211ai_2 B1 to Y fall transition at its proof point (0.01 ns, 52.67 fF), state 0's mean raised by 8 ps writes a sigma 3.2% low, which passes every gate.
      - major
-     - None in this release. The Clark rows print the model's and the Monte Carlo's state means side by side.
+     - None in this release. The Clark rows print the model's and the Monte Carlo's state means side by side, and ``dodrift prove heldout`` prints the worst entry of each side state against its own direct run, reported only (up to 2.43 times the bound, on o211ai_2 C1 to Y cell_fall at 1.5 ns and 0.5 fF in a state far from the slowest).
      - a listed miss in ``tests/test_sigma.py``
    * - 59
      - At the point where Clark moves o211ai_2 B1 to Y fall transition most (1.5 ns, 52.67 fF), 200 samples are too few. The slowest state's sigma written in place of Clark's (1.09 times) fails the Clark check in 13 of 20 seeded sets, and the correlation dropped (0.91 times) in 8 of 20, so CI catches either there only on some seeds. At the proof point the dropped correlation fails in at least 19 of 20.
      - medium
      - None in this release. More samples at the Clark points alone would raise the power.
      - two listed misses in ``tests/test_sigma.py``
+   * - 60
+     - The whole aged CI sample was projected at 60 to 62 minutes on every core, scaled to a 5 s nor3_1 deck, past the 45 minutes of the plan. o211ai_2 alone takes 44% of its ngspice time.
+     - major
+     - A run of the aged decks takes only the transients of the output edges whose tables hold its point (9% to 29% fewer transients on the written-grid decks of the CI sample), one ``dodrift characterise`` builds every corner so that no corner waits for the slowest cell of the one before, and ``pytest``, the device sweep and the held-out judgement were cut. The measured time is 51 to 61 minutes scaled, still past 45, and stands in ``signoff/pending``.
+     - ``doc/budget.rst``; ``spec:ci:every_core``

@@ -86,6 +86,29 @@ def worst_miss(tables, direct, where, misses, counts=None):
                         misses[at, quantity] = Miss(ratio, where, slew, load, value, measured)
 
 
+def state_misses(tables, direct, where, misses):
+    """Update misses with the worst side-state entry of each table of more than one state against the direct run of that
+    same state; reported only, because the table judges its slowest state, while every state within 3 sigma of it enters
+    the sigma."""
+    for at, arc in enumerate(tables.arcs):
+        for quantity, table in arc.tables.items():
+            if len(table.states) < 2:
+                continue
+            for state, values in enumerate(table.states):
+                for slew, row in zip(table.slews, values):
+                    for load, value in zip(table.loads, row):
+                        if value is None:
+                            continue
+                        runs = direct[at].get((slew, load), {})
+                        if state not in runs:
+                            raise bench.BenchError(f"{tables.cell}: no direct run of side state {state} at {where}, {slew} ns "
+                                                   f"and {load} pF")
+                        measured = state_value(runs[state], quantity)
+                        ratio = abs(value - measured) / heldout_bound(measured)
+                        if ratio > misses.setdefault((at, quantity), Miss()).ratio:
+                            misses[at, quantity] = Miss(ratio, f"{where}, side state {state}", slew, load, value, measured)
+
+
 def invariant(fresh, aged, direct, unshifted):
     """[arc index, quantity, slew, load, fresh, model, direct, physical, unshifted] of every written delay entry that the
     model puts below fresh by more than the bench resolves.
@@ -658,11 +681,13 @@ class Ager:
                                    f"runs at {corner} find slowest; characterise the cell again at {corner}")
         aged = model.aged_cell(self.fresh, cell_fit, vector, corner)
         judgement = Judgement()
-        counts, own, unseen_misses, scores = {}, {}, {}, {}
+        counts, own, unseen_misses, scores, states = {}, {}, {}, {}, {}
         worst_miss(aged, runs[f"corner-{corner}"][0], f"{corner}", own, counts)
+        state_misses(aged, runs[f"corner-{corner}"][0], f"{corner}", states)
         for number, unseen in enumerate(unseen_vectors):
             modelled = model.aged_cell(self.fresh, cell_fit, unseen, f"unseen{number}")
             worst_miss(modelled, runs[f"unseen{number}"][0], f"unseen vector {number}", unseen_misses, counts)
+            state_misses(modelled, runs[f"unseen{number}"][0], f"unseen vector {number}", states)
         for number, inside in enumerate(self.box_vectors()):
             modelled = model.aged_cell(self.fresh, cell_fit, inside, f"box{number}")
             worst_miss(modelled, runs[f"box{number}"][0], f"box vector {number}", scores)
@@ -678,6 +703,7 @@ class Ager:
 
         aged.proof = {"histogram": counts, "bins": [edge if edge != float("inf") else None for edge in BINS],
                       "box": {table_key(*key): [miss.ratio, miss.text()] for key, miss in scores.items()},
+                      "state_worst": {table_key(*key): [miss.ratio, miss.text()] for key, miss in states.items()},
                       "corner_worst": {table_key(*key): [miss.ratio, miss.text()] for key, miss in own.items()},
                       "unseen_worst": {table_key(*key): [miss.ratio, miss.text()] for key, miss in unseen_misses.items()},
                       "degradation": {table_key(*key): list(found) for key, found in

@@ -362,7 +362,8 @@ def _heldout_one(build, kit_name, view, corner, name, figures, models, text):
     tables, judgement = ager.corner(corner, vector, cell_fit)
     written = heldout.written_tables(cell_library_path(build, corner, name), name)
     rows, found = heldout.judge(name, corner, tables, judgement, written, text)
-    return heldout.report_lines(name, corner, rows) + heldout.box_lines(name, corner, tables.proof.get("box", {})), found
+    return (heldout.report_lines(name, corner, rows) + heldout.state_lines(name, corner, tables.proof.get("state_worst", {}))
+            + heldout.box_lines(name, corner, tables.proof.get("box", {}))), found
 
 
 def prove_sigma(arguments):

@@ -526,3 +526,58 @@ def test_degradation_ratio_refuses_a_direct_run_equal_to_its_unshifted_run():
     print("taking the degradation ratio of an entry whose direct run equals its unshifted run")
     with pytest.raises(ValueError, match="no measured change"):
         heldout.degradation_ratio(0.040, 0.041, 0.045, 0.045)
+
+
+# Side states, reported only
+
+def _two_states(second_cell_fall):
+    """A record whose cell_fall holds two side states: the first as FRESH, the second as given."""
+    model = _cell(FRESH)
+    model.arcs[0].states = [{}, {}]
+    for quantity, table in model.arcs[0].tables.items():
+        table.states = [[list(row) for row in FRESH[quantity]], [list(row) for row in (second_cell_fall if quantity == "cell_fall"
+                                                                                         else FRESH[quantity])]]
+    return model
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_state_miss_takes_each_state_against_its_own_run(swap):
+    print("a second state 1.5 ps off its own direct run at 0.5 ns and 20 fF, where the slowest state is exact")
+    second = [[0.010, 0.030], [0.020, 0.070]]
+    model = _two_states(second)
+    first, other = _direct(FRESH), _direct(dict(FRESH, cell_fall=_with(FRESH, "cell_fall", 1, 1, 0.070 - 0.0015)["cell_fall"]))
+    other = {point: {0: dict(runs[0])} for point, runs in other.items()}
+    for row, slew in enumerate(SLEWS):
+        for column, load in enumerate(LOADS):
+            if (row, column) != (1, 1):
+                other[slew, load][0]["fall"] = Edge(second[row][column], other[slew, load][0]["fall"].transition)
+    direct = {point: {0: first[point][0], 1: other[point][0]} for point in first}
+    if swap:
+        for quantity in model.arcs[0].tables:
+            model.arcs[0].tables[quantity].states.reverse()
+        direct = {point: {0: runs[1], 1: runs[0]} for point, runs in direct.items()}
+    misses = {}
+    ageing.state_misses(model, [direct], CORNER, misses)
+
+    # By hand: 1.5 ps over 5% of the 68.5 ps direct entry, 3.425 ps
+    found = misses[0, "cell_fall"]
+    assert found.ratio == pytest.approx(0.0015 / 0.003425)
+    assert (found.slew, found.load) == (0.5, 0.02)
+    assert found.where == f"{CORNER}, side state {0 if swap else 1}"
+    assert misses[0, "cell_rise"].ratio == 0.0
+    misses_slowest = {}
+    ageing.worst_miss(model, [direct], CORNER, misses_slowest)
+    assert misses_slowest[0, "cell_fall"].ratio == 0.0
+
+
+def test_state_miss_without_a_state_run_fails():
+    model = _two_states([[0.010, 0.030], [0.020, 0.070]])
+    direct = _direct(FRESH, states=1)
+    with pytest.raises(bench.BenchError, match="side state 1"):
+        ageing.state_misses(model, [direct], CORNER, {})
+
+
+def test_state_lines_give_the_worst_table_of_each_arc():
+    lines = heldout.state_lines(CELL, CORNER, {"B1-Y/cell_fall": [0.4, "a"], "B1-Y/fall_transition": [0.9, "b"],
+                                               "C1-Y/cell_rise": [0.3, "c"]})
+    assert len(lines) == 2 and "fall_transition" in lines[0] and "0.90" in lines[0] and "C1 to Y" in lines[1]

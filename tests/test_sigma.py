@@ -949,13 +949,14 @@ def _clark_entries():
     return json.loads((SIGMA_CASES / "clark_o211ai_2.json").read_text())["entries"]
 
 
-def _replays(entry, written_parts, seeds=20):
-    """Failures of the gate over seeded Monte Carlo sets drawn from the entry's own Gaussian states."""
+def _replays(entry, written_parts, seeds=20, sets=300):
+    """Failures of the gate over seeded Monte Carlo sets drawn from the entry's own Gaussian states, judged against the
+    written parts."""
     failures = 0
     for seed in range(seeds):
         draws = (np.random.default_rng(500 + seed).standard_normal((sigma.SAMPLES, len(entry["parts"][0])))
                  @ np.array(entry["parts"]).T + np.array(entry["means"]))
-        judged, ratio, error, _, bias = sigma.clark_figures(draws.T, written_parts, entry["slowest"], "replay", sets=300)
+        judged, ratio, error, _, bias = sigma.clark_figures(draws.T, written_parts, entry["slowest"], "replay", sets=sets)
         failures += not sigma.judge_clark(judged, ratio, error, bias)[1]
     return failures
 
@@ -1052,30 +1053,19 @@ def test_clark_gate_false_failures_at_the_product_sets(gap):
     assert failures == 0
 
 
-def _replay_written(entry, written_parts, means, seeds=20):
-    """Failures over seeded sets drawn from the entry's own states, with a written model of other parts or means."""
-    failures = 0
-    for seed in range(seeds):
-        draws = (np.random.default_rng(500 + seed).standard_normal((sigma.SAMPLES, len(entry["parts"][0])))
-                 @ np.array(entry["parts"]).T + np.array(entry["means"]))
-        judged, ratio, error, _, bias = sigma.clark_figures(draws.T, written_parts, entry["slowest"], "replay", sets=400)
-        failures += not sigma.judge_clark(judged, ratio, error, bias)[1]
-    return failures
-
-
 @pytest.mark.xfail(strict=True, reason="a listed miss: at o211ai_2 B1 to Y fall transition, 1.5 ns and 52.67 fF, the slowest "
                    "state's sigma is 1.09 times Clark's, and 200 samples catch it in 13 of these 20 seeded sets")
 def test_slowest_state_sigma_at_the_o211ai_2_clark_point_fails():
     entry = _clark_entries()[1]
     only = [parts if state == entry["slowest"] else None for state, parts in enumerate(entry["parts"])]
-    assert _replay_written(entry, only, entry["means"]) >= 19
+    assert _replays(entry, only, sets=400) >= 19
 
 
 @pytest.mark.xfail(strict=True, reason="a listed miss: at o211ai_2 B1 to Y fall transition, 1.5 ns and 52.67 fF, Clark's sigma "
                    "with the correlation dropped is 0.91 of the right one, and 200 samples catch it in 8 of these 20 seeded sets")
 def test_dropped_correlation_at_the_o211ai_2_clark_point_fails():
     entry = _clark_entries()[1]
-    assert _replay_written(entry, sigma.independent(entry["parts"]), entry["means"]) >= 19
+    assert _replays(entry, sigma.independent(entry["parts"]), sets=400) >= 19
 
 
 @pytest.mark.xfail(strict=True, reason="a listed miss: the check takes the state means from the samples, and no proof judges the "

@@ -186,3 +186,14 @@ def box_lines(cell, corner, box):
             worst[arc] = (ratio, quantity, text)
     return [f"{corner:<22}{cell.removeprefix('sky130_fd_sc_hd__') + ' ' + arc.replace('-', ' to '):<22}{quantity:<17}{ratio:>7.2f}  "
             f"reported only: box vectors, {text}" for arc, (ratio, quantity, text) in sorted(worst.items())]
+
+
+def state_lines(cell, corner, states):
+    """The worst side-state entry of each arc of more than one state, against the direct run of the same state."""
+    worst = {}
+    for key, (ratio, text) in states.items():
+        arc, quantity = key.split("/")
+        if ratio > worst.get(arc, (-1.0,))[0]:
+            worst[arc] = (ratio, quantity, text)
+    return [f"{corner:<22}{cell.removeprefix('sky130_fd_sc_hd__') + ' ' + arc.replace('-', ' to '):<22}{quantity:<17}{ratio:>7.2f}  "
+            f"reported only: each side state, {text}" for arc, (ratio, quantity, text) in sorted(worst.items())]

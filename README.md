@@ -94,7 +94,7 @@ A side state is left out of the fit and step decks at the four corners of a ship
 
 The alpha-power baseline of the talk is fitted from one run with every PMOS shifted alike, and the report compares it with the canonical model. It gates nothing.
 
-`dodrift prove heldout` runs the aged netlist directly at each corner's vector and at 16 unseen vectors, at every written grid point and side state. Each unseen vector is the shift that a workload and a profile give, drawn by a seeded Latin hypercube over an SP for every input pin and a profile share up to the 20% ceiling, so it is a vector that the fit never saw and that some corner can ask for. The worst entry of each table must lie within 5% or 2 ps of the direct run, whichever is larger. Four more vectors are drawn anywhere in the box, most of them with shifts that no workload gives (a lower PMOS of a stack shifted more than an upper one). Their errors are printed and reported but gate nothing, and on nor3_1 they reach 1.59 times the bound (the CI run of commit 39d5152). `dodrift characterise` leaves an arc out of the aged library when any of its tables misses, and `dodrift prove heldout` fails when such an arc is written, or is missing from `signoff/pending` or its row does not quote the measured miss (for example `cell_fall ... 1.79 times its bound`).
+`dodrift prove heldout` runs the aged netlist directly at each corner's vector and at 16 unseen vectors, at every written grid point and side state. Each unseen vector is the shift that a workload and a profile give, drawn by a seeded Latin hypercube over an SP for every input pin and a profile share up to the 20% ceiling, so it is a vector that the fit never saw and that some corner can ask for. The worst entry of each table must lie within 5% or 2 ps of the direct run, whichever is larger. Four more vectors are drawn anywhere in the box, most of them with shifts that no workload gives (a lower PMOS of a stack shifted more than an upper one). Their errors are printed and reported but gate nothing, and on nor3_1 they reach 1.59 times the bound (the CI run of commit 39d5152). The proof also prints, reported only, the worst entry of each side state against the direct run of that same state, because the table judges its slowest state alone while every state within 3 sigma of it enters the sigma. In the `make -k check` run of commit 9a3608d, judged again at commit 8a82640, they reach 2.15 and 2.43 times the bound on o211ai_2 B1 and C1 to Y cell_fall and 1.26 to 1.29 on mux2i_1 A0 and A1 to Y, each at 1.5 ns and 0.5 fF in a side state far from the slowest there. `dodrift characterise` leaves an arc out of the aged library when any of its tables misses, and `dodrift prove heldout` fails when such an arc is written, or is missing from `signoff/pending` or its row does not quote the measured miss (for example `cell_fall ... 1.79 times its bound`).
 
 Aged delay is judged against fresh entry by entry on the written arcs. An entry counts as modelled below fresh where it lies more than 0.2 ps (the bench's measurement resolution) below the fresh table. The direct run at the corner's vector is then compared with an unshifted run of the same window (the design review, case 30). With the doubled window of earlier releases the window alone moved an entry by up to 0.5 ps on nor3_1 C to Y cell_fall. With the sized window the unshifted run equals the fresh table at every written point of nor3_1 and mux2i_1 (case 38). Where the direct run is not below its unshifted run, the arc is left out of the corner's library and must stand in `signoff/pending` with its largest modelled drop (as `cell_fall ... N.NN ps below fresh`). Where the direct run is below too, the entry is a measured exception of the physics: on nor3_1 almost every falling delay becomes faster, because a weaker pull-up fights the falling output less. Each table with exceptions stands in `signoff/pending` as `spec:invariant:aged_not_below_fresh/CELL/CORNER/PIN-OUTPUT/TABLE`, quoting the entry count and the fresh, model, direct and unshifted values of its largest drop. The report lists them. The faster entries are written as measured, because a hold analysis needs them.
 
@@ -122,7 +122,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 `make check` and `.ci/run` fail when a row of `signoff/pending` puts an accuracy gate (the kit median, the delay and slew checks, or a built accuracy proof such as the held-out proof) on the list, under any configuration in `signoff/`.
 
-The aged corners of `signoff/dodrift.toml` set `unlike_kit`, because the kit ships no aged tables, so the kit median is judged at fresh only. The aged libraries hold nor3_1 and mux2i_1, without the A0 and A1 to Y arcs of mux2i_1, which miss the held-out bound and stand in `signoff/pending` with their figures. Each other cell of the CI sample stands there as not present at the aged corners. The `flip_chi_sign` fault negates χ of one nor3_1 PMOS, and `dodrift prove heldout` must then fail. The `variance_as_sigma` fault writes σ² in place of σ into the LVF tables, and `dodrift prove sigma` must then fail. signoff reads the LVF tables with OpenSTA but does not simulate them, so the sigma proof is the project's own.
+The aged corners of `signoff/dodrift.toml` set `unlike_kit`, because the kit ships no aged tables, so the kit median is judged at fresh only. Every cell of the CI sample is built at both aged corners, and an arc that misses the held-out bound is left out and stands in `signoff/pending` with its figure. The aged libraries hold nor3_1 (every arc), mux2i_1 (S to Y both ways), o211ai_2 (A1 and B1 to Y) and xor2_1 (A to X both ways, and B to X positive unate). All the misses sit at the slowest input and the lightest load, where a weakened pull-up fights the output less and the change of delay is not linear in the shifts: mux2i_1 A0 and A1 to Y (1.04 times the bound), o211ai_2 A2 and C1 to Y (1.13 and 1.92), xor2_1 B to X negative unate (1.20), nand2_1 A and B to Y (1.88 and 2.02) and buf_1 A to X (1.36), each on cell_fall or, for buf_1, cell_rise, at unseen vectors (the `make -k check` run of commit 9a3608d). nand2_1 and buf_1 therefore write no aged library, and stand in `signoff/pending` as not present at the aged corners. The `flip_chi_sign` fault negates χ of one nor3_1 PMOS, and `dodrift prove heldout` must then fail. The `variance_as_sigma` fault writes σ² in place of σ into the LVF tables, and `dodrift prove sigma` must then fail. signoff reads the LVF tables with OpenSTA but does not simulate them, so the sigma proof is the project's own.
 
 ## Design review
 
