@@ -53,7 +53,7 @@ The default workload is `workloads/probabilistic.toml` (SP 0.5 on every input pi
 | `build/report/sigma.json` | the last sigma proof, a row for each figure |
 | `build/report/summary.md` | stress probabilities with each aged corner's ΔVth, grids, capacitance, devices, χ, local sensitivities, drift, held-out errors, the sigma proof and sign-off verdicts (`dodrift report`) |
 
-Nothing under `build/` is committed. `reports/summary.md` is the report of a whole `make JOBS=5` build, with `make ci-libraries` and the four sign-off configurations run on it, and its first line names the commit. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib`, `sky130_fd_sc_hd__mux2i_1.lib`, `sky130_fd_sc_hd__o211ai_2.lib` and `sky130_fd_sc_hd__xor2_1.lib` of each corner are samples written by `dodrift characterise`, and signoff checks that each build reproduces them.
+Nothing under `build/` is committed. `reports/summary.md` is the report of a whole `make JOBS=6` build of commit b23032e, with `make ci-libraries` and the four sign-off configurations run on it, and its first line names the commit. That build started from the deck cache of the `make -k check` run of commit 9a3608d, whose decks have the same text, so only fa_1, inv_8 and the Monte Carlo decks of the groups that CI does not prove ran in it. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib`, `sky130_fd_sc_hd__mux2i_1.lib`, `sky130_fd_sc_hd__o211ai_2.lib` and `sky130_fd_sc_hd__xor2_1.lib` of each corner are samples written by `dodrift characterise`, and signoff checks that each build reproduces them.
 
 ## Method
 
@@ -104,7 +104,7 @@ Aged delay is judged against fresh entry by entry on the written arcs. An entry 
 
 The library of an aged cell carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` beside each NLDM table, at every corner, the fresh one included. They give the local-mismatch sigma in ns on the grid of the table they belong to, with `sigma_type : "early_and_late"`.
 
-The sigma of an entry is √(Σ_m (s_m·σ_m)²) over every transistor of the cell, NMOS included. Where more than one side state lies within three times the slowest state's sigma of the slowest, the sigma is Clark's statistical maximum over those states, with the covariance of two states Σ_m s_a,m·s_b,m·σ_m², folded one state at a time. The written mean stays the table entry. On mux2i_1 A0 and A1 to Y both states switch through the same transistors, so their correlation is near 1, and over the 798 entries of those arcs with both states written Clark's maximum lies within 0.998 to 1.003 of the slowest state's sigma at every corner (a one-off script on the `make JOBS=5` build that `reports/summary.md` reports). σ_m is the Vth spread of the device's geometry under tt_mm (see "Aged corners"), and s_m is the transistor's local sensitivity at the corner. The fitted χ is not used, because it is the slope over the whole ageing box and not the slope at the corner, and because the box holds every NMOS still. For every parallel group of transistors (same type, size, gate net and channel nets), two step decks run the corner's netlist with each member's `delvto` moved, through `alter` of the BSIM4 instance, by σ_m over the geometry's slope, so that its Vth moves by σ_m in the direction that weakens it in one deck and the other way in the other. The difference of the two runs divided by 2σ_m is the group's sensitivity, and each member takes an equal share. A step one way alone read the sigma of nor3_1 C to Y rise transition at ten_year_harsh, 0.466527 ns and 0.5 fF, as 0.792 ps against a Monte Carlo of 1.066 ps, where both ways give 1.100 ps, because NMOS X3's effect on that transition is not linear over one σ_m (the design review, case 35). The step decks run every written point, in the side states that the fit keeps there. They do not take the fit grid, because that grid follows the PMOS ageing change alone, while the sigma of nor3_1 fall transitions rests on the NMOS of the switching input and bends like the fresh table. Interpolated on the fit grid it came out at twice the Monte Carlo's at added points (the design review, case 46). The deck prints `delvto` before and after every step, and a step that was not taken fails the build.
+The sigma of an entry is √(Σ_m (s_m·σ_m)²) over every transistor of the cell, NMOS included. Where more than one side state lies within three times the slowest state's sigma of the slowest, the sigma is Clark's statistical maximum over those states, with the covariance of two states Σ_m s_a,m·s_b,m·σ_m², folded one state at a time. The written mean stays the table entry. On mux2i_1 A0 and A1 to Y both states switch through the same transistors, so their correlation is near 1, and over the 798 entries of those arcs with both states written Clark's maximum lies within 0.998 to 1.003 of the slowest state's sigma at every corner (a one-off script on the `make JOBS=5` build of commit c94c371). σ_m is the Vth spread of the device's geometry under tt_mm (see "Aged corners"), and s_m is the transistor's local sensitivity at the corner. The fitted χ is not used, because it is the slope over the whole ageing box and not the slope at the corner, and because the box holds every NMOS still. For every parallel group of transistors (same type, size, gate net and channel nets), two step decks run the corner's netlist with each member's `delvto` moved, through `alter` of the BSIM4 instance, by σ_m over the geometry's slope, so that its Vth moves by σ_m in the direction that weakens it in one deck and the other way in the other. The difference of the two runs divided by 2σ_m is the group's sensitivity, and each member takes an equal share. A step one way alone read the sigma of nor3_1 C to Y rise transition at ten_year_harsh, 0.466527 ns and 0.5 fF, as 0.792 ps against a Monte Carlo of 1.066 ps, where both ways give 1.100 ps, because NMOS X3's effect on that transition is not linear over one σ_m (the design review, case 35). The step decks run every written point, in the side states that the fit keeps there. They do not take the fit grid, because that grid follows the PMOS ageing change alone, while the sigma of nor3_1 fall transitions rests on the NMOS of the switching input and bends like the fresh table. Interpolated on the fit grid it came out at twice the Monte Carlo's at added points (the design review, case 46). The deck prints `delvto` before and after every step, and a step that was not taken fails the build.
 
 The step moves `delvto` and not the gate source that carries the ageing shift, because the kit's mismatch is a term of `delvto`. For the devices on the switching input the two differ in more than the drain current. On nor3_1 A to Y, at 0.122 ns and 5.1 fF, a gate-source step gave 0.70 ps per σ for the effect of X2 on the rise transition, where a regression over 1000 explicit `delvto` draws gave 1.27 ps, and −0.055 against +0.181 ps for X0 on the fall transition (the design review, case 32).
 
@@ -114,7 +114,7 @@ The step moves `delvto` and not the gate source that carries the ageing shift, b
 
 Each Monte Carlo deck also prints the `delvto` that it drew for every transistor. The proof fits the samples on the draws and reports, beside each figure, the share of the spread that the fit explains and, for the transistor whose part differs most, the part of the written sigma beside the part that the Monte Carlo's own slope gives. These columns gate nothing. Before the steps were taken both ways, the step decks put the dominant transistor's part 3% to 11% above the Monte Carlo's (the design review, case 35).
 
-In the `make` build that `reports/summary.md` reports, which proves every timing group of nor3_1 and mux2i_1 (68 figures), the worst difference is −0.38 ps at fresh (mux2i_1 A1 to Y fall delay), +0.28 ps at five_year_industrial and +0.27 ps at ten_year_harsh, and the ratio of written to Monte Carlo sigma runs from 0.928 to 1.075 over the three corners. A linear fit on the draws explains 98% or more of every Monte Carlo spread that the proof measures. That build is commit c94c371, and its sigma proof and report were run again at commit a0c5923, which names the positive-unate groups apart in the proof's rows.
+In the `make` build that `reports/summary.md` reports, which proves every written timing group of the six aged cells (152 figures: 72 at fresh and 40 at each aged corner, where nand2_1, buf_1 and the left-out arcs are not written), the worst difference is +0.447 ps at fresh, +0.426 ps at five_year_industrial and +0.451 ps at ten_year_harsh, and the ratio of written to Monte Carlo sigma runs from 0.914 to 1.118 at fresh, 0.894 to 1.096 at five_year_industrial and 0.943 to 1.095 at ten_year_harsh. A linear fit on the draws explains 97.8% or more of every Monte Carlo spread that the proof measures. Every Clark check passes there, at each corner's proof and Clark points of o211ai_2 B1 to Y.
 
 ## Sign-off
 
