@@ -59,7 +59,7 @@ Nothing under `build/` is committed. `reports/summary.md` is the report of a who
 
 The shipped tt_025C_1v80 Liberty supplies the header (units, thresholds, derate, operating conditions, voltage map and the `ramp` driver waveform), each cell's pins, pg_pins, functions and timing groups, and the index grids. No table value or measured pin figure is read from it, and a header that lacks an attribute the writer needs, such as `delay_model`, fails the build. The model include keeps the `tt` section of `combined/sky130.lib.spice` with every file written out and only the two FET subcircuits that the cells use. A nor3_1 deck of one run took 0.12 to 0.14 s with it against 3.5 to 4.2 s with the whole section (three `ngspice -b` runs of each deck under `taskset -c 0`, in a clone of commit b2cf9f8). `tests/test_kit.py` checks on every `make check` that both give the same delay and slew to 1e-6.
 
-A deck holds the cell, an ideal ramp on the related pin and DC levels on the side inputs. Each run is two transients, one per input edge, each from its DC operating point. Delays are taken from 50% to 50%, transitions from 20% to 80%, and the input ramp sweeps the full swing in slew/0.6, which is the shipped driver waveform. The integration settings are `method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`. A run fails its deck when a measure is missing, when the output crosses its threshold twice in one edge (more than 0.5 ps apart) or when it ends more than 2% of the supply short of its rail. No value is ever substituted.
+A deck holds the cell, an ideal ramp on the related pin and DC levels on the side inputs. Each run of the fresh decks is two transients, one per input edge, each from its DC operating point, and a run of the aged decks takes only those that its point's tables need (see "Aged corners"). Delays are taken from 50% to 50%, transitions from 20% to 80%, and the input ramp sweeps the full swing in slew/0.6, which is the shipped driver waveform. The integration settings are `method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`. A run fails its deck when a measure is missing, when the output crosses its threshold twice in one edge (more than 0.5 ps apart) or when it ends more than 2% of the supply short of its rail. No value is ever substituted.
 
 Side states are those input levels under which the output follows the related pin with the timing group's sense. A delay entry takes the slowest side state, and a transition entry takes the largest transition over the same states.
 
