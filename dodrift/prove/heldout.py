@@ -179,21 +179,20 @@ def report_lines(cell, corner, rows):
 
 def box_lines(cell, corner, box):
     """The worst table of each arc at the box vectors, which no gate judges."""
-    worst = {}
-    for key, (ratio, text) in box.items():
-        arc, quantity = key.split("/")
-        if ratio > worst.get(arc, (-1.0,))[0]:
-            worst[arc] = (ratio, quantity, text)
-    return [f"{corner:<22}{cell.removeprefix('sky130_fd_sc_hd__') + ' ' + arc.replace('-', ' to '):<22}{quantity:<17}{ratio:>7.2f}  "
-            f"reported only: box vectors, {text}" for arc, (ratio, quantity, text) in sorted(worst.items())]
+    return _worst_lines(cell, corner, box, "box vectors")
 
 
 def state_lines(cell, corner, states):
     """The worst side-state entry of each arc of more than one state, against the direct run of the same state."""
+    return _worst_lines(cell, corner, states, "each side state")
+
+
+def _worst_lines(cell, corner, figures, what):
+    """A line per arc with its worst table of figures {arc/table: [ratio, text]}, reported only."""
     worst = {}
-    for key, (ratio, text) in states.items():
+    for key, (ratio, text) in figures.items():
         arc, quantity = key.split("/")
         if ratio > worst.get(arc, (-1.0,))[0]:
             worst[arc] = (ratio, quantity, text)
     return [f"{corner:<22}{cell.removeprefix('sky130_fd_sc_hd__') + ' ' + arc.replace('-', ' to '):<22}{quantity:<17}{ratio:>7.2f}  "
-            f"reported only: each side state, {text}" for arc, (ratio, quantity, text) in sorted(worst.items())]
+            f"reported only: {what}, {text}" for arc, (ratio, quantity, text) in sorted(worst.items())]
