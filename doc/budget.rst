@@ -46,7 +46,7 @@ Scaled to a 5 s deck by the decks taken around the run (3.64 to 4.39 s), ``make 
 
 The final clean clone, commit c8fd0c4, passed ``CI=true HOME=$(mktemp -d) bash .ci/run`` under ``taskset -c 2-7`` (6 workers) while the 2-core run below held cores 0 and 1. ``make check`` took 3,505 s: characterise 2,728 s, ``pytest`` 113 s (833 tests and 4 listed misses), capacitance, held-out and slews 80 s, sigma 330 s, both sign-off configurations 165 s. The nor3_1 deck on core 7 took 4.68 and 5.38 s just before it and 6.02 and 4.47 s just after it, so 3,505 s on 6 workers is 2,910 to 3,920 s (49 to 65 minutes) scaled.
 
-The 2-core run is ``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone of commit 7d46c43 under ``taskset -c 0,1``. Its decks are those of the final commit, and its held-out judgement still ran in one process. The nor3_1 deck took 4.10 and 4.19 s on core 1 just before it, and 4.68 to 6.02 s on core 7 while the 6-worker run above shared the machine with it. Its stages were: virtual environment 57 s, characterise 7,475 s, merge 11 s, ``pytest`` 162 s (829 tests and 4 listed misses), capacitance 5 s, held-out 146 s (passed) and slews 10 s (passed), so it had taken 7,872 s when the sigma proof began. That is already 9,390 to 9,600 s (157 to 160 minutes) scaled to a 5 s deck by the decks before it, past 60 minutes, so the 2-core time stands in ``signoff/pending`` as ``spec:ci:two_cores``.
+The 2-core run is ``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone of commit 7d46c43 under ``taskset -c 0,1``. Its decks are those of the final commit, and its held-out judgement still ran in one process. The nor3_1 deck took 4.10 and 4.19 s on core 1 just before it, and 4.68 to 6.02 s on core 7 while the 6-worker run above shared the machine with it. Its stages were: virtual environment 57 s, characterise 7,475 s, merge 11 s, ``pytest`` 162 s (829 tests and 4 listed misses), capacitance 5 s, held-out 146 s, slews 10 s, sigma 836 s, both sign-off configurations 220 s and the list 3 s. ``make check`` took 8,931 s and passed. The nor3_1 deck took 4.76 and 4.78 s on core 1 just after it, so the run is 9,340 to 10,890 s (156 to 182 minutes) scaled to a 5 s deck, past 60 minutes, and the 2-core time stands in ``signoff/pending`` as ``spec:ci:two_cores``.
 
 Ageing work of the CI sample
 ----------------------------
