@@ -97,11 +97,11 @@ o211ai_2 alone takes 44% of the whole. Of its fresh work the 16 held-out decks t
 Cuts of this release
 --------------------
 
-* A run of the aged decks takes only the transients of the output edges whose tables hold its point (see the README, "Aged corners"). On the fresh tables of the CI sample this leaves out 9% (buf_1), 12% (o211ai_2), 16% (nand2_1), 18% (xor2_1), 20% (mux2i_1) and 29% (nor3_1) of the transients of the written-grid decks. Per-cell seconds of two runs on different days cannot show it, because the cost of one run moved by up to 20% with the machine's load, but buf_1 built alone on one core took 106 s against 150 s at five_year_industrial and 14 s against 19 s at ten_year_harsh.
+* A run of the aged decks takes only the transients of the output edges whose tables hold its point (see the README, "Aged corners"). On the fresh tables of the CI sample this leaves out 9% (buf_1), 12% (o211ai_2), 16% (nand2_1), 18% (xor2_1), 20% (mux2i_1) and 29% (nor3_1) of the transients of the written-grid decks. Per-cell seconds of two runs on different days cannot show it, because the cost of one run moved by up to 20% with the machine's load, but buf_1 built alone on core 0 (the working tree on top of commit b3004a6 before the change, and with it, commit d47ff06) took 106 s against 150 s at five_year_industrial and 14 s against 19 s at ten_year_harsh.
 * One ``dodrift characterise`` builds every corner, and a cell goes on to its aged corners as soon as its fresh tables are written, so no corner waits for the slowest cell of the one before. One Ager per cell serves the fresh LVF and both aged corners, so the screening and fit results are read once.
-* ``pytest`` runs on every core (``pytest-xdist``): 74 s in the run, against 180 s for the same tests in one process earlier that day while a build held the other cores.
+* ``pytest`` runs on every core (``pytest-xdist``): 74 s in the run, against 180 s for the same tests of commit d47ff06 in one process earlier that day while a build held the other cores.
 * The device threshold sweep runs from 0.2 to 1.4 V instead of 0 to 1.8 V. Every threshold is unchanged to the six digits that the deck prints, and the device figures took 63 s against 80 s.
-* The held-out proof judges each cell and corner in a process of its own, 48 s against 161 s for the same judgement on 6 cores.
+* The held-out proof judges each cell and corner in a process of its own, 48 s on 6 cores (commit 8a82640) against 161 s in one process (commit 7d46c43), both judging the build of the run above.
 
 What remains is the decks themselves. Candidates not built in this release are a screen per output edge (o211ai_2 B1 and C1 to Y with (A1, A2) = (1, 1) are at least 10% faster on the falling output in 35 of 36 shipped cells, the design review, case 47), Monte Carlo decks that hold every cell of one sample (3,600 decks now start ngspice and read the models 3,600 times), and step decks for a side state only where it lies within 3 sigma of the slowest, which needs the slowest state's sigma first.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed. Cases 38 to 45 come from building the aged corners and LVF of mux2i_1. The fixes of cases 34 and 38 to 41 change the plan's windows, fit grid, side-state screen, sigma over side states and report, and case 45 is a measured miss of the model. These changes were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 46 to 50 hold what that review showed, with figures from its own runs and Monte Carlo on the build of this change before case 46 was fixed. The before and after figures of cases 38 and 39 come from builds of nor3_1 and mux2i_1 at commit 7ad4928 and at this change, and from one-off scripts on them that are not committed. Cases 51 to 60 come from ageing the whole CI sample. Cases 51 and 52 are cases 19 and 20 of the review of the scale-out orders. The new Clark check, the runs of the needed output edges and the one command for every corner were given, with the requirements and the plan, to a reviewer who had no part in them, and the revised Clark check to a second one. Cases 53 to 59 hold what those reviews showed, with figures from their own scripts on made-up inputs and on the fresh o211ai_2 tables and step records of commit b3004a6. Cases 58 and 59 are listed misses, and case 60 is the budget.
+Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed. Cases 38 to 45 come from building the aged corners and LVF of mux2i_1. The fixes of cases 34 and 38 to 41 change the plan's windows, fit grid, side-state screen, sigma over side states and report, and case 45 is a measured miss of the model. These changes were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 46 to 50 hold what that review showed, with figures from its own runs and Monte Carlo on the build of this change before case 46 was fixed. The before and after figures of cases 38 and 39 come from builds of nor3_1 and mux2i_1 at commit 7ad4928 and at this change, and from one-off scripts on them that are not committed. Cases 51 to 60 come from ageing the whole CI sample. Cases 51 and 52 are cases 19 and 20 of the review of the scale-out orders. The new Clark check, the runs of the needed output edges and the one command for every corner were given, with the requirements and the plan, to a reviewer who had no part in them, and the revised Clark check to a second one. Cases 53 to 59 hold what those reviews showed, with figures from their own scripts on made-up inputs and on the fresh o211ai_2 tables and step records of commit b3004a6. Cases 58 and 59 are listed misses, case 60 is the budget, and case 61 comes from the first CI run of the whole sample.
 
 Where the covering test or run does not exist yet, the row names the entry of ``signoff/pending`` that stands for it, and that entry states the rule.
 
@@ -315,3 +315,8 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - major
      - A run of the aged decks takes only the transients of the output edges whose tables hold its point (9% to 29% fewer transients on the written-grid decks of the CI sample), one ``dodrift characterise`` builds every corner so that no corner waits for the slowest cell of the one before, and ``pytest``, the device sweep and the held-out judgement were cut. The measured time is 51 to 61 minutes scaled, still past 45, and stands in ``signoff/pending``.
      - ``doc/budget.rst``; ``spec:ci:every_core``
+   * - 61
+     - In the ``make -k check`` run of commit 9a3608d the Clark check failed a model it should pass twice. At ten_year_harsh, the point where Clark moves the fall transition most was 0.6507 ns and 8.18 fF, where each state's sigma is 0.54 to 0.63 ps in the model and 0.80 to 0.81 ps in the Monte Carlo, and the judged ratio 0.7975 lay 0.143 from the Monte Carlo's 0.9408 against a bound of 0.136. At five_year_industrial and ten_year_harsh the fall delay's Clark point gave a judged 0.99999 against a Monte Carlo ratio of 1 exactly, with an error of 0, because no sample's maximum left the slowest state.
+     - major
+     - The Clark point is chosen among entries whose slowest-state sigma reaches the 1.5 ps sigma bound, and the bound adds the mean of the judged less the Monte Carlo's ratio over the sets drawn from the written model. Every Clark check of the CI sample and of the ``make`` build then passes.
+     - ``tests/test_sigma.py`` (a point just below the 1.5 ps floor passed over, a maximum that seldom leaves the slowest state, the bias in the bound either way); ``dodrift prove sigma``

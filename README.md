@@ -86,7 +86,7 @@ Each PMOS's shift is drawn 64 times by a seeded Latin hypercube (`profiles.toml`
 
 Every fresh run also records when its output settled, as the time from the start of its input edge to the output's last crossing of the level 2% of the supply short of its rail. An aged run lasts 1.5 times the settle time of the fresh run at the same arc, side state and point, plus the full input ramp, and keeps the fresh run's print step and largest time step. This holds for every run of the fit, screening, step, corner, held-out and Monte Carlo decks, the unshifted and fresh-netlist ones included. A weakened pull-up approaches the rail more slowly, and the settle check still fails a run that ends short of it. The window is not a multiple of the fresh one, because a largest time step that grows with the window moved nor3_1 C to Y cell_fall by up to 0.5 ps (the design review, case 38).
 
-A run of the aged decks takes only the transients that the tables at its point need. Each table belongs to one output edge (cell_rise and rise_transition to the rising output, cell_fall and fall_transition to the falling one), and the refined grids of the two edges differ, so a written point on the falling tables' grid alone runs the input edge that makes the output fall and not the other. The written-grid decks (screening, corner, held-out, box and step decks) take the edges of the written tables at each point and cell centre, and the fit decks those of the fit grids. Each transient starts from its own DC operating point, so leaving one out does not move the other, and a both-edge run writes the same deck text as before. The fit and step records note, per table, the points where its edge ran, and a table's χ or sensitivity at any other point is interpolated on its fit grid as the plan states. Before, a written point of a falling table that lay on a rising table's fit grid took its falling χ from that point's own fit, which moved buf_1's aged fall transition by up to 0.33 ps (builds of buf_1 before and after this change, on one core).
+A run of the aged decks takes only the transients that the tables at its point need. Each table belongs to one output edge (cell_rise and rise_transition to the rising output, cell_fall and fall_transition to the falling one), and the refined grids of the two edges differ, so a written point on the falling tables' grid alone runs the input edge that makes the output fall and not the other. The written-grid decks (screening, corner, held-out, box and step decks) take the edges of the written tables at each point and cell centre, and the fit decks those of the fit grids. Each transient starts from its own DC operating point, so leaving one out does not move the other, and a both-edge run writes the same deck text as before. The fit and step records note, per table, the points where its edge ran, and a table's χ or sensitivity at any other point is interpolated on its fit grid as the plan states. Before, a written point of a falling table that lay on a rising table's fit grid took its falling χ from that point's own fit, which moved buf_1's aged fall transition by up to 0.33 ps (builds of buf_1 on core 0 from the working tree on top of commit b3004a6 before this change and with it, commit d47ff06).
 
 The fit decks run on the shipped grid plus those added rows and columns where the ageing change bends. A screening deck at the box's far corner (every PMOS at the top of the box) and an unshifted deck run every written grid point and cell centre. For each table, the change (far corner less unshifted) at every written point is estimated by bilinear interpolation on the table's fit grid, which starts as the shipped grid. Each round adds the row or column of the written point that misses its estimate most, by more than 2% of its far-corner value or 0.8 ps, until none misses. χ and the local sensitivities at the other written points are interpolated on the table's fit grid. On nor3_1 the fit decks run 56, 56 and 78 points of A, B and C to Y, where they ran every written point (132, 143 and 182) before, and on mux2i_1 70, 70, 56 and 49 points of A0, A1, S and S+ to Y against 142, 142, 121 and 49 (builds of nor3_1 and mux2i_1 with and without this change, in `doc/budget.rst`).
 
@@ -110,7 +110,7 @@ The step moves `delvto` and not the gate source that carries the ageing shift, b
 
 `dodrift prove sigma` runs 200 decks of the corner's netlist under tt_mm, each with its own seed, at the grid point of each timing group and output edge whose written delay sigma is nearest 5 ps. The sigma of the delay and of the transition of that edge, taken as the sample standard deviation over the 200 decks, is compared with the written tables, read back from the Liberty. They must agree within 1.5 ps, and the ratio of written to Monte Carlo sigma must lie within 0.75 to 1.25. `make check` proves the first written timing group of each timing sense of each cell, and `make` proves every timing group. Each sample takes, per point, the largest value over every side state, so the proof compares Clark's maximum with the spread of the per-sample maximum. On mux2i_1 the first negative-unate group is A0 to Y at fresh and S to Y at the aged corners, whose libraries leave A0 and A1 to Y out.
 
-`make check` also proves o211ai_2 B1 to Y, the group of the CI sample with three side states, and there `dodrift prove sigma` judges Clark's maximum as well. On that group the states (A1, A2) = (1, 0) and (0, 1) switch through different NMOS of the pull-down, so their correlation is well below 1, and the 0.75 to 1.25 ratio cannot tell Clark's sigma from the slowest state's. The check runs at each output edge's proof point, and at the entry of that edge's delay and transition tables where the written sigma is the smallest share of the slowest state's own sigma (where Clark moves it most, chosen from the written model alone, among the points that both tables hold). There it compares two ratios from the same 200 samples. The judged ratio is Clark's maximum over the states within 3 sigma of the slowest, from the written parts s·σ_m of each state at the state means that the Monte Carlo measured, over the slowest state's own sigma. The Monte Carlo's ratio is the spread of each sample's maximum over every side state over the spread of the slowest state's samples. The state means come from the samples because near a tie the ratio moves by about 0.02 for each picosecond between the two means (o211ai_2 B1 to Y fall transition at 1.5 ns and 52.67 fF), so the check judges Clark's maximum and the parts, not the means. The held-out proof judges the slowest state's mean only, so a model mean of another state is judged by no proof. Raised by 8 ps at o211ai_2 B1 to Y fall transition at its proof point, it writes a sigma 3.2% low and passes every gate, and that case stays in the tests as a listed miss. The written ratio, the LVF entry read back from the Liberty over the slowest state's sigma, is printed beside it with both sets of means, and the proof fails where the entry is not the model's sigma to the Liberty's rounding. The two ratios must agree within 3 standard errors of their difference. The error is the larger of two. One comes from the delta method on log R = (log s_M² − log s_S²)/2 over n samples, with Var(s_X²) = (m4_X − σ_X⁴)/n and Cov(s_M², s_S²) = (m22 − σ_M²σ_S²)/n, where m4 is each figure's fourth central moment and m22 the mean product of the two squared deviations, all taken from the samples, which gives Var(log R) = [(m4_M/σ_M⁴ − 1) + (m4_S/σ_S⁴ − 1) − 2(m22/(σ_M²σ_S²) − 1)]/(4n), or (1 − ρ²)/n for Gaussian figures of correlation ρ. Where the maximum seldom leaves the slowest state, the samples hold too few changes of state to show their own error, so the other error is the spread of the judged less the Monte Carlo's ratio over 2,000 seeded sets of 200 samples drawn from the Gaussian states that the written parts and the measured means give. With the delta method alone, a right model failed in up to 93% of seeded sets where the second state lay 1.5 sigma behind at correlation 0.9, and in 45% of replays of o211ai_2 B1 to Y fall transition at its proof point (the design review, case 53). The proof also prints, reported only, the judged ratio with the correlation of the states dropped. A left-out B1 to Y, or a corner at which the check did not run, fails the proof. `tests/test_sigma.py` replays three entries of o211ai_2 B1 to Y at fresh from their own written model. The right model fails in at most one of 20 seeded sets at each, and with the correlation dropped the proof point's fall transition fails in at least 19 of 20. At the point where Clark moves the sigma most (fall transition at 1.5 ns and 52.67 fF) 200 samples are too few. There the slowest state's sigma, 1.09 times Clark's, fails in 13 of 20 sets, and the correlation dropped, 0.91 times, in 8 of 20, so CI catches either fault there only on some seeds. Those two cases and a made-up tie where the two sigmas differ by 5% stay in the tests as listed misses.
+`make check` also proves o211ai_2 B1 to Y, the group of the CI sample with three side states, and there `dodrift prove sigma` judges Clark's maximum as well. On that group the states (A1, A2) = (1, 0) and (0, 1) switch through different NMOS of the pull-down, so their correlation is well below 1, and the 0.75 to 1.25 ratio cannot tell Clark's sigma from the slowest state's. The check runs at each output edge's proof point, and at the entry of that edge's delay and transition tables where the written sigma is the smallest share of the slowest state's own sigma (where Clark moves it most, chosen from the written model alone, among the points that both tables hold and where the slowest state's sigma reaches the 1.5 ps sigma bound, because below it the Monte Carlo's spread is as much the bench's resolution and the response's curvature as the linear parts). There it compares two ratios from the same 200 samples. The judged ratio is Clark's maximum over the states within 3 sigma of the slowest, from the written parts s·σ_m of each state at the state means that the Monte Carlo measured, over the slowest state's own sigma. The Monte Carlo's ratio is the spread of each sample's maximum over every side state over the spread of the slowest state's samples. The state means come from the samples because near a tie the ratio moves by about 0.02 for each picosecond between the two means (o211ai_2 B1 to Y fall transition at 1.5 ns and 52.67 fF), so the check judges Clark's maximum and the parts, not the means. The held-out proof judges the slowest state's mean only, so a model mean of another state is judged by no proof. Raised by 8 ps at o211ai_2 B1 to Y fall transition at its proof point, it writes a sigma 3.2% low and passes every gate, and that case stays in the tests as a listed miss. The written ratio, the LVF entry read back from the Liberty over the slowest state's sigma, is printed beside it with both sets of means, and the proof fails where the entry is not the model's sigma to the Liberty's rounding. The two ratios must agree within 3 standard errors of their difference plus the mean of that difference over sets drawn from the written model, which is not zero where the maximum never leaves the slowest state in 200 samples (a ratio of 1 exactly against Clark's 0.9999 or so). The error is the larger of two. One comes from the delta method on log R = (log s_M² − log s_S²)/2 over n samples, with Var(s_X²) = (m4_X − σ_X⁴)/n and Cov(s_M², s_S²) = (m22 − σ_M²σ_S²)/n, where m4 is each figure's fourth central moment and m22 the mean product of the two squared deviations, all taken from the samples, which gives Var(log R) = [(m4_M/σ_M⁴ − 1) + (m4_S/σ_S⁴ − 1) − 2(m22/(σ_M²σ_S²) − 1)]/(4n), or (1 − ρ²)/n for Gaussian figures of correlation ρ. Where the maximum seldom leaves the slowest state, the samples hold too few changes of state to show their own error, so the other error is the spread of the judged less the Monte Carlo's ratio over 2,000 seeded sets of 200 samples drawn from the Gaussian states that the written parts and the measured means give. With the delta method alone, a right model failed in up to 93% of seeded sets where the second state lay 1.5 sigma behind at correlation 0.9, and in 45% of replays of o211ai_2 B1 to Y fall transition at its proof point (the design review, case 53). The proof also prints, reported only, the judged ratio with the correlation of the states dropped. A left-out B1 to Y, or a corner at which the check did not run, fails the proof. `tests/test_sigma.py` replays three entries of o211ai_2 B1 to Y at fresh from their own written model. The right model fails in at most one of 20 seeded sets at each, and with the correlation dropped the proof point's fall transition fails in at least 19 of 20. At the point where Clark moves the sigma most (fall transition at 1.5 ns and 52.67 fF) 200 samples are too few. There the slowest state's sigma, 1.09 times Clark's, fails in 13 of 20 sets, and the correlation dropped, 0.91 times, in 8 of 20, so CI catches either fault there only on some seeds. Those two cases and a made-up tie where the two sigmas differ by 5% stay in the tests as listed misses.
 
 Each Monte Carlo deck also prints the `delvto` that it drew for every transistor. The proof fits the samples on the draws and reports, beside each figure, the share of the spread that the fit explains and, for the transistor whose part differs most, the part of the written sigma beside the part that the Monte Carlo's own slope gives. These columns gate nothing. Before the steps were taken both ways, the step decks put the dominant transistor's part 3% to 11% above the Monte Carlo's (the design review, case 35).
 
