@@ -7,19 +7,24 @@ JOBS ?= $(shell nproc)
 BUILD := build
 
 CELLS := nor3_1 o211ai_2 mux2i_1 fa_1 xor2_1 inv_8 nand2_1 buf_1
-# The CI sample: the faults need nor3_1, the aged path mux2i_1, o211ai_2 and xor2_1, and mapping nand2_1 and buf_1.
-CI_CELLS := nor3_1 mux2i_1 o211ai_2 xor2_1 nand2_1 buf_1
+# The CI sample: the faults need nor3_1, the aged path mux2i_1, o211ai_2 and xor2_1, and ABC's mapping nand2_1, buf_1
+# and inv_8 (a two-input AND-class gate, a buffer and an inverter).
+CI_CELLS := nor3_1 mux2i_1 o211ai_2 xor2_1 nand2_1 buf_1 inv_8
 AGED := five_year_industrial ten_year_harsh
-# Every cell of the CI sample is aged; fa_1 and inv_8 are built at the fresh corner only in this release.
-AGED_CELLS := $(CI_CELLS)
+# fa_1 and inv_8 are built at the fresh corner only in this release.
+AGED_CELLS := nor3_1 mux2i_1 o211ai_2 xor2_1 nand2_1 buf_1
 PENDING ?= signoff/pending
 
-.PHONY: all check venv libraries ci-libraries tests capacitance heldout slews sigma signoff pending clean
+.PHONY: all check venv libraries ci-libraries tests capacitance heldout slews sigma path map talk signoff pending clean
 
 all: libraries
 	$(PY) -m dodrift --build $(BUILD) prove slews --corners fresh --cells $(CELLS)
 	$(PY) -m dodrift --build $(BUILD) prove slews --corners $(AGED) --cells $(AGED_CELLS)
 	$(PY) -m dodrift --build $(BUILD) prove sigma --corners fresh $(AGED) --cells $(AGED_CELLS) --every-group -j $(JOBS)
+	$(PY) -m dodrift --build $(BUILD) prove path --corners fresh $(AGED) --library '$(BUILD)/lib/{corner}.lib'
+	$(PY) -m dodrift --build $(BUILD) prove map --corners fresh $(AGED) --cells $(CELLS) --library '$(BUILD)/lib/{corner}.lib' \
+	  --pending $(PENDING)
+	$(PY) -m dodrift --build $(BUILD) talk --corners $(AGED)
 	$(PY) -m dodrift --build $(BUILD) report --cells $(CELLS) --aged-corners $(AGED) --aged-cells $(AGED_CELLS) --made-by make
 	@echo "--- $(PENDING)"
 	$(PY) -m dodrift --build $(BUILD) pending --pending $(PENDING) --corners fresh --cells $(CELLS) \
@@ -73,12 +78,24 @@ slews: ci-libraries
 	$(PY) -m dodrift --build $(BUILD) prove slews --corners fresh --cells $(CI_CELLS)
 	$(PY) -m dodrift --build $(BUILD) prove slews --corners $(AGED) --cells $(AGED_CELLS)
 
+# The aged path, timed by OpenSTA with each corner's merged library, against one ngspice deck of the corner's netlists
+path: ci-libraries
+	$(PY) -m dodrift --build $(BUILD) prove path --corners fresh $(AGED)
+
+# c17 and the own design with each merged library, and each per-cell library with its own cell's function
+map: ci-libraries
+	$(PY) -m dodrift --build $(BUILD) prove map --corners fresh $(AGED) --cells $(CI_CELLS) --pending $(PENDING)
+
+# The talk's two comparisons on the path, reported only
+talk: path
+	$(PY) -m dodrift --build $(BUILD) talk --corners $(AGED)
+
 pending: venv
 	@echo "--- $(PENDING)"
 	$(PY) -m dodrift --build $(BUILD) pending --pending $(PENDING) --corners fresh --cells $(CI_CELLS) \
 	  --aged-corners $(AGED) --aged-cells $(AGED_CELLS)
 
-check: ci-libraries tests capacitance heldout slews sigma signoff pending
+check: ci-libraries tests capacitance heldout slews sigma path map talk signoff pending
 
 clean:
 	rm -rf $(BUILD)

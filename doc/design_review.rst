@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed. Cases 38 to 45 come from building the aged corners and LVF of mux2i_1. The fixes of cases 34 and 38 to 41 change the plan's windows, fit grid, side-state screen, sigma over side states and report, and case 45 is a measured miss of the model. These changes were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 46 to 50 hold what that review showed, with figures from its own runs and Monte Carlo on the build of this change before case 46 was fixed. The before and after figures of cases 38 and 39 come from builds of nor3_1 and mux2i_1 at commit 7ad4928 and at this change, and from one-off scripts on them that are not committed. Cases 51 to 60 come from ageing the whole CI sample. Cases 51 and 52 are cases 19 and 20 of the review of the scale-out orders. The new Clark check, the runs of the needed output edges and the one command for every corner were given, with the requirements and the plan, to a reviewer who had no part in them, and the revised Clark check to a second one. Cases 53 to 59 hold what those reviews showed, with figures from their own scripts on made-up inputs and on the fresh o211ai_2 tables and step records of commit b3004a6. Cases 58 and 59 are listed misses, case 60 is the budget, and case 61 comes from the first CI run of the whole sample.
+Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed. Cases 38 to 45 come from building the aged corners and LVF of mux2i_1. The fixes of cases 34 and 38 to 41 change the plan's windows, fit grid, side-state screen, sigma over side states and report, and case 45 is a measured miss of the model. These changes were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 46 to 50 hold what that review showed, with figures from its own runs and Monte Carlo on the build of this change before case 46 was fixed. The before and after figures of cases 38 and 39 come from builds of nor3_1 and mux2i_1 at commit 7ad4928 and at this change, and from one-off scripts on them that are not committed. Cases 51 to 60 come from ageing the whole CI sample. Cases 51 and 52 are cases 19 and 20 of the review of the scale-out orders. The new Clark check, the runs of the needed output edges and the one command for every corner were given, with the requirements and the plan, to a reviewer who had no part in them, and the revised Clark check to a second one. Cases 53 to 59 hold what those reviews showed, with figures from their own scripts on made-up inputs and on the fresh o211ai_2 tables and step records of commit b3004a6. Cases 58 and 59 are listed misses, case 60 is the budget, and case 61 comes from the first CI run of the whole sample. Cases 62 to 67 come from building the path, mapping and talk comparisons, and cases 62 and 63 are cases 18 and 21 of the review of the scale-out orders. Their figures come from the proofs' own runs on a build of the CI sample with the decks of commit 966004e.
 
 Where the covering test or run does not exist yet, the row names the entry of ``signoff/pending`` that stands for it, and that entry states the rule.
 
@@ -18,7 +18,7 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - With only the six specified cells, Yosys's ABC has no two-input AND-class gate and no buffer and aborts on ISCAS'85 c17. Refined grids also break ABC's check that a table's index length matches its template.
      - blocker
      - nand2_1 and buf_1 are characterised and held in every library. The writer gives each table size its own ``lu_table_template``. A second mapped design must use nor3_1, mux2i_1, o211ai_2 and xor2_1.
-     - ``tests/test_liberty.py`` (one template per size); ``spec:proof:map`` until the mapping proof exists
+     - ``tests/test_liberty.py`` (one template per size); ``dodrift prove map`` (case 62)
    * - 2
      - χ fitted over the aging box is the gradient at the box's centre. On fa_1 A to COUT falling, sigma from χ would lie 1.7 to 3 ps above Monte Carlo.
      - blocker
@@ -320,3 +320,33 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - major
      - The Clark point is chosen among entries whose slowest-state sigma reaches the 1.5 ps sigma bound, and the bound adds the mean of the judged less the Monte Carlo's ratio over the sets drawn from the written model. Every Clark check of the CI sample and of the ``make`` build then passes.
      - ``tests/test_sigma.py`` (a point just below the 1.5 ps floor passed over, a maximum that seldom leaves the slowest state, the bias in the bound either way); ``dodrift prove sigma``
+   * - 62
+     - Case 18 of the review of the scale-out orders. The per-cell libraries were not mapped, and ABC stops on a library without a two-input AND-class gate and a buffer. Run here, Yosys 0.69's ABC also stops (status B) on a library without an inverter, which the CI sample lacked, and on every library at all where ``TMPDIR`` is unset.
+     - major
+     - ``dodrift prove map`` maps c17 and the own design with each merged library and each cell's function with its own library, by ABC and otherwise by ``extract`` with the cells read as functions (a buffer by ``insbuf``), always with ``TMPDIR=/tmp``. inv_8 joins the CI sample at the fresh corner. A merged library where c17 does not map, or where ABC does not map the own design to the four cells, stands in ``signoff/pending`` with what happened, and the proof fails on a missing or stale row.
+     - ``tests/test_map.py``; ``dodrift prove map`` in CI; ``spec:map:*``
+   * - 63
+     - Case 21 of the review of the scale-out orders. The fresh-slope path share had no second calculation, so the aged transition read in place of the fresh one would pass.
+     - medium
+     - A test reads the aged o211ai_2 A1 to Y table by hand at u1's fresh output transition and u2's load and compares it with OpenSTA's u2 delay in the fresh-slope form, and checks that the aged transition gives a value farther off than the tolerance. The degradation ratio test of case 21 is ``test_degradation_ratio_of_one_entry``.
+     - ``tests/test_talk.py``; ``tests/test_heldout.py``
+   * - 64
+     - The aged path was planned through mux2i_1 A0 to Y, which both aged libraries leave out (1.04 times the held-out bound), so OpenSTA would find no path at the aged corners.
+     - major
+     - The path enters mux2i_1 at S with A0 = 0 and A1 = 1, whose two timing groups are written at every corner. OpenSTA chooses the negative-unate group from the tied inputs, and the proof fails when the report runs through any other edge than the one the ties give.
+     - ``tests/test_path.py``; ``dodrift prove path`` at every corner
+   * - 65
+     - A SPEF net with a capacitance and no resistor is read by OpenSTA 3.1 without a warning and left out of the timing, so the path would be timed without its wires.
+     - major
+     - Each net of the proof's SPEF joins its pins with a 0 Ω resistor. The proof fails when OpenSTA reports an unannotated or partially unannotated driver, or a stage load below its net's capacitance, and when the SDF read back leaves a delay arc unannotated or moves the arrival by more than 0.05 ps. Any OpenSTA warning or error fails.
+     - ``tests/test_path.py`` (a SPEF that leaves a driver unannotated, a stage load below its net, a warning line, an SDF that leaves a delay arc unannotated); ``dodrift prove path``
+   * - 66
+     - The path bound of 10% is wider than the ageing of the path at five_year_industrial. OpenSTA with the fresh library lies 7.00% and 5.49% below that corner's ngspice arrivals and passes.
+     - medium
+     - None in this release. The held-out proof judges every aged table at that corner against direct runs, so the path proof adds the check of OpenSTA's reading of the written tables there, not of their ageing.
+     - a listed miss in ``tests/test_path.py``; ``spec:test:test_fresh_library_at_five_year_industrial_fails``
+   * - 67
+     - The talk's comparisons need a library with fresh transitions and one with a shared drift. A fresh-slope library built on a different grid, or a shared-drift library whose fit did not match the written one, would report a share of the wrong thing.
+     - medium
+     - The fresh-slope library is read back and must hold the aged delay tables and the fresh transition tables exactly, with a template of its own where the grids differ. The shared-drift library is written only after the fit at the corner's own vector reproduces the written tables. A figure that cannot be made, or a written degradation of zero, fails ``dodrift talk``.
+     - ``tests/test_talk.py``; ``dodrift talk`` in CI

@@ -643,6 +643,14 @@ def main(argv=None):
     proof.add_argument("--cells", nargs="+", required=True)
     proof.set_defaults(handler=prove_slews)
 
+    # Path, mapping and the talk's comparisons
+    from .prove import mapping, path
+    from . import talk
+
+    path.register(proofs)
+    mapping.register(proofs)
+    talk.register(commands)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 # Sign-off checks whose misses are accuracy misses; the project's own accuracy proofs, and whether each is built.
 SIGNOFF_ACCURACY = ("reference", "arcs")
-ACCURACY_PROOFS = {"median": True, "heldout": True, "sigma": True, "path": False}
+ACCURACY_PROOFS = {"median": True, "heldout": True, "sigma": True, "path": True}
 LEAST_WORDS = 3
 ARC_CHECK = "spec:arc"
 

@@ -505,7 +505,45 @@ def write(build, corner, cells, run_note, aged_corners=(), aged_cells=()):
         lines += unseen_lines(records, settings.heldout_vectors)
         for aged in aged_corners:
             lines += aged_lines(aged, records[aged], settings)
+    lines += proof_lines(build, [profiles.FRESH, *aged_corners])
     target = build / "report" / "summary.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines))
     return target
+
+
+def path_lines(build, corners):
+    """The path proof of each corner, from the records that dodrift prove path writes."""
+    from .prove import path
+
+    lines = ["## Aged path", "", path.describe() + ". OpenSTA times it with each corner's merged library and the project's SPEF, "
+             f"and one ngspice deck of the corner's netlists gives the arrival from 50% to 50%. The bound is "
+             f"{100 * path.PATH_BOUND:g}% of the ngspice arrival.", "",
+             "| corner | launch | OpenSTA (ns) | ngspice (ns) | error | u1, u2, u3 OpenSTA/ngspice (ps) |", "|---|---|---|---|---|---|"]
+    for corner in corners:
+        record_file = path.record_path(build, corner)
+        if not record_file.exists():
+            raise FileNotFoundError(f"{record_file} is missing; run dodrift prove path first")
+        record = json.loads(record_file.read_text())
+        for edge in path.EDGES:
+            found = record["edges"][edge]
+            stages = ", ".join(f"{stage['opensta_delay'] * 1e3:.2f}/{stage['ngspice_delay'] * 1e3:.2f}" for stage in found["stages"])
+            lines.append(f"| {corner} | {edge} | {found['opensta']:.5f} | {found['ngspice']:.5f} | {100 * found['error']:+.2f}% | "
+                         f"{stages} |")
+    return lines + [""]
+
+
+def map_lines(build):
+    """The table of the last mapping proof."""
+    table = Path(build) / "report" / "map.txt"
+    if not table.exists():
+        raise FileNotFoundError(f"{table} is missing; run dodrift prove map first")
+    return ["## Mapping", "", "Each mapping is proven equal to its source by Yosys's miter and sat, and OpenSTA times it with "
+            "its library and reads back the SDF it wrote. A note under a row gives why ABC did not map it.", "", "```",
+            *table.read_text().rstrip("\n").split("\n"), "```", ""]
+
+
+def proof_lines(build, corners):
+    from . import talk
+
+    return path_lines(build, corners) + map_lines(build) + talk.report_lines(build) + [""]

@@ -55,9 +55,18 @@ def test_reason_of_exactly_three_words_passes():
     assert pending.problems("spec:corner:ten_year_harsh  not built yet\n", NAMES) == []
 
 
-def test_unbuilt_accuracy_proof_may_be_listed():
-    assert not pending.ACCURACY_PROOFS["path"]
+def test_unbuilt_accuracy_proof_may_be_listed(monkeypatch):
+    print("a row for an accuracy proof that is not built yet")
+    monkeypatch.setitem(pending.ACCURACY_PROOFS, "path", False)
     assert pending.problems("spec:proof:path  not built yet, it needs the aged path\n", NAMES) == []
+
+
+def test_built_path_proof_may_not_be_listed():
+    print("a row that puts the built path proof on the list, whole and for one corner")
+    assert pending.ACCURACY_PROOFS["path"]
+    for key in ("spec:proof:path", "spec:proof:path/ten_year_harsh"):
+        assert any("built and must pass" in problem
+                   for problem in pending.problems(f"{key}  the aged path stands open for now\n", NAMES))
 
 
 def test_built_heldout_proof_may_not_be_listed():

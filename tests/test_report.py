@@ -1,6 +1,7 @@
 """Report tests"""
 
 import copy
+import json
 
 import pytest
 
@@ -201,3 +202,35 @@ def test_corner_drift_of_an_unknown_workload_fails(pdk):
     cell, cell_devices = _xor_devices(pdk)
     with pytest.raises(profiles.ProfileError):
         report.corner_drifts(cell, cell_devices, profiles.load_settings(), "ten_year_harsh__garbled", CASES / "workloads")
+
+
+# Path and mapping sections
+
+def _path_record(build, corner, errors):
+    record = {"edges": {edge: {"opensta": 0.5 * (1 + error), "ngspice": 0.5, "error": error,
+                               "stages": [{"opensta_delay": 0.1, "ngspice_delay": 0.1}] * 3}
+                        for edge, error in zip(("rise", "fall"), errors)}}
+    target = build / "path" / f"{corner}.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(record))
+
+
+def test_path_section_gives_each_corner_and_edge(tmp_path):
+    print("the path section of two corners with unequal errors")
+    _path_record(tmp_path, "fresh", (0.0045, -0.02))
+    _path_record(tmp_path, "ten_year_harsh", (0.0132, 0.008))
+    text = "\n".join(report.path_lines(tmp_path, ["fresh", "ten_year_harsh"]))
+    assert "| fresh | rise | 0.50225 | 0.50000 | +0.45% |" in text
+    assert "| fresh | fall | 0.49000 | 0.50000 | -2.00% |" in text
+    assert "| ten_year_harsh | rise | 0.50660 | 0.50000 | +1.32% |" in text
+
+
+def test_path_section_without_a_record_fails(tmp_path):
+    _path_record(tmp_path, "fresh", (0.0, 0.0))
+    with pytest.raises(FileNotFoundError, match="five_year_industrial"):
+        report.path_lines(tmp_path, ["fresh", "five_year_industrial"])
+
+
+def test_map_section_without_its_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="map.txt"):
+        report.map_lines(tmp_path)

@@ -2,7 +2,7 @@
 
 dodrift re-characterises sky130_fd_sc_hd combinational cells with ngspice so that you can time an aged (NBTI) corner in OpenSTA instead of adding a flat margin. It implements the canonical aging-aware gate model of the TUM aging talk ("Aging analysis on gate level", slide "Canonical gate model"), q_aged = q_fresh + Σ χ_m·ΔVth_m, with one sensitivity per transistor.
 
-This release writes the fresh corner for eight cells and the aged corners `five_year_industrial` and `ten_year_harsh` for nor3_1 and mux2i_1. Each library carries NLDM delay and transition tables and pin capacitances, and nor3_1 and mux2i_1 carry LVF sigma tables (`ocv_sigma_*`) at every corner. The LVF and aged corners of the other six cells, and the path and mapping proofs, are not built yet. Every part of the specification that is still open stands, with its reason, in `signoff/pending`, which CI prints.
+This release writes the fresh corner for eight cells and the aged corners `five_year_industrial` and `ten_year_harsh` for the six cells of the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1). Each library carries NLDM delay and transition tables and pin capacitances, and the six aged cells carry LVF sigma tables (`ocv_sigma_*`) at every corner. A three-stage aged path is timed in OpenSTA against ngspice at every corner, Yosys maps designs with every written library, and the TUM aging talk's two comparisons are reported. fa_1 and inv_8 are built at the fresh corner only. Every part of the specification that is still open stands, with its reason, in `signoff/pending`, which CI prints.
 
 ## Requirements
 
@@ -22,10 +22,10 @@ On a fresh machine you need two commands:
 
 ```
 make          # characterise the eight cells at fresh and the six cells of the CI sample at both aged corners, merge each corner and write the report
-make check    # the test command: the CI sample, pytest, the capacitance cross-check, the held-out, slew-range and sigma proofs, signoff and the list of unmet figures
+make check    # the test command: the CI sample, pytest, the capacitance cross-check, the held-out, slew-range, sigma, path and mapping proofs, the talk's comparisons, signoff and the list of unmet figures
 ```
 
-`make` uses every core (`JOBS=N` sets the count). `make check` builds the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1) at every corner and signs off its merged libraries with `signoff/dodrift.toml` and its per-cell libraries with `signoff/dodrift_cells.toml`. fa_1 and inv_8 are built only by `make`, and you judge every fresh cell with `signoff run signoff/dodrift_full.toml` (merged) and `signoff run signoff/dodrift_full_cells.toml` (per cell). `.ci/run` installs the Debian packages it needs and runs `make check`, and is what CI calls.
+`make` uses every core (`JOBS=N` sets the count). `make check` builds the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1) at every corner, and inv_8 at the fresh corner, and signs off its merged libraries with `signoff/dodrift.toml` and its per-cell libraries with `signoff/dodrift_cells.toml`. fa_1 is built only by `make`, and you judge every fresh cell with `signoff run signoff/dodrift_full.toml` (merged) and `signoff run signoff/dodrift_full_cells.toml` (per cell). `.ci/run` installs the Debian packages it needs and runs `make check`, and is what CI calls.
 
 An aged corner is named after its profile in `profiles.toml`. Its cells are characterised after the fresh corner, because the aged tables start from the fresh ones. One command can build several corners in order, and each cell then goes on to its aged corners as soon as its own fresh tables are written, which keeps every core busy while the largest cell is still being refined:
 
@@ -115,6 +115,45 @@ The step moves `delvto` and not the gate source that carries the ageing shift, b
 Each Monte Carlo deck also prints the `delvto` that it drew for every transistor. The proof fits the samples on the draws and reports, beside each figure, the share of the spread that the fit explains and, for the transistor whose part differs most, the part of the written sigma beside the part that the Monte Carlo's own slope gives. These columns gate nothing. Before the steps were taken both ways, the step decks put the dominant transistor's part 3% to 11% above the Monte Carlo's (the design review, case 35).
 
 In the `make` build that `reports/summary.md` reports, which proves every written timing group of the six aged cells (152 figures: 72 at fresh and 40 at each aged corner, where nand2_1, buf_1 and the left-out arcs are not written), the worst difference is +0.447 ps at fresh, +0.426 ps at five_year_industrial and +0.451 ps at ten_year_harsh, and the ratio of written to Monte Carlo sigma runs from 0.914 to 1.118 at fresh, 0.894 to 1.096 at five_year_industrial and 0.943 to 1.095 at ten_year_harsh. A linear fit on the draws explains 97.8% or more of every Monte Carlo spread that the proof measures. Every Clark check passes there, at each corner's proof and Clark points of o211ai_2 B1 to Y.
+
+## Path, mapping and the talk's comparisons
+
+`dodrift prove path` times a three-stage path in OpenSTA with each corner's merged library and checks it against one ngspice deck of the same corner's netlists. The path enters mux2i_1 at S (A0 = 0, A1 = 1), goes through o211ai_2 from A1 (A2 = 0, B1 = C1 = 1) and ends at xor2_1 X from A (B = 0). It enters at S and not at A0, because both aged libraries leave A0 and A1 to Y out, while the two S to Y groups are written at every corner. OpenSTA picks the timing group of each stage from the tied inputs.
+
+| net | capacitance (fF) |
+|---|---|
+| S (input, 0.15 ns transition) | 1.2 |
+| n1 (mux2i_1 Y to o211ai_2 A1) | 2.6 |
+| n2 (o211ai_2 Y to xor2_1 A) | 3.4 |
+| X (output, with a 10 fF load) | 4.1 |
+
+The proof writes the Verilog and a SPEF of the four nets, and `sta/path.tcl` reads them with `read_liberty`, `read_verilog`, `link_design` and `read_spef`, sets the input transition and the load, and reports the path for a rising and a falling launch at S. Each SPEF net joins its pins with a 0 Ω resistor and puts its capacitance on the driver, because OpenSTA 3.1 leaves a net whose pins are not joined without its SPEF capacitance and says nothing. The proof fails if any driver is unannotated or a stage's load is below its net's capacitance. The same run writes an SDF, and `sta/readback.tcl` reads the library, Verilog, SPEF and SDF again. Any warning or error in either run, a delay arc that the SDF leaves unannotated, or a readback arrival more than 0.05 ps from the first run fails the proof. The deck `decks/path.sp` drives S with an ideal ramp whose full swing is the transition over 0.6, as the library's driver waveform, and measures the arrival at X from 50% to 50%. OpenSTA's arrival must lie within 10% of the deck's at each corner and launch edge.
+
+`dodrift prove map` maps ISCAS'85 c17 (`tests/cases/map/c17.v`) and a design of four gates on separate inputs (`tests/cases/map/own.v`) with each merged library, and a design of each cell's own function with that cell's own library. ABC maps first (Yosys's `abc -liberty`, with `TMPDIR=/tmp`, without which Yosys 0.69's ABC fails even on the kit's library). Where ABC fails, Yosys's `extract` maps with the library's cells read as functions, and a buffer is placed with `insbuf`. Every mapped netlist is proven equal to its source with `miter` and `sat`, and OpenSTA times it with the same library, writes its SDF and reads it back, with no warning allowed. ABC needs an inverter, a two-input AND-class gate and a buffer in the library, which is why inv_8 is built at the fresh corner in CI. With the CI sample's fresh library, ABC maps c17 to six nand2_1 and the own design to one each of nor3_1, mux2i_1, o211ai_2 and xor2_1. ABC maps no one-cell library and neither aged merged library, which hold no inverter, nand2_1 or buf_1, so `extract` maps those. c17 maps at no aged corner, and those items stand in `signoff/pending` with what happened. A failed equivalence or an OpenSTA warning always fails the proof.
+
+`dodrift talk` sets the path's degradation (aged arrival less fresh arrival) at each aged corner beside two simplifications that the TUM aging talk measures ("Aging analysis on gate level", slides "Degradation of critical path delay for ISCAS'85 benchmark circuits" and "Comparison: w and w/o individual transistor drifts"). The fresh-slope form times the path with the aged delay tables and the fresh transition tables, and the talk reports 24% less degradation without the aged output slope. The shared-drift form gives every PMOS of a cell the ΔVth of P_stress = 1 − (the mean SP of its inputs), written from the fitted χ without a new simulation, and the talk reports 20% more degradation without individual drifts. A direct ngspice run of the path at the shared drift is given beside it. The figures are reported only. The critical path of mapped c17 is not compared at the aged corners, because c17 maps to nand2_1, which both aged libraries leave out.
+
+The figures below come from `dodrift prove path` and `dodrift talk` on the build of the `.ci/run` of commit RUN_COMMIT.
+
+| corner | launch | OpenSTA (ns) | ngspice (ns) | error |
+|---|---|---|---|---|
+| fresh | rise | 0.56063 | 0.55810 | +0.45% |
+| fresh | fall | 0.49810 | 0.49516 | +0.59% |
+| five_year_industrial | rise | 0.61078 | 0.60280 | +1.32% |
+| five_year_industrial | fall | 0.53405 | 0.52704 | +1.33% |
+| ten_year_harsh | rise | 0.66697 | 0.66586 | +0.17% |
+| ten_year_harsh | fall | 0.57423 | 0.56968 | +0.80% |
+
+The 10% bound is wider than the ageing of the path at five_year_industrial. Timed with the fresh library, the path lies 7.00% (rise) and 5.49% (fall) below that corner's ngspice arrivals and passes, so at that corner the path proof cannot tell a fresh library from an aged one, and the held-out proof is what judges the aged tables. That case stays in `tests/test_path.py` as a listed miss. At ten_year_harsh the fresh library misses by 15.80% and 12.56% and fails (`dodrift prove path --library build/lib/ci/fresh.lib` on the same build).
+
+| corner | launch | degradation, written (ps) | fresh slope (ps) | shared drift (ps) | ngspice, written (ps) | ngspice, shared drift (ps) | less without the aged slope (talk: 24%) | more with one drift (talk: 20%) |
+|---|---|---|---|---|---|---|---|---|
+| five_year_industrial | rise | 50.15 | 48.67 | 49.82 | 44.71 | 44.49 | 3.0% | −0.7% |
+| five_year_industrial | fall | 35.95 | 32.30 | 37.27 | 31.88 | 33.04 | 10.2% | 3.7% |
+| ten_year_harsh | rise | 106.34 | 103.31 | 105.63 | 107.77 | 107.07 | 2.8% | −0.7% |
+| ten_year_harsh | fall | 76.13 | 68.43 | 78.94 | 74.52 | 77.64 | 10.1% | 3.7% |
+
+Both shares lie well below the talk's. At SP 0.5 on every input most PMOS of the three cells already sit at P_stress 0.5, so one shared drift is close to the individual ones, and the path's stages are short, so a slower input slope changes the next stage's delay little.
 
 ## Sign-off
 
