@@ -22,8 +22,8 @@ all: libraries
 	$(PY) -m dodrift --build $(BUILD) prove slews --corners $(AGED) --cells $(AGED_CELLS)
 	$(PY) -m dodrift --build $(BUILD) prove sigma --corners fresh $(AGED) --cells $(AGED_CELLS) --every-group -j $(JOBS)
 	$(PY) -m dodrift --build $(BUILD) prove path --corners fresh $(AGED) --library '$(BUILD)/lib/{corner}.lib'
-	$(PY) -m dodrift --build $(BUILD) prove map --corners fresh $(AGED) --cells $(CELLS) --library '$(BUILD)/lib/{corner}.lib' \
-	  --pending $(PENDING)
+	$(PY) -m dodrift --build $(BUILD) prove map --corners fresh $(AGED) --cells $(CELLS) --aged-cells $(AGED_CELLS) \
+	  --library '$(BUILD)/lib/{corner}.lib' --pending $(PENDING)
 	$(PY) -m dodrift --build $(BUILD) talk --corners $(AGED)
 	$(PY) -m dodrift --build $(BUILD) report --cells $(CELLS) --aged-corners $(AGED) --aged-cells $(AGED_CELLS) --made-by make
 	@echo "--- $(PENDING)"
@@ -84,7 +84,8 @@ path: ci-libraries
 
 # c17 and the own design with each merged library, and each per-cell library with its own cell's function
 map: ci-libraries
-	$(PY) -m dodrift --build $(BUILD) prove map --corners fresh $(AGED) --cells $(CI_CELLS) --pending $(PENDING)
+	$(PY) -m dodrift --build $(BUILD) prove map --corners fresh $(AGED) --cells $(CI_CELLS) --aged-cells $(AGED_CELLS) \
+	  --pending $(PENDING)
 
 # The talk's two comparisons on the path, reported only
 talk: path

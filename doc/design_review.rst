@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed. Cases 38 to 45 come from building the aged corners and LVF of mux2i_1. The fixes of cases 34 and 38 to 41 change the plan's windows, fit grid, side-state screen, sigma over side states and report, and case 45 is a measured miss of the model. These changes were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 46 to 50 hold what that review showed, with figures from its own runs and Monte Carlo on the build of this change before case 46 was fixed. The before and after figures of cases 38 and 39 come from builds of nor3_1 and mux2i_1 at commit 7ad4928 and at this change, and from one-off scripts on them that are not committed. Cases 51 to 60 come from ageing the whole CI sample. Cases 51 and 52 are cases 19 and 20 of the review of the scale-out orders. The new Clark check, the runs of the needed output edges and the one command for every corner were given, with the requirements and the plan, to a reviewer who had no part in them, and the revised Clark check to a second one. Cases 53 to 59 hold what those reviews showed, with figures from their own scripts on made-up inputs and on the fresh o211ai_2 tables and step records of commit b3004a6. Cases 58 and 59 are listed misses, case 60 is the budget, and case 61 comes from the first CI run of the whole sample. Cases 62 to 67 come from building the path, mapping and talk comparisons, and cases 62 and 63 are cases 18 and 21 of the review of the scale-out orders. Their figures come from the proofs' own runs on a build of the CI sample with the decks of commit 966004e.
+Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed. Cases 38 to 45 come from building the aged corners and LVF of mux2i_1. The fixes of cases 34 and 38 to 41 change the plan's windows, fit grid, side-state screen, sigma over side states and report, and case 45 is a measured miss of the model. These changes were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 46 to 50 hold what that review showed, with figures from its own runs and Monte Carlo on the build of this change before case 46 was fixed. The before and after figures of cases 38 and 39 come from builds of nor3_1 and mux2i_1 at commit 7ad4928 and at this change, and from one-off scripts on them that are not committed. Cases 51 to 60 come from ageing the whole CI sample. Cases 51 and 52 are cases 19 and 20 of the review of the scale-out orders. The new Clark check, the runs of the needed output edges and the one command for every corner were given, with the requirements and the plan, to a reviewer who had no part in them, and the revised Clark check to a second one. Cases 53 to 59 hold what those reviews showed, with figures from their own scripts on made-up inputs and on the fresh o211ai_2 tables and step records of commit b3004a6. Cases 58 and 59 are listed misses, case 60 is the budget, and case 61 comes from the first CI run of the whole sample. Cases 62 to 67 come from building the path, mapping and talk comparisons, and cases 62 and 63 are cases 18 and 21 of the review of the scale-out orders. Their figures come from the proofs' own runs on a build of the CI sample with the decks of commit 966004e. The change was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 68 to 70 hold what that review showed. The reviewer also found that Yosys mapped c17 without ``TMPDIR`` set, so the claim that ABC needs it, which this change first made, was dropped.
 
 Where the covering test or run does not exist yet, the row names the entry of ``signoff/pending`` that stands for it, and that entry states the rule.
 
@@ -321,10 +321,10 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - The Clark point is chosen among entries whose slowest-state sigma reaches the 1.5 ps sigma bound, and the bound adds the mean of the judged less the Monte Carlo's ratio over the sets drawn from the written model. Every Clark check of the CI sample and of the ``make`` build then passes.
      - ``tests/test_sigma.py`` (a point just below the 1.5 ps floor passed over, a maximum that seldom leaves the slowest state, the bias in the bound either way); ``dodrift prove sigma``
    * - 62
-     - Case 18 of the review of the scale-out orders. The per-cell libraries were not mapped, and ABC stops on a library without a two-input AND-class gate and a buffer. Run here, Yosys 0.69's ABC also stops (status B) on a library without an inverter, which the CI sample lacked, and on every library at all where ``TMPDIR`` is unset.
+     - Case 18 of the review of the scale-out orders. The per-cell libraries were not mapped, and ABC stops on a library without a two-input AND-class gate and a buffer. Run here, Yosys 0.69's ABC also stops (status B) on a library without an inverter, which the CI sample lacked. Yosys 0.69 also keeps a merged SCL of each library on disk, keyed by the file's path and not its text, so a library rewritten at the same path mapped c17 to a22o_1 and o21a_1, cells of the kit's library that had stood at that path before.
      - major
-     - ``dodrift prove map`` maps c17 and the own design with each merged library and each cell's function with its own library, by ABC and otherwise by ``extract`` with the cells read as functions (a buffer by ``insbuf``), always with ``TMPDIR=/tmp``. inv_8 joins the CI sample at the fresh corner. A merged library where c17 does not map, or where ABC does not map the own design to the four cells, stands in ``signoff/pending`` with what happened, and the proof fails on a missing or stale row.
-     - ``tests/test_map.py``; ``dodrift prove map`` in CI; ``spec:map:*``
+     - ``dodrift prove map`` maps c17 and the own design with each merged library and each cell's function with its own library, by ABC and otherwise by ``extract`` with the cells read as functions (a buffer by ``insbuf``), with Yosys's SCL cache turned off. inv_8 joins the CI sample at the fresh corner. A merged library where c17 does not map, or where ABC does not map the own design to the four cells, stands in ``signoff/pending`` with what happened, and the proof fails on a missing or stale row.
+     - ``tests/test_map.py`` (two libraries written in turn at one path among them); ``dodrift prove map`` in CI; ``spec:map:*``
    * - 63
      - Case 21 of the review of the scale-out orders. The fresh-slope path share had no second calculation, so the aged transition read in place of the fresh one would pass.
      - medium
@@ -338,8 +338,8 @@ Where the covering test or run does not exist yet, the row names the entry of ``
    * - 65
      - A SPEF net with a capacitance and no resistor is read by OpenSTA 3.1 without a warning and left out of the timing, so the path would be timed without its wires.
      - major
-     - Each net of the proof's SPEF joins its pins with a 0 Ω resistor. The proof fails when OpenSTA reports an unannotated or partially unannotated driver, or a stage load below its net's capacitance, and when the SDF read back leaves a delay arc unannotated or moves the arrival by more than 0.05 ps. Any OpenSTA warning or error fails.
-     - ``tests/test_path.py`` (a SPEF that leaves a driver unannotated, a stage load below its net, a warning line, an SDF that leaves a delay arc unannotated); ``dodrift prove path``
+     - Each net of the proof's SPEF joins its pins with a 0 Ω resistor. The proof fails when OpenSTA reports an unannotated or partially unannotated driver, or a stage load below its net's capacitance plus the pin or port load that the net drives, and when the SDF read back leaves a delay arc unannotated or moves the arrival by more than 0.05 ps. Any OpenSTA warning or error fails.
+     - ``tests/test_path.py`` (a SPEF that leaves a driver unannotated, an inner or outer stage load without its net's capacitance, a warning line, an SDF that leaves a delay arc unannotated); ``dodrift prove path``
    * - 66
      - The path bound of 10% is wider than the ageing of the path at five_year_industrial. OpenSTA with the fresh library lies 7.00% and 5.49% below that corner's ngspice arrivals and passes.
      - medium
@@ -350,3 +350,18 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - medium
      - The fresh-slope library is read back and must hold the aged delay tables and the fresh transition tables exactly, with a template of its own where the grids differ. The shared-drift library is written only after the fit at the corner's own vector reproduces the written tables. A figure that cannot be made, or a written degradation of zero, fails ``dodrift talk``.
      - ``tests/test_talk.py``; ``dodrift talk`` in CI
+   * - 68
+     - The shared-drift figures had no second calculation. Written from the corner's own vector, or from twice the shared one, they would have printed a share of 0% or about +100% and no test or proof would trip. The direct run at the shared drift was printed and judged by nothing.
+     - major
+     - A test recomputes one shared-drift table entry by hand (xor2_1 A to X cell_rise at 1.5 ns and 76.9 fF, 1431.52 ps against 1434.30 ps at the corner's own vector and 1583.52 ps at twice the shared one) from a fit record cut from a build, and reads it back from the written Liberty. ``dodrift talk`` fails when OpenSTA's shared-drift arrival lies more than 10% from its own ngspice run (+0.16% to +1.36% here), and ``check_fit`` has tests of a table 1e-9 ns off and of a record with no vector.
+     - ``tests/test_talk.py``; ``dodrift talk``
+   * - 69
+     - The stage-load check of the path proof took the net's capacitance alone as its floor. The pin that each inner net drives adds about 3.8 fF, more than n1 (2.6 fF) or n2 (3.4 fF), so a SPEF whose inner net OpenSTA dropped would pass that check, and only the unannotated-driver count caught it.
+     - minor
+     - The floor is the net's capacitance plus the smaller of the rise and fall capacitance of the pin it drives, read from the libraries, or the load on X.
+     - ``tests/test_path.py`` (either inner stage without its net's capacitance, a load just inside and just past the floor)
+   * - 70
+     - A ``spec:map`` row that names no design or cell (a renamed design) passed the mapping proof and ``dodrift pending``, and an aged cell whose library was missing was skipped as not characterised. The talk's fresh-slope and shared-drift libraries were not mapped by Yosys, and its SDF files were not read back.
+     - minor
+     - The mapping proof refuses a row at a judged corner that names nothing it judged, and takes the aged cells from ``--aged-cells``, so that only a cell built at the fresh corner alone is skipped there. ``dodrift talk`` maps every library it writes with a design of each cell's function, proves it equal and reads every SDF back.
+     - ``tests/test_map.py``; ``tests/test_talk.py``

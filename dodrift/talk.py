@@ -1,5 +1,6 @@
 """The TUM aging talk's comparisons"""
 
+import concurrent.futures
 import json
 import math
 import os
@@ -290,8 +291,14 @@ def edge_figures(sta, spice):
             "overestimate": over, "direct_overestimate": direct[SHARED] / direct["written"] - 1.0}
 
 
+def shared_check(check):
+    """The record of the shared-drift library's OpenSTA arrival against its own ngspice run at one launch edge."""
+    return {"opensta": check.sta, "ngspice": check.spice, "error": check.error, "passed": check.passed}
+
+
 COLUMNS = (("corner", 22), ("edge", 6), ("written", 10), ("fresh slope", 13), ("shared", 10), ("ngspice written", 17),
-           ("ngspice shared", 16), ("under", 9), ("talk", 6), ("over", 9), ("talk", 6))
+           ("ngspice shared", 16), ("under", 9), ("talk", 6), ("over", 9), ("ngspice over", 14), ("talk", 6),
+           ("shared error", 14))
 HEADING = "".join(f"{name:<{width}}" if at < 2 else f"{name:>{width}}" for at, (name, width) in enumerate(COLUMNS))
 
 
@@ -300,9 +307,11 @@ def table_line(corner, edge, figures):
     degradation, direct = figures["degradation"], figures["direct"]
     cells = [corner, edge] + [f"{value * 1e3:.2f}" for value in (degradation["written"], degradation[FRESH_SLOPE],
                                                                   degradation[SHARED], direct["written"], direct[SHARED])]
+    check = figures["shared_check"]
     cells += [f"{100 * figures['underestimate']:.1f}%", f"{100 * TALK_UNDERESTIMATE:g}%", f"{100 * figures['overestimate']:.1f}%",
-              f"{100 * TALK_OVERESTIMATE:g}%"]
-    return "".join(f"{cell:<{width}}" if at < 2 else f"{cell:>{width}}" for at, (cell, (_, width)) in enumerate(zip(cells, COLUMNS)))
+              f"{100 * figures['direct_overestimate']:.1f}%", f"{100 * TALK_OVERESTIMATE:g}%", f"{100 * check['error']:+.2f}%"]
+    line = "".join(f"{cell:<{width}}" if at < 2 else f"{cell:>{width}}" for at, (cell, (_, width)) in enumerate(zip(cells, COLUMNS)))
+    return line + ("" if check["passed"] else "  MISS")
 
 
 def c17_line(build, corner):
@@ -343,12 +352,55 @@ def _libraries(paths):
     return [Path(path) for path in paths]
 
 
+def read_back(path, libraries, folder, timings):
+    """(annotated, total) delay arcs of the SDF that OpenSTA wrote into folder, read back with the same libraries; a warning,
+    an unannotated arc or another arrival raises."""
+    readback, annotated = path.readback_timing(libraries, folder)
+    for edge in EDGES:
+        if abs(readback[edge].arrival - timings[edge].arrival) > path.READBACK_NS:
+            raise TalkError(f"the SDF readback gives {readback[edge].arrival:.5f} ns at the {edge} launch, not "
+                            f"{timings[edge].arrival:.5f} ns")
+    return annotated
+
+
+def map_cells(mapping, build, corner, libraries, names, folder, jobs):
+    """Map each cell library with a design of its own cell's function, by ABC or else extract, proven equal and timed as
+    dodrift prove map does; (mappings, problems)."""
+    cells = []
+    for library, name in zip(libraries, names):
+        short = name.removeprefix(mapping.PREFIX)
+        label = str(Path(library).relative_to(build)).replace(mapping.PREFIX, "")
+        cells.append(mapping.Mapping(f"talk:{label}", corner, Path(library), label, short, f"{short}_function",
+                                     folder / short, cell=name))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as pool:
+        done = list(pool.map(mapping.map_design, cells))
+    problems = []
+    for found in done:
+        problems += found.problems()
+        if found.mapper is None and not found.error:
+            problems.append(f"{found.label} {found.design}: {found.reason()}")
+    return done, problems
+
+
+def form_line(corner, form, annotated, mappings=None):
+    """What was read back and mapped of one form at one corner, as one line."""
+    read = "SDF not read back" if annotated is None else f"SDF read back with {annotated[0]} of {annotated[1]} delay arcs annotated"
+    if mappings is None:
+        return f"  {corner} {form.replace('_', ' ')}: {read}; its libraries are mapped by dodrift prove map"
+    passed = all(not found.problems() and found.mapper for found in mappings)
+    cells = ", ".join(f"{found.design} by {found.mapper or 'no mapper'}" + ("" if not found.problems() and found.mapper else " FAIL")
+                      for found in mappings)
+    return (f"  {corner} {form.replace('_', ' ')}: {read}; each cell's function mapped ({cells})"
+            + (", proven equal by sat and timed by OpenSTA with and without its SDF" if passed else ""))
+
+
 def corner_figures(context, corner):
-    """{edge: figures} and the shared-drift record of one aged corner."""
+    """({edge: figures}, the shared-drift record, problems) of one aged corner."""
     path, build, kit = context["path"], context["build"], context["kit"]
     names, view = context["names"], context["view"]
     profile, workload = profiles.split_corner(corner, context["settings"])
     folder = build / "talk" / corner
+    problems = []
 
     # Make the fresh-slope libraries
     written = _libraries([_cell_library(build, corner, name) for name in names])
@@ -374,11 +426,27 @@ def corner_figures(context, corner):
         shared_netlists[name] = netlists.shifted(kits.subcircuit(kit, name), dict(zip(cell_fit.devices, vector.tolist())))
         record[name.removeprefix(f"{kits.LIBRARY}__")] = {"stress": stress, "shifts": dict(zip(cell_fit.devices, vector.tolist()))}
 
-    # Time the path in OpenSTA
-    arrivals = {}
-    for form, libraries in (("written", written), (FRESH_SLOPE, fresh_slope), (SHARED, shared)):
+    # Time the path in OpenSTA and read each SDF back
+    arrivals, annotated = {}, {}
+    forms = {"written": written, FRESH_SLOPE: fresh_slope, SHARED: shared}
+    for form, libraries in forms.items():
         characterise.say(f"  {corner}: timing the {form.replace('_', ' ')} path in OpenSTA")
         arrivals[form] = path.sta_timing(libraries, folder / form / "sta")
+        try:
+            annotated[form] = read_back(path, libraries, folder / form / "sta", arrivals[form])
+        except (path.PathError, TalkError) as error:
+            annotated[form] = None
+            problems.append(f"{corner} {form.replace('_', ' ')}: {error}")
+
+    # Map each fresh-slope and shared-drift library
+    mapped = {}
+    for form in (FRESH_SLOPE, SHARED):
+        characterise.say(f"  {corner}: mapping the {form.replace('_', ' ')} libraries with Yosys")
+        mapped[form], found = map_cells(context["mapping"], build, corner, forms[form], names, folder / form / "map",
+                                        context["jobs"])
+        problems += found
+    for form in FORMS:
+        characterise.say(form_line(corner, form, annotated[form], mapped.get(form)))
 
     # Run the path in ngspice, under the deck names of the path proof so that its cached runs serve
     characterise.say(f"  {corner}: running the written and shared-drift path in ngspice")
@@ -386,6 +454,14 @@ def corner_figures(context, corner):
                                              context["conditions"], context["runner"], corner),
               SHARED: path.spice_arrivals(shared_netlists, context["models"], context["conditions"], context["runner"],
                                           f"{corner}_{SHARED}")}
+
+    # Check the shared-drift libraries against their own ngspice run
+    checks, _ = path.judge({edge: arrivals[SHARED][edge].arrival for edge in EDGES}, direct[SHARED])
+    checks = {check.edge: check for check in checks}
+    for check in checks.values():
+        if not check.passed:
+            problems.append(f"{corner} {check.edge} launch: the shared-drift libraries give {check.sta:.5f} ns in OpenSTA against "
+                            f"{check.spice:.5f} ns in ngspice, {100 * check.error:+.2f}%, past {100 * path.PATH_BOUND:g}%")
 
     found = {}
     for edge in EDGES:
@@ -395,12 +471,14 @@ def corner_figures(context, corner):
             found[edge] = edge_figures(sta, spice)
         except TalkError as error:
             raise TalkError(f"{corner}, {edge} launch: {error}") from None
+        found[edge]["shared_check"] = shared_check(checks[edge])
         found[edge]["stages"] = {form: [list(stage) for stage in arrivals[form][edge].stages] for form in FORMS}
-    return found, {"workload": workload, "fraction": profile.fraction, "cells": record}
+    return found, {"workload": workload, "fraction": profile.fraction, "cells": record}, problems
 
 
 def compare(arguments):
-    from .prove import path
+    """Time the path in every form at every corner, print the table and write talk.json; the problems found."""
+    from .prove import mapping, path
 
     build = Path(arguments.build)
     target = build / "talk.json"
@@ -413,52 +491,69 @@ def compare(arguments):
     names = path.PATH.cells
     view = shipped.read_kit(names, kit)
     vth, sigma, _, slope = devices.load(build / "devices" / "devices.json")
-    context = {"path": path, "build": build, "kit": kit, "settings": settings, "names": names, "view": view,
+    context = {"path": path, "mapping": mapping, "build": build, "kit": kit, "settings": settings, "names": names, "view": view,
                "figures": (vth, sigma, slope), "models": f"../../models/{kits.model_include(kit, build / 'models').name}",
-               "conditions": path.conditions_of(view.header), "runner": bench.Runner(build, arguments.jobs, progress=False)}
+               "conditions": path.conditions_of(view.header), "runner": bench.Runner(build, arguments.jobs, progress=False),
+               "jobs": arguments.jobs}
 
-    # Time the fresh path
+    # Time the fresh path and read its SDF back
     characterise.say("talk: timing the fresh path in OpenSTA and ngspice")
+    problems = []
     context["fresh_libraries"] = _libraries([_cell_library(build, profiles.FRESH, name) for name in names])
-    context["fresh_sta"] = path.sta_timing(context["fresh_libraries"], build / "talk" / profiles.FRESH / "sta")
+    folder = build / "talk" / profiles.FRESH / "sta"
+    context["fresh_sta"] = path.sta_timing(context["fresh_libraries"], folder)
+    try:
+        annotated = read_back(path, context["fresh_libraries"], folder, context["fresh_sta"])
+    except (path.PathError, TalkError) as error:
+        annotated = None
+        problems.append(f"{profiles.FRESH}: {error}")
+    characterise.say(form_line(profiles.FRESH, "path", annotated))
     context["fresh_spice"] = path.spice_arrivals({name: _netlist(build, profiles.FRESH, name) for name in names}, context["models"],
                                                  context["conditions"], context["runner"], profiles.FRESH)
 
     results = {}
     for corner in corners:
-        edges, shared = corner_figures(context, corner)
+        edges, shared, found = corner_figures(context, corner)
         results[corner] = {"edges": edges, "shared": shared, "c17": c17_line(build, corner)}
+        problems += found
 
     # Print the table
     print("path degradation (aged less fresh arrival) in ps: written libraries, fresh output slope, one shared drift; "
-          "ngspice written and shared; shares against the written libraries with the TUM aging talk's figures; reported only")
+          "ngspice written and shared; shares against the written libraries and in ngspice with the TUM aging talk's figures, "
+          "reported only; shared error is the shared-drift arrival in OpenSTA against ngspice, within "
+          f"{100 * path.PATH_BOUND:g}%")
     print(HEADING)
     for corner, found in results.items():
         for edge in EDGES:
             print(table_line(corner, edge, found["edges"][edge]))
     for found in results.values():
         print(found["c17"])
-    record = {"talk": {"underestimate": TALK_UNDERESTIMATE, "overestimate": TALK_OVERESTIMATE},
+
+    # Write the record only when every check passed
+    if problems:
+        return problems
+    record = {"talk": {"underestimate": TALK_UNDERESTIMATE, "overestimate": TALK_OVERESTIMATE}, "bound": path.PATH_BOUND,
               "cells": [name.removeprefix(f"{kits.LIBRARY}__") for name in names],
               "fresh": {"sta": {edge: context["fresh_sta"][edge].arrival for edge in EDGES}, "spice": dict(context["fresh_spice"])},
               "corners": results}
     target.write_text(json.dumps(record, indent=1) + "\n")
-    return record
+    return []
 
 
 def handle(arguments):
     try:
-        compare(arguments)
+        problems = compare(arguments)
     except (TalkError, ValueError, RuntimeError, OSError) as error:
-        print(f"talk: {error}", file=sys.stderr)
-        print("talk: FAIL")
-        return 1
-    print("talk: done")
-    return 0
+        problems = [str(error)]
+    for problem in problems:
+        print(f"talk: {problem}", file=sys.stderr)
+    print("talk: " + ("FAIL" if problems else "done"))
+    return 1 if problems else 0
 
 
 def register(commands):
-    command = commands.add_parser("talk", help="the TUM aging talk's two comparisons on the aged path; reported only")
+    command = commands.add_parser("talk", help="the TUM aging talk's two comparisons on the aged path, reported only, with "
+                                               "the shared-drift libraries checked against ngspice")
     command.add_argument("--corners", nargs="+", required=True, help="aged corners")
     command.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     command.set_defaults(handler=handle)
@@ -479,12 +574,16 @@ def report_lines(build):
              "takes the aged delay tables with the fresh transition tables, so every stage sees fresh input slews. Shared drift "
              "takes one ΔVth for every PMOS of a cell, at P_stress = 1 − the mean SP of its inputs, written from the fitted χ "
              "without a new simulation. The ngspice columns run the path's own deck with the corner's netlists and with the "
-             "shared drift. The underestimate is 1 − fresh slope / written, and the overestimate shared / written − 1. The talk "
-             f"gives {100 * talk['underestimate']:g}% (\"Aging analysis on gate level\", slide \"Degradation of critical path delay "
-             f"for ISCAS'85 benchmark circuits\") and {100 * talk['overestimate']:g}% (slide \"Comparison: w and w/o individual "
-             "transistor drifts\"). The figures are reported only.", "",
+             "shared drift. The underestimate is 1 − fresh slope / written and the overestimate is shared / written − 1. The "
+             "overestimate is also taken from the two ngspice columns. The talk gives "
+             f"{100 * talk['underestimate']:g}% (\"Aging analysis on gate level\", slide \"Degradation of critical path delay for "
+             f"ISCAS'85 benchmark circuits\") and {100 * talk['overestimate']:g}% (slide \"Comparison: w and w/o individual "
+             "transistor drifts\"). The shares are reported only. The shared-drift arrival in OpenSTA must lie within "
+             f"{100 * record['bound']:g}% of its own ngspice run, every SDF of the comparison is read back by OpenSTA, and every "
+             "fresh-slope and shared-drift library is mapped by Yosys.", "",
              "| corner | edge | written (ps) | fresh slope (ps) | shared drift (ps) | ngspice written (ps) | ngspice shared (ps) | "
-             "underestimate | talk | overestimate | talk |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "underestimate | talk | overestimate | ngspice overestimate | talk | shared drift, OpenSTA against ngspice |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, found in record["corners"].items():
         for edge in EDGES:
             figures = found["edges"][edge]
@@ -492,7 +591,8 @@ def report_lines(build):
             lines.append(f"| {corner} | {edge} | {degradation['written'] * 1e3:.2f} | {degradation[FRESH_SLOPE] * 1e3:.2f} | "
                          f"{degradation[SHARED] * 1e3:.2f} | {direct['written'] * 1e3:.2f} | {direct[SHARED] * 1e3:.2f} | "
                          f"{100 * figures['underestimate']:.1f}% | {100 * talk['underestimate']:g}% | "
-                         f"{100 * figures['overestimate']:.1f}% | {100 * talk['overestimate']:g}% |")
+                         f"{100 * figures['overestimate']:.1f}% | {100 * figures['direct_overestimate']:.1f}% | "
+                         f"{100 * talk['overestimate']:g}% | {100 * figures['shared_check']['error']:+.2f}% |")
     lines.append("")
     lines += [f"{found['c17']}." for found in record["corners"].values()]
     return lines + [""]

@@ -35,6 +35,20 @@ def test_c17_maps_by_abc_and_is_proven(tmp_path):
     assert not done.needs_row() and done.problems() == []
 
 
+def test_library_rewritten_at_the_same_path_maps_to_its_own_cells(tmp_path):
+    print("mapping c17 twice with two libraries written in turn at one path")
+    library = tmp_path / "rewritten.lib"
+    library.write_text(TINY.read_text())
+    first = mapping.map_design(mapping.Mapping(mapping.item_key("fresh", "c17"), "fresh", library, "rewritten.lib", "c17", "c17",
+                                               tmp_path / "first", source=DESIGNS / "c17.v"))
+    library.write_text(TINY.read_text().replace("tiny_", "other_"))
+    second = mapping.map_design(mapping.Mapping(mapping.item_key("fresh", "c17"), "fresh", library, "rewritten.lib", "c17", "c17",
+                                                tmp_path / "second", source=DESIGNS / "c17.v"))
+    assert first.cells == {"tiny_nand2": 6}
+    assert second.cells == {"other_nand2": 6}
+    assert (second.equivalence, second.timing) == ("pass", "pass")
+
+
 def test_cell_function_maps_by_extract_where_abc_stops(tmp_path):
     print("mapping the function of nor3_1 with its committed fresh sample")
     name = "sky130_fd_sc_hd__nor3_1"
@@ -110,6 +124,15 @@ def test_unmapped_item_needs_its_row():
     assert "no row" in mapping.list_problems([item], {}, judged)[0]
     assert mapping.list_problems([item], {item.key: f"aged library: {item.figure()}"}, judged) == []
     assert "must give" in mapping.list_problems([item], {item.key: "the aged library does not map it"}, judged)[0]
+
+
+def test_row_of_no_item_fails():
+    print("judging a row that names no design or cell at a judged corner, and one at a corner not judged")
+    item = _unmapped()
+    reasons = {item.key: f"aged library: {item.figure()}", "spec:map:ten_year_harsh/c17x": "a renamed design's row"}
+    found = mapping.list_problems([item], reasons, {item.key}, ["ten_year_harsh"])
+    assert len(found) == 1 and "spec:map:ten_year_harsh/c17x names no design" in found[0]
+    assert mapping.list_problems([item], reasons, {item.key}, ["fresh"]) == []
 
 
 def test_stale_row_fails():

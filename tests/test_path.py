@@ -11,6 +11,7 @@ from .conftest import CASES, ROOT
 REPORT = (CASES / "path" / "report.txt").read_text()
 SPICE = (CASES / "path" / "spice.txt").read_text()
 SAMPLES = [ROOT / "liberty" / "fresh" / f"{cell}.lib" for cell in path.PATH.cells]
+RECEIVERS = path.receiver_capacitances(SAMPLES)
 MUX = "sky130_fd_sc_hd__mux2i_1"
 # The committed report prints five decimals of a nanosecond and a picofarad
 HALF_DIGIT = 0.5e-5
@@ -60,7 +61,7 @@ def test_missing_arrival_fails():
 
 def test_committed_report_parses():
     print("parsing the report of the committed fresh samples")
-    timings = path.timing_of(REPORT)
+    timings = path.timing_of(REPORT, RECEIVERS)
     assert timings["rise"].arrival == pytest.approx(0.56063) and timings["fall"].arrival == pytest.approx(0.49810)
     assert [stage[0] for stage in timings["rise"].stages] == ["u1", "u2", "u3"]
     assert timings["fall"].stages[0][1:] == pytest.approx((0.21783, 0.17949))
@@ -79,18 +80,18 @@ def test_garbled_report_fails(old, new):
     print(f"parsing a report with {old.strip()[:40]!r} garbled")
     assert REPORT.count(old) == 1
     with pytest.raises(path.PathError):
-        path.timing_of(REPORT.replace(old, new))
+        path.timing_of(REPORT.replace(old, new), RECEIVERS)
 
 
 def test_missing_report_fails():
     print("parsing a report in which OpenSTA finds no rise path")
     start, end = REPORT.index("@launch rise\n") + len("@launch rise\n"), REPORT.index("@end rise")
     with pytest.raises(path.PathError, match="no path"):
-        path.timing_of(REPORT[:start] + "No paths found.\n" + REPORT[end:])
+        path.timing_of(REPORT[:start] + "No paths found.\n" + REPORT[end:], RECEIVERS)
     print("parsing output without the fall report")
     start, end = REPORT.index("@launch fall"), REPORT.index("@end fall\n") + len("@end fall\n")
     with pytest.raises(path.PathError, match="no report of the fall launch"):
-        path.timing_of(REPORT[:start] + REPORT[end:])
+        path.timing_of(REPORT[:start] + REPORT[end:], RECEIVERS)
 
 
 @pytest.mark.parametrize("line", ["Warning 366: path.tcl line 1, port 'Z' not found.",
@@ -98,19 +99,37 @@ def test_missing_report_fails():
 def test_warning_line_fails(line):
     print(f"parsing output that holds {line.split(':')[0]!r}")
     with pytest.raises(path.PathError, match=line.split(":")[0]):
-        path.timing_of(line + "\n" + REPORT)
+        path.timing_of(line + "\n" + REPORT, RECEIVERS)
 
 
 def test_unannotated_driver_fails():
     print("parsing output in which the SPEF leaves a driver partially annotated")
     with pytest.raises(path.PathError, match="partially unannotated"):
-        path.timing_of(REPORT.replace("Found 0 partially", "Found 2 partially"))
+        path.timing_of(REPORT.replace("Found 0 partially", "Found 2 partially"), RECEIVERS)
 
 
 def test_report_without_the_spef_capacitance_fails():
     print("parsing a report whose output load lacks the net capacitance")
     with pytest.raises(path.PathError, match="less than"):
-        path.timing_of(REPORT.replace("   0.01410    0.33101", "   0.01000    0.33101"))
+        path.timing_of(REPORT.replace("   0.01410    0.33101", "   0.01000    0.33101"), RECEIVERS)
+
+
+@pytest.mark.parametrize("old, new", [("   0.00653    0.06994", "   0.00393    0.06994"),
+                                      ("   0.00723    0.06749", "   0.00383    0.06749")])
+def test_inner_stage_without_its_net_capacitance_fails(old, new):
+    print(f"parsing a report whose inner stage drives its receiving pin alone ({new.split()[0]} pF)")
+    assert REPORT.count(old) == 1
+    with pytest.raises(path.PathError, match="less than"):
+        path.timing_of(REPORT.replace(old, new), RECEIVERS)
+
+
+def test_inner_stage_just_inside_its_floor_passes():
+    print("parsing a report whose n1 load lies just above its net and pin capacitance")
+    floor = (path.PATH.nets[1].capacitance * 1e-3 + RECEIVERS["n1"])
+    text = REPORT.replace("   0.00653    0.06994", f"   {floor + 1e-5:.5f}    0.06994")
+    assert path.timing_of(text, RECEIVERS)["rise"].row("u1/Y").cap == pytest.approx(floor, abs=2e-5)
+    with pytest.raises(path.PathError, match="less than"):
+        path.timing_of(REPORT.replace("   0.00653    0.06994", f"   {floor - 2e-5:.5f}    0.06994"), RECEIVERS)
 
 
 # ngspice results
@@ -231,7 +250,7 @@ def test_fresh_deck_against_the_samples(pdk, tmp_path):
     ramp_end = (bench.LEAD + bench.full_ramp(conditions, path.PATH.transition)) * 1e-9
     assert text.startswith("* dodrift path aged_path fresh\n") and f" {ramp_end:.9g} 1.8 " in text
     spice = path.spice_arrivals(netlists, include, conditions, bench.Runner(tmp_path, 1, progress=False), "fresh")
-    _, worst = path.judge({edge: timing.arrival for edge, timing in path.timing_of(REPORT).items()}, spice)
+    _, worst = path.judge({edge: timing.arrival for edge, timing in path.timing_of(REPORT, RECEIVERS).items()}, spice)
     print(f"worst error {100 * worst.error:+.2f}% at the {worst.edge} launch")
     assert worst.passed
 
@@ -246,7 +265,7 @@ AGED_SPICE = (CASES / "path" / "spice_five_year_industrial.txt").read_text()
 def test_fresh_library_at_five_year_industrial_fails():
     print("judging OpenSTA on the fresh samples against the five_year_industrial deck")
     spice = path.parse_spice(AGED_SPICE, _conditions())
-    sta = path.timing_of(REPORT)
+    sta = path.timing_of(REPORT, RECEIVERS)
     _, worst = path.judge({edge: sta[edge].arrival for edge in path.EDGES}, {edge: spice[edge].arrival for edge in path.EDGES})
     assert worst.error == pytest.approx(-0.0700, abs=5e-4)
     assert not worst.passed

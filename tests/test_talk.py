@@ -1,13 +1,14 @@
 """Talk comparison tests"""
 
 import argparse
+import dataclasses
 import json
 
 import numpy as np
 import pytest
 
-from dodrift import fit, kit, liberty, structure, talk
-from dodrift.prove import path
+from dodrift import characterise, fit, kit, liberty, structure, talk
+from dodrift.prove import mapping, path
 
 from .conftest import CASES, ROOT
 
@@ -17,6 +18,8 @@ XOR2 = "sky130_fd_sc_hd__xor2_1"
 KINDS = talk.DELAY_KINDS + talk.TRANSITION_KINDS
 # OpenSTA prints five decimals of a nanosecond
 STAGE_NS = 1e-5
+FIXTURES = CASES / "talk"
+XOR2_ARC = ("A", "X", "positive_unate")
 
 
 def sample(corner, name):
@@ -144,6 +147,96 @@ def test_shared_vector_needs_the_netlist_order(xor2):
         talk.shared_vector(xor2, devices, 0.08, {"A": 0.5, "B": 0.5})
 
 
+@pytest.fixture
+def records():
+    """The fresh table record, fit record and five_year_industrial table record of xor2_1's A-X arc, and its shared vector."""
+    shared = json.loads((FIXTURES / "xor2_1_shared.json").read_text())
+    assert shared["corner"] == CORNER and tuple(shared["arc"]) == XOR2_ARC
+    return (characterise.CellTables.load(FIXTURES / "xor2_1_fresh.json"), fit.CellFit.load(FIXTURES / "xor2_1_fit.json"),
+            characterise.CellTables.load(FIXTURES / f"xor2_1_{CORNER}.json"), np.array(shared["vector"]))
+
+
+def _entry_by_hand(fresh, cell_fit, quantity, row, column, vector):
+    """q_fresh + Σ χ_m·ΔVth_m of one entry at a point where the fit decks ran, with χ read from the fit record."""
+    table, arc_fit = fresh.arcs[0].tables[quantity], cell_fit.arcs[0]
+    point = [table.slews[row], table.loads[column]]
+    assert point in arc_fit.ran[quantity] and len(table.states) == 1
+    chi = arc_fit.chi[quantity][0][arc_fit.points.index(point)]
+    return table.values[row][column] + sum(sensitivity * shift for sensitivity, shift in zip(chi, vector))
+
+
+def test_shared_entry_by_hand(records, pdk, view, tmp_path):
+    fresh, cell_fit, written, vector = records
+    quantity, row, column = "cell_rise", -1, -1
+    print(f"recomputing xor2_1 A-X {quantity} at the largest slew and load with the shared drift at {CORNER}")
+    expected = _entry_by_hand(fresh, cell_fit, quantity, row, column, vector)
+
+    # Show that the corner's own vector or twice the shared one would be caught
+    own = _entry_by_hand(fresh, cell_fit, quantity, row, column, written.proof["vector"])
+    doubled = _entry_by_hand(fresh, cell_fit, quantity, row, column, 2 * vector)
+    print(f"  by hand {expected * 1e3:.4f} ps; own vector {own * 1e3:.4f} ps, twice the shared vector {doubled * 1e3:.4f} ps")
+    assert abs(own - expected) > 1e-3 and abs(doubled - expected) > 1e-3
+
+    # Compare with the shared-drift record
+    tables = talk.shared_tables(fresh, cell_fit, written, vector, f"{CORNER}_{talk.SHARED}")
+    assert tables.arcs[0].tables[quantity].values[row][column] == pytest.approx(expected, rel=0, abs=1e-12)
+
+    # Compare with the entry read back from its Liberty
+    target = liberty.write_cell(tmp_path / "xor2_1.lib", view.header, view.cells[XOR2], tables, kit.cell_area(pdk, XOR2),
+                                tables.corner, "xor2_1 at the shared drift")
+    slews, loads, values = liberty.timing_tables(target, XOR2)[XOR2_ARC][quantity]
+    table = fresh.arcs[0].tables[quantity]
+    assert (slews[row], loads[column]) == pytest.approx((table.slews[row], table.loads[column]), rel=1e-9)
+    assert values[row][column] == pytest.approx(expected, rel=0, abs=liberty.ROUNDING + 1e-12)
+
+
+def test_fit_gives_the_written_tables(records):
+    print(f"checking the xor2_1 fit against its {CORNER} tables")
+    fresh, cell_fit, written, _ = records
+    talk.check_fit(fresh, cell_fit, written)
+
+
+def test_table_off_by_a_femtosecond_fails_the_fit_check(records):
+    print(f"checking the xor2_1 fit against its {CORNER} tables with one entry 1e-9 ns off")
+    fresh, cell_fit, written, _ = records
+    written.arcs[0].tables["cell_fall"].values[3][2] += 1e-9
+    with pytest.raises(talk.TalkError, match="cell_fall: the fit does not give the table"):
+        talk.check_fit(fresh, cell_fit, written)
+
+
+def test_record_without_a_vector_fails_the_fit_check(records):
+    print(f"checking the xor2_1 fit against a {CORNER} table record without its shift vector")
+    fresh, cell_fit, written, _ = records
+    del written.proof["vector"]
+    with pytest.raises(talk.TalkError, match="no shift vector"):
+        talk.check_fit(fresh, cell_fit, written)
+
+
+# Readback and mapping
+
+def test_fresh_slope_sdf_reads_back_and_libraries_map(tmp_path):
+    print(f"reading back the fresh-slope path's SDF at {CORNER} and mapping each fresh-slope library")
+    libraries = [talk.write_fresh_slope(sample(CORNER, cell), sample("fresh", cell), tmp_path / "lib" / f"{cell}.lib", CORNER)
+                 for cell in path.PATH.cells]
+    timings = path.sta_timing(libraries, tmp_path / "sta")
+    annotated = talk.read_back(path, libraries, tmp_path / "sta", timings)
+    assert annotated[0] == annotated[1] > 0
+    mappings, problems = talk.map_cells(mapping, tmp_path, CORNER, libraries, path.PATH.cells, tmp_path / "map", 1)
+    line = talk.form_line(CORNER, talk.FRESH_SLOPE, annotated, mappings)
+    print(line)
+    assert problems == [] and all(found.mapper for found in mappings)
+    assert line.endswith("proven equal by sat and timed by OpenSTA with and without its SDF")
+
+
+def test_readback_of_another_arrival_fails(tmp_path):
+    print("reading back the fresh path's SDF against arrivals 0.1 ns off")
+    libraries = [sample("fresh", cell) for cell in path.PATH.cells]
+    timings = path.sta_timing(libraries, tmp_path)
+    moved = {edge: dataclasses.replace(timing, arrival=timing.arrival + 0.1) for edge, timing in timings.items()}
+    with pytest.raises(talk.TalkError, match="SDF readback gives"):
+        talk.read_back(path, libraries, tmp_path, moved)
+
+
 # Shares
 
 @pytest.mark.parametrize("written, fresh_slope, shared, under, over", [
@@ -170,17 +263,39 @@ def test_zero_written_degradation_fails_the_edge():
         talk.edge_figures(sta, {"fresh": 0.3, "written": 0.31, talk.SHARED: 0.32})
 
 
+def _edge():
+    figures = talk.edge_figures({"fresh": 0.300, "written": 0.310, talk.FRESH_SLOPE: 0.3076, talk.SHARED: 0.312},
+                                {"fresh": 0.301, "written": 0.311, talk.SHARED: 0.3134})
+    figures["shared_check"] = talk.shared_check(path.Check("rise", 0.312, 0.3134))
+    return figures
+
+
+def test_table_line():
+    print("a table row with the ngspice overestimate and the shared-drift check")
+    line = talk.table_line(CORNER, "rise", _edge())
+    assert line.split() == [CORNER, "rise", "10.00", "7.60", "12.00", "10.00", "12.40", "24.0%", "24%", "20.0%", "24.0%", "20%",
+                            "-0.45%"]
+
+
+def test_shared_drift_past_the_bound_is_marked():
+    print("a table row whose shared-drift arrival misses its ngspice run by 13%")
+    figures = _edge()
+    figures["shared_check"] = talk.shared_check(path.Check("rise", 0.34, 0.30))
+    assert not figures["shared_check"]["passed"]
+    assert talk.table_line(CORNER, "rise", figures).endswith("+13.33%  MISS")
+
+
 def test_report_lines(tmp_path):
     print("the report table from a talk record")
-    edge = talk.edge_figures({"fresh": 0.300, "written": 0.310, talk.FRESH_SLOPE: 0.3076, talk.SHARED: 0.312},
-                             {"fresh": 0.301, "written": 0.311, talk.SHARED: 0.313})
-    record = {"talk": {"underestimate": talk.TALK_UNDERESTIMATE, "overestimate": talk.TALK_OVERESTIMATE},
+    edge = _edge()
+    record = {"talk": {"underestimate": talk.TALK_UNDERESTIMATE, "overestimate": talk.TALK_OVERESTIMATE}, "bound": path.PATH_BOUND,
               "cells": ["mux2i_1", "o211ai_2", "xor2_1"],
               "corners": {CORNER: {"edges": {"rise": edge, "fall": edge}, "c17": "c17 at five_year_industrial: not timed"}}}
     (tmp_path / "talk.json").write_text(json.dumps(record))
     lines = talk.report_lines(tmp_path)
     rows = [line for line in lines if line.startswith(f"| {CORNER} |")]
-    assert rows == [f"| {CORNER} | {edge} | 10.00 | 7.60 | 12.00 | 10.00 | 12.00 | 24.0% | 24% | 20.0% | 20% |" for edge in ("rise", "fall")]
+    assert rows == [f"| {CORNER} | {edge} | 10.00 | 7.60 | 12.00 | 10.00 | 12.40 | 24.0% | 24% | 20.0% | 24.0% | 20% | -0.45% |"
+                    for edge in ("rise", "fall")]
 
 
 @pytest.mark.parametrize("corners", [[CORNER], ["fresh"]])

@@ -192,7 +192,7 @@ def run_tool(command, log, environment=None):
 
 
 def yosys_environment():
-    # Set TMPDIR, because abc -liberty in Yosys 0.69 fails with status B where it is unset
+    # Keep ABC's scratch files under a short TMPDIR, where Yosys's ABC does not hang
     return dict(os.environ, TMPDIR="/tmp")
 
 
@@ -455,11 +455,15 @@ def item_key(corner, design):
     return f"{KEY}:{corner}/{design}"
 
 
-def list_problems(mappings, reasons, judged):
+def list_problems(mappings, reasons, judged, corners=()):
     """Why the list does not stand for these mappings: a needed row missing or not quoting what happened, or a row that
-    names a mapping that now maps cleanly. judged holds every key that this run could judge; rows under others are left
-    alone."""
+    names a mapping that now maps cleanly. judged holds every key that this run could judge, and a row under one of the
+    corners that names no such key is refused; rows under other corners are left alone."""
     found = []
+    for key in reasons:
+        corner = key.removeprefix(f"{KEY}:").split("/")[0] if key.startswith(f"{KEY}:") else None
+        if corner in corners and key not in judged:
+            found.append(f"{key} names no design or cell of the map proof at {corner}; remove the row")
     by_key = {mapping.key: mapping for mapping in mappings}
     for mapping in mappings:
         if not mapping.needs_row():
@@ -486,6 +490,7 @@ def register(proofs):
     proof.add_argument("--cells", nargs="+", required=True)
     proof.add_argument("--library", help="merged library of each corner, with {corner} in the path "
                                          "(default: BUILD/lib/ci/{corner}.lib)")
+    proof.add_argument("--aged-cells", nargs="*", help="cells built at the aged corners as well (default: every cell)")
     proof.add_argument("--pending", default="signoff/pending")
     proof.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     proof.set_defaults(handler=prove_map)
@@ -507,6 +512,7 @@ def prove_map(arguments):
           f"ABC, else by extract, proven equal by sat and timed by OpenSTA with and without its SDF", flush=True)
 
     # Collect the mappings
+    aged_cells = [cell.removeprefix(PREFIX) for cell in (getattr(arguments, "aged_cells", None) or arguments.cells)]
     mappings, judged = [], set()
     for corner in arguments.corners:
         merged = Path(pattern.format(corner=corner))
@@ -519,11 +525,11 @@ def prove_map(arguments):
             name = PREFIX + short
             judged.add(item_key(corner, short))
             library = cell_library_path(build, corner, name)
+            if corner != profiles.FRESH and short not in aged_cells:
+                print(f"{corner}/{short}: built at the fresh corner only", flush=True)
+                continue
             if left_out_whole(build, corner, name):
                 print(f"{corner}/{short}: left out whole, every arc misses", flush=True)
-                continue
-            if corner != profiles.FRESH and not library.exists() and not tables_path(build, corner, name).exists():
-                print(f"{corner}/{short}: not characterised at this corner", flush=True)
                 continue
             mappings.append(Mapping(item_key(corner, short), corner, library, _label(library, build), short, f"{short}_function",
                                     build / "map" / corner / "cells" / short, cell=name))
@@ -539,7 +545,7 @@ def prove_map(arguments):
                 print(line, flush=True)
             lines += found
             problems += mapping.problems()
-    problems += list_problems(mappings, reasons, judged)
+    problems += list_problems(mappings, reasons, judged, arguments.corners)
 
     report = build / "report" / "map.txt"
     report.parent.mkdir(parents=True, exist_ok=True)

@@ -10,7 +10,7 @@ import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from .. import __version__, bench, kit as kits, netlists as corner_netlists, shipped
+from .. import __version__, bench, kit as kits, liberty, netlists as corner_netlists, shipped
 
 ROOT = Path(__file__).resolve().parents[2]
 STA = ROOT / "sta"
@@ -338,17 +338,32 @@ def _timing(rows, arrival, launch, path):
     return Timing(arrival, tuple(stages), tuple(rows))
 
 
-def check_loads(timing, launch, path=PATH):
-    """Refuse a report whose stage loads leave out the SPEF capacitance."""
+def receiver_capacitances(libraries, path=PATH):
+    """{net: the smaller of the rise and fall capacitance of the stage input that the net drives, in pF} from the libraries."""
+    found = {}
+    for stage, net in zip(path.stages[1:], path.nets[1:]):
+        held = [library for library in libraries if f'cell ("{stage.cell}")' in Path(library).read_text()]
+        if len(held) != 1:
+            raise PathError(f"{len(held)} of the libraries hold {stage.cell}")
+        pins = liberty.pin_capacitances(held[0], stage.cell)
+        if stage.input not in pins:
+            raise PathError(f"{held[0]} gives no capacitance of {stage.cell} {stage.input}")
+        found[net.name] = min(pins[stage.input])
+    return found
+
+
+def check_loads(timing, launch, receivers, path=PATH):
+    """Refuse a report whose stage loads leave out the SPEF capacitance, on top of the pin or port load that the net drives."""
     for stage, net in zip(path.stages, path.nets[1:]):
         row = timing.row(f"{stage.instance}/{stage.output}")
-        least = (net.capacitance + (path.load if net.name == path.output else 0.0)) * 1e-3
+        driven = path.load if net.name == path.output else receivers[net.name] * 1e3
+        least = (net.capacitance + driven) * 1e-3
         if row.cap < least - 10 ** -DIGITS:
-            raise PathError(f"{launch} launch: {row.pin} drives {row.cap:g} pF, less than the {least:g} pF of its net")
+            raise PathError(f"{launch} launch: {row.pin} drives {row.cap:g} pF, less than the {least:g} pF of its net and load")
 
 
-def timing_of(text, label="OpenSTA", path=PATH):
-    """{edge: Timing} from the output of sta/path.tcl or sta/readback.tcl."""
+def timing_of(text, receivers, label="OpenSTA", path=PATH):
+    """{edge: Timing} from the output of sta/path.tcl or sta/readback.tcl; receivers as receiver_capacitances gives them."""
     check_messages(text, label)
     check_annotation(text, label)
     reports = sections(text, "launch")
@@ -357,7 +372,7 @@ def timing_of(text, label="OpenSTA", path=PATH):
         if edge not in reports:
             raise PathError(f"OpenSTA {label}: no report of the {edge} launch")
         timings[edge] = parse_report(reports[edge], edge, path)
-        check_loads(timings[edge], edge, path)
+        check_loads(timings[edge], edge, receivers, path)
     return timings
 
 
@@ -395,7 +410,7 @@ def sta_timing(libraries, folder, path=PATH, spef=None):
             raise PathError(f"{library} has not been written")
     write_design(folder, path, spef)
     output = run_sta(STA / "path.tcl", folder, _variables(libraries, "path.sdf", path), "path")
-    timings = timing_of(output, "path", path)
+    timings = timing_of(output, receiver_capacitances(libraries, path), "path", path)
     if not (Path(folder) / "path.sdf").is_file():
         raise PathError("OpenSTA wrote no SDF")
     return timings
@@ -406,7 +421,7 @@ def readback_timing(libraries, folder, path=PATH):
     if not (Path(folder) / "path.sdf").is_file():
         raise PathError(f"{folder} holds no path.sdf to read back")
     output = run_sta(STA / "readback.tcl", folder, _variables(libraries, "path.sdf", path), "readback")
-    return timing_of(output, "readback", path), annotated_of(output)
+    return timing_of(output, receiver_capacitances(libraries, path), "readback", path), annotated_of(output)
 
 
 # ngspice

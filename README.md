@@ -51,7 +51,10 @@ The default workload is `workloads/probabilistic.toml` (SP 0.5 on every input pi
 | `build/devices/devices.json` | Vth and sigma_m of every device geometry of the eight cells |
 | `build/sigma/<corner>/<cell>.json` | the local sensitivity of every entry, side state and transistor at the corner |
 | `build/report/sigma.json` | the last sigma proof, a row for each figure |
-| `build/report/summary.md` | stress probabilities with each aged corner's ΔVth, grids, capacitance, devices, χ, local sensitivities, drift, held-out errors, the sigma proof and sign-off verdicts (`dodrift report`) |
+| `build/path/<corner>.json` | the path proof of one corner: OpenSTA and ngspice arrivals, stage delays and the SDF readback; OpenSTA's files in `build/path/<corner>/` |
+| `build/report/map.txt` | the mapping proof's table: library, design, mapper, cells used, equivalence and OpenSTA verdicts; Yosys and OpenSTA files in `build/map/` |
+| `build/talk.json` | the talk's comparisons of each aged corner, with the fresh-slope and shared-drift libraries in `build/talk/<corner>/` |
+| `build/report/summary.md` | stress probabilities with each aged corner's ΔVth, grids, capacitance, devices, χ, local sensitivities, drift, held-out errors, the sigma proof, the path, mapping and talk tables and sign-off verdicts (`dodrift report`) |
 
 Nothing under `build/` is committed. `reports/summary.md` is the report of a whole `make JOBS=6` build of commit b23032e, with `make ci-libraries` and the four sign-off configurations run on it, and its first line names the commit. That build started from the deck cache of the `make -k check` run of commit 9a3608d, whose decks have the same text, so only fa_1, inv_8 and the Monte Carlo decks of the groups that CI does not prove ran in it. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib`, `sky130_fd_sc_hd__mux2i_1.lib`, `sky130_fd_sc_hd__o211ai_2.lib` and `sky130_fd_sc_hd__xor2_1.lib` of each corner are samples written by `dodrift characterise`, and signoff checks that each build reproduces them.
 
@@ -127,11 +130,11 @@ In the `make` build that `reports/summary.md` reports, which proves every writte
 | n2 (o211ai_2 Y to xor2_1 A) | 3.4 |
 | X (output, with a 10 fF load) | 4.1 |
 
-The proof writes the Verilog and a SPEF of the four nets, and `sta/path.tcl` reads them with `read_liberty`, `read_verilog`, `link_design` and `read_spef`, sets the input transition and the load, and reports the path for a rising and a falling launch at S. Each SPEF net joins its pins with a 0 Ω resistor and puts its capacitance on the driver, because OpenSTA 3.1 leaves a net whose pins are not joined without its SPEF capacitance and says nothing. The proof fails if any driver is unannotated or a stage's load is below its net's capacitance. The same run writes an SDF, and `sta/readback.tcl` reads the library, Verilog, SPEF and SDF again. Any warning or error in either run, a delay arc that the SDF leaves unannotated, or a readback arrival more than 0.05 ps from the first run fails the proof. The deck `decks/path.sp` drives S with an ideal ramp whose full swing is the transition over 0.6, as the library's driver waveform, and measures the arrival at X from 50% to 50%. OpenSTA's arrival must lie within 10% of the deck's at each corner and launch edge.
+The proof writes the Verilog and a SPEF of the four nets, and `sta/path.tcl` reads them with `read_liberty`, `read_verilog`, `link_design` and `read_spef`, sets the input transition and the load, and reports the path for a rising and a falling launch at S. Each SPEF net joins its pins with a 0 Ω resistor and puts its capacitance on the driver, because OpenSTA 3.1 leaves a net whose pins are not joined without its SPEF capacitance and says nothing. The proof fails if any driver is unannotated or a stage's load is below its net's capacitance plus the Liberty capacitance of the pin it drives (or the load, on X). The same run writes an SDF, and `sta/readback.tcl` reads the library, Verilog, SPEF and SDF again. Any warning or error in either run, a delay arc that the SDF leaves unannotated, or a readback arrival more than 0.05 ps from the first run fails the proof. The deck `decks/path.sp` drives S with an ideal ramp whose full swing is the transition over 0.6, as the library's driver waveform, and measures the arrival at X from 50% to 50%. OpenSTA's arrival must lie within 10% of the deck's at each corner and launch edge.
 
-`dodrift prove map` maps ISCAS'85 c17 (`tests/cases/map/c17.v`) and a design of four gates on separate inputs (`tests/cases/map/own.v`) with each merged library, and a design of each cell's own function with that cell's own library. ABC maps first (Yosys's `abc -liberty`, with `TMPDIR=/tmp`, without which Yosys 0.69's ABC fails even on the kit's library). Where ABC fails, Yosys's `extract` maps with the library's cells read as functions, and a buffer is placed with `insbuf`. Every mapped netlist is proven equal to its source with `miter` and `sat`, and OpenSTA times it with the same library, writes its SDF and reads it back, with no warning allowed. ABC needs an inverter, a two-input AND-class gate and a buffer in the library, which is why inv_8 is built at the fresh corner in CI. With the CI sample's fresh library, ABC maps c17 to six nand2_1 and the own design to one each of nor3_1, mux2i_1, o211ai_2 and xor2_1. ABC maps no one-cell library and neither aged merged library, which hold no inverter, nand2_1 or buf_1, so `extract` maps those. c17 maps at no aged corner, and those items stand in `signoff/pending` with what happened. A failed equivalence or an OpenSTA warning always fails the proof.
+`dodrift prove map` maps ISCAS'85 c17 (`tests/cases/map/c17.v`) and a design of four gates on separate inputs (`tests/cases/map/own.v`) with each merged library, and a design of each cell's own function with that cell's own library. ABC maps first (Yosys's `abc -liberty`). The script turns off Yosys's on-disk cache of merged SCL files (`libcache -scl -disable`), because Yosys 0.69 keys that cache by the library's path and not its text, and a library rewritten at the same path was mapped to cells of the old one (`tests/test_map.py` maps two libraries written in turn at one path). Where ABC fails, Yosys's `extract` maps with the library's cells read as functions, and a buffer is placed with `insbuf`. Every mapped netlist is proven equal to its source with `miter` and `sat`, and OpenSTA times it with the same library, writes its SDF and reads it back, with no warning allowed. ABC needs an inverter, a two-input AND-class gate and a buffer in the library, which is why inv_8 is built at the fresh corner in CI. With the CI sample's fresh library, ABC maps c17 to six nand2_1 and the own design to one each of nor3_1, mux2i_1, o211ai_2 and xor2_1. ABC maps no one-cell library and neither aged merged library, which hold no inverter, nand2_1 or buf_1, so `extract` maps those. c17 maps at no aged corner, and those items stand in `signoff/pending` with what happened. A failed equivalence or an OpenSTA warning always fails the proof.
 
-`dodrift talk` sets the path's degradation (aged arrival less fresh arrival) at each aged corner beside two simplifications that the TUM aging talk measures ("Aging analysis on gate level", slides "Degradation of critical path delay for ISCAS'85 benchmark circuits" and "Comparison: w and w/o individual transistor drifts"). The fresh-slope form times the path with the aged delay tables and the fresh transition tables, and the talk reports 24% less degradation without the aged output slope. The shared-drift form gives every PMOS of a cell the ΔVth of P_stress = 1 − (the mean SP of its inputs), written from the fitted χ without a new simulation, and the talk reports 20% more degradation without individual drifts. A direct ngspice run of the path at the shared drift is given beside it. The figures are reported only. The critical path of mapped c17 is not compared at the aged corners, because c17 maps to nand2_1, which both aged libraries leave out.
+`dodrift talk` sets the path's degradation (aged arrival less fresh arrival) at each aged corner beside two simplifications that the TUM aging talk measures ("Aging analysis on gate level", slides "Degradation of critical path delay for ISCAS'85 benchmark circuits" and "Comparison: w and w/o individual transistor drifts"). The fresh-slope form times the path with the aged delay tables and the fresh transition tables, and the talk reports 24% less degradation without the aged output slope. The shared-drift form gives every PMOS of a cell the ΔVth of P_stress = 1 − (the mean SP of its inputs), written from the fitted χ without a new simulation, and the talk reports 20% more degradation without individual drifts. A direct ngspice run of the path at the shared drift is given beside it, and OpenSTA's arrival with the shared-drift library must lie within 10% of it, as the path proof asks of the written libraries. The fresh-slope and shared-drift libraries are mapped by Yosys with a design of each cell's function and proven equal, and every SDF that the command writes is read back by OpenSTA, with no warning allowed. The shares are reported only. The critical path of mapped c17 is not compared at the aged corners, because c17 maps to nand2_1, which both aged libraries leave out.
 
 The figures below come from `dodrift prove path` and `dodrift talk` on the build of the `.ci/run` of commit RUN_COMMIT.
 
@@ -146,12 +149,12 @@ The figures below come from `dodrift prove path` and `dodrift talk` on the build
 
 The 10% bound is wider than the ageing of the path at five_year_industrial. Timed with the fresh library, the path lies 7.00% (rise) and 5.49% (fall) below that corner's ngspice arrivals and passes, so at that corner the path proof cannot tell a fresh library from an aged one, and the held-out proof is what judges the aged tables. That case stays in `tests/test_path.py` as a listed miss. At ten_year_harsh the fresh library misses by 15.80% and 12.56% and fails (`dodrift prove path --library build/lib/ci/fresh.lib` on the same build).
 
-| corner | launch | degradation, written (ps) | fresh slope (ps) | shared drift (ps) | ngspice, written (ps) | ngspice, shared drift (ps) | less without the aged slope (talk: 24%) | more with one drift (talk: 20%) |
-|---|---|---|---|---|---|---|---|---|
-| five_year_industrial | rise | 50.15 | 48.67 | 49.82 | 44.71 | 44.49 | 3.0% | −0.7% |
-| five_year_industrial | fall | 35.95 | 32.30 | 37.27 | 31.88 | 33.04 | 10.2% | 3.7% |
-| ten_year_harsh | rise | 106.34 | 103.31 | 105.63 | 107.77 | 107.07 | 2.8% | −0.7% |
-| ten_year_harsh | fall | 76.13 | 68.43 | 78.94 | 74.52 | 77.64 | 10.1% | 3.7% |
+| corner | launch | degradation, written (ps) | fresh slope (ps) | shared drift (ps) | ngspice, written (ps) | ngspice, shared drift (ps) | less without the aged slope (talk: 24%) | more with one drift (talk: 20%) | the same in ngspice | shared drift, OpenSTA against ngspice |
+|---|---|---|---|---|---|---|---|---|---|---|
+| five_year_industrial | rise | 50.15 | 48.67 | 49.82 | 44.71 | 44.49 | 3.0% | −0.7% | −0.5% | +1.30% |
+| five_year_industrial | fall | 35.95 | 32.30 | 37.27 | 31.88 | 33.04 | 10.2% | 3.7% | 3.7% | +1.36% |
+| ten_year_harsh | rise | 106.34 | 103.31 | 105.63 | 107.77 | 107.07 | 2.8% | −0.7% | −0.6% | +0.16% |
+| ten_year_harsh | fall | 76.13 | 68.43 | 78.94 | 74.52 | 77.64 | 10.1% | 3.7% | 4.2% | +0.74% |
 
 Both shares lie well below the talk's. At SP 0.5 on every input most PMOS of the three cells already sit at P_stress 0.5, so one shared drift is close to the individual ones, and the path's stages are short, so a slower input slope changes the next stage's delay little.
 
