@@ -6,6 +6,9 @@ foreach library $libraries {
 read_verilog $verilog
 link_design $top
 read_spef $spef
+if {$readback} {
+  read_sdf $sdf
+}
 report_parasitic_annotation
 
 # Drive the input and load the output
@@ -21,4 +24,11 @@ foreach edge {rise fall} {
   puts "@end $edge"
 }
 
-write_sdf -digits $digits -no_timestamp -no_version $sdf
+# Write the SDF, or count what the SDF read back annotates
+if {$readback} {
+  puts "@report annotated"
+  report_annotated_delay
+  puts "@end annotated"
+} else {
+  write_sdf -digits $digits -no_timestamp -no_version $sdf
+}

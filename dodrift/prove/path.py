@@ -363,7 +363,7 @@ def check_loads(timing, launch, receivers, path=PATH):
 
 
 def timing_of(text, receivers, label="OpenSTA", path=PATH):
-    """{edge: Timing} from the output of sta/path.tcl or sta/readback.tcl; receivers as receiver_capacitances gives them."""
+    """{edge: Timing} from the output of sta/path.tcl; receivers as receiver_capacitances gives them."""
     check_messages(text, label)
     check_annotation(text, label)
     reports = sections(text, "launch")
@@ -389,10 +389,10 @@ def annotated_of(text, label="readback"):
     return annotated, total
 
 
-def _variables(libraries, sdf, path):
+def _variables(libraries, sdf, path, readback=False):
     return {"libraries": [str(Path(library).resolve()) for library in libraries], "verilog": "path.v", "top": path.module,
-            "spef": "path.spef", "sdf": sdf, "transition": f"{path.transition:g}", "load": f"{path.load * 1e-3:g}",
-            "input": path.input, "output": path.output, "digits": DIGITS}
+            "spef": "path.spef", "sdf": sdf, "readback": int(readback), "transition": f"{path.transition:g}",
+            "load": f"{path.load * 1e-3:g}", "input": path.input, "output": path.output, "digits": DIGITS}
 
 
 def write_design(folder, path=PATH, spef=None):
@@ -420,7 +420,7 @@ def readback_timing(libraries, folder, path=PATH):
     """({edge: Timing}, (annotated, total)) from OpenSTA reading the SDF that sta_timing wrote into folder."""
     if not (Path(folder) / "path.sdf").is_file():
         raise PathError(f"{folder} holds no path.sdf to read back")
-    output = run_sta(STA / "readback.tcl", folder, _variables(libraries, "path.sdf", path), "readback")
+    output = run_sta(STA / "path.tcl", folder, _variables(libraries, "path.sdf", path, readback=True), "readback")
     return timing_of(output, receiver_capacitances(libraries, path), "readback", path), annotated_of(output)
 
 

@@ -29,7 +29,7 @@ def main():
         print("timing the path in OpenSTA on the committed fresh samples")
         path.write_design(scratch / "sta")
         output = path.run_sta(path.STA / "path.tcl", scratch / "sta", path._variables(samples, "path.sdf", path.PATH), "path")
-        path.timing_of(output)
+        path.timing_of(output, path.receiver_capacitances(samples))
         (HERE / "report.txt").write_text(NOTE + "\n" + output)
 
         # Run the fresh path deck

@@ -130,7 +130,7 @@ In the `make` build that `reports/summary.md` reports, which proves every writte
 | n2 (o211ai_2 Y to xor2_1 A) | 3.4 |
 | X (output, with a 10 fF load) | 4.1 |
 
-The proof writes the Verilog and a SPEF of the four nets, and `sta/path.tcl` reads them with `read_liberty`, `read_verilog`, `link_design` and `read_spef`, sets the input transition and the load, and reports the path for a rising and a falling launch at S. Each SPEF net joins its pins with a 0 Ω resistor and puts its capacitance on the driver, because OpenSTA 3.1 leaves a net whose pins are not joined without its SPEF capacitance and says nothing. The proof fails if any driver is unannotated or a stage's load is below its net's capacitance plus the Liberty capacitance of the pin it drives (or the load, on X). The same run writes an SDF, and `sta/readback.tcl` reads the library, Verilog, SPEF and SDF again. Any warning or error in either run, a delay arc that the SDF leaves unannotated, or a readback arrival more than 0.05 ps from the first run fails the proof. The deck `decks/path.sp` drives S with an ideal ramp whose full swing is the transition over 0.6, as the library's driver waveform, and measures the arrival at X from 50% to 50%. OpenSTA's arrival must lie within 10% of the deck's at each corner and launch edge.
+The proof writes the Verilog and a SPEF of the four nets, and `sta/path.tcl` reads them with `read_liberty`, `read_verilog`, `link_design` and `read_spef`, sets the input transition and the load, and reports the path for a rising and a falling launch at S. Each SPEF net joins its pins with a 0 Ω resistor and puts its capacitance on the driver, because OpenSTA 3.1 leaves a net whose pins are not joined without its SPEF capacitance and says nothing. The proof fails if any driver is unannotated or a stage's load is below its net's capacitance plus the Liberty capacitance of the pin it drives (or the load, on X). The same run writes an SDF, and a second run of the script reads the library, Verilog, SPEF and SDF again. Any warning or error in either run, a delay arc that the SDF leaves unannotated, or a readback arrival more than 0.05 ps from the first run fails the proof. The deck `decks/path.sp` drives S with an ideal ramp whose full swing is the transition over 0.6, as the library's driver waveform, and measures the arrival at X from 50% to 50%. OpenSTA's arrival must lie within 10% of the deck's at each corner and launch edge.
 
 `dodrift prove map` maps ISCAS'85 c17 (`tests/cases/map/c17.v`) and a design of four gates on separate inputs (`tests/cases/map/own.v`) with each merged library, and a design of each cell's own function with that cell's own library. ABC maps first (Yosys's `abc -liberty`). The script turns off Yosys's on-disk cache of merged SCL files (`libcache -scl -disable`), because Yosys 0.69 keys that cache by the library's path and not its text, and a library rewritten at the same path was mapped to cells of the old one (`tests/test_map.py` maps two libraries written in turn at one path). Where ABC fails, Yosys's `extract` maps with the library's cells read as functions, and a buffer is placed with `insbuf`. Every mapped netlist is proven equal to its source with `miter` and `sat`, and OpenSTA times it with the same library, writes its SDF and reads it back, with no warning allowed. ABC needs an inverter, a two-input AND-class gate and a buffer in the library, which is why inv_8 is built at the fresh corner in CI. With the CI sample's fresh library, ABC maps c17 to six nand2_1 and the own design to one each of nor3_1, mux2i_1, o211ai_2 and xor2_1. ABC maps no one-cell library and neither aged merged library, which hold no inverter, nand2_1 or buf_1, so `extract` maps those. c17 maps at no aged corner, and those items stand in `signoff/pending` with what happened. A failed equivalence or an OpenSTA warning always fails the proof.
 
