@@ -48,6 +48,11 @@ The final clean clone, commit c8fd0c4, passed ``CI=true HOME=$(mktemp -d) bash .
 
 The 2-core run is ``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone of commit 7d46c43 under ``taskset -c 0,1``. Its decks are those of the final commit, and its held-out judgement still ran in one process. The nor3_1 deck took 4.10 and 4.19 s on core 1 just before it, and 4.68 to 6.02 s on core 7 while the 6-worker run above shared the machine with it. Its stages were: virtual environment 57 s, characterise 7,475 s, merge 11 s, ``pytest`` 162 s (829 tests and 4 listed misses), capacitance 5 s, held-out 146 s, slews 10 s, sigma 836 s, both sign-off configurations 220 s and the list 3 s. ``make check`` took 8,931 s and passed. The nor3_1 deck took 4.76 and 4.78 s on core 1 just after it, so the run is 9,340 to 10,890 s (156 to 182 minutes) scaled to a 5 s deck, past 60 minutes, and the 2-core time stands in ``signoff/pending`` as ``spec:ci:two_cores``.
 
+With the path, mapping and talk
+-------------------------------
+
+The path and mapping proofs and the talk's comparisons add inv_8 at the fresh corner and three short stages. A clean clone of commit 16ded44 passed ``CI=true HOME=$(mktemp -d) bash .ci/run`` under ``taskset -c 2-7`` (6 workers) while a 2-core run held cores 0 and 1. ``make check`` took 3,350 s: virtual environment 72 s, characterise 2,561 s, merge 11 s, ``pytest`` 94 s (942 tests and 5 listed misses), capacitance, held-out and slews 76 s, sigma 343 s, ``prove path`` 8 s, ``prove map`` 7 s, ``dodrift talk`` 24 s and both sign-off configurations 151 s. The nor3_1 deck on core 7 took 4.29 and 4.22 s just before it and 4.47 and 4.46 s just after it, so 3,350 s on 6 workers is 3,750 to 3,970 s (62 to 66 minutes) scaled to a 5 s deck. inv_8 at fresh took 57.8 s of ngspice in that run, and the three new stages 39 s, so the release's time is still in the ageing decks of the other cells.
+
 Ageing work of the CI sample
 ----------------------------
 

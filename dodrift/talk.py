@@ -356,10 +356,7 @@ def read_back(path, libraries, folder, timings):
     """(annotated, total) delay arcs of the SDF that OpenSTA wrote into folder, read back with the same libraries; a warning,
     an unannotated arc or another arrival raises."""
     readback, annotated = path.readback_timing(libraries, folder)
-    for edge in EDGES:
-        if abs(readback[edge].arrival - timings[edge].arrival) > path.READBACK_NS:
-            raise TalkError(f"the SDF readback gives {readback[edge].arrival:.5f} ns at the {edge} launch, not "
-                            f"{timings[edge].arrival:.5f} ns")
+    path.check_readback(timings, readback)
     return annotated
 
 

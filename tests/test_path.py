@@ -1,5 +1,7 @@
 """Aged path proof tests"""
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -297,3 +299,17 @@ def test_unannotated_or_missing_count_fails(old, new):
     print(f"an SDF annotation count with {old.strip()!r} changed")
     with pytest.raises(path.PathError):
         path.annotated_of(ANNOTATED.replace(old, new))
+
+
+@pytest.mark.parametrize("shift, passes", [(path.READBACK_NS * 0.98, True), (path.READBACK_NS * 1.02, False),
+                                           (-path.READBACK_NS * 1.02, False)])
+@pytest.mark.parametrize("edge", path.EDGES)
+def test_readback_arrival_just_inside_and_past_its_limit(edge, shift, passes):
+    print(f"a readback whose {edge} arrival moves by {shift * 1e3:+.4f} ps")
+    timings = path.timing_of(REPORT, RECEIVERS)
+    readback = dict(timings, **{edge: dataclasses.replace(timings[edge], arrival=timings[edge].arrival + shift)})
+    if passes:
+        path.check_readback(timings, readback)
+    else:
+        with pytest.raises(path.PathError, match=f"at the {edge} launch"):
+            path.check_readback(timings, readback)

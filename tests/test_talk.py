@@ -233,7 +233,7 @@ def test_readback_of_another_arrival_fails(tmp_path):
     libraries = [sample("fresh", cell) for cell in path.PATH.cells]
     timings = path.sta_timing(libraries, tmp_path)
     moved = {edge: dataclasses.replace(timing, arrival=timing.arrival + 0.1) for edge, timing in timings.items()}
-    with pytest.raises(talk.TalkError, match="SDF readback gives"):
+    with pytest.raises(path.PathError, match="SDF readback gives"):
         talk.read_back(path, libraries, tmp_path, moved)
 
 

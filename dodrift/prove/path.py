@@ -424,6 +424,14 @@ def readback_timing(libraries, folder, path=PATH):
     return timing_of(output, receiver_capacitances(libraries, path), "readback", path), annotated_of(output)
 
 
+def check_readback(timings, readback):
+    """Refuse a readback whose arrival at either launch differs from the first run by more than READBACK_NS."""
+    for edge in EDGES:
+        if abs(readback[edge].arrival - timings[edge].arrival) > READBACK_NS:
+            raise PathError(f"the SDF readback gives {readback[edge].arrival:.5f} ns at the {edge} launch, not "
+                            f"{timings[edge].arrival:.5f} ns")
+
+
 # ngspice
 
 @dataclass(frozen=True)
@@ -610,10 +618,7 @@ def time_corner(build, corner, library, include):
     folder = Path(build) / "path" / corner
     timings = sta_timing([library], folder)
     readback, annotated = readback_timing([library], folder)
-    for edge in EDGES:
-        if abs(readback[edge].arrival - timings[edge].arrival) > READBACK_NS:
-            raise PathError(f"the SDF readback gives {readback[edge].arrival:.5f} ns at the {edge} launch, not "
-                            f"{timings[edge].arrival:.5f} ns")
+    check_readback(timings, readback)
     cells = {}
     for cell in PATH.cells:
         netlist = corner_netlists.netlist_path(build, corner, cell)

@@ -56,7 +56,7 @@ The default workload is `workloads/probabilistic.toml` (SP 0.5 on every input pi
 | `build/talk.json` | the talk's comparisons of each aged corner, with the fresh-slope and shared-drift libraries in `build/talk/<corner>/` |
 | `build/report/summary.md` | stress probabilities with each aged corner's ΔVth, grids, capacitance, devices, χ, local sensitivities, drift, held-out errors, the sigma proof, the path, mapping and talk tables and sign-off verdicts (`dodrift report`) |
 
-Nothing under `build/` is committed. `reports/summary.md` is the report of a whole `make JOBS=6` build of commit b23032e, with `make ci-libraries` and the four sign-off configurations run on it, and its first line names the commit. That build started from the deck cache of the `make -k check` run of commit 9a3608d, whose decks have the same text, so only fa_1, inv_8 and the Monte Carlo decks of the groups that CI does not prove ran in it. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib`, `sky130_fd_sc_hd__mux2i_1.lib`, `sky130_fd_sc_hd__o211ai_2.lib` and `sky130_fd_sc_hd__xor2_1.lib` of each corner are samples written by `dodrift characterise`, and signoff checks that each build reproduces them.
+Nothing under `build/` is committed. `reports/summary.md` is the report of a whole `make JOBS=6` build of commit b23032e, with `make ci-libraries` and the four sign-off configurations run on it, and with `dodrift prove path`, `dodrift prove map` and `dodrift talk` of commit 16ded44 run on the same build, and its first lines name both commits. That build started from the deck cache of the `make -k check` run of commit 9a3608d, whose decks have the same text, so only fa_1, inv_8 and the Monte Carlo decks of the groups that CI does not prove ran in it. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib`, `sky130_fd_sc_hd__mux2i_1.lib`, `sky130_fd_sc_hd__o211ai_2.lib` and `sky130_fd_sc_hd__xor2_1.lib` of each corner are samples written by `dodrift characterise`, and signoff checks that each build reproduces them.
 
 ## Method
 

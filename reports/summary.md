@@ -1,6 +1,6 @@
 # dodrift report
 
-Made by `dodrift report` from the build of `make JOBS=6` at commit b23032e, dodrift 0.1.0.
+Made by `dodrift report` from the build of `make JOBS=6 of commit b23032e, with prove path, prove map and talk of this commit run on it` at commit 16ded44, dodrift 0.1.0.
 
 ## NBTI stress probability
 
@@ -1477,3 +1477,83 @@ Written delay entries that the model puts more than 0.2 ps below fresh. The dire
 | xor2_1 | A-X | cell_fall | 121 | 121 | 20.52 |
 | nand2_1 | every arc | none | 0 | 0 | 0 |
 | buf_1 | every arc | none | 0 | 0 | 0 |
+
+## Aged path
+
+path S to X through mux2i_1 S-Y (A0=0, A1=1), o211ai_2 A1-Y (A2=0, B1=1, C1=1), xor2_1 A-X (B=0); nets S 1.2, n1 2.6, n2 3.4, X 4.1 fF to ground, load 10 fF, input transition 0.15 ns. OpenSTA times it with each corner's merged library and the project's SPEF, and one ngspice deck of the corner's netlists gives the arrival from 50% to 50%. The bound is 10% of the ngspice arrival.
+
+| corner | launch | OpenSTA (ns) | ngspice (ns) | error | u1, u2, u3 OpenSTA/ngspice (ps) |
+|---|---|---|---|---|---|
+| fresh | rise | 0.56063 | 0.55810 | +0.45% | 101.38/97.71, 160.55/162.71, 298.70/297.67 |
+| fresh | fall | 0.49810 | 0.49516 | +0.59% | 217.83/215.51, 105.55/102.08, 174.72/177.57 |
+| five_year_industrial | rise | 0.61078 | 0.60280 | +1.32% | 100.50/96.89, 177.80/179.36, 332.48/326.55 |
+| five_year_industrial | fall | 0.53405 | 0.52704 | +1.33% | 241.38/236.60, 107.56/102.98, 185.11/187.45 |
+| ten_year_harsh | rise | 0.66697 | 0.66586 | +0.17% | 99.52/96.01, 197.04/202.02, 370.42/367.84 |
+| ten_year_harsh | fall | 0.57423 | 0.56968 | +0.80% | 267.66/264.34, 109.75/104.63, 196.83/200.70 |
+
+## Mapping
+
+Each mapping is proven equal to its source by Yosys's miter and sat, and OpenSTA times it with its library and reads back the SDF it wrote. A note under a row gives why ABC did not map it.
+
+```
+library                             design    mapper   cells used                                      equivalence  OpenSTA
+fresh.lib                           c17       abc      6 nand2_1                                       pass         pass
+fresh.lib                           own       abc      1 mux2i_1, 1 nor3_1, 1 o211ai_2, 1 xor2_1       pass         pass
+fresh/nor3_1.lib                    nor3_1    extract  1 nor3_1                                        pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+fresh/o211ai_2.lib                  o211ai_2  extract  1 o211ai_2                                      pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+fresh/mux2i_1.lib                   mux2i_1   extract  1 mux2i_1                                       pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+fresh/fa_1.lib                      fa_1      extract  1 fa_1                                          pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+fresh/xor2_1.lib                    xor2_1    extract  1 xor2_1                                        pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+fresh/inv_8.lib                     inv_8     extract  1 inv_8                                         pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available
+fresh/nand2_1.lib                   nand2_1   extract  1 nand2_1                                       pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+fresh/buf_1.lib                     buf_1     extract  1 buf_1                                         pass         pass
+    ABC leaves no cells; the library holds no inverter
+five_year_industrial.lib            c17       none     6 $_AND_, 6 $_NOT_                              -            -
+    ABC failed with status B; the library holds no inverter
+    extract leaves 6 $_AND_, 6 $_NOT_
+five_year_industrial.lib            own       extract  1 mux2i_1, 1 nor3_1, 1 o211ai_2, 1 xor2_1       pass         pass
+    ABC failed with status B; the library holds no inverter
+five_year_industrial/nor3_1.lib     nor3_1    extract  1 nor3_1                                        pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+five_year_industrial/o211ai_2.lib   o211ai_2  extract  1 o211ai_2                                      pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+five_year_industrial/mux2i_1.lib    mux2i_1   extract  1 mux2i_1                                       pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+five_year_industrial/xor2_1.lib     xor2_1    extract  1 xor2_1                                        pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+ten_year_harsh.lib                  c17       none     6 $_AND_, 6 $_NOT_                              -            -
+    ABC failed with status B; the library holds no inverter
+    extract leaves 6 $_AND_, 6 $_NOT_
+ten_year_harsh.lib                  own       extract  1 mux2i_1, 1 nor3_1, 1 o211ai_2, 1 xor2_1       pass         pass
+    ABC failed with status B; the library holds no inverter
+ten_year_harsh/nor3_1.lib           nor3_1    extract  1 nor3_1                                        pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+ten_year_harsh/o211ai_2.lib         o211ai_2  extract  1 o211ai_2                                      pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+ten_year_harsh/mux2i_1.lib          mux2i_1   extract  1 mux2i_1                                       pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+ten_year_harsh/xor2_1.lib           xor2_1    extract  1 xor2_1                                        pass         pass
+    ABC script did not complete successfully; Library with only 1 cell classes cannot be used; Error: Current library is not available; the library holds no inverter
+```
+
+## The TUM aging talk's comparisons
+
+The path (mux2i_1, o211ai_2, xor2_1) is timed in OpenSTA at each aged corner in three forms, and its degradation is the aged arrival less the fresh one, per launch edge at S. Written takes the corner's own libraries. Fresh slope takes the aged delay tables with the fresh transition tables, so every stage sees fresh input slews. Shared drift takes one ΔVth for every PMOS of a cell, at P_stress = 1 − the mean SP of its inputs, written from the fitted χ without a new simulation. The ngspice columns run the path's own deck with the corner's netlists and with the shared drift. The underestimate is 1 − fresh slope / written and the overestimate is shared / written − 1. The overestimate is also taken from the two ngspice columns. The talk gives 24% ("Aging analysis on gate level", slide "Degradation of critical path delay for ISCAS'85 benchmark circuits") and 20% (slide "Comparison: w and w/o individual transistor drifts"). The shares are reported only. The shared-drift arrival in OpenSTA must lie within 10% of its own ngspice run, every SDF of the comparison is read back by OpenSTA, and every fresh-slope and shared-drift library is mapped by Yosys.
+
+| corner | edge | written (ps) | fresh slope (ps) | shared drift (ps) | ngspice written (ps) | ngspice shared (ps) | underestimate | talk | overestimate | ngspice overestimate | talk | shared drift, OpenSTA against ngspice |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| five_year_industrial | rise | 50.15 | 48.67 | 49.82 | 44.71 | 44.49 | 3.0% | 24% | -0.7% | -0.5% | 20% | +1.30% |
+| five_year_industrial | fall | 35.95 | 32.30 | 37.27 | 31.88 | 33.04 | 10.2% | 24% | 3.7% | 3.7% | 20% | +1.36% |
+| ten_year_harsh | rise | 106.34 | 103.31 | 105.63 | 107.77 | 107.07 | 2.8% | 24% | -0.7% | -0.6% | 20% | +0.16% |
+| ten_year_harsh | fall | 76.13 | 68.43 | 78.94 | 74.52 | 77.64 | 10.1% | 24% | 3.7% | 4.2% | 20% | +0.74% |
+
+c17 at five_year_industrial: its critical path cannot be timed, because mapped c17 uses nand2_1, which this corner leaves out.
+c17 at ten_year_harsh: its critical path cannot be timed, because mapped c17 uses nand2_1, which this corner leaves out.
+
