@@ -136,7 +136,7 @@ The proof writes the Verilog and a SPEF of the four nets, and `sta/path.tcl` rea
 
 `dodrift talk` sets the path's degradation (aged arrival less fresh arrival) at each aged corner beside two simplifications that the TUM aging talk measures ("Aging analysis on gate level", slides "Degradation of critical path delay for ISCAS'85 benchmark circuits" and "Comparison: w and w/o individual transistor drifts"). The fresh-slope form times the path with the aged delay tables and the fresh transition tables, and the talk reports 24% less degradation without the aged output slope. The shared-drift form gives every PMOS of a cell the ΔVth of P_stress = 1 − (the mean SP of its inputs), written from the fitted χ without a new simulation, and the talk reports 20% more degradation without individual drifts. A direct ngspice run of the path at the shared drift is given beside it, and OpenSTA's arrival with the shared-drift library must lie within 10% of it, as the path proof asks of the written libraries. The fresh-slope and shared-drift libraries are mapped by Yosys with a design of each cell's function and proven equal, and every SDF that the command writes is read back by OpenSTA, with no warning allowed. The shares are reported only. The critical path of mapped c17 is not compared at the aged corners, because c17 maps to nand2_1, which both aged libraries leave out.
 
-The figures below come from `dodrift prove path` and `dodrift talk` of commit 4085dc9, run on a build of the CI sample whose decks are those of this release (the deck cache of a `.ci/run` of commit 966004e, with inv_8 characterised at fresh by this release's code).
+The figures below come from the `.ci/run` of a clean clone of commit 16ded44, whose decks and proofs are those of this release. The same figures came from the `make` build of commit b23032e and from a build with the deck cache of commit 966004e.
 
 | corner | launch | OpenSTA (ns) | ngspice (ns) | error |
 |---|---|---|---|---|
@@ -147,7 +147,7 @@ The figures below come from `dodrift prove path` and `dodrift talk` of commit 40
 | ten_year_harsh | rise | 0.66697 | 0.66586 | +0.17% |
 | ten_year_harsh | fall | 0.57423 | 0.56968 | +0.80% |
 
-The 10% bound is wider than the ageing of the path at five_year_industrial. Timed with the fresh library, the path lies 7.00% (rise) and 5.49% (fall) below that corner's ngspice arrivals and passes, so at that corner the path proof cannot tell a fresh library from an aged one, and the held-out proof is what judges the aged tables. That case stays in `tests/test_path.py` as a listed miss. At ten_year_harsh the fresh library misses by 15.80% and 12.56% and fails (`dodrift prove path --library build/lib/ci/fresh.lib` on the same build).
+The 10% bound is wider than the ageing of the path at five_year_industrial. Timed with the fresh library, the path lies 7.00% (rise) and 5.49% (fall) below that corner's ngspice arrivals and passes, so at that corner the path proof cannot tell a fresh library from an aged one, and the held-out proof is what judges the aged tables. That case stays in `tests/test_path.py` as a listed miss. At ten_year_harsh the fresh library misses by 15.80% and 12.56% and fails (`dodrift prove path --library build/lib/ci/fresh.lib` at commit 4085dc9 on the build with the deck cache of commit 966004e).
 
 | corner | launch | degradation, written (ps) | fresh slope (ps) | shared drift (ps) | ngspice, written (ps) | ngspice, shared drift (ps) | less without the aged slope (talk: 24%) | more with one drift (talk: 20%) | the same in ngspice | shared drift, OpenSTA against ngspice |
 |---|---|---|---|---|---|---|---|---|---|---|
