@@ -53,6 +53,10 @@ With the path, mapping and talk
 
 The path and mapping proofs and the talk's comparisons add inv_8 at the fresh corner and three short stages. A clean clone of commit 16ded44 passed ``CI=true HOME=$(mktemp -d) bash .ci/run`` under ``taskset -c 2-7`` (6 workers) while a 2-core run held cores 0 and 1. ``make check`` took 3,350 s: virtual environment 72 s, characterise 2,561 s, merge 11 s, ``pytest`` 94 s (942 tests and 5 listed misses), capacitance, held-out and slews 76 s, sigma 343 s, ``prove path`` 8 s, ``prove map`` 7 s, ``dodrift talk`` 24 s and both sign-off configurations 151 s. The nor3_1 deck on core 7 took 4.29 and 4.22 s just before it and 4.47 and 4.46 s just after it, so 3,350 s on 6 workers is 3,750 to 3,970 s (62 to 66 minutes) scaled to a 5 s deck. inv_8 at fresh took 57.8 s of ngspice in that run, and the three new stages 39 s, so the release's time is still in the ageing decks of the other cells.
 
+On every core, a clean clone of commit 47c5b1c passed ``.ci/run`` with ``make check`` in 2,466 s: virtual environment 67 s, characterise 1,822 s, merge 11 s, ``pytest`` 82 s (948 tests and 5 listed misses), capacitance, held-out and slews 60 s, sigma 242 s, ``prove path`` 7 s, ``prove map`` 6 s, ``dodrift talk`` 23 s and both sign-off configurations 141 s. The nor3_1 deck took 4.72 s (core 1) and 4.85 s (core 7) just before it and 3.25 to 4.48 s on cores 1, 3 and 7 just after it, so the run is 2,540 to 3,790 s (42 to 63 minutes) scaled to a 5 s deck, and 2,610 to 2,950 s (44 to 49 minutes) with the decks of core 1 alone. That is not clearly under 45 minutes, so ``spec:ci:every_core`` stands.
+
+On 2 cores, a clean clone of commit fed20ee, whose decks are those of commit 47c5b1c, passed ``.ci/run`` under ``taskset -c 0,1`` with ``make check`` in 8,999 s: characterise 7,374 s, ``pytest`` 171 s, held-out 89 s, slews 9 s, sigma 955 s, ``prove path`` 6 s, ``prove map`` 11 s, ``dodrift talk`` 18 s and both sign-off configurations 268 s. The nor3_1 deck took 4.73 s on core 1 just before it and 4.72 s just after it, so the run is 9,510 to 9,530 s (159 minutes) scaled, and ``spec:ci:two_cores`` stands.
+
 Ageing work of the CI sample
 ----------------------------
 

@@ -12,7 +12,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .. import kit as kits, pending, profiles
+from .. import kit as kits, logic, pending, profiles
+from .path import flagged_lines
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 SCRIPTS = ROOT / "yosys"
@@ -28,94 +29,29 @@ PROVEN = "SAT proof finished - no model found: SUCCESS!"
 HEADING = f"{'library':<36}{'design':<10}{'mapper':<9}{'cells used':<48}{'equivalence':<13}OpenSTA"
 
 
-class FunctionError(ValueError):
-    pass
+FunctionError = logic.FunctionError
 
 
 # Liberty functions
 
-class _Function:
-    """Recursive descent over a Liberty function, giving a fully parenthesised Verilog expression and its operator count.
-
-    Precedence runs from ! and ' through ^ and & (also * and a space) to | (also +).
-    """
-
-    def __init__(self, text):
-        self.text = text
-        self.tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|\S", text)
-        self.position = 0
-
-    def parse(self):
-        if not self.tokens:
-            raise FunctionError(f"empty function {self.text!r}")
-        found = self._either()
-        if self.position != len(self.tokens):
-            raise FunctionError(f"cannot read {self.text!r} past {' '.join(self.tokens[:self.position])!r}")
-        return found
-
-    def _peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else None
-
-    def _take(self):
-        self.position += 1
-        return self.tokens[self.position - 1]
-
-    def _either(self):
-        left = self._both()
-        while self._peek() in ("|", "+"):
-            self._take()
-            right = self._both()
-            left = (f"({left[0]} | {right[0]})", left[1] + right[1] + 1)
-        return left
-
-    def _both(self):
-        left = self._differ()
-        while True:
-            following = self._peek()
-            if following in ("&", "*"):
-                self._take()
-            elif following is None or not (following in ("(", "!") or re.fullmatch(r"[A-Za-z_0-9]\w*", following)):
-                return left
-            right = self._differ()
-            left = (f"({left[0]} & {right[0]})", left[1] + right[1] + 1)
-
-    def _differ(self):
-        left = self._unary()
-        while self._peek() == "^":
-            self._take()
-            right = self._unary()
-            left = (f"({left[0]} ^ {right[0]})", left[1] + right[1] + 1)
-        return left
-
-    def _unary(self):
-        if self._peek() == "!":
-            self._take()
-            inner = self._unary()
-            return f"~{inner[0]}", inner[1] + 1
-        found = self._primary()
-        while self._peek() == "'":
-            self._take()
-            found = (f"~{found[0]}", found[1] + 1)
-        return found
-
-    def _primary(self):
-        token = self._take() if self._peek() is not None else None
-        if token == "(":
-            inner = self._either()
-            if self._peek() != ")":
-                raise FunctionError(f"unbalanced parentheses in {self.text!r}")
-            self._take()
-            return inner
-        if token in ("0", "1"):
-            return f"1'b{token}", 0
-        if token is not None and re.fullmatch(r"[A-Za-z_]\w*", token):
-            return token, 0
-        raise FunctionError(f"cannot read {self.text!r} at {token!r}")
+def _verilog(tree):
+    """(fully parenthesised Verilog expression, operator count) of a logic.parse tree."""
+    kind = tree[0]
+    if kind == "pin":
+        return tree[1], 0
+    if kind == "const":
+        return f"1'b{tree[1]}", 0
+    if kind == "not":
+        inner, count = _verilog(tree[1])
+        return f"~{inner}", count + 1
+    (left, left_count), (right, right_count) = _verilog(tree[1]), _verilog(tree[2])
+    operator = {"and": "&", "or": "|", "xor": "^"}[kind]
+    return f"({left} {operator} {right})", left_count + right_count + 1
 
 
 def verilog_function(text):
-    """(Verilog expression, operator count) of a Liberty function."""
-    return _Function(text).parse()
+    """(Verilog expression, operator count) of a Liberty function, read by the same parser as the bench's side states."""
+    return _verilog(logic.parse(text).tree)
 
 
 @dataclass
@@ -248,7 +184,7 @@ def timing_verdict(output, status, what):
     """'pass', or why one OpenSTA run failed: a Warning or Error line, an exit status, or no reported path."""
     if status is None:
         return f"{what}: timed out after {TIMEOUT} s"
-    flagged = [line.strip() for line in output.splitlines() if re.search(r"Warning|Error", line)]
+    flagged = flagged_lines(output)
     if flagged:
         return f"{what}: {flagged[0]}"
     if status != 0:

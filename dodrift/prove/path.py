@@ -200,11 +200,16 @@ def run_sta(script, folder, variables, label):
     return output
 
 
+def flagged_lines(text):
+    """The lines of an OpenSTA output that name a warning or an error."""
+    return [line.strip() for line in text.split("\n") if re.search(r"\b(Warning|Error)\b", line)]
+
+
 def check_messages(text, label="OpenSTA"):
     """Refuse output that holds any warning or error."""
-    for line in text.split("\n"):
-        if re.match(r"\s*(Warning|Error)\b", line):
-            raise PathError(f"OpenSTA {label}: {line.strip()[:200]}")
+    flagged = flagged_lines(text)
+    if flagged:
+        raise PathError(f"OpenSTA {label}: {flagged[0][:200]}")
 
 
 def check_annotation(text, label="OpenSTA"):
