@@ -21,7 +21,7 @@ all: libraries
 	$(PY) -m dodrift --build $(BUILD) prove slews --corners fresh --cells $(CELLS)
 	$(PY) -m dodrift --build $(BUILD) prove slews --corners $(AGED) --cells $(AGED_CELLS)
 	$(PY) -m dodrift --build $(BUILD) prove sigma --corners fresh $(AGED) --cells $(AGED_CELLS) --every-group -j $(JOBS)
-	$(PY) -m dodrift --build $(BUILD) prove path --corners fresh $(AGED) --library '$(BUILD)/lib/{corner}.lib'
+	$(PY) -m dodrift --build $(BUILD) prove path --corners fresh $(AGED)
 	$(PY) -m dodrift --build $(BUILD) prove map --corners fresh $(AGED) --cells $(CELLS) --aged-cells $(AGED_CELLS) \
 	  --library '$(BUILD)/lib/{corner}.lib' --pending $(PENDING)
 	$(PY) -m dodrift --build $(BUILD) talk --corners $(AGED)
@@ -39,6 +39,8 @@ venv: $(VENV)/installed
 
 # Every aged corner starts from the fresh tables. One command builds every corner, and each cell goes on to its aged
 # corners as soon as its fresh tables are written. The aged cells carry LVF at every corner, the fresh one included.
+# A cell that lost an arc at a corner is left out of that corner's libraries whole, and every written library is then
+# checked against the shipped cells' timing groups.
 libraries: venv
 	$(PY) -m dodrift --build $(BUILD) characterise --corner fresh $(AGED) --cells $(CELLS) --lvf $(AGED_CELLS) \
 	  --fresh-only $(filter-out $(AGED_CELLS),$(CELLS)) -j $(JOBS)
@@ -46,6 +48,9 @@ libraries: venv
 	for corner in $(AGED); do \
 	  $(PY) -m dodrift --build $(BUILD) merge --corner $$corner --cells $(AGED_CELLS) || exit 1; \
 	done
+	$(PY) -m dodrift --build $(BUILD) prove libraries --corners fresh --cells $(CELLS) --lvf $(AGED_CELLS) \
+	  --merged '{build}/lib/{corner}.lib'
+	$(PY) -m dodrift --build $(BUILD) prove libraries --corners $(AGED) --cells $(AGED_CELLS) --merged '{build}/lib/{corner}.lib'
 
 ci-libraries: venv
 	$(PY) -m dodrift --build $(BUILD) characterise --corner fresh $(AGED) --cells $(CI_CELLS) --lvf $(AGED_CELLS) \
@@ -54,6 +59,8 @@ ci-libraries: venv
 	for corner in $(AGED); do \
 	  $(PY) -m dodrift --build $(BUILD) merge --corner $$corner --cells $(AGED_CELLS) --out $(BUILD)/lib/ci/$$corner.lib || exit 1; \
 	done
+	$(PY) -m dodrift --build $(BUILD) prove libraries --corners fresh --cells $(CI_CELLS) --lvf $(AGED_CELLS)
+	$(PY) -m dodrift --build $(BUILD) prove libraries --corners $(AGED) --cells $(AGED_CELLS)
 
 tests: venv
 	$(PY) -m pytest -n $(JOBS)
@@ -78,7 +85,7 @@ slews: ci-libraries
 	$(PY) -m dodrift --build $(BUILD) prove slews --corners fresh --cells $(CI_CELLS)
 	$(PY) -m dodrift --build $(BUILD) prove slews --corners $(AGED) --cells $(AGED_CELLS)
 
-# The aged path, timed by OpenSTA with each corner's merged library, against one ngspice deck of the corner's netlists
+# The aged path, timed by OpenSTA with the stage cells' proof libraries, against one ngspice deck of the corner's netlists
 path: ci-libraries
 	$(PY) -m dodrift --build $(BUILD) prove path --corners fresh $(AGED)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed. Cases 38 to 45 come from building the aged corners and LVF of mux2i_1. The fixes of cases 34 and 38 to 41 change the plan's windows, fit grid, side-state screen, sigma over side states and report, and case 45 is a measured miss of the model. These changes were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 46 to 50 hold what that review showed, with figures from its own runs and Monte Carlo on the build of this change before case 46 was fixed. The before and after figures of cases 38 and 39 come from builds of nor3_1 and mux2i_1 at commit 7ad4928 and at this change, and from one-off scripts on them that are not committed. Cases 51 to 60 come from ageing the whole CI sample. Cases 51 and 52 are cases 19 and 20 of the review of the scale-out orders. The new Clark check, the runs of the needed output edges and the one command for every corner were given, with the requirements and the plan, to a reviewer who had no part in them, and the revised Clark check to a second one. Cases 53 to 59 hold what those reviews showed, with figures from their own scripts on made-up inputs and on the fresh o211ai_2 tables and step records of commit b3004a6. Cases 58 and 59 are listed misses, case 60 is the budget, and case 61 comes from the first CI run of the whole sample. Cases 62 to 67 come from building the path, mapping and talk comparisons, and cases 62 and 63 are cases 18 and 21 of the review of the scale-out orders. Their figures come from the proofs' own runs on a build of the CI sample with the decks of commit 966004e. The change was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 68 to 70 hold what that review showed. The reviewer also found that Yosys mapped c17 without ``TMPDIR`` set, so the claim that ABC needs it, which this change first made, was dropped.
+Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed. Cases 38 to 45 come from building the aged corners and LVF of mux2i_1. The fixes of cases 34 and 38 to 41 change the plan's windows, fit grid, side-state screen, sigma over side states and report, and case 45 is a measured miss of the model. These changes were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 46 to 50 hold what that review showed, with figures from its own runs and Monte Carlo on the build of this change before case 46 was fixed. The before and after figures of cases 38 and 39 come from builds of nor3_1 and mux2i_1 at commit 7ad4928 and at this change, and from one-off scripts on them that are not committed. Cases 51 to 60 come from ageing the whole CI sample. Cases 51 and 52 are cases 19 and 20 of the review of the scale-out orders. The new Clark check, the runs of the needed output edges and the one command for every corner were given, with the requirements and the plan, to a reviewer who had no part in them, and the revised Clark check to a second one. Cases 53 to 59 hold what those reviews showed, with figures from their own scripts on made-up inputs and on the fresh o211ai_2 tables and step records of commit b3004a6. Cases 58 and 59 are listed misses, case 60 is the budget, and case 61 comes from the first CI run of the whole sample. Cases 62 to 67 come from building the path, mapping and talk comparisons, and cases 62 and 63 are cases 18 and 21 of the review of the scale-out orders. Their figures come from the proofs' own runs on a build of the CI sample with the decks of commit 966004e. The change was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 68 to 70 hold what that review showed. The reviewer also found that Yosys mapped c17 without ``TMPDIR`` set, so the claim that ABC needs it, which this change first made, was dropped. Cases 71 to 73 bring in the whole-cell rule. Case 71 was found by synthesising a real design, held back from this project, onto the fresh cells and timing it with the aged libraries of commit 72d0afc, and cases 72 and 73 come from the review of the floor and whole-cell rules that followed.
 
 Where the covering test or run does not exist yet, the row names the entry of ``signoff/pending`` that stands for it, and that entry states the rule.
 
@@ -365,3 +365,18 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - minor
      - The mapping proof refuses a row at a judged corner that names nothing it judged, and takes the aged cells from ``--aged-cells``, so that only a cell built at the fresh corner alone is skipped there. ``dodrift talk`` maps every library it writes with a design of each cell's function, proves it equal and reads every SDF back.
      - ``tests/test_map.py``; ``tests/test_talk.py``
+   * - 71
+     - A cell with a left-out arc was still written, with input pins that had no arc. OpenSTA drops every path through such a pin and says nothing. A design held back from this project, mapped onto the fresh cells and timed with the aged libraries of commit 72d0afc plus the two missing cells, linked with no warning and a clean ``check_setup``, and its worst slack came out 1.07 ns better than fresh, on paths through mux2i_1 A0 and A1, o211ai_2 A2 and C1 and xor2_1 B. ABC crashes on such a library (a segmentation fault in ``&nf``, an assertion on a zero delay in ``map``).
+     - blocker
+     - A cell that loses any arc at a corner is left out of that corner's per-cell and merged libraries whole, so that a design using it fails at link. ``dodrift pending`` requires a presence row under every configuration that signs the cell off at that corner, naming each lost arc, and refuses a presence row of a cell that is written whole. The mapping proof never hands ABC a library with an input pin that has no arc to its output, and where ABC is killed by a signal or exits non-zero its row gives the status before ``extract`` maps.
+     - ``tests/test_liberty.py`` (a cell that lost one arc, none, or every arc); ``tests/test_pending.py`` (a missing presence row, one that does not name the lost arc, one for a cell written whole); ``tests/test_map.py`` (a library with a pin that has no arc, a group with no ``cell_rise``, a mapper killed by SIGSEGV and one that exits with status 3); ``dodrift pending`` in CI
+   * - 72
+     - The whole-cell rule against the path proof. If xor2_1 B to X (off the path) or mux2i_1 A0 to Y stays out at a corner, the cell leaves that corner's libraries, the path cannot be linked, and CI fails with no row it may list. The talk's comparisons and Clark's check stop in the same way.
+     - major
+     - Every cell with an arc that passed also gets a proof library, ``build/proof/<corner>/<cell>.lib``, from the same writer and under a library name of its own, holding every arc that passed. It is never merged, installed, signed off or committed. The path proof and the talk time the path with the stage cells' proof libraries, and the sigma and held-out proofs read the proof library where the cell's own is not written. A miss on an arc that the path times still fails the path proof, by name.
+     - ``tests/test_path.py`` (an arc off the path taken out still times, an arc on it taken out fails); ``tests/test_liberty.py`` (the proof library holds the cell whose other arc was left out, and the user's libraries do not); ``dodrift prove path``, ``dodrift talk`` and ``dodrift prove sigma`` at both aged corners in CI, where mux2i_1, o211ai_2 and xor2_1 are left out
+   * - 73
+     - An arc lost on one output edge passes a check by pin. OpenSTA 3.1.0 reads a ``positive_unate`` group with only ``cell_fall`` and ``fall_transition`` with no warning and builds no rising arc, and a check that every input pin has some arc to the output passes it.
+     - medium
+     - ``dodrift prove libraries`` runs after every merge in ``make`` and ``make check`` on each per-cell and merged library. It compares each written cell's timing groups, by related pin and timing sense, with the shipped cell's, requires the four NLDM tables in every group and, where the corner writes LVF, the four sigma tables on the same grid, checks each table's shape against its indices, and fails on a cell with an input of an output's function that has no arc to that output.
+     - ``tests/test_written.py`` (a group removed, ``cell_rise`` removed from a ``positive_unate`` group, a sigma table removed, a short row, a garbled or missing library, an input with no arc); ``dodrift prove libraries`` in CI

@@ -22,8 +22,12 @@ def full_name(cell):
     return cell if cell.startswith(PREFIX) else PREFIX + cell
 
 
-def _note(corner, command):
-    return NOTE.format(version=__version__, command=command, corner=corner)
+PROOF_NOTE = (" This proof library holds every arc of the cell that passed, for the project's own proofs of the arcs it times; "
+              "a cell that lost an arc is left out of every library that a user reads, so never hand this file to a user.")
+
+
+def _note(corner, command, proof=False):
+    return NOTE.format(version=__version__, command=command, corner=corner) + (PROOF_NOTE if proof else "")
 
 
 def tables_path(build, corner, cell):
@@ -31,7 +35,7 @@ def tables_path(build, corner, cell):
 
 
 def cell_library_path(build, corner, cell):
-    return Path(build) / "lib" / corner / f"{cell}.lib"
+    return liberty.library_path(build, corner, cell)
 
 
 def fit_path(build, cell):
@@ -180,13 +184,20 @@ def _finish(kit, view, build, corner, name, tables, steps):
         model.apply_sigma(tables, steps)
     largest_slew = max(table.slews[-1] for arc in tables.arcs for table in arc.tables.values())
     tables.max_capacitance = model.max_capacitance(tables, largest_slew)
-    tables.save(tables_path(build, corner, name))
-    library = cell_library_path(build, corner, name)
-    # A cell with no arc left is left out whole, so no stale file may stand in for it.
+
+    # Remove both libraries before the record is saved, so that no stale file stands beside a record that leaves an arc out
+    library, proof = cell_library_path(build, corner, name), liberty.proof_library_path(build, corner, name)
     library.unlink(missing_ok=True)
+    proof.unlink(missing_ok=True)
+    tables.save(tables_path(build, corner, name))
+
+    # Write every arc that passed to the proof library, and the cell's own library only where none was left out
+    area = kits.cell_area(kit, name)
     if any(arc.converged for arc in tables.arcs):
-        liberty.write_cell(library, view.header, view.cells[name], tables, kits.cell_area(kit, name), corner,
-                           _note(corner, "dodrift characterise"))
+        liberty.write_cell(proof, view.header, view.cells[name], tables, area, corner, _note(corner, "dodrift characterise", True),
+                           proof=True)
+    if liberty.written_whole(tables):
+        liberty.write_cell(library, view.header, view.cells[name], tables, area, corner, _note(corner, "dodrift characterise"))
 
 
 def merge_cells(arguments):
@@ -197,10 +208,13 @@ def merge_cells(arguments):
     paths = []
     for name in names:
         path = cell_library_path(arguments.build, arguments.corner, name)
-        if path.exists():
+        arcs = left_out_arcs(arguments.build, arguments.corner, name)
+        if arcs:
+            print(f"left out of {arguments.corner}: {name}, whole, because {', '.join(arcs)} missed")
+        elif path.exists():
             paths.append(path)
         else:
-            print(f"left out of {arguments.corner}: {name}, whose every arc missed")
+            raise SystemExit(f"{path} is missing, though every arc of {name} at {arguments.corner} passed")
     target = Path(arguments.out) if arguments.out else Path(arguments.build) / "lib" / f"{arguments.corner}.lib"
     liberty.merge(paths, target, arguments.corner, _note(arguments.corner, "dodrift merge"))
     print(f"merged {len(paths)} cells into {target}")
@@ -286,7 +300,8 @@ def check_pending(arguments):
     path = Path(arguments.pending)
     text = path.read_text() if path.exists() else None
     print(text or "", end="")
-    problems = pending.problems(text, pending.config_names(arguments.signoff))
+    configs = pending.configurations(arguments.signoff)
+    problems = pending.problems(text, tuple(configs))
     if arguments.cells or arguments.aged_cells:
         built = []
         pairs = [(corner, cell) for corner in arguments.corners for cell in arguments.cells]
@@ -298,17 +313,32 @@ def check_pending(arguments):
                 continue
             built.append((corner, characterise.CellTables.load(tables)))
         problems += pending.left_out_problems(text, built)
+        problems += pending.presence_problems(text, built, configs)
     for problem in problems:
         print(f"pending: {problem}", file=sys.stderr)
     return 1 if problems else 0
 
 
-def left_out_whole(build, corner, name):
-    """Whether a cell's library at a corner is missing because every arc of its table record was left out, which its
-    spec:arc rows in signoff/pending must then name."""
+def left_out_arcs(build, corner, name):
+    """The arcs, as RELATED-PIN/SENSE, that a cell's table record at a corner leaves out; none where it has no record."""
     path = tables_path(build, corner, name)
-    return (not cell_library_path(build, corner, name).exists() and path.exists()
-            and not any(arc.converged for arc in characterise.CellTables.load(path).arcs))
+    if not path.exists():
+        return []
+    return [pending.arc_name(arc) for arc in characterise.CellTables.load(path).arcs if not arc.converged]
+
+
+def kept_arcs(build, corner, name):
+    """The arcs, as RELATED-PIN/SENSE, that a cell's table record at a corner keeps; none where it has no record."""
+    path = tables_path(build, corner, name)
+    if not path.exists():
+        return []
+    return [pending.arc_name(arc) for arc in characterise.CellTables.load(path).arcs if arc.converged]
+
+
+def left_out_whole(build, corner, name):
+    """Whether a cell is left out of a corner's libraries because its table record there leaves out an arc, which its
+    spec:arc and presence rows in signoff/pending must then name."""
+    return not cell_library_path(build, corner, name).exists() and bool(left_out_arcs(build, corner, name))
 
 
 def prove_heldout(arguments):
@@ -360,7 +390,7 @@ def _heldout_one(build, kit_name, view, corner, name, figures, models, text):
     if cell_fit.vectors != ager.vectors.tolist() or cell_fit.devices != [device.name for device in ager.devices]:
         return [], [f"{fit_path(build, name)} was fitted on other vectors or devices; characterise {name} again"]
     tables, judgement = ager.corner(corner, vector, cell_fit)
-    written = heldout.written_tables(cell_library_path(build, corner, name), name)
+    written = heldout.written_tables(liberty.proven_library(build, corner, name), name)
     rows, found = heldout.judge(name, corner, tables, judgement, written, text)
     return (heldout.report_lines(name, corner, rows) + heldout.state_lines(name, corner, tables.proof.get("state_worst", {}))
             + heldout.box_lines(name, corner, tables.proof.get("box", {}))), found
@@ -381,10 +411,13 @@ def prove_sigma(arguments):
     for corner in arguments.corners:
         for name in names:
             short = name.removeprefix(PREFIX)
-            library, netlist = cell_library_path(build, corner, name), netlists.netlist_path(build, corner, name)
-            if left_out_whole(build, corner, name):
-                print(f"{corner:<22}{short:<10}left out whole: every arc misses, so its sigma is not proven", flush=True)
+            library, netlist = liberty.proven_library(build, corner, name), netlists.netlist_path(build, corner, name)
+            lost = left_out_arcs(build, corner, name)
+            if lost and not kept_arcs(build, corner, name):
+                print(f"{corner:<22}{short:<10}every arc misses, so no sigma is proven", flush=True)
                 continue
+            if lost:
+                print(f"{corner:<22}{short:<10}left out whole for {', '.join(lost)}; the proof library's arcs are proven", flush=True)
             missing = [str(path) for path in (library, netlist) if not path.exists()]
             if missing:
                 problems.append(f"{short} at {corner}: {', '.join(missing)} not written")
@@ -550,8 +583,9 @@ def prove_slews(arguments):
     for corner in arguments.corners:
         for name in names:
             path = cell_library_path(arguments.build, corner, name)
-            if left_out_whole(arguments.build, corner, name):
-                print(f"{corner:<22}{name.removeprefix(PREFIX):<12}left out whole: every arc misses")
+            lost = left_out_arcs(arguments.build, corner, name)
+            if lost and not path.exists():
+                print(f"{corner:<22}{name.removeprefix(PREFIX):<12}left out whole for {', '.join(lost)}")
                 continue
             if not path.exists():
                 problems.append(f"{path} has not been written")
@@ -644,11 +678,12 @@ def main(argv=None):
     proof.set_defaults(handler=prove_slews)
 
     # Path, mapping and the talk's comparisons
-    from .prove import mapping, path
+    from .prove import mapping, path, written
     from . import talk
 
     path.register(proofs)
     mapping.register(proofs)
+    written.register(proofs)
     talk.register(commands)
 
     arguments = parser.parse_args(argv)

@@ -158,14 +158,40 @@ def cell_lines(cell, tables, area, max_transition):
     return lines
 
 
-def library_name(corner, cell=None, library="sky130_fd_sc_hd"):
+def library_name(corner, cell=None, library="sky130_fd_sc_hd", proof=False):
     """The merged library's name, or a per-cell one; OpenSTA warns when two libraries it reads share a name."""
-    return f"{GENERATOR}_{cell or library}__{corner}"
+    return f"{GENERATOR}_{cell or library}__{corner}" + (f"__{PROOF}" if proof else "")
 
 
-def write_cell(path, header, cell, tables, area, corner, note):
+# Where the libraries of a build lie
+PROOF = "proof"
+
+
+def library_path(build, corner, cell):
+    """A cell's own library, written only where every arc of the cell passed."""
+    return Path(build) / "lib" / corner / f"{cell}.lib"
+
+
+def proof_library_path(build, corner, cell):
+    """A cell's proof library, which holds every arc that passed and is read by the project's own proofs only."""
+    return Path(build) / PROOF / corner / f"{cell}.lib"
+
+
+def proven_library(build, corner, cell):
+    """The library that a proof of written values reads: the cell's own where it is written, else its proof library."""
+    path = library_path(build, corner, cell)
+    return path if path.exists() else proof_library_path(build, corner, cell)
+
+
+def written_whole(tables):
+    """Whether a cell may be written to a user's library: a cell that lost any arc is left out whole, because OpenSTA drops
+    every path through an input pin that has no arc and says nothing."""
+    return bool(tables.arcs) and all(arc.converged for arc in tables.arcs)
+
+
+def write_cell(path, header, cell, tables, area, corner, note, proof=False):
     max_transition = max(table.slews[-1] for arc in tables.arcs for table in arc.tables.values())
-    lines = header_lines(header, library_name(corner, cell.name), table_sizes(tables), note)
+    lines = header_lines(header, library_name(corner, cell.name, proof=proof), table_sizes(tables), note)
     lines += cell_lines(cell, tables, area, max_transition) + ["}", ""]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,5 +1,6 @@
 """Rules for the list of unmet figures"""
 
+import fnmatch
 import re
 import tomllib
 from pathlib import Path
@@ -24,22 +25,42 @@ def rows(text):
     return found
 
 
-def config_names(folder):
-    """Names of the sign-off configurations in a folder: each file's name key, or else its file name."""
-    paths = sorted(Path(folder).glob("*.toml"))
+def _configuration(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path} cannot be read: {error}") from None
+
+
+def configurations(folder):
+    """{name: (corner names, cell names)} of the sign-off configurations in a folder, with the files they include; a
+    configuration is named by its name key, or else by its file name."""
+    # Leave out the limits files that a configuration includes, which are no configuration of their own
+    paths = sorted(path for path in Path(folder).glob("*.toml") if not path.name.endswith(".limits.toml"))
     if not paths:
         raise ValueError(f"{folder} holds no sign-off configuration")
-    names = []
+    found = {}
     for path in paths:
-        try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise ValueError(f"{path} cannot be read: {error}") from None
+        data = _configuration(path)
         name = data.get("name", path.stem)
         if not isinstance(name, str) or "$" in name:
             raise ValueError(f"{path} names its configuration in a way this check cannot follow: {name!r}")
-        names.append(name)
-    return tuple(names)
+
+        # Add the corners and cells of every included file
+        parts, included = [data], data.get("include", [])
+        for other in [included] if isinstance(included, str) else included:
+            if "$" in other or "*" in other:
+                raise ValueError(f"{path} includes {other}, which this check cannot follow")
+            parts.append(_configuration(Path(folder).resolve().parent / other))
+        corners = {corner.get("name") for part in parts for corner in part.get("corner", [])}
+        cells = {cell for part in parts for cell in part.get("library", {}).get("cells", [])}
+        found[name] = (frozenset(corners), frozenset(cells))
+    return found
+
+
+def config_names(folder):
+    """Names of the sign-off configurations in a folder: each file's name key, or else its file name."""
+    return tuple(configurations(folder))
 
 
 def problems(text, config_names):
@@ -68,8 +89,12 @@ def problems(text, config_names):
     return complaints
 
 
+def arc_name(arc):
+    return f"{arc.related_pin}-{arc.pin}/{arc.timing_sense}"
+
+
 def arc_key(cell, corner, arc):
-    return f"{ARC_CHECK}:{cell}/{corner}/{arc.related_pin}-{arc.pin}/{arc.timing_sense}"
+    return f"{ARC_CHECK}:{cell}/{corner}/{arc_name(arc)}"
 
 
 def measured(table):
@@ -110,4 +135,66 @@ def left_out_problems(text, built):
             cell, corner = (key.split(":", 2)[2].split("/") + [""])[:2]
             if (corner, cell) in cells:
                 complaints.append(f"{key} names no timing group of {cell}")
+    return complaints
+
+
+PRESENCE_CHECK = "liberty"
+
+
+def presence_key(config, cell, corner):
+    return f"{config}:{PRESENCE_CHECK}:{cell}/{corner}/present"
+
+
+def _named(name, reason):
+    return re.search(rf"(?<![\w]){re.escape(name)}(?![\w])", reason) is not None
+
+
+def _row_for(key, reasons):
+    """(row key, reason) of the row that covers a key, by its own name or by a pattern with * in NAME or ITEM."""
+    if key in reasons:
+        return key, reasons[key]
+    for pattern, reason in reasons.items():
+        if "*" in pattern and fnmatch.fnmatchcase(key, pattern):
+            return pattern, reason
+    return None, None
+
+
+def presence_problems(text, built, configs):
+    """Why the list does not account for the cells left out whole; built is [(corner, CellTables)], configs as
+    configurations() gives them. Every configuration that signs off a cell at a corner where the cell lost an arc needs a
+    presence row that names each lost arc and no written one, and a row for a cell that is written whole must go."""
+    try:
+        reasons = dict(rows(text or ""))
+    except ValueError as error:
+        return [str(error)]
+    complaints, covered = [], {}
+    for corner, tables in built:
+        lost = [arc_name(arc) for arc in tables.arcs if not arc.converged]
+        kept = [arc_name(arc) for arc in tables.arcs if arc.converged]
+        for config, (corners, cells) in sorted(configs.items()):
+            if corner not in corners or tables.cell not in cells:
+                continue
+            key = presence_key(config, tables.cell, corner)
+            row, reason = _row_for(key, reasons)
+            if row is not None:
+                covered.setdefault(row, []).append(bool(lost))
+            if not lost:
+                if row == key:
+                    complaints.append(f"{key} names a cell that is written whole; remove the row")
+                continue
+            if row is None:
+                complaints.append(f"{key}: the cell is left out whole for {', '.join(lost)}, and no row names it")
+                continue
+            unnamed = [name for name in lost if not _named(name, reason)]
+            if unnamed:
+                complaints.append(f"{row} must name the arcs that took the cell out: {', '.join(unnamed)}")
+            written = [name for name in kept if _named(name, reason)]
+            if written:
+                complaints.append(f"{row} names {', '.join(written)}, which the library writes")
+
+    # Refuse a pattern row under which every cell it covers is written whole
+    for row, needed in covered.items():
+        if row not in reasons or "*" not in row or any(needed):
+            continue
+        complaints.append(f"{row} covers only cells that are written whole; remove the row")
     return complaints

@@ -5,7 +5,7 @@ import json
 import math
 from pathlib import Path
 
-from . import ageing, characterise, devices, fit, grid, kit as kits, model, pending, profiles, shipped, structure
+from . import ageing, characterise, devices, fit, grid, kit as kits, liberty, model, pending, profiles, shipped, structure
 from .prove import heldout
 from .prove import sigma as sigma_proof
 
@@ -343,11 +343,35 @@ def heldout_lines(corner, records, unseen_vectors):
             worst = _entry(record, "corner_worst", corner_worst, key, table)
             change = _entry(record, "degradation", degradation, key, table)
             counts = record.proof.get("histogram", {}).get(key)
-            status = "written" if arc.converged else ("missed" if table.failed else "left out with its arc")
+            status = _status(record, arc, table)
             lines.append(f"| {_short(name)} | {label} | {quantity} | {'not judged' if worst is None else f'{worst[0]:.2f}'} | "
                          + " | ".join(str(count) for count in counts or [""] * len(edges)) + f" | {status} | "
                          + ("not judged" if change is None else f"{'none' if change[0] is None else f'{change[0]:.2f}'} ({change[1]})")
                          + " |")
+    return lines + [""]
+
+
+def _status(record, arc, table):
+    """What became of one table: written, kept in the proof library only because its cell lost another arc, or left out."""
+    if arc.converged:
+        return "written" if liberty.written_whole(record) else "proof library only"
+    return "missed" if table.failed else "left out with its arc"
+
+
+def whole_lines(corner, records):
+    """The cells that a corner's libraries leave out whole, each with the arcs that took it out."""
+    lines = [f"### Cells left out whole at {corner}", "",
+             "A cell that loses any arc is left out of the corner's libraries, because OpenSTA drops every path through an input "
+             "pin that has no arc and says nothing. Its passing arcs stay in its proof library, which only the project's proofs "
+             "read.", ""]
+    out = {name: [arc.label for arc in record.arcs if not arc.converged] for name, record in records.items()
+           if not liberty.written_whole(record)}
+    if not out:
+        return lines + ["None.", ""]
+    lines += ["| cell | arcs left out | arcs in the proof library |", "|---|---|---|"]
+    for name, lost in out.items():
+        kept = [arc.label for arc in records[name].arcs if arc.converged]
+        lines.append(f"| {_short(name)} | {', '.join(lost)} | {', '.join(kept) or 'none'} |")
     return lines + [""]
 
 
@@ -376,7 +400,7 @@ def aged_lines(corner, records, settings):
                 lines.append(f"| {_short(name)} | {device.name} | {device.gate} | {stress[device.name].talk:.4f} | "
                              f"{stress[device.name].exact:.4f} | {shift * 1e3:.2f} |")
 
-    lines += [""] + heldout_lines(corner, records, settings.heldout_vectors)
+    lines += [""] + whole_lines(corner, records) + heldout_lines(corner, records, settings.heldout_vectors)
 
     lines += [f"The {settings.box_vectors} box vectors are drawn in the whole box, most of them with shifts that no workload gives "
               "(a lower PMOS of the stack shifted more than an upper one). Their worst entries are reported only.", "",
@@ -453,17 +477,17 @@ def write(build, corner, cells, run_note, aged_corners=(), aged_cells=()):
               f"{grid.MIDPOINT_PS:g} ps, with at most {grid.MOST_POINTS} points per axis. The worst centre miss is given as a "
               "share of that bound.", "",
               "| cell | arc | table | grid | added slews | added loads | worst centre | status |", "|---|---|---|---|---|---|---|---|"]
-    misses, capacitances, costs = [], [], []
+    misses, capacitances, costs, records = [], [], [], {}
     for name in cells:
         path = build / "tables" / corner / f"{name}.json"
         if not path.exists():
             raise FileNotFoundError(f"{path} is missing; characterise {name} first")
-        tables = characterise.CellTables.load(path)
+        tables = records[name] = characterise.CellTables.load(path)
         short = name.removeprefix(kits.LIBRARY + "__")
         for arc in tables.arcs:
             label = f"{arc.related_pin} to {arc.pin} {arc.timing_sense.split('_')[0]}"
             for quantity, table in arc.tables.items():
-                status = "written" if arc.converged else ("missed" if table.failed else "left out with its arc")
+                status = _status(tables, arc, table)
                 lines.append(f"| {short} | {label} | {quantity} | {len(table.slews)}x{len(table.loads)} | {len(table.added_slews)} | "
                              f"{len(table.added_loads)} | {table.worst_centre:.2f} | {status} |")
                 if table.failed:
@@ -490,7 +514,7 @@ def write(build, corner, cells, run_note, aged_corners=(), aged_cells=()):
 
     lines += ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]
-    lines.append("")
+    lines += [""] + whole_lines(corner, records)
 
     if aged_corners and aged_cells:
         (build / "report").mkdir(parents=True, exist_ok=True)
@@ -516,7 +540,7 @@ def path_lines(build, corners):
     """The path proof of each corner, from the records that dodrift prove path writes."""
     from .prove import path
 
-    lines = ["## Aged path", "", path.describe() + ". OpenSTA times it with each corner's merged library and the project's SPEF, "
+    lines = ["## Aged path", "", path.describe() + ". OpenSTA times it with the proof libraries of its three cells at each corner and the project's SPEF, "
              f"and one ngspice deck of the corner's netlists gives the arrival from 50% to 50%. The bound is "
              f"{100 * path.PATH_BOUND:g}% of the ngspice arrival.", "",
              "| corner | launch | OpenSTA (ns) | ngspice (ns) | error | u1, u2, u3 OpenSTA/ngspice (ps) |", "|---|---|---|---|---|---|"]

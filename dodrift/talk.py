@@ -328,7 +328,8 @@ def _note(corner, what):
 
 
 def _cell_library(build, corner, name):
-    return Path(build) / "lib" / corner / f"{name}.lib"
+    """The proof library, so that a path cell left out of the user's libraries for an arc off the path is still timed."""
+    return liberty.proof_library_path(build, corner, name)
 
 
 def _record(build, corner, name):

@@ -97,3 +97,63 @@ def test_built_ci_library_matches_the_shipped_cell(view):
     written = shipped.read(path, [NOR3]).cells[NOR3]
     _same_view(written, view.cells[NOR3])
     assert [(t.related_pin, t.timing_sense) for t in written.timings] == [(t.related_pin, t.timing_sense) for t in view.cells[NOR3].timings]
+
+
+# Whole cells
+
+def _finished(pdk, view, build, failed_arc=None, corner="ten_year_harsh"):
+    """Write one nor3_1 record and its libraries as characterise does, with one arc's grid left out if asked."""
+    tables = _tables(view.cells[NOR3], failed_arc)
+    tables.corner = corner
+    cli._finish(pdk, view, build, corner, NOR3, tables, None)
+    return cli.cell_library_path(build, corner, NOR3), liberty.proof_library_path(build, corner, NOR3)
+
+
+def test_cell_that_lost_an_arc_is_left_out_whole(pdk, view, tmp_path):
+    print("a nor3_1 whose B to Y arc is left out")
+    library, proof = _finished(pdk, view, tmp_path, failed_arc=1)
+    assert not library.exists() and proof.exists()
+    assert cli.left_out_whole(tmp_path, "ten_year_harsh", NOR3)
+    assert cli.left_out_arcs(tmp_path, "ten_year_harsh", NOR3) == ["B-Y/negative_unate"]
+    assert cli.kept_arcs(tmp_path, "ten_year_harsh", NOR3) == ["A-Y/negative_unate", "C-Y/negative_unate"]
+
+    # The proof library keeps the arcs that passed under a name of its own
+    kept = liberty.timing_tables(proof, NOR3)
+    assert set(kept) == {("A", "Y", "negative_unate"), ("C", "Y", "negative_unate")}
+    assert f'library ("dodrift_{NOR3}__ten_year_harsh__proof")' in proof.read_text()
+    assert liberty.proven_library(tmp_path, "ten_year_harsh", NOR3) == proof
+
+    # The merged library leaves the cell out
+    nand2 = "sky130_fd_sc_hd__nand2_1"
+    other = _tables(view.cells[nand2])
+    other.corner = "ten_year_harsh"
+    cli._finish(pdk, view, tmp_path, "ten_year_harsh", nand2, other, None)
+    assert cli.main(["--build", str(tmp_path), "merge", "--corner", "ten_year_harsh", "--cells", "nor3_1", "nand2_1"]) == 0
+    merged = (tmp_path / "lib" / "ten_year_harsh.lib").read_text()
+    assert f'cell ("{nand2}")' in merged and f'cell ("{NOR3}")' not in merged
+
+
+def test_cell_with_every_arc_is_written_to_both(pdk, view, tmp_path):
+    print("a nor3_1 with every arc")
+    library, proof = _finished(pdk, view, tmp_path)
+    assert library.exists() and proof.exists()
+    assert not cli.left_out_whole(tmp_path, "ten_year_harsh", NOR3)
+    assert liberty.timing_tables(library, NOR3) == liberty.timing_tables(proof, NOR3)
+    assert liberty.proven_library(tmp_path, "ten_year_harsh", NOR3) == library
+
+    # A later build that loses an arc leaves no stale library behind
+    library, proof = _finished(pdk, view, tmp_path, failed_arc=2)
+    assert not library.exists() and proof.exists()
+
+
+def test_cell_that_lost_every_arc_writes_neither(pdk, view, tmp_path):
+    print("a nor3_1 whose every arc is left out")
+    tables = _tables(view.cells[NOR3])
+    for arc in tables.arcs:
+        arc.tables["cell_fall"].converged = False
+    tables.corner = "ten_year_harsh"
+    cli._finish(pdk, view, tmp_path, "ten_year_harsh", NOR3, tables, None)
+    assert not cli.cell_library_path(tmp_path, "ten_year_harsh", NOR3).exists()
+    assert not liberty.proof_library_path(tmp_path, "ten_year_harsh", NOR3).exists()
+    assert cli.left_out_arcs(tmp_path, "ten_year_harsh", NOR3) == [f"{pin}-Y/negative_unate" for pin in "ABC"]
+    assert cli.kept_arcs(tmp_path, "ten_year_harsh", NOR3) == []

@@ -1,6 +1,8 @@
 """Mapping proof tests"""
 
 import json
+import os
+import shutil
 
 import pytest
 
@@ -11,6 +13,7 @@ from .conftest import CASES, ROOT
 DESIGNS = CASES / "map"
 TINY = DESIGNS / "tiny.lib"
 NOR3 = ROOT / "liberty" / "fresh" / "sky130_fd_sc_hd__nor3_1.lib"
+MUX2I = ROOT / "liberty" / "fresh" / "sky130_fd_sc_hd__mux2i_1.lib"
 REPORT = """Startpoint: N6 (input port)
 Endpoint: N22 (output port)
    0.00    0.00 v N6 (in)
@@ -27,12 +30,110 @@ def _stat(counts):
     return json.dumps({"modules": {"\\c17": {"num_cells_by_type": counts}}, "design": {"num_cells_by_type": counts}})
 
 
+def _without_group(text, start):
+    """text less the group whose header begins at start."""
+    depth, at = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[at], 0)
+        if depth == 0:
+            return text[:start] + text[at + 1:]
+        at += 1
+
+
+def _cell_mapping(library, cell, folder):
+    short = cell.removeprefix(mapping.PREFIX)
+    return mapping.Mapping(mapping.item_key("fresh", short), "fresh", library, library.name, short, f"{short}_function", folder, cell=cell)
+
+
+def _fake_yosys(folder, action):
+    """A yosys first on PATH that does action on the ABC script and runs the real one on any other."""
+    real = shutil.which("yosys")
+    assert real, "yosys is not on PATH"
+    fake = folder / "bin" / "yosys"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\ncase \"$2\" in\n*/abc.ys)\n{action}\n;;\nesac\nexec {real} \"$@\"\n")
+    fake.chmod(0o755)
+    return fake.parent
+
+
 def test_c17_maps_by_abc_and_is_proven(tmp_path):
     print("mapping c17 with the tiny library")
     done = mapping.map_design(_c17(tmp_path))
     assert (done.mapper, done.cells) == ("abc", {"tiny_nand2": 6})
     assert (done.equivalence, done.timing) == ("pass", "pass")
     assert not done.needs_row() and done.problems() == []
+
+
+def test_library_cells_carry_their_arcs():
+    print("reading the arcs of the tiny library")
+    cells = mapping.library_cells(TINY)
+    assert cells["tiny_nand2"].arcs == {("A", "Y"), ("B", "Y")} and cells["tiny_nand2"].reads == {"Y": ["A", "B"]}
+    assert all(cell.missing_arcs() == [] for cell in cells.values())
+
+
+def test_input_without_a_timing_group_is_kept_from_abc(tmp_path):
+    print("mapping the function of mux2i_1 with its A0 timing group deleted")
+    name = "sky130_fd_sc_hd__mux2i_1"
+    text = MUX2I.read_text()
+    library = tmp_path / "mux2i_1.lib"
+    library.write_text(_without_group(text, text.rindex("timing ()", 0, text.index('related_pin : "A0"'))))
+    assert mapping.library_cells(library)[name].missing_arcs() == [("A0", "Y")]
+    done = mapping.map_design(_cell_mapping(library, name, tmp_path / "work"))
+    print(f"  noted: {done.abc}")
+    assert done.abc == f"ABC not run: {name} pin A0 has no arc to Y"
+    assert not (tmp_path / "work" / "abc.ys").exists() and not (tmp_path / "work" / "abc.log").exists()
+    assert (done.mapper, done.cells, done.equivalence, done.timing) == ("extract", {name: 1}, "pass", "pass")
+
+
+def test_input_without_cell_rise_is_kept_from_abc(tmp_path):
+    print("mapping the function of tiny_nand2 with no cell_rise from B")
+    text = TINY.read_text()
+    library = tmp_path / "tiny.lib"
+    library.write_text(_without_group(text, text.index("cell_rise (", text.index('related_pin : "B"', text.index('cell ("tiny_nand2")')))))
+    done = mapping.map_design(_cell_mapping(library, "tiny_nand2", tmp_path / "work"))
+    print(f"  noted: {done.abc}")
+    assert done.abc == "ABC not run: tiny_nand2 pin B has no arc to Y"
+    assert not (tmp_path / "work" / "abc.log").exists()
+    assert (done.mapper, done.cells, done.equivalence) == ("extract", {"tiny_nand2": 1}, "pass")
+    assert "missing cell_rise" in done.timing
+
+
+@pytest.mark.parametrize("how, ending, note", [
+    ("killed by SIGSEGV", "ulimit -c 0\nkill -s SEGV $$", "ABC: yosys was killed by signal 11 (SIGSEGV)"),
+    ("exiting with status 3", "echo 'ERROR: ABC script did not complete successfully.'\nexit 3",
+     "ABC: yosys exited with status 3: ABC script did not complete successfully"),
+])
+def test_abc_that_crashes_or_aborts_falls_back_to_extract(tmp_path, monkeypatch, how, ending, note):
+    print(f"mapping the function of tiny_nand2 with a yosys {how} on the ABC script")
+    folder = _fake_yosys(tmp_path, ending)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    done = mapping.map_design(_cell_mapping(TINY, "tiny_nand2", tmp_path / "work"))
+    print(f"  noted: {done.abc}")
+    assert done.abc == note
+    assert (done.mapper, done.cells, done.equivalence, done.timing) == ("extract", {"tiny_nand2": 1}, "pass", "pass")
+
+
+@pytest.mark.parametrize("output, status, message", [
+    ("", -11, "yosys was killed by signal 11 (SIGSEGV)"),
+    ("ABC: Assertion `Delay > 0' failed.\n", -6, "yosys was killed by signal 6 (SIGABRT)"),
+    ("ERROR: ABC script did not complete successfully.\n", 1, "yosys exited with status 1: ABC script did not complete successfully"),
+    ("", 3, "yosys exited with status 3"),
+    ("", None, f"timed out after {mapping.TIMEOUT} s"),
+    ("ERROR: ABC: execution of command \"yosys-abc -s -f /tmp/yosys-abc-1SdLoL/abc.script\" failed: return code 139.\n"
+     "ABC: Error: Cannot open file /tmp/yosys-abc-1SdLoL/output.blif\n", 1,
+     'yosys exited with status 1: ABC: execution of command "yosys-abc -s -f abc.script" failed: return code 139; '
+     "Error: Cannot open file output.blif"),
+])
+def test_yosys_message_gives_the_status(output, status, message):
+    print(f"reading a yosys run of status {status}: {message}")
+    assert mapping.yosys_message(output, status) == message
+
+
+def test_yosys_message_reads_the_same_from_another_temporary_folder():
+    print("reading one ABC failure from two temporary folders")
+    output = "ERROR: ABC: execution of command \"yosys-abc -s -f {0}/abc.script\" failed: return code 139.\n"
+    assert mapping.yosys_message(output.format("/tmp/yosys-abc-1SdLoL"), 1) == \
+        mapping.yosys_message(output.format("/tmp/yosys-abc-Zq9x2A"), 1)
 
 
 def test_library_rewritten_at_the_same_path_maps_to_its_own_cells(tmp_path):

@@ -313,3 +313,56 @@ def test_readback_arrival_just_inside_and_past_its_limit(edge, shift, passes):
     else:
         with pytest.raises(path.PathError, match=f"at the {edge} launch"):
             path.check_readback(timings, readback)
+
+
+# Proof libraries
+
+def drop_group(text, related, sense):
+    """A library text without the timing group of one related pin and sense."""
+    needle = f'related_pin : "{related}";\n' + " " * 16 + f"timing_sense : {sense};"
+    at = text.index(needle)
+    start = text.rindex("timing () {", 0, at)
+    depth, end = 0, start
+    for end in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            break
+    line = text.rindex("\n", 0, start)
+    return text[:line] + text[end + 1:]
+
+
+def _samples_without(tmp_path, related, sense):
+    """The three fresh samples in tmp_path, with one mux2i_1 timing group taken out."""
+    copies = []
+    for sample in SAMPLES:
+        text = sample.read_text()
+        if MUX in sample.name:
+            text = drop_group(text, related, sense)
+        copies.append(tmp_path / sample.name)
+        copies[-1].write_text(text)
+    return copies
+
+
+def test_path_reads_the_stage_cells_proof_libraries(tmp_path):
+    print("the libraries that time the path at an aged corner")
+    assert path.corner_libraries(tmp_path, "ten_year_harsh") == [liberty.proof_library_path(tmp_path, "ten_year_harsh", cell)
+                                                                 for cell in path.PATH.cells]
+    assert path.corner_libraries(tmp_path, "fresh", "{build}/lib/ci/{corner}.lib") == [tmp_path / "lib" / "ci" / "fresh.lib"]
+    assert path.corner_libraries(tmp_path, "fresh", "{build}/lib/{corner}/{cell}.lib") == \
+        [liberty.library_path(tmp_path, "fresh", cell) for cell in path.PATH.cells]
+
+
+def test_arc_left_out_off_the_path_does_not_stop_it(tmp_path):
+    print("timing the path with mux2i_1 A0 to Y taken out of its library")
+    libraries = _samples_without(tmp_path, "A0", "negative_unate")
+    assert 'related_pin : "A0"' not in libraries[0].read_text()
+    path.check_stage_arcs(libraries)
+    timings = path.sta_timing(libraries, tmp_path / "sta")
+    assert timings["rise"].arrival == pytest.approx(path.sta_timing(SAMPLES, tmp_path / "whole")["rise"].arrival, abs=1e-9)
+
+
+def test_arc_left_out_on_the_path_fails(tmp_path):
+    print("timing the path with mux2i_1 S to Y negative unate taken out of its library")
+    libraries = _samples_without(tmp_path, "S", "negative_unate")
+    with pytest.raises(path.PathError, match="no negative_unate arc of sky130_fd_sc_hd__mux2i_1 from S to Y"):
+        path.check_stage_arcs(libraries)

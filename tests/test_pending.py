@@ -11,7 +11,9 @@ from dodrift import cli, pending
 from .conftest import CASES, ROOT
 
 NAMES = pending.config_names(ROOT / "signoff")
-LEFT_OUT = "spec:arc:sky130_fd_sc_hd__nor3_1/fresh/C-Y/negative_unate"
+CONFIGS = pending.configurations(ROOT / "signoff")
+NOR3 = "sky130_fd_sc_hd__nor3_1"
+LEFT_OUT = f"spec:arc:{NOR3}/fresh/C-Y/negative_unate"
 
 
 def test_every_configuration_is_named():
@@ -146,10 +148,59 @@ def test_left_out_arc_with_no_row_fails_make_check(tmp_path):
     assert f"{LEFT_OUT} is left out of the library and no row names it" in finished.stderr
 
 
+def _presence(corner, reason="left out whole for C-Y/negative_unate, whose grid did not converge"):
+    """The presence row of the case cell under every configuration that signs it off at the corner."""
+    return [f"{pending.presence_key(name, NOR3, corner)}  {reason}" for name, (corners, cells) in CONFIGS.items()
+            if corner in corners and NOR3 in cells]
+
+
 def test_left_out_arc_with_its_row_passes_make_check(tmp_path):
     row = f"{LEFT_OUT}  cell_fall reached 25 loads; worst centre miss 1.37 times its bound"
-    finished = _make_pending(_list(tmp_path, row), _left_out_build(tmp_path), "nor3_1")
+    finished = _make_pending(_list(tmp_path, row, *_presence("fresh")), _left_out_build(tmp_path), "nor3_1")
     assert finished.returncode == 0, finished.stderr
+
+
+def test_cell_left_out_whole_with_no_presence_row_fails_make_check(tmp_path):
+    print("a cell that lost one arc, listed by its spec:arc row only")
+    row = f"{LEFT_OUT}  cell_fall reached 25 loads; worst centre miss 1.37 times its bound"
+    finished = _make_pending(_list(tmp_path, row), _left_out_build(tmp_path), "nor3_1")
+    assert finished.returncode != 0
+    assert f"{pending.presence_key('dodrift', NOR3, 'fresh')}: the cell is left out whole for C-Y/negative_unate" in finished.stderr
+
+
+@pytest.mark.parametrize("reason", ["left out whole for one arc", "left out whole for B-Y/negative_unate",
+                                    "left out whole for C-Y/positive_unate", "left out whole for AC-Y/negative_unate"])
+def test_presence_row_that_does_not_name_the_lost_arc_fails(tmp_path, reason):
+    print(f"a presence row that reads: {reason}")
+    rows = [f"{LEFT_OUT}  cell_fall worst centre miss 1.37 times its bound", *_presence("fresh", reason)]
+    assert _judge(tmp_path, rows) == 1
+
+
+def test_presence_row_of_a_cell_written_whole_fails(tmp_path):
+    print("a presence row for a cell whose every arc is written")
+    record = json.loads((CASES / "left_out_nor3_1.json").read_text())
+    record["arcs"][2]["tables"]["cell_fall"].update(converged=True, failed="")
+    assert _judge(tmp_path, _presence("fresh"), json.dumps(record)) == 1
+    assert _judge(tmp_path / "again", [], json.dumps(record)) == 0
+
+
+def test_presence_rows_follow_each_configuration():
+    print("which configurations sign off nor3_1 at each corner")
+    assert {name for name, (corners, cells) in CONFIGS.items() if "ten_year_harsh" in corners and NOR3 in cells} == \
+        {"dodrift", "dodrift_cells"}
+    assert {name for name, (corners, cells) in CONFIGS.items() if "fresh" in corners and NOR3 in cells} == set(NAMES)
+
+
+def test_configuration_includes_add_corners_and_cells(tmp_path):
+    print("a configuration that includes a limits file")
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (folder / "part.limits.toml").write_text('[[corner]]\nname = "slow"\n[library]\ncells = ["a"]\n')
+    (folder / "whole.toml").write_text('include = "signoff/part.limits.toml"\n[[corner]]\nname = "fresh"\n')
+    assert pending.configurations(folder) == {"whole": (frozenset({"slow", "fresh"}), frozenset({"a"}))}
+    (folder / "whole.toml").write_text('include = "signoff/absent.toml"\n')
+    with pytest.raises(OSError):
+        pending.configurations(folder)
 
 
 def _judge(tmp_path, rows, record=None, build=True):
@@ -163,12 +214,12 @@ def _judge(tmp_path, rows, record=None, build=True):
                                     "cell_fall worst centre miss 1.38 times its bound",
                                     "cell_fall worst centre miss 11.37 times its bound"])
 def test_row_without_the_measured_miss_fails(tmp_path, reason):
-    assert _judge(tmp_path, [f"{LEFT_OUT}  {reason}"]) == 1
+    assert _judge(tmp_path, [f"{LEFT_OUT}  {reason}", *_presence("fresh")]) == 1
 
 
 @pytest.mark.parametrize("arc", ["A-Y/negative_unate", "D-Y/negative_unate", "C-Y/positive_unate"])
 def test_row_for_a_written_or_absent_arc_fails(tmp_path, arc):
-    rows = [f"{LEFT_OUT}  cell_fall worst centre miss 1.37 times its bound",
+    rows = [f"{LEFT_OUT}  cell_fall worst centre miss 1.37 times its bound", *_presence("fresh"),
             f"spec:arc:sky130_fd_sc_hd__nor3_1/fresh/{arc}  cell_fall worst centre miss 1.37 times its bound"]
     assert _judge(tmp_path, rows) == 1
 
@@ -202,7 +253,7 @@ def test_aged_arc_left_out_for_a_heldout_miss_quotes_that_miss(tmp_path, reason,
     print(f"judging an aged left-out arc listed as: {reason}")
     build = _aged_build(tmp_path, 1.79)
     key = LEFT_OUT.replace("/fresh/", "/ten_year_harsh/")
-    rows = _list(tmp_path, f"{key}  {reason}")
+    rows = _list(tmp_path, f"{key}  {reason}", *_presence("ten_year_harsh"))
     assert cli.main(["--build", str(build), "pending", "--pending", str(rows), "--signoff", str(ROOT / "signoff"),
                      "--aged-corners", "ten_year_harsh", "--aged-cells", "nor3_1"]) == status
 
@@ -212,3 +263,25 @@ def test_aged_arc_left_out_with_no_row_fails(tmp_path):
     build = _aged_build(tmp_path, 1.79)
     assert cli.main(["--build", str(build), "pending", "--pending", str(_list(tmp_path)), "--signoff", str(ROOT / "signoff"),
                      "--aged-corners", "ten_year_harsh", "--aged-cells", "nor3_1"]) == 1
+
+
+@pytest.mark.parametrize("pattern", ["*:liberty:{cell}/fresh/present", "dodrift*:liberty:{cell}/*/present"])
+def test_presence_row_with_a_pattern_covers_each_configuration(tmp_path, pattern):
+    print(f"one presence row {pattern} for every configuration")
+    rows = [f"{LEFT_OUT}  cell_fall worst centre miss 1.37 times its bound",
+            f"{pattern.format(cell=NOR3)}  left out whole for C-Y/negative_unate, whose grid did not converge"]
+    assert _judge(tmp_path, rows) == 0
+
+
+def test_presence_row_that_names_a_written_arc_fails(tmp_path):
+    print("a presence row that names an arc the library writes")
+    rows = [f"{LEFT_OUT}  cell_fall worst centre miss 1.37 times its bound",
+            *_presence("fresh", "left out whole for C-Y/negative_unate and A-Y/negative_unate")]
+    assert _judge(tmp_path, rows) == 1
+
+
+def test_pattern_row_over_cells_written_whole_fails(tmp_path):
+    print("a presence row with a pattern that covers only a cell written whole")
+    record = json.loads((CASES / "left_out_nor3_1.json").read_text())
+    record["arcs"][2]["tables"]["cell_fall"].update(converged=True, failed="")
+    assert _judge(tmp_path, [f"*:liberty:{NOR3}/fresh/present  left out whole for no arc at all"], json.dumps(record)) == 1

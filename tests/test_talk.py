@@ -7,7 +7,7 @@ import json
 import numpy as np
 import pytest
 
-from dodrift import characterise, fit, kit, liberty, structure, talk
+from dodrift import characterise, fit, kit, liberty, profiles, structure, talk
 from dodrift.prove import mapping, path
 
 from .conftest import CASES, ROOT
@@ -23,7 +23,10 @@ XOR2_ARC = ("A", "X", "positive_unate")
 
 
 def sample(corner, name):
-    return ROOT / "liberty" / corner / f"{name}.lib"
+    """A committed fresh sample, or the aged o211ai_2 proof library that tests/cases/talk/generate.py copies."""
+    if corner == profiles.FRESH:
+        return ROOT / "liberty" / corner / f"{name}.lib"
+    return FIXTURES / f"{name.removeprefix(kit.LIBRARY + '__')}_{corner}.lib"
 
 
 @pytest.fixture(scope="module")
@@ -45,7 +48,7 @@ def test_fresh_slope_keeps_aged_delays_and_fresh_transitions(tmp_path):
             expected = (fresh if kind in talk.TRANSITION_KINDS else aged)[key][kind]
             assert all(np.array_equal(np.asarray(mine), np.asarray(theirs)) for mine, theirs in zip(tables[kind], expected))
         assert not np.array_equal(np.asarray(tables["rise_transition"][2]), np.asarray(aged[key]["rise_transition"][2]))
-    assert 'library ("dodrift_sky130_fd_sc_hd__o211ai_2__five_year_industrial_fresh_slope")' in target.read_text()
+    assert 'library ("dodrift_sky130_fd_sc_hd__o211ai_2__five_year_industrial__proof_fresh_slope")' in target.read_text()
 
 
 def test_fresh_table_brings_its_own_template(tmp_path):

@@ -45,7 +45,8 @@ def judge(cell, corner, tables, judgement, written, pending_text):
     """(report rows, problems) of one cell at one corner.
 
     tables are the aged tables that the model gives, judgement the held-out result, written the timing tables read back
-    from the corner's library (None where the cell was left out whole), pending_text the list of unmet figures. An arc
+    from the cell's library at the corner, or from its proof library where the cell is left out whole (None where neither
+    was written because every arc missed), pending_text the list of unmet figures. An arc
     must be left out and listed where a table misses the direct runs, or where the model puts an entry below fresh
     that the direct run does not.
     """

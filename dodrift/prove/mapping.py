@@ -4,6 +4,7 @@ import concurrent.futures
 import json
 import os
 import re
+import signal
 import string
 import subprocess
 import sys
@@ -54,11 +55,24 @@ def verilog_function(text):
     return _verilog(logic.parse(text).tree)
 
 
+def _pins(tree):
+    """The pins a logic.parse tree names, each once, in order."""
+    if tree[0] == "pin":
+        return [tree[1]]
+    return list(dict.fromkeys(pin for branch in tree[1:] if isinstance(branch, tuple) for pin in _pins(branch)))
+
+
 @dataclass
 class Cell:
     name: str
     inputs: list
     outputs: dict  # {pin: (Verilog expression, operator count)}
+    reads: dict = field(default_factory=dict)  # {output: pins its function names}
+    arcs: frozenset = frozenset()  # (related pin, output) of each timing group with cell_rise and cell_fall
+
+    def missing_arcs(self):
+        """(input, output) of each pin that a function names with no arc to that output."""
+        return [(pin, output) for output, pins in self.reads.items() for pin in pins if (pin, output) not in self.arcs]
 
     @property
     def size(self):
@@ -74,7 +88,7 @@ class Cell:
 
 
 def library_cells(path):
-    """{cell name: Cell} of a Liberty file, each output with its function."""
+    """{cell name: Cell} of a Liberty file, each output with its function and the arcs that reach it."""
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"{path} has not been written")
@@ -85,18 +99,24 @@ def library_cells(path):
     cells = {}
     for group in library.get_groups("cell"):
         name = group.args[0].value
-        inputs, outputs = [], {}
+        inputs, outputs, reads, arcs = [], {}, {}, set()
         for pin in group.get_groups("pin"):
-            direction = str(pin["direction"]).strip('"')
+            direction, pin_name = str(pin["direction"]).strip('"'), pin.args[0].value
             if direction == "input":
-                inputs.append(pin.args[0].value)
+                inputs.append(pin_name)
             elif direction == "output":
                 if pin["function"] is None:
-                    raise ValueError(f"{path}: {name} pin {pin.args[0].value} has no function")
-                outputs[pin.args[0].value] = verilog_function(str(pin["function"]).strip('"'))
+                    raise ValueError(f"{path}: {name} pin {pin_name} has no function")
+                function = logic.parse(str(pin["function"]).strip('"'))
+                outputs[pin_name], reads[pin_name] = _verilog(function.tree), _pins(function.tree)
+
+                # Count a group only where it holds both delays, because OpenSTA builds no arc for the edge of a missing one
+                for timing in pin.get_groups("timing"):
+                    if timing.get_groups("cell_rise") and timing.get_groups("cell_fall"):
+                        arcs.update((related, pin_name) for related in str(timing["related_pin"]).strip('"').split())
         if not outputs:
             raise ValueError(f"{path}: {name} has no output")
-        cells[name] = Cell(name, inputs, outputs)
+        cells[name] = Cell(name, inputs, outputs, reads, frozenset(arcs))
     if not cells:
         raise ValueError(f"{path} holds no cell")
     return cells
@@ -132,16 +152,29 @@ def yosys_environment():
     return dict(os.environ, TMPDIR="/tmp")
 
 
-def yosys_message(output, status):
-    """The error lines of a failed Yosys run, ABC's own included, as one line."""
+def exit_text(status, tool="yosys"):
+    """How a run ended: cut off, killed by a signal (its number and name) or with its exit status."""
     if status is None:
         return f"timed out after {TIMEOUT} s"
-    lines = [line.split("ERROR:", 1)[1].strip() for line in output.splitlines() if "ERROR:" in line]
+    if status < 0:
+        try:
+            name = f" ({signal.Signals(-status).name})"
+        except ValueError:
+            name = ""
+        return f"{tool} was killed by signal {-status}{name}"
+    return f"{tool} exited with status {status}"
 
-    # Leave out lines that name a temporary file, so that the message reads the same on every run
+
+def yosys_message(output, status):
+    """How a failed Yosys run ended, with its error lines, ABC's own included, as one line."""
+    lines = [line.split("ERROR:", 1)[1].strip() for line in output.splitlines() if "ERROR:" in line]
     lines += [line.removeprefix("ABC:").strip() for line in output.splitlines()
-              if re.search(r"Error:|cannot", line) and "ERROR:" not in line and not line.startswith("Warning:") and "/" not in line]
-    return "; ".join(dict.fromkeys(line.rstrip(".") for line in lines if line)) or f"yosys exited with status {status}"
+              if re.search(r"Error:|cannot", line) and "ERROR:" not in line and not line.startswith("Warning:")]
+
+    # Cut every path down to its file name, so that ABC's temporary folders do not change the message from run to run and
+    # a return code that ABC's own process gave (139 for a segmentation fault) is still read
+    lines = dict.fromkeys(re.sub(r"\S*/([^/\s\"']+)", r"\1", line).rstrip(".") for line in lines if line)
+    return ": ".join([exit_text(status), "; ".join(lines)]) if lines else exit_text(status)
 
 
 def cells_used(text):
@@ -174,7 +207,7 @@ def equivalence_verdict(output, status):
     if re.search(r"model found: FAIL|proof did fail", output):
         return "sat found a counterexample"
     if status != 0:
-        return f"yosys stopped: {yosys_message(output, status)}"
+        return yosys_message(output, status)
     if PROVEN not in output:
         return "the sat output holds no verdict"
     return "pass"
@@ -188,7 +221,7 @@ def timing_verdict(output, status, what):
     if flagged:
         return f"{what}: {flagged[0]}"
     if status != 0:
-        return f"{what}: sta exited with status {status}"
+        return f"{what}: {exit_text(status, 'sta')}"
     if not re.search(r"^\s*-?[\d.]+\s+data arrival time", output, re.MULTILINE):
         return f"{what}: no path was reported"
     return "pass"
@@ -266,9 +299,12 @@ def _script(name, folder, **values):
 
 
 def _mapped(status, stat, library):
-    """(counts, message): the counts of a run that left only library cells, else the message saying what it left."""
-    if status != 0 or not stat.exists():
+    """(counts, message): the counts of a run that left only library cells, else the message saying what it left,
+    with no message for a run that failed."""
+    if status != 0:
         return None, None
+    if not stat.exists():
+        return None, "writes no stat report"
     try:
         counts = cells_used(stat.read_text())
     except ValueError as error:
@@ -328,7 +364,7 @@ def _extract(mapping, library):
         mapping.extract = f"extract {message}"
         try:
             mapping.cells = cells_used(stat.read_text())
-        except ValueError:
+        except (OSError, ValueError):
             pass
     return None
 
@@ -374,8 +410,15 @@ def map_design(mapping):
         mapping.error = str(error)
         return mapping
 
+    # Keep ABC away from an input with no arc, because &nf crashes on it and map asserts on its zero delay
+    missing = [f"{cell.name} pin {pin} has no arc to {output}" for cell in library.values() for pin, output in cell.missing_arcs()]
+    if missing:
+        mapping.abc = f"ABC not run: {'; '.join(missing)}"
+        for name in ("abc.ys", "abc.log", "abc.json", "abc.v"):
+            (mapping.folder / name).unlink(missing_ok=True)
+
     # Map by ABC, and by extract where ABC does not
-    netlist = _abc(mapping, library) or _extract(mapping, library)
+    netlist = (None if missing else _abc(mapping, library)) or _extract(mapping, library)
     if netlist is None:
         return mapping
 
@@ -433,7 +476,7 @@ def register(proofs):
 
 
 def prove_map(arguments):
-    from ..cli import cell_library_path, left_out_whole, tables_path
+    from ..cli import cell_library_path, left_out_arcs
 
     build = Path(arguments.build)
     pattern = getattr(arguments, "library", None) or str(build / "lib" / "ci" / "{corner}.lib")
@@ -464,8 +507,9 @@ def prove_map(arguments):
             if corner != profiles.FRESH and short not in aged_cells:
                 print(f"{corner}/{short}: built at the fresh corner only", flush=True)
                 continue
-            if left_out_whole(build, corner, name):
-                print(f"{corner}/{short}: left out whole, every arc misses", flush=True)
+            lost = left_out_arcs(build, corner, name)
+            if lost:
+                print(f"{corner}/{short}: left out whole for {', '.join(lost)}", flush=True)
                 continue
             mappings.append(Mapping(item_key(corner, short), corner, library, _label(library, build), short, f"{short}_function",
                                     build / "map" / corner / "cells" / short, cell=name))

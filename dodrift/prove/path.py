@@ -602,11 +602,31 @@ def record_path(build, corner):
     return Path(build) / "path" / f"{corner}.json"
 
 
+def corner_libraries(build, corner, pattern=None, path=PATH):
+    """The libraries that time the path at a corner: each stage cell's proof library, which keeps every arc that passed
+    even where the cell is left out of the user's libraries, or the files that a pattern with {build}, {corner} and
+    {cell} names."""
+    if pattern is None:
+        return [liberty.proof_library_path(build, corner, cell) for cell in path.cells]
+    return list(dict.fromkeys(Path(pattern.format(build=build, corner=corner, cell=cell)) for cell in path.cells))
+
+
+def check_stage_arcs(libraries, path=PATH):
+    """Refuse libraries that lack an arc the path times, so that a miss on that arc fails the proof by name."""
+    for stage in path.stages:
+        held = [library for library in libraries if f'cell ("{stage.cell}")' in Path(library).read_text()]
+        if len(held) != 1:
+            raise PathError(f"{len(held)} of the libraries hold {stage.cell}")
+        if (stage.input, stage.output, stage.sense) not in liberty.timing_tables(held[0], stage.cell):
+            raise PathError(f"{held[0]} holds no {stage.sense} arc of {stage.cell} from {stage.input} to {stage.output}, which "
+                            "the path times")
+
+
 @dataclass
 class CornerTiming:
     """What OpenSTA gave at one corner, and the deck that checks it."""
 
-    library: Path
+    libraries: list
     conditions: bench.Conditions
     timings: dict
     readback: dict
@@ -615,14 +635,25 @@ class CornerTiming:
     text: str
 
 
-def time_corner(build, corner, library, include):
+def time_corner(build, corner, libraries, include):
     """Time the path at one corner in OpenSTA, read its SDF back and write the corner's deck."""
-    if not library.is_file():
-        raise PathError(f"{library} has not been written")
-    conditions = conditions_of(shipped.read(library, PATH.cells).header)
+    missing = [str(library) for library in libraries if not Path(library).is_file()]
+    if missing:
+        raise PathError(f"{', '.join(missing)} not written")
+    check_stage_arcs(libraries)
+
+    # Take the bench conditions from every library, which must agree
+    found = []
+    for library in libraries:
+        text = Path(library).read_text()
+        found.append(conditions_of(shipped.read(library, [cell for cell in PATH.cells if f'cell ("{cell}")' in text]).header))
+    if any(conditions != found[0] for conditions in found):
+        raise PathError("the libraries disagree in their nominal conditions, thresholds or derate")
+    conditions = found[0]
+
     folder = Path(build) / "path" / corner
-    timings = sta_timing([library], folder)
-    readback, annotated = readback_timing([library], folder)
+    timings = sta_timing(libraries, folder)
+    readback, annotated = readback_timing(libraries, folder)
     check_readback(timings, readback)
     cells = {}
     for cell in PATH.cells:
@@ -630,7 +661,7 @@ def time_corner(build, corner, library, include):
         if not netlist.is_file():
             raise PathError(f"{netlist} has not been written")
         cells[cell] = netlist.read_text()
-    return CornerTiming(library, conditions, timings, readback, annotated, f"path-{corner}",
+    return CornerTiming(list(libraries), conditions, timings, readback, annotated, f"path-{corner}",
                         deck_text(cells, include, conditions, corner))
 
 
@@ -643,7 +674,7 @@ def corner_record(corner, found, spice, checks, worst):
             "readback": found.readback[check.edge].arrival,
             "stages": [{"instance": instance, "opensta_delay": delay, "opensta_slew": slew, "ngspice_delay": measured}
                        for (instance, delay, slew), (_, measured) in stages]}
-    return {"corner": corner, "library": str(found.library), "bound": PATH_BOUND, "path": asdict(PATH),
+    return {"corner": corner, "libraries": [str(library) for library in found.libraries], "bound": PATH_BOUND, "path": asdict(PATH),
             "annotated": list(found.annotated), "worst": worst.edge, "passed": all(check.passed for check in checks),
             "edges": edges}
 
@@ -667,7 +698,7 @@ def prove(arguments):
     for corner in arguments.corners:
         record_path(build, corner).unlink(missing_ok=True)
         try:
-            found = time_corner(build, corner, Path(arguments.library.format(build=build, corner=corner)), include)
+            found = time_corner(build, corner, corner_libraries(build, corner, arguments.library), include)
         except (PathError, shipped.ShippedError, bench.BenchError, OSError) as error:
             problems.append(f"{corner}: {error}")
             continue
@@ -716,8 +747,8 @@ def prove(arguments):
 def register(proofs):
     proof = proofs.add_parser("path", help="a three-stage path in OpenSTA against one ngspice deck of the corner's netlists")
     proof.add_argument("--corners", nargs="+", required=True)
-    proof.add_argument("--library", default="{build}/lib/ci/{corner}.lib",
-                       help="merged library of each corner (default: {build}/lib/ci/{corner}.lib)")
+    proof.add_argument("--library", help="libraries to time the path with instead of the stage cells' proof libraries, as a "
+                                         "path with {build}, {corner} and {cell}, such as {build}/lib/ci/{corner}.lib")
     proof.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     proof.set_defaults(handler=prove)
     return proof

@@ -4,7 +4,9 @@
 # that arc's fit record (xor2_1_fit.json), its fresh and five_year_industrial table records (xor2_1_fresh.json,
 # xor2_1_five_year_industrial.json) and the shared-drift vector that dodrift talk takes at five_year_industrial
 # (xor2_1_shared.json). The records are copied as the build wrote them, less the LVF sigma, the deck list, the settling
-# times and every held-out figure but the corner's own vector. Run from the repository root with $PDK_ROOT set:
+# times and every held-out figure but the corner's own vector. It also copies the five_year_industrial proof library of
+# each path cell (mux2i_1_five_year_industrial.lib and the like) unchanged, because those cells are left out of the user's
+# libraries there. Run from the repository root with $PDK_ROOT set:
 #   .venv/bin/python tests/cases/talk/generate.py BUILD
 
 import json
@@ -14,7 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from dodrift import ageing, devices, kit as kits, profiles, structure, talk  # noqa: E402
+from dodrift import ageing, devices, kit as kits, liberty, profiles, structure, talk  # noqa: E402
+from dodrift.prove import path  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 CELL = "sky130_fd_sc_hd__xor2_1"
@@ -56,6 +59,12 @@ def main():
     write(f"{SHORT}_fit.json", fit_record)
     write(f"{SHORT}_fresh.json", tables_record(build, "fresh", at))
     write(f"{SHORT}_{CORNER}.json", tables_record(build, CORNER, at))
+
+    # Copy the proof libraries that the fresh-slope tests read
+    for name in path.PATH.cells:
+        target = HERE / f"{name.removeprefix(f'{kits.LIBRARY}__')}_{CORNER}.lib"
+        target.write_text(liberty.proof_library_path(build, CORNER, name).read_text())
+        print(f"  wrote {target.name}, {target.stat().st_size} bytes")
 
     # Take the shared vector as dodrift talk does
     kit = kits.open_kit()

@@ -1,5 +1,5 @@
-/* Written by dodrift 0.1.0 (dodrift characterise) from its own ngspice runs of the kit's netlists at the five_year_industrial corner. Generated file; edit the generator, not this file. */
-library ("dodrift_sky130_fd_sc_hd__mux2i_1__five_year_industrial") {
+/* Written by dodrift 0.1.0 (dodrift characterise) from its own ngspice runs of the kit's netlists at the five_year_industrial corner. Generated file; edit the generator, not this file. This proof library holds every arc of the cell that passed, for the project's own proofs of the arcs it times; a cell that lost an arc is left out of every library that a user reads, so never hand this file to a user. */
+library ("dodrift_sky130_fd_sc_hd__mux2i_1__five_year_industrial__proof") {
     technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";

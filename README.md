@@ -2,7 +2,7 @@
 
 dodrift re-characterises sky130_fd_sc_hd combinational cells with ngspice so that you can time an aged (NBTI) corner in OpenSTA instead of adding a flat margin. It implements the canonical aging-aware gate model of the TUM aging talk ("Aging analysis on gate level", slide "Canonical gate model"), q_aged = q_fresh + Σ χ_m·ΔVth_m, with one sensitivity per transistor.
 
-This release writes the fresh corner for eight cells and the aged corners `five_year_industrial` and `ten_year_harsh` for the six cells of the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1). Each library carries NLDM delay and transition tables and pin capacitances, and the six aged cells carry LVF sigma tables (`ocv_sigma_*`) at every corner. A three-stage aged path is timed in OpenSTA against ngspice at every corner, Yosys maps designs with every written library, and the TUM aging talk's two comparisons are reported. fa_1 and inv_8 are built at the fresh corner only. Every part of the specification that is still open stands, with its reason, in `signoff/pending`, which CI prints.
+This release writes the fresh corner for eight cells and the aged corners `five_year_industrial` and `ten_year_harsh` for the six cells of the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1). Each library carries NLDM delay and transition tables and pin capacitances, and the six aged cells carry LVF sigma tables (`ocv_sigma_*`) at every corner. A cell that loses any arc at a corner is left out of that corner's libraries whole, so that a design using it fails at link instead of losing its paths in silence. At both aged corners this leaves nor3_1 alone in the libraries that you read (see "Sign-off"). A three-stage aged path is timed in OpenSTA against ngspice at every corner, Yosys maps designs with every written library, and the TUM aging talk's two comparisons are reported. fa_1 and inv_8 are built at the fresh corner only. Every part of the specification that is still open stands, with its reason, in `signoff/pending`, which CI prints.
 
 ## Requirements
 
@@ -45,6 +45,7 @@ The default workload is `workloads/probabilistic.toml` (SP 0.5 on every input pi
 | `build/lib/<corner>/<cell>.lib` | one complete library per cell, named `dodrift_<cell>__<corner>` |
 | `build/lib/<corner>.lib` | the merged library of `make`, named `dodrift_sky130_fd_sc_hd__<corner>` |
 | `build/lib/ci/<corner>.lib` | the merged library of the CI sample |
+| `build/proof/<corner>/<cell>.lib` | the proof library: every arc of the cell that passed, named `dodrift_<cell>__<corner>__proof`, read only by the project's own proofs |
 | `build/netlist/<corner>/<cell>.sp` | the netlist that signoff simulates: the kit's subcircuit unchanged at fresh, with a shift source on every gate at an aged corner |
 | `build/tables/<corner>/<cell>.json` | every table with its grid, side states, refinement record and, at an aged corner, its held-out figures |
 | `build/fit/<cell>.json` | the box, the 64 shift vectors and χ with its residuals for every entry |
@@ -69,6 +70,10 @@ Side states are those input levels under which the output follows the related pi
 Every table starts on its shipped grid. Where bilinear interpolation of a grid cell's four corners misses the simulated centre by more than 2% or 0.8 ps, an axis point is added at the centre, and the new cells are tested in the same way. Each round splits only the worst cell, and cells tied with it. The miss of a cell is close to the sum of its two axes' shares, each the larger of the misses at the cell's two edge midpoints along that axis. The axis with the larger share is split. The other axis is split too where its share alone exceeds the bound, or where halving the larger share would still leave the cell over the bound and the smaller share is at least what halving leaves. A table that would need more than 24 points on an axis is not written and its arc is left out of the library.
 
 An arc that is left out must stand in `signoff/pending` as `spec:arc:CELL/CORNER/PIN-OUTPUT/SENSE`, with the measured worst centre miss of each left-out table as the build printed it (for example `cell_fall ... 1.37 times its bound`). `dodrift pending --cells`, which `make` and `make check` run, fails when such a row is missing or lacks its figure, and when a row names an arc that was written.
+
+A cell that loses any arc at a corner is left out of that corner's per-cell and merged libraries whole. OpenSTA drops every path through an input pin that has no timing arc and gives no warning, while a missing cell stops `link_design`, where you see it. Each sign-off configuration that judges the cell at that corner then needs a presence row, `NAME:liberty:CELL/CORNER/present`, that names every lost arc as `PIN-OUTPUT/SENSE`, and `dodrift pending` fails without it or when such a row names a cell that is written whole. The arcs of the cell that passed are still written, by the same writer, to its proof library under `build/proof/`. That file is never merged, installed, signed off or committed. The path proof and the talk's comparisons time the path with it, and the held-out and sigma proofs read it where the cell's own library is not written, so that a cell left out for an arc off the path does not stop them. Note that `signoff` and the slew-range proof read only the libraries that you read, so the arcs that stay in a proof library alone are judged against direct runs by the held-out proof and, for their sigma, by the sigma proof.
+
+`dodrift prove libraries` runs after every merge and checks each per-cell and merged library that the build wrote. Each cell's timing groups must match the shipped cell's by related pin and timing sense, each group must hold `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` and, where the corner writes LVF, the four `ocv_sigma_*` tables on the same grid, and every input that an output's function names must have an arc to that output. OpenSTA 3.1.0 reads a positive-unate group that has only its falling tables with no warning and builds no rising arc, so a check by pin alone would not be enough.
 
 Input capacitance is the charge that the ramp source delivers over the swing, divided by the supply, with the output at the smallest grid load. `dodrift capacitance` checks the written figure against a second simulation, in which the pin is charged from an ideal step through 20 kΩ and the charge is the time integral of the resistor's drop. The two must agree within 5%.
 
@@ -121,7 +126,7 @@ In the `make` build that `reports/summary.md` reports, which proves every writte
 
 ## Path, mapping and the talk's comparisons
 
-`dodrift prove path` times a three-stage path in OpenSTA with each corner's merged library and checks it against one ngspice deck of the same corner's netlists. The path enters mux2i_1 at S (A0 = 0, A1 = 1), goes through o211ai_2 from A1 (A2 = 0, B1 = C1 = 1) and ends at xor2_1 X from A (B = 0). It enters at S and not at A0, because both aged libraries leave A0 and A1 to Y out, while the two S to Y groups are written at every corner. OpenSTA picks the timing group of each stage from the tied inputs.
+`dodrift prove path` times a three-stage path in OpenSTA with the proof libraries of its three cells at each corner and checks it against one ngspice deck of the same corner's netlists. The path enters mux2i_1 at S (A0 = 0, A1 = 1), goes through o211ai_2 from A1 (A2 = 0, B1 = C1 = 1) and ends at xor2_1 X from A (B = 0). It enters at S and not at A0, because A0 and A1 to Y miss the held-out bound at both aged corners, while the two S to Y groups pass at every corner. The three cells are left out of both aged libraries that you read, and the proof fails by name if a proof library lacks an arc that the path times. OpenSTA picks the timing group of each stage from the tied inputs.
 
 | net | capacitance (fF) |
 |---|---|
@@ -132,11 +137,11 @@ In the `make` build that `reports/summary.md` reports, which proves every writte
 
 The proof writes the Verilog and a SPEF of the four nets, and `sta/path.tcl` reads them with `read_liberty`, `read_verilog`, `link_design` and `read_spef`, sets the input transition and the load, and reports the path for a rising and a falling launch at S. Each SPEF net joins its pins with a 0 Ω resistor and puts its capacitance on the driver, because OpenSTA 3.1 leaves a net whose pins are not joined without its SPEF capacitance and says nothing. The proof fails if any driver is unannotated or a stage's load is below its net's capacitance plus the Liberty capacitance of the pin it drives (or the load, on X). The same run writes an SDF, and a second run of the script reads the library, Verilog, SPEF and SDF again. Any warning or error in either run, a delay arc that the SDF leaves unannotated, or a readback arrival more than 0.05 ps from the first run fails the proof. The deck `decks/path.sp` drives S with an ideal ramp whose full swing is the transition over 0.6, as the library's driver waveform, and measures the arrival at X from 50% to 50%. OpenSTA's arrival must lie within 10% of the deck's at each corner and launch edge.
 
-`dodrift prove map` maps ISCAS'85 c17 (`tests/cases/map/c17.v`) and a design of four gates on separate inputs (`tests/cases/map/own.v`) with each merged library, and a design of each cell's own function with that cell's own library. ABC maps first (Yosys's `abc -liberty`). The script turns off Yosys's on-disk cache of merged SCL files (`libcache -scl -disable`), because Yosys 0.69 keys that cache by the library's path and not its text, and a library rewritten at the same path was mapped to cells of the old one (`tests/test_map.py` maps two libraries written in turn at one path). Where ABC fails, Yosys's `extract` maps with the library's cells read as functions, and a buffer is placed with `insbuf`. Every mapped netlist is proven equal to its source with `miter` and `sat`, and OpenSTA times it with the same library, writes its SDF and reads it back, with no warning allowed. ABC needs an inverter, a two-input AND-class gate and a buffer in the library, which is why inv_8 is built at the fresh corner in CI. With the CI sample's fresh library, ABC maps c17 to six nand2_1 and the own design to one each of nor3_1, mux2i_1, o211ai_2 and xor2_1. ABC maps no one-cell library and neither aged merged library, which hold no inverter, nand2_1 or buf_1, so `extract` maps those. c17 maps at no aged corner, and those items stand in `signoff/pending` with what happened. A failed equivalence or an OpenSTA warning always fails the proof.
+`dodrift prove map` maps ISCAS'85 c17 (`tests/cases/map/c17.v`) and a design of four gates on separate inputs (`tests/cases/map/own.v`) with each merged library, and a design of each cell's own function with that cell's own library. ABC maps first (Yosys's `abc -liberty`). The script turns off Yosys's on-disk cache of merged SCL files (`libcache -scl -disable`), because Yosys 0.69 keys that cache by the library's path and not its text, and a library rewritten at the same path was mapped to cells of the old one (`tests/test_map.py` maps two libraries written in turn at one path). Where ABC fails, Yosys's `extract` maps with the library's cells read as functions, and a buffer is placed with `insbuf`. ABC is never given a library in which an input of an output's function has no arc with `cell_rise` and `cell_fall` to that output, because ABC crashes on such a library, and the row then says which pin kept ABC from running. Where ABC is killed by a signal or exits with another status, the row gives the signal or the status before `extract` maps. Every mapped netlist is proven equal to its source with `miter` and `sat`, and OpenSTA times it with the same library, writes its SDF and reads it back, with no warning allowed. ABC needs an inverter, a two-input AND-class gate and a buffer in the library, which is why inv_8 is built at the fresh corner in CI. With the CI sample's fresh library, ABC maps c17 to six nand2_1 and the own design to one each of nor3_1, mux2i_1, o211ai_2 and xor2_1. ABC maps no one-cell library, which `extract` maps instead. Both aged merged libraries hold nor3_1 alone, so neither ABC nor `extract` maps c17 or the own design there, and those items stand in `signoff/pending` with what happened. A failed equivalence or an OpenSTA warning always fails the proof.
 
 `dodrift talk` sets the path's degradation (aged arrival less fresh arrival) at each aged corner beside two simplifications that the TUM aging talk measures ("Aging analysis on gate level", slides "Degradation of critical path delay for ISCAS'85 benchmark circuits" and "Comparison: w and w/o individual transistor drifts"). The fresh-slope form times the path with the aged delay tables and the fresh transition tables, and the talk reports 24% less degradation without the aged output slope. The shared-drift form gives every PMOS of a cell the ΔVth of P_stress = 1 − (the mean SP of its inputs), written from the fitted χ without a new simulation, and the talk reports 20% more degradation without individual drifts. A direct ngspice run of the path at the shared drift is given beside it, and OpenSTA's arrival with the shared-drift library must lie within 10% of it, as the path proof asks of the written libraries. The fresh-slope and shared-drift libraries are mapped by Yosys with a design of each cell's function and proven equal, and every SDF that the command writes is read back by OpenSTA, with no warning allowed. The shares are reported only. The critical path of mapped c17 is not compared at the aged corners, because c17 maps to nand2_1, which both aged libraries leave out.
 
-The figures below come from the `.ci/run` of a clean clone of commit 16ded44, whose decks and proofs are those of this release. The same figures came from the `make` build of commit b23032e and from a build with the deck cache of commit 966004e.
+The figures below come from the `.ci/run` of a clean clone of commit 16ded44, with each corner's merged library. The same figures came from the `make` build of commit b23032e, from a build with the deck cache of commit 966004e, and from the `make -k check` run of this release with the proof libraries, whose tables are the same.
 
 | corner | launch | OpenSTA (ns) | ngspice (ns) | error |
 |---|---|---|---|---|
@@ -164,7 +169,9 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 `make check` and `.ci/run` fail when a row of `signoff/pending` puts an accuracy gate (the kit median, the delay and slew checks, or a built accuracy proof such as the held-out proof) on the list, under any configuration in `signoff/`.
 
-The aged corners of `signoff/dodrift.toml` set `unlike_kit`, because the kit ships no aged tables, so the kit median is judged at fresh only. Every cell of the CI sample is built at both aged corners, and an arc that misses the held-out bound is left out and stands in `signoff/pending` with its figure. The aged libraries hold nor3_1 (every arc), mux2i_1 (S to Y both ways), o211ai_2 (A1 and B1 to Y) and xor2_1 (A to X both ways, and B to X positive unate). All the misses sit at the slowest input and the lightest load, where a weakened pull-up fights the output less and the change of delay is not linear in the shifts: mux2i_1 A0 and A1 to Y (1.04 times the bound), o211ai_2 A2 and C1 to Y (1.13 and 1.92), xor2_1 B to X negative unate (1.20), nand2_1 A and B to Y (1.88 and 2.02) and buf_1 A to X (1.36), each on cell_fall or, for buf_1, cell_rise, at unseen vectors (the `make -k check` run of commit 9a3608d). nand2_1 and buf_1 therefore write no aged library, and stand in `signoff/pending` as not present at the aged corners. The `flip_chi_sign` fault negates χ of one nor3_1 PMOS, and `dodrift prove heldout` must then fail. The `variance_as_sigma` fault writes σ² in place of σ into the LVF tables, and `dodrift prove sigma` must then fail. signoff reads the LVF tables with OpenSTA but does not simulate them, so the sigma proof is the project's own.
+The aged corners of `signoff/dodrift.toml` set `unlike_kit`, because the kit ships no aged tables, so the kit median is judged at fresh only. Every cell of the CI sample is built at both aged corners, and an arc that misses the held-out bound is left out and stands in `signoff/pending` with its figure. All the misses sit at the slowest input and the lightest load, where a weakened pull-up fights the output less and the change of delay is not linear in the shifts: mux2i_1 A0 and A1 to Y (1.04 times the bound), o211ai_2 A2 and C1 to Y (1.13 and 1.92), xor2_1 B to X negative unate (1.20), nand2_1 A and B to Y (1.88 and 2.02) and buf_1 A to X (1.36), each on cell_fall or, for buf_1, cell_rise, at unseen vectors (the `make -k check` run of commit 9a3608d, and the same figures in the `make -k check` run of this release). Each of those five cells is therefore left out of both aged libraries whole, which hold nor3_1 alone, and stands in `signoff/pending` as not present there with the arcs that took it out. Its other arcs stay in its proof library.
+
+The `flip_chi_sign` fault negates χ of one nor3_1 PMOS, and `dodrift prove heldout` must then fail. The `variance_as_sigma` fault writes σ² in place of σ into the LVF tables, and `dodrift prove sigma` must then fail. signoff reads the LVF tables with OpenSTA but does not simulate them, so the sigma proof is the project's own.
 
 ## Design review
 
