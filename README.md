@@ -22,7 +22,7 @@ On a fresh machine you need two commands:
 
 ```
 make          # characterise the eight cells at fresh and the six cells of the CI sample at both aged corners, merge each corner and write the report
-make check    # the test command: the CI sample, pytest, the capacitance cross-check, the held-out, slew-range, sigma, path and mapping proofs, the talk's comparisons, signoff and the list of unmet figures
+make check    # the test command: the CI sample, the written-library check, pytest, the capacitance cross-check, the held-out, slew-range, sigma, path and mapping proofs, the talk's comparisons, signoff and the list of unmet figures
 ```
 
 `make` uses every core (`JOBS=N` sets the count). `make check` builds the CI sample (nor3_1, mux2i_1, o211ai_2, xor2_1, nand2_1 and buf_1) at every corner, and inv_8 at the fresh corner, and signs off its merged libraries with `signoff/dodrift.toml` and its per-cell libraries with `signoff/dodrift_cells.toml`. fa_1 is built only by `make`, and you judge every fresh cell with `signoff run signoff/dodrift_full.toml` (merged) and `signoff run signoff/dodrift_full_cells.toml` (per cell). `.ci/run` installs the Debian packages it needs and runs `make check`, and is what CI calls.
@@ -57,7 +57,7 @@ The default workload is `workloads/probabilistic.toml` (SP 0.5 on every input pi
 | `build/talk.json` | the talk's comparisons of each aged corner, with the fresh-slope and shared-drift libraries in `build/talk/<corner>/` |
 | `build/report/summary.md` | stress probabilities with each aged corner's ΔVth, grids, capacitance, devices, χ, local sensitivities, drift, held-out errors, the sigma proof, the path, mapping and talk tables and sign-off verdicts (`dodrift report`) |
 
-Nothing under `build/` is committed. `reports/summary.md` is the report of a whole `make JOBS=6` build of commit b23032e, with `make ci-libraries` and the four sign-off configurations run on it, and with `dodrift prove path`, `dodrift prove map` and `dodrift talk` of commit 16ded44 run on the same build, and its first lines name both commits. That build started from the deck cache of the `make -k check` run of commit 9a3608d, whose decks have the same text, so only fa_1, inv_8 and the Monte Carlo decks of the groups that CI does not prove ran in it. The committed `liberty/<corner>/sky130_fd_sc_hd__nor3_1.lib`, `sky130_fd_sc_hd__mux2i_1.lib`, `sky130_fd_sc_hd__o211ai_2.lib` and `sky130_fd_sc_hd__xor2_1.lib` of each corner are samples written by `dodrift characterise`, and signoff checks that each build reproduces them.
+Nothing under `build/` is committed. `reports/summary.md` is the report of a whole `make JOBS=6` build of commit b23032e, with `make ci-libraries` and the four sign-off configurations run on it, and with `dodrift prove path`, `dodrift prove map` and `dodrift talk` of commit 16ded44 run on the same build, and its first lines name both commits. That build started from the deck cache of the `make -k check` run of commit 9a3608d, whose decks have the same text, so only fa_1, inv_8 and the Monte Carlo decks of the groups that CI does not prove ran in it. The committed `liberty/fresh/sky130_fd_sc_hd__nor3_1.lib`, `sky130_fd_sc_hd__mux2i_1.lib`, `sky130_fd_sc_hd__o211ai_2.lib` and `sky130_fd_sc_hd__xor2_1.lib`, and `liberty/<aged corner>/sky130_fd_sc_hd__nor3_1.lib`, are samples written by `dodrift characterise`, and signoff checks that each build reproduces them. The aged corners write no library of the other three cells, so they have no aged sample.
 
 ## Method
 
@@ -141,7 +141,7 @@ The proof writes the Verilog and a SPEF of the four nets, and `sta/path.tcl` rea
 
 `dodrift talk` sets the path's degradation (aged arrival less fresh arrival) at each aged corner beside two simplifications that the TUM aging talk measures ("Aging analysis on gate level", slides "Degradation of critical path delay for ISCAS'85 benchmark circuits" and "Comparison: w and w/o individual transistor drifts"). The fresh-slope form times the path with the aged delay tables and the fresh transition tables, and the talk reports 24% less degradation without the aged output slope. The shared-drift form gives every PMOS of a cell the ΔVth of P_stress = 1 − (the mean SP of its inputs), written from the fitted χ without a new simulation, and the talk reports 20% more degradation without individual drifts. A direct ngspice run of the path at the shared drift is given beside it, and OpenSTA's arrival with the shared-drift library must lie within 10% of it, as the path proof asks of the written libraries. The fresh-slope and shared-drift libraries are mapped by Yosys with a design of each cell's function and proven equal, and every SDF that the command writes is read back by OpenSTA, with no warning allowed. The shares are reported only. The critical path of mapped c17 is not compared at the aged corners, because c17 maps to nand2_1, which both aged libraries leave out.
 
-The figures below come from the `.ci/run` of a clean clone of commit 16ded44, with each corner's merged library. The same figures came from the `make` build of commit b23032e, from a build with the deck cache of commit 966004e, and from the `make -k check` run of this release with the proof libraries, whose tables are the same.
+The figures below come from the `.ci/run` of a clean clone of commit 16ded44, with each corner's merged library. The same figures came from the `make` build of commit b23032e, from a build with the deck cache of commit 966004e, and from the `.ci/run` of a clean clone of commit b816816 with the proof libraries, whose tables are the same.
 
 | corner | launch | OpenSTA (ns) | ngspice (ns) | error |
 |---|---|---|---|---|
@@ -169,7 +169,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 `make check` and `.ci/run` fail when a row of `signoff/pending` puts an accuracy gate (the kit median, the delay and slew checks, or a built accuracy proof such as the held-out proof) on the list, under any configuration in `signoff/`.
 
-The aged corners of `signoff/dodrift.toml` set `unlike_kit`, because the kit ships no aged tables, so the kit median is judged at fresh only. Every cell of the CI sample is built at both aged corners, and an arc that misses the held-out bound is left out and stands in `signoff/pending` with its figure. All the misses sit at the slowest input and the lightest load, where a weakened pull-up fights the output less and the change of delay is not linear in the shifts: mux2i_1 A0 and A1 to Y (1.04 times the bound), o211ai_2 A2 and C1 to Y (1.13 and 1.92), xor2_1 B to X negative unate (1.20), nand2_1 A and B to Y (1.88 and 2.02) and buf_1 A to X (1.36), each on cell_fall or, for buf_1, cell_rise, at unseen vectors (the `make -k check` run of commit 9a3608d, and the same figures in the `make -k check` run of this release). Each of those five cells is therefore left out of both aged libraries whole, which hold nor3_1 alone, and stands in `signoff/pending` as not present there with the arcs that took it out. Its other arcs stay in its proof library.
+The aged corners of `signoff/dodrift.toml` set `unlike_kit`, because the kit ships no aged tables, so the kit median is judged at fresh only. Every cell of the CI sample is built at both aged corners, and an arc that misses the held-out bound is left out and stands in `signoff/pending` with its figure. All the misses sit at the slowest input and the lightest load, where a weakened pull-up fights the output less and the change of delay is not linear in the shifts: mux2i_1 A0 and A1 to Y (1.04 times the bound), o211ai_2 A2 and C1 to Y (1.13 and 1.92), xor2_1 B to X negative unate (1.20), nand2_1 A and B to Y (1.88 and 2.02) and buf_1 A to X (1.36), each on cell_fall or, for buf_1, cell_rise, at unseen vectors (the `make -k check` run of commit 9a3608d, and the same figures in the `.ci/run` of a clean clone of commit b816816). Each of those five cells is therefore left out of both aged libraries whole, which hold nor3_1 alone, and stands in `signoff/pending` as not present there with the arcs that took it out. Its other arcs stay in its proof library.
 
 The `flip_chi_sign` fault negates χ of one nor3_1 PMOS, and `dodrift prove heldout` must then fail. The `variance_as_sigma` fault writes σ² in place of σ into the LVF tables, and `dodrift prove sigma` must then fail. signoff reads the LVF tables with OpenSTA but does not simulate them, so the sigma proof is the project's own.
 
