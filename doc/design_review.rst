@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed. Cases 38 to 45 come from building the aged corners and LVF of mux2i_1. The fixes of cases 34 and 38 to 41 change the plan's windows, fit grid, side-state screen, sigma over side states and report, and case 45 is a measured miss of the model. These changes were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 46 to 50 hold what that review showed, with figures from its own runs and Monte Carlo on the build of this change before case 46 was fixed. The before and after figures of cases 38 and 39 come from builds of nor3_1 and mux2i_1 at commit 7ad4928 and at this change, and from one-off scripts on them that are not committed. Cases 51 to 60 come from ageing the whole CI sample. Cases 51 and 52 are cases 19 and 20 of the review of the scale-out orders. The new Clark check, the runs of the needed output edges and the one command for every corner were given, with the requirements and the plan, to a reviewer who had no part in them, and the revised Clark check to a second one. Cases 53 to 59 hold what those reviews showed, with figures from their own scripts on made-up inputs and on the fresh o211ai_2 tables and step records of commit b3004a6. Cases 58 and 59 are listed misses, case 60 is the budget, and case 61 comes from the first CI run of the whole sample. Cases 62 to 67 come from building the path, mapping and talk comparisons, and cases 62 and 63 are cases 18 and 21 of the review of the scale-out orders. Their figures come from the proofs' own runs on a build of the CI sample with the decks of commit 966004e. The change was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 68 to 70 hold what that review showed. The reviewer also found that Yosys mapped c17 without ``TMPDIR`` set, so the claim that ABC needs it, which this change first made, was dropped. Cases 71 to 73 bring in the whole-cell rule. Case 71 was found by synthesising a real design, held back from this project, onto the fresh cells and timing it with the aged libraries of commit 72d0afc, and cases 72 and 73 come from the review of the floor and whole-cell rules that followed.
+Before design work the plan was checked against the requirements by working concrete cases through it with the kit's netlists, tables and mismatch constants. Only faults that a failing case could show were kept. The plan was checked again after the fresh corner was built, with its grid and budget sections as they were changed then (cases 11 to 17). Cases 18 to 25 were found by this project's own runs and by reading its code, and their fixes change no rule of the plan. Cases 26 to 31 come from building the aged corners of nor3_1. The fixes of cases 26 to 30 change the plan's fit, held-out proof, invariant and ``max_capacitance`` rules. Each of these changes was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 27 and 30 hold what the reviews showed. The figures of cases 26, 27 and 30 come from one-off scripts run on the nor3_1 build of this change before commit 39d5152, by this project and by the reviews, and the scripts are not committed. The figures of cases 28, 29 and 31 come from the same build. Case 31 is a fault of the writer. Cases 32 to 37 come from building the LVF tables of nor3_1. The fix of case 32 changes the plan's step decks, and the fix of case 33 its measurement of sigma_m. Both were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 33 to 37 hold what that review showed, with its figures from its own decks. The figures of case 32 come from one-off scripts run on the nor3_1 build of commit e902aae, which are not committed. Cases 38 to 45 come from building the aged corners and LVF of mux2i_1. The fixes of cases 34 and 38 to 41 change the plan's windows, fit grid, side-state screen, sigma over side states and report, and case 45 is a measured miss of the model. These changes were given, with the requirements and the plan, to a reviewer who had no part in them, and cases 46 to 50 hold what that review showed, with figures from its own runs and Monte Carlo on the build of this change before case 46 was fixed. The before and after figures of cases 38 and 39 come from builds of nor3_1 and mux2i_1 at commit 7ad4928 and at this change, and from one-off scripts on them that are not committed. Cases 51 to 60 come from ageing the whole CI sample. Cases 51 and 52 are cases 19 and 20 of the review of the scale-out orders. The new Clark check, the runs of the needed output edges and the one command for every corner were given, with the requirements and the plan, to a reviewer who had no part in them, and the revised Clark check to a second one. Cases 53 to 59 hold what those reviews showed, with figures from their own scripts on made-up inputs and on the fresh o211ai_2 tables and step records of commit b3004a6. Cases 58 and 59 are listed misses, case 60 is the budget, and case 61 comes from the first CI run of the whole sample. Cases 62 to 67 come from building the path, mapping and talk comparisons, and cases 62 and 63 are cases 18 and 21 of the review of the scale-out orders. Their figures come from the proofs' own runs on a build of the CI sample with the decks of commit 966004e. The change was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 68 to 70 hold what that review showed. The reviewer also found that Yosys mapped c17 without ``TMPDIR`` set, so the claim that ABC needs it, which this change first made, was dropped. Cases 71 to 73 bring in the whole-cell rule. Case 71 was found by synthesising a real design, held back from this project, onto the fresh cells and timing it with the aged libraries of commit 72d0afc, and cases 72 and 73 come from the review of the floor and whole-cell rules that followed. The change that builds the rule was given, with the requirements and the plan, to a reviewer who had no part in it, and cases 74 to 79 hold what that review showed, from its own calls of the changed functions on the tables of a build of commit 72d0afc and on the committed samples. Each was fixed before commit b816816.
 
 Where the covering test or run does not exist yet, the row names the entry of ``signoff/pending`` that stands for it, and that entry states the rule.
 
@@ -380,3 +380,33 @@ Where the covering test or run does not exist yet, the row names the entry of ``
      - medium
      - ``dodrift prove libraries`` runs after every merge in ``make`` and ``make check`` on each per-cell and merged library. It compares each written cell's timing groups, by related pin and timing sense, with the shipped cell's, requires the four NLDM tables in every group and, where the corner writes LVF, the four sigma tables on the same grid, checks each table's shape against its indices, and fails on a cell with an input of an output's function that has no arc to that output.
      - ``tests/test_written.py`` (a group removed, ``cell_rise`` removed from a ``positive_unate`` group, a sigma table removed, a short row, a garbled or missing library, an input with no arc); ``dodrift prove libraries`` in CI
+   * - 74
+     - The list of unmet figures did not follow the rule. The presence rows of nand2_1 and buf_1 named no lost arc, and mux2i_1, o211ai_2 and xor2_1 at both aged corners had none, so ``dodrift pending`` and both ``signoff run`` calls would fail on the first build. The ``spec:map`` rows of the aged corners still quoted a mapping onto four cells, while each aged merged library now holds nor3_1 alone.
+     - blocker
+     - The twelve presence rows were added and the eight old ones name each lost arc. The four ``spec:map`` rows quote what the mapping proof now gives.
+     - ``dodrift pending`` and ``dodrift prove map`` in CI; both ``signoff run`` calls ending in OPEN on listed rows
+   * - 75
+     - ``dodrift prove libraries`` keyed a timing group by related pin, pin and timing sense only. A group whose ``timing_type`` reads ``combinational_rise`` passed, though OpenSTA then builds the falling-output arc of nothing, and a sigma table of ``sigma_type`` ``early`` passed with no late sigma.
+     - medium
+     - The key holds ``timing_type`` too, compared with the shipped cell's, and every sigma table must be ``early_and_late``.
+     - ``tests/test_written.py`` (a planted ``combinational_rise`` group and a planted ``sigma_type : "early"``)
+   * - 76
+     - ``dodrift prove sigma`` skipped a cell as having lost every arc when its library file was missing, whatever its table record said, so a deleted proof library of a cell with passing arcs passed beside other cells. ``dodrift prove libraries`` likewise took a missing per-cell file as left out without reading the record.
+     - minor
+     - The sigma proof skips a cell only where its record keeps no arc, and fails on a missing library otherwise. The library check fails where the record keeps every arc and the library is missing, where the record loses an arc and the library is written, and where the record is missing.
+     - ``tests/test_written.py`` (each of the three); ``tests/test_liberty.py`` (the arcs a record keeps)
+   * - 77
+     - The fixtures of the talk's tests were the deleted aged samples under another name, while their generator said that it copies the proof libraries unchanged.
+     - minor
+     - They were written again by ``tests/cases/talk/generate.py`` from a build of this change.
+     - ``tests/test_talk.py`` (the proof library's name in the fresh-slope library)
+   * - 78
+     - The presence rule did not follow signoff's key rules. A row with ``*`` in NAME or ITEM was refused, a row that named an arc the library writes was accepted, and a ``*.limits.toml`` file that a configuration includes would have been taken as a configuration of its own.
+     - minor
+     - A row with ``*`` covers every key it matches, a pattern row that covers only cells written whole must go, a row that names a written arc as ``PIN-OUTPUT/SENSE`` is refused, and limits files are read only through the configuration that includes them.
+     - ``tests/test_pending.py`` (two pattern rows, a row naming a written arc, a pattern over a cell written whole, an included limits file)
+   * - 79
+     - Smaller points. The record was saved before the old libraries were removed, so an interrupted run could leave a whole library beside a record that loses an arc. The mapping proof dropped every error line that named a path, and with it the return code of an ABC process that crashed on its own (``failed: return code 139``). The README did not say that signoff and the slew-range proof do not read the proof libraries.
+     - minor
+     - Both libraries are removed before the record is saved. Paths in Yosys's error lines are cut to their file names, which keeps the message the same from run to run and keeps the return code. The README says that the arcs kept in a proof library alone are judged by the held-out and sigma proofs.
+     - ``tests/test_map.py`` (a message with a temporary path, read from two temporary folders); ``tests/test_liberty.py`` (a later build that loses an arc leaves no library; an interrupted build is not tested)
