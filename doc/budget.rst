@@ -55,7 +55,7 @@ The path and mapping proofs and the talk's comparisons add inv_8 at the fresh co
 
 On every core, a clean clone of commit 47c5b1c passed ``.ci/run`` with ``make check`` in 2,466 s: virtual environment 67 s, characterise 1,822 s, merge 11 s, ``pytest`` 82 s (948 tests and 5 listed misses), capacitance, held-out and slews 60 s, sigma 242 s, ``prove path`` 7 s, ``prove map`` 6 s, ``dodrift talk`` 23 s and both sign-off configurations 141 s. The nor3_1 deck took 4.72 s (core 1) and 4.85 s (core 7) just before it and 3.25 to 4.48 s on cores 1, 3 and 7 just after it, so the run is 2,540 to 3,790 s (42 to 63 minutes) scaled to a 5 s deck, and 2,610 to 2,950 s (44 to 49 minutes) with the decks of core 1 alone. That is not clearly under 45 minutes, so ``spec:ci:every_core`` stands.
 
-The whole-cell rule adds no deck, only a proof library per cell and corner and two runs of ``dodrift prove libraries`` (10 s together on the build of that run). A clean clone of commit b816816 passed ``.ci/run`` on every core with ``make check`` in 3,029 s. The nor3_1 deck took 4.68 s and 4.69 s (cores 1 and 7) just before it and 4.91 s and 4.79 s just after it, so the run is 3,085 to 3,236 s (51 to 54 minutes) scaled to a 5 s deck, past 45 minutes, and ``spec:ci:every_core`` stands.
+The whole-cell rule adds no deck, only a proof library per cell and corner and two runs of ``dodrift prove libraries`` (10 s together, timed on a build of this change that started from the deck cache of a ``make -k check`` of commit 72d0afc). A clean clone of commit b816816 passed ``.ci/run`` on every core with ``make check`` in 3,029 s. The nor3_1 deck took 4.68 s and 4.69 s (cores 1 and 7) just before it and 4.91 s and 4.79 s just after it, so the run is 3,085 to 3,236 s (51 to 54 minutes) scaled to a 5 s deck, past 45 minutes, and ``spec:ci:every_core`` stands.
 
 On 2 cores, a clean clone of commit fed20ee, whose decks are those of commit 47c5b1c, passed ``.ci/run`` under ``taskset -c 0,1`` with ``make check`` in 8,999 s: characterise 7,374 s, ``pytest`` 171 s, held-out 89 s, slews 9 s, sigma 955 s, ``prove path`` 6 s, ``prove map`` 11 s, ``dodrift talk`` 18 s and both sign-off configurations 268 s. The nor3_1 deck took 4.73 s on core 1 just before it and 4.72 s just after it, so the run is 9,510 to 9,530 s (159 minutes) scaled, and ``spec:ci:two_cores`` stands.
 

@@ -91,6 +91,11 @@ class CellTables:
             raise ValueError(f"{path} is not a table record: {error}") from None
 
 
+def record_path(build, corner, cell):
+    """A cell's table record at a corner."""
+    return Path(build) / "tables" / corner / f"{cell}.json"
+
+
 def arc_label(related_pin, pin, timing_sense):
     """Short name of a timing group, such as A-Y, with a + on a positive-unate group of a pin that has both."""
     return f"{related_pin}-{pin}" + ("+" if timing_sense == "positive_unate" else "")

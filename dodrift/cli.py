@@ -31,7 +31,7 @@ def _note(corner, command, proof=False):
 
 
 def tables_path(build, corner, cell):
-    return Path(build) / "tables" / corner / f"{cell}.json"
+    return characterise.record_path(build, corner, cell)
 
 
 def cell_library_path(build, corner, cell):
@@ -208,7 +208,7 @@ def merge_cells(arguments):
     paths = []
     for name in names:
         path = cell_library_path(arguments.build, arguments.corner, name)
-        arcs = left_out_arcs(arguments.build, arguments.corner, name)
+        _, arcs = record_arcs(arguments.build, arguments.corner, name)
         if arcs:
             print(f"left out of {arguments.corner}: {name}, whole, because {', '.join(arcs)} missed")
         elif path.exists():
@@ -319,26 +319,20 @@ def check_pending(arguments):
     return 1 if problems else 0
 
 
-def left_out_arcs(build, corner, name):
-    """The arcs, as RELATED-PIN/SENSE, that a cell's table record at a corner leaves out; none where it has no record."""
+def record_arcs(build, corner, name):
+    """(kept, lost): the arcs, as RELATED-PIN/SENSE, that a cell's table record at a corner writes and leaves out; none
+    where it has no record."""
     path = tables_path(build, corner, name)
     if not path.exists():
-        return []
-    return [pending.arc_name(arc) for arc in characterise.CellTables.load(path).arcs if not arc.converged]
-
-
-def kept_arcs(build, corner, name):
-    """The arcs, as RELATED-PIN/SENSE, that a cell's table record at a corner keeps; none where it has no record."""
-    path = tables_path(build, corner, name)
-    if not path.exists():
-        return []
-    return [pending.arc_name(arc) for arc in characterise.CellTables.load(path).arcs if arc.converged]
+        return [], []
+    arcs = characterise.CellTables.load(path).arcs
+    return [pending.arc_name(arc) for arc in arcs if arc.converged], [pending.arc_name(arc) for arc in arcs if not arc.converged]
 
 
 def left_out_whole(build, corner, name):
     """Whether a cell is left out of a corner's libraries because its table record there leaves out an arc, which its
     spec:arc and presence rows in signoff/pending must then name."""
-    return not cell_library_path(build, corner, name).exists() and bool(left_out_arcs(build, corner, name))
+    return not cell_library_path(build, corner, name).exists() and bool(record_arcs(build, corner, name)[1])
 
 
 def prove_heldout(arguments):
@@ -412,8 +406,8 @@ def prove_sigma(arguments):
         for name in names:
             short = name.removeprefix(PREFIX)
             library, netlist = liberty.proven_library(build, corner, name), netlists.netlist_path(build, corner, name)
-            lost = left_out_arcs(build, corner, name)
-            if lost and not kept_arcs(build, corner, name):
+            kept, lost = record_arcs(build, corner, name)
+            if lost and not kept:
                 print(f"{corner:<22}{short:<10}every arc misses, so no sigma is proven", flush=True)
                 continue
             if lost:
@@ -583,7 +577,7 @@ def prove_slews(arguments):
     for corner in arguments.corners:
         for name in names:
             path = cell_library_path(arguments.build, corner, name)
-            lost = left_out_arcs(arguments.build, corner, name)
+            _, lost = record_arcs(arguments.build, corner, name)
             if lost and not path.exists():
                 print(f"{corner:<22}{name.removeprefix(PREFIX):<12}left out whole for {', '.join(lost)}")
                 continue

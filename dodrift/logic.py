@@ -113,6 +113,17 @@ class Function:
     def __call__(self, levels):
         return _evaluate(self.tree, levels)
 
+    @property
+    def pins(self):
+        """The pins that the function names, each once, in the order they first appear."""
+        return list(dict.fromkeys(_pins(self.tree)))
+
+
+def _pins(tree):
+    if tree[0] == "pin":
+        return [tree[1]]
+    return [pin for branch in tree[1:] if isinstance(branch, tuple) for pin in _pins(branch)]
+
 
 def parse(text):
     if not text or not text.strip():

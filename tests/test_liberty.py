@@ -114,8 +114,8 @@ def test_cell_that_lost_an_arc_is_left_out_whole(pdk, view, tmp_path):
     library, proof = _finished(pdk, view, tmp_path, failed_arc=1)
     assert not library.exists() and proof.exists()
     assert cli.left_out_whole(tmp_path, "ten_year_harsh", NOR3)
-    assert cli.left_out_arcs(tmp_path, "ten_year_harsh", NOR3) == ["B-Y/negative_unate"]
-    assert cli.kept_arcs(tmp_path, "ten_year_harsh", NOR3) == ["A-Y/negative_unate", "C-Y/negative_unate"]
+    assert cli.record_arcs(tmp_path, "ten_year_harsh", NOR3) == (["A-Y/negative_unate", "C-Y/negative_unate"],
+                                                                 ["B-Y/negative_unate"])
 
     # The proof library keeps the arcs that passed under a name of its own
     kept = liberty.timing_tables(proof, NOR3)
@@ -155,5 +155,4 @@ def test_cell_that_lost_every_arc_writes_neither(pdk, view, tmp_path):
     cli._finish(pdk, view, tmp_path, "ten_year_harsh", NOR3, tables, None)
     assert not cli.cell_library_path(tmp_path, "ten_year_harsh", NOR3).exists()
     assert not liberty.proof_library_path(tmp_path, "ten_year_harsh", NOR3).exists()
-    assert cli.left_out_arcs(tmp_path, "ten_year_harsh", NOR3) == [f"{pin}-Y/negative_unate" for pin in "ABC"]
-    assert cli.kept_arcs(tmp_path, "ten_year_harsh", NOR3) == []
+    assert cli.record_arcs(tmp_path, "ten_year_harsh", NOR3) == ([], [f"{pin}-Y/negative_unate" for pin in "ABC"])

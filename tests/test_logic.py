@@ -48,3 +48,9 @@ def test_side_states_of_full_adder_carry():
 def test_non_unate_sense_is_refused():
     with pytest.raises(logic.FunctionError):
         logic.side_states(logic.parse("A^B"), ["A", "B"], "A", "non_unate")
+
+
+def test_pins_of_a_function():
+    print("reading the pins that functions name")
+    assert logic.parse("!((A1&A2)|B1|C1)").pins == ["A1", "A2", "B1", "C1"]
+    assert logic.parse("(A&!S)|(A&B)|1").pins == ["A", "S", "B"]

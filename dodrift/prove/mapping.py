@@ -55,13 +55,6 @@ def verilog_function(text):
     return _verilog(logic.parse(text).tree)
 
 
-def _pins(tree):
-    """The pins a logic.parse tree names, each once, in order."""
-    if tree[0] == "pin":
-        return [tree[1]]
-    return list(dict.fromkeys(pin for branch in tree[1:] if isinstance(branch, tuple) for pin in _pins(branch)))
-
-
 @dataclass
 class Cell:
     name: str
@@ -108,7 +101,7 @@ def library_cells(path):
                 if pin["function"] is None:
                     raise ValueError(f"{path}: {name} pin {pin_name} has no function")
                 function = logic.parse(str(pin["function"]).strip('"'))
-                outputs[pin_name], reads[pin_name] = _verilog(function.tree), _pins(function.tree)
+                outputs[pin_name], reads[pin_name] = _verilog(function.tree), function.pins
 
                 # Count a group only where it holds both delays, because OpenSTA builds no arc for the edge of a missing one
                 for timing in pin.get_groups("timing"):
@@ -476,7 +469,7 @@ def register(proofs):
 
 
 def prove_map(arguments):
-    from ..cli import cell_library_path, left_out_arcs
+    from ..cli import cell_library_path, record_arcs
 
     build = Path(arguments.build)
     pattern = getattr(arguments, "library", None) or str(build / "lib" / "ci" / "{corner}.lib")
@@ -507,7 +500,7 @@ def prove_map(arguments):
             if corner != profiles.FRESH and short not in aged_cells:
                 print(f"{corner}/{short}: built at the fresh corner only", flush=True)
                 continue
-            lost = left_out_arcs(build, corner, name)
+            _, lost = record_arcs(build, corner, name)
             if lost:
                 print(f"{corner}/{short}: left out whole for {', '.join(lost)}", flush=True)
                 continue

@@ -343,16 +343,22 @@ def _timing(rows, arrival, launch, path):
     return Timing(arrival, tuple(stages), tuple(rows))
 
 
+def holding(libraries, cell):
+    """The one library of several that holds a cell."""
+    held = [library for library in libraries if f'cell ("{cell}")' in Path(library).read_text()]
+    if len(held) != 1:
+        raise PathError(f"{len(held)} of the libraries hold {cell}")
+    return held[0]
+
+
 def receiver_capacitances(libraries, path=PATH):
     """{net: the smaller of the rise and fall capacitance of the stage input that the net drives, in pF} from the libraries."""
     found = {}
     for stage, net in zip(path.stages[1:], path.nets[1:]):
-        held = [library for library in libraries if f'cell ("{stage.cell}")' in Path(library).read_text()]
-        if len(held) != 1:
-            raise PathError(f"{len(held)} of the libraries hold {stage.cell}")
-        pins = liberty.pin_capacitances(held[0], stage.cell)
+        held = holding(libraries, stage.cell)
+        pins = liberty.pin_capacitances(held, stage.cell)
         if stage.input not in pins:
-            raise PathError(f"{held[0]} gives no capacitance of {stage.cell} {stage.input}")
+            raise PathError(f"{held} gives no capacitance of {stage.cell} {stage.input}")
         found[net.name] = min(pins[stage.input])
     return found
 
@@ -614,11 +620,9 @@ def corner_libraries(build, corner, pattern=None, path=PATH):
 def check_stage_arcs(libraries, path=PATH):
     """Refuse libraries that lack an arc the path times, so that a miss on that arc fails the proof by name."""
     for stage in path.stages:
-        held = [library for library in libraries if f'cell ("{stage.cell}")' in Path(library).read_text()]
-        if len(held) != 1:
-            raise PathError(f"{len(held)} of the libraries hold {stage.cell}")
-        if (stage.input, stage.output, stage.sense) not in liberty.timing_tables(held[0], stage.cell):
-            raise PathError(f"{held[0]} holds no {stage.sense} arc of {stage.cell} from {stage.input} to {stage.output}, which "
+        held = holding(libraries, stage.cell)
+        if (stage.input, stage.output, stage.sense) not in liberty.timing_tables(held, stage.cell):
+            raise PathError(f"{held} holds no {stage.sense} arc of {stage.cell} from {stage.input} to {stage.output}, which "
                             "the path times")
 
 
@@ -643,10 +647,7 @@ def time_corner(build, corner, libraries, include):
     check_stage_arcs(libraries)
 
     # Take the bench conditions from every library, which must agree
-    found = []
-    for library in libraries:
-        text = Path(library).read_text()
-        found.append(conditions_of(shipped.read(library, [cell for cell in PATH.cells if f'cell ("{cell}")' in text]).header))
+    found = [conditions_of(shipped.read(holding(libraries, cell), [cell]).header) for cell in PATH.cells]
     if any(conditions != found[0] for conditions in found):
         raise PathError("the libraries disagree in their nominal conditions, thresholds or derate")
     conditions = found[0]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .. import characterise, kit as kits, logic, profiles, shipped
+from .. import characterise, kit as kits, logic, pending, profiles, shipped
 from ..liberty import SIGMA_KINDS, SIGMA_TYPE, library_path
 
 PREFIX = f"{kits.LIBRARY}__"
@@ -134,7 +134,7 @@ def _cell_problems(path, group, cell, lvf, corner):
         if _word(pin["direction"]) != "output" or not text:
             continue
         try:
-            named = _pins(logic.parse(text).tree)
+            named = set(logic.parse(text).pins)
         except logic.FunctionError as error:
             found.append(f"{path}: {short} pin {_name(pin)} at {corner}: function cannot be read: {error}")
             continue
@@ -143,14 +143,6 @@ def _cell_problems(path, group, cell, lvf, corner):
                          f"{_name(pin)} but has no timing group to it, so OpenSTA drops every path through {input_pin} "
                          f"without a message")
     return found, len(keys)
-
-
-def _pins(tree):
-    if tree[0] == "pin":
-        return {tree[1]}
-    if tree[0] == "const":
-        return set()
-    return set().union(*(_pins(branch) for branch in tree[1:]))
 
 
 def check_library(path, shipped_cells, lvf_cells, corner, expected=()):
@@ -227,12 +219,11 @@ def prove_libraries(arguments):
 
         # Check each cell's own library against its table record, which says whether the cell is written whole
         for name in names:
-            path, record = library_path(build, corner, name), Path(build) / "tables" / corner / f"{name}.json"
+            path, record = library_path(build, corner, name), characterise.record_path(build, corner, name)
             if not record.exists():
                 problems.append(f"{name.removeprefix(PREFIX)} at {corner}: {record} is missing, so its library cannot be judged")
                 continue
-            lost = [f"{arc.related_pin}-{arc.pin}/{arc.timing_sense}" for arc in characterise.CellTables.load(record).arcs
-                    if not arc.converged]
+            lost = [pending.arc_name(arc) for arc in characterise.CellTables.load(record).arcs if not arc.converged]
             if lost and path.exists():
                 problems.append(f"{path} at {corner}: the cell is written, though its record leaves out {', '.join(lost)}")
                 continue
